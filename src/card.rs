@@ -1,0 +1,252 @@
+//! The SGP card: its parameters with their provenance, their physical ranges, the misses, and the
+//! card file (a `.model` card and a `.subckt DEVICE_sgp c b e` that ties the substrate to c).
+
+use std::fmt::Write as _;
+
+/// Where a parameter came from: the flow's step, the curve and data range, the points used and
+/// the fit's own figure (a correlation, a residual).
+#[derive(Debug, Clone, PartialEq)]
+pub struct Provenance {
+    /// Step number in *Extraction flow of a natural vertical substrate PNP with the SGP model*.
+    pub step: u8,
+    /// The step's name as the flow gives it, e.g. "Junction capacitances".
+    pub step_name: &'static str,
+    /// The curve, e.g. "C(V) CBE, 25 C, 1 MHz".
+    pub curve: String,
+    /// The data range used, e.g. "VEB -1.000..0.350 V".
+    pub range: String,
+    pub points: usize,
+    /// The fit's figure, e.g. "r = -0.999999 (maximum |r| over VJE)".
+    pub figure: String,
+}
+
+/// One card parameter, under the model's own name (upper case, as the flow writes it).
+#[derive(Debug, Clone, PartialEq)]
+pub struct Param {
+    pub name: &'static str,
+    pub value: f64,
+    pub unit: &'static str,
+    pub prov: Provenance,
+}
+
+/// The physical range of a parameter: lo <= value <= hi (lo_open: lo < value).
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Range {
+    pub lo: f64,
+    pub lo_open: bool,
+    pub hi: f64,
+    pub why: &'static str,
+}
+
+impl Range {
+    pub fn holds(&self, v: f64) -> bool {
+        v.is_finite() && (if self.lo_open { v > self.lo } else { v >= self.lo }) && v <= self.hi
+    }
+    pub fn text(&self) -> String {
+        format!("{} {} .. <= {}", if self.lo_open { ">" } else { ">=" }, self.lo, self.hi)
+    }
+}
+
+/// The physical range of each parameter this release extracts. A value outside is a miss and the
+/// card is not written.
+pub fn range(name: &str) -> Option<Range> {
+    // Junction capacitances: a zero-bias capacitance is positive; 10 pF is three decades above the
+    // larger device's junctions (about 1e-14 F), so anything beyond it is a failed fit, not a device.
+    const CJ: Range = Range { lo: 0.0, lo_open: true, hi: 1e-11, why: "a zero-bias junction capacitance is positive and far below 10 pF on these devices" };
+    // Built-in potentials of silicon pn junctions at room temperature; outside this the fitted VJ
+    // is an artefact of the search, not a potential.
+    const VJ: Range = Range { lo: 0.2, lo_open: false, hi: 1.2, why: "built-in potential of a silicon junction" };
+    // Grading coefficient between a very graded and an abrupt-plus junction.
+    const MJ: Range = Range { lo: 0.05, lo_open: false, hi: 0.95, why: "junction grading coefficient" };
+    match name {
+        "CJE" | "CJC" => Some(CJ),
+        "VJE" | "VJC" => Some(VJ),
+        "MJE" | "MJC" => Some(MJ),
+        _ => None,
+    }
+}
+
+/// A figure or parameter that missed its bound.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Miss {
+    pub device: String,
+    pub section: String,
+    /// None: the 25 C card; Some(T): the (device, section, temperature) corner.
+    pub temp: Option<f64>,
+    pub figure: String,
+    pub value: f64,
+    pub bound: String,
+    pub at: String,
+}
+
+impl Miss {
+    /// `MISS DEVICE SECTION[/TEMP] FIGURE VALUE (bound B) at WHERE`
+    pub fn line(&self) -> String {
+        let corner = match self.temp {
+            Some(t) => format!("{}/{}", self.section, t),
+            None => self.section.clone(),
+        };
+        format!("MISS {} {} {} {} (bound {}) at {}", self.device, corner, self.figure, fmt_value(self.value), self.bound, self.at)
+    }
+    /// Tab-separated row of build/misses.tsv: device, section, temp, figure, value, bound, at.
+    pub fn tsv(&self) -> String {
+        format!(
+            "{}\t{}\t{}\t{}\t{}\t{}\t{}",
+            self.device,
+            self.section,
+            self.temp.map_or(String::new(), |t| t.to_string()),
+            self.figure,
+            fmt_value(self.value),
+            self.bound,
+            self.at
+        )
+    }
+}
+
+fn fmt_value(v: f64) -> String {
+    if v == 0.0 || (1e-3..1e4).contains(&v.abs()) {
+        format!("{:.4}", v)
+    } else {
+        format!("{:.4e}", v)
+    }
+}
+
+/// Each parameter out of its physical range, as a miss of (device, section).
+pub fn range_misses(device: &str, section: &str, params: &[Param]) -> Vec<Miss> {
+    let mut out = Vec::new();
+    for p in params {
+        let r = range(p.name).unwrap_or(Range { lo: f64::NEG_INFINITY, lo_open: false, hi: f64::INFINITY, why: "no range written" });
+        if range(p.name).is_none() || !r.holds(p.value) {
+            out.push(Miss {
+                device: device.to_string(),
+                section: section.to_string(),
+                temp: None,
+                figure: p.name.to_string(),
+                value: p.value,
+                bound: if range(p.name).is_none() { "no physical range written in card.rs".to_string() } else { r.text() },
+                at: format!("step {} ({}), {}", p.prov.step, p.prov.step_name, p.prov.range),
+            });
+        }
+    }
+    out
+}
+
+/// The facts written in the card's header.
+#[derive(Debug, Clone, Default)]
+pub struct Header {
+    pub device: String,
+    pub section: String,
+    pub kit_path: String,
+    pub kit_sha256: String,
+    pub ngspice: String,
+    pub version: String,
+    pub commit: String,
+    pub run_id: String,
+    /// e.g. "25 C only (temperature steps 11 to 14 are not built)".
+    pub temp_range: String,
+    /// One line per bias range played back.
+    pub played_back: Vec<String>,
+    /// What the card does not model yet, one comment line each.
+    pub notes: Vec<String>,
+}
+
+/// The subcircuit name of a device's card: the kit's name with `_sgp`. A netlist written for the
+/// kit instantiates the kit's name, so it keeps the kit's model until it names this one.
+pub fn subckt_name(device: &str) -> String {
+    format!("{device}_sgp")
+}
+
+pub fn model_name(device: &str) -> String {
+    format!("{device}_sgp_model")
+}
+
+/// The card file: header comments, `.model` (level 1, NF = 1, TLEV = TLEVC = 0, TNOM = 25, CJS = 0,
+/// the extracted parameters, the rest at their defaults) and the subcircuit.
+pub fn write(h: &Header, params: &[Param], fc: f64) -> String {
+    let mut s = String::new();
+    let _ = writeln!(s, "* Gummel-Poon (SGP) card of {} at the kit section {}, written by gauge-sgp.", h.device, h.section);
+    let _ = writeln!(s, "* Generated file: made by `gauge-sgp fit`; do not edit.");
+    let _ = writeln!(s, "* kit: {} (SHA-256 {})", h.kit_path, h.kit_sha256);
+    let _ = writeln!(s, "* ngspice: {}", h.ngspice);
+    let _ = writeln!(s, "* gauge-sgp {} commit {}", h.version, h.commit);
+    let _ = writeln!(s, "* run id: {}", h.run_id);
+    let _ = writeln!(s, "* temperature range played back: {}", h.temp_range);
+    for line in &h.played_back {
+        let _ = writeln!(s, "* played back: {line}");
+    }
+    let _ = writeln!(s, "* Every parameter below comes from the flow step named in the report beside this card;");
+    let _ = writeln!(s, "* parameters not written keep ngspice's defaults.");
+    for line in &h.notes {
+        let _ = writeln!(s, "* {line}");
+    }
+    let _ = writeln!(s, "* A netlist uses this card by naming the subcircuit {} in its instances: including", subckt_name(&h.device));
+    let _ = writeln!(s, "* the file alone leaves instances of {} on the kit's model.", h.device);
+    let _ = writeln!(s, "* The subcircuit ties the substrate to c, as the kit's does, and takes mult as the kit's does");
+    let _ = writeln!(s, "* (the kit uses it for mismatch only, so it does not scale the device here either).");
+    let _ = writeln!(s, ".model {} pnp level=1 nf=1 tlev=0 tlevc=0 tnom=25", model_name(&h.device));
+    for p in params {
+        let _ = writeln!(s, "+ {}={:.7e}", p.name.to_ascii_lowercase(), p.value);
+    }
+    let _ = writeln!(s, "+ fc={} cjs=0", fc);
+    let _ = writeln!(s, ".subckt {} c b e mult=1", subckt_name(&h.device));
+    let _ = writeln!(s, "q1 c b e c {}", model_name(&h.device));
+    let _ = writeln!(s, ".ends {}", subckt_name(&h.device));
+    s
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn p(name: &'static str, value: f64) -> Param {
+        Param {
+            name,
+            value,
+            unit: "",
+            prov: Provenance { step: 2, step_name: "Junction capacitances", curve: "c".into(), range: "r".into(), points: 3, figure: "f".into() },
+        }
+    }
+
+    #[test]
+    fn just_past_each_range_is_a_miss() {
+        // Inside, on the closed bound, and just past each bound.
+        for (name, inside, outside) in [
+            ("VJE", 0.2, 0.2 - 1e-9),
+            ("VJC", 1.2, 1.2 + 1e-9),
+            ("MJE", 0.05, 0.05 - 1e-9),
+            ("MJC", 0.95, 0.95 + 1e-9),
+            ("CJE", 1e-15, 0.0),
+            ("CJC", 1e-11, 1e-11 * (1.0 + 1e-9)),
+        ] {
+            assert!(range_misses("d", "tt", &[p(name, inside)]).is_empty(), "{name} {inside}");
+            let m = range_misses("d", "tt", &[p(name, outside)]);
+            assert_eq!(m.len(), 1, "{name} {outside}");
+            assert_eq!(m[0].figure, name);
+        }
+        assert_eq!(range_misses("d", "tt", &[p("CJE", f64::NAN)]).len(), 1);
+        assert_eq!(range_misses("d", "tt", &[p("CJE", -1e-15)]).len(), 1);
+    }
+
+    #[test]
+    fn a_parameter_with_no_range_is_a_miss() {
+        assert_eq!(range_misses("d", "tt", &[p("XYZ", 1.0)]).len(), 1);
+    }
+
+    #[test]
+    fn miss_line_has_the_architecture_form() {
+        let m = Miss { device: "dev".into(), section: "tt".into(), temp: None, figure: "cbe_err_pct".into(), value: 7.25, bound: "max 5".into(), at: "VEB 0.125 V".into() };
+        assert_eq!(m.line(), "MISS dev tt cbe_err_pct 7.2500 (bound max 5) at VEB 0.125 V");
+        let t = Miss { temp: Some(-40.0), ..m };
+        assert!(t.line().starts_with("MISS dev tt/-40 "));
+    }
+
+    #[test]
+    fn card_names_the_subckt_and_fixed_switches() {
+        let h = Header { device: "sky130_fd_pr__pnp_05v5_W0p68L0p68".into(), section: "tt".into(), ..Default::default() };
+        let text = write(&h, &[p("CJE", 6.0e-16)], 0.5);
+        assert!(text.contains(".model sky130_fd_pr__pnp_05v5_W0p68L0p68_sgp_model pnp level=1 nf=1 tlev=0 tlevc=0 tnom=25"));
+        assert!(text.contains("+ cje=6.0000000e-16"));
+        assert!(text.contains(".subckt sky130_fd_pr__pnp_05v5_W0p68L0p68_sgp c b e mult=1"));
+        assert!(text.contains("q1 c b e c sky130_fd_pr__pnp_05v5_W0p68L0p68_sgp_model"));
+    }
+}

@@ -1,0 +1,197 @@
+//! gauge-sgp: the command line.
+
+use clap::{Parser, Subcommand};
+use gauge_sgp::error::CantRun;
+use gauge_sgp::kit::{self, Kit};
+use gauge_sgp::ngspice::Runner;
+use gauge_sgp::run::{self, Ctx, Outcome};
+use gauge_sgp::{pending, playback};
+use rayon::prelude::*;
+use std::path::{Path, PathBuf};
+use std::process::ExitCode;
+
+#[derive(Parser)]
+#[command(name = "gauge-sgp", version, about = "SGP cards of the sky130 substrate PNP from ngspice runs of the kit's model, by the reference extraction flow")]
+struct Cli {
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(clap::Args)]
+struct Common {
+    /// The kit's combined library (default: $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice)
+    #[arg(long)]
+    kit: Option<PathBuf>,
+    /// Output folder: cards, reports, rejected cards, cache, run folders
+    #[arg(long, default_value = "build")]
+    out: PathBuf,
+    /// Folder of the signoff configurations, whose spec rows give the bounds
+    #[arg(long, default_value = "signoff")]
+    signoff: PathBuf,
+    /// ngspice to run (default: ngspice on PATH)
+    #[arg(long)]
+    ngspice: Option<PathBuf>,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// Extract, play back and write the cards (exit 0: all written; 1: some missed; 2: could not run)
+    Fit {
+        /// Device, full or short name (default: both pnp_05v5 devices)
+        #[arg(long)]
+        device: Vec<String>,
+        /// Kit section (default: tt; any section with both Monte Carlo switches at 0)
+        #[arg(long)]
+        section: Vec<String>,
+        /// (device, section) sessions at once, one ngspice process each (default: the cores)
+        #[arg(long)]
+        jobs: Option<usize>,
+        #[command(flatten)]
+        common: Common,
+    },
+    /// Play a written card back against the kit on the unseen points; prints "name = value" lines
+    Playback {
+        #[arg(long)]
+        device: String,
+        #[arg(long)]
+        section: String,
+        /// Take the kit from this file (signoff's corner header) instead of the section
+        #[arg(long)]
+        header: Option<PathBuf>,
+        #[command(flatten)]
+        common: Common,
+    },
+    /// Print the report of a written or rejected card
+    Report {
+        #[arg(long)]
+        device: String,
+        #[arg(long)]
+        section: String,
+        #[arg(long, default_value = "build")]
+        out: PathBuf,
+    },
+    /// Check signoff/pending against the run's misses and written cards (CI)
+    CheckPending {
+        #[arg(long, default_value = "signoff/pending")]
+        pending: PathBuf,
+        #[arg(long, default_value = "build")]
+        out: PathBuf,
+    },
+}
+
+/// The kit, ngspice and the run id. Every section asked for is checked before anything is written.
+fn context(common: &Common, sections: &[String]) -> Result<Ctx, CantRun> {
+    let path = match &common.kit {
+        Some(p) => p.clone(),
+        None => kit::default_kit_path()?,
+    };
+    let kit = Kit::load(&path)?;
+    for s in sections {
+        kit.section(s)?;
+    }
+    let runner = Runner::new(common.ngspice.as_deref(), &common.out)?;
+    let run_id = run::run_id(&kit)?;
+    Ok(Ctx { kit, runner, out: common.out.clone(), signoff: common.signoff.clone(), run_id })
+}
+
+fn fit(devices: &[String], sections: &[String], jobs: Option<usize>, common: &Common) -> Result<ExitCode, CantRun> {
+    let devices: Vec<&'static str> = if devices.is_empty() { kit::DEVICES.to_vec() } else { devices.iter().map(|d| kit::device(d)).collect::<Result<_, _>>()? };
+    let sections: Vec<String> = if sections.is_empty() { vec!["tt".to_string()] } else { sections.to_vec() };
+    let ctx = context(common, &sections)?;
+    eprintln!("run {} (gauge-sgp {} commit {})", ctx.run_id, run::VERSION, run::COMMIT);
+    let pairs: Vec<(&str, &str)> = devices.iter().flat_map(|d| sections.iter().map(move |s| (*d, s.as_str()))).collect();
+    let pool = rayon::ThreadPoolBuilder::new().num_threads(jobs.unwrap_or_else(num_cpus)).build().map_err(|e| CantRun(e.to_string()))?;
+    let results: Vec<Result<Outcome, CantRun>> = pool.install(|| {
+        pairs
+            .par_iter()
+            .map(|(d, s)| {
+                let r = run::fit_one(&ctx, d, s);
+                match &r {
+                    Ok(o) => eprintln!("done {} {}: {}", kit::short_name(d), s, if o.card.is_some() { "card written".to_string() } else { format!("{} miss(es), card not written", o.misses.len()) }),
+                    Err(e) => eprintln!("done {} {}: could not run: {e}", kit::short_name(d), s),
+                }
+                r
+            })
+            .collect()
+    });
+    let mut outcomes = Vec::new();
+    let mut failed = Vec::new();
+    for r in results {
+        match r {
+            Ok(o) => outcomes.push(o),
+            Err(e) => failed.push(e),
+        }
+    }
+    run::write_run_files(&ctx, &devices, &outcomes)?;
+    for o in &outcomes {
+        for m in &o.misses {
+            println!("{}", m.line());
+        }
+    }
+    if !failed.is_empty() {
+        for e in &failed {
+            eprintln!("error: {e}");
+        }
+        return Ok(ExitCode::from(2));
+    }
+    Ok(ExitCode::from(if outcomes.iter().all(|o| o.card.is_some()) { 0 } else { 1 }))
+}
+
+fn num_cpus() -> usize {
+    std::thread::available_parallelism().map_or(1, |n| n.get())
+}
+
+fn main() -> ExitCode {
+    let cli = Cli::parse();
+    let result = match &cli.command {
+        Command::Fit { device, section, jobs, common } => fit(device, section, *jobs, common),
+        Command::Playback { device, section, header, common } => (|| {
+            let device = kit::device(device)?;
+            let ctx = context(common, std::slice::from_ref(section))?;
+            let figures = run::playback_figures(&ctx, device, section, header.as_deref())?;
+            print_figures(&figures);
+            Ok(ExitCode::SUCCESS)
+        })(),
+        Command::Report { device, section, out } => (|| {
+            let device = kit::device(device)?;
+            for p in [out.join("reports").join(device).join(format!("{section}.md")), out.join("rejected").join(device).join(format!("{section}.md"))] {
+                if p.exists() {
+                    print!("{}", std::fs::read_to_string(&p)?);
+                    return Ok(ExitCode::SUCCESS);
+                }
+            }
+            gauge_sgp::cant!("no report for {device} at {section} under {}; run gauge-sgp fit first", out.display())
+        })(),
+        Command::CheckPending { pending, out } => check_pending(pending, out),
+    };
+    match result {
+        Ok(code) => code,
+        Err(e) => {
+            eprintln!("error: {e}");
+            ExitCode::from(2)
+        }
+    }
+}
+
+fn print_figures(figures: &[playback::Figure]) {
+    for f in figures {
+        println!("{} = {:.6}", f.name, f.value);
+    }
+}
+
+fn check_pending(pending_path: &Path, out: &Path) -> Result<ExitCode, CantRun> {
+    let text = std::fs::read_to_string(pending_path).map_err(|e| CantRun(format!("{}: {e}", pending_path.display())))?;
+    let misses_path = out.join("misses.tsv");
+    let misses = std::fs::read_to_string(&misses_path).map_err(|e| CantRun(format!("{}: {e}", misses_path.display())))?;
+    let rows = pending::parse(&text)?;
+    let faults = pending::check(&rows, &pending::miss_keys(&misses)?, &|d, s| run::card_path(out, d, s).exists());
+    if faults.is_empty() {
+        println!("pending: {} rows, consistent with the run's misses and cards", rows.len());
+        Ok(ExitCode::SUCCESS)
+    } else {
+        for f in &faults {
+            println!("pending: {f}");
+        }
+        Ok(ExitCode::from(1))
+    }
+}

@@ -1,0 +1,266 @@
+//! `gauge-sgp fit` and the bench commands: sessions of (device, section), the flow's steps, the
+//! candidate card, its playback, and what is written where.
+
+use crate::bench::{self, Cv};
+use crate::card::{self, Header, Miss, Param};
+use crate::error::CantRun;
+use crate::flow::s02_junction_caps::{self as s02, CvCurve};
+use crate::kit::{self, Kit};
+use crate::limits;
+use crate::ngspice::Runner;
+use crate::playback::{self, Figure};
+use crate::report::{self, Judged};
+use sha2::{Digest, Sha256};
+use std::fs;
+use std::path::{Path, PathBuf};
+
+/// The git commit the binary was built from (build.rs).
+pub const COMMIT: &str = env!("GAUGE_SGP_COMMIT");
+pub const VERSION: &str = env!("CARGO_PKG_VERSION");
+
+pub struct Ctx {
+    pub kit: Kit,
+    pub runner: Runner,
+    /// build/
+    pub out: PathBuf,
+    /// signoff/ (the spec rows' bounds)
+    pub signoff: PathBuf,
+    pub run_id: String,
+}
+
+/// SHA-256 of the inputs: the kit's .lib file and every file its sections include, the deck
+/// templates and the gauge-sgp commit.
+pub fn run_id(kit: &Kit) -> Result<String, CantRun> {
+    let mut h = Sha256::new();
+    h.update(fs::read(&kit.path)?);
+    let mut files: Vec<&str> = kit.sections.iter().flat_map(|s| s.lines.iter()).filter_map(|l| l.strip_prefix(".include ")).collect();
+    files.sort();
+    files.dedup();
+    for f in files {
+        let path = f.trim().trim_matches('"');
+        h.update(fs::read(path).map_err(|e| CantRun(format!("{path}: {e}")))?);
+    }
+    for (name, text) in crate::deck::ALL {
+        h.update(name.as_bytes());
+        h.update(text.as_bytes());
+    }
+    h.update(COMMIT.as_bytes());
+    Ok(h.finalize().iter().map(|b| format!("{b:02x}")).collect())
+}
+
+/// What one (device, section) came to.
+#[derive(Debug, Clone)]
+pub struct Outcome {
+    pub device: String,
+    pub section: String,
+    pub params: Vec<Param>,
+    pub judged: Vec<Judged>,
+    pub misses: Vec<Miss>,
+    /// The card's path when it was written to build/cards.
+    pub card: Option<PathBuf>,
+}
+
+fn label(device: &str, section: &str, what: &str) -> String {
+    format!("{} {} {}", kit::short_name(device), section, what)
+}
+
+/// The kit's C(V) of a device on the whole grid, with the models given as deck lines.
+pub fn kit_cv(runner: &Runner, models: &str, device: &str, section: &str) -> Result<Cv, CantRun> {
+    let v = bench::cv_all_grid();
+    let plots = runner.run(&bench::cv_session(models, device, &v, label(device, section, "cv kit"))?)?;
+    eprintln!("session {}: {} plots", label(device, section, "cv kit"), plots.len());
+    bench::cv_read(&plots, &v)
+}
+
+/// A card's C(V) on the unseen grid.
+pub fn card_cv(runner: &Runner, card_path: &Path, device: &str, section: &str) -> Result<Cv, CantRun> {
+    let v = bench::cv_unseen_grid();
+    let path = fs::canonicalize(card_path).map_err(|e| CantRun(format!("{}: {e}", card_path.display())))?;
+    let models = format!(".include \"{}\"", path.display());
+    let plots = runner.run(&bench::cv_session(&models, &card::subckt_name(device), &v, label(device, section, "cv card"))?)?;
+    eprintln!("session {}: {} plots", label(device, section, "cv card"), plots.len());
+    bench::cv_read(&plots, &v)
+}
+
+fn curve(s: &bench::CvSweep, name: &str) -> CvCurve {
+    let fit = bench::select(s, &bench::cv_fit_grid());
+    CvCurve { v: fit.v, c: fit.c, label: format!("C(V) {name}, {} C, {} MHz", bench::CV_TEMP, bench::CV_FREQ / 1e6) }
+}
+
+fn played_back() -> Vec<String> {
+    let u = bench::cv_unseen_grid();
+    let (lo, hi) = (u[0], u[u.len() - 1]);
+    vec![
+        format!("C(V) CBE at VEB {lo:.3}..{hi:.3} V, VCB = 0 ({} points, the 25 mV offsets of the fit grid), 1 MHz, 25 C", u.len()),
+        format!("C(V) CBC at VCB {lo:.3}..{hi:.3} V, VEB = 0 ({} points, the 25 mV offsets of the fit grid), 1 MHz, 25 C", u.len()),
+    ]
+}
+
+pub fn header(ctx: &Ctx, device: &str, section: &str) -> Header {
+    Header {
+        device: device.to_string(),
+        section: section.to_string(),
+        kit_path: ctx.kit.path.display().to_string(),
+        kit_sha256: ctx.kit.sha256.clone(),
+        ngspice: ctx.runner.version.clone(),
+        version: VERSION.to_string(),
+        commit: COMMIT.to_string(),
+        run_id: ctx.run_id.clone(),
+        temp_range: "25 C only (flow steps 11 to 14, temperature, are not built yet)".to_string(),
+        played_back: played_back(),
+        notes: vec!["In this release only flow step 2 (junction capacitances) is built: the DC parameters are ngspice's defaults and do not model the device's currents.".to_string()],
+    }
+}
+
+/// Judges playback figures against the device's spec rows.
+pub fn judge(ctx: &Ctx, device: &str, section: &str, figures: Vec<Figure>) -> Result<(Vec<Judged>, Vec<Miss>), CantRun> {
+    let rows = limits::device_rows(&ctx.signoff, device)?;
+    let mut judged = Vec::new();
+    let mut misses = Vec::new();
+    for f in figures {
+        let max = limits::max_of(&rows, &format!("playback.{}", f.name))?;
+        if !(f.value <= max) {
+            misses.push(Miss { device: device.into(), section: section.into(), temp: None, figure: f.name.clone(), value: f.value, bound: format!("max {max}"), at: f.at.clone() });
+        }
+        judged.push(Judged { figure: f, max });
+    }
+    Ok((judged, misses))
+}
+
+fn put(path: &Path, text: &str) -> Result<(), CantRun> {
+    if let Some(dir) = path.parent() {
+        fs::create_dir_all(dir)?;
+    }
+    let tmp = path.with_extension(format!("tmp{}", std::process::id()));
+    fs::write(&tmp, text)?;
+    fs::rename(&tmp, path)?;
+    Ok(())
+}
+
+fn remove(path: &Path) {
+    let _ = fs::remove_file(path);
+}
+
+/// Paths of a (device, section)'s outputs under build/.
+pub fn card_path(out: &Path, device: &str, section: &str) -> PathBuf {
+    out.join("cards").join(device).join(format!("{section}.spice"))
+}
+fn report_path(out: &Path, device: &str, section: &str) -> PathBuf {
+    out.join("reports").join(device).join(format!("{section}.md"))
+}
+fn rejected_path(out: &Path, device: &str, section: &str, ext: &str) -> PathBuf {
+    out.join("rejected").join(device).join(format!("{section}.{ext}"))
+}
+fn candidate_path(out: &Path, device: &str, section: &str) -> PathBuf {
+    out.join("candidates").join(device).join(format!("{section}.spice"))
+}
+
+/// The whole flow of this release for one (device, section).
+pub fn fit_one(ctx: &Ctx, device: &str, section: &str) -> Result<Outcome, CantRun> {
+    let sec = ctx.kit.section(section)?;
+    let models = sec.lines.join("\n");
+    let kit = kit_cv(&ctx.runner, &models, device, section)?;
+    let mut misses = Vec::new();
+    let params = match s02::step2(&curve(&kit.cbe, "CBE"), &curve(&kit.cbc, "CBC")) {
+        Ok(p) => p,
+        Err(u) => {
+            misses.push(Miss { device: device.into(), section: section.into(), temp: None, figure: u.param.into(), value: u.value, bound: "decided by step 2".into(), at: u.why });
+            Vec::new()
+        }
+    };
+    misses.extend(card::range_misses(device, section, &params));
+    let h = header(ctx, device, section);
+    // Stale outputs of an earlier run never stand beside this run's.
+    for p in [card_path(&ctx.out, device, section), report_path(&ctx.out, device, section), rejected_path(&ctx.out, device, section, "spice"), rejected_path(&ctx.out, device, section, "md")] {
+        remove(&p);
+    }
+    let mut judged = Vec::new();
+    if misses.is_empty() {
+        let text = card::write(&h, &params, s02::FC);
+        let cand = candidate_path(&ctx.out, device, section);
+        put(&cand, &text)?;
+        let card_cv = card_cv(&ctx.runner, &cand, device, section)?;
+        let (j, m) = judge(ctx, device, section, playback::cv_figures(&kit, &card_cv)?)?;
+        judged = j;
+        misses.extend(m);
+    }
+    let written = misses.is_empty();
+    let md = report::markdown(&h, &params, &judged, &misses, written);
+    let mut card_out = None;
+    if written {
+        let path = card_path(&ctx.out, device, section);
+        put(&path, &card::write(&h, &params, s02::FC))?;
+        put(&report_path(&ctx.out, device, section), &md)?;
+        card_out = Some(path);
+    } else {
+        if !params.is_empty() {
+            put(&rejected_path(&ctx.out, device, section, "spice"), &card::write(&h, &params, s02::FC))?;
+        }
+        put(&rejected_path(&ctx.out, device, section, "md"), &md)?;
+    }
+    remove(&candidate_path(&ctx.out, device, section));
+    Ok(Outcome { device: device.into(), section: section.into(), params, judged, misses, card: card_out })
+}
+
+/// build/cards/DEVICE/corners.toml: a [[corner]] for each written card, named after its section,
+/// with the process, res and cap that the section's own parameter includes give.
+pub fn corners_toml(kit: &Kit, device: &str, sections: &[String]) -> Result<String, CantRun> {
+    let mut s = format!("# Generated by `gauge-sgp fit` (src/run.rs): the sections of {device} whose card was written, at 25 C.\n");
+    for name in sections {
+        let sec = kit.section(name)?;
+        s.push_str(&format!(
+            "\n[[corner]]\nname = \"{}\"\nprocess = \"{}\"\nres = \"{}\"\ncap = \"{}\"\ntemp = 25\nvdd = 5\n",
+            sec.name, sec.process, sec.res, sec.cap
+        ));
+    }
+    Ok(s)
+}
+
+/// Writes corners.toml for each device and build/misses.tsv for the run.
+pub fn write_run_files(ctx: &Ctx, devices: &[&str], outcomes: &[Outcome]) -> Result<(), CantRun> {
+    for d in devices {
+        let mut written: Vec<String> = outcomes.iter().filter(|o| o.device == *d && o.card.is_some()).map(|o| o.section.clone()).collect();
+        // Cards written by earlier runs of other sections stay listed while their file stands.
+        for s in kit::DETERMINISTIC {
+            if !written.iter().any(|w| w == s) && !outcomes.iter().any(|o| o.device == *d && o.section == s) && card_path(&ctx.out, d, s).exists() {
+                written.push(s.to_string());
+            }
+        }
+        written.sort_by_key(|s| kit::DETERMINISTIC.iter().position(|k| k == s));
+        put(&ctx.out.join("cards").join(d).join("corners.toml"), &corners_toml(&ctx.kit, d, &written)?)?;
+    }
+    let mut tsv = String::from("# device\tsection\ttemp\tfigure\tvalue\tbound\tat\n");
+    for o in outcomes {
+        for m in &o.misses {
+            tsv.push_str(&m.tsv());
+            tsv.push('\n');
+        }
+    }
+    put(&ctx.out.join("misses.tsv"), &tsv)
+}
+
+/// The playback figures of a written card against the kit: from the section, or from signoff's
+/// corner header (which must be a 25 C header).
+pub fn playback_figures(ctx: &Ctx, device: &str, section: &str, header_file: Option<&Path>) -> Result<Vec<Figure>, CantRun> {
+    let sec = ctx.kit.section(section)?;
+    let card = card_path(&ctx.out, device, section);
+    if !card.exists() {
+        return crate::cant!("no card is written for {device} at {section} ({}); run gauge-sgp fit first", card.display());
+    }
+    let models = match header_file {
+        None => sec.lines.join("\n"),
+        Some(h) => {
+            let text = fs::read_to_string(h).map_err(|e| CantRun(format!("{}: {e}", h.display())))?;
+            let temps: Vec<&str> = text.lines().filter_map(|l| l.trim().strip_prefix(".temp")).map(str::trim).collect();
+            match temps.as_slice() {
+                [t] if t.parse::<f64>().ok() == Some(bench::CV_TEMP) => {}
+                _ => return crate::cant!("{}: playback runs at 25 C, and the header sets .temp {:?}", h.display(), temps),
+            }
+            let abs = fs::canonicalize(h)?;
+            format!(".include \"{}\"", abs.display())
+        }
+    };
+    let kit = kit_cv(&ctx.runner, &models, device, section)?;
+    let card = card_cv(&ctx.runner, &card, device, section)?;
+    playback::cv_figures(&kit, &card)
+}
