@@ -2,10 +2,11 @@
 # Benchmark of gauge-sgp (make bench): a measurement printed for the README, never a test.
 # Prints the load time of the kit in one ngspice session, by the section's plain .include lines
 # (as gauge-sgp writes them) against `.lib sky130.lib.spice tt`, and the time of `gauge-sgp fit`
-# for both devices at tt with a cold and a hot cache, on this machine's cores.
+# for both devices at tt with a cold and a hot cache, with --jobs JOBS (default 2, the CI machine's cores).
 set -euo pipefail
 cd "$(dirname "$0")/.."
 BIN=target/release/gauge-sgp
+JOBS=${JOBS:-2}
 KIT=${KIT:-$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice}
 work=build/bench
 rm -rf "$work" && mkdir -p "$work"
@@ -35,8 +36,8 @@ echo "session load, .lib sky130.lib.spice tt:     ${t_lib} s"
 awk -v a="$t_lib" -v b="$t_include" 'BEGIN { printf "ratio .lib / .include: %.1f\n", a / b }'
 
 rm -rf build/cache
-t0=$(now); $BIN fit 2> "$work/fit-cold.err" || [ $? -le 1 ]; t1=$(now)
-echo "gauge-sgp fit, both devices at tt, cold cache: $(secs $t0 $t1) s on $(nproc) cores"
-t0=$(now); $BIN fit 2> "$work/fit-hot.err" || [ $? -le 1 ]; t1=$(now)
-echo "gauge-sgp fit, both devices at tt, hot cache:  $(secs $t0 $t1) s on $(nproc) cores"
+t0=$(now); $BIN fit --jobs "$JOBS" 2> "$work/fit-cold.err" || [ $? -le 1 ]; t1=$(now)
+echo "gauge-sgp fit, both devices at tt, cold cache: $(secs $t0 $t1) s with --jobs $JOBS ($(nproc) cores)"
+t0=$(now); $BIN fit --jobs "$JOBS" 2> "$work/fit-hot.err" || [ $? -le 1 ]; t1=$(now)
+echo "gauge-sgp fit, both devices at tt, hot cache:  $(secs $t0 $t1) s with --jobs $JOBS ($(nproc) cores)"
 grep -m1 '^run ' "$work/fit-cold.err"

@@ -338,7 +338,7 @@ pub struct Runner {
     pub version: String,
     /// build/cache
     pub cache_dir: PathBuf,
-    /// build/runs: one folder a session
+    /// build/runs: one folder a session, kept only when the session failed
     pub runs_dir: PathBuf,
 }
 
@@ -440,6 +440,8 @@ impl Runner {
         let plots = parse_raw(&String::from_utf8_lossy(&raw)).map_err(|e| fail(e.0))?;
         validate(&plots, &session.expect).map_err(fail)?;
         cache::store(&self.cache_dir, key, &raw_path, &log_path)?;
+        // The clean session now lives in the cache; a failed one keeps its folder for inspection.
+        let _ = std::fs::remove_dir_all(&dir);
         Ok(plots)
     }
 }
@@ -703,15 +705,12 @@ mod tests {
         assert_eq!(shape(&p1), shape(&parse_raw(MULTI).unwrap()));
         let key = cache::key(&s.deck, 7, &r1.version, SPICEINIT).unwrap();
         assert_eq!(entries(&r1.cache_dir), [format!("{key}.log"), format!("{key}.raw")]);
-        let runs = entries(&r1.runs_dir);
-        assert_eq!(runs.len(), 1);
-        let run = r1.runs_dir.join(&runs[0]);
-        assert_eq!(std::fs::read_to_string(run.join(".spiceinit")).unwrap(), "set num_threads=1\nset ngbehavior=hsa\n");
-        assert_eq!(std::fs::read_to_string(run.join("deck.sp")).unwrap(), s.deck);
+        // the clean session's run folder is gone: the session lives in the cache
+        assert!(entries(&r1.runs_dir).is_empty());
         // a Runner whose ngspice does not exist still gets the plots, from the cache, and runs nothing
         let r2 = Runner { ngspice: b.join("no-ngspice"), ..r1.clone() };
         assert_eq!(r2.run(&s).unwrap(), p1);
-        assert_eq!(entries(&r2.runs_dir).len(), 1);
+        assert!(entries(&r2.runs_dir).is_empty());
         // another seed is a miss, which it can't run
         let e = r2.run(&session(8)).unwrap_err();
         assert!(e.0.contains("no-ngspice"), "{e}");
@@ -732,7 +731,6 @@ mod tests {
         assert_eq!(notes.len(), 1);
         let head = format!("cache: entry {key} was corrupt (");
         assert!(notes[0].starts_with(&head) && notes[0].ends_with("); simulating again"), "{}", notes[0]);
-        assert_eq!(entries(&r.runs_dir).len(), 2);
         let again = parse_raw(&std::fs::read_to_string(&raw).unwrap()).unwrap();
         assert_eq!(validate(&again, &s.expect), Ok(()));
         assert_eq!(again, p1);
@@ -747,6 +745,12 @@ mod tests {
         s.deck = s.deck.replace("q1 c b e qp", "x1 c b e nosuch_pnp");
         let e = r.run(&s).unwrap_err().0;
         assert!(e.contains("session.log") && e.contains("unknown subckt"), "{e}");
+        // the failed session keeps its folder, with the deck and the .spiceinit it ran with
+        let runs = entries(&r.runs_dir);
+        assert_eq!(runs.len(), 1);
+        let run = r.runs_dir.join(&runs[0]);
+        assert_eq!(std::fs::read_to_string(run.join(".spiceinit")).unwrap(), "set num_threads=1\nset ngbehavior=hsa\n");
+        assert_eq!(std::fs::read_to_string(run.join("deck.sp")).unwrap(), s.deck);
         // a clean run whose plots are not what the session expects is refused too
         let mut s = session(2);
         s.expect[2].points = 5;
