@@ -49,4 +49,23 @@ their DC parameters are ngspice's defaults and do not model the device's current
 
 ## Figures
 
-FIGURES
+All from run `7b11274570cbe3d5723cb8ff2a0232b18b1f71324c88fae465349176b007d06b` (gauge-sgp commit
+78e1395, `make bench` followed by the cards of that fit), on a machine of 8 cores with the fit held
+to `--jobs 2`:
+
+| what | figure |
+|---|---|
+| kit load, one ngspice session, the tt section as plain `.include` lines (as gauge-sgp writes it) | 0.310 s |
+| kit load, one ngspice session, `.lib sky130.lib.spice tt` | 9.070 s (29 times the above) |
+| `gauge-sgp fit`, both devices at tt, cold cache | 0.758 s |
+| `gauge-sgp fit`, both devices at tt, hot cache | 0.112 s |
+
+Playback of the tt cards against the kit on the unseen C(V) points (same run; bound 5%):
+
+| device | cbe_err_pct | cbc_err_pct |
+|---|---|---|
+| sky130_fd_pr__pnp_05v5_W0p68L0p68 | 0.0019 % (at VEB = 0.375 V) | 0.0256 % (at VCB = 0.375 V) |
+| sky130_fd_pr__pnp_05v5_W3p40L3p40 | 0.0009 % (at VEB = 0.375 V) | 0.0698 % (at VCB = 0.375 V) |
+
+The worst points sit at the forward end of each sweep, where the kit's model, unlike this card, also
+carries a diffusion capacitance (its transit times); this run did not separate the two.
