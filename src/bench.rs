@@ -138,3 +138,39 @@ mod tests {
         assert!(!s.deck.contains("{{"));
     }
 }
+
+#[cfg(test)]
+mod read_tests {
+    use super::*;
+
+    fn ac(ie: f64, ib: f64, ie2: f64) -> Plot {
+        Plot {
+            name: "AC Analysis".into(),
+            complex: true,
+            vars: vec!["frequency".into(), "i(ve1)".into(), "i(vb2)".into(), "i(ve2)".into()],
+            data: vec![vec![(CV_FREQ, 0.0)], vec![(0.0, ie)], vec![(0.0, ib)], vec![(0.0, ie2)]],
+        }
+    }
+
+    fn op() -> Plot {
+        Plot { name: "Operating Point".into(), complex: false, vars: vec!["v(ntemp)".into()], data: vec![vec![(CV_TEMP, 0.0)]] }
+    }
+
+    #[test]
+    fn capacitances_are_read_with_their_signs() {
+        // Hand calculation: Im i(ve1) = w * 1 fF gives CBE = 1 fF; -Im i(vb2) - Im i(ve2) = w * 3 fF
+        // gives CBC = 3 fF. A swapped sign would give a negative capacitance and fail.
+        let w = 2.0 * std::f64::consts::PI * CV_FREQ;
+        let plots = vec![op(), ac(w * 1e-15, 0.0, 0.0), op(), ac(0.0, -w * 5e-15, w * 2e-15)];
+        let cv = cv_read(&plots, &[0.0]).unwrap();
+        assert!((cv.cbe.c[0] - 1e-15).abs() < 1e-24 && (cv.cbc.c[0] - 3e-15).abs() < 1e-24, "{cv:?}");
+    }
+
+    #[test]
+    fn a_wrong_plot_count_or_a_capacitance_that_is_not_positive_fails() {
+        let w = 2.0 * std::f64::consts::PI * CV_FREQ;
+        assert!(cv_read(&[op(), ac(w * 1e-15, 0.0, 0.0)], &[0.0]).is_err());
+        assert!(cv_read(&[op(), ac(-w * 1e-15, 0.0, 0.0), op(), ac(0.0, -w * 5e-15, w * 2e-15)], &[0.0]).is_err());
+        assert!(cv_read(&[op(), ac(w * 1e-15, 0.0, 0.0), op(), ac(0.0, w * 5e-15, w * 2e-15)], &[0.0]).is_err());
+    }
+}

@@ -264,3 +264,20 @@ pub fn playback_figures(ctx: &Ctx, device: &str, section: &str, header_file: Opt
     let card = card_cv(&ctx.runner, &card, device, section)?;
     playback::cv_figures(&kit, &card)
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn corners_take_process_res_and_cap_from_the_section() {
+        let k = Kit::load(&kit::default_kit_path().unwrap()).unwrap();
+        let text = corners_toml(&k, kit::DEVICES[0], &["tt".into(), "hl".into(), "lh".into()]).unwrap();
+        let want = [("tt", "tt", "typ", "typ"), ("hl", "tt", "high", "low"), ("lh", "tt", "low", "high")];
+        for (name, process, res, cap) in want {
+            let entry = format!("name = \"{name}\"\nprocess = \"{process}\"\nres = \"{res}\"\ncap = \"{cap}\"\ntemp = 25\nvdd = 5\n");
+            assert!(text.contains(&entry), "{name}:\n{text}");
+        }
+        assert!(corners_toml(&k, kit::DEVICES[0], &["tt_mm".into()]).is_err());
+    }
+}

@@ -46,3 +46,19 @@ fn playback_without_a_written_card_is_refused() {
     assert_eq!(code, 2);
     assert!(err.contains("no card is written"), "{err}");
 }
+
+#[test]
+fn playback_refuses_a_header_that_is_not_at_25_c() {
+    let out = scratch("hot-header");
+    let card = out.join("cards/sky130_fd_pr__pnp_05v5_W0p68L0p68/tt.spice");
+    std::fs::create_dir_all(card.parent().unwrap()).unwrap();
+    std::fs::write(&card, "* stands in for a card: the header is refused before any simulation\n").unwrap();
+    for (tag, text) in [("hot", ".temp 100\n"), ("none", "* no temperature\n"), ("two", ".temp 25\n.temp 25\n")] {
+        let header = out.join(format!("{tag}.spice"));
+        std::fs::write(&header, text).unwrap();
+        let h = header.to_str().unwrap();
+        let (code, err) = gauge(&["playback", "--device", "pnp_05v5_W0p68L0p68", "--section", "tt", "--header", h], &out);
+        assert_eq!(code, 2, "{tag}: {err}");
+        assert!(err.contains("playback runs at 25 C"), "{tag}: {err}");
+    }
+}
