@@ -14,10 +14,9 @@
 * Instance 2 (CBC): VEB = 0 (VE = VB), VB swept, so VCB = -VB.
 * One op (biases, temperature) and one ac plot per bias point, written to {{RAW}}.
 {{MODELS}}
-* Numerical options. The smallest current used is the AC current of the smallest capacitance,
-* about 3e-9 A (0.5 fF at 1 MHz and 1 V). gmin (1e-15 S, 1e-15 A at 1 V) and abstol (1e-15 A) are
-* each under 0.1% of it; ngspice's defaults (1e-12 S, 1e-12 A) would not matter here for the AC
-* currents, but the DC bias points are solved to the same tolerance as the other benches.
+* Numerical options. The smallest current used is the AC current of the smallest capacitance:
+* 2.97e-9 A, the small device's CBE at VEB = -1 V (0.472 fF) in run 7b112745. gmin (1e-15 S, so
+* 1e-15 A at 1 V) and abstol (1e-15 A) are each under 0.1% of it.
 .options gmin=1e-15 abstol=1e-15 reltol=1e-6
 .temp 25
 * The simulator's own temperature, read back into every op plot as v(ntemp).

@@ -154,7 +154,7 @@ fn main() -> ExitCode {
         })(),
         Command::Report { device, section, out } => (|| {
             let device = kit::device(device)?;
-            for p in [out.join("reports").join(device).join(format!("{section}.md")), out.join("rejected").join(device).join(format!("{section}.md"))] {
+            for p in [run::report_path(out, device, section), run::rejected_path(out, device, section, "md")] {
                 if p.exists() {
                     print!("{}", std::fs::read_to_string(&p)?);
                     return Ok(ExitCode::SUCCESS);

@@ -112,13 +112,13 @@ pub fn header(ctx: &Ctx, device: &str, section: &str) -> Header {
     }
 }
 
-/// Judges playback figures against the device's spec rows.
-pub fn judge(ctx: &Ctx, device: &str, section: &str, figures: Vec<Figure>) -> Result<(Vec<Judged>, Vec<Miss>), CantRun> {
-    let rows = limits::device_rows(&ctx.signoff, device)?;
+/// Judges playback figures against the device's spec rows: a figure above its row's max, or not a
+/// number, is a miss; a figure with no row is an error.
+pub fn judge(rows: &[limits::SpecRow], device: &str, section: &str, figures: Vec<Figure>) -> Result<(Vec<Judged>, Vec<Miss>), CantRun> {
     let mut judged = Vec::new();
     let mut misses = Vec::new();
     for f in figures {
-        let max = limits::max_of(&rows, &format!("playback.{}", f.name))?;
+        let max = limits::max_of(rows, &format!("playback.{}", f.name))?;
         if !(f.value <= max) {
             misses.push(Miss { device: device.into(), section: section.into(), temp: None, figure: f.name.clone(), value: f.value, bound: format!("max {max}"), at: f.at.clone() });
         }
@@ -145,10 +145,10 @@ fn remove(path: &Path) {
 pub fn card_path(out: &Path, device: &str, section: &str) -> PathBuf {
     out.join("cards").join(device).join(format!("{section}.spice"))
 }
-fn report_path(out: &Path, device: &str, section: &str) -> PathBuf {
+pub fn report_path(out: &Path, device: &str, section: &str) -> PathBuf {
     out.join("reports").join(device).join(format!("{section}.md"))
 }
-fn rejected_path(out: &Path, device: &str, section: &str, ext: &str) -> PathBuf {
+pub fn rejected_path(out: &Path, device: &str, section: &str, ext: &str) -> PathBuf {
     out.join("rejected").join(device).join(format!("{section}.{ext}"))
 }
 fn candidate_path(out: &Path, device: &str, section: &str) -> PathBuf {
@@ -175,12 +175,13 @@ pub fn fit_one(ctx: &Ctx, device: &str, section: &str) -> Result<Outcome, CantRu
         remove(&p);
     }
     let mut judged = Vec::new();
+    let text = card::write(&h, &params, s02::FC);
     if misses.is_empty() {
-        let text = card::write(&h, &params, s02::FC);
         let cand = candidate_path(&ctx.out, device, section);
         put(&cand, &text)?;
         let card_cv = card_cv(&ctx.runner, &cand, device, section)?;
-        let (j, m) = judge(ctx, device, section, playback::cv_figures(&kit, &card_cv)?)?;
+        let rows = limits::device_rows(&ctx.signoff, device)?;
+        let (j, m) = judge(&rows, device, section, playback::cv_figures(&kit, &card_cv)?)?;
         judged = j;
         misses.extend(m);
     }
@@ -189,12 +190,12 @@ pub fn fit_one(ctx: &Ctx, device: &str, section: &str) -> Result<Outcome, CantRu
     let mut card_out = None;
     if written {
         let path = card_path(&ctx.out, device, section);
-        put(&path, &card::write(&h, &params, s02::FC))?;
+        put(&path, &text)?;
         put(&report_path(&ctx.out, device, section), &md)?;
         card_out = Some(path);
     } else {
         if !params.is_empty() {
-            put(&rejected_path(&ctx.out, device, section, "spice"), &card::write(&h, &params, s02::FC))?;
+            put(&rejected_path(&ctx.out, device, section, "spice"), &text)?;
         }
         put(&rejected_path(&ctx.out, device, section, "md"), &md)?;
     }
@@ -268,6 +269,22 @@ pub fn playback_figures(ctx: &Ctx, device: &str, section: &str, header_file: Opt
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    fn figure(name: &str, value: f64) -> Figure {
+        Figure { name: name.into(), value, at: "x".into(), points: 1 }
+    }
+
+    #[test]
+    fn a_figure_just_past_its_bound_or_not_a_number_is_a_miss() {
+        let rows = limits::rows("[[spec]]\nname = \"cbe_err\"\nfigure = \"playback.cbe_err_pct\"\nmax = 5\n", "t").unwrap();
+        for (value, missed) in [(5.0, false), (4.999, false), (5.0 + 1e-9, true), (f64::NAN, true)] {
+            let (judged, misses) = judge(&rows, "d", "tt", vec![figure("cbe_err_pct", value)]).unwrap();
+            assert_eq!(judged.len(), 1);
+            assert_eq!(misses.len(), missed as usize, "{value}");
+        }
+        // A figure that no row bounds is never judged against a made-up bound.
+        assert!(judge(&rows, "d", "tt", vec![figure("cbc_err_pct", 1.0)]).is_err());
+    }
 
     #[test]
     fn corners_take_process_res_and_cap_from_the_section() {

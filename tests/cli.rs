@@ -62,3 +62,29 @@ fn playback_refuses_a_header_that_is_not_at_25_c() {
         assert!(err.contains("playback runs at 25 C"), "{tag}: {err}");
     }
 }
+
+#[test]
+fn a_card_that_misses_is_not_written_and_is_listed() {
+    let out = scratch("miss");
+    let root = env!("CARGO_MANIFEST_DIR");
+    let o = Command::new(env!("CARGO_BIN_EXE_gauge-sgp"))
+        .args(["fit", "--device", "pnp_05v5_W0p68L0p68", "--signoff", &format!("{root}/tests/cases/tight_limits"), "--out"])
+        .arg(&out)
+        .output()
+        .unwrap();
+    let stdout = String::from_utf8_lossy(&o.stdout);
+    assert_eq!(o.status.code(), Some(1), "{stdout}");
+    // The small card's CBC playback (0.0256% in run 7b112745) is past the test bound of 0.001%.
+    assert!(stdout.contains("MISS sky130_fd_pr__pnp_05v5_W0p68L0p68 tt cbc_err_pct"), "{stdout}");
+    let dev = "sky130_fd_pr__pnp_05v5_W0p68L0p68";
+    assert!(!out.join(format!("cards/{dev}/tt.spice")).exists());
+    assert!(!out.join(format!("reports/{dev}/tt.md")).exists());
+    assert!(out.join(format!("rejected/{dev}/tt.spice")).exists());
+    assert!(std::fs::read_to_string(out.join(format!("rejected/{dev}/tt.md"))).unwrap().contains("NOT written"));
+    assert!(!std::fs::read_to_string(out.join(format!("cards/{dev}/corners.toml"))).unwrap().contains("[[corner]]"));
+    let tsv = std::fs::read_to_string(out.join("misses.tsv")).unwrap();
+    assert!(tsv.lines().any(|l| l.starts_with(&format!("{dev}\ttt\t\tcbc_err_pct\t"))), "{tsv}");
+    // The project's list does not name this miss, so the pending check fails on it.
+    let (code, _) = gauge(&["check-pending", "--pending", &format!("{root}/signoff/pending")], &out);
+    assert_eq!(code, 1);
+}

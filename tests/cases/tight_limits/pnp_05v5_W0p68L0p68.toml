@@ -1,0 +1,1 @@
+# A test input: the configuration beside the tight limits adds no row.

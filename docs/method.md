@@ -23,9 +23,10 @@ C(V) bench. Each bias point is one `op` plot (the biases and the simulator's tem
 from a `temper` source) and one `ac` plot at 1 MHz with 1 V on the base. CBE is the emitter's AC
 current over w; CBC is the base's AC current less the emitter's, over w. The collector is never
 probed. The kit's model carries transit times (diffusion capacitance) that the card of this release
-does not; at the bench's forward ends (0.4 V) they add well under 1% to CBE and CBC, and the
-playback measures whatever difference is left. gmin = 1e-15 S and abstol = 1e-15 A are each under
-0.1% of the smallest current used (the AC current of the smallest capacitance, about 3e-9 A).
+does not; the playback measures whatever difference that leaves (run 7b112745: at most 0.07%, at
+the forward end of the CBC sweep of the large device). gmin = 1e-15 S and abstol = 1e-15 A are each
+under 0.1% of the smallest current used (run 7b112745: 2.97e-9 A, the AC current of the small
+device's CBE at VEB = -1 V).
 
 One ngspice session a (device, section, bench): a `.control` script, one thread, an ASCII rawfile,
 one plot per analysis. Every plot is checked against what the deck asked for (count, kind, points,
