@@ -1,9 +1,11 @@
-# gauge-sgp. `make cards` makes the cards with the machine's kit; `make test` passes the tests and
-# the sign-off (what .ci/run calls). `make bench` times the fit (a benchmark, never a test).
+# =============================================================================
+# Makefile    Cards, tests and sign-off of gauge-sgp
+# =============================================================================
 
-CARGO ?= cargo
-BIN := target/release/gauge-sgp
+CARGO   ?= cargo
+BIN     ?= target/release/gauge-sgp
 CONFIGS := pnp_05v5_W0p68L0p68 pnp_05v5_W3p40L3p40
+LOGS    := build/signoff-logs
 
 .PHONY: build cards test signoff bench
 
@@ -22,11 +24,16 @@ test: build
 	@echo "== signoff/pending (what is unmet or not built) =="
 	@cat signoff/pending
 
-# signoff run on each configuration whose corners file lists a corner; none at all fails.
+# A configuration with no corner can't run its faults, so it fails the target when it holds one.
 signoff:
-	@ran=0; for c in $(CONFIGS); do \
+	@mkdir -p $(LOGS); ran=0; for c in $(CONFIGS); do \
 	  f=build/cards/sky130_fd_pr__$$c/corners.toml; \
-	  if grep -q '^\[\[corner\]\]' $$f; then signoff run signoff/$$c.toml || exit 1; ran=1; \
+	  if [ -f $$f ] && grep -q '^\[\[corner\]\]' $$f; then \
+	    signoff run signoff/$$c.toml > $(LOGS)/$$c.log 2>&1; s=$$?; cat $(LOGS)/$$c.log; \
+	    [ $$s -eq 0 ] || { echo "signoff/$$c.toml: signoff run exited with $$s"; exit 1; }; \
+	    $(BIN) verdict --config $$c --log $(LOGS)/$$c.log || exit 1; ran=1; \
+	  elif grep -q '^\[\[fault\]\]' signoff/$$c.toml; then \
+	    echo "signoff/$$c.toml holds faults and has no corner, so its faults can't run"; exit 1; \
 	  else echo "signoff/$$c.toml: no card written, so no corner; its gauge-sgp:cards rows stand"; fi; \
 	done; [ $$ran = 1 ] || { echo "no configuration had a corner: nothing was signed off"; exit 1; }
 

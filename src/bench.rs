@@ -11,6 +11,9 @@ pub const CV_FREQ: f64 = 1e6;
 /// The C(V) bench's temperature, C.
 pub const CV_TEMP: f64 = 25.0;
 
+/// ngspice's seed in every session of the deterministic sections.
+pub const SEED: u64 = 1;
+
 /// Integer millivolts from `lo` to `hi` in `step`, as volts.
 fn grid_mv(lo: i32, hi: i32, step: usize) -> Vec<f64> {
     (lo..=hi).step_by(step).map(|mv| mv as f64 / 1000.0).collect()
@@ -43,16 +46,13 @@ pub fn on_grid(v: f64, grid: &[f64]) -> bool {
 /// header or the card), `subckt` is the name instantiated, `v` the voltages run on both sweeps.
 pub fn cv_session(models: &str, subckt: &str, v: &[f64], label: String) -> Result<Session, CantRun> {
     let vb: Vec<f64> = v.iter().map(|x| if *x == 0.0 { 0.0 } else { -x }).collect();
-    let text = deck::fill(
-        deck::CV,
-        &[
-            ("SUBCKT", subckt.to_string()),
-            ("MODELS", models.to_string()),
-            ("RAW", RAW_NAME.to_string()),
-            ("VEB_LIST", deck::volts(v)),
-            ("VB_LIST", deck::volts(&vb)),
-        ],
-    )?;
+    let vars = [
+        ("SUBCKT", subckt.to_string()),
+        ("MODELS", models.to_string()),
+        ("RAW", RAW_NAME.to_string()),
+        ("VEB_LIST", deck::volts(v)),
+        ("VB_LIST", deck::volts(&vb)),
+    ];
     let mut expect = Vec::new();
     for x in v {
         expect.push(PlotExpect { kind: PlotKind::Op, points: 1, checks: vec![("v(ntemp)".into(), vec![CV_TEMP]), ("v(e1)".into(), vec![*x]), ("v(b1)".into(), vec![0.0])] });
@@ -62,7 +62,7 @@ pub fn cv_session(models: &str, subckt: &str, v: &[f64], label: String) -> Resul
         expect.push(PlotExpect { kind: PlotKind::Op, points: 1, checks: vec![("v(ntemp)".into(), vec![CV_TEMP]), ("v(b2)".into(), vec![*b]), ("v(e2)".into(), vec![*b])] });
         expect.push(PlotExpect { kind: PlotKind::Ac, points: 1, checks: vec![("frequency".into(), vec![CV_FREQ])] });
     }
-    Ok(Session { deck: text, expect, seed: 0, label })
+    deck::session(deck::CV, &vars, SEED, expect, label)
 }
 
 /// One junction's capacitance against its forward voltage.

@@ -1,15 +1,17 @@
-//! SPICE deck templates (decks/*.sp, built into the binary) and their filling-in. A template's
-//! placeholders are written `{{NAME}}`; every one must be given and every given one must be used.
+// =============================================================================
+// deck.rs    Deck templates and their filling-in
+// =============================================================================
 
 use crate::error::CantRun;
+use crate::ngspice::{PlotExpect, Session};
 
-/// The C(V) bench: CBE and CBC at 1 MHz, 25 C.
 pub const CV: (&str, &str) = ("decks/cv.sp", include_str!("../decks/cv.sp"));
 
 /// Every template, for the run id.
 pub const ALL: [(&str, &str); 1] = [CV];
 
-/// The template with each `{{NAME}}` replaced by its value.
+/// Each `{{NAME}}` replaced by its value. A placeholder with no value, or a value with no
+/// placeholder, is an error.
 pub fn fill(template: (&str, &str), vars: &[(&str, String)]) -> Result<String, CantRun> {
     let (file, text) = template;
     let mut out = String::with_capacity(text.len() + 4096);
@@ -36,10 +38,25 @@ pub fn fill(template: (&str, &str), vars: &[(&str, String)]) -> Result<String, C
     Ok(out)
 }
 
-/// A list of voltages for a `foreach`, in volts with 1 mV resolution: "-1.000 -0.950 ...".
+/// A session whose deck runs with the session's own seed. The seed goes into the cache key too,
+/// so it must reach ngspice through `{{SEED}}` and nowhere else.
+pub fn session(template: (&str, &str), vars: &[(&str, String)], seed: u64, expect: Vec<PlotExpect>, label: String) -> Result<Session, CantRun> {
+    if !template.1.contains(".option seed={{SEED}}") {
+        return crate::cant!("{}: the template sets no `.option seed={{{{SEED}}}}`", template.0);
+    }
+    let mut all = vars.to_vec();
+    all.push(("SEED", seed.to_string()));
+    Ok(Session { deck: fill(template, &all)?, expect, seed, label })
+}
+
+/// Volts for a `foreach`, to the millivolt: "-1.000 -0.950 ...".
 pub fn volts(list: &[f64]) -> String {
     list.iter().map(|v| format!("{:.3}", v)).collect::<Vec<_>>().join(" ")
 }
+
+// -----------------------------------------------------------------------------
+// Tests
+// -----------------------------------------------------------------------------
 
 #[cfg(test)]
 mod tests {
@@ -61,5 +78,15 @@ mod tests {
     #[test]
     fn volts_are_written_to_the_millivolt() {
         assert_eq!(volts(&[-1.0, 0.025, 0.4]), "-1.000 0.025 0.400");
+    }
+
+    #[test]
+    fn every_template_runs_with_the_session_seed() {
+        for t in ALL {
+            assert!(t.1.contains(".option seed={{SEED}}"), "{}", t.0);
+        }
+        let s = session(("t.sp", "* t\n.option seed={{SEED}}\nr1 a 0 {{R}}\n"), &[("R", "1k".into())], 42, Vec::new(), "t".into()).unwrap();
+        assert_eq!((s.seed, s.deck.as_str()), (42, "* t\n.option seed=42\nr1 a 0 1k\n"));
+        assert!(session(("t.sp", "* t\nr1 a 0 {{R}}\n"), &[("R", "1k".into())], 42, Vec::new(), "t".into()).is_err());
     }
 }

@@ -70,6 +70,17 @@ enum Command {
         #[arg(long, default_value = "build")]
         out: PathBuf,
     },
+    /// Judge the log of one `signoff run`: 0 signed off, 1 not
+    Verdict {
+        /// Configuration name (signoff/NAME.toml)
+        #[arg(long)]
+        config: String,
+        /// What `signoff run` printed
+        #[arg(long)]
+        log: PathBuf,
+        #[arg(long, default_value = "signoff/pending")]
+        pending: PathBuf,
+    },
     /// Check signoff/pending against the run's misses and written cards (CI)
     CheckPending {
         #[arg(long, default_value = "signoff/pending")]
@@ -122,11 +133,8 @@ fn fit(devices: &[String], sections: &[String], jobs: Option<usize>, common: &Co
             Err(e) => failed.push(e),
         }
     }
-    run::write_run_files(&ctx, &devices, &outcomes)?;
-    for o in &outcomes {
-        for m in &o.misses {
-            println!("{}", m.line());
-        }
+    for r in run::write_run_files(&ctx, &devices, &outcomes)? {
+        println!("{}", r.line());
     }
     if !failed.is_empty() {
         for e in &failed {
@@ -163,6 +171,7 @@ fn main() -> ExitCode {
             gauge_sgp::cant!("no report for {device} at {section} under {}; run gauge-sgp fit first", out.display())
         })(),
         Command::CheckPending { pending, out } => check_pending(pending, out),
+        Command::Verdict { config, log, pending } => verdict(config, log, pending),
     };
     match result {
         Ok(code) => code,
@@ -184,7 +193,8 @@ fn check_pending(pending_path: &Path, out: &Path) -> Result<ExitCode, CantRun> {
     let misses_path = out.join("misses.tsv");
     let misses = std::fs::read_to_string(&misses_path).map_err(|e| CantRun(format!("{}: {e}", misses_path.display())))?;
     let rows = pending::parse(&text)?;
-    let faults = pending::check(&rows, &pending::miss_keys(&misses)?, &|d, s| run::card_path(out, d, s).exists());
+    let outputs = |d: &str, s: &str| pending::Outputs { card: run::card_path(out, d, s).exists(), rejected: run::rejected_path(out, d, s, "md").exists() };
+    let faults = pending::check(&rows, &pending::miss_keys(&misses)?, &outputs);
     if faults.is_empty() {
         println!("pending: {} rows, consistent with the run's misses and cards", rows.len());
         Ok(ExitCode::SUCCESS)
@@ -193,5 +203,20 @@ fn check_pending(pending_path: &Path, out: &Path) -> Result<ExitCode, CantRun> {
             println!("pending: {f}");
         }
         Ok(ExitCode::from(1))
+    }
+}
+
+fn verdict(config: &str, log: &Path, pending_path: &Path) -> Result<ExitCode, CantRun> {
+    let read = |p: &Path| std::fs::read_to_string(p).map_err(|e| CantRun(format!("{}: {e}", p.display())));
+    let rows = pending::parse(&read(pending_path)?)?;
+    match pending::verdict(&read(log)?, config, &rows) {
+        Ok(text) => {
+            println!("verdict: {text}");
+            Ok(ExitCode::SUCCESS)
+        }
+        Err(text) => {
+            println!("verdict: {text}");
+            Ok(ExitCode::from(1))
+        }
     }
 }

@@ -7,6 +7,7 @@ use crate::error::CantRun;
 use crate::flow::s02_junction_caps::{self as s02, CvCurve};
 use crate::kit::{self, Kit};
 use crate::limits;
+use crate::pending;
 use crate::ngspice::Runner;
 use crate::playback::{self, Figure};
 use crate::report::{self, Judged};
@@ -158,6 +159,12 @@ fn candidate_path(out: &Path, device: &str, section: &str) -> PathBuf {
 /// The whole flow of this release for one (device, section).
 pub fn fit_one(ctx: &Ctx, device: &str, section: &str) -> Result<Outcome, CantRun> {
     let sec = ctx.kit.section(section)?;
+
+    // An earlier run's outputs of this pair never stand beside this run's, nor after a failed run.
+    for p in [card_path(&ctx.out, device, section), report_path(&ctx.out, device, section), rejected_path(&ctx.out, device, section, "spice"), rejected_path(&ctx.out, device, section, "md"), misses_path(&ctx.out, device, section)] {
+        remove(&p);
+    }
+
     let models = sec.lines.join("\n");
     let kit = kit_cv(&ctx.runner, &models, device, section)?;
     let mut misses = Vec::new();
@@ -170,10 +177,6 @@ pub fn fit_one(ctx: &Ctx, device: &str, section: &str) -> Result<Outcome, CantRu
     };
     misses.extend(card::range_misses(device, section, &params));
     let h = header(ctx, device, section);
-    // Stale outputs of an earlier run never stand beside this run's.
-    for p in [card_path(&ctx.out, device, section), report_path(&ctx.out, device, section), rejected_path(&ctx.out, device, section, "spice"), rejected_path(&ctx.out, device, section, "md")] {
-        remove(&p);
-    }
     let mut judged = Vec::new();
     let text = card::write(&h, &params, s02::FC);
     if misses.is_empty() {
@@ -200,7 +203,64 @@ pub fn fit_one(ctx: &Ctx, device: &str, section: &str) -> Result<Outcome, CantRu
         put(&rejected_path(&ctx.out, device, section, "md"), &md)?;
     }
     remove(&candidate_path(&ctx.out, device, section));
+    write_misses(&ctx.out, device, section, &misses)?;
     Ok(Outcome { device: device.into(), section: section.into(), params, judged, misses, card: card_out })
+}
+
+/// build/misses/DEVICE/SECTION.tsv, rewritten on each fit of the pair and removed when it has none.
+pub fn misses_path(out: &Path, device: &str, section: &str) -> PathBuf {
+    out.join("misses").join(device).join(format!("{section}.tsv"))
+}
+
+fn write_misses(out: &Path, device: &str, section: &str, misses: &[Miss]) -> Result<(), CantRun> {
+    let path = misses_path(out, device, section);
+    if misses.is_empty() {
+        remove(&path);
+        return Ok(());
+    }
+    let mut tsv = format!("{}\n", pending::MISS_HEAD);
+    for m in misses {
+        tsv.push_str(&m.tsv());
+        tsv.push('\n');
+    }
+    put(&path, &tsv)
+}
+
+/// Every pair's miss file under build/misses, in the order of the devices and the kit's sections;
+/// a file of another name or a garbled row is CantRun.
+pub fn all_misses(out: &Path) -> Result<Vec<pending::MissRow>, CantRun> {
+    let dir = out.join("misses");
+    let mut rows = Vec::new();
+    let Ok(devices) = fs::read_dir(&dir) else {
+        return Ok(rows);
+    };
+    let mut files = Vec::new();
+    for d in devices {
+        let d = d?.path();
+        let device = d.file_name().map(|n| n.to_string_lossy().into_owned()).unwrap_or_default();
+        let Some(di) = kit::DEVICES.iter().position(|k| *k == device) else {
+            return crate::cant!("{}: not a device of this release", d.display());
+        };
+        for f in fs::read_dir(&d)? {
+            let f = f?.path();
+            let section = f.file_stem().map(|n| n.to_string_lossy().into_owned()).unwrap_or_default();
+            let si = kit::DETERMINISTIC.iter().position(|k| *k == section);
+            match si {
+                Some(si) if f.extension().is_some_and(|e| e == "tsv") => files.push((di, si, f)),
+                _ => return crate::cant!("{}: not a miss file of a section of this release", f.display()),
+            }
+        }
+    }
+    files.sort();
+    for (di, si, f) in files {
+        let text = fs::read_to_string(&f)?;
+        let found = pending::miss_rows(&text, &f.display().to_string())?;
+        if found.is_empty() || found.iter().any(|r| r.device != kit::DEVICES[di] || r.section != kit::DETERMINISTIC[si]) {
+            return crate::cant!("{}: holds no miss, or a miss of another pair", f.display());
+        }
+        rows.extend(found);
+    }
+    Ok(rows)
 }
 
 /// build/cards/DEVICE/corners.toml: a [[corner]] for each written card, named after its section,
@@ -218,7 +278,7 @@ pub fn corners_toml(kit: &Kit, device: &str, sections: &[String]) -> Result<Stri
 }
 
 /// Writes corners.toml for each device and build/misses.tsv for the run.
-pub fn write_run_files(ctx: &Ctx, devices: &[&str], outcomes: &[Outcome]) -> Result<(), CantRun> {
+pub fn write_run_files(ctx: &Ctx, devices: &[&str], outcomes: &[Outcome]) -> Result<Vec<pending::MissRow>, CantRun> {
     for d in devices {
         let mut written: Vec<String> = outcomes.iter().filter(|o| o.device == *d && o.card.is_some()).map(|o| o.section.clone()).collect();
         // Cards written by earlier runs of other sections stay listed while their file stands.
@@ -230,14 +290,14 @@ pub fn write_run_files(ctx: &Ctx, devices: &[&str], outcomes: &[Outcome]) -> Res
         written.sort_by_key(|s| kit::DETERMINISTIC.iter().position(|k| k == s));
         put(&ctx.out.join("cards").join(d).join("corners.toml"), &corners_toml(&ctx.kit, d, &written)?)?;
     }
-    let mut tsv = String::from("# device\tsection\ttemp\tfigure\tvalue\tbound\tat\n");
-    for o in outcomes {
-        for m in &o.misses {
-            tsv.push_str(&m.tsv());
-            tsv.push('\n');
-        }
+    let rows = all_misses(&ctx.out)?;
+    let mut tsv = format!("{}\n", pending::MISS_HEAD);
+    for r in &rows {
+        tsv.push_str(&[r.device.as_str(), &r.section, &r.temp, &r.figure, &r.value, &r.bound, &r.at].join("\t"));
+        tsv.push('\n');
     }
-    put(&ctx.out.join("misses.tsv"), &tsv)
+    put(&ctx.out.join("misses.tsv"), &tsv)?;
+    Ok(rows)
 }
 
 /// The playback figures of a written card against the kit: from the section, or from signoff's

@@ -1,5 +1,6 @@
-//! The command line's refusals: what is not in this release, or not in the kit, is exit 2 with
-//! the reason, and nothing is written.
+// =============================================================================
+// cli.rs    Refusals, misses and the pending check, end to end
+// =============================================================================
 
 use std::process::Command;
 
@@ -87,4 +88,41 @@ fn a_card_that_misses_is_not_written_and_is_listed() {
     // The project's list does not name this miss, so the pending check fails on it.
     let (code, _) = gauge(&["check-pending", "--pending", &format!("{root}/signoff/pending")], &out);
     assert_eq!(code, 1);
+}
+
+#[test]
+fn misses_of_an_earlier_section_stay_until_that_section_runs_again() {
+    let out = scratch("stale");
+    let root = env!("CARGO_MANIFEST_DIR");
+    let dev = "sky130_fd_pr__pnp_05v5_W0p68L0p68";
+    let fit = |args: &[&str]| {
+        let o = Command::new(env!("CARGO_BIN_EXE_gauge-sgp")).args(["fit", "--device", "pnp_05v5_W0p68L0p68"]).args(args).arg("--out").arg(&out).output().unwrap();
+        (o.status.code().unwrap_or(-1), String::from_utf8_lossy(&o.stdout).to_string())
+    };
+
+    // ff missed under the test bounds
+    let (code, stdout) = fit(&["--section", "ff", "--signoff", &format!("{root}/tests/cases/tight_limits")]);
+    assert_eq!(code, 1, "{stdout}");
+    assert!(out.join(format!("misses/{dev}/ff.tsv")).exists());
+
+    // tt alone, under the project's bounds: the ff miss is still printed and listed
+    let (code, stdout) = fit(&["--signoff", &format!("{root}/signoff")]);
+    assert_eq!(code, 0, "{stdout}");
+    assert!(stdout.contains(&format!("MISS {dev} ff cbc_err_pct")), "{stdout}");
+    let tsv = std::fs::read_to_string(out.join("misses.tsv")).unwrap();
+    assert!(tsv.contains(&format!("{dev}\tff\t")), "{tsv}");
+
+    // the committed list says ff is not run and lists no ff card
+    let o = Command::new(env!("CARGO_BIN_EXE_gauge-sgp")).args(["check-pending", "--pending", &format!("{root}/signoff/pending"), "--out"]).arg(&out).output().unwrap();
+    let text = String::from_utf8_lossy(&o.stdout);
+    assert_eq!(o.status.code(), Some(1), "{text}");
+    assert!(text.contains("the run missed pnp_05v5_W0p68L0p68/ff"), "{text}");
+    assert!(text.contains("section ff is not run"), "{text}");
+
+    // ff again under the project's bounds: its miss file goes
+    let (code, stdout) = fit(&["--section", "ff", "--signoff", &format!("{root}/signoff")]);
+    assert_eq!(code, 0, "{stdout}");
+    assert!(!out.join(format!("misses/{dev}/ff.tsv")).exists());
+    assert!(!std::fs::read_to_string(out.join("misses.tsv")).unwrap().contains("\tff\t"));
+    let _ = std::fs::remove_dir_all(&out);
 }

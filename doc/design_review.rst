@@ -1,0 +1,231 @@
+=====================================
+gauge-sgp design review
+=====================================
+
+1. Cases and severity
+=====================
+
+Each case is a way in which the design, as planned or as built, could write a wrong card, sign one
+off, stop a run or hide a figure. Cases O, L and B come from the review of the architecture before
+the first issue, R from the second review of the plan, C from the review of the changes that
+followed it, and F from the review of the first slice as it landed.
+
+The severity of a case is graded as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Severity
+     - Meaning
+   * - high
+     - The case lets a wrong card be written or signed off.
+   * - medium
+     - The case stops a run, or hides a figure.
+   * - low
+     - Any other case.
+
+2. Review table
+===============
+
+Each case is listed below with its fix, or the reason there is none, and the test or run that
+covers it. A case whose part is not built yet names the issue or the ``signoff/pending`` row that
+will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 7 28 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - O1
+     - The Early bench written as "VBC 0..-4 V" forward-biases the collector junction with PNP
+       signs. The sweep is then deep saturation, IC = IE - IB goes negative and step 5 returns a
+       meaningless VAF.
+     - high
+     - Every bench voltage is a terminal difference with PNP signs. Early bench with VB 0..+4 V
+       (VCB 0..-4 V, reverse), VE = VB + VEB and VC = 0. Not built yet.
+     - Issue 4 (``gauge-sgp:todo:step/5``): a test that the Early deck's IC is positive and rises
+       with reverse VCB at every VEB.
+   * - O2
+     - Step 5 read as "the slope gives VAF". The Gummel-Poon slope of IC/IC0 is
+       -1/(VAF (1 - VEB/VAR)), so with the small device's VAR near 1.35 V the card's Early slope
+       is 1.8 to 2.5 times the kit's (4.5 to 5.2% IC error at IB = 3 uA, VEC = 5 V).
+     - high
+     - VAF = -1/(slope (1 - VEB/VAR)) with step 3's VAR. Not built yet.
+     - Issue 4 (``gauge-sgp:todo:step/5``): step 5 recovers VAF within 1% from ngspice curves of
+       known plain cards with VAR = 4.3 V and 1.35 V.
+   * - O3
+     - The large device's model has NKF = 0.426. A card with the default 0.5 misses beta(IC) by 4
+       to 19% over the Gummel window, and no resistance can help.
+     - medium
+     - Step 6 extracts IKF and NKF (NKF by maximum correlation) before any resistance, and the card
+       writes NKF with its provenance. Not built yet.
+     - Issue 4 (``gauge-sgp:todo:step/6``): step 6 recovers NKF 0.426 and IKF from a known plain
+       card, the NKF search on unequal inputs in both orders, ``beta_err`` over the whole window.
+   * - O4
+     - The small device's NF(T) can't be carried by NF = 1, TLEV = 0. As first planned the small
+       card would be withheld everywhere, its configuration would have no corner, and every fault
+       aimed at it could not run.
+     - medium
+     - The first fix (a verified temperature range) was replaced by case R1.
+     - See R1.
+   * - O5
+     - On the saturation Gummel IC = IE - IB is a small difference of large currents, so a 1.3%
+       transport error shows as a 5 to 8% IC error and withholds a good card.
+     - medium
+     - On the saturation curve IB and IE are judged at every point, IC only where
+       abs(IC) >= abs(IB), and the report states the definition. Not built yet.
+     - Issue 4 (``gauge-sgp:todo:step/7``): a playback test on a saturation curve with a point on
+       each side of abs(IC) = abs(IB).
+   * - L1
+     - A pending row ``DEVICE:cards:...`` stands under a configuration's name, and signoff requires
+       such a row to name one of its checks, so one listed miss ends the run in SIGNOFF ERROR.
+     - medium
+     - The project's rows stand under the name ``gauge-sgp``.
+     - CI run: ``signoff/pending`` holds ``gauge-sgp:`` rows and both configurations end in SIGNOFF
+       PASS.
+   * - L2
+     - Faults as first planned can't be caught. The fit in ``build`` exits 1 under a fault, the
+       clean run exits 1 on any unrelated miss, and the XTI line is printed without the fault when
+       the small card misses ``vbe_err_mv``.
+     - medium
+     - ``build = "cargo build --release --locked"`` and ``command = "tests/faults/caught.sh DEVICE
+       FIGURE"``, which exits 1 with the MISS line only when that figure missed by value and 2 when
+       the fit could not run. Not built yet.
+     - Issues 3 and 4 (``gauge-sgp:todo:fault/*``): signoff's faults check on each code fault as it
+       lands.
+   * - L5
+     - ``tt_mm`` and ``mc`` include tt's parameter files, so a corners file would map them to
+       (tt, typ, typ) and judge mismatch and Monte Carlo cards against the deterministic kit.
+     - high
+     - Only sections with MC_MM_SWITCH and MC_PR_SWITCH at 0 are accepted. Any other is exit 2
+       with the reason until release 2.
+     - ``tests/cli.rs`` ``mismatch_and_monte_carlo_sections_are_refused_with_the_reason``.
+   * - B3
+     - Step 11 with the card's VAR at a labelled 150 C run at 152.8 C. At 1 nA the -1 of
+       exp(VEB/VT) - 1 steepens the slope 1%, which reads -0.68 K.
+     - medium
+     - Step 11 keeps the -1 term and iterates on T, on 10 nA..1 uA, with step 3's VAR. Not built
+       yet.
+     - ``gauge-sgp:todo:usecase/3``: the recover bench at -40 and 150 C, offsets +2.8 and -3.0 C.
+   * - B4
+     - A first landing that had to hold every use-case-1 row on both devices was about ten times
+       the size of one issue.
+     - low
+     - Vertical slices. The lock takes rows with their slice.
+     - CI run: ``signoff run`` on both configurations with the rows locked so far.
+   * - R1
+     - Small device at tt. Use case 1 holds at 25 C and VBE at 10 uA is 2 mV off at 125 and 150 C.
+       A verified temperature range would still write the card, leave the hot corners out of
+       signoff and pass.
+     - high
+     - A card is written only when every figure holds at all nine temperatures, and a card that
+       misses stands as one ``gauge-sgp:cards:DEVICE/SECTION/present`` row. Misses are keyed by
+       (device, section) and a temperature key is refused (F2). The temperature rule itself lands
+       with use case 2.
+     - ``pending::tests::a_temperature_key_is_refused``. ``gauge-sgp:todo:usecase/2``: the use case
+       2 run at tt on both devices, and a test of the rule with a miss at -40 C, at 150 C and at 25
+       C only.
+   * - R2
+     - Including the card does not swap the model. A bench that loads the kit by its header and
+       then the card runs the kit twice, and its error is 0 for any card.
+     - high
+     - The card's subcircuit is ``DEVICE_sgp`` and the playback runs the kit's name and the card's
+       name in separate sessions. The Delta-VBE cell takes the subcircuit name as a parameter with
+       use case 4.
+     - ``tests/card_swap.rs``. ``tests/step2_ngspice.rs``
+       ``a_card_with_twice_the_capacitance_plays_back_at_100_percent``. The bench fault of C3.
+       ``gauge-sgp:todo:usecase/4`` for the Delta-VBE fault.
+   * - R3
+     - After step 3's VAR correction both devices read an ideality near 1 at 25 C, so choosing the
+       thermometer by it rests on fit residue and can pick the small device, about 5 C low at
+       150 C.
+     - high
+     - The large device is the thermometer in every section (C2 replaces the choice by error). Not
+       built yet.
+     - ``gauge-sgp:todo:usecase/3``: the recover bench on both devices, each device's error
+       reported.
+   * - C1
+     - Section hh, recovery 0.62 C on the large device. Without use case 3 in the rule for writing
+       a card, the hh card is written and the locked recover row fails where it should be listed.
+     - medium
+     - The rule for writing a card includes the thermometer device's recovery at -40 and 150 C.
+       Not built yet.
+     - ``gauge-sgp:todo:usecase/3``: a test of the rule with a recovery miss only.
+   * - C2
+     - The thermometer chosen per run by the smaller error, while the locked row names one device
+       whose card may be withheld.
+     - medium
+     - The large device is the thermometer in every section. The report gives the small device's
+       estimate beside it. Not built yet.
+     - ``gauge-sgp:todo:usecase/3``: the recover row on the large device and the report's line for
+       the small device.
+   * - C3
+     - A fault run through the fit's own kit path can't see a bug only in the ``--header`` path that
+       runs the kit in both arms. Such a bench passes at every corner while the fault reads as
+       caught.
+     - high
+     - Bench faults with no patch. The fault ``card_cje_damaged`` of the large device's
+       configuration sets CJE of every written large card to 1e-13 F with ``sed``, and
+       ``fails = "spec:cbe_err"``. The Delta-VBE bench fault follows with use case 4.
+     - CI run: signoff's faults check on ``signoff/pnp_05v5_W3p40L3p40.toml``.
+   * - C4
+     - Every code fault aimed at the large tt card. If that card is withheld for a miss at one
+       temperature, ``caught.sh`` fails on the clean copy and CI fails on a miss that should only
+       be listed.
+     - medium
+     - ``caught.sh DEVICE FIGURE`` fits DEVICE at the first section, in the kit's order, whose card
+       the clean run wrote. None written is exit 2 and CI says so. Not built yet.
+     - Issue 3 (``gauge-sgp:todo:fault/is_off_by_1000``): a ``caught.sh`` test with tt withheld and
+       sf written.
+   * - C5
+     - ``doc/samples`` promises a small tt card that the all-temperatures rule may reject, which
+       would commit a card the product refused.
+     - high
+     - Samples hold written cards only. A device with none gets its report, marked not written,
+       with its misses. Not built yet.
+     - Issue 5 (``gauge-sgp:todo:doc/samples``).
+   * - F1
+     - The ``signoff`` target took any exit 0 of ``signoff run`` as signed off. A row under a
+       configuration's name, such as ``pnp_05v5_W0p68L0p68:faults`` for a fault that is not
+       caught, turns the failed check into SIGNOFF OPEN, which exits 0, and CI passed.
+     - high
+     - The target fails unless the last line of each run is ``SIGNOFF PASS``, or ``SIGNOFF OPEN``
+       while every row under that configuration's name starts its reason with ``tool:``
+       (``gauge-sgp verdict``). ``gauge-sgp check-pending`` refuses any row under another name
+       than ``gauge-sgp`` whose reason does not start with ``tool:``, so the row
+       ``pnp_05v5_W0p68L0p68:lock   limits being reworked`` fails CI.
+     - ``tests/verdict.rs`` (the Makefile's target with a stub ``signoff`` first on PATH).
+       ``pending::tests::rows_under_a_configuration_name_need_a_tool_reason``,
+       ``open_is_signed_off_only_on_tool_rows``, ``fail_error_partial_or_no_verdict_is_not_signed_off``.
+   * - F2
+     - Misses were keyed by (device, section, temperature), so a ``.../TEMP/present`` row could
+       list a hot-corner miss while the card of that section stood written and signed off.
+     - high
+     - A miss is keyed by (device, section) only. ``check-pending`` fails on a listed card that
+       exists, on a written card with a miss and on any temperature key.
+     - ``pending::tests::a_listed_card_that_exists_fails``,
+       ``a_written_card_with_a_miss_fails``, ``a_temperature_key_is_refused``,
+       ``miss_keys_are_device_and_section_at_any_temperature``.
+   * - F3
+     - ``build/misses.tsv`` was rewritten by every fit. A fit of tt alone dropped an earlier miss
+       at ff, so a rejected ff card and a ``gauge-sgp:todo:section/ff`` row passed the check.
+     - medium
+     - Each fit of a (device, section) writes ``build/misses/DEVICE/SECTION.tsv`` and removes it
+       when the pair has no miss. ``build/misses.tsv`` and the printed MISS lines are assembled
+       from all of them. A ``gauge-sgp:todo:section/S`` row is refused when any device has a card
+       or a rejected card at S.
+     - ``tests/cli.rs`` ``misses_of_an_earlier_section_stay_until_that_section_runs_again``.
+       ``pending::tests::a_section_todo_row_with_a_card_or_rejected_card_fails``.
+   * - F4
+     - The seed in the cache key was never given to ngspice, which then draws from a random seed.
+       A session with a random parameter would be cached under a seed it did not run with.
+     - medium
+     - Every deck template sets ``.option seed={{SEED}}``, and ``deck::session`` fills it from the
+       session's seed, which is the one in the cache key. A template without it is refused.
+     - ``tests/seed.rs`` ``the_deck_seed_fixes_the_random_draw`` (an ``agauss`` deck, one seed
+       twice uncached and a second seed). ``deck::tests::every_template_runs_with_the_session_seed``.
