@@ -1,35 +1,38 @@
-//! Benches: their bias grids, the sessions that run them, and the curves read from their plots.
-//! Fit points and unseen (playback) points are disjoint by construction: the fit grids sit on
-//! multiples of their step, the unseen grids half a step off.
+// =============================================================================
+// bench.rs    Bias grids, bench sessions and their curves
+// =============================================================================
 
 use crate::deck;
 use crate::error::CantRun;
 use crate::ngspice::{Plot, PlotExpect, PlotKind, Session, RAW_NAME};
 
-/// AC frequency of the C(V) bench, Hz.
 pub const CV_FREQ: f64 = 1e6;
-/// The C(V) bench's temperature, C.
 pub const CV_TEMP: f64 = 25.0;
 
-/// ngspice's seed in every session of the deterministic sections.
+/// ngspice's seed in the deterministic sections
 pub const SEED: u64 = 1;
 
-/// Integer millivolts from `lo` to `hi` in `step`, as volts.
+// -----------------------------------------------------------------------------
+// Grids
+// -----------------------------------------------------------------------------
+
+// The fit grids sit on multiples of their step and the unseen grids half a step off, so the two
+// are disjoint by construction. Grids are built in integer millivolts to keep that exact.
 fn grid_mv(lo: i32, hi: i32, step: usize) -> Vec<f64> {
     (lo..=hi).step_by(step).map(|mv| mv as f64 / 1000.0).collect()
 }
 
-/// C(V) fit points: -1.000..+0.400 V in 50 mV steps (VEB for CBE, VCB for CBC).
+/// -1.000..+0.400 V in 50 mV steps
 pub fn cv_fit_grid() -> Vec<f64> {
     grid_mv(-1000, 400, 50)
 }
 
-/// C(V) unseen points: the 25 mV offsets, -0.975..+0.375 V.
+/// the 25 mV offsets, -0.975..+0.375 V
 pub fn cv_unseen_grid() -> Vec<f64> {
     grid_mv(-975, 375, 50)
 }
 
-/// Both grids, merged in ascending order: what the kit's session runs.
+/// both grids, for the kit's session
 pub fn cv_all_grid() -> Vec<f64> {
     let mut all = cv_fit_grid();
     all.extend(cv_unseen_grid());
@@ -37,13 +40,16 @@ pub fn cv_all_grid() -> Vec<f64> {
     all
 }
 
-/// Whether a voltage is one of the grid's points (to the microvolt).
+/// to the microvolt
 pub fn on_grid(v: f64, grid: &[f64]) -> bool {
     grid.iter().any(|g| (g - v).abs() < 1e-6)
 }
 
-/// The C(V) session of one device: `models` loads the device (the kit section's lines, signoff's
-/// header or the card), `subckt` is the name instantiated, `v` the voltages run on both sweeps.
+// -----------------------------------------------------------------------------
+// C(V) bench
+// -----------------------------------------------------------------------------
+
+/// `models` loads the kit's section, signoff's header or the card, and `subckt` is instantiated.
 pub fn cv_session(models: &str, subckt: &str, v: &[f64], label: String) -> Result<Session, CantRun> {
     let vb: Vec<f64> = v.iter().map(|x| if *x == 0.0 { 0.0 } else { -x }).collect();
     let vars = [
@@ -65,14 +71,12 @@ pub fn cv_session(models: &str, subckt: &str, v: &[f64], label: String) -> Resul
     deck::session(deck::CV, &vars, SEED, expect, label)
 }
 
-/// One junction's capacitance against its forward voltage.
 #[derive(Debug, Clone, PartialEq)]
 pub struct CvSweep {
     pub v: Vec<f64>,
     pub c: Vec<f64>,
 }
 
-/// CBE(VEB) at VCB = 0 and CBC(VCB) at VEB = 0.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Cv {
     pub cbe: CvSweep,
@@ -86,8 +90,7 @@ fn imag(plot: &Plot, name: &str) -> Result<f64, CantRun> {
     }
 }
 
-/// The curves of a C(V) session run on `v` (the plots already validated against the session's
-/// expectations). A capacitance that is not positive is an error, never a data point.
+/// A capacitance that is not positive is an error, never a data point.
 pub fn cv_read(plots: &[Plot], v: &[f64]) -> Result<Cv, CantRun> {
     if plots.len() != 4 * v.len() {
         return crate::cant!("the C(V) session gave {} plots for {} bias points (4 each expected)", plots.len(), v.len());
@@ -108,11 +111,14 @@ pub fn cv_read(plots: &[Plot], v: &[f64]) -> Result<Cv, CantRun> {
     Ok(Cv { cbe: CvSweep { v: v.to_vec(), c: cbe }, cbc: CvSweep { v: v.to_vec(), c: cbc } })
 }
 
-/// The points of a sweep that lie on `grid`.
 pub fn select(s: &CvSweep, grid: &[f64]) -> CvSweep {
     let keep: Vec<usize> = (0..s.v.len()).filter(|&i| on_grid(s.v[i], grid)).collect();
     CvSweep { v: keep.iter().map(|&i| s.v[i]).collect(), c: keep.iter().map(|&i| s.c[i]).collect() }
 }
+
+// -----------------------------------------------------------------------------
+// Tests
+// -----------------------------------------------------------------------------
 
 #[cfg(test)]
 mod tests {

@@ -1,4 +1,6 @@
-//! gauge-sgp: the command line.
+// =============================================================================
+// main.rs    Command line of gauge-sgp
+// =============================================================================
 
 use clap::{Parser, Subcommand};
 use gauge_sgp::error::CantRun;
@@ -9,6 +11,10 @@ use gauge_sgp::{pending, playback};
 use rayon::prelude::*;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
+
+// -----------------------------------------------------------------------------
+// Arguments
+// -----------------------------------------------------------------------------
 
 #[derive(Parser)]
 #[command(name = "gauge-sgp", version, about = "SGP cards of the sky130 substrate PNP from ngspice runs of the kit's model, by the reference extraction flow")]
@@ -90,7 +96,11 @@ enum Command {
     },
 }
 
-/// The kit, ngspice and the run id. Every section asked for is checked before anything is written.
+// -----------------------------------------------------------------------------
+// Commands
+// -----------------------------------------------------------------------------
+
+// Every section asked for is checked before anything is written.
 fn context(common: &Common, sections: &[String]) -> Result<Ctx, CantRun> {
     let path = match &common.kit {
         Some(p) => p.clone(),
@@ -110,6 +120,8 @@ fn fit(devices: &[String], sections: &[String], jobs: Option<usize>, common: &Co
     let sections: Vec<String> = if sections.is_empty() { vec!["tt".to_string()] } else { sections.to_vec() };
     let ctx = context(common, &sections)?;
     eprintln!("run {} (gauge-sgp {} commit {})", ctx.run_id, run::VERSION, run::COMMIT);
+
+    // one session a (device, section)
     let pairs: Vec<(&str, &str)> = devices.iter().flat_map(|d| sections.iter().map(move |s| (*d, s.as_str()))).collect();
     let pool = rayon::ThreadPoolBuilder::new().num_threads(jobs.unwrap_or_else(num_cpus)).build().map_err(|e| CantRun(e.to_string()))?;
     let results: Vec<Result<Outcome, CantRun>> = pool.install(|| {
@@ -125,6 +137,8 @@ fn fit(devices: &[String], sections: &[String], jobs: Option<usize>, common: &Co
             })
             .collect()
     });
+
+    // misses of every pair, this run's and earlier ones
     let mut outcomes = Vec::new();
     let mut failed = Vec::new();
     for r in results {
@@ -136,6 +150,7 @@ fn fit(devices: &[String], sections: &[String], jobs: Option<usize>, common: &Co
     for r in run::write_run_files(&ctx, &devices, &outcomes)? {
         println!("{}", r.line());
     }
+
     if !failed.is_empty() {
         for e in &failed {
             eprintln!("error: {e}");

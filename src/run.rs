@@ -1,5 +1,6 @@
-//! `gauge-sgp fit` and the bench commands: sessions of (device, section), the flow's steps, the
-//! candidate card, its playback, and what is written where.
+// =============================================================================
+// run.rs    One (device, section) fit and the bench commands
+// =============================================================================
 
 use crate::bench::{self, Cv};
 use crate::card::{self, Header, Miss, Param};
@@ -15,22 +16,20 @@ use sha2::{Digest, Sha256};
 use std::fs;
 use std::path::{Path, PathBuf};
 
-/// The git commit the binary was built from (build.rs).
+// commit of the sources (build.rs)
 pub const COMMIT: &str = env!("GAUGE_SGP_COMMIT");
 pub const VERSION: &str = env!("CARGO_PKG_VERSION");
 
 pub struct Ctx {
     pub kit: Kit,
     pub runner: Runner,
-    /// build/
     pub out: PathBuf,
-    /// signoff/ (the spec rows' bounds)
+    /// spec rows' bounds
     pub signoff: PathBuf,
     pub run_id: String,
 }
 
-/// SHA-256 of the inputs: the kit's .lib file and every file its sections include, the deck
-/// templates and the gauge-sgp commit.
+/// SHA-256 of the kit's files, the deck templates and the commit.
 pub fn run_id(kit: &Kit) -> Result<String, CantRun> {
     let mut h = Sha256::new();
     h.update(fs::read(&kit.path)?);
@@ -49,7 +48,6 @@ pub fn run_id(kit: &Kit) -> Result<String, CantRun> {
     Ok(h.finalize().iter().map(|b| format!("{b:02x}")).collect())
 }
 
-/// What one (device, section) came to.
 #[derive(Debug, Clone)]
 pub struct Outcome {
     pub device: String,
@@ -57,7 +55,7 @@ pub struct Outcome {
     pub params: Vec<Param>,
     pub judged: Vec<Judged>,
     pub misses: Vec<Miss>,
-    /// The card's path when it was written to build/cards.
+    /// written card
     pub card: Option<PathBuf>,
 }
 
@@ -65,7 +63,10 @@ fn label(device: &str, section: &str, what: &str) -> String {
     format!("{} {} {}", kit::short_name(device), section, what)
 }
 
-/// The kit's C(V) of a device on the whole grid, with the models given as deck lines.
+// -----------------------------------------------------------------------------
+// Sessions
+// -----------------------------------------------------------------------------
+
 pub fn kit_cv(runner: &Runner, models: &str, device: &str, section: &str) -> Result<Cv, CantRun> {
     let v = bench::cv_all_grid();
     let plots = runner.run(&bench::cv_session(models, device, &v, label(device, section, "cv kit"))?)?;
@@ -73,7 +74,6 @@ pub fn kit_cv(runner: &Runner, models: &str, device: &str, section: &str) -> Res
     bench::cv_read(&plots, &v)
 }
 
-/// A card's C(V) on the unseen grid.
 pub fn card_cv(runner: &Runner, card_path: &Path, device: &str, section: &str) -> Result<Cv, CantRun> {
     let v = bench::cv_unseen_grid();
     let path = fs::canonicalize(card_path).map_err(|e| CantRun(format!("{}: {e}", card_path.display())))?;
@@ -113,8 +113,11 @@ pub fn header(ctx: &Ctx, device: &str, section: &str) -> Header {
     }
 }
 
-/// Judges playback figures against the device's spec rows: a figure above its row's max, or not a
-/// number, is a miss; a figure with no row is an error.
+// -----------------------------------------------------------------------------
+// Judging
+// -----------------------------------------------------------------------------
+
+/// A figure with no spec row is an error, never judged against a made-up bound.
 pub fn judge(rows: &[limits::SpecRow], device: &str, section: &str, figures: Vec<Figure>) -> Result<(Vec<Judged>, Vec<Miss>), CantRun> {
     let mut judged = Vec::new();
     let mut misses = Vec::new();
@@ -142,7 +145,10 @@ fn remove(path: &Path) {
     let _ = fs::remove_file(path);
 }
 
-/// Paths of a (device, section)'s outputs under build/.
+// -----------------------------------------------------------------------------
+// Outputs under build/
+// -----------------------------------------------------------------------------
+
 pub fn card_path(out: &Path, device: &str, section: &str) -> PathBuf {
     out.join("cards").join(device).join(format!("{section}.spice"))
 }
@@ -156,7 +162,10 @@ fn candidate_path(out: &Path, device: &str, section: &str) -> PathBuf {
     out.join("candidates").join(device).join(format!("{section}.spice"))
 }
 
-/// The whole flow of this release for one (device, section).
+// -----------------------------------------------------------------------------
+// Fit of one (device, section)
+// -----------------------------------------------------------------------------
+
 pub fn fit_one(ctx: &Ctx, device: &str, section: &str) -> Result<Outcome, CantRun> {
     let sec = ctx.kit.section(section)?;
 
@@ -207,7 +216,10 @@ pub fn fit_one(ctx: &Ctx, device: &str, section: &str) -> Result<Outcome, CantRu
     Ok(Outcome { device: device.into(), section: section.into(), params, judged, misses, card: card_out })
 }
 
-/// build/misses/DEVICE/SECTION.tsv, rewritten on each fit of the pair and removed when it has none.
+// -----------------------------------------------------------------------------
+// Misses of each pair
+// -----------------------------------------------------------------------------
+
 pub fn misses_path(out: &Path, device: &str, section: &str) -> PathBuf {
     out.join("misses").join(device).join(format!("{section}.tsv"))
 }
@@ -226,8 +238,7 @@ fn write_misses(out: &Path, device: &str, section: &str, misses: &[Miss]) -> Res
     put(&path, &tsv)
 }
 
-/// Every pair's miss file under build/misses, in the order of the devices and the kit's sections;
-/// a file of another name or a garbled row is CantRun.
+/// In the order of the devices and the kit's sections.
 pub fn all_misses(out: &Path) -> Result<Vec<pending::MissRow>, CantRun> {
     let dir = out.join("misses");
     let mut rows = Vec::new();
@@ -263,8 +274,11 @@ pub fn all_misses(out: &Path) -> Result<Vec<pending::MissRow>, CantRun> {
     Ok(rows)
 }
 
-/// build/cards/DEVICE/corners.toml: a [[corner]] for each written card, named after its section,
-/// with the process, res and cap that the section's own parameter includes give.
+// -----------------------------------------------------------------------------
+// Corners and the run's list of misses
+// -----------------------------------------------------------------------------
+
+/// Process, res and cap come from the section's own parameter includes.
 pub fn corners_toml(kit: &Kit, device: &str, sections: &[String]) -> Result<String, CantRun> {
     let mut s = format!("# Generated by `gauge-sgp fit` (src/run.rs): the sections of {device} whose card was written, at 25 C.\n");
     for name in sections {
@@ -277,7 +291,6 @@ pub fn corners_toml(kit: &Kit, device: &str, sections: &[String]) -> Result<Stri
     Ok(s)
 }
 
-/// Writes corners.toml for each device and build/misses.tsv for the run.
 pub fn write_run_files(ctx: &Ctx, devices: &[&str], outcomes: &[Outcome]) -> Result<Vec<pending::MissRow>, CantRun> {
     for d in devices {
         let mut written: Vec<String> = outcomes.iter().filter(|o| o.device == *d && o.card.is_some()).map(|o| o.section.clone()).collect();
@@ -300,8 +313,11 @@ pub fn write_run_files(ctx: &Ctx, devices: &[&str], outcomes: &[Outcome]) -> Res
     Ok(rows)
 }
 
-/// The playback figures of a written card against the kit: from the section, or from signoff's
-/// corner header (which must be a 25 C header).
+// -----------------------------------------------------------------------------
+// Playback of a written card
+// -----------------------------------------------------------------------------
+
+/// The kit from the section, or from signoff's corner header at 25 C.
 pub fn playback_figures(ctx: &Ctx, device: &str, section: &str, header_file: Option<&Path>) -> Result<Vec<Figure>, CantRun> {
     let sec = ctx.kit.section(section)?;
     let card = card_path(&ctx.out, device, section);
@@ -325,6 +341,10 @@ pub fn playback_figures(ctx: &Ctx, device: &str, section: &str, header_file: Opt
     let card = card_cv(&ctx.runner, &card, device, section)?;
     playback::cv_figures(&kit, &card)
 }
+
+// -----------------------------------------------------------------------------
+// Tests
+// -----------------------------------------------------------------------------
 
 #[cfg(test)]
 mod tests {
