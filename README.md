@@ -1,71 +1,174 @@
 # gauge-sgp
 
-Plain SPICE Gummel-Poon (SGP) cards for the sky130 substrate PNP, `sky130_fd_pr__pnp_05v5`, in
-both geometries (`_W0p68L0p68`, `_W3p40L3p40`), at the process sections of the kit's
-`libs.tech/combined/sky130.lib.spice`, for the designers who sign off bandgaps and thermal sensors on
-them. gauge-sgp drives ngspice on the kit's own device model, extracts the card by the direct
-methods of *Extraction flow of a natural vertical substrate PNP with the SGP model*, step by step,
-and plays each card back against the kit on bias points the fit never saw. Every number comes from
-its own ngspice runs; nothing is copied from the kit's cards.
+## 1. Description
 
-## Set up and run, on a fresh machine
+gauge-sgp makes plain SPICE Gummel-Poon (SGP) cards for the sky130 substrate PNP
+`sky130_fd_pr__pnp_05v5` at the process sections of the kit's `libs.tech/combined/sky130.lib.spice`.
+The cards are meant for the designers who sign off bandgaps and thermal sensors on these devices.
+gauge-sgp runs the kit's device model in ngspice, extracts the card by the direct methods of
+*Extraction flow of a natural vertical substrate PNP with the SGP model*, step by step, and plays
+the card back against the kit on bias points that the fit never saw. Every number comes from its
+own ngspice runs, and nothing is copied from the kit's cards.
 
-```
-make cards    # builds gauge-sgp and makes the cards with the machine's kit ($PDK_ROOT/sky130A)
-make test     # builds, runs the tests, makes the cards, checks signoff/pending, runs the sign-off
-```
+Both geometries of the device are covered. They are listed in the table below.
 
-`make cards` runs `gauge-sgp fit`: cards in `build/cards/DEVICE/SECTION.spice`, a report beside
-each in `build/reports/DEVICE/SECTION.md`, the misses in `build/misses.tsv` and as `MISS` lines.
-Its exit status is 0 when every requested card was written, 1 when some missed (they are listed
-and not written), 2 when it could not run. `.ci/run` calls `make test`.
+| Device                              | Size  | Pins  | Sign-off configuration             |
+|-------------------------------------|-------|-------|------------------------------------|
+| `sky130_fd_pr__pnp_05v5_W0p68L0p68` | small | c b e | `signoff/pnp_05v5_W0p68L0p68.toml` |
+| `sky130_fd_pr__pnp_05v5_W3p40L3p40` | large | c b e | `signoff/pnp_05v5_W3p40L3p40.toml` |
 
-Tools it needs: Rust (cargo), ngspice 45, the sky130A kit under `$PDK_ROOT`, and `signoff`, the
-project's sign-off command. `make test` runs `signoff run` on each device's configuration
-(`signoff/pnp_05v5_*.toml`); only **SIGNOFF PASS**, the last line of `signoff run`, is signed off.
+The substrate is the collector, and it is tied to c inside the kit's subcircuit.
 
-## What it writes, and what it does not
+## 2. Operation
 
-A card is a `.model` (level=1, nf=1, tlev=0, tlevc=0, tnom=25) and a subcircuit
-`DEVICE_sgp c b e` that ties the substrate to c, as the kit's subcircuit does. A netlist uses the
-card by naming `DEVICE_sgp` in its instances; including the file alone leaves instances of the kit's
-name on the kit's model.
+Two commands set up and run the project on a fresh machine. They are given in the table below.
 
-No Liberty, SPEF or SDF is written, so OpenSTA and Yosys have nothing to read here: the cards are
+| Command      | Action                                                                                        |
+|--------------|-----------------------------------------------------------------------------------------------|
+| `make cards` | builds gauge-sgp and makes the cards, with the machine's kit (`$PDK_ROOT/sky130A`) as default |
+| `make test`  | builds, passes the tests, makes the cards, checks `signoff/pending` and runs the sign-off     |
+
+`.ci/run` installs what it uses and calls `make test`. The project needs the tools in the table
+below.
+
+| Tool                      | Use                                |
+|---------------------------|------------------------------------|
+| Rust (cargo)              | builds gauge-sgp from `Cargo.lock` |
+| ngspice 45                | all simulations                    |
+| sky130A under `$PDK_ROOT` | the reference device models        |
+| `signoff`                 | the project's sign-off command     |
+
+`make cards` runs `gauge-sgp fit`. The commands of gauge-sgp are listed in the table below.
+
+| Command                                                                                | Action                                                                       |
+|----------------------------------------------------------------------------------------|------------------------------------------------------------------------------|
+| `gauge-sgp fit [--device D]... [--section S]... [--kit PATH] [--out build] [--jobs N]` | extracts, plays back and writes the cards (default both devices, section tt) |
+| `gauge-sgp playback --device D --section S [--header FILE]`                            | plays a written card back against the kit, printing `name = value` lines     |
+| `gauge-sgp report --device D --section S`                                              | prints the report of a written or rejected card                              |
+| `gauge-sgp check-pending`                                                              | holds `signoff/pending` against the run's misses and cards                   |
+
+The exit status of `gauge-sgp fit` is given in the table below. `make cards` accepts 0 and 1,
+because a run that missed still leaves the written cards and the list of misses.
+
+| Exit status | Meaning                                                                                                |
+|-------------|--------------------------------------------------------------------------------------------------------|
+| 0           | every requested card was written                                                                       |
+| 1           | some cards missed, and they are listed and not written (a parameter out of its range is a miss)        |
+| 2           | the fit could not run (a missing kit, section, device or ngspice, a simulator error, an unparsed line) |
+
+Sections with a Monte Carlo switch at 1 (the `_mm` sections and `mc`) are refused with exit 2, as is
+an unknown device or section, and nothing is written. The (device, section) pairs run in parallel,
+at most `--jobs` at once (the cores by default), each in ngspice sessions of one thread. A clean
+session is kept in `build/cache`, keyed by the SHA-256 of the deck text, the included files, the
+seed, the ngspice version line and the session's `.spiceinit`. Every deck template sets ngspice's
+seed (`.option seed=N`) from the session's seed.
+
+## 3. Outputs
+
+`gauge-sgp fit` writes the files in the table below, under `build/`.
+
+| File                                   | Contents                                                                                                              |
+|----------------------------------------|-----------------------------------------------------------------------------------------------------------------------|
+| `cards/DEVICE/SECTION.spice`           | the card                                                                                                              |
+| `reports/DEVICE/SECTION.md`            | the card's report (each parameter's step, curve, data range, points and fit figure, the playback figures, the run id) |
+| `cards/DEVICE/corners.toml`            | one signoff corner for each written card                                                                              |
+| `rejected/DEVICE/SECTION.spice`, `.md` | a card that missed, and its report, for inspection                                                                    |
+| `misses/DEVICE/SECTION.tsv`            | the misses of one (device, section)                                                                                   |
+| `misses.tsv`                           | all misses, assembled from the files above                                                                            |
+
+A card holds a `.model` (level=1, nf=1, tlev=0, tlevc=0, tnom=25) and a subcircuit
+`DEVICE_sgp c b e` that ties the substrate to c, as the kit's subcircuit does. Its header names the
+kit and its SHA-256, the ngspice version, the gauge-sgp commit, the run id and the bias ranges
+played back. A netlist uses the card by naming `DEVICE_sgp` in its instances. Including the file
+alone leaves instances of the kit's name on the kit's model.
+
+Each fit of a (device, section) writes its own miss file, which is removed or rewritten when that
+pair runs again. `build/misses.tsv` and the printed lines of the form
+`MISS DEVICE SECTION FIGURE VALUE (bound B) at WHERE` are assembled from all of them. A miss is
+keyed by (device, section). A card that misses anywhere is not written, and it stands on
+`signoff/pending` as one `gauge-sgp:cards:DEVICE/SECTION/present` row.
+
+No Liberty, SPEF or SDF is written, so OpenSTA and Yosys have nothing to read here. The cards are
 played back in ngspice against the kit's transistor-level device instead, by gauge-sgp itself and
-again by `signoff` at its own corner headers.
+again by `signoff` at its corner headers.
 
-## What is built, and what is not yet
+## 4. Sign-off
 
-Built: flow step 2, "Junction capacitances" (CJE, VJE, MJE, CJC, VJC, MJC from the C(V) bench),
-for both devices at section tt, played back on the unseen C(V) points (`cbe_err_pct`,
-`cbc_err_pct`, bound 5% each). See docs/method.md for the flow as built and docs/review.md for the
-design review's findings and what covers each.
+`signoff` is the project's sign-off command. Only **SIGNOFF PASS**, the last line of `signoff run`,
+is signed off. Each device's configuration includes its locked limits file, which holds the spec
+rows and their bounds, and the corners file of section 3. Its bench is `gauge-sgp playback` with
+`--header $SIGNOFF_HEADER`, which takes the kit from signoff's corner header instead of the section
+and refuses a header unless it holds a single `.temp` line, at 25 C.
 
-Not built yet: every other section, flow steps 3 to 14, the IC, IB and beta(IC) replay, use cases 2
-to 4, the four faults, and release 2. Each is a row of `signoff/pending`, the one list of what is
-unmet or not built; CI prints it. The cards of this release carry only junction capacitances:
-their DC parameters are ngspice's defaults and do not model the device's currents.
+The `signoff` target of the Makefile runs `signoff run` on each configuration whose corners file
+lists a corner, and judges the last line of each run as the table below gives.
 
-## Figures
+| Last line of `signoff run` | Target                                                                                                |
+|----------------------------|-------------------------------------------------------------------------------------------------------|
+| `SIGNOFF PASS`             | passes                                                                                                |
+| `SIGNOFF OPEN`             | passes only while every row of `signoff/pending` under that configuration's name has a `tool:` reason |
+| any other                  | fails                                                                                                 |
 
-All from run `7b11274570cbe3d5723cb8ff2a0232b18b1f71324c88fae465349176b007d06b` (gauge-sgp commit
-78e1395, `make bench` followed by the cards of that fit), on a machine of 8 cores with the fit held
-to `--jobs 2`:
+A reason that starts with `tool:` marks a fault of the signoff command itself, and a run that ends
+open is not signed off. `gauge-sgp check-pending` refuses a row under any name but `gauge-sgp`
+unless its reason starts with `tool:`. A configuration with no corner is not run and stands by its
+`gauge-sgp:cards:` rows. If it holds a `[[fault]]`, the target fails and says so. The target also
+fails when no configuration ran.
 
-| what | figure |
-|---|---|
-| kit load, one ngspice session, the tt section as plain `.include` lines (as gauge-sgp writes it) | 0.310 s |
-| kit load, one ngspice session, `.lib sky130.lib.spice tt` | 9.070 s (29 times the above) |
-| `gauge-sgp fit`, both devices at tt, cold cache | 0.758 s |
-| `gauge-sgp fit`, both devices at tt, hot cache | 0.112 s |
+`signoff/pending` is the one list of what is unmet or not built, and CI prints it.
+`gauge-sgp check-pending` fails when a `:spec:` row (an accuracy gate) stands on it, when its
+`gauge-sgp:cards:` rows differ from the run's missed (device, section) pairs, or when a
+(device, section) of the nine deterministic sections is neither written nor listed.
 
-Playback of the tt cards against the kit on the unseen C(V) points (same run; bound 5%):
+The first bench fault stands in the large device's configuration. In signoff's faults check, its
+build damages the CJE of the written large cards (a `sed` on `build/cards/`), and the run must see
+`spec:cbe_err` fail. This shows that the playback runs the card in its card arm, and not the kit in
+both arms.
 
-| device | cbe_err_pct | cbc_err_pct |
-|---|---|---|
-| sky130_fd_pr__pnp_05v5_W0p68L0p68 | 0.0019 % (at VEB = 0.375 V) | 0.0256 % (at VCB = 0.375 V) |
-| sky130_fd_pr__pnp_05v5_W3p40L3p40 | 0.0009 % (at VEB = 0.375 V) | 0.0698 % (at VCB = 0.375 V) |
+## 5. Status
 
-The worst points sit at the forward end of each sweep, where the kit's model, unlike this card, also
-carries a diffusion capacitance (its transit times); this run did not separate the two.
+The parts of the project that are built, and those that are not yet, are listed in the table below.
+Each part not built is a row of `signoff/pending`.
+
+| Part                  | Built                                                          | Not built yet                                         |
+|-----------------------|----------------------------------------------------------------|-------------------------------------------------------|
+| sections              | tt                                                             | sf ff ss fs ll hh hl lh                               |
+| flow steps            | 2, "Junction capacitances" (CJE VJE MJE CJC VJC MJC from C(V)) | 3 to 14                                               |
+| playback (use case 1) | `cbe_err_pct`, `cbc_err_pct` on the unseen C(V) points         | IC, IB and beta(IC)                                   |
+| use cases 2 to 4      |                                                                | temperature, temperature recovery, Delta-VBE          |
+| faults                | the bench fault on CJE                                         | the specification's four code faults                  |
+| samples               |                                                                | the committed tt cards and reports (`doc/samples`)    |
+| release 2             |                                                                | steps 15 to 18, the `_mm` and `mc` sections, npn_05v5 |
+
+The cards of this release carry only junction capacitances. Their DC parameters are ngspice's
+defaults and do not model the device's currents.
+
+## 6. Figures
+
+All figures come from run `7b11274570cbe3d5723cb8ff2a0232b18b1f71324c88fae465349176b007d06b`
+(gauge-sgp commit 78e1395, `make bench` followed by the cards of that fit), on a machine of 8 cores
+with the fit held to `--jobs 2`. The timings are given in the table below.
+
+| Measurement                                                                                      | Value                        |
+|--------------------------------------------------------------------------------------------------|------------------------------|
+| kit load, one ngspice session, the tt section as plain `.include` lines (as gauge-sgp writes it) | 0.310 s                      |
+| kit load, one ngspice session, `.lib sky130.lib.spice tt`                                        | 9.070 s (29 times the above) |
+| `gauge-sgp fit`, both devices at tt, cold cache                                                  | 0.758 s                      |
+| `gauge-sgp fit`, both devices at tt, hot cache                                                   | 0.112 s                      |
+
+The playback of the tt cards against the kit on the unseen C(V) points is given in the table below.
+The bound is 5% on each figure.
+
+| Device                              | `cbe_err_pct`               | `cbc_err_pct`               |
+|-------------------------------------|-----------------------------|-----------------------------|
+| `sky130_fd_pr__pnp_05v5_W0p68L0p68` | 0.0019 % (at VEB = 0.375 V) | 0.0256 % (at VCB = 0.375 V) |
+| `sky130_fd_pr__pnp_05v5_W3p40L3p40` | 0.0009 % (at VEB = 0.375 V) | 0.0698 % (at VCB = 0.375 V) |
+
+The worst points sit at the forward end of each sweep, where the kit's model, unlike the card, also
+carries a diffusion capacitance (its transit times). This run did not separate the two.
+
+## 7. Related documents
+
+The flow as built is described step by step in `doc/method.md`. The design review's table is
+`doc/design_review.rst`, with the columns id, failing case, severity, fix or reason for none, and
+test or run.
