@@ -46,6 +46,7 @@ below.
 | `gauge-sgp playback --device D --section S [--header FILE]`                            | plays a written card back against the kit, printing `name = value` lines     |
 | `gauge-sgp report --device D --section S`                                              | prints the report of a written or rejected card                              |
 | `gauge-sgp check-pending`                                                              | holds `signoff/pending` against the run's misses and cards                   |
+| `gauge-sgp verdict --config NAME --log FILE`                                           | judges the last line of one `signoff run` (section 4)                        |
 
 The exit status of `gauge-sgp fit` is given in the table below. `make cards` accepts 0 and 1,
 because a run that missed still leaves the written cards and the list of misses.
