@@ -367,6 +367,33 @@ mod tests {
     }
 
     #[test]
+    fn miss_files_are_read_in_order_and_a_stray_or_garbled_one_fails() {
+        let out = std::env::temp_dir().join(format!("gauge-sgp-miss-files-{}", std::process::id()));
+        let _ = fs::remove_dir_all(&out);
+        let (small, large) = (kit::DEVICES[0], kit::DEVICES[1]);
+        let miss = |d: &str, s: &str| Miss { device: d.into(), section: s.into(), temp: None, figure: "cbe_err_pct".into(), value: 7.0, bound: "max 5".into(), at: "x".into() };
+        for (d, s) in [(large, "tt"), (small, "lh"), (small, "tt")] {
+            write_misses(&out, d, s, &[miss(d, s)]).unwrap();
+        }
+        let order: Vec<String> = all_misses(&out).unwrap().iter().map(|r| r.key()).collect();
+        assert_eq!(order, ["pnp_05v5_W0p68L0p68/tt", "pnp_05v5_W0p68L0p68/lh", "pnp_05v5_W3p40L3p40/tt"]);
+
+        // a pair with no miss has no file
+        write_misses(&out, small, "lh", &[]).unwrap();
+        assert_eq!(all_misses(&out).unwrap().len(), 2);
+
+        // a row of another pair, a garbled row, a stray file
+        put(&misses_path(&out, small, "ff"), &miss(large, "ff").tsv()).unwrap();
+        assert!(all_misses(&out).is_err());
+        put(&misses_path(&out, small, "ff"), "garbled\n").unwrap();
+        assert!(all_misses(&out).is_err());
+        remove(&misses_path(&out, small, "ff"));
+        put(&out.join("misses").join(small).join("notes.txt"), "x").unwrap();
+        assert!(all_misses(&out).is_err());
+        fs::remove_dir_all(&out).unwrap();
+    }
+
+    #[test]
     fn corners_take_process_res_and_cap_from_the_section() {
         let k = Kit::load(&kit::default_kit_path().unwrap()).unwrap();
         let text = corners_toml(&k, kit::DEVICES[0], &["tt".into(), "hl".into(), "lh".into()]).unwrap();
