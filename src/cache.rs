@@ -1,9 +1,6 @@
-//! Deck-keyed cache of ngspice sessions: build/cache/KEY.raw and KEY.log.
-//!
-//! KEY is the SHA-256 (hex) of the deck text, the bytes of every file the deck includes
-//! (`.include`/`.inc` files, and the named section of `.lib FILE SECTION`, followed recursively),
-//! the seed, the ngspice version line and the `.spiceinit` text, each part length-prefixed.
-//! An entry is written under a temporary name in the cache folder and renamed into place.
+// =============================================================================
+// cache.rs    Deck-keyed cache of ngspice sessions
+// =============================================================================
 
 use crate::error::CantRun;
 use sha2::{Digest, Sha256};
@@ -11,28 +8,43 @@ use std::collections::HashSet;
 use std::path::{Path, PathBuf};
 use std::sync::atomic::{AtomicU64, Ordering};
 
-/// The cache key of one session. Relative paths in the deck are taken from the current folder;
-/// in an included file, from that file's folder.
+// -----------------------------------------------------------------------------
+// Cache key
+// -----------------------------------------------------------------------------
+
+/// The key hashes the bytes of the files that the deck includes as well as the deck, so an edit
+/// to a model file misses the cache. Relative paths in the deck are taken from the current folder,
+/// and in an included file from that file's folder.
 pub fn key(deck: &str, seed: u64, version: &str, spiceinit: &str) -> Result<String, CantRun> {
-    let mut h = Sha256::new();
-    part(&mut h, b"deck", deck.as_bytes());
-    let mut inc = Includes { h: &mut h, followed: HashSet::new(), hashed: HashSet::new() };
-    inc.follow(deck, Path::new("."), None)?;
-    part(&mut h, b"seed", &seed.to_le_bytes());
-    part(&mut h, b"version", version.as_bytes());
-    part(&mut h, b"spiceinit", spiceinit.as_bytes());
-    Ok(h.finalize().iter().map(|b| format!("{b:02x}")).collect())
+    let mut hasher = Sha256::new();
+    part(&mut hasher, b"deck", deck.as_bytes());
+
+    // included files
+    let mut includes = Includes { hasher: &mut hasher, followed: HashSet::new(), hashed: HashSet::new() };
+    includes.follow(deck, Path::new("."), None)?;
+
+    // run conditions
+    part(&mut hasher, b"seed", &seed.to_le_bytes());
+    part(&mut hasher, b"version", version.as_bytes());
+    part(&mut hasher, b"spiceinit", spiceinit.as_bytes());
+
+    Ok(hasher.finalize().iter().map(|b| format!("{b:02x}")).collect())
 }
 
-/// One part of the key: a tag, the length, the bytes.
-fn part(h: &mut Sha256, tag: &[u8], bytes: &[u8]) {
-    h.update((tag.len() as u64).to_le_bytes());
-    h.update(tag);
-    h.update((bytes.len() as u64).to_le_bytes());
-    h.update(bytes);
+/// Each part is hashed with its tag and length in front, to avoid two different splits of the
+/// same bytes giving one key.
+fn part(hasher: &mut Sha256, tag: &[u8], bytes: &[u8]) {
+    hasher.update((tag.len() as u64).to_le_bytes());
+    hasher.update(tag);
+    hasher.update((bytes.len() as u64).to_le_bytes());
+    hasher.update(bytes);
 }
 
-/// An include line: the file and, for `.lib FILE SECTION`, the section.
+// -----------------------------------------------------------------------------
+// Included files
+// -----------------------------------------------------------------------------
+
+// file, and section of `.lib FILE SECTION`
 fn include_line(line: &str) -> Option<(String, Option<String>)> {
     let line = line.trim_start();
     let (word, rest) = line.split_at(line.find(char::is_whitespace)?);
@@ -40,6 +52,8 @@ fn include_line(line: &str) -> Option<(String, Option<String>)> {
     if !matches!(word.as_str(), ".include" | ".inc" | ".lib") {
         return None;
     }
+
+    // quoted or bare file name
     let rest = rest.trim();
     let (file, rest) = match rest.chars().next()? {
         q @ ('"' | '\'') => {
@@ -51,40 +65,43 @@ fn include_line(line: &str) -> Option<(String, Option<String>)> {
             (rest[..end].to_string(), &rest[end..])
         }
     };
+
+    // `.lib NAME` opens a section definition and includes nothing.
     let section = rest.split_whitespace().next().map(|s| s.to_ascii_lowercase());
     if word == ".lib" && section.is_none() {
-        return None; // `.lib NAME`: a section definition, not an include
+        return None;
     }
     Some((file, section))
 }
 
-/// Lines of `text` that belong to `section` (`.lib SECTION` .. `.endl`), or all lines.
+// lines of `section`, or all lines
 fn section_lines<'a>(text: &'a str, section: Option<&str>) -> Vec<&'a str> {
-    let Some(sec) = section else {
+    let Some(name) = section else {
         return text.lines().collect();
     };
+
     let mut inside = false;
     let mut out = Vec::new();
-    for l in text.lines() {
-        let mut w = l.split_whitespace();
-        let first = w.next().unwrap_or("").to_ascii_lowercase();
-        let second = w.next();
-        let third = w.next();
-        if first == ".lib" && third.is_none() && second.is_some_and(|s| s.eq_ignore_ascii_case(sec)) {
+    for line in text.lines() {
+        let mut words = line.split_whitespace();
+        let first = words.next().unwrap_or("").to_ascii_lowercase();
+        let second = words.next();
+        let third = words.next();
+        if first == ".lib" && third.is_none() && second.is_some_and(|s| s.eq_ignore_ascii_case(name)) {
             inside = true;
         } else if first == ".endl" {
             inside = false;
         } else if inside {
-            out.push(l);
+            out.push(line);
         }
     }
     out
 }
 
-/// Hashes included files as they are reached (depth first, in text order): each (file, section)
-/// followed once, each file's bytes hashed once.
+/// Files are hashed as they are reached, depth first in text order. Each (file, section) pair is
+/// followed once and each file's bytes are hashed once, which also ends an include cycle.
 struct Includes<'h> {
-    h: &'h mut Sha256,
+    hasher: &'h mut Sha256,
     followed: HashSet<(PathBuf, Option<String>)>,
     hashed: HashSet<PathBuf>,
 }
@@ -92,47 +109,58 @@ struct Includes<'h> {
 impl Includes<'_> {
     fn follow(&mut self, text: &str, dir: &Path, section: Option<&str>) -> Result<(), CantRun> {
         for line in section_lines(text, section) {
-            let Some((file, sec)) = include_line(line) else {
+            let Some((file, called)) = include_line(line) else {
                 continue;
             };
-            let path = dir.join(&file); // an absolute `file` replaces `dir`
+
+            // an absolute file replaces dir
+            let path = dir.join(&file);
             let path = std::fs::canonicalize(&path)
                 .map_err(|e| CantRun(format!("cache key: included file {} is missing: {e}", path.display())))?;
-            if !self.followed.insert((path.clone(), sec.clone())) {
+            if !self.followed.insert((path.clone(), called.clone())) {
                 continue;
             }
+
             let bytes = std::fs::read(&path)
                 .map_err(|e| CantRun(format!("cache key: can't read included file {}: {e}", path.display())))?;
             if self.hashed.insert(path.clone()) {
-                part(self.h, b"file", &bytes);
+                part(self.hasher, b"file", &bytes);
             }
-            let sub = String::from_utf8_lossy(&bytes);
-            self.follow(&sub, path.parent().unwrap_or(Path::new("/")), sec.as_deref())?;
+
+            let included = String::from_utf8_lossy(&bytes);
+            self.follow(&included, path.parent().unwrap_or(Path::new("/")), called.as_deref())?;
         }
         Ok(())
     }
 }
 
-/// The cached rawfile and log of KEY, if the rawfile is there.
+// -----------------------------------------------------------------------------
+// Entries
+// -----------------------------------------------------------------------------
+
+/// rawfile and log of KEY
 pub fn lookup(cache_dir: &Path, key: &str) -> Option<(PathBuf, PathBuf)> {
     let raw = cache_dir.join(format!("{key}.raw"));
     let log = cache_dir.join(format!("{key}.log"));
     raw.is_file().then_some((raw, log))
 }
 
-/// Removes KEY's entry (absent files are no error).
+/// entry of KEY, absent files allowed
 pub fn remove(cache_dir: &Path, key: &str) {
     for ext in ["raw", "log"] {
         let _ = std::fs::remove_file(cache_dir.join(format!("{key}.{ext}")));
     }
 }
 
-/// Stores a session's rawfile and log as KEY.raw and KEY.log: each copied to a temporary name in
-/// the cache folder and renamed; the log goes first, so a KEY.raw always has its KEY.log.
+/// KEY.raw and KEY.log
 pub fn store(cache_dir: &Path, key: &str, raw: &Path, log: &Path) -> Result<(), CantRun> {
     static COUNT: AtomicU64 = AtomicU64::new(0);
     std::fs::create_dir_all(cache_dir)
         .map_err(|e| CantRun(format!("cache: can't create {}: {e}", cache_dir.display())))?;
+
+    // The log is stored before the rawfile because a lookup goes by the rawfile alone. Each file is
+    // copied to a temporary name in the cache folder and then renamed, to avoid a reader meeting
+    // half a file.
     for (src, ext) in [(log, "log"), (raw, "raw")] {
         let n = COUNT.fetch_add(1, Ordering::Relaxed);
         let tmp = cache_dir.join(format!(".{key}.{ext}.{}.{n}.tmp", std::process::id()));
@@ -144,6 +172,10 @@ pub fn store(cache_dir: &Path, key: &str, raw: &Path, log: &Path) -> Result<(), 
     }
     Ok(())
 }
+
+// -----------------------------------------------------------------------------
+// Tests
+// -----------------------------------------------------------------------------
 
 #[cfg(test)]
 mod tests {
@@ -164,6 +196,8 @@ mod tests {
         std::fs::write(d.join("sub/b.inc"), ".model qp pnp is=1e-17\n").unwrap();
         std::fs::write(d.join("sub/l.lib"), ".lib s1\n.inc \"c.inc\"\n.endl\n.lib s2\n.inc gone.inc\n.endl\n").unwrap();
         std::fs::write(d.join("sub/c.inc"), "* c\n").unwrap();
+
+        // key parts
         let deck = format!("* t\n.INCLUDE \"{}\"\n.end\n", d.join("a.inc").display());
         let k = key(&deck, 1, "v", "init").unwrap();
         assert_eq!(k.len(), 64);
@@ -171,13 +205,16 @@ mod tests {
         assert_ne!(k, key(&deck, 2, "v", "init").unwrap());
         assert_ne!(k, key(&deck, 1, "w", "init").unwrap());
         assert_ne!(k, key(&deck, 1, "v", "init2").unwrap());
-        // a file two levels down, reached through a quoted `.lib FILE SECTION`, changes the key
+
+        // file two levels down
         std::fs::write(d.join("sub/c.inc"), "* c changed\n").unwrap();
         let k2 = key(&deck, 1, "v", "init").unwrap();
         assert_ne!(k, k2);
         std::fs::write(d.join("sub/b.inc"), ".model qp pnp is=2e-17\n").unwrap();
         assert_ne!(k2, key(&deck, 1, "v", "init").unwrap());
-        // the section s2 and its missing file are not followed; a missing file that is included is named
+
+        // Section s2 and its missing file are not followed, but a missing file that is included is
+        // named in the error.
         std::fs::remove_file(d.join("sub/c.inc")).unwrap();
         let e = key(&deck, 1, "v", "init").unwrap_err();
         assert!(e.0.contains("c.inc"), "{e}");
@@ -199,13 +236,16 @@ mod tests {
         let (raw, log) = (d.join("s.raw"), d.join("s.log"));
         std::fs::write(&raw, "R").unwrap();
         std::fs::write(&log, "L").unwrap();
+
         let c = d.join("cache");
         assert!(lookup(&c, "k").is_none());
+
         store(&c, "k", &raw, &log).unwrap();
         let (r, l) = lookup(&c, "k").unwrap();
         assert_eq!(std::fs::read_to_string(r).unwrap(), "R");
         assert_eq!(std::fs::read_to_string(l).unwrap(), "L");
         assert_eq!(std::fs::read_dir(&c).unwrap().count(), 2);
+
         remove(&c, "k");
         assert!(lookup(&c, "k").is_none());
         std::fs::remove_dir_all(&d).unwrap();

@@ -1,4 +1,6 @@
-//! The kit: sections of `libs.tech/combined/sky130.lib.spice` (parsed with nom) and device names.
+// =============================================================================
+// kit.rs    Kit sections and device names
+// =============================================================================
 
 use crate::cant;
 use crate::error::CantRun;
@@ -12,15 +14,20 @@ use nom::IResult;
 use sha2::{Digest, Sha256};
 use std::path::{Path, PathBuf};
 
-/// The two geometries of the substrate PNP, full kit names (pins `c b e`).
-pub const DEVICES: [&str; 2] =
-    ["sky130_fd_pr__pnp_05v5_W0p68L0p68", "sky130_fd_pr__pnp_05v5_W3p40L3p40"];
+// -----------------------------------------------------------------------------
+// Devices
+// -----------------------------------------------------------------------------
 
-/// The nine deterministic sections, in the kit's order.
+/// substrate PNP geometries, pins `c b e`
+pub const DEVICES: [&str; 2] = [
+    "sky130_fd_pr__pnp_05v5_W0p68L0p68",
+    "sky130_fd_pr__pnp_05v5_W3p40L3p40",
+];
+
+/// deterministic sections, kit order
 pub const DETERMINISTIC: [&str; 9] = ["tt", "sf", "ff", "ss", "fs", "ll", "hh", "hl", "lh"];
 
-/// A device by its full kit name or its short name (`pnp_05v5_W0p68L0p68`); an unknown name is
-/// CantRun listing the known ones.
+/// by full or short name
 pub fn device(name: &str) -> Result<&'static str, CantRun> {
     match DEVICES.iter().find(|d| **d == name || short_name(d) == name) {
         Some(d) => Ok(d),
@@ -28,12 +35,16 @@ pub fn device(name: &str) -> Result<&'static str, CantRun> {
     }
 }
 
-/// `pnp_05v5_W0p68L0p68` for `sky130_fd_pr__pnp_05v5_W0p68L0p68`.
+/// `pnp_05v5_W0p68L0p68` for `sky130_fd_pr__pnp_05v5_W0p68L0p68`
 pub fn short_name(device: &str) -> &str {
     device.strip_prefix("sky130_fd_pr__").unwrap_or(device)
 }
 
-/// `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`; CantRun if PDK_ROOT is unset.
+// -----------------------------------------------------------------------------
+// Kit and its sections
+// -----------------------------------------------------------------------------
+
+/// `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`
 pub fn default_kit_path() -> Result<PathBuf, CantRun> {
     match std::env::var_os("PDK_ROOT") {
         Some(root) if !root.is_empty() => {
@@ -46,52 +57,53 @@ pub fn default_kit_path() -> Result<PathBuf, CantRun> {
 #[derive(Debug, Clone)]
 pub struct Section {
     pub name: String,
-    /// From the `parameters_fet_X` include: tt sf ff ss fs.
+    /// from `parameters_fet_*`, tt sf ff ss fs
     pub process: String,
-    /// From `parameters_res_{nom,low,high}`: typ, low, high.
+    /// from `parameters_res_*`, typ low high
     pub res: String,
-    /// From `parameters_cap_{nom,low,high}`: typ, low, high.
+    /// from `parameters_cap_*`, typ low high
     pub cap: String,
-    /// NaN when the section sets no numeric MC_MM_SWITCH.
+    /// NaN when not set to a number
     pub mc_mm_switch: f64,
-    /// NaN when the section sets no numeric MC_PR_SWITCH.
+    /// NaN when not set to a number
     pub mc_pr_switch: f64,
-    /// The section written out as plain `.param` and `.include` lines with whole paths, nested
-    /// `.lib FILE NAME` calls followed.
+    /// plain `.param` and `.include` lines, whole paths
     pub lines: Vec<String>,
 }
 
 #[derive(Debug, Clone)]
 pub struct Kit {
     pub path: PathBuf,
-    /// SHA-256 (hex) of the .lib file's bytes.
+    /// SHA-256 (hex) of the .lib file
     pub sha256: String,
     pub sections: Vec<Section>,
 }
 
 impl Kit {
-    /// Reads and parses the kit; a missing file or a garbled one (an unclosed section, an unparsed
-    /// directive) is CantRun.
     pub fn load(path: &Path) -> Result<Kit, CantRun> {
         let path = std::path::absolute(path)
             .map_err(|e| CantRun(format!("kit {}: {e}", path.display())))?;
         let (bytes, raws) = parse_file(&path)?;
         let sha256 = Sha256::digest(&bytes).iter().map(|b| format!("{b:02x}")).collect();
+
+        // every section resolved
         let mut sections = Vec::new();
         for raw in &raws {
             let lines = resolve(&path, raw, &mut Vec::new())?;
             sections.push(summarise(&raw.name, lines));
         }
+
         Ok(Kit { path, sha256, sections })
     }
 
-    /// A section accepted in this release (both Monte Carlo switches at 0); an unknown name is
-    /// CantRun listing the known ones; a `_mm` or `mc` section is CantRun naming the reason.
+    /// Only sections with both Monte Carlo switches at 0 are accepted in this release.
     pub fn section(&self, name: &str) -> Result<&Section, CantRun> {
         let Some(s) = self.sections.iter().find(|s| s.name.eq_ignore_ascii_case(name)) else {
             let names: Vec<&str> = self.sections.iter().map(|s| s.name.as_str()).collect();
             return cant!("unknown section {name}; the kit's sections are: {}", names.join(", "));
         };
+
+        // Monte Carlo switches
         let release = "mismatch (flow step 17) and process Monte Carlo (flow step 18) sections \
                        come with release 2; this release takes sections with both Monte Carlo \
                        switches at 0";
@@ -106,6 +118,7 @@ impl Kit {
                 return cant!("section {} has {switch}={v} ({what}): {release}", s.name);
             }
         }
+
         if s.process.is_empty() {
             return cant!("section {} includes no parameters_fet file", s.name);
         }
@@ -113,7 +126,10 @@ impl Kit {
     }
 }
 
-/// One line of a .lib file.
+// -----------------------------------------------------------------------------
+// Lines of a .lib file
+// -----------------------------------------------------------------------------
+
 #[derive(Clone)]
 enum Line<'a> {
     Blank,
@@ -125,7 +141,7 @@ enum Line<'a> {
     Include(&'a str),
 }
 
-/// A word, or a quoted string without its quotes.
+// word, or quoted string unquoted
 fn word(i: &str) -> IResult<&str, &str> {
     alt((
         delimited(char('"'), is_not("\""), char('"')),
@@ -159,7 +175,7 @@ fn line(i: &str) -> IResult<&str, Line<'_>> {
     )(i)
 }
 
-/// `NAME = VALUE` pairs of a `.param` line.
+// `NAME = VALUE` pairs of a `.param` line
 fn assignments(i: &str) -> IResult<&str, Vec<(&str, &str)>> {
     let name = take_while1(|c: char| c.is_alphanumeric() || c == '_');
     let val = alt((
@@ -171,6 +187,11 @@ fn assignments(i: &str) -> IResult<&str, Vec<(&str, &str)>> {
     preceded(tuple((tag_no_case(".param"), space1)), many0(terminated(pair, space0)))(i)
 }
 
+// -----------------------------------------------------------------------------
+// Section resolution
+// -----------------------------------------------------------------------------
+
+// item and its line number
 enum Item {
     Param(String),
     Include(String, usize),
@@ -182,11 +203,13 @@ struct Raw {
     items: Vec<Item>,
 }
 
-/// The file's bytes and its sections, unresolved.
+// bytes and unresolved sections
 fn parse_file(path: &Path) -> Result<(Vec<u8>, Vec<Raw>), CantRun> {
     let f = path.display();
     let bytes = std::fs::read(path).map_err(|e| CantRun(format!("can't read {f}: {e}")))?;
     let text = std::str::from_utf8(&bytes).map_err(|e| CantRun(format!("{f}: not UTF-8: {e}")))?;
+
+    // open section and its first line
     let mut raws: Vec<Raw> = Vec::new();
     let mut open: Option<(Raw, usize)> = None;
     for (k, l) in text.lines().enumerate() {
@@ -219,14 +242,15 @@ fn parse_file(path: &Path) -> Result<(Vec<u8>, Vec<Raw>), CantRun> {
             (_, None) => return cant!("{f}:{n}: line outside any section: {l}"),
         }
     }
+
     if let Some((raw, n)) = open {
         return cant!("{f}:{n}: section {} is never closed by .endl", raw.name);
     }
     Ok((bytes, raws))
 }
 
-/// The section's lines with whole include paths, `.lib FILE NAME` calls inlined; `stack` holds
-/// the (file, section) pairs being resolved, to refuse a cycle.
+/// The (file, section) pairs being resolved are kept on `stack`, to refuse a cycle of nested
+/// `.lib FILE NAME` calls.
 fn resolve(
     file: &Path,
     raw: &Raw,
@@ -238,37 +262,39 @@ fn resolve(
         return cant!("{f}: section {} calls itself through nested .lib calls (a cycle)", raw.name);
     }
     stack.push(key);
+
+    // whole include paths, calls inlined
     let dir = file.parent().unwrap_or(Path::new("/"));
     let mut out = Vec::new();
     for item in &raw.items {
         match item {
             Item::Param(p) => out.push(p.clone()),
             Item::Include(p, n) => {
-                let q = dir.join(p);
-                if !q.is_file() {
-                    return cant!("{f}:{n}: included model file {} does not exist", q.display());
+                let path = dir.join(p);
+                if !path.is_file() {
+                    return cant!("{f}:{n}: included model file {} does not exist", path.display());
                 }
-                out.push(format!(".include {}", q.display()));
+                out.push(format!(".include {}", path.display()));
             }
             Item::Call(lib, s, n) => {
-                let q = dir.join(lib);
+                let path = dir.join(lib);
                 let wrap = |e: CantRun| CantRun(format!("{f}:{n}: .lib {lib} {s}: {e}"));
-                let (_, subs) = parse_file(&q).map_err(wrap)?;
+                let (_, subs) = parse_file(&path).map_err(wrap)?;
                 let Some(sub) = subs.iter().find(|r| r.name.eq_ignore_ascii_case(s)) else {
-                    return cant!("{f}:{n}: {} has no section {s}", q.display());
+                    return cant!("{f}:{n}: {} has no section {s}", path.display());
                 };
-                out.extend(resolve(&q, sub, stack).map_err(wrap)?);
+                out.extend(resolve(&path, sub, stack).map_err(wrap)?);
             }
         }
     }
+
     stack.pop();
     Ok(out)
 }
 
-/// Process, res, cap and switches read from the section's resolved lines; a later include or
-/// `.param` of the same kind replaces an earlier one, as in SPICE.
+/// A later include or `.param` of the same kind replaces an earlier one, as in SPICE.
 fn summarise(name: &str, lines: Vec<String>) -> Section {
-    let mut s = Section {
+    let mut section = Section {
         name: name.to_string(),
         process: String::new(),
         res: String::new(),
@@ -277,33 +303,40 @@ fn summarise(name: &str, lines: Vec<String>) -> Section {
         mc_pr_switch: f64::NAN,
         lines,
     };
-    for l in &s.lines {
-        if let Some(p) = l.strip_prefix(".include ") {
-            let stem = Path::new(p).file_stem().and_then(|x| x.to_str()).unwrap_or("");
+
+    for line in &section.lines {
+        if let Some(path) = line.strip_prefix(".include ") {
+            let stem = Path::new(path).file_stem().and_then(|x| x.to_str()).unwrap_or("");
+
+            // The kit names its typical res and cap files `nom`, and they are reported as typ.
             let typ = |x: &str| (if x == "nom" { "typ" } else { x }).to_string();
             if let Some(x) = stem.strip_prefix("parameters_fet_") {
-                s.process = x.to_string();
+                section.process = x.to_string();
             } else if let Some(x) = stem.strip_prefix("parameters_res_") {
-                s.res = typ(x);
+                section.res = typ(x);
             } else if let Some(x) = stem.strip_prefix("parameters_cap_") {
-                s.cap = typ(x);
+                section.cap = typ(x);
             }
-        } else if let Ok((_, pairs)) = assignments(l) {
-            for (k, v) in pairs {
-                let v = v
+        } else if let Ok((_, pairs)) = assignments(line) {
+            for (param, text) in pairs {
+                let number = text
                     .trim_matches(|c| c == '{' || c == '}' || c == '\'')
                     .parse()
                     .unwrap_or(f64::NAN);
-                if k.eq_ignore_ascii_case("MC_MM_SWITCH") {
-                    s.mc_mm_switch = v;
-                } else if k.eq_ignore_ascii_case("MC_PR_SWITCH") {
-                    s.mc_pr_switch = v;
+                if param.eq_ignore_ascii_case("MC_MM_SWITCH") {
+                    section.mc_mm_switch = number;
+                } else if param.eq_ignore_ascii_case("MC_PR_SWITCH") {
+                    section.mc_pr_switch = number;
                 }
             }
         }
     }
-    s
+    section
 }
+
+// -----------------------------------------------------------------------------
+// Tests
+// -----------------------------------------------------------------------------
 
 #[cfg(test)]
 mod tests {
@@ -314,7 +347,7 @@ mod tests {
         Kit::load(&path).expect("the machine's kit loads")
     }
 
-    /// A fresh folder under the temp dir holding `files`; returns the folder.
+    // fresh temp folder holding `files`
     fn scratch(tag: &str, files: &[(&str, &str)]) -> PathBuf {
         let dir = std::env::temp_dir().join(format!("gauge-sgp-kit-{}-{tag}", std::process::id()));
         let _ = std::fs::remove_dir_all(&dir);
@@ -336,6 +369,7 @@ mod tests {
     fn machine_sections_read_process_res_cap() {
         let kit = machine_kit();
         assert_eq!(kit.sha256.len(), 64);
+
         for (name, process, res, cap) in [
             ("tt", "tt", "typ", "typ"),
             ("ll", "tt", "low", "low"),
@@ -357,6 +391,7 @@ mod tests {
                 assert!(Path::new(p).is_absolute() && Path::new(p).is_file(), "{p}");
             }
         }
+
         for name in DETERMINISTIC {
             kit.section(name).unwrap();
         }
@@ -367,6 +402,7 @@ mod tests {
         let kit = machine_kit();
         let mm = kit.section("tt_mm").unwrap_err().0;
         assert!(mm.contains("MC_MM_SWITCH=1 (mismatch)") && mm.contains("release 2"), "{mm}");
+
         let mc = kit.section("mc").unwrap_err().0;
         assert!(
             mc.contains("MC_PR_SWITCH=1 (process Monte Carlo)") && mc.contains("release 2"),
@@ -408,6 +444,7 @@ mod tests {
         std::fs::write(dir.join("sub/s.lib"), sub).unwrap();
         let kit = Kit::load(&dir.join("k.lib"));
         std::fs::remove_dir_all(&dir).unwrap();
+
         let s = kit.unwrap().section("a").unwrap().clone();
         assert_eq!(s.lines.len(), 4, "{:?}", s.lines);
         assert_eq!(s.lines[1], ".param MC_PR_SWITCH = 0");

@@ -1,5 +1,6 @@
-//! One ngspice batch session: run it in its own folder, one thread, ASCII rawfile out, error lines
-//! in the log, the rawfile parsed with nom, every plot checked against what the deck asked for.
+// =============================================================================
+// ngspice.rs    One ngspice batch session and its rawfile
+// =============================================================================
 
 use crate::cache;
 use crate::cant;
@@ -17,18 +18,21 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
 use std::sync::atomic::{AtomicU64, Ordering};
 
-/// The rawfile name that every deck writes to (relative to its run folder).
+/// rawfile of a deck, in its run folder
 pub const RAW_NAME: &str = "session.raw";
 
-/// One plot of an ASCII rawfile.
+// -----------------------------------------------------------------------------
+// Plots
+// -----------------------------------------------------------------------------
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct Plot {
-    /// `Plotname:` line, e.g. "Operating Point", "AC Analysis", "DC transfer characteristic".
+    /// `Plotname:` line
     pub name: String,
     pub complex: bool,
-    /// Variable names as written (`v(e1)`, `i(vb1)`, `frequency`, `v-sweep`...), lower case.
+    /// variable names, lower case
     pub vars: Vec<String>,
-    /// data[var][point] = (re, im); im is 0 for a real plot.
+    /// data[var][point] as (re, im), im 0 when real
     pub data: Vec<Vec<(f64, f64)>>,
 }
 
@@ -36,7 +40,8 @@ impl Plot {
     pub fn points(&self) -> usize {
         self.data.first().map_or(0, |v| v.len())
     }
-    /// A vector by name (case-insensitive), or None.
+
+    /// by name, any case
     pub fn vector(&self, name: &str) -> Option<&[(f64, f64)]> {
         let name = name.to_ascii_lowercase();
         self.vars.iter().position(|v| *v == name).map(|i| self.data[i].as_slice())
@@ -50,17 +55,31 @@ pub enum PlotKind {
     Dc,
 }
 
-/// What one plot must hold: its kind, its point count, and vectors whose real parts must equal
-/// given values (one value: at every point; else one value a point), within 1e-9 absolute plus
-/// 1e-9 relative.
+impl PlotKind {
+    pub fn plotname(self) -> &'static str {
+        match self {
+            PlotKind::Op => "Operating Point",
+            PlotKind::Ac => "AC Analysis",
+            PlotKind::Dc => "DC transfer characteristic",
+        }
+    }
+}
+
+/// what one plot must hold
 #[derive(Debug, Clone, PartialEq)]
 pub struct PlotExpect {
     pub kind: PlotKind,
     pub points: usize,
+    /// Expected real parts by vector. A single value is checked at all points, otherwise one value
+    /// a point is needed.
     pub checks: Vec<(String, Vec<f64>)>,
 }
 
-/// A rawfile parse error: where it happened and what was expected there.
+// -----------------------------------------------------------------------------
+// Rawfile parser
+// -----------------------------------------------------------------------------
+
+// position and expectation
 #[derive(Debug)]
 struct RawErr<'a> {
     at: &'a str,
@@ -71,6 +90,7 @@ impl<'a> ParseError<&'a str> for RawErr<'a> {
     fn from_error_kind(at: &'a str, kind: ErrorKind) -> Self {
         RawErr { at, what: format!("{kind:?}") }
     }
+
     fn append(_: &'a str, _: ErrorKind, other: Self) -> Self {
         other
     }
@@ -84,7 +104,7 @@ impl<'a, E: std::fmt::Display> FromExternalError<&'a str, E> for RawErr<'a> {
 
 type Res<'a, T> = IResult<&'a str, T, RawErr<'a>>;
 
-/// `p`, with its error message replaced by `what` (the position is kept).
+// message replaced, position kept
 fn ctx<'a, T>(
     what: impl Fn() -> String,
     mut p: impl FnMut(&'a str) -> Res<'a, T>,
@@ -92,14 +112,14 @@ fn ctx<'a, T>(
     move |i| p(i).map_err(|e| e.map(|er| RawErr { at: er.at, what: what() }))
 }
 
-/// Trailing blanks, then the end of the line or of the file.
+// trailing blanks, end of line or file
 fn eol(i: &str) -> Res<'_, ()> {
     let (i, _) = space0(i)?;
     let (i, _) = alt((line_ending, eof))(i)?;
     Ok((i, ()))
 }
 
-/// `NAME: text` on a line of its own; the text, trimmed.
+// `NAME: text`, trimmed
 fn field<'a>(name: &'static str) -> impl FnMut(&'a str) -> Res<'a, &'a str> {
     ctx(
         move || format!("expected `{name}`"),
@@ -107,7 +127,7 @@ fn field<'a>(name: &'static str) -> impl FnMut(&'a str) -> Res<'a, &'a str> {
     )
 }
 
-/// `NAME: n` on a line of its own.
+// `NAME: n`
 fn count<'a>(name: &'static str) -> impl FnMut(&'a str) -> Res<'a, usize> {
     ctx(
         move || format!("expected `{name}` and a count"),
@@ -115,17 +135,16 @@ fn count<'a>(name: &'static str) -> impl FnMut(&'a str) -> Res<'a, usize> {
     )
 }
 
-/// An index that must be `n`.
+// index that must be `n`
 fn index<'a>(n: usize) -> impl FnMut(&'a str) -> Res<'a, usize> {
     verify(map_res(digit1, str::parse::<usize>), move |k| *k == n)
 }
 
-/// A finite number.
 fn number(i: &str) -> Res<'_, f64> {
     verify(double, |x: &f64| x.is_finite())(i)
 }
 
-/// One variable line: index, name, type, and any `key=value` attributes (`grid=3`).
+// index, name, type, attributes (`grid=3`)
 fn variable<'a>(k: usize) -> impl FnMut(&'a str) -> Res<'a, String> {
     let word = || take_till1(|c: char| c.is_whitespace());
     ctx(
@@ -146,11 +165,14 @@ fn variable<'a>(k: usize) -> impl FnMut(&'a str) -> Res<'a, String> {
     )
 }
 
-/// One value line of point `p`: `p` first on the line for the first variable; "re,im" if complex.
+// one value line of point `p`, "re,im" when complex
 fn value<'a>(i: &'a str, p: usize, first: bool, complex: bool, var: &str) -> Res<'a, (f64, f64)> {
     let (i, _) = space0(i)?;
+
+    // The point index leads the line of the first variable only.
     let (i, _) =
         if first { ctx(|| format!("expected point index {p}"), terminated(index(p), space1))(i)? } else { (i, p) };
+
     let what = || format!("point {p}: expected the value of `{var}`");
     let (i, re) = ctx(what, number)(i)?;
     let (i, im) = if complex { ctx(what, preceded(char(','), number))(i)? } else { (i, 0.0) };
@@ -158,13 +180,14 @@ fn value<'a>(i: &'a str, p: usize, first: bool, complex: bool, var: &str) -> Res
     Ok((i, (re, im)))
 }
 
-/// Blank lines.
 fn blank_lines(i: &str) -> Res<'_, ()> {
     map(many0(terminated(space0, line_ending)), |_| ())(i)
 }
 
-/// One plot; its name goes to `name` as soon as it is read (for error messages).
+/// The plot's name is handed to `name` as soon as it is read, because an error further down the
+/// plot must name it.
 fn plot<'a>(i: &'a str, name: &mut String) -> Res<'a, Plot> {
+    // header
     let (i, _) = field("Title:")(i)?;
     let (i, _) = field("Date:")(i)?;
     let (i, _) = opt(field("Command:"))(i)?;
@@ -177,27 +200,32 @@ fn plot<'a>(i: &'a str, name: &mut String) -> Res<'a, Plot> {
     let complex = flags == "complex";
     let (i, nvars) = count("No. Variables:")(i)?;
     let (i, npoints) = count("No. Points:")(i)?;
+
+    // variables
     let (mut i, _) = ctx(|| "expected `Variables:`".into(), pair(tag("Variables:"), eol))(i)?;
     let mut vars = Vec::with_capacity(nvars);
     for k in 0..nvars {
-        let (r, v) = variable(k)(i)?;
-        vars.push(v);
-        i = r;
+        let (rest, var) = variable(k)(i)?;
+        vars.push(var);
+        i = rest;
     }
+
+    // values, point by point
     let (mut i, _) = ctx(|| format!("expected `Values:` after {nvars} variables"), pair(tag("Values:"), eol))(i)?;
     let mut data = vec![Vec::with_capacity(npoints); nvars];
     for p in 0..npoints {
         i = blank_lines(i)?.0;
-        for (k, v) in vars.iter().enumerate() {
-            let (r, x) = value(i, p, k == 0, complex, v)?;
-            data[k].push(x);
-            i = r;
+        for (k, var) in vars.iter().enumerate() {
+            let (rest, point_value) = value(i, p, k == 0, complex, var)?;
+            data[k].push(point_value);
+            i = rest;
         }
     }
+
     Ok((i, Plot { name: plotname.to_string(), complex, vars, data }))
 }
 
-/// Parses a whole ASCII rawfile (one or more plots). Anything garbled or truncated is CantRun.
+/// whole ASCII rawfile, one or more plots
 pub fn parse_raw(text: &str) -> Result<Vec<Plot>, CantRun> {
     let mut plots = Vec::new();
     let mut i = text;
@@ -206,11 +234,12 @@ pub fn parse_raw(text: &str) -> Result<Vec<Plot>, CantRun> {
         if i.is_empty() {
             break;
         }
+
         let mut name = String::from("?");
         match plot(i, &mut name) {
-            Ok((r, p)) => {
-                plots.push(p);
-                i = r;
+            Ok((rest, parsed)) => {
+                plots.push(parsed);
+                i = rest;
             }
             Err(nom::Err::Error(e) | nom::Err::Failure(e)) => {
                 let line = text[..text.len() - e.at.len()].matches('\n').count() + 1;
@@ -220,16 +249,21 @@ pub fn parse_raw(text: &str) -> Result<Vec<Plot>, CantRun> {
             Err(nom::Err::Incomplete(_)) => return cant!("rawfile: plot {} ({name}): incomplete", plots.len() + 1),
         }
     }
+
     if plots.is_empty() {
         return cant!("rawfile: no plot");
     }
     Ok(plots)
 }
 
-/// Log lines that start with these (after leading blanks) make a run worthless.
+// -----------------------------------------------------------------------------
+// Error lines of the log
+// -----------------------------------------------------------------------------
+
+// line starts, after leading blanks
 const ERROR_STARTS: [&str; 4] = ["Error", "ERROR", "error:", "Fatal"];
 
-/// Log lines that hold these (any case) make a run worthless; each was seen in ngspice-45 output.
+/// These are matched in any case, and the tests below find a line of ngspice-45 output for each.
 const ERROR_HOLDS: [&str; 28] = [
     "simulation(s) aborted",
     "simulation interrupted",
@@ -261,58 +295,55 @@ const ERROR_HOLDS: [&str; 28] = [
     "syntax error",
 ];
 
-/// The lines of an ngspice log that make its results worthless.
 pub fn error_lines(log: &str) -> Vec<String> {
     log.lines()
         .map(str::trim)
-        .filter(|l| {
-            let low = l.to_ascii_lowercase();
-            ERROR_STARTS.iter().any(|s| l.starts_with(s)) || ERROR_HOLDS.iter().any(|s| low.contains(s))
+        .filter(|line| {
+            let lower = line.to_ascii_lowercase();
+            ERROR_STARTS.iter().any(|s| line.starts_with(s)) || ERROR_HOLDS.iter().any(|s| lower.contains(s))
         })
         .map(String::from)
         .collect()
 }
 
-impl PlotKind {
-    /// The `Plotname:` of this kind.
-    pub fn plotname(self) -> &'static str {
-        match self {
-            PlotKind::Op => "Operating Point",
-            PlotKind::Ac => "AC Analysis",
-            PlotKind::Dc => "DC transfer characteristic",
-        }
-    }
-}
+// -----------------------------------------------------------------------------
+// Plot checks
+// -----------------------------------------------------------------------------
 
-/// Checks plots against the deck's expectations: count, kind, points, checked vectors.
+// count, kind, points, vectors
 pub fn validate(plots: &[Plot], expect: &[PlotExpect]) -> Result<(), String> {
     if plots.len() != expect.len() {
         return Err(format!("{} plots, expected {}", plots.len(), expect.len()));
     }
-    for (n, (p, e)) in plots.iter().zip(expect).enumerate() {
+
+    for (n, (plot, expected)) in plots.iter().zip(expect).enumerate() {
         let n = n + 1;
-        if p.name != e.kind.plotname() {
-            return Err(format!("plot {n} is `{}`, expected `{}`", p.name, e.kind.plotname()));
+        if plot.name != expected.kind.plotname() {
+            return Err(format!("plot {n} is `{}`, expected `{}`", plot.name, expected.kind.plotname()));
         }
-        if p.points() != e.points {
-            return Err(format!("plot {n} ({}) has {} points, expected {}", p.name, p.points(), e.points));
+        if plot.points() != expected.points {
+            return Err(format!("plot {n} ({}) has {} points, expected {}", plot.name, plot.points(), expected.points));
         }
-        for (var, want) in &e.checks {
-            let Some(v) = p.vector(var) else {
-                return Err(format!("plot {n} ({}) has no vector `{var}`", p.name));
+
+        for (var, want) in &expected.checks {
+            let Some(values) = plot.vector(var) else {
+                return Err(format!("plot {n} ({}) has no vector `{var}`", plot.name));
             };
-            if want.len() != 1 && want.len() != v.len() {
+            if want.len() != 1 && want.len() != values.len() {
                 return Err(format!(
                     "plot {n} ({}): {} values to check `{var}`, {} points",
-                    p.name,
+                    plot.name,
                     want.len(),
-                    v.len()
+                    values.len()
                 ));
             }
-            for (k, (re, _)) in v.iter().enumerate() {
+
+            // A value must lie within 1e-9 absolute plus 1e-9 relative of its expectation, and a
+            // non-finite expectation fails.
+            for (k, (re, _)) in values.iter().enumerate() {
                 let w = if want.len() == 1 { want[0] } else { want[k] };
                 if !w.is_finite() || (re - w).abs() > 1e-9 + 1e-9 * w.abs() {
-                    return Err(format!("plot {n} ({}): `{var}` at point {k} is {re:e}, expected {w:e}", p.name));
+                    return Err(format!("plot {n} ({}): `{var}` at point {k} is {re:e}, expected {w:e}", plot.name));
                 }
             }
         }
@@ -320,46 +351,52 @@ pub fn validate(plots: &[Plot], expect: &[PlotExpect]) -> Result<(), String> {
     Ok(())
 }
 
-/// One session to run: the whole deck text (it writes `RAW_NAME` in its folder), what its plots
-/// must be, the seed, and a label for messages ("sky130_fd_pr__pnp_05v5_W0p68L0p68 tt cv").
+// -----------------------------------------------------------------------------
+// Sessions
+// -----------------------------------------------------------------------------
+
 #[derive(Debug, Clone)]
 pub struct Session {
+    /// whole deck, which must write `RAW_NAME`
     pub deck: String,
     pub expect: Vec<PlotExpect>,
     pub seed: u64,
+    /// for messages, e.g. "sky130_fd_pr__pnp_05v5_W0p68L0p68 tt cv"
     pub label: String,
 }
 
-/// Runs sessions through the cache.
 #[derive(Debug, Clone)]
 pub struct Runner {
     pub ngspice: PathBuf,
-    /// The `ngspice -v` line that names the version, e.g. "** ngspice-45 : Circuit level simulation program".
+    /// `ngspice -v` line, part of the cache key
     pub version: String,
     /// build/cache
     pub cache_dir: PathBuf,
-    /// build/runs: one folder a session, kept only when the session failed
+    /// build/runs
     pub runs_dir: PathBuf,
 }
 
-/// The `.spiceinit` of every session: one thread, and the kit's compatibility mode.
+/// one thread, the kit's compatibility mode
 pub const SPICEINIT: &str = "set num_threads=1\nset ngbehavior=hsa\n";
 
-/// The log note that shows ngspice read `SPICEINIT`.
+/// The session checks its log for this note because ngspice raises no error when it does not find
+/// a .spiceinit.
 const HSA_NOTE: &str = "Compatibility modes selected: hs a";
 
 impl Runner {
-    /// Finds ngspice (the given path or `ngspice` on PATH) and reads its version; CantRun if absent.
+    /// given ngspice, or the one on PATH
     pub fn new(ngspice: Option<&Path>, build: &Path) -> Result<Runner, CantRun> {
         let ngspice = match ngspice {
             Some(p) => p.to_path_buf(),
             None => std::env::var_os("PATH")
                 .iter()
                 .flat_map(std::env::split_paths)
-                .map(|d| d.join("ngspice"))
+                .map(|dir| dir.join("ngspice"))
                 .find(|p| p.is_file())
                 .ok_or_else(|| CantRun("ngspice: not found on PATH".into()))?,
         };
+
+        // version line
         let out = Command::new(&ngspice)
             .arg("-v")
             .stdin(Stdio::null())
@@ -369,18 +406,21 @@ impl Runner {
         let Some(version) = text.lines().find(|l| l.contains("ngspice-")).map(|l| l.trim().to_string()) else {
             return cant!("ngspice: `{} -v` names no version (no `ngspice-` line)", ngspice.display());
         };
+
         Ok(Runner { ngspice, version, cache_dir: build.join("cache"), runs_dir: build.join("runs") })
     }
 
-    /// The session's plots, from the cache or from a fresh ngspice run. An error line in the log,
-    /// an unparsed line, a missing plot or a wrong point count is CantRun naming the log.
+    /// plots from the cache or a fresh run
     pub fn run(&self, session: &Session) -> Result<Vec<Plot>, CantRun> {
         self.run_noting(session, &mut |m| eprintln!("{m}"))
     }
 
-    /// `run`, with its notes (a corrupt cache entry) sent to `note`.
+    /// `run`, notes sent to `note`
     fn run_noting(&self, session: &Session, note: &mut dyn FnMut(&str)) -> Result<Vec<Plot>, CantRun> {
         let key = cache::key(&session.deck, session.seed, &self.version, SPICEINIT)?;
+
+        // A cached entry is parsed and checked again, and a corrupt one is removed and simulated
+        // afresh.
         if let Some((raw, _)) = cache::lookup(&self.cache_dir, &key) {
             let cached = std::fs::read(&raw)
                 .map_err(|e| e.to_string())
@@ -394,11 +434,13 @@ impl Runner {
                 }
             }
         }
+
         self.simulate(session, &key)
     }
 
-    /// One ngspice run in a folder of its own; a clean session is stored in the cache.
+    /// one ngspice run in a fresh folder
     fn simulate(&self, session: &Session, key: &str) -> Result<Vec<Plot>, CantRun> {
+        // run folder
         static COUNT: AtomicU64 = AtomicU64::new(0);
         let n = COUNT.fetch_add(1, Ordering::Relaxed);
         let dir = self.runs_dir.join(format!("{key}-{}-{n}", std::process::id()));
@@ -410,18 +452,22 @@ impl Runner {
         std::fs::create_dir_all(&dir).map_err(|e| io("can't create the run folder", e))?;
         std::fs::write(dir.join("deck.sp"), &session.deck).map_err(|e| io("can't write deck.sp", e))?;
         std::fs::write(dir.join(".spiceinit"), SPICEINIT).map_err(|e| io("can't write .spiceinit", e))?;
+
+        // ngspice, both streams into one log
         let log_path = dir.join("session.log");
         let log = std::fs::File::create(&log_path).map_err(|e| io("can't create session.log", e))?;
-        let log2 = log.try_clone().map_err(|e| io("can't share session.log", e))?;
+        let log_stderr = log.try_clone().map_err(|e| io("can't share session.log", e))?;
         let status = Command::new(&self.ngspice)
             .args(["-b", "deck.sp"])
             .current_dir(&dir)
             .env("SPICE_USERINIT_DIR", &dir)
             .stdin(Stdio::null())
             .stdout(log)
-            .stderr(log2)
+            .stderr(log_stderr)
             .status()
             .map_err(|e| CantRun(format!("{}: can't run {}: {e}", session.label, self.ngspice.display())))?;
+
+        // log
         let text = std::fs::read(&log_path).map_err(|e| io("can't read session.log", e))?;
         let text = String::from_utf8_lossy(&text);
         let fail =
@@ -435,16 +481,26 @@ impl Runner {
         if !text.contains(HSA_NOTE) {
             return Err(fail(format!("no `{HSA_NOTE}` note: ngspice did not read the session's .spiceinit")));
         }
+
+        // rawfile
         let raw_path = dir.join(RAW_NAME);
         let raw = std::fs::read(&raw_path).map_err(|e| fail(format!("no rawfile {RAW_NAME}: {e}")))?;
         let plots = parse_raw(&String::from_utf8_lossy(&raw)).map_err(|e| fail(e.0))?;
         validate(&plots, &session.expect).map_err(fail)?;
+
+        // cache
         cache::store(&self.cache_dir, key, &raw_path, &log_path)?;
-        // The clean session now lives in the cache; a failed one keeps its folder for inspection.
+
+        // Remove the run folder of a clean session, which now lives in the cache. A failed session
+        // keeps its folder for inspection.
         let _ = std::fs::remove_dir_all(&dir);
         Ok(plots)
     }
 }
+
+// -----------------------------------------------------------------------------
+// Tests
+// -----------------------------------------------------------------------------
 
 #[cfg(test)]
 mod tests {
@@ -459,7 +515,7 @@ mod tests {
         d
     }
 
-    /// The 1-based line of `text` that holds `needle` first.
+    // 1-based line of the first `needle`
     fn line_of(text: &str, needle: &str) -> usize {
         text[..text.find(needle).unwrap()].matches('\n').count() + 1
     }
@@ -479,7 +535,8 @@ mod tests {
         assert_eq!(p[1].vector("i(vc)").unwrap()[2], (2.1920418093513e-4, -5.45306871413903e-11));
         assert_eq!(p[2].vars[0], "v(v-sweep)");
         assert_eq!(p[2].vector("i(vb)").unwrap()[2], (1.140838692335812e-07, 0.0));
-        // without `Command:` lines the plots are the same
+
+        // without `Command:` lines
         let bare: String = MULTI.lines().filter(|l| !l.starts_with("Command:")).map(|l| format!("{l}\n")).collect();
         assert_eq!(parse_raw(&bare).unwrap(), p);
     }
@@ -492,6 +549,8 @@ mod tests {
                 assert!(e.contains(w), "`{e}` lacks `{w}`");
             }
         };
+
+        // garbled
         let line = format!("line {}", line_of(MULTI, "5.705253045856784e-06"));
         fails(&MULTI.replacen("5.705253045856784e-06", "five", 1), &["plot 1 (Operating Point)", &line, "i(vc)"]);
         fails(&MULTI.replacen("5.705253045856784e-06", "nan", 1), &["Operating Point", &line]);
@@ -501,6 +560,8 @@ mod tests {
         fails(&MULTI.replacen("\t4.393304377670625e-06,7.674060962492156e-10\n", "", 1), &["AC Analysis", "point 1"]);
         fails(&MULTI.replacen("No. Points: 5", "No. Points: 6", 1), &["AC Analysis"]);
         fails(&format!("{MULTI}junk\n"), &["plot 4", "Title:"]);
+
+        // truncated
         let dc = MULTI.find(" 2\t7.000000000000000e-01").unwrap();
         fails(&MULTI[..dc + 10], &["plot 3 (DC transfer characteristic)"]);
         fails(&MULTI[..dc], &["plot 3 (DC transfer characteristic)", "truncated"]);
@@ -525,6 +586,7 @@ mod tests {
     fn validate_checks_count_kind_points_vectors() {
         let p = parse_raw(MULTI).unwrap();
         assert_eq!(validate(&p, &multi()), Ok(()));
+
         let bad = |f: &dyn Fn(&mut Vec<PlotExpect>), want: &str| {
             let mut e = multi();
             f(&mut e);
@@ -536,16 +598,19 @@ mod tests {
         bad(&|e| e[1].points = 4, "5 points, expected 4");
         bad(&|e| e[2].checks[0].0 = "v(nope)".into(), "no vector `v(nope)`");
         bad(&|e| e[2].checks[0].1 = vec![0.5, 0.6], "2 values to check");
-        // 0.7 is written as 7.000000000000001e-01; the bound at 0.7 is 1e-9 + 0.7e-9
+
+        // The rawfile writes 0.7 as 7.000000000000001e-01, and the bound at 0.7 is 1e-9 + 0.7e-9.
         bad(&|e| e[0].checks[0].1 = vec![0.7 + 1.8e-9], "`v(e)` at point 0");
         bad(&|e| e[2].checks[0].1[2] = 0.7 - 1.8e-9, "`v(v-sweep)` at point 2");
         bad(&|e| e[0].checks[1].1 = vec![-1.0 - 2.1e-9], "`v(c)`");
+
+        // inside the bound
         let mut e = multi();
         e[0].checks[0].1 = vec![0.7 + 1.6e-9];
         assert_eq!(validate(&p, &e), Ok(()));
     }
 
-    /// Runs `deck` as a session does (own folder, the session .spiceinit) and returns the log.
+    // log of `deck`, run as a session
     fn log_of(ngspice: &Path, dir: &Path, deck: &str) -> String {
         std::fs::write(dir.join("deck.sp"), deck).unwrap();
         std::fs::write(dir.join(".spiceinit"), SPICEINIT).unwrap();
@@ -570,7 +635,8 @@ mod tests {
                      + material num=1 silicon\n+ doping ascii suprem3 infile=/nonexistent/gauge-sgp/dop.dat\n\
                      + doping unif n.type conc=1e16\n+ electrode num=1 x.l=0 x.h=0\n+ electrode num=2 x.l=1 x.h=1\n";
         let tail = OP.strip_prefix(".control\n").unwrap();
-        // (deck, a message its log must show as an error line)
+
+        // deck, expected error line
         let broken: Vec<(String, &str)> = vec![
             (format!("* t\n{SUB}x1 n1 0 n2 nosuch\n{OP}"), "Error: unknown subckt: x1 n1 0 n2 nosuch"),
             (format!("* t\n{SUB}x1 n1 0 sub\n{OP}"), "Too few parameters for subcircuit type \"sub\""),
@@ -629,6 +695,7 @@ mod tests {
             (format!("* t\n{SUB}x1 n1 0 n2 nosuch\n{OP}"), "Simulation interrupted due to error!"),
             (format!("* t\n.include /nonexistent/gauge-sgp/m.spice\nv1 a 0 1\n{OP}"), "ERROR: fatal error in ngspice"),
         ];
+
         let mut caught = Vec::new();
         for (deck, msg) in &broken {
             let log = log_of(&ng, &d, deck);
@@ -636,14 +703,16 @@ mod tests {
             assert!(errs.iter().any(|l| l.contains(msg)), "`{msg}` not among error lines {errs:?} of log:\n{log}");
             caught.extend(errs);
         }
-        // every pattern but `error:` (no ngspice-45 message found that starts so) met a real line
+
+        // No ngspice-45 message was found that starts with `error:`, so that pattern is left out.
         for s in ERROR_STARTS.iter().filter(|s| **s != "error:") {
             assert!(caught.iter().any(|l| l.starts_with(s)), "no real line starts with `{s}`");
         }
         for s in ERROR_HOLDS {
             assert!(caught.iter().any(|l| l.to_ascii_lowercase().contains(s)), "no real line holds `{s}`");
         }
-        // clean runs: a plain card, and the kit's tt section with the substrate PNP at -40, 25, 175 C
+
+        // clean runs, plain deck and kit tt
         let plain =
             std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/rawfile/multi.sp")).unwrap();
         let log = log_of(&ng, &d, &plain.replace("multi.raw", RAW_NAME));
@@ -656,8 +725,7 @@ mod tests {
         std::fs::remove_dir_all(&d).unwrap();
     }
 
-    /// The substrate PNP of the kit's `section` (its lines, includes made absolute) at `temp`: op,
-    /// ac, and a dc sweep of 3 points.
+    // kit substrate PNP, op, ac, dc
     fn kit_deck(section: &str, temp: i32) -> String {
         let root = std::env::var("PDK_ROOT").expect("PDK_ROOT names the kit");
         let dir = format!("{root}/sky130A/libs.tech/combined");
@@ -699,19 +767,24 @@ mod tests {
         let r1 = Runner::new(None, &b).expect("ngspice on PATH");
         assert!(r1.version.contains("ngspice-"), "{}", r1.version);
         assert!(Runner::new(Some(&b.join("no-ngspice")), &b).is_err());
+
+        // cold run
         let s = session(7);
         let p1 = r1.run(&s).unwrap();
         let shape = |p: &[Plot]| p.iter().map(|p| (p.name.clone(), p.vars.clone(), p.points())).collect::<Vec<_>>();
         assert_eq!(shape(&p1), shape(&parse_raw(MULTI).unwrap()));
         let key = cache::key(&s.deck, 7, &r1.version, SPICEINIT).unwrap();
         assert_eq!(entries(&r1.cache_dir), [format!("{key}.log"), format!("{key}.raw")]);
-        // the clean session's run folder is gone: the session lives in the cache
+
+        // run folder removed
         assert!(entries(&r1.runs_dir).is_empty());
-        // a Runner whose ngspice does not exist still gets the plots, from the cache, and runs nothing
+
+        // hit without ngspice
         let r2 = Runner { ngspice: b.join("no-ngspice"), ..r1.clone() };
         assert_eq!(r2.run(&s).unwrap(), p1);
         assert!(entries(&r2.runs_dir).is_empty());
-        // another seed is a miss, which it can't run
+
+        // miss without ngspice
         let e = r2.run(&session(8)).unwrap_err();
         assert!(e.0.contains("no-ngspice"), "{e}");
         std::fs::remove_dir_all(&b).unwrap();
@@ -725,12 +798,16 @@ mod tests {
         let p1 = r.run(&s).unwrap();
         let key = cache::key(&s.deck, 1, &r.version, SPICEINIT).unwrap();
         let raw = r.cache_dir.join(format!("{key}.raw"));
+
+        // corrupt entry
         std::fs::write(&raw, "garbage\n").unwrap();
         let mut notes = Vec::new();
         assert_eq!(r.run_noting(&s, &mut |m| notes.push(m.to_string())).unwrap(), p1);
         assert_eq!(notes.len(), 1);
         let head = format!("cache: entry {key} was corrupt (");
         assert!(notes[0].starts_with(&head) && notes[0].ends_with("); simulating again"), "{}", notes[0]);
+
+        // entry written again
         let again = parse_raw(&std::fs::read_to_string(&raw).unwrap()).unwrap();
         assert_eq!(validate(&again, &s.expect), Ok(()));
         assert_eq!(again, p1);
@@ -745,13 +822,15 @@ mod tests {
         s.deck = s.deck.replace("q1 c b e qp", "x1 c b e nosuch_pnp");
         let e = r.run(&s).unwrap_err().0;
         assert!(e.contains("session.log") && e.contains("unknown subckt"), "{e}");
-        // the failed session keeps its folder, with the deck and the .spiceinit it ran with
+
+        // failed run folder kept
         let runs = entries(&r.runs_dir);
         assert_eq!(runs.len(), 1);
         let run = r.runs_dir.join(&runs[0]);
         assert_eq!(std::fs::read_to_string(run.join(".spiceinit")).unwrap(), "set num_threads=1\nset ngbehavior=hsa\n");
         assert_eq!(std::fs::read_to_string(run.join("deck.sp")).unwrap(), s.deck);
-        // a clean run whose plots are not what the session expects is refused too
+
+        // clean run, unexpected plots
         let mut s = session(2);
         s.expect[2].points = 5;
         let e = r.run(&s).unwrap_err().0;
