@@ -13,15 +13,15 @@ use std::sync::atomic::{AtomicU64, Ordering};
 // -----------------------------------------------------------------------------
 
 /// The key hashes the bytes of the files that the deck includes as well as the deck, so an edit
-/// to a model file misses the cache. Relative paths in the deck are taken from the current folder,
-/// and in an included file from that file's folder.
+/// to a model file misses the cache. ngspice runs the deck from its own run folder, so a relative
+/// path in the deck is refused. In an included file it is taken from that file's folder.
 pub fn key(deck: &str, seed: u64, version: &str, spiceinit: &str) -> Result<String, CantRun> {
     let mut hasher = Sha256::new();
     part(&mut hasher, b"deck", deck.as_bytes());
 
     // included files
     let mut includes = Includes { hasher: &mut hasher, followed: HashSet::new(), hashed: HashSet::new() };
-    includes.follow(deck, Path::new("."), None)?;
+    includes.follow(deck, None, None)?;
 
     // run conditions
     part(&mut hasher, b"seed", &seed.to_le_bytes());
@@ -107,14 +107,18 @@ struct Includes<'h> {
 }
 
 impl Includes<'_> {
-    fn follow(&mut self, text: &str, dir: &Path, section: Option<&str>) -> Result<(), CantRun> {
+    fn follow(&mut self, text: &str, dir: Option<&Path>, section: Option<&str>) -> Result<(), CantRun> {
         for line in section_lines(text, section) {
             let Some((file, called)) = include_line(line) else {
                 continue;
             };
 
             // an absolute file replaces dir
-            let path = dir.join(&file);
+            let path = match dir {
+                Some(dir) => dir.join(&file),
+                None if Path::new(&file).is_absolute() => PathBuf::from(&file),
+                None => return Err(CantRun(format!("cache key: the deck includes {file} by a relative path, which ngspice would read from its run folder"))),
+            };
             let path = std::fs::canonicalize(&path)
                 .map_err(|e| CantRun(format!("cache key: included file {} is missing: {e}", path.display())))?;
             if !self.followed.insert((path.clone(), called.clone())) {
@@ -128,7 +132,7 @@ impl Includes<'_> {
             }
 
             let included = String::from_utf8_lossy(&bytes);
-            self.follow(&included, path.parent().unwrap_or(Path::new("/")), called.as_deref())?;
+            self.follow(&included, Some(path.parent().unwrap_or(Path::new("/"))), called.as_deref())?;
         }
         Ok(())
     }
@@ -218,6 +222,10 @@ mod tests {
         std::fs::remove_file(d.join("sub/c.inc")).unwrap();
         let e = key(&deck, 1, "v", "init").unwrap_err();
         assert!(e.0.contains("c.inc"), "{e}");
+
+        // a relative path in the deck itself
+        let e = key("* t\n.include a.inc\n.end\n", 1, "v", "init").unwrap_err();
+        assert!(e.0.contains("relative path"), "{e}");
         std::fs::remove_dir_all(&d).unwrap();
     }
 

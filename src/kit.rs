@@ -119,8 +119,12 @@ impl Kit {
             }
         }
 
-        if s.process.is_empty() {
-            return cant!("section {} includes no parameters_fet file", s.name);
+        // A corner needs all three, so a section without one is refused here rather than written
+        // into corners.toml with an empty field.
+        for (value, file) in [(&s.process, "parameters_fet"), (&s.res, "parameters_res"), (&s.cap, "parameters_cap")] {
+            if value.is_empty() {
+                return cant!("section {} includes no {file} file", s.name);
+            }
         }
         Ok(s)
     }
@@ -435,10 +439,17 @@ mod tests {
     fn nested_lib_call_inlined() {
         let top =
             "* top\n.lib a\n.param MC_MM_SWITCH=0\n.lib \"sub/s.lib\" b\n.include m.spice\n.endl a";
-        let sub = ".lib b\n.param MC_PR_SWITCH = 0\n.include ../parameters_fet_tt.spice\n.endl\n";
+        let sub = ".lib b\n.param MC_PR_SWITCH = 0\n.include ../parameters_fet_tt.spice\n\
+                   .include ../parameters_res_nom.spice\n.include ../parameters_cap_high.spice\n.endl\n";
         let dir = scratch(
             "nested",
-            &[("k.lib", top), ("m.spice", "*\n"), ("parameters_fet_tt.spice", "*\n")],
+            &[
+                ("k.lib", top),
+                ("m.spice", "*\n"),
+                ("parameters_fet_tt.spice", "*\n"),
+                ("parameters_res_nom.spice", "*\n"),
+                ("parameters_cap_high.spice", "*\n"),
+            ],
         );
         std::fs::create_dir(dir.join("sub")).unwrap();
         std::fs::write(dir.join("sub/s.lib"), sub).unwrap();
@@ -446,13 +457,30 @@ mod tests {
         std::fs::remove_dir_all(&dir).unwrap();
 
         let s = kit.unwrap().section("a").unwrap().clone();
-        assert_eq!(s.lines.len(), 4, "{:?}", s.lines);
+        assert_eq!(s.lines.len(), 6, "{:?}", s.lines);
         assert_eq!(s.lines[1], ".param MC_PR_SWITCH = 0");
         assert!(
             s.lines[2].ends_with("sub/../parameters_fet_tt.spice")
-                && s.lines[3].ends_with("/m.spice")
+                && s.lines[5].ends_with("/m.spice")
         );
-        assert_eq!((s.process.as_str(), s.mc_pr_switch), ("tt", 0.0));
+        assert_eq!((s.process.as_str(), s.res.as_str(), s.cap.as_str(), s.mc_pr_switch), ("tt", "typ", "high", 0.0));
+    }
+
+    #[test]
+    fn a_section_without_fet_res_or_cap_parameters_refused() {
+        let files = ["parameters_fet_tt.spice", "parameters_res_low.spice", "parameters_cap_low.spice"];
+        for left_out in files {
+            let body: String = files.iter().filter(|f| **f != left_out).map(|f| format!(".include {f}\n")).collect();
+            let text = format!(".lib a\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n{body}.endl a\n");
+            let mut all: Vec<(&str, &str)> = files.iter().map(|f| (*f, "*\n")).collect();
+            all.push(("k.lib", &text));
+            let dir = scratch("no-params", &all);
+            let kit = Kit::load(&dir.join("k.lib")).unwrap();
+            std::fs::remove_dir_all(&dir).unwrap();
+            let e = kit.section("a").unwrap_err().0;
+            let stem = &left_out[..left_out.rfind('_').unwrap()];
+            assert!(e.contains(&format!("includes no {stem} file")), "{left_out}: {e}");
+        }
     }
 
     #[test]

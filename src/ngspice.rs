@@ -419,11 +419,17 @@ impl Runner {
     fn run_noting(&self, session: &Session, note: &mut dyn FnMut(&str)) -> Result<Vec<Plot>, CantRun> {
         let key = cache::key(&session.deck, session.seed, &self.version, SPICEINIT)?;
 
-        // A cached entry is parsed and checked again, and a corrupt one is removed and simulated
-        // afresh.
-        if let Some((raw, _)) = cache::lookup(&self.cache_dir, &key) {
-            let cached = std::fs::read(&raw)
-                .map_err(|e| e.to_string())
+        // A cached entry is parsed and checked again, its log too, and a corrupt one is removed
+        // and simulated afresh.
+        if let Some((raw, log)) = cache::lookup(&self.cache_dir, &key) {
+            let cached = std::fs::read_to_string(&log)
+                .map_err(|e| format!("log: {e}"))
+                .and_then(|text| match error_lines(&text).into_iter().next() {
+                    Some(first) => Err(format!("log: {first}")),
+                    None if !text.contains(HSA_NOTE) => Err(format!("log: no `{HSA_NOTE}` note")),
+                    None => Ok(()),
+                })
+                .and_then(|_| std::fs::read(&raw).map_err(|e| e.to_string()))
                 .and_then(|b| parse_raw(&String::from_utf8_lossy(&b)).map_err(|e| e.0))
                 .and_then(|plots| validate(&plots, &session.expect).map(|_| plots));
             match cached {
@@ -811,6 +817,16 @@ mod tests {
         let again = parse_raw(&std::fs::read_to_string(&raw).unwrap()).unwrap();
         assert_eq!(validate(&again, &s.expect), Ok(()));
         assert_eq!(again, p1);
+
+        // a log with an error line, or without the .spiceinit note, beside a good rawfile
+        let log = r.cache_dir.join(format!("{key}.log"));
+        for (text, want) in [(format!("{HSA_NOTE}\nError: unknown subckt: x1\n"), "log: Error: unknown subckt"), ("No compatibility mode selected\n".to_string(), "log: no `")] {
+            std::fs::write(&log, text).unwrap();
+            let mut notes = Vec::new();
+            assert_eq!(r.run_noting(&s, &mut |m| notes.push(m.to_string())).unwrap(), p1);
+            assert!(notes.len() == 1 && notes[0].contains(want), "{notes:?}");
+            assert!(std::fs::read_to_string(&log).unwrap().contains(HSA_NOTE));
+        }
         std::fs::remove_dir_all(&b).unwrap();
     }
 
