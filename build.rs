@@ -1,5 +1,6 @@
-//! Writes the git commit of the sources into the binary (GAUGE_SGP_COMMIT), for card headers and
-//! the run id. Outside a git checkout it is "unknown"; a work tree with changes adds "-dirty".
+// =============================================================================
+// build.rs    Source commit for card headers and run id
+// =============================================================================
 
 use std::process::Command;
 
@@ -9,6 +10,7 @@ fn git(args: &[&str]) -> Option<String> {
 }
 
 fn main() {
+    // commit, dirty or unknown
     let commit = match git(&["rev-parse", "HEAD"]) {
         Some(hash) if !hash.is_empty() => {
             let dirty = git(&["status", "--porcelain", "--untracked-files=no"]).map_or(false, |s| !s.is_empty());
@@ -17,6 +19,8 @@ fn main() {
         _ => "unknown".to_string(),
     };
     println!("cargo:rustc-env=GAUGE_SGP_COMMIT={commit}");
+
+    // rebuild triggers
     for path in [".git/HEAD", ".git/index", "src", "decks", "cells"] {
         println!("cargo:rerun-if-changed={path}");
     }

@@ -1,26 +1,30 @@
-//! The SGP card: its parameters with their provenance, their physical ranges, the misses, and the
-//! card file (a `.model` card and a `.subckt DEVICE_sgp c b e` that ties the substrate to c).
+// =============================================================================
+// card.rs    SGP card, parameter ranges, misses and card file
+// =============================================================================
 
 use std::fmt::Write as _;
 
-/// Where a parameter came from: the flow's step, the curve and data range, the points used and
-/// the fit's own figure (a correlation, a residual).
+// -----------------------------------------------------------------------------
+// Parameters and provenance
+// -----------------------------------------------------------------------------
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct Provenance {
-    /// Step number in *Extraction flow of a natural vertical substrate PNP with the SGP model*.
+    /// step number in the SGP flow
     pub step: u8,
-    /// The step's name as the flow gives it, e.g. "Junction capacitances".
+    /// e.g. "Junction capacitances"
     pub step_name: &'static str,
-    /// The curve, e.g. "C(V) CBE, 25 C, 1 MHz".
+    /// e.g. "C(V) CBE, 25 C, 1 MHz"
     pub curve: String,
-    /// The data range used, e.g. "VEB -1.000..0.350 V".
+    /// e.g. "VEB -1.000..0.350 V"
     pub range: String,
     pub points: usize,
-    /// The fit's figure, e.g. "r = -0.999999 (maximum |r| over VJE)".
+    /// correlation or residual of the fit
     pub figure: String,
 }
 
-/// One card parameter, under the model's own name (upper case, as the flow writes it).
+/// The name is the model's own, in upper case as the flow writes it. The card writes it in
+/// lower case.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Param {
     pub name: &'static str,
@@ -29,7 +33,11 @@ pub struct Param {
     pub prov: Provenance,
 }
 
-/// The physical range of a parameter: lo <= value <= hi (lo_open: lo < value).
+// -----------------------------------------------------------------------------
+// Physical ranges
+// -----------------------------------------------------------------------------
+
+/// lo <= value <= hi, or lo < value when lo_open
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Range {
     pub lo: f64,
@@ -47,17 +55,14 @@ impl Range {
     }
 }
 
-/// The physical range of each parameter this release extracts. A value outside is a miss and the
-/// card is not written.
+/// A value outside its range is a miss, and the card is not written.
 pub fn range(name: &str) -> Option<Range> {
-    // Junction capacitances: a zero-bias capacitance is positive; 10 pF is three decades above the
-    // larger device's junctions (about 1e-14 F), so anything beyond it is a failed fit, not a device.
-    const CJ: Range = Range { lo: 0.0, lo_open: true, hi: 1e-11, why: "a zero-bias junction capacitance is positive and far below 10 pF on these devices" };
-    // Built-in potentials of silicon pn junctions at room temperature; outside this the fitted VJ
-    // is an artefact of the search, not a potential.
-    const VJ: Range = Range { lo: 0.2, lo_open: false, hi: 1.2, why: "built-in potential of a silicon junction" };
-    // Grading coefficient between a very graded and an abrupt-plus junction.
-    const MJ: Range = Range { lo: 0.05, lo_open: false, hi: 0.95, why: "junction grading coefficient" };
+    // The CJ bound of 10 pF is three decades above the larger device's junctions (about 1e-14 F),
+    // so a value past it is a failed fit and not a device.
+    const CJ: Range = Range { lo: 0.0,  lo_open: true,  hi: 1e-11, why: "a zero-bias junction capacitance is positive and far below 10 pF on these devices" };
+    const VJ: Range = Range { lo: 0.2,  lo_open: false, hi: 1.2,   why: "built-in potential of a silicon junction" };
+    const MJ: Range = Range { lo: 0.05, lo_open: false, hi: 0.95,  why: "junction grading coefficient" };
+
     match name {
         "CJE" | "CJC" => Some(CJ),
         "VJE" | "VJC" => Some(VJ),
@@ -66,12 +71,15 @@ pub fn range(name: &str) -> Option<Range> {
     }
 }
 
-/// A figure or parameter that missed its bound.
+// -----------------------------------------------------------------------------
+// Misses
+// -----------------------------------------------------------------------------
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct Miss {
     pub device: String,
     pub section: String,
-    /// None: the 25 C card; Some(T): the (device, section, temperature) corner.
+    /// None for the 25 C card
     pub temp: Option<f64>,
     pub figure: String,
     pub value: f64,
@@ -80,7 +88,7 @@ pub struct Miss {
 }
 
 impl Miss {
-    /// `MISS DEVICE SECTION[/TEMP] FIGURE VALUE (bound B) at WHERE`
+    /// MISS DEVICE SECTION[/TEMP] FIGURE VALUE (bound B) at WHERE
     pub fn line(&self) -> String {
         let corner = match self.temp {
             Some(t) => format!("{}/{}", self.section, t),
@@ -88,7 +96,7 @@ impl Miss {
         };
         format!("MISS {} {} {} {} (bound {}) at {}", self.device, corner, self.figure, fmt_value(self.value), self.bound, self.at)
     }
-    /// Tab-separated row of build/misses.tsv: device, section, temp, figure, value, bound, at.
+    /// row of build/misses.tsv
     pub fn tsv(&self) -> String {
         format!(
             "{}\t{}\t{}\t{}\t{}\t{}\t{}",
@@ -111,7 +119,7 @@ fn fmt_value(v: f64) -> String {
     }
 }
 
-/// Each parameter out of its physical range, as a miss of (device, section).
+/// A parameter with no range written is a miss too.
 pub fn range_misses(device: &str, section: &str, params: &[Param]) -> Vec<Miss> {
     let mut out = Vec::new();
     for p in params {
@@ -131,7 +139,10 @@ pub fn range_misses(device: &str, section: &str, params: &[Param]) -> Vec<Miss> 
     out
 }
 
-/// The facts written in the card's header.
+// -----------------------------------------------------------------------------
+// Card file
+// -----------------------------------------------------------------------------
+
 #[derive(Debug, Clone, Default)]
 pub struct Header {
     pub device: String,
@@ -142,16 +153,16 @@ pub struct Header {
     pub version: String,
     pub commit: String,
     pub run_id: String,
-    /// e.g. "25 C only (temperature steps 11 to 14 are not built)".
+    /// temperatures played back
     pub temp_range: String,
-    /// One line per bias range played back.
+    /// one line per bias range
     pub played_back: Vec<String>,
-    /// What the card does not model yet, one comment line each.
+    /// what the card does not model yet
     pub notes: Vec<String>,
 }
 
-/// The subcircuit name of a device's card: the kit's name with `_sgp`. A netlist written for the
-/// kit instantiates the kit's name, so it keeps the kit's model until it names this one.
+/// A netlist written for the kit instantiates the kit's name, so it keeps the kit's model until
+/// it names this subcircuit.
 pub fn subckt_name(device: &str) -> String {
     format!("{device}_sgp")
 }
@@ -160,39 +171,47 @@ pub fn model_name(device: &str) -> String {
     format!("{device}_sgp_model")
 }
 
-/// The card file: header comments, `.model` (level 1, NF = 1, TLEV = TLEVC = 0, TNOM = 25, CJS = 0,
-/// the extracted parameters, the rest at their defaults) and the subcircuit.
-pub fn write(h: &Header, params: &[Param], fc: f64) -> String {
+pub fn write(header: &Header, params: &[Param], fc: f64) -> String {
     let mut s = String::new();
-    let _ = writeln!(s, "* Gummel-Poon (SGP) card of {} at the kit section {}, written by gauge-sgp.", h.device, h.section);
+
+    // header comments
+    let _ = writeln!(s, "* Gummel-Poon (SGP) card of {} at the kit section {}, written by gauge-sgp.", header.device, header.section);
     let _ = writeln!(s, "* Generated file: made by `gauge-sgp fit`; do not edit.");
-    let _ = writeln!(s, "* kit: {} (SHA-256 {})", h.kit_path, h.kit_sha256);
-    let _ = writeln!(s, "* ngspice: {}", h.ngspice);
-    let _ = writeln!(s, "* gauge-sgp {} commit {}", h.version, h.commit);
-    let _ = writeln!(s, "* run id: {}", h.run_id);
-    let _ = writeln!(s, "* temperature range played back: {}", h.temp_range);
-    for line in &h.played_back {
+    let _ = writeln!(s, "* kit: {} (SHA-256 {})", header.kit_path, header.kit_sha256);
+    let _ = writeln!(s, "* ngspice: {}", header.ngspice);
+    let _ = writeln!(s, "* gauge-sgp {} commit {}", header.version, header.commit);
+    let _ = writeln!(s, "* run id: {}", header.run_id);
+    let _ = writeln!(s, "* temperature range played back: {}", header.temp_range);
+    for line in &header.played_back {
         let _ = writeln!(s, "* played back: {line}");
     }
     let _ = writeln!(s, "* Every parameter below comes from the flow step named in the report beside this card;");
     let _ = writeln!(s, "* parameters not written keep ngspice's defaults.");
-    for line in &h.notes {
+    for line in &header.notes {
         let _ = writeln!(s, "* {line}");
     }
-    let _ = writeln!(s, "* A netlist uses this card by naming the subcircuit {} in its instances: including", subckt_name(&h.device));
-    let _ = writeln!(s, "* the file alone leaves instances of {} on the kit's model.", h.device);
+    let _ = writeln!(s, "* A netlist uses this card by naming the subcircuit {} in its instances: including", subckt_name(&header.device));
+    let _ = writeln!(s, "* the file alone leaves instances of {} on the kit's model.", header.device);
     let _ = writeln!(s, "* The subcircuit ties the substrate to c, as the kit's does, and takes mult as the kit's does");
     let _ = writeln!(s, "* (the kit uses it for mismatch only, so it does not scale the device here either).");
-    let _ = writeln!(s, ".model {} pnp level=1 nf=1 tlev=0 tlevc=0 tnom=25", model_name(&h.device));
+
+    // model
+    let _ = writeln!(s, ".model {} pnp level=1 nf=1 tlev=0 tlevc=0 tnom=25", model_name(&header.device));
     for p in params {
         let _ = writeln!(s, "+ {}={:.7e}", p.name.to_ascii_lowercase(), p.value);
     }
     let _ = writeln!(s, "+ fc={} cjs=0", fc);
-    let _ = writeln!(s, ".subckt {} c b e mult=1", subckt_name(&h.device));
-    let _ = writeln!(s, "q1 c b e c {}", model_name(&h.device));
-    let _ = writeln!(s, ".ends {}", subckt_name(&h.device));
+
+    // subcircuit
+    let _ = writeln!(s, ".subckt {} c b e mult=1", subckt_name(&header.device));
+    let _ = writeln!(s, "q1 c b e c {}", model_name(&header.device));
+    let _ = writeln!(s, ".ends {}", subckt_name(&header.device));
     s
 }
+
+// -----------------------------------------------------------------------------
+// Tests
+// -----------------------------------------------------------------------------
 
 #[cfg(test)]
 mod tests {
@@ -209,7 +228,7 @@ mod tests {
 
     #[test]
     fn just_past_each_range_is_a_miss() {
-        // Inside, on the closed bound, and just past each bound.
+        // inside or on the closed bound, then just past it
         for (name, inside, outside) in [
             ("VJE", 0.2, 0.2 - 1e-9),
             ("VJC", 1.2, 1.2 + 1e-9),
@@ -223,6 +242,8 @@ mod tests {
             assert_eq!(m.len(), 1, "{name} {outside}");
             assert_eq!(m[0].figure, name);
         }
+
+        // not a number, negative
         assert_eq!(range_misses("d", "tt", &[p("CJE", f64::NAN)]).len(), 1);
         assert_eq!(range_misses("d", "tt", &[p("CJE", -1e-15)]).len(), 1);
     }
@@ -236,14 +257,16 @@ mod tests {
     fn miss_line_has_the_architecture_form() {
         let m = Miss { device: "dev".into(), section: "tt".into(), temp: None, figure: "cbe_err_pct".into(), value: 7.25, bound: "max 5".into(), at: "VEB 0.125 V".into() };
         assert_eq!(m.line(), "MISS dev tt cbe_err_pct 7.2500 (bound max 5) at VEB 0.125 V");
+
+        // with a temperature
         let t = Miss { temp: Some(-40.0), ..m };
         assert!(t.line().starts_with("MISS dev tt/-40 "));
     }
 
     #[test]
     fn card_names_the_subckt_and_fixed_switches() {
-        let h = Header { device: "sky130_fd_pr__pnp_05v5_W0p68L0p68".into(), section: "tt".into(), ..Default::default() };
-        let text = write(&h, &[p("CJE", 6.0e-16)], 0.5);
+        let header = Header { device: "sky130_fd_pr__pnp_05v5_W0p68L0p68".into(), section: "tt".into(), ..Default::default() };
+        let text = write(&header, &[p("CJE", 6.0e-16)], 0.5);
         assert!(text.contains(".model sky130_fd_pr__pnp_05v5_W0p68L0p68_sgp_model pnp level=1 nf=1 tlev=0 tlevc=0 tnom=25"));
         assert!(text.contains("+ cje=6.0000000e-16"));
         assert!(text.contains(".subckt sky130_fd_pr__pnp_05v5_W0p68L0p68_sgp c b e mult=1"));

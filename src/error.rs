@@ -1,10 +1,11 @@
-//! The one error of the project: something could not run (exit status 2). A miss (a figure or a
-//! parameter out of its bound) is not an error; it is data, carried by `card::Miss`.
+// =============================================================================
+// error.rs    A run that cannot go on
+// =============================================================================
 
 use std::fmt;
 
-/// A missing kit, section, device or ngspice, a simulator error, an unparsed line, a missing plot
-/// or a wrong point count: the run can't go on, and `gauge-sgp` exits 2 with this text.
+/// Only a run that can't go on is a CantRun, and gauge-sgp then exits 2 with its text. A figure or
+/// a parameter out of its bound is data in a card::Miss instead.
 #[derive(Debug, Clone, PartialEq)]
 pub struct CantRun(pub String);
 
@@ -22,7 +23,7 @@ impl From<std::io::Error> for CantRun {
     }
 }
 
-/// `Err(CantRun(format!(...)))`.
+/// Err(CantRun(format!(...)))
 #[macro_export]
 macro_rules! cant {
     ($($arg:tt)*) => { Err($crate::error::CantRun(format!($($arg)*))) };

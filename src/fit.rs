@@ -1,8 +1,12 @@
-//! Regression and maximum-correlation search: the straight-line fit of the flow's direct methods
-//! and the search of the one parameter (VJ in step 2, NE in step 4, NKF in step 6) that makes
-//! the line straightest.
+// =============================================================================
+// fit.rs    Regression and maximum-correlation search
+// =============================================================================
 
-/// A least-squares straight line y = slope x + intercept, with its correlation coefficient r.
+// -----------------------------------------------------------------------------
+// Straight-line regression
+// -----------------------------------------------------------------------------
+
+/// y = slope x + intercept, correlation r
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Line {
     pub slope: f64,
@@ -11,9 +15,9 @@ pub struct Line {
     pub n: usize,
 }
 
-/// Ordinary least squares. Fewer than 3 points, unequal lengths, a non-finite value or no spread
-/// in x or y is an Err.
+/// ordinary least squares
 pub fn regress(x: &[f64], y: &[f64]) -> Result<Line, String> {
+    // garbled input
     if x.len() != y.len() {
         return Err(format!("regression: {} x values but {} y values", x.len(), y.len()));
     }
@@ -30,13 +34,15 @@ pub fn regress(x: &[f64], y: &[f64]) -> Result<Line, String> {
     if y.iter().all(|&v| v == y[0]) {
         return Err(format!("regression: no spread in y (all {})", y[0]));
     }
-    // Two passes: means first, then centred sums, so that r near +-1 keeps its digits.
-    let nf = n as f64;
-    let mx = x.iter().sum::<f64>() / nf;
-    let my = y.iter().sum::<f64>() / nf;
+
+    // The means are taken first and the centred sums after them, to keep the digits of r
+    // near +-1.
+    let count = n as f64;
+    let mean_x = x.iter().sum::<f64>() / count;
+    let mean_y = y.iter().sum::<f64>() / count;
     let (mut sxx, mut syy, mut sxy) = (0.0, 0.0, 0.0);
     for (&xi, &yi) in x.iter().zip(y) {
-        let (dx, dy) = (xi - mx, yi - my);
+        let (dx, dy) = (xi - mean_x, yi - mean_y);
         sxx += dx * dx;
         syy += dy * dy;
         sxy += dx * dy;
@@ -44,32 +50,32 @@ pub fn regress(x: &[f64], y: &[f64]) -> Result<Line, String> {
     if sxx == 0.0 || syy == 0.0 {
         return Err("regression: no spread left after centring".into());
     }
+
+    // line
     let slope = sxy / sxx;
     let r = (sxy / (sxx.sqrt() * syy.sqrt())).clamp(-1.0, 1.0);
-    Ok(Line { slope, intercept: my - slope * mx, r, n })
+    Ok(Line { slope, intercept: mean_y - slope * mean_x, r, n })
 }
 
-/// The best point of a one-dimensional search.
+// -----------------------------------------------------------------------------
+// Maximum search
+// -----------------------------------------------------------------------------
+
+/// best point of a one-dimensional search
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Peak {
     pub x: f64,
     pub value: f64,
-    /// The maximum lies on lo, on hi or on the edge of the region where f is defined: the search
-    /// found no interior maximum, so the parameter is undecided.
+    /// on lo, on hi or where f stops being defined
     pub at_bound: bool,
-    /// Calls of f.
+    /// calls of f
     pub evaluations: usize,
 }
 
-/// The x in [lo, hi] that maximises f (None = f undefined there), by a grid of `grid` points and then
-/// `refine` golden-section steps in the bracket around the best grid point. Limits are counts, never
-/// seconds. A maximum on lo or hi (at_bound) means the search is undecided; no defined point is Err.
-///
-/// A non-finite value counts as undefined. The grid includes lo and hi; `grid` >= 2. The refinement
-/// also stops when the bracket is narrower than sqrt(machine epsilon) * (hi - lo): below that, f's
-/// rounding decides a smooth maximum, not f. The result is the best of all evaluated points; it
-/// costs at most `grid + refine + 2` evaluations.
+/// A maximum with at_bound set lies on no interior point, and the caller must treat its parameter
+/// as undecided. A None or non-finite value of f counts as undefined.
 pub fn max_search<F: Fn(f64) -> Option<f64>>(f: F, lo: f64, hi: f64, grid: usize, refine: usize) -> Result<Peak, String> {
+    // interval and grid
     if !(lo.is_finite() && hi.is_finite() && lo < hi) {
         return Err(format!("search: interval {lo}..{hi} is not a finite interval with lo < hi"));
     }
@@ -81,11 +87,15 @@ pub fn max_search<F: Fn(f64) -> Option<f64>>(f: F, lo: f64, hi: f64, grid: usize
         evaluations += 1;
         f(x).filter(|v| v.is_finite())
     };
+
+    // grid, lo and hi included
     let step = (hi - lo) / (grid - 1) as f64;
-    let xs: Vec<f64> = (0..grid).map(|i| if i == grid - 1 { hi } else { lo + step * i as f64 }).collect();
-    let vs: Vec<Option<f64>> = xs.iter().map(|&x| eval(x)).collect();
+    let grid_x: Vec<f64> = (0..grid).map(|i| if i == grid - 1 { hi } else { lo + step * i as f64 }).collect();
+    let grid_values: Vec<Option<f64>> = grid_x.iter().map(|&x| eval(x)).collect();
+
+    // best grid point
     let mut best: Option<(usize, f64)> = None;
-    for (i, v) in vs.iter().enumerate() {
+    for (i, v) in grid_values.iter().enumerate() {
         if let Some(v) = *v {
             if best.is_none_or(|(_, b)| v > b) {
                 best = Some((i, v));
@@ -95,28 +105,34 @@ pub fn max_search<F: Fn(f64) -> Option<f64>>(f: F, lo: f64, hi: f64, grid: usize
     let Some((i, v)) = best else {
         return Err(format!("search: f is undefined on all {grid} grid points of {lo}..{hi}"));
     };
-    // A side of the bracket is a bound when it is lo/hi or when f is undefined beyond the best point.
-    let left_bound = i == 0 || vs[i - 1].is_none();
-    let right_bound = i == grid - 1 || vs[i + 1].is_none();
-    let (mut a, mut b) = (xs[i.saturating_sub(1)], xs[(i + 1).min(grid - 1)]);
-    let (mut bx, mut bv) = (xs[i], v);
-    // Whether each end of the bracket is still lo/hi or a point where f is undefined.
+
+    // bracket around it
+    let left_bound = i == 0 || grid_values[i - 1].is_none();
+    let right_bound = i == grid - 1 || grid_values[i + 1].is_none();
+    let (mut a, mut b) = (grid_x[i.saturating_sub(1)], grid_x[(i + 1).min(grid - 1)]);
+    let (mut best_x, mut best_value) = (grid_x[i], v);
+    // An end stays open while it is lo, hi or a point where f is undefined.
     let (mut a_open, mut b_open) = (left_bound, right_bound);
+
+    // golden-section refinement
     if refine > 0 {
-        let g = (5f64.sqrt() - 1.0) / 2.0;
-        let val = |o: Option<f64>| o.unwrap_or(f64::NEG_INFINITY);
-        let mut c = b - g * (b - a);
-        let mut d = a + g * (b - a);
-        let mut fc = val(eval(c));
-        let mut fd = val(eval(d));
+        let golden = (5f64.sqrt() - 1.0) / 2.0;
+        let or_minus_inf = |o: Option<f64>| o.unwrap_or(f64::NEG_INFINITY);
+        let mut c = b - golden * (b - a);
+        let mut d = a + golden * (b - a);
+        let mut fc = or_minus_inf(eval(c));
+        let mut fd = or_minus_inf(eval(d));
+
+        // The bracket stops shrinking at sqrt(machine epsilon) of lo..hi, because below that the
+        // rounding of f decides a smooth maximum, not f.
         let tol = f64::EPSILON.sqrt() * (hi - lo);
         for _ in 0..refine {
             if b - a < tol {
                 break;
             }
             for (x, fx) in [(c, fc), (d, fd)] {
-                if fx > bv {
-                    (bx, bv) = (x, fx);
+                if fx > best_value {
+                    (best_x, best_value) = (x, fx);
                 }
             }
             if fc > fd {
@@ -124,28 +140,34 @@ pub fn max_search<F: Fn(f64) -> Option<f64>>(f: F, lo: f64, hi: f64, grid: usize
                 b_open = fd == f64::NEG_INFINITY;
                 d = c;
                 fd = fc;
-                c = b - g * (b - a);
-                fc = val(eval(c));
+                c = b - golden * (b - a);
+                fc = or_minus_inf(eval(c));
             } else {
                 a = c;
                 a_open = fc == f64::NEG_INFINITY;
                 c = d;
                 fc = fd;
-                d = a + g * (b - a);
-                fd = val(eval(d));
+                d = a + golden * (b - a);
+                fd = or_minus_inf(eval(d));
             }
         }
+
+        // last pair
         for (x, fx) in [(c, fc), (d, fd)] {
-            if fx > bv {
-                (bx, bv) = (x, fx);
+            if fx > best_value {
+                (best_x, best_value) = (x, fx);
             }
         }
     }
-    // The final bracket still ends on lo, hi or an undefined point: the search converged onto a
-    // bound, not onto an interior maximum.
+
+    // converged onto a bound
     let at_bound = a_open || b_open;
-    Ok(Peak { x: bx, value: bv, at_bound, evaluations })
+    Ok(Peak { x: best_x, value: best_value, at_bound, evaluations })
 }
+
+// -----------------------------------------------------------------------------
+// Tests
+// -----------------------------------------------------------------------------
 
 #[cfg(test)]
 mod tests {
@@ -161,7 +183,8 @@ mod tests {
             assert!((l.r - m.signum()).abs() < 1e-12, "{l:?}");
             assert_eq!(l.n, 5);
         }
-        // Noisy line: |r| strictly below 1.
+
+        // noisy line
         let l = regress(&[0.0, 1.0, 2.0, 3.0], &[0.0, 1.2, 1.8, 3.1]).unwrap();
         assert!(l.r > 0.9 && l.r < 1.0, "{l:?}");
     }
@@ -177,7 +200,7 @@ mod tests {
         assert!(regress(&ok, &[0.1, 0.1, 0.1]).is_err(), "no spread in y");
     }
 
-    // cos(2 pi (u - p)) on u in [0, 1]: maximum at u = p, minimum at p +- 0.5, inside the range.
+    // cosine bump, peak at fraction p
     fn bump(p: f64, lo: f64, hi: f64) -> impl Fn(f64) -> Option<f64> {
         move |x| Some((2.0 * std::f64::consts::PI * ((x - lo) / (hi - lo) - p)).cos())
     }
@@ -185,8 +208,9 @@ mod tests {
     #[test]
     fn max_search_finds_each_peak_not_the_minimum() {
         let (lo, hi) = (2.0, 5.0);
-        // Peak at 0.3 (minimum at 0.8) and its mirror, peak at 0.7 (minimum at 0.2); an argmin
-        // would return 0.8 and 0.2 instead.
+
+        // The peak is placed at 0.3 and at its mirror 0.7, because an argmin would then return the
+        // minima at 0.8 and 0.2 instead.
         for p in [0.3, 0.7] {
             let pk = max_search(bump(p, lo, hi), lo, hi, 30, 60).unwrap();
             let want = lo + p * (hi - lo);
@@ -198,21 +222,24 @@ mod tests {
 
     #[test]
     fn max_search_peak_between_first_grid_points_is_interior() {
-        // Peak at 0.02 of the range, below the second grid point (0.1).
+        // peak below the second grid point
         let pk = max_search(|x| Some(-(x - 0.02) * (x - 0.02)), 0.0, 1.0, 11, 60).unwrap();
         assert!(!pk.at_bound && (pk.x - 0.02).abs() < 1e-6, "{pk:?}");
     }
 
     #[test]
     fn max_search_monotonic_is_at_bound() {
+        // rising and falling
         let up = max_search(Some, 0.2, 1.2, 21, 40).unwrap();
         assert!(up.at_bound && up.x == 1.2, "{up:?}");
         let down = max_search(|x| Some(-x), 0.2, 1.2, 21, 40).unwrap();
         assert!(down.at_bound && down.x == 0.2, "{down:?}");
-        // Rising towards the edge of the region where f is defined.
+
+        // maximum on the edge where f is defined
         let edge = max_search(|x| if x > 0.57 { Some(-x) } else { None }, 0.2, 1.2, 21, 40).unwrap();
         assert!(edge.at_bound && edge.x > 0.57 && edge.x < 0.6, "{edge:?}");
-        // No refinement: a best grid point on lo stays undecided.
+
+        // no refinement, best point on lo
         assert!(max_search(|x| Some(-(x - 0.02) * (x - 0.02)), 0.0, 1.0, 11, 0).unwrap().at_bound);
     }
 

@@ -1,7 +1,6 @@
-//! gauge-sgp: plain SPICE Gummel-Poon (SGP) cards for the sky130 substrate PNP
-//! (`sky130_fd_pr__pnp_05v5`), extracted from ngspice runs of the kit's own model by the direct
-//! methods of *Extraction flow of a natural vertical substrate PNP with the SGP model*, and played
-//! back against the kit on bias points that the fit never saw.
+// =============================================================================
+// lib.rs    Crate root, the modules of gauge-sgp
+// =============================================================================
 
 pub mod bench;
 pub mod cache;

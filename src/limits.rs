@@ -1,10 +1,15 @@
-//! The bounds of the specification's rows, read from signoff's files so that each is written once:
-//! the locked `signoff/SHORT.limits.toml` and the project's `signoff/SHORT.toml`.
+// =============================================================================
+// limits.rs    Bounds of the spec rows, read from signoff
+// =============================================================================
 
 use crate::error::CantRun;
 use crate::kit::short_name;
 use serde::Deserialize;
 use std::path::Path;
+
+// -----------------------------------------------------------------------------
+// Spec rows
+// -----------------------------------------------------------------------------
 
 #[derive(Debug, Clone, Deserialize, PartialEq)]
 pub struct SpecRow {
@@ -23,12 +28,13 @@ struct File {
     spec: Vec<SpecRow>,
 }
 
-/// Every [[spec]] row of one configuration file's text.
+/// [[spec]] rows of one file
 pub fn rows(text: &str, what: &str) -> Result<Vec<SpecRow>, CantRun> {
     toml::from_str::<File>(text).map(|f| f.spec).map_err(|e| CantRun(format!("{what}: {e}")))
 }
 
-/// The rows of a device's configuration and its locked limits file, under `dir` (signoff/).
+/// The bounds are read from signoff's files, the locked SHORT.limits.toml and the project's
+/// SHORT.toml in `dir`, so that each bound is written once.
 pub fn device_rows(dir: &Path, device: &str) -> Result<Vec<SpecRow>, CantRun> {
     let mut all = Vec::new();
     for file in [format!("{}.limits.toml", short_name(device)), format!("{}.toml", short_name(device))] {
@@ -39,8 +45,12 @@ pub fn device_rows(dir: &Path, device: &str) -> Result<Vec<SpecRow>, CantRun> {
     Ok(all)
 }
 
-/// The upper bound of the one row whose figure is `figure` (e.g. "playback.cbe_err_pct"). No row,
-/// two rows, or a row with no max is an error: a figure is never judged against a made-up bound.
+// -----------------------------------------------------------------------------
+// Bound of a figure
+// -----------------------------------------------------------------------------
+
+/// No row, two rows or a row without max is an error, to avoid judging a figure against a
+/// made-up bound.
 pub fn max_of(rows: &[SpecRow], figure: &str) -> Result<f64, CantRun> {
     let found: Vec<&SpecRow> = rows.iter().filter(|r| r.figure == figure).collect();
     match found.as_slice() {
@@ -49,6 +59,10 @@ pub fn max_of(rows: &[SpecRow], figure: &str) -> Result<f64, CantRun> {
         _ => crate::cant!("{} spec rows have the figure {figure}", found.len()),
     }
 }
+
+// -----------------------------------------------------------------------------
+// Tests
+// -----------------------------------------------------------------------------
 
 #[cfg(test)]
 mod tests {
@@ -78,9 +92,13 @@ min = 1
         let r = rows(TEXT, "t").unwrap();
         assert!(max_of(&r, "playback.cbc_err_pct").is_err());
         assert!(max_of(&r, "playback.other").is_err());
+
+        // double row
         let mut two = r.clone();
         two.push(r[0].clone());
         assert!(max_of(&two, "playback.cbe_err_pct").is_err());
+
+        // garbled text
         assert!(rows("[[spec]\nname=", "t").is_err());
     }
 

@@ -1,27 +1,31 @@
-//! Playback: the card against the kit on bias points the fit never saw. Each figure is the worst
-//! relative error of one curve, in percent, with the bias where it occurs.
+// =============================================================================
+// playback.rs    Card against kit on unseen bias points
+// =============================================================================
 
 use crate::bench::{self, Cv, CvSweep};
 use crate::error::CantRun;
 
-/// One playback figure: `name = value` is what the bench prints.
+/// one "name = value" line of a bench
 #[derive(Debug, Clone, PartialEq)]
 pub struct Figure {
     /// e.g. "cbe_err_pct"
     pub name: String,
     pub value: f64,
-    /// The curve and the bias of the worst point, e.g. "CBE at VEB = 0.375 V".
+    /// e.g. "CBE at VEB = 0.375 V"
     pub at: String,
-    /// The points compared.
     pub points: usize,
 }
 
-/// The worst |card - kit| / |kit| in percent over equal abscissas, and its index. Unequal lengths,
-/// an empty curve, a kit value of 0 or a non-finite value is an error.
+// -----------------------------------------------------------------------------
+// Worst relative error
+// -----------------------------------------------------------------------------
+
+/// worst |card - kit| / |kit| in percent, and its index
 pub fn worst_rel_err_pct(kit: &[f64], card: &[f64]) -> Result<(f64, usize), CantRun> {
     if kit.len() != card.len() || kit.is_empty() {
         return crate::cant!("playback compares {} kit points with {} card points", kit.len(), card.len());
     }
+
     let mut worst: Option<(f64, usize)> = None;
     for (i, (k, c)) in kit.iter().zip(card).enumerate() {
         if !(k.is_finite() && c.is_finite()) || *k == 0.0 {
@@ -35,7 +39,11 @@ pub fn worst_rel_err_pct(kit: &[f64], card: &[f64]) -> Result<(f64, usize), Cant
     Ok(worst.expect("non-empty"))
 }
 
-/// The kit's sweep at the card's voltages (each card voltage must be one the kit ran).
+// -----------------------------------------------------------------------------
+// C(V) figures
+// -----------------------------------------------------------------------------
+
+/// A card voltage that the kit did not run is an error. The kit's curve is not interpolated.
 fn at_points(kit: &CvSweep, v: &[f64]) -> Result<Vec<f64>, CantRun> {
     v.iter()
         .map(|x| {
@@ -44,19 +52,26 @@ fn at_points(kit: &CvSweep, v: &[f64]) -> Result<Vec<f64>, CantRun> {
         .collect()
 }
 
-/// cbe_err_pct and cbc_err_pct of a card's C(V) (run on the unseen grid) against the kit's.
+/// cbe_err_pct and cbc_err_pct
 pub fn cv_figures(kit: &Cv, card: &Cv) -> Result<Vec<Figure>, CantRun> {
     let unseen = bench::cv_unseen_grid();
     let mut out = Vec::new();
     for (name, curve, vname, k, c) in [("cbe_err_pct", "CBE", "VEB", &kit.cbe, &card.cbe), ("cbc_err_pct", "CBC", "VCB", &kit.cbc, &card.cbc)] {
+        // card run on the unseen grid
         if c.v.len() != unseen.len() || !c.v.iter().all(|x| bench::on_grid(*x, &unseen)) {
             return crate::cant!("the card's {curve} was not run on the unseen grid");
         }
+
+        // worst point
         let (value, i) = worst_rel_err_pct(&at_points(k, &c.v)?, &c.c)?;
         out.push(Figure { name: name.to_string(), value, at: format!("{curve} at {vname} = {:.3} V", c.v[i]), points: c.v.len() });
     }
     Ok(out)
 }
+
+// -----------------------------------------------------------------------------
+// Tests
+// -----------------------------------------------------------------------------
 
 #[cfg(test)]
 mod tests {
@@ -64,15 +79,19 @@ mod tests {
 
     #[test]
     fn the_worst_point_is_picked_in_both_orders() {
-        // Errors 1%, 4%, 2%: the worst is the middle one; reversed, still that point.
+        // errors of 1, 4 and 2 percent
         let kit = [1.0, 2.0, 4.0];
         let card = [1.01, 2.08, 3.92];
         let (e, i) = worst_rel_err_pct(&kit, &card).unwrap();
         assert!((e - 4.0).abs() < 1e-9 && i == 1);
+
+        // reversed
         let (rk, rc): (Vec<f64>, Vec<f64>) = (kit.iter().rev().copied().collect(), card.iter().rev().copied().collect());
         let (e, i) = worst_rel_err_pct(&rk, &rc).unwrap();
         assert!((e - 4.0).abs() < 1e-9 && i == 1);
-        // Worst first and worst last: a least-error pick would choose the other end.
+
+        // The worst point is placed first and then last, because a least-error pick would choose
+        // the other end.
         assert_eq!(worst_rel_err_pct(&[1.0, 1.0], &[1.1, 1.01]).unwrap().1, 0);
         assert_eq!(worst_rel_err_pct(&[1.0, 1.0], &[1.01, 1.1]).unwrap().1, 1);
     }

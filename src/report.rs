@@ -1,11 +1,12 @@
-//! The Markdown report beside each card: every parameter with its step, curve, data range, points
-//! and fit figure; the playback figures against their bounds; the temperature range; the run id.
+// =============================================================================
+// report.rs    Markdown report beside each card
+// =============================================================================
 
 use crate::card::{Header, Miss, Param};
 use crate::playback::Figure;
 use std::fmt::Write as _;
 
-/// A playback figure with the bound it was judged against.
+/// playback figure and its bound
 #[derive(Debug, Clone, PartialEq)]
 pub struct Judged {
     pub figure: Figure,
@@ -20,29 +21,33 @@ fn value(v: f64) -> String {
     }
 }
 
-/// A table cell: a pipe would end the cell early.
+/// Pipes are escaped, because a bare pipe ends the table cell early.
 fn cell(text: &str) -> String {
     text.replace('|', "\\|")
 }
 
-pub fn markdown(h: &Header, params: &[Param], judged: &[Judged], misses: &[Miss], written: bool) -> String {
+pub fn markdown(header: &Header, params: &[Param], judged: &[Judged], misses: &[Miss], written: bool) -> String {
     let mut s = String::new();
-    let _ = writeln!(s, "# {} at section {}\n", h.device, h.section);
-    let _ = writeln!(s, "Generated file: written by `gauge-sgp fit` (src/report.rs) in run {}.\n", h.run_id);
+
+    // title and run
+    let _ = writeln!(s, "# {} at section {}\n", header.device, header.section);
+    let _ = writeln!(s, "Generated file: written by `gauge-sgp fit` (src/report.rs) in run {}.\n", header.run_id);
     let _ = writeln!(
         s,
         "Card: {}.\n",
         if written { "written (every parameter in its range, every playback figure within its bound)" } else { "NOT written: see the misses below" }
     );
-    let _ = writeln!(s, "- kit: {} (SHA-256 {})", h.kit_path, h.kit_sha256);
-    let _ = writeln!(s, "- ngspice: {}", h.ngspice);
-    let _ = writeln!(s, "- gauge-sgp {} commit {}", h.version, h.commit);
-    let _ = writeln!(s, "- run id: {}", h.run_id);
+    let _ = writeln!(s, "- kit: {} (SHA-256 {})", header.kit_path, header.kit_sha256);
+    let _ = writeln!(s, "- ngspice: {}", header.ngspice);
+    let _ = writeln!(s, "- gauge-sgp {} commit {}", header.version, header.commit);
+    let _ = writeln!(s, "- run id: {}", header.run_id);
     let _ = writeln!(s, "- steps run: 2 (Junction capacitances) of *Extraction flow of a natural vertical substrate PNP with the SGP model*; steps 3 to 14 are not built yet (signoff/pending)");
-    for n in &h.notes {
+    for n in &header.notes {
         let _ = writeln!(s, "- {n}");
     }
     let _ = writeln!(s);
+
+    // parameters
     let _ = writeln!(s, "## Parameters\n");
     let _ = writeln!(s, "| parameter | value | unit | step | curve | data range | points | fit figure |");
     let _ = writeln!(s, "|---|---|---|---|---|---|---|---|");
@@ -62,6 +67,8 @@ pub fn markdown(h: &Header, params: &[Param], judged: &[Judged], misses: &[Miss]
         );
     }
     let _ = writeln!(s, "\nFixed on the card: level=1, NF=1, TLEV=0, TLEVC=0, TNOM=25, FC=0.5, CJS=0 (the substrate is the collector).");
+
+    // playback
     let _ = writeln!(s, "\n## Playback against the kit (unseen points)\n");
     let _ = writeln!(s, "| figure | worst error | bound | worst at | points | holds |");
     let _ = writeln!(s, "|---|---|---|---|---|---|");
@@ -77,11 +84,15 @@ pub fn markdown(h: &Header, params: &[Param], judged: &[Judged], misses: &[Miss]
             if j.figure.value <= j.max { "yes" } else { "no" }
         );
     }
-    for line in &h.played_back {
+    for line in &header.played_back {
         let _ = writeln!(s, "\nPlayed back: {line}.");
     }
+
+    // temperature
     let _ = writeln!(s, "\n## Temperature\n");
-    let _ = writeln!(s, "Temperature range played back: {}. Points above 125 C, once run, extrapolate the kit's models.", h.temp_range);
+    let _ = writeln!(s, "Temperature range played back: {}. Points above 125 C, once run, extrapolate the kit's models.", header.temp_range);
+
+    // misses
     if !misses.is_empty() {
         let _ = writeln!(s, "\n## Misses\n");
         for m in misses {

@@ -1,11 +1,16 @@
-//! Flow step 2 on curves from ngspice (a second simulation): the C(V) bench run on a known plain
-//! card must give its junction parameters back, and playback must see a changed card.
+// =============================================================================
+// step2_ngspice.rs    Flow step 2 on ngspice C(V) of a known card
+// =============================================================================
 
 use gauge_sgp::bench;
 use gauge_sgp::flow::s02_junction_caps::{step2, CvCurve};
 use gauge_sgp::ngspice::Runner;
 use gauge_sgp::playback;
 use std::path::PathBuf;
+
+// -----------------------------------------------------------------------------
+// Helpers
+// -----------------------------------------------------------------------------
 
 fn case(name: &str) -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases/cv").join(name)
@@ -28,11 +33,17 @@ fn fit_points(s: &bench::CvSweep, label: &str) -> CvCurve {
     CvCurve { v: f.v, c: f.c, label: label.into() }
 }
 
+// -----------------------------------------------------------------------------
+// Tests
+// -----------------------------------------------------------------------------
+
 #[test]
 fn step2_recovers_a_known_card_from_its_ngspice_cv() {
     let r = runner("known");
     let cv = cv_of(&r, &case("known_card.spice"), "known_cv", &bench::cv_all_grid()).unwrap();
     let params = step2(&fit_points(&cv.cbe, "CBE"), &fit_points(&cv.cbc, "CBC")).unwrap();
+
+    // parameters of the known card
     let want = [("CJE", 2.5e-15), ("VJE", 0.68), ("MJE", 0.36), ("CJC", 8.0e-15), ("VJC", 0.60), ("MJC", 0.28)];
     for (name, value) in want {
         let got = params.iter().find(|p| p.name == name).unwrap().value;
@@ -42,8 +53,8 @@ fn step2_recovers_a_known_card_from_its_ngspice_cv() {
 
 #[test]
 fn a_card_with_twice_the_capacitance_plays_back_at_100_percent() {
-    // Hand calculation: a card whose CJE and CJC are doubled gives C twice the original at every
-    // bias, so the worst relative error is exactly 100% on both curves (not 50%, not 0).
+    // Doubling CJE and CJC doubles C at every bias, so the worst relative error must be exactly
+    // 100% on both curves (not 50%, not 0).
     let r = runner("double");
     let text = std::fs::read_to_string(case("known_card.spice")).unwrap().replace("cje=2.5e-15", "cje=5.0e-15").replace("cjc=8.0e-15", "cjc=16.0e-15");
     let doubled = std::env::temp_dir().join(format!("gauge-sgp-test-double-{}.spice", std::process::id()));
@@ -53,7 +64,8 @@ fn a_card_with_twice_the_capacitance_plays_back_at_100_percent() {
     for f in playback::cv_figures(&kit, &card).unwrap() {
         assert!((f.value - 100.0).abs() < 1e-6, "{} = {}", f.name, f.value);
     }
-    // The card against itself: 0 on both curves.
+
+    // card against itself
     let same = cv_of(&r, &case("known_card.spice"), "known_cv", &bench::cv_unseen_grid()).unwrap();
     for f in playback::cv_figures(&kit, &same).unwrap() {
         assert!(f.value < 1e-9, "{} = {}", f.name, f.value);

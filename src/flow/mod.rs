@@ -1,4 +1,7 @@
-//! The steps of the reference extraction flow, one file a step, each a pure function of curves and
-//! earlier parameters. A step never changes an earlier step's parameter.
+// =============================================================================
+// mod.rs    Steps of the SGP extraction flow
+// =============================================================================
 
+// A step is a pure function of curves and earlier parameters. It must not change a parameter
+// that an earlier step extracted.
 pub mod s02_junction_caps;
