@@ -21,7 +21,7 @@ fn main() {
     println!("cargo:rustc-env=GAUGE_SGP_COMMIT={commit}");
 
     // rebuild triggers
-    for path in [".git/HEAD", ".git/index", "src", "decks", "cells"] {
+    for path in [".git/HEAD", ".git/index", ".git/refs/heads", "src", "decks", "cells"] {
         println!("cargo:rerun-if-changed={path}");
     }
 }
