@@ -66,7 +66,7 @@ pub fn markdown(header: &Header, params: &[Param], judged: &[Judged], misses: &[
             cell(&p.prov.figure)
         );
     }
-    let _ = writeln!(s, "\nFixed on the card: level=1, NF=1, TLEV=0, TLEVC=0, TNOM=25, FC=0.5, CJS=0 (the substrate is the collector).");
+    let _ = writeln!(s, "\nFixed on the card: level=1, NF=1, TLEV=0, TLEVC=0, TNOM=25, FC={}, CJS=0 (the substrate is the collector).", crate::flow::s02_junction_caps::FC);
 
     // playback
     let _ = writeln!(s, "\n## Playback against the kit (unseen points)\n");
