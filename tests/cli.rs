@@ -126,3 +126,24 @@ fn misses_of_an_earlier_section_stay_until_that_section_runs_again() {
     assert!(!std::fs::read_to_string(out.join("misses.tsv")).unwrap().contains("\tff\t"));
     let _ = std::fs::remove_dir_all(&out);
 }
+
+#[test]
+fn verdict_without_a_log_or_with_a_garbled_list_cant_run() {
+    let out = scratch("verdict-input");
+    std::fs::create_dir_all(&out).unwrap();
+    let root = env!("CARGO_MANIFEST_DIR");
+    let log = out.join("signoff.log");
+    std::fs::write(&log, "SIGNOFF PASS pnp_05v5_W0p68L0p68: 2 passed\n").unwrap();
+    let garbled = out.join("pending");
+    std::fs::write(&garbled, "pnp_05v5_W0p68L0p68:faults  two words\n").unwrap();
+    let pending = format!("{root}/signoff/pending");
+    let verdict = |log: &std::path::Path, pending: &std::path::Path| {
+        let o = Command::new(env!("CARGO_BIN_EXE_gauge-sgp")).args(["verdict", "--config", "pnp_05v5_W0p68L0p68", "--log"]).arg(log).arg("--pending").arg(pending).output().unwrap();
+        o.status.code().unwrap_or(-1)
+    };
+    assert_eq!(verdict(&log, std::path::Path::new(&pending)), 0);
+    assert_eq!(verdict(&out.join("no.log"), std::path::Path::new(&pending)), 2);
+    assert_eq!(verdict(&log, &out.join("no-pending")), 2);
+    assert_eq!(verdict(&log, &garbled), 2);
+    let _ = std::fs::remove_dir_all(&out);
+}
