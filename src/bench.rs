@@ -117,6 +117,145 @@ pub fn select(s: &CvSweep, grid: &[f64]) -> CvSweep {
 }
 
 // -----------------------------------------------------------------------------
+// Gummel bench
+// -----------------------------------------------------------------------------
+
+/// the flow's list, in C
+pub const FLOW_TEMPS: [f64; 9] = [-40.0, -20.0, 0.0, 25.0, 50.0, 75.0, 100.0, 125.0, 150.0];
+
+/// VB of the forward (VCB = 0) and the saturation (VCB = +0.5 V) curves
+pub const GUMMEL_VB: [f64; 2] = [0.0, -0.5];
+
+/// the temperatures this release sweeps
+pub const GUMMEL_TEMPS: [f64; 1] = [25.0];
+
+/// Floor of the playback window and of step 3's and step 4's ideal region. Below it IC is too small
+/// to be a figure that a circuit uses.
+pub const IC_FLOOR: f64 = 100e-12;
+
+/// Top of the low-injection window, below 0.01 IKF on both devices, until step 6 is built.
+pub const LOW_INJECTION_VEB_MAX: f64 = 0.70;
+
+/// VE 0.200..1.200 V in 10 mV steps
+pub fn gummel_fit_grid() -> Vec<f64> {
+    grid_mv(200, 1200, 10)
+}
+
+/// the 5 mV offsets, 0.205..1.195 V
+pub fn gummel_unseen_grid() -> Vec<f64> {
+    grid_mv(205, 1195, 10)
+}
+
+/// both grids, for the kit's session
+pub fn gummel_all_grid() -> Vec<f64> {
+    grid_mv(200, 1200, 5)
+}
+
+/// A VE sweep for ngspice's dc: start, stop and step of an evenly spaced grid.
+fn dc_sweep(ve: &[f64]) -> Result<String, CantRun> {
+    if ve.len() < 2 {
+        return crate::cant!("a dc sweep needs two points or more, got {}", ve.len());
+    }
+    let step = ve[1] - ve[0];
+    if !(step > 0.0) || ve.windows(2).any(|w| ((w[1] - w[0]) - step).abs() > 1e-9) {
+        return crate::cant!("the VE grid {:.3}..{:.3} V is not evenly spaced", ve[0], ve[ve.len() - 1]);
+    }
+    Ok(format!("{:.3} {:.3} {:.3}", ve[0], ve[ve.len() - 1], step))
+}
+
+/// One dc plot a (temperature, VB), temperatures outer.
+pub fn gummel_session(models: &str, subckt: &str, ve: &[f64], temps: &[f64], label: String) -> Result<Session, CantRun> {
+    let vars = [
+        ("SUBCKT", subckt.to_string()),
+        ("MODELS", models.to_string()),
+        ("RAW", RAW_NAME.to_string()),
+        ("TEMPS", temps.iter().map(|t| format!("{t}")).collect::<Vec<_>>().join(" ")),
+        ("VB_LIST", deck::volts(&GUMMEL_VB)),
+        ("VE_SWEEP", dc_sweep(ve)?),
+    ];
+    let mut expect = Vec::new();
+    for t in temps {
+        for vb in GUMMEL_VB {
+            expect.push(PlotExpect {
+                kind: PlotKind::Dc,
+                points: ve.len(),
+                checks: vec![("v(v-sweep)".into(), ve.to_vec()), ("v(e)".into(), ve.to_vec()), ("v(b)".into(), vec![vb]), ("v(ntemp)".into(), vec![*t])],
+            });
+        }
+    }
+    deck::session(deck::GUMMEL, &vars, SEED, expect, label)
+}
+
+/// One VB at one temperature. IC is IE - IB, never a collector current.
+#[derive(Debug, Clone, PartialEq)]
+pub struct GummelCurve {
+    pub temp: f64,
+    /// VC - VB with PNP signs, 0 forward, +0.5 V saturation
+    pub vcb: f64,
+    pub veb: Vec<f64>,
+    pub ie: Vec<f64>,
+    pub ib: Vec<f64>,
+    pub ic: Vec<f64>,
+}
+
+impl GummelCurve {
+    /// the points on a grid, in its order of VEB
+    pub fn select(&self, grid: &[f64]) -> GummelCurve {
+        let keep: Vec<usize> = (0..self.veb.len()).filter(|&i| on_grid(self.veb[i], grid)).collect();
+        let pick = |x: &[f64]| keep.iter().map(|&i| x[i]).collect::<Vec<f64>>();
+        GummelCurve { temp: self.temp, vcb: self.vcb, veb: pick(&self.veb), ie: pick(&self.ie), ib: pick(&self.ib), ic: pick(&self.ic) }
+    }
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Gummel {
+    pub curves: Vec<GummelCurve>,
+}
+
+impl Gummel {
+    fn find(&self, temp: f64, vcb: f64, what: &str) -> Result<&GummelCurve, CantRun> {
+        self.curves
+            .iter()
+            .find(|c| c.temp == temp && (c.vcb - vcb).abs() < 1e-9)
+            .ok_or_else(|| CantRun(format!("the Gummel session has no {what} curve at {temp} C")))
+    }
+    /// VCB = 0
+    pub fn forward(&self, temp: f64) -> Result<&GummelCurve, CantRun> {
+        self.find(temp, 0.0, "forward")
+    }
+    /// VCB = +0.5 V
+    pub fn saturation(&self, temp: f64) -> Result<&GummelCurve, CantRun> {
+        self.find(temp, 0.5, "saturation")
+    }
+}
+
+fn real(plot: &Plot, name: &str, n: usize) -> Result<Vec<f64>, CantRun> {
+    match plot.vector(name) {
+        Some(v) if v.len() == n && v.iter().all(|x| x.0.is_finite()) => Ok(v.iter().map(|x| x.0).collect()),
+        _ => crate::cant!("the Gummel plot has no {n} finite values of {name}"),
+    }
+}
+
+/// IE = -i(ve) and IB = i(vb): ngspice's source current flows from + to - inside the source.
+pub fn gummel_read(plots: &[Plot], ve: &[f64], temps: &[f64]) -> Result<Gummel, CantRun> {
+    if plots.len() != temps.len() * GUMMEL_VB.len() {
+        return crate::cant!("the Gummel session gave {} plots for {} temperatures ({} each expected)", plots.len(), temps.len(), GUMMEL_VB.len());
+    }
+    let mut curves = Vec::new();
+    let mut plot = plots.iter();
+    for t in temps {
+        for vb in GUMMEL_VB {
+            let p = plot.next().expect("counted");
+            let ie: Vec<f64> = real(p, "i(ve)", ve.len())?.iter().map(|x| -x).collect();
+            let ib = real(p, "i(vb)", ve.len())?;
+            let ic = ie.iter().zip(&ib).map(|(e, b)| e - b).collect();
+            curves.push(GummelCurve { temp: *t, vcb: -vb, veb: ve.to_vec(), ie, ib, ic });
+        }
+    }
+    Ok(Gummel { curves })
+}
+
+// -----------------------------------------------------------------------------
 // Tests
 // -----------------------------------------------------------------------------
 
@@ -133,6 +272,28 @@ mod tests {
         assert_eq!((fit[0], *fit.last().unwrap()), (-1.0, 0.4));
         assert_eq!((unseen[0], *unseen.last().unwrap()), (-0.975, 0.375));
         assert_eq!(cv_all_grid().len(), 57);
+    }
+
+    #[test]
+    fn gummel_fit_and_unseen_points_are_disjoint_and_cover_the_sweep() {
+        let (fit, unseen, all) = (gummel_fit_grid(), gummel_unseen_grid(), gummel_all_grid());
+        assert_eq!((fit.len(), unseen.len(), all.len()), (101, 100, 201));
+        assert!(unseen.iter().all(|v| !on_grid(*v, &fit)));
+        assert!(fit.iter().all(|v| !on_grid(*v, &unseen)));
+        assert!(all.iter().all(|v| on_grid(*v, &fit) != on_grid(*v, &unseen)));
+        assert_eq!((fit[0], fit[100], unseen[0], unseen[99]), (0.2, 1.2, 0.205, 1.195));
+    }
+
+    #[test]
+    fn the_gummel_session_asks_for_a_dc_plot_a_temperature_and_vb() {
+        let s = gummel_session(".include x", "dev", &gummel_unseen_grid(), &[-40.0, 25.0], "t".into()).unwrap();
+        assert_eq!(s.expect.len(), 4);
+        assert!(s.expect.iter().all(|e| e.points == 100));
+        assert!(s.deck.contains("dc ve 0.205 1.195 0.010"));
+        assert!(s.deck.contains("foreach t -40 25\n"));
+        assert!(s.deck.contains("foreach vbase 0.000 -0.500\n"));
+        assert!(!s.deck.contains("{{"));
+        assert!(gummel_session(".include x", "dev", &[0.2, 0.21, 0.23], &[25.0], "t".into()).is_err());
     }
 
     #[test]
@@ -160,6 +321,40 @@ mod read_tests {
 
     fn op() -> Plot {
         Plot { name: "Operating Point".into(), complex: false, vars: vec!["v(ntemp)".into()], data: vec![vec![(CV_TEMP, 0.0)]] }
+    }
+
+    fn dc(ve: &[f64], i_ve: &[f64], i_vb: &[f64]) -> Plot {
+        Plot {
+            name: "DC transfer characteristic".into(),
+            complex: false,
+            vars: vec!["v(v-sweep)".into(), "i(ve)".into(), "i(vb)".into()],
+            data: vec![ve.iter().map(|v| (*v, 0.0)).collect(), i_ve.iter().map(|v| (*v, 0.0)).collect(), i_vb.iter().map(|v| (*v, 0.0)).collect()],
+        }
+    }
+
+    #[test]
+    fn gummel_currents_are_read_with_their_signs() {
+        // Hand calculation: 10 uA flows out of ve's + node into the emitter, so i(ve) = -10 uA and
+        // IE = 10 uA; 1 uA leaves the base into vb, i(vb) = +1 uA; IC = IE - IB = 9 uA.
+        let ve = [0.7, 0.8];
+        let p = dc(&ve, &[-10e-6, -20e-6], &[1e-6, 3e-6]);
+        let g = gummel_read(&[p.clone(), p], &ve, &[25.0]).unwrap();
+        let f = g.forward(25.0).unwrap();
+        assert_eq!((f.ie[0], f.ib[0]), (10e-6, 1e-6));
+        assert!((f.ic[0] - 9e-6).abs() < 1e-18 && (f.ic[1] - 17e-6).abs() < 1e-18);
+        assert_eq!(g.saturation(25.0).unwrap().vcb, 0.5);
+        assert!(g.forward(50.0).is_err());
+    }
+
+    #[test]
+    fn a_gummel_plot_count_or_vector_that_is_wrong_fails() {
+        let ve = [0.7, 0.8];
+        let p = dc(&ve, &[-10e-6, -20e-6], &[1e-6, 3e-6]);
+        assert!(gummel_read(&[p.clone()], &ve, &[25.0]).is_err());
+        let short = dc(&ve[..1], &[-10e-6], &[1e-6]);
+        assert!(gummel_read(&[short.clone(), short], &ve, &[25.0]).is_err());
+        let nan = dc(&ve, &[-10e-6, f64::NAN], &[1e-6, 3e-6]);
+        assert!(gummel_read(&[nan.clone(), nan], &ve, &[25.0]).is_err());
     }
 
     #[test]

@@ -63,7 +63,21 @@ pub fn range(name: &str) -> Option<Range> {
     const VJ: Range = Range { lo: 0.2,  lo_open: false, hi: 1.2,   why: "built-in potential of a silicon junction" };
     const MJ: Range = Range { lo: 0.05, lo_open: false, hi: 0.95,  why: "junction grading coefficient" };
 
+    // Currents are bounded far above these devices' values (IS about 1e-18 A, ISE about 1e-16 A),
+    // so a value past a bound is a failed fit. VAR and BF are bounded where the normalised line is
+    // flat: beyond them the step has not decided the parameter.
+    const IS:  Range = Range { lo: 0.0, lo_open: true,  hi: 1e-12, why: "transport saturation current, positive" };
+    const VAR: Range = Range { lo: 0.0, lo_open: true,  hi: 1e3,   why: "reverse Early voltage, positive and finite" };
+    const BF:  Range = Range { lo: 0.0, lo_open: true,  hi: 1e4,   why: "ideal forward current gain, positive" };
+    const ISE: Range = Range { lo: 0.0, lo_open: true,  hi: 1e-9,  why: "base-emitter leakage saturation current, positive" };
+    const NE:  Range = Range { lo: 1.0, lo_open: false, hi: 4.0,   why: "base-emitter leakage emission coefficient" };
+
     match name {
+        "IS" => Some(IS),
+        "VAR" => Some(VAR),
+        "BF" => Some(BF),
+        "ISE" => Some(ISE),
+        "NE" => Some(NE),
         "CJE" | "CJC" => Some(CJ),
         "VJE" | "VJC" => Some(VJ),
         "MJE" | "MJC" => Some(MJ),
@@ -236,6 +250,16 @@ mod tests {
             ("MJC", 0.95, 0.95 + 1e-9),
             ("CJE", 1e-15, 0.0),
             ("CJC", 1e-11, 1e-11 * (1.0 + 1e-9)),
+            ("IS", 1e-12, 1e-12 * (1.0 + 1e-9)),
+            ("IS", 1e-30, 0.0),
+            ("VAR", 1e3, 1e3 * (1.0 + 1e-9)),
+            ("VAR", 1e-3, 0.0),
+            ("BF", 1e4, 1e4 * (1.0 + 1e-9)),
+            ("BF", 1e-3, 0.0),
+            ("ISE", 1e-9, 1e-9 * (1.0 + 1e-9)),
+            ("ISE", 1e-30, 0.0),
+            ("NE", 1.0, 1.0 - 1e-9),
+            ("NE", 4.0, 4.0 + 1e-9),
         ] {
             assert!(range_misses("d", "tt", &[p(name, inside)]).is_empty(), "{name} {inside}");
             let m = range_misses("d", "tt", &[p(name, outside)]);

@@ -6,9 +6,10 @@ use crate::error::CantRun;
 use crate::ngspice::{PlotExpect, Session};
 
 pub const CV: (&str, &str) = ("decks/cv.sp", include_str!("../decks/cv.sp"));
+pub const GUMMEL: (&str, &str) = ("decks/gummel.sp", include_str!("../decks/gummel.sp"));
 
 /// Every template, for the run id.
-pub const ALL: [(&str, &str); 1] = [CV];
+pub const ALL: [(&str, &str); 2] = [CV, GUMMEL];
 
 /// Each `{{NAME}}` replaced by its value. A placeholder with no value, or a value with no
 /// placeholder, is an error.

@@ -2,7 +2,7 @@
 // run.rs    One (device, section) fit and the bench commands
 // =============================================================================
 
-use crate::bench::{self, Cv};
+use crate::bench::{self, Cv, Gummel};
 use crate::card::{self, Header, Miss, Param};
 use crate::error::CantRun;
 use crate::flow::s02_junction_caps::{self as s02, CvCurve};
@@ -81,6 +81,26 @@ pub fn card_cv(runner: &Runner, card_path: &Path, device: &str, section: &str) -
     let plots = runner.run(&bench::cv_session(&models, &card::subckt_name(device), &v, label(device, section, "cv card"))?)?;
     eprintln!("session {}: {} plots", label(device, section, "cv card"), plots.len());
     bench::cv_read(&plots, &v)
+}
+
+/// fit and unseen points, every temperature of the release
+pub fn kit_gummel(runner: &Runner, models: &str, device: &str, section: &str) -> Result<Gummel, CantRun> {
+    let ve = bench::gummel_all_grid();
+    let what = label(device, section, "gummel kit");
+    let plots = runner.run(&bench::gummel_session(models, device, &ve, &bench::GUMMEL_TEMPS, what.clone())?)?;
+    eprintln!("session {what}: {} plots", plots.len());
+    bench::gummel_read(&plots, &ve, &bench::GUMMEL_TEMPS)
+}
+
+/// unseen points only
+pub fn card_gummel(runner: &Runner, card_path: &Path, device: &str, section: &str) -> Result<Gummel, CantRun> {
+    let ve = bench::gummel_unseen_grid();
+    let path = fs::canonicalize(card_path).map_err(|e| CantRun(format!("{}: {e}", card_path.display())))?;
+    let models = format!(".include \"{}\"", path.display());
+    let what = label(device, section, "gummel card");
+    let plots = runner.run(&bench::gummel_session(&models, &card::subckt_name(device), &ve, &bench::GUMMEL_TEMPS, what.clone())?)?;
+    eprintln!("session {what}: {} plots", plots.len());
+    bench::gummel_read(&plots, &ve, &bench::GUMMEL_TEMPS)
 }
 
 fn curve(s: &bench::CvSweep, name: &str) -> CvCurve {
@@ -403,5 +423,27 @@ mod tests {
             assert!(text.contains(&entry), "{name}:\n{text}");
         }
         assert!(corners_toml(&k, kit::DEVICES[0], &["tt_mm".into()]).is_err());
+    }
+}
+
+#[cfg(test)]
+mod probe {
+    use super::*;
+    #[test]
+    #[ignore]
+    fn probe_gummel() {
+        let k = Kit::load(&kit::default_kit_path().unwrap()).unwrap();
+        let sec = k.section("tt").unwrap();
+        let out = std::path::PathBuf::from("/tmp/exp/probe-build");
+        let r = Runner::new(None, &out).unwrap();
+        for d in kit::DEVICES {
+            let g = kit_gummel(&r, &sec.lines.join("\n"), d, "tt").unwrap();
+            let f = g.forward(25.0).unwrap();
+            let path = format!("/tmp/exp/kit_{}.tsv", kit::short_name(d));
+            let mut t = String::new();
+            for c in &g.curves { for i in 0..c.veb.len() { t.push_str(&format!("{}\t{}\t{:.3}\t{:e}\t{:e}\t{:e}\n", c.temp, c.vcb, c.veb[i], c.ie[i], c.ib[i], c.ic[i])); } }
+            std::fs::write(&path, t).unwrap();
+            eprintln!("{d} {} points ic[60]={:e}", f.veb.len(), f.ic[60]);
+        }
     }
 }

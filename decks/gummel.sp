@@ -1,0 +1,39 @@
+* gummel.sp    Gummel testbench, common collector
+*-------------------------------------------------------------------------------
+* The collector is the substrate at node 0 with no ammeter, so IC is taken as
+* IE - IB from the emitter and base sources. VB = 0 gives the forward curve
+* (VCB = 0) and VB = -0.5 V the saturation curve (VCB = +0.5 V).
+
+* models
+{{MODELS}}
+
+* Options. gmin and abstol are each under 0.1% of the smallest current used,
+* 1.18e-15 A, the small device's IC at VEB = 0.20 V and 25 C in the tt section
+* (run 1 of this bench, before the first card); gmin across 0.2 V is 2e-19 A.
+.options gmin=1e-18 abstol=1e-18 reltol=1e-6
+.option seed={{SEED}}
+.temp 25
+
+* temperature read back into every plot
+btemp ntemp 0 v=temper
+rtemp ntemp 0 1
+
+* device under test
+xq1 0 b e {{SUBCKT}}
+vb  b 0 dc 0
+ve  e 0 dc 0
+
+* sweeps, one dc plot a (temperature, VB)
+.control
+set filetype=ascii
+set appendwrite
+foreach t {{TEMPS}}
+  option temp=$t
+  foreach vbase {{VB_LIST}}
+    alter vb dc = $vbase
+    dc ve {{VE_SWEEP}}
+    write {{RAW}}
+  end
+end
+.endc
+.end
