@@ -426,24 +426,3 @@ mod tests {
     }
 }
 
-#[cfg(test)]
-mod probe {
-    use super::*;
-    #[test]
-    #[ignore]
-    fn probe_gummel() {
-        let k = Kit::load(&kit::default_kit_path().unwrap()).unwrap();
-        let sec = k.section("tt").unwrap();
-        let out = std::path::PathBuf::from("/tmp/exp/probe-build");
-        let r = Runner::new(None, &out).unwrap();
-        for d in kit::DEVICES {
-            let g = kit_gummel(&r, &sec.lines.join("\n"), d, "tt").unwrap();
-            let f = g.forward(25.0).unwrap();
-            let path = format!("/tmp/exp/kit_{}.tsv", kit::short_name(d));
-            let mut t = String::new();
-            for c in &g.curves { for i in 0..c.veb.len() { t.push_str(&format!("{}\t{}\t{:.3}\t{:e}\t{:e}\t{:e}\n", c.temp, c.vcb, c.veb[i], c.ie[i], c.ib[i], c.ic[i])); } }
-            std::fs::write(&path, t).unwrap();
-            eprintln!("{d} {} points ic[60]={:e}", f.veb.len(), f.ic[60]);
-        }
-    }
-}
