@@ -2,7 +2,7 @@
 // playback.rs    Card against kit on unseen bias points
 // =============================================================================
 
-use crate::bench::{self, Cv, CvSweep};
+use crate::bench::{self, Cv, CvSweep, Gummel, GummelCurve};
 use crate::error::CantRun;
 
 /// one "name = value" line of a bench
@@ -70,6 +70,99 @@ pub fn cv_figures(kit: &Cv, card: &Cv) -> Result<Vec<Figure>, CantRun> {
 }
 
 // -----------------------------------------------------------------------------
+// Interpolation in ln x
+// -----------------------------------------------------------------------------
+
+/// y at `at`, linear in ln x between the two table points around it. A query outside the table
+/// fails rather than extrapolate.
+pub fn interp_log_x(x: &[f64], y: &[f64], at: f64) -> Result<f64, CantRun> {
+    // table
+    if x.len() != y.len() || x.len() < 2 {
+        return crate::cant!("an interpolation table needs two points or more, got {} x and {} y", x.len(), y.len());
+    }
+    if let Some(i) = (0..x.len()).find(|&i| !(x[i].is_finite() && x[i] > 0.0 && y[i].is_finite())) {
+        return crate::cant!("interpolation table point {i}: x {:e}, y {:e} is not a finite y at a positive x", x[i], y[i]);
+    }
+    if let Some(i) = (1..x.len()).find(|&i| !(x[i] > x[i - 1])) {
+        return crate::cant!("interpolation table x does not rise at point {i}: {:e} after {:e}", x[i], x[i - 1]);
+    }
+
+    // query
+    let (first, last) = (x[0], x[x.len() - 1]);
+    if !(at >= first && at <= last) {
+        return crate::cant!("{at:e} lies outside the table's range {first:e}..{last:e}");
+    }
+
+    // interval
+    let i = (1..x.len()).find(|&i| at <= x[i]).expect("inside the range");
+    let t = (at.ln() - x[i - 1].ln()) / (x[i].ln() - x[i - 1].ln());
+    Ok(y[i - 1] + t * (y[i] - y[i - 1]))
+}
+
+// -----------------------------------------------------------------------------
+// Gummel figures
+// -----------------------------------------------------------------------------
+
+/// the card's value at each VEB, from a curve on the unseen grid
+fn at_veb(curve: &GummelCurve, values: &[f64], veb: &[f64]) -> Vec<f64> {
+    veb.iter().map(|v| values[curve.veb.iter().position(|c| (c - v).abs() < 1e-6).expect("on the unseen grid")]).collect()
+}
+
+/// ic_err_pct, ib_err_pct and beta_err_pct of the forward curve (VCB = 0) at `temp`
+pub fn gummel_figures(kit: &Gummel, card: &Gummel, temp: f64) -> Result<Vec<Figure>, CantRun> {
+    let unseen = bench::gummel_unseen_grid();
+    let (kit, card) = (kit.forward(temp)?, card.forward(temp)?);
+    let curve = "forward Gummel (VCB = 0)";
+
+    // card run on the unseen grid
+    if card.veb.len() != unseen.len() || card.veb.iter().zip(&unseen).any(|(v, u)| (v - u).abs() >= 1e-6) {
+        return crate::cant!("the card's {curve} at {temp} C was not run on the unseen grid");
+    }
+
+    // kit run on every unseen point
+    let kit = kit.select(&unseen);
+    if kit.veb.len() != unseen.len() {
+        return crate::cant!("the kit's {curve} at {temp} C holds {} of the {} unseen points", kit.veb.len(), unseen.len());
+    }
+
+    // A NaN IC would fall out of the window unseen, so it fails here.
+    if let Some(i) = (0..kit.veb.len()).find(|&i| !(kit.ic[i].is_finite() && kit.ib[i].is_finite())) {
+        return crate::cant!("the kit's {curve} at {temp} C: IC {:e}, IB {:e} at VEB = {:.3} V", kit.ic[i], kit.ib[i], kit.veb[i]);
+    }
+
+    // window
+    let keep: Vec<usize> = (0..kit.veb.len()).filter(|&i| kit.ic[i] >= bench::IC_FLOOR && kit.veb[i] <= bench::LOW_INJECTION_VEB_MAX + 1e-9).collect();
+    if keep.is_empty() {
+        return crate::cant!("the kit's {curve} at {temp} C has no point with IC >= {:e} A and VEB <= {} V", bench::IC_FLOOR, bench::LOW_INJECTION_VEB_MAX);
+    }
+    let pick = |x: &[f64]| keep.iter().map(|&i| x[i]).collect::<Vec<f64>>();
+    let (veb, kit_ic, kit_ib) = (pick(&kit.veb), pick(&kit.ic), pick(&kit.ib));
+
+    // IC and IB at equal VEB
+    let mut out = Vec::new();
+    for (name, k, c) in [("ic_err_pct", &kit_ic, &card.ic), ("ib_err_pct", &kit_ib, &card.ib)] {
+        let (value, i) = worst_rel_err_pct(k, &at_veb(card, c, &veb))?;
+        out.push(Figure { name: name.to_string(), value, at: format!("{curve} at VEB = {:.3} V, {temp} C", veb[i]), points: veb.len() });
+    }
+
+    // beta at equal IC
+    let kit_beta: Vec<f64> = kit_ic.iter().zip(&kit_ib).map(|(c, b)| c / b).collect();
+    let card_beta: Vec<f64> = card.ic.iter().zip(&card.ib).map(|(c, b)| c / b).collect();
+    let card_at_ic: Vec<f64> = kit_ic
+        .iter()
+        .map(|ic| interp_log_x(&card.ic, &card_beta, *ic).map_err(|e| CantRun(format!("the card's beta(IC) on its {curve} at {temp} C: {e}"))))
+        .collect::<Result<_, _>>()?;
+    let (value, i) = worst_rel_err_pct(&kit_beta, &card_at_ic)?;
+    out.push(Figure {
+        name: "beta_err_pct".to_string(),
+        value,
+        at: format!("{curve} at IC = {:.3e} A (kit VEB = {:.3} V), {temp} C", kit_ic[i], veb[i]),
+        points: veb.len(),
+    });
+    Ok(out)
+}
+
+// -----------------------------------------------------------------------------
 // Tests
 // -----------------------------------------------------------------------------
 
@@ -107,6 +200,196 @@ mod tests {
         assert!(worst_rel_err_pct(&[1.0], &[1.0, 2.0]).is_err());
         assert!(worst_rel_err_pct(&[0.0], &[1.0]).is_err());
         assert!(worst_rel_err_pct(&[1.0], &[f64::NAN]).is_err());
+    }
+
+    // -------------------------------------------------------------------------
+    // interpolation in ln x
+    // -------------------------------------------------------------------------
+
+    // uneven in ln x, no two y equal
+    const TABLE_X: [f64; 4] = [1e-9, 4e-9, 1e-7, 5e-6];
+    const TABLE_Y: [f64; 4] = [10.0, 30.0, 55.0, 42.0];
+
+    #[test]
+    fn interpolation_is_linear_in_ln_x_between_uneven_points() {
+        // first interval: ln(2/1) / ln(4/1) = 0.5, so 10 + 0.5 * 20 = 20 (linear in x gives 16.667)
+        let y = interp_log_x(&TABLE_X, &TABLE_Y, 2e-9).unwrap();
+        assert!((y - 20.0).abs() < 1e-9, "{y}");
+
+        // last interval: ln(10) / ln(50) = 0.588592, so 55 - 0.588592 * 13 = 47.3483 (linear in x gives 52.612)
+        let y = interp_log_x(&TABLE_X, &TABLE_Y, 1e-6).unwrap();
+        assert!((y - 47.3483).abs() < 1e-3, "{y}");
+    }
+
+    #[test]
+    fn interpolation_holds_at_the_ends_and_fails_just_past_them() {
+        assert!((interp_log_x(&TABLE_X, &TABLE_Y, 1e-9).unwrap() - 10.0).abs() < 1e-12);
+        assert!((interp_log_x(&TABLE_X, &TABLE_Y, 5e-6).unwrap() - 42.0).abs() < 1e-9);
+        assert!((interp_log_x(&TABLE_X, &TABLE_Y, 1e-7).unwrap() - 55.0).abs() < 1e-9);
+        assert!(interp_log_x(&TABLE_X, &TABLE_Y, 1e-9 * (1.0 - 1e-9)).is_err());
+        assert!(interp_log_x(&TABLE_X, &TABLE_Y, 5e-6 * (1.0 + 1e-9)).is_err());
+        assert!(interp_log_x(&TABLE_X, &TABLE_Y, f64::NAN).is_err());
+    }
+
+    #[test]
+    fn a_table_that_does_not_rise_or_holds_x_at_or_below_zero_fails() {
+        let y = [1.0, 2.0, 3.0];
+        assert!(interp_log_x(&[1.0, 2.0, 2.0], &y, 1.5).is_err());
+        assert!(interp_log_x(&[1.0, 3.0, 2.0], &y, 1.5).is_err());
+        assert!(interp_log_x(&[0.0, 1.0, 2.0], &y, 1.5).is_err());
+        assert!(interp_log_x(&[-1.0, 1.0, 2.0], &y, 1.5).is_err());
+        assert!(interp_log_x(&[1.0, 2.0, 3.0], &[1.0, f64::NAN, 3.0], 1.5).is_err());
+        assert!(interp_log_x(&[1.0, 2.0], &y, 1.5).is_err());
+        assert!(interp_log_x(&[1.0], &[1.0], 1.0).is_err());
+    }
+
+    // -------------------------------------------------------------------------
+    // Gummel figures
+    // -------------------------------------------------------------------------
+
+    const VT: f64 = 0.025;
+    const BETA: f64 = 100.0;
+
+    // The kit's IC reaches the floor exactly at 0.355 V, so the window is 0.355..0.695 V.
+    fn kit_ic(v: f64) -> f64 {
+        bench::IC_FLOOR * ((v - 0.355) / VT).exp()
+    }
+
+    fn forward(grid: &[f64], ic: impl Fn(f64) -> f64, ib: impl Fn(f64) -> f64) -> Gummel {
+        let (ic, ib): (Vec<f64>, Vec<f64>) = (grid.iter().map(|v| ic(*v)).collect(), grid.iter().map(|v| ib(*v)).collect());
+        let ie = ic.iter().zip(&ib).map(|(c, b)| c + b).collect();
+        Gummel { curves: vec![GummelCurve { temp: 25.0, vcb: 0.0, veb: grid.to_vec(), ie, ib, ic }] }
+    }
+
+    fn kit() -> Gummel {
+        forward(&bench::gummel_all_grid(), kit_ic, |v| kit_ic(v) / BETA)
+    }
+
+    fn card() -> Gummel {
+        forward(&bench::gummel_unseen_grid(), kit_ic, |v| kit_ic(v) / BETA)
+    }
+
+    fn point(g: &Gummel, v: f64) -> usize {
+        g.curves[0].veb.iter().position(|x| (x - v).abs() < 1e-6).unwrap()
+    }
+
+    fn scale(g: &mut Gummel, what: &str, v: f64, by: f64) {
+        let i = point(g, v);
+        let c = &mut g.curves[0];
+        match what {
+            "ic" => c.ic[i] *= by,
+            "ib" => c.ib[i] *= by,
+            _ => unreachable!(),
+        }
+    }
+
+    fn figure(kit: &Gummel, card: &Gummel, name: &str) -> Figure {
+        gummel_figures(kit, card, 25.0).unwrap().into_iter().find(|f| f.name == name).unwrap()
+    }
+
+    #[test]
+    fn the_card_on_the_kit_gives_three_zero_figures_over_the_window() {
+        let f = gummel_figures(&kit(), &card(), 25.0).unwrap();
+        assert_eq!(f.iter().map(|f| f.name.as_str()).collect::<Vec<_>>(), ["ic_err_pct", "ib_err_pct", "beta_err_pct"]);
+        assert!(f.iter().all(|f| f.value.abs() < 1e-9 && f.points == 35));
+    }
+
+    #[test]
+    fn the_worst_ic_ib_and_beta_points_are_picked_first_and_last() {
+        // 5 percent at the worst point, 2 at the other end, and beta rises where the card's IB falls
+        let cases = [("ic_err_pct", "ic", 1.05, 1.02), ("ib_err_pct", "ib", 1.05, 1.02), ("beta_err_pct", "ib", 1.0 / 1.05, 1.0 / 1.02)];
+        for (name, what, worst_by, other_by) in cases {
+            for (worst, other) in [(0.355, 0.695), (0.695, 0.355)] {
+                let mut c = card();
+                scale(&mut c, what, worst, worst_by);
+                scale(&mut c, what, other, other_by);
+                let f = figure(&kit(), &c, name);
+                assert!((f.value - 5.0).abs() < 1e-9, "{name} {worst}: {}", f.value);
+                assert!(f.at.contains(&format!("VEB = {worst:.3} V")), "{name}: {}", f.at);
+                assert!(f.at.starts_with("forward Gummel (VCB = 0) at ") && f.at.ends_with(", 25 C"), "{}", f.at);
+            }
+        }
+    }
+
+    #[test]
+    fn points_just_past_the_ic_floor_or_the_veb_top_do_not_count() {
+        let mut k = kit();
+        let i = point(&k, 0.355);
+        k.curves[0].ic[i] = bench::IC_FLOOR * (1.0 - 1e-9);
+
+        // 10 percent at both excluded points, 1 percent at the first and last points inside
+        let mut c = card();
+        scale(&mut c, "ib", 0.355, 1.10);
+        scale(&mut c, "ib", 0.705, 1.10);
+        scale(&mut c, "ib", 0.365, 1.01);
+        scale(&mut c, "ib", 0.695, 1.005);
+        let f = figure(&k, &c, "ib_err_pct");
+        assert!((f.value - 1.0).abs() < 1e-9 && f.points == 34, "{f:?}");
+        assert!(f.at.contains("VEB = 0.365 V"));
+    }
+
+    #[test]
+    fn an_empty_window_fails() {
+        let k = forward(&bench::gummel_all_grid(), |v| kit_ic(v) * 1e-12, |v| kit_ic(v) * 1e-14);
+        let c = forward(&bench::gummel_unseen_grid(), |v| kit_ic(v) * 1e-12, |v| kit_ic(v) * 1e-14);
+        assert!(gummel_figures(&k, &c, 25.0).is_err());
+    }
+
+    #[test]
+    fn an_ic_three_percent_high_at_equal_ib_gives_three_percent_in_ic_and_beta() {
+        let c = forward(&bench::gummel_unseen_grid(), |v| 1.03 * kit_ic(v), |v| kit_ic(v) / BETA);
+        let f = gummel_figures(&kit(), &c, 25.0).unwrap();
+        assert!((f[0].value - 3.0).abs() < 1e-9, "{:?}", f[0]);
+        assert!(f[1].value.abs() < 1e-9, "{:?}", f[1]);
+        assert!((f[2].value - 3.0).abs() < 1e-6, "{:?}", f[2]);
+    }
+
+    #[test]
+    fn beta_is_compared_at_equal_ic_not_at_equal_veb() {
+        // The card's IC is the kit's 5 mV later, so the kit's IC at VEB is the card's at VEB - 5 mV,
+        // halfway in ln IC between two unseen points. The card's beta is 100 + 200 (VEB - 0.2), linear
+        // in ln IC, so at the kit's 0.695 V it reads 100 + 200 * 0.49 = 198 against the kit's 100 (98
+        // percent). At equal VEB it would read 199.
+        let c = forward(&bench::gummel_unseen_grid(), |v| kit_ic(v + 0.005), |v| kit_ic(v + 0.005) / (100.0 + 200.0 * (v - 0.2)));
+        let f = gummel_figures(&kit(), &c, 25.0).unwrap();
+        assert!((f[2].value - 98.0).abs() < 1e-6, "{:?}", f[2]);
+        assert!(f[2].at.contains("kit VEB = 0.695 V") && f[2].at.contains(&format!("IC = {:.3e} A", kit_ic(0.695))), "{}", f[2].at);
+
+        // IC is exp(0.2) - 1 high everywhere
+        assert!((f[0].value - 100.0 * (0.2f64.exp() - 1.0)).abs() < 1e-6, "{:?}", f[0]);
+    }
+
+    #[test]
+    fn a_card_or_kit_off_the_unseen_grid_fails() {
+        let card_on_fit = forward(&bench::gummel_fit_grid(), kit_ic, |v| kit_ic(v) / BETA);
+        assert!(gummel_figures(&kit(), &card_on_fit, 25.0).is_err());
+        let kit_on_fit = forward(&bench::gummel_fit_grid(), kit_ic, |v| kit_ic(v) / BETA);
+        assert!(gummel_figures(&kit_on_fit, &card(), 25.0).is_err());
+        assert!(gummel_figures(&kit(), &card(), 50.0).is_err());
+    }
+
+    #[test]
+    fn a_card_ic_that_does_not_rise_or_does_not_reach_the_kit_or_a_nan_fails() {
+        // not rising at the sweep's start, far below the window
+        let mut c = card();
+        scale(&mut c, "ic", 0.205, 20.0);
+        assert!(gummel_figures(&kit(), &c, 25.0).is_err());
+
+        // the kit's IC at 0.355 V below the card's whole table
+        let c = forward(&bench::gummel_unseen_grid(), |v| kit_ic(v) * 1e4, |v| kit_ic(v) * 1e4 / BETA);
+        assert!(gummel_figures(&kit(), &c, 25.0).is_err());
+
+        // garbled inside the window, and outside it where only the beta table reads it
+        for v in [0.505, 0.905] {
+            let mut c = card();
+            let i = point(&c, v);
+            c.curves[0].ib[i] = f64::NAN;
+            assert!(gummel_figures(&kit(), &c, 25.0).is_err());
+        }
+        let mut k = kit();
+        let i = point(&k, 0.355);
+        k.curves[0].ic[i] = f64::NAN;
+        assert!(gummel_figures(&k, &card(), 25.0).is_err());
     }
 
     #[test]
