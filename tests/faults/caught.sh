@@ -1,0 +1,128 @@
+#!/usr/bin/env bash
+# ==============================================================================
+# caught.sh    Whether one fit of the copy catches a fault
+# ==============================================================================
+set -Eeuo pipefail
+
+# Exit 1 says the fault was caught, so a command that fails where no exit is written must
+# end in 2 and never fall through to the status of set -e.
+trap 'echo "caught.sh: line $LINENO failed (status $?)" >&2; exit 2' ERR
+
+usage() {
+  echo "usage: tests/faults/caught.sh DEVICE FIGURE (sky130_fd_pr__pnp_05v5_W3p40L3p40 ic_err_pct)" >&2
+  exit 2
+}
+
+cant() {
+  echo "caught.sh: $*" >&2
+  exit 2
+}
+
+# ------------------------------------------------------------------------------
+# Arguments
+# ------------------------------------------------------------------------------
+
+[ $# -eq 2 ] || usage
+device=$1
+figure=$2
+[[ $device =~ ^sky130_fd_pr__[A-Za-z0-9_]+$ ]] || { echo "caught.sh: '$device' is not a full device name of the kit" >&2; usage; }
+[[ $figure =~ ^[A-Za-z0-9_]+$ ]] || { echo "caught.sh: '$figure' is not a figure name" >&2; usage; }
+
+cd "$(dirname "$0")/../.."
+BIN=target/release/gauge-sgp
+out=build/caught
+log=$out/fit.log
+tsv=$out/misses.tsv
+head=$'# device\tsection\ttemp\tfigure\tvalue\tbound\tat'
+
+# ------------------------------------------------------------------------------
+# First written section of the device
+# ------------------------------------------------------------------------------
+
+corners=build/cards/$device/corners.toml
+[ -f "$corners" ] || cant "no $corners: no card of $device was written, so there is nothing to prove the fault on"
+
+# name of the first [[corner]], or 'NONE' when the file holds no corner
+section=$(awk '
+  /^[[:space:]]*\[\[corner\]\][[:space:]]*$/ { if (seen) exit; seen = 1; next }
+  /^[[:space:]]*\[/                          { if (seen) exit; next }
+  seen && /^[[:space:]]*name[[:space:]]*=/ {
+    v = $0; sub(/^[^=]*=[[:space:]]*/, "", v); sub(/[[:space:]]*$/, "", v)
+    print v; found = 1; exit
+  }
+  END { if (!seen) print "NONE"; else if (!found) print "" }
+' "$corners")
+[ "$section" != NONE ] || cant "$corners lists no corner: no card of $device was written, so there is nothing to prove the fault on"
+[[ $section =~ ^\"([A-Za-z0-9_]+)\"$ ]] || cant "$corners: the first corner has no readable name (read '$section')"
+section=${BASH_REMATCH[1]}
+
+# ------------------------------------------------------------------------------
+# Fit of that section alone
+# ------------------------------------------------------------------------------
+
+# A fresh folder keeps the copy's own cards, misses and cache out of reach.
+rm -rf "$out"
+mkdir -p "$out"
+status=0
+"$BIN" fit --device "$device" --section "$section" --out "$out" --jobs 1 > "$log" 2>&1 || status=$?
+
+# The tail goes to stderr without its MISS lines, because a fit that could not run is no catch
+# and must not print the line a fault entry looks for.
+tail_of_log() {
+  echo "last lines of $log (miss lines left out):" >&2
+  { tail -n 20 "$log" | grep -v '^MISS' || true; } | sed 's/^/  /' >&2
+}
+if [ "$status" -gt 1 ]; then
+  echo "caught.sh: gauge-sgp fit of $device at $section could not run (exit $status)" >&2
+  tail_of_log
+  exit 2
+fi
+if [ ! -f "$tsv" ]; then
+  echo "caught.sh: gauge-sgp fit exited $status and wrote no $tsv" >&2
+  tail_of_log
+  exit 2
+fi
+
+# ------------------------------------------------------------------------------
+# Misses of the figure, by the list and by the log
+# ------------------------------------------------------------------------------
+
+# the MISS line of every row of the figure, as the fit prints it; GARBLED on an unread row
+expected=$(awk -F '\t' -v head="$head" -v d="$device" -v s="$section" -v f="$figure" '
+  NR == 1 { if ($0 != head) { print "GARBLED line 1: not the column heads"; exit } next }
+  /^#/ || /^[[:space:]]*$/ { next }
+  NF != 7 || $1 == "" || $2 == "" || $4 == "" || $5 == "" || $6 == "" || ($3 != "" && $3 !~ /^-?[0-9]+(\.[0-9]+)?$/) {
+    print "GARBLED line " NR ": " $0; exit
+  }
+  $1 == d && $2 == s && $4 == f {
+    corner = ($3 == "") ? $2 : $2 "/" $3
+    print "MISS " $1 " " corner " " $4 " " $5 " (bound " $6 ") at " $7
+  }
+  END { if (NR == 0) print "GARBLED: empty file" }
+' "$tsv")
+if grep -q '^GARBLED' <<< "$expected"; then
+  cant "$tsv: $(grep -m1 '^GARBLED' <<< "$expected" | sed 's/^GARBLED //')"
+fi
+
+# every MISS line of the figure in the log
+printed=$(awk -v d="$device" -v s="$section" -v f="$figure" '
+  $1 == "MISS" && $2 == d && ($3 == s || index($3, s "/") == 1) && $4 == f
+' "$log")
+
+# Both sides are shown field by field, so that this exit 2 never prints a MISS line.
+fields() { awk '$0 != "" { printf "  corner=%s value=%s\n", $3, $5 }'; }
+if [ "$(sort -u <<< "$expected")" != "$(sort -u <<< "$printed")" ]; then
+  echo "caught.sh: $tsv and the miss lines of $log disagree on $figure of $device at $section" >&2
+  echo "rows of $tsv:" >&2
+  fields <<< "$expected" >&2
+  echo "miss lines of $log:" >&2
+  fields <<< "$printed" >&2
+  exit 2
+fi
+
+if [ -n "$printed" ]; then
+  echo "$printed"
+  exit 1
+fi
+echo "held: $figure of $device at $section, no miss in gauge-sgp fit (exit $status)"
+exit 0
