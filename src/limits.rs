@@ -103,11 +103,12 @@ min = 1
     }
 
     #[test]
-    fn the_project_files_hold_both_capacitance_rows() {
+    fn the_project_files_hold_every_playback_row() {
         for d in crate::kit::DEVICES {
             let r = device_rows(Path::new("signoff"), d).unwrap();
-            assert_eq!(max_of(&r, "playback.cbe_err_pct").unwrap(), 5.0);
-            assert_eq!(max_of(&r, "playback.cbc_err_pct").unwrap(), 5.0);
+            for figure in ["cbe_err_pct", "cbc_err_pct", "ic_err_pct", "ib_err_pct", "beta_err_pct"] {
+                assert_eq!(max_of(&r, &format!("playback.{figure}")).unwrap(), 5.0, "{d} {figure}");
+            }
         }
     }
 }

@@ -58,7 +58,7 @@ pub fn cv_figures(kit: &Cv, card: &Cv) -> Result<Vec<Figure>, CantRun> {
     let mut out = Vec::new();
     for (name, curve, vname, k, c) in [("cbe_err_pct", "CBE", "VEB", &kit.cbe, &card.cbe), ("cbc_err_pct", "CBC", "VCB", &kit.cbc, &card.cbc)] {
         // card run on the unseen grid
-        if c.v.len() != unseen.len() || !c.v.iter().all(|x| bench::on_grid(*x, &unseen)) {
+        if c.v.len() != unseen.len() || c.v.iter().zip(&unseen).any(|(v, u)| (v - u).abs() >= 1e-6) {
             return crate::cant!("the card's {curve} was not run on the unseen grid");
         }
 
@@ -398,5 +398,12 @@ mod tests {
         let s = CvSweep { v: fit.clone(), c: vec![1e-15; fit.len()] };
         let cv = Cv { cbe: s.clone(), cbc: s };
         assert!(cv_figures(&cv, &cv).is_err());
+
+        // every point on the grid, but one repeated and another missing
+        let mut v = bench::cv_unseen_grid();
+        v[1] = v[0];
+        let s = CvSweep { v: v.clone(), c: vec![1e-15; v.len()] };
+        let kit = CvSweep { v: bench::cv_all_grid(), c: vec![1e-15; bench::cv_all_grid().len()] };
+        assert!(cv_figures(&Cv { cbe: kit.clone(), cbc: kit }, &Cv { cbe: s.clone(), cbc: s }).is_err());
     }
 }

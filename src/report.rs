@@ -21,6 +21,20 @@ fn value(v: f64) -> String {
     }
 }
 
+/// flow steps of release 1 that no parameter comes from yet
+const NOT_BUILT: &str = "5 to 14";
+
+/// "2 (Junction capacitances), 3 (Forward collector current)", or "none" for a fit that stopped first
+fn steps_run(params: &[Param]) -> String {
+    let mut steps: Vec<(u8, &str)> = params.iter().map(|p| (p.prov.step, p.prov.step_name)).collect();
+    steps.sort();
+    steps.dedup();
+    if steps.is_empty() {
+        return "none".into();
+    }
+    steps.iter().map(|(n, name)| format!("{n} ({name})")).collect::<Vec<_>>().join(", ")
+}
+
 /// Pipes are escaped, because a bare pipe ends the table cell early.
 fn cell(text: &str) -> String {
     text.replace('|', "\\|")
@@ -41,7 +55,7 @@ pub fn markdown(header: &Header, params: &[Param], judged: &[Judged], misses: &[
     let _ = writeln!(s, "- ngspice: {}", header.ngspice);
     let _ = writeln!(s, "- gauge-sgp {} commit {}", header.version, header.commit);
     let _ = writeln!(s, "- run id: {}", header.run_id);
-    let _ = writeln!(s, "- steps run: 2 (Junction capacitances) of *Extraction flow of a natural vertical substrate PNP with the SGP model*; steps 3 to 14 are not built yet (signoff/pending)");
+    let _ = writeln!(s, "- steps run: {} of *Extraction flow of a natural vertical substrate PNP with the SGP model*; steps {NOT_BUILT} are not built yet (signoff/pending)", steps_run(params));
     for n in &header.notes {
         let _ = writeln!(s, "- {n}");
     }

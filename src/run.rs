@@ -5,7 +5,8 @@
 use crate::bench::{self, Cv, Gummel};
 use crate::card::{self, Header, Miss, Param};
 use crate::error::CantRun;
-use crate::flow::s02_junction_caps::{self as s02, CvCurve};
+use crate::flow::s02_junction_caps::{self as s02, CvCurve, Undecided};
+use crate::flow::{s03_collector_current as s03, s04_base_current as s04};
 use crate::kit::{self, Kit};
 use crate::limits;
 use crate::pending;
@@ -111,9 +112,16 @@ fn curve(s: &bench::CvSweep, name: &str) -> CvCurve {
 fn played_back() -> Vec<String> {
     let u = bench::cv_unseen_grid();
     let (lo, hi) = (u[0], u[u.len() - 1]);
+    let g = bench::gummel_unseen_grid();
     vec![
         format!("C(V) CBE at VEB {lo:.3}..{hi:.3} V, VCB = 0 ({} points, the 25 mV offsets of the fit grid), 1 MHz, 25 C", u.len()),
         format!("C(V) CBC at VCB {lo:.3}..{hi:.3} V, VEB = 0 ({} points, the 25 mV offsets of the fit grid), 1 MHz, 25 C", u.len()),
+        format!(
+            "forward Gummel (VCB = 0) IC, IB and beta(IC) at VEB {:.3}..{:.3} V on the 5 mV offsets of the fit grid where IC >= {:.0} pA, 25 C (the low-injection window until flow step 6 is built)",
+            g[0],
+            bench::LOW_INJECTION_VEB_MAX,
+            bench::IC_FLOOR * 1e12
+        ),
     ]
 }
 
@@ -129,7 +137,9 @@ pub fn header(ctx: &Ctx, device: &str, section: &str) -> Header {
         run_id: ctx.run_id.clone(),
         temp_range: "25 C only (flow steps 11 to 14, temperature, are not built yet)".to_string(),
         played_back: played_back(),
-        notes: vec!["In this release only flow step 2 (junction capacitances) is built: the DC parameters are ngspice's defaults and do not model the device's currents.".to_string()],
+        notes: vec![
+            "Flow steps 2 to 4 are built (junction capacitances, IS and VAR with NF = 1, BF, ISE and NE). VAF, IKF, NKF, BR and the series resistances keep ngspice's defaults, so the card models the currents only in the low-injection window played back.".to_string(),
+        ],
     }
 }
 
@@ -196,14 +206,33 @@ pub fn fit_one(ctx: &Ctx, device: &str, section: &str) -> Result<Outcome, CantRu
 
     let models = sec.lines.join("\n");
     let kit = kit_cv(&ctx.runner, &models, device, section)?;
+    let kit_g = kit_gummel(&ctx.runner, &models, device, section)?;
     let mut misses = Vec::new();
-    let params = match s02::step2(&curve(&kit.cbe, "CBE"), &curve(&kit.cbc, "CBC")) {
+    let undecided = |step: u8, u: Undecided| Miss { device: device.into(), section: section.into(), temp: None, figure: u.param.into(), value: u.value, bound: format!("decided by step {step}"), at: u.why };
+
+    // step 2
+    let mut params = match s02::step2(&curve(&kit.cbe, "CBE"), &curve(&kit.cbc, "CBC")) {
         Ok(p) => p,
         Err(u) => {
-            misses.push(Miss { device: device.into(), section: section.into(), temp: None, figure: u.param.into(), value: u.value, bound: "decided by step 2".into(), at: u.why });
+            misses.push(undecided(2, u));
             Vec::new()
         }
     };
+
+    // steps 3 and 4, forward Gummel fit points at 25 C
+    let forward = kit_g.forward(bench::CV_TEMP)?.select(&bench::gummel_fit_grid());
+    let label = format!("forward Gummel (VCB = 0), {} C", bench::CV_TEMP);
+    match s03::step3(&forward) {
+        Ok(st3) => {
+            params.extend(s03::params(&st3, &label));
+            match s04::step4(&forward, st3.is) {
+                Ok(st4) => params.extend(s04::params(&st4, &label)),
+                Err(u) => misses.push(undecided(4, u)),
+            }
+        }
+        Err(u) => misses.push(undecided(3, u)),
+    }
+
     misses.extend(card::range_misses(device, section, &params));
     let h = header(ctx, device, section);
     let mut judged = Vec::new();
@@ -211,9 +240,10 @@ pub fn fit_one(ctx: &Ctx, device: &str, section: &str) -> Result<Outcome, CantRu
     if misses.is_empty() {
         let cand = candidate_path(&ctx.out, device, section);
         put(&cand, &text)?;
-        let card_cv = card_cv(&ctx.runner, &cand, device, section)?;
+        let mut figures = playback::cv_figures(&kit, &card_cv(&ctx.runner, &cand, device, section)?)?;
+        figures.extend(playback::gummel_figures(&kit_g, &card_gummel(&ctx.runner, &cand, device, section)?, bench::CV_TEMP)?);
         let rows = limits::device_rows(&ctx.signoff, device)?;
-        let (j, m) = judge(&rows, device, section, playback::cv_figures(&kit, &card_cv)?)?;
+        let (j, m) = judge(&rows, device, section, figures)?;
         judged = j;
         misses.extend(m);
     }
@@ -357,9 +387,9 @@ pub fn playback_figures(ctx: &Ctx, device: &str, section: &str, header_file: Opt
             format!(".include \"{}\"", abs.display())
         }
     };
-    let kit = kit_cv(&ctx.runner, &models, device, section)?;
-    let card = card_cv(&ctx.runner, &card, device, section)?;
-    playback::cv_figures(&kit, &card)
+    let mut figures = playback::cv_figures(&kit_cv(&ctx.runner, &models, device, section)?, &card_cv(&ctx.runner, &card, device, section)?)?;
+    figures.extend(playback::gummel_figures(&kit_gummel(&ctx.runner, &models, device, section)?, &card_gummel(&ctx.runner, &card, device, section)?, bench::CV_TEMP)?);
+    Ok(figures)
 }
 
 // -----------------------------------------------------------------------------
