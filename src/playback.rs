@@ -147,18 +147,31 @@ pub fn gummel_figures(kit: &Gummel, card: &Gummel, temp: f64) -> Result<Vec<Figu
 
     // beta at equal IC
     let kit_beta: Vec<f64> = kit_ic.iter().zip(&kit_ib).map(|(c, b)| c / b).collect();
+    if let Some(i) = (0..card.veb.len()).find(|&i| !(card.ic[i].is_finite() && card.ib[i].is_finite() && card.ib[i] != 0.0)) {
+        return crate::cant!("the card's {curve} at {temp} C: IC {:e}, IB {:e} at VEB = {:.3} V", card.ic[i], card.ib[i], card.veb[i]);
+    }
     let card_beta: Vec<f64> = card.ic.iter().zip(&card.ib).map(|(c, b)| c / b).collect();
-    let card_at_ic: Vec<f64> = kit_ic
-        .iter()
-        .map(|ic| interp_log_x(&card.ic, &card_beta, *ic).map_err(|e| CantRun(format!("the card's beta(IC) on its {curve} at {temp} C: {e}"))))
-        .collect::<Result<_, _>>()?;
-    let (value, i) = worst_rel_err_pct(&kit_beta, &card_at_ic)?;
-    out.push(Figure {
-        name: "beta_err_pct".to_string(),
-        value,
-        at: format!("{curve} at IC = {:.3e} A (kit VEB = {:.3} V), {temp} C", kit_ic[i], veb[i]),
-        points: veb.len(),
-    });
+
+    // A card whose IC does not rise, or does not reach the kit's IC, has no beta there. That is
+    // the card's failure, so it is a miss (not a number) and not a run that could not be read.
+    let card_at_ic: Result<Vec<f64>, CantRun> = kit_ic.iter().map(|ic| interp_log_x(&card.ic, &card_beta, *ic)).collect();
+    match card_at_ic {
+        Ok(c) => {
+            let (value, i) = worst_rel_err_pct(&kit_beta, &c)?;
+            out.push(Figure {
+                name: "beta_err_pct".to_string(),
+                value,
+                at: format!("{curve} at IC = {:.3e} A (kit VEB = {:.3} V), {temp} C", kit_ic[i], veb[i]),
+                points: veb.len(),
+            });
+        }
+        Err(e) => out.push(Figure {
+            name: "beta_err_pct".to_string(),
+            value: f64::NAN,
+            at: format!("{curve}, {temp} C: the card's beta(IC) can't be read at the kit's IC ({e})"),
+            points: veb.len(),
+        }),
+    }
     Ok(out)
 }
 
@@ -369,14 +382,22 @@ mod tests {
     }
 
     #[test]
-    fn a_card_ic_that_does_not_rise_or_does_not_reach_the_kit_or_a_nan_fails() {
+    fn a_card_ic_that_does_not_rise_or_does_not_reach_the_kit_is_a_miss_and_a_nan_fails() {
         // not rising at the sweep's start, far below the window
         let mut c = card();
         scale(&mut c, "ic", 0.205, 20.0);
-        assert!(gummel_figures(&kit(), &c, 25.0).is_err());
+        let f = gummel_figures(&kit(), &c, 25.0).unwrap();
+        assert!(f[2].name == "beta_err_pct" && f[2].value.is_nan() && f[2].at.contains("does not rise"), "{:?}", f[2]);
 
         // the kit's IC at 0.355 V below the card's whole table
         let c = forward(&bench::gummel_unseen_grid(), |v| kit_ic(v) * 1e4, |v| kit_ic(v) * 1e4 / BETA);
+        let f = gummel_figures(&kit(), &c, 25.0).unwrap();
+        assert!(f[2].value.is_nan() && f[2].at.contains("can't be read"), "{:?}", f[2]);
+
+        // a card IB of zero leaves beta undefined, which no ngspice run of a card gives
+        let mut c = card();
+        let i = point(&c, 0.905);
+        c.curves[0].ib[i] = 0.0;
         assert!(gummel_figures(&kit(), &c, 25.0).is_err());
 
         // garbled inside the window, and outside it where only the beta table reads it
