@@ -9,7 +9,7 @@
 
 * Options. gmin and abstol are each under 0.1% of the smallest current used,
 * 1.18e-15 A, the small device's IC at VEB = 0.20 V and 25 C in the tt section
-* (run 1 of this bench, before the first card); gmin across 0.2 V is 2e-19 A.
+* (run 75a2c0af); gmin across 0.2 V carries 2e-19 A.
 .options gmin=1e-18 abstol=1e-18 reltol=1e-6
 .option seed={{SEED}}
 .temp 25

@@ -8,7 +8,8 @@ gauge-sgp design review
 Each case is a way in which the design, as planned or as built, could write a wrong card, sign one
 off, stop a run or hide a figure. Cases O, L and B come from the review of the architecture before
 the first issue, R from the second review of the plan, C from the review of the changes that
-followed it, and F from the review of the first slice as it landed.
+followed it, F from the review of the first slice as it landed, and G from the Gummel slice (flow
+steps 3 and 4).
 
 The severity of a case is graded as follows.
 
@@ -71,8 +72,13 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
        card would be withheld everywhere, its configuration would have no corner, and every fault
        aimed at it could not run.
      - medium
-     - The first fix (a verified temperature range) was replaced by case R1.
-     - See R1.
+     - The first fix (a verified temperature range) was replaced by case R1. Every code fault
+       stands in the large device's configuration, and ``small_from_large`` is judged on the small
+       device's ``ic_err_pct`` at 25 C, so a small card withheld for a temperature miss does not
+       take it out of the run. At 25 C the small device's NF above 1 is carried by VAR (step 3).
+     - See R1. CI run: signoff's faults check on ``small_from_large`` in
+       ``signoff/pnp_05v5_W3p40L3p40.toml``. Run 75a2c0af: the small tt card is written with
+       ``ic_err_pct`` 0.39% and ``ib_err_pct`` 0.72%.
    * - O5
      - On the saturation Gummel IC = IE - IB is a small difference of large currents, so a 1.3%
        transport error shows as a 5 to 8% IC error and withholds a good card.
@@ -94,10 +100,13 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
        the small card misses ``vbe_err_mv``.
      - medium
      - ``build = "cargo build --release --locked"`` and ``command = "tests/faults/caught.sh DEVICE
-       FIGURE"``, which exits 1 with the MISS line only when that figure missed by value and 2 when
-       the fit could not run. Not built yet.
-     - Issues 3 and 4 (``gauge-sgp:todo:fault/*``): signoff's faults check on each code fault as it
-       lands.
+       FIGURE"``, which exits 1 with the MISS line only when that figure missed by value and 2,
+       with no MISS line, when the fit could not run. ``says`` is ``MISS DEVICE``. Built with the
+       faults ``is_off_by_1000`` and ``small_from_large``.
+     - ``tests/caught.rs`` (a stub fit: exit 0 clean, 1 with the MISS line, 2 with none when the
+       fit can't run). CI run: signoff's faults check, 3 of 3 on
+       ``signoff/pnp_05v5_W3p40L3p40.toml``. ``gauge-sgp:todo:fault/vaf_var_exchanged`` and
+       ``fault/xti_sign`` for the other two.
    * - L5
      - ``tt_mm`` and ``mc`` include tt's parameter files, so a corners file would map them to
        (tt, typ, typ) and judge mismatch and Monte Carlo cards against the deterministic kit.
@@ -179,9 +188,9 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
        be listed.
      - medium
      - ``caught.sh DEVICE FIGURE`` fits DEVICE at the first section, in the kit's order, whose card
-       the clean run wrote. None written is exit 2 and CI says so. Not built yet.
-     - Issue 3 (``gauge-sgp:todo:fault/is_off_by_1000``): a ``caught.sh`` test with tt withheld and
-       sf written.
+       the clean run wrote. None written is exit 2 and CI says so.
+     - ``tests/caught.rs`` ``the_first_corner_is_the_section_fitted`` (corners sf then ff, as when
+       tt is withheld, give sf), ``no_corners_file_or_no_corner_is_exit_2_before_any_fit``.
    * - C5
      - ``doc/samples`` promises a small tt card that the all-temperatures rule may reject, which
        would commit a card the product refused.
@@ -229,3 +238,47 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
        session's seed, which is the one in the cache key. A template without it is refused.
      - ``tests/seed.rs`` ``the_deck_seed_fixes_the_random_draw`` (an ``agauss`` deck, one seed
        twice uncached and a second seed). ``deck::tests::every_template_runs_with_the_session_seed``.
+   * - G1
+     - The small device's VAR (1.344 V in run 75a2c0af) lies just above the top of the Gummel
+       sweep. Used above VEB = 0.70 V, the card's (1 - VEB/VAR) falls to 0.11 at 1.2 V and its
+       high-current IC is wrong, while steps 6 to 10 are missing.
+     - medium
+     - The card's header, its report and the README say that the card models the currents only
+       in the window played back. The window widens as steps 6 to 10 land.
+     - ``gauge-sgp:todo:replay/gummel_window``. Issue 4: ``beta_err`` over the whole sweep.
+   * - G2
+     - A card whose IC does not rise, or does not reach the kit's IC, has no beta at the kit's IC.
+       The beta figure then stopped the fit as a run that could not be read (exit 2), so a bad card
+       stopped CI instead of being listed.
+     - medium
+     - ``beta_err_pct`` is then not a number, which is a miss with the reason, and the card is not
+       written. A NaN current of either run still fails.
+     - ``playback::tests::a_card_ic_that_does_not_rise_or_does_not_reach_the_kit_is_a_miss_and_a_nan_fails``.
+   * - G3
+     - The C(V) playback checked only that each card point lay on the unseen grid, so a card run
+       with one point repeated and another left out passed.
+     - low
+     - The card's points are compared with the unseen grid point by point, in order.
+     - ``playback::tests::a_card_not_run_on_the_unseen_grid_fails``.
+   * - G4
+     - IS x 1000 planted inside step 3 reaches step 4, whose BF = IS / intercept then leaves its
+       range (1000 times the large device's 18.71 of run 75a2c0af, against 10000). The card is
+       refused by a range and no ``ic_err_pct`` is judged, so the fault is not caught by value.
+     - low
+     - The patch multiplies the IS that goes on the card after step 3, and step 4 takes step 3's
+       own IS. The range of BF is not widened.
+     - CI run: signoff's faults check, ``is_off_by_1000`` caught by ``ic_err_pct``.
+   * - G5
+     - ``caught.sh`` matches the figure at any temperature. Once a figure is judged away from 25 C,
+       a clean copy whose card misses only at a temperature would read as caught.
+     - low
+     - None yet: ``ic_err_pct`` is judged at 25 C only. The XTI fault of use case 2 must settle it.
+     - ``gauge-sgp:todo:usecase/2``.
+   * - G6
+     - The tests of ``caught.sh`` run it on a stub fit. A patched copy with the real fit is run only
+       by signoff's faults check.
+     - low
+     - That run is signoff's own check, and the project does not repeat it. The stub covers the
+       script's exit codes, its section and its matching. One test runs the real fit and sees
+       exit 2 for a missing kit.
+     - ``tests/caught.rs``. CI run: signoff's faults check.

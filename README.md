@@ -96,8 +96,10 @@ again by `signoff` at its corner headers.
 ## 4. Sign-off
 
 `signoff` is the project's sign-off command. Only **SIGNOFF PASS**, the last line of `signoff run`,
-is signed off. Each device's configuration includes its locked limits file, which holds the spec
-rows and their bounds, and the corners file of section 3. Its bench is `gauge-sgp playback` with
+is signed off. Each device's configuration includes its locked limits file, which holds the C(V)
+rows and their bounds, and the corners file of section 3. The forward Gummel rows (`ic_err`,
+`ib_err`, `beta_err`, 5% each) stand in the configuration itself beside the locked file, and
+gauge-sgp reads every bound from these two files. The bench is `gauge-sgp playback` with
 `--header $SIGNOFF_HEADER`, which takes the kit from signoff's corner header instead of the section
 and refuses a header unless it holds a single `.temp` line, at 25 C.
 
@@ -121,6 +123,15 @@ fails when no configuration ran.
 `gauge-sgp:cards:` rows differ from the run's missed (device, section) pairs, or when a
 (device, section) of the nine deterministic sections is neither written nor listed.
 
+The code faults stand in the large device's configuration too, each a patch under `tests/faults/`
+whose first lines say that it is a deliberate test bug. signoff applies the patch to a copy of the
+project, runs `cargo build --release --locked`, and then `tests/faults/caught.sh DEVICE FIGURE`.
+That script fits DEVICE at the first section, in the kit's order, whose card the clean run wrote,
+and exits 1 with the fit's MISS line only when FIGURE missed by value. It exits 0 when the figure
+held, and 2, printing no MISS line, when the fit could not run or no card of DEVICE was written.
+The faults built so far are IS x 1000 (caught on the large device by `ic_err_pct`) and the small
+card fitted from the large device's sweeps (caught on the small device by `ic_err_pct`).
+
 The first bench fault stands in the large device's configuration. In signoff's faults check, its
 build damages the CJE of the written large cards (a `sed` on `build/cards/`), and the run must see
 `spec:cbe_err` fail. This shows that the playback runs the card in its card arm, and not the kit in
@@ -131,31 +142,39 @@ both arms.
 The parts of the project that are built, and those that are not yet, are listed in the table below.
 Each part not built is a row of `signoff/pending`.
 
-| Part                  | Built                                                          | Not built yet                                         |
-|-----------------------|----------------------------------------------------------------|-------------------------------------------------------|
-| sections              | tt                                                             | sf ff ss fs ll hh hl lh                               |
-| flow steps            | 2, "Junction capacitances" (CJE VJE MJE CJC VJC MJC from C(V)) | 3 to 14                                               |
-| playback (use case 1) | `cbe_err_pct`, `cbc_err_pct` on the unseen C(V) points         | IC, IB and beta(IC)                                   |
-| use cases 2 to 4      |                                                                | temperature, temperature recovery, Delta-VBE          |
-| faults                | the bench fault on CJE                                         | the specification's four code faults                  |
-| samples               |                                                                | the committed tt cards and reports (`doc/samples`)    |
-| release 2             |                                                                | steps 15 to 18, the `_mm` and `mc` sections, npn_05v5 |
+| Part                  | Built                                                                                                      | Not built yet                                                             |
+|-----------------------|------------------------------------------------------------------------------------------------------------|---------------------------------------------------------------------------|
+| sections              | tt                                                                                                         | sf ff ss fs ll hh hl lh                                                   |
+| flow steps            | 2 (CJE VJE MJE CJC VJC MJC from C(V)), 3 (IS, VAR with NF = 1) and 4 (BF, ISE, NE) from the forward Gummel | 5 to 14                                                                   |
+| playback (use case 1) | C(V) on its unseen points, IC, IB and beta(IC) on the forward Gummel's low-injection window                | the whole Gummel sweep, the saturation curve, the output and Early curves |
+| use cases 2 to 4      |                                                                                                            | temperature, temperature recovery, Delta-VBE                              |
+| faults                | the bench fault on CJE, the code faults IS x 1000 and small-from-large                                     | VAF and VAR exchanged, XTI with its sign flipped                          |
+| samples               |                                                                                                            | the committed tt cards and reports (`doc/samples`)                        |
+| release 2             |                                                                                                            | steps 15 to 18, the `_mm` and `mc` sections, npn_05v5                     |
 
-The cards of this release carry only junction capacitances. Their DC parameters are ngspice's
-defaults and do not model the device's currents.
+The cards of this release carry the junction capacitances and the low-injection currents. VAF,
+IKF, NKF, BR and the series resistances keep ngspice's defaults, so a card models the currents only
+in the window that it is played back on (VEB <= 0.70 V at 25 C).
 
 ## 6. Figures
 
-All figures come from run `7b11274570cbe3d5723cb8ff2a0232b18b1f71324c88fae465349176b007d06b`
-(gauge-sgp commit 78e1395, `make bench` followed by the cards of that fit), on a machine of 8 cores
+All figures come from run `75a2c0af5c7bbf586f83f75a0a79092fe243de00d2447ed9283efe62888f564a`
+(gauge-sgp commit 1bfbdda, `make bench` followed by the cards of that fit), on a machine of 8 cores
 with the fit held to `--jobs 2`. The timings are given in the table below.
 
-| Measurement                                                                                      | Value                        |
-|--------------------------------------------------------------------------------------------------|------------------------------|
-| kit load, one ngspice session, the tt section as plain `.include` lines (as gauge-sgp writes it) | 0.310 s                      |
-| kit load, one ngspice session, `.lib sky130.lib.spice tt`                                        | 9.070 s (29 times the above) |
-| `gauge-sgp fit`, both devices at tt, cold cache                                                  | 0.758 s                      |
-| `gauge-sgp fit`, both devices at tt, hot cache                                                   | 0.112 s                      |
+| Measurement                                                                                      | Value                          |
+|--------------------------------------------------------------------------------------------------|--------------------------------|
+| kit load, one ngspice session, the tt section as plain `.include` lines (as gauge-sgp writes it) | 0.136 s                        |
+| kit load, one ngspice session, `.lib sky130.lib.spice tt`                                        | 2.834 s (20.8 times the above) |
+| `gauge-sgp fit`, both devices at tt, cold cache                                                  | 0.391 s                        |
+| `gauge-sgp fit`, both devices at tt, hot cache                                                   | 0.036 s                        |
+
+The parameters of steps 3 and 4 at tt are given in the table below.
+
+| Device                              | IS          | VAR     | BF    | ISE         | NE    |
+|-------------------------------------|-------------|---------|-------|-------------|-------|
+| `sky130_fd_pr__pnp_05v5_W0p68L0p68` | 5.248e-19 A | 1.344 V | 32.55 | 2.394e-17 A | 1.507 |
+| `sky130_fd_pr__pnp_05v5_W3p40L3p40` | 3.204e-18 A | 3.761 V | 18.71 | 4.729e-16 A | 1.636 |
 
 The playback of the tt cards against the kit on the unseen C(V) points is given in the table below.
 The bound is 5% on each figure.
@@ -165,8 +184,18 @@ The bound is 5% on each figure.
 | `sky130_fd_pr__pnp_05v5_W0p68L0p68` | 0.0019 % (at VEB = 0.375 V) | 0.0256 % (at VCB = 0.375 V) |
 | `sky130_fd_pr__pnp_05v5_W3p40L3p40` | 0.0009 % (at VEB = 0.375 V) | 0.0698 % (at VCB = 0.375 V) |
 
-The worst points sit at the forward end of each sweep, where the kit's model, unlike the card, also
-carries a diffusion capacitance (its transit times). This run did not separate the two.
+The worst C(V) points sit at the forward end of each sweep, where the kit's model, unlike the card,
+also carries a diffusion capacitance (its transit times). This run did not separate the two.
+
+The playback on the forward Gummel's unseen points (IC >= 100 pA, VEB <= 0.70 V, 25 C) is given in
+the table below. The bound is 5% on each figure.
+
+| Device                              | `ic_err_pct`               | `ib_err_pct`               | `beta_err_pct`              | Points |
+|-------------------------------------|----------------------------|----------------------------|-----------------------------|--------|
+| `sky130_fd_pr__pnp_05v5_W0p68L0p68` | 0.393 % (at VEB = 0.505 V) | 0.722 % (at VEB = 0.695 V) | 0.898 % (at IC = 1.42e-7 A) | 20     |
+| `sky130_fd_pr__pnp_05v5_W3p40L3p40` | 0.225 % (at VEB = 0.695 V) | 0.098 % (at VEB = 0.695 V) | 0.123 % (at IC = 1.46e-6 A) | 25     |
+
+The small device's IB error is the largest of these. Section 5 of `doc/method.md` gives the reason.
 
 ## 7. Related documents
 

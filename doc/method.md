@@ -42,10 +42,10 @@ VEB = -1 V.
 
 The Gummel bench gives one `dc` plot a (temperature, VB), with the emitter source swept. IE is the
 emitter source's current and IB the base source's, and IC = IE - IB. The template loops over a
-temperature list inside the session; this release passes 25 C only. The options gmin = 1e-18 S and
-abstol = 1e-18 A keep both terms under 0.1% of the smallest current of the sweep, the small
-device's IC at VEB = 0.20 V (1.18e-15 A in run RUNID). The saturation curve is simulated with the
-forward one, and it is not used yet (section 7).
+temperature list inside the session, and this release passes 25 C only. The options
+gmin = 1e-18 S and abstol = 1e-18 A keep both terms under 0.1% of the smallest current of the
+sweep, the small device's IC at VEB = 0.20 V (1.18e-15 A in run 75a2c0af). The saturation curve is
+simulated with the forward one, and it is not used yet (section 7).
 
 The kit runs in one ngspice session a (device, section, bench), and the candidate card in one more.
 A session is a `.control` script on one thread that writes an ASCII rawfile with one plot per
@@ -106,7 +106,7 @@ The step gives the parameters in the table below.
 
 The kit's collector current rises with an ideality a little above 1, which a card with NF = 1
 carries through VAR. On the small device this gives VAR = 1.344 V against 3.761 V on the large
-device (run RUNID). The small device's VAR lies just above the top of the sweep (1.2 V), where
+device (run 75a2c0af). The small device's VAR lies just above the top of the sweep (1.2 V), where
 (1 - VEB/VAR) falls to 0.11, so the card must not be used beyond the window that it is played
 back on until steps 6 to 10 are built.
 
@@ -139,8 +139,8 @@ qb, so its excess ideality is absorbed by VAR through q1 = 1/(1 - VEB/VAR). The 
 ideal term IS/BF exp(VEB/VT) is not divided by qb, so no parameter of the card bends it. The kit's
 small device carries an ideality above 1 in both currents, and on the card only the leakage term
 (ISE, NE) is left to follow it in IB, while that term has its own shape and dominates at low VEB.
-The small device's worst IB error in run RUNID is SMALL_IB % against LARGE_IB % on the large device,
-and its IB fit has the larger residual (SMALL_RES % against LARGE_RES %). The design review
+The small device's worst IB error in run 75a2c0af is 0.72% against 0.10% on the large device,
+and its IB fit has the larger residual (0.93% against 0.12%). The design review
 estimated 2.7 to 4.5% over the whole Gummel window for the same reason, which is close to the 5%
 bound, so this figure is the one to watch when the window widens.
 
