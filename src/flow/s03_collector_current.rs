@@ -126,12 +126,17 @@ pub fn step3(curve: &GummelCurve) -> Result<Step3, Undecided> {
     Ok(Step3 { is: line.intercept, var, line, points: region.len(), v_lo, v_hi, worst_rel_residual: worst_rel_residual(&line, &x, &y) })
 }
 
+/// data range of steps 3 and 4
+pub(crate) fn region_text(v_lo: f64, v_hi: f64) -> String {
+    format!("VEB {v_lo:.3}..{v_hi:.3} V, IC >= {:.0} pA (ideal region)", bench::IC_FLOOR * 1e12)
+}
+
 pub fn params(s: &Step3, label: &str) -> Vec<Param> {
     let prov = Provenance {
         step: 3,
         step_name: STEP_NAME,
         curve: label.to_string(),
-        range: format!("VEB {:.3}..{:.3} V, IC >= {:.0} pA (ideal region)", s.v_lo, s.v_hi, bench::IC_FLOOR * 1e12),
+        range: region_text(s.v_lo, s.v_hi),
         points: s.points,
         figure: format!("r = {:.9}, worst residual {:.4} %; tangent by least squares, no refinement", s.line.r, 100.0 * s.worst_rel_residual),
     };

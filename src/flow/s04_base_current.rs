@@ -2,11 +2,11 @@
 // s04_base_current.rs    Flow step 4, BF ISE NE
 // =============================================================================
 
-use crate::bench::{self, GummelCurve};
+use crate::bench::GummelCurve;
 use crate::card::{self, Param, Provenance};
 use crate::fit::{self, Line, Peak};
 use crate::flow::s02_junction_caps::Undecided;
-use crate::flow::s03_collector_current::{check_forward, curve_name, ideal_region, normalised, span, worst_rel_residual};
+use crate::flow::s03_collector_current::{check_forward, curve_name, ideal_region, normalised, region_text, span, worst_rel_residual};
 use crate::flow::vt;
 
 pub const STEP_NAME: &str = "Forward base current";
@@ -137,7 +137,7 @@ pub fn params(s: &Step4, label: &str) -> Vec<Param> {
         step: 4,
         step_name: STEP_NAME,
         curve: label.to_string(),
-        range: format!("VEB {:.3}..{:.3} V, IC >= {:.0} pA (ideal region)", s.v_lo, s.v_hi, bench::IC_FLOOR * 1e12),
+        range: region_text(s.v_lo, s.v_hi),
         points: s.points,
         figure: format!("r = {:.9} at the maximum r over NE, worst residual {:.4} %; no refinement", s.line.r, 100.0 * s.worst_rel_residual),
     };
