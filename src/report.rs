@@ -115,3 +115,24 @@ pub fn markdown(header: &Header, params: &[Param], judged: &[Judged], misses: &[
     }
     s
 }
+
+// -----------------------------------------------------------------------------
+// Tests
+// -----------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::card::Provenance;
+
+    fn p(name: &'static str, step: u8, step_name: &'static str) -> Param {
+        Param { name, value: 1.0, unit: "", prov: Provenance { step, step_name, curve: "c".into(), range: "r".into(), points: 3, figure: "f".into() } }
+    }
+
+    #[test]
+    fn steps_run_are_listed_once_in_flow_order() {
+        let params = [p("IS", 3, "Forward collector current"), p("CJE", 2, "Junction capacitances"), p("VAR", 3, "Forward collector current")];
+        assert_eq!(steps_run(&params), "2 (Junction capacitances), 3 (Forward collector current)");
+        assert_eq!(steps_run(&[]), "none");
+    }
+}
