@@ -74,8 +74,9 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
      - medium
      - The first fix (a verified temperature range) was replaced by case R1. Every code fault
        stands in the large device's configuration, and ``small_from_large`` is judged on the small
-       device's ``ic_err_pct`` at 25 C, so a small card withheld for a temperature miss does not
-       take it out of the run. At 25 C the small device's NF above 1 is carried by VAR (step 3).
+       device's ``ic_err_pct`` at 25 C. At 25 C the small device's NF above 1 is carried by VAR
+       (step 3). A small card withheld at every section still leaves that fault with no section
+       (G7).
      - See R1. CI run: signoff's faults check on ``small_from_large`` in
        ``signoff/pnp_05v5_W3p40L3p40.toml``. Run 75a2c0af: the small tt card is written with
        ``ic_err_pct`` 0.39% and ``ib_err_pct`` 0.72%.
@@ -282,3 +283,50 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
        script's exit codes, its section and its matching. One test runs the real fit and sees
        exit 2 for a missing kit.
      - ``tests/caught.rs``. CI run: signoff's faults check.
+   * - G7
+     - ``caught.sh`` takes the first section whose card of DEVICE was written. If the small card
+       is withheld in every section for a temperature figure (Delta-VBE at 150 C is expected to
+       miss), ``small_from_large`` has no section, exits 2 on the clean copy and fails CI, although
+       its 25 C figure holds.
+     - medium
+     - None yet, because no temperature figure is judged. With use case 2 the section must come
+       from the clean run's record of where the figure held at 25 C, which changes the rule of C4
+       and goes to a reviewer first.
+     - ``gauge-sgp:todo:usecase/2``.
+   * - G8
+     - The saturation curve was stored with VE as its VEB, 0.5 V low. The card's run of that
+       curve, which has no series resistance, ran away at VEB = 1.7 V, and it could have stopped
+       a fit on a curve that no figure judges.
+     - medium
+     - VEB is VE - VB on every curve. The card runs the forward curve alone until the saturation
+       curve is played back. The VE range that step 7's leakage region needs is open.
+     - ``bench::read_tests::gummel_currents_are_read_with_their_signs``.
+       ``gauge-sgp:todo:replay/saturation``.
+   * - G9
+     - The card's beta(IC) table was its whole unseen sweep, so a card whose IC stopped rising
+       near VEB = VAR, far above the window, was withheld while every judged point held.
+     - low
+     - The table holds the card's points within 0.10 V of the window (a factor of 49 in IC at
+       25 C).
+     - ``playback::tests::a_card_ic_that_does_not_rise_or_does_not_reach_the_kit_is_a_miss_and_a_nan_fails``.
+   * - G10
+     - The card's header gave the Gummel window as VEB 0.205..0.700 V, while its judged points
+       run from where the kit's IC reaches 100 pA up to 0.695 V.
+     - low
+     - The header names the floor in IC and the top unseen point.
+     - Run of the fit: the header of each tt card.
+   * - G11
+     - No bench fault covered the Gummel rows, so a ``--header`` path that ran the kit in the
+       card's arm of the Gummel bench would pass ``ic_err``.
+     - medium
+     - Bench fault ``card_is_damaged``: its build sets IS of every written large card to 1e-16 A,
+       and ``fails = "spec:ic_err"``.
+     - CI run: signoff's faults check on ``signoff/pnp_05v5_W3p40L3p40.toml``.
+   * - G12
+     - The Gummel deck's gmin and abstol (1e-18) meet the rule of 0.1% of the smallest current at
+       25 C only. In one ngspice run of the deck at -40 C on the small device at tt, outside the
+       product, the kit's IC at VEB = 0.205 V was 2.4e-20 A and at 0.215 V it was negative.
+     - low
+     - None yet, because the deck runs 25 C only. The options must be set for the coldest
+       temperature, or the points below the IC floor left out of every table, before use case 2.
+     - ``gauge-sgp:todo:usecase/2``.

@@ -123,8 +123,11 @@ pub fn select(s: &CvSweep, grid: &[f64]) -> CvSweep {
 /// the flow's list, in C
 pub const FLOW_TEMPS: [f64; 9] = [-40.0, -20.0, 0.0, 25.0, 50.0, 75.0, 100.0, 125.0, 150.0];
 
-/// VB of the forward (VCB = 0) and the saturation (VCB = +0.5 V) curves
+/// VB of the forward (VCB = 0) and the saturation (VCB = +0.5 V) curves, for the kit
 pub const GUMMEL_VB: [f64; 2] = [0.0, -0.5];
+
+/// VB of the forward curve alone, for a card until the saturation curve is played back
+pub const FORWARD_VB: [f64; 1] = [0.0];
 
 /// the temperatures this release sweeps
 pub const GUMMEL_TEMPS: [f64; 1] = [25.0];
@@ -164,18 +167,18 @@ fn dc_sweep(ve: &[f64]) -> Result<String, CantRun> {
 }
 
 /// One dc plot a (temperature, VB), temperatures outer.
-pub fn gummel_session(models: &str, subckt: &str, ve: &[f64], temps: &[f64], label: String) -> Result<Session, CantRun> {
+pub fn gummel_session(models: &str, subckt: &str, ve: &[f64], temps: &[f64], vbs: &[f64], label: String) -> Result<Session, CantRun> {
     let vars = [
         ("SUBCKT", subckt.to_string()),
         ("MODELS", models.to_string()),
         ("RAW", RAW_NAME.to_string()),
         ("TEMPS", temps.iter().map(|t| format!("{t}")).collect::<Vec<_>>().join(" ")),
-        ("VB_LIST", deck::volts(&GUMMEL_VB)),
+        ("VB_LIST", deck::volts(vbs)),
         ("VE_SWEEP", dc_sweep(ve)?),
     ];
     let mut expect = Vec::new();
     for t in temps {
-        for vb in GUMMEL_VB {
+        for &vb in vbs {
             expect.push(PlotExpect {
                 kind: PlotKind::Dc,
                 points: ve.len(),
@@ -237,19 +240,20 @@ fn real(plot: &Plot, name: &str, n: usize) -> Result<Vec<f64>, CantRun> {
 }
 
 /// IE = -i(ve) and IB = i(vb): ngspice's source current flows from + to - inside the source.
-pub fn gummel_read(plots: &[Plot], ve: &[f64], temps: &[f64]) -> Result<Gummel, CantRun> {
-    if plots.len() != temps.len() * GUMMEL_VB.len() {
-        return crate::cant!("the Gummel session gave {} plots for {} temperatures ({} each expected)", plots.len(), temps.len(), GUMMEL_VB.len());
+/// VEB is VE - VB, so the saturation curve runs 0.5 V above the forward one.
+pub fn gummel_read(plots: &[Plot], ve: &[f64], temps: &[f64], vbs: &[f64]) -> Result<Gummel, CantRun> {
+    if plots.len() != temps.len() * vbs.len() {
+        return crate::cant!("the Gummel session gave {} plots for {} temperatures ({} each expected)", plots.len(), temps.len(), vbs.len());
     }
     let mut curves = Vec::new();
     let mut plot = plots.iter();
     for t in temps {
-        for vb in GUMMEL_VB {
+        for &vb in vbs {
             let p = plot.next().expect("counted");
             let ie: Vec<f64> = real(p, "i(ve)", ve.len())?.iter().map(|x| -x).collect();
             let ib = real(p, "i(vb)", ve.len())?;
             let ic = ie.iter().zip(&ib).map(|(e, b)| e - b).collect();
-            curves.push(GummelCurve { temp: *t, vcb: -vb, veb: ve.to_vec(), ie, ib, ic });
+            curves.push(GummelCurve { temp: *t, vcb: -vb, veb: ve.iter().map(|v| v - vb).collect(), ie, ib, ic });
         }
     }
     Ok(Gummel { curves })
@@ -286,14 +290,19 @@ mod tests {
 
     #[test]
     fn the_gummel_session_asks_for_a_dc_plot_a_temperature_and_vb() {
-        let s = gummel_session(".include x", "dev", &gummel_unseen_grid(), &[-40.0, 25.0], "t".into()).unwrap();
+        let s = gummel_session(".include x", "dev", &gummel_unseen_grid(), &[-40.0, 25.0], &GUMMEL_VB, "t".into()).unwrap();
         assert_eq!(s.expect.len(), 4);
         assert!(s.expect.iter().all(|e| e.points == 100));
         assert!(s.deck.contains("dc ve 0.205 1.195 0.010"));
         assert!(s.deck.contains("foreach t -40 25\n"));
         assert!(s.deck.contains("foreach vbase 0.000 -0.500\n"));
         assert!(!s.deck.contains("{{"));
-        assert!(gummel_session(".include x", "dev", &[0.2, 0.21, 0.23], &[25.0], "t".into()).is_err());
+        assert!(gummel_session(".include x", "dev", &[0.2, 0.21, 0.23], &[25.0], &GUMMEL_VB, "t".into()).is_err());
+
+        // the forward curve alone
+        let s = gummel_session(".include x", "dev", &gummel_unseen_grid(), &[25.0], &FORWARD_VB, "t".into()).unwrap();
+        assert_eq!(s.expect.len(), 1);
+        assert!(s.deck.contains("foreach vbase 0.000\n"));
     }
 
     #[test]
@@ -338,23 +347,32 @@ mod read_tests {
         // IE = 10 uA; 1 uA leaves the base into vb, i(vb) = +1 uA; IC = IE - IB = 9 uA.
         let ve = [0.7, 0.8];
         let p = dc(&ve, &[-10e-6, -20e-6], &[1e-6, 3e-6]);
-        let g = gummel_read(&[p.clone(), p], &ve, &[25.0]).unwrap();
+        let g = gummel_read(&[p.clone(), p.clone()], &ve, &[25.0], &GUMMEL_VB).unwrap();
         let f = g.forward(25.0).unwrap();
         assert_eq!((f.ie[0], f.ib[0]), (10e-6, 1e-6));
         assert!((f.ic[0] - 9e-6).abs() < 1e-18 && (f.ic[1] - 17e-6).abs() < 1e-18);
-        assert_eq!(g.saturation(25.0).unwrap().vcb, 0.5);
         assert!(g.forward(50.0).is_err());
+
+        // VB = -0.5 V: VCB = VC - VB = +0.5 V and VEB = VE - VB = VE + 0.5 V
+        let sat = g.saturation(25.0).unwrap();
+        assert_eq!(sat.vcb, 0.5);
+        assert!((sat.veb[0] - 1.2).abs() < 1e-12 && (sat.veb[1] - 1.3).abs() < 1e-12, "{:?}", sat.veb);
+        assert_eq!(f.veb, ve);
+
+        // the forward curve alone
+        let g = gummel_read(&[p], &ve, &[25.0], &FORWARD_VB).unwrap();
+        assert!(g.forward(25.0).is_ok() && g.saturation(25.0).is_err());
     }
 
     #[test]
     fn a_gummel_plot_count_or_vector_that_is_wrong_fails() {
         let ve = [0.7, 0.8];
         let p = dc(&ve, &[-10e-6, -20e-6], &[1e-6, 3e-6]);
-        assert!(gummel_read(&[p.clone()], &ve, &[25.0]).is_err());
+        assert!(gummel_read(&[p.clone()], &ve, &[25.0], &GUMMEL_VB).is_err());
         let short = dc(&ve[..1], &[-10e-6], &[1e-6]);
-        assert!(gummel_read(&[short.clone(), short], &ve, &[25.0]).is_err());
+        assert!(gummel_read(&[short.clone(), short], &ve, &[25.0], &GUMMEL_VB).is_err());
         let nan = dc(&ve, &[-10e-6, f64::NAN], &[1e-6, 3e-6]);
-        assert!(gummel_read(&[nan.clone(), nan], &ve, &[25.0]).is_err());
+        assert!(gummel_read(&[nan.clone(), nan], &ve, &[25.0], &GUMMEL_VB).is_err());
     }
 
     #[test]

@@ -108,6 +108,10 @@ fn at_veb(curve: &GummelCurve, values: &[f64], veb: &[f64]) -> Vec<f64> {
     veb.iter().map(|v| values[curve.veb.iter().position(|c| (c - v).abs() < 1e-6).expect("on the unseen grid")]).collect()
 }
 
+/// Half-width beyond the window of the card's beta(IC) table. At 25 C it spans a factor of 49 in
+/// IC, far beyond a card that holds its IC figure.
+pub const BETA_TABLE_MARGIN_V: f64 = 0.10;
+
 /// ic_err_pct, ib_err_pct and beta_err_pct of the forward curve (VCB = 0) at `temp`
 pub fn gummel_figures(kit: &Gummel, card: &Gummel, temp: f64) -> Result<Vec<Figure>, CantRun> {
     let unseen = bench::gummel_unseen_grid();
@@ -150,11 +154,17 @@ pub fn gummel_figures(kit: &Gummel, card: &Gummel, temp: f64) -> Result<Vec<Figu
     if let Some(i) = (0..card.veb.len()).find(|&i| !(card.ic[i].is_finite() && card.ib[i].is_finite() && card.ib[i] != 0.0)) {
         return crate::cant!("the card's {curve} at {temp} C: IC {:e}, IB {:e} at VEB = {:.3} V", card.ic[i], card.ib[i], card.veb[i]);
     }
-    let card_beta: Vec<f64> = card.ic.iter().zip(&card.ib).map(|(c, b)| c / b).collect();
+    // The card's table holds its points within BETA_TABLE_MARGIN_V of the window, so that the
+    // card's behaviour far from the window (where VEB nears VAR, or the currents sink below
+    // abstol) does not decide the figure.
+    let (lo, hi) = (veb[0] - BETA_TABLE_MARGIN_V - 1e-9, veb[veb.len() - 1] + BETA_TABLE_MARGIN_V + 1e-9);
+    let table: Vec<usize> = (0..card.veb.len()).filter(|&i| card.veb[i] >= lo && card.veb[i] <= hi).collect();
+    let table_ic: Vec<f64> = table.iter().map(|&i| card.ic[i]).collect();
+    let table_beta: Vec<f64> = table.iter().map(|&i| card.ic[i] / card.ib[i]).collect();
 
     // A card whose IC does not rise, or does not reach the kit's IC, has no beta there. That is
     // the card's failure, so it is a miss (not a number) and not a run that could not be read.
-    let card_at_ic: Result<Vec<f64>, CantRun> = kit_ic.iter().map(|ic| interp_log_x(&card.ic, &card_beta, *ic)).collect();
+    let card_at_ic: Result<Vec<f64>, CantRun> = kit_ic.iter().map(|ic| interp_log_x(&table_ic, &table_beta, *ic)).collect();
     match card_at_ic {
         Ok(c) => {
             let (value, i) = worst_rel_err_pct(&kit_beta, &c)?;
@@ -383,11 +393,16 @@ mod tests {
 
     #[test]
     fn a_card_ic_that_does_not_rise_or_does_not_reach_the_kit_is_a_miss_and_a_nan_fails() {
-        // not rising at the sweep's start, far below the window
+        // The window starts at 0.355 V, so the table starts at 0.255 V. IC not rising from the
+        // table's first point is a miss, and from the point just outside it is not read.
         let mut c = card();
-        scale(&mut c, "ic", 0.205, 20.0);
+        scale(&mut c, "ic", 0.255, 20.0);
         let f = gummel_figures(&kit(), &c, 25.0).unwrap();
         assert!(f[2].name == "beta_err_pct" && f[2].value.is_nan() && f[2].at.contains("does not rise"), "{:?}", f[2]);
+        let mut c = card();
+        scale(&mut c, "ic", 0.245, 20.0);
+        let f = gummel_figures(&kit(), &c, 25.0).unwrap();
+        assert!(f[2].value.is_finite(), "{:?}", f[2]);
 
         // the kit's IC at 0.355 V below the card's whole table
         let c = forward(&bench::gummel_unseen_grid(), |v| kit_ic(v) * 1e4, |v| kit_ic(v) * 1e4 / BETA);

@@ -88,20 +88,21 @@ pub fn card_cv(runner: &Runner, card_path: &Path, device: &str, section: &str) -
 pub fn kit_gummel(runner: &Runner, models: &str, device: &str, section: &str) -> Result<Gummel, CantRun> {
     let ve = bench::gummel_all_grid();
     let what = label(device, section, "gummel kit");
-    let plots = runner.run(&bench::gummel_session(models, device, &ve, &bench::GUMMEL_TEMPS, what.clone())?)?;
+    let plots = runner.run(&bench::gummel_session(models, device, &ve, &bench::GUMMEL_TEMPS, &bench::GUMMEL_VB, what.clone())?)?;
     eprintln!("session {what}: {} plots", plots.len());
-    bench::gummel_read(&plots, &ve, &bench::GUMMEL_TEMPS)
+    bench::gummel_read(&plots, &ve, &bench::GUMMEL_TEMPS, &bench::GUMMEL_VB)
 }
 
-/// unseen points only
+/// Unseen points of the forward curve only. A card without series resistances runs away on the
+/// saturation curve, whose VEB reaches 1.7 V, and no figure judges that curve yet.
 pub fn card_gummel(runner: &Runner, card_path: &Path, device: &str, section: &str) -> Result<Gummel, CantRun> {
     let ve = bench::gummel_unseen_grid();
     let path = fs::canonicalize(card_path).map_err(|e| CantRun(format!("{}: {e}", card_path.display())))?;
     let models = format!(".include \"{}\"", path.display());
     let what = label(device, section, "gummel card");
-    let plots = runner.run(&bench::gummel_session(&models, &card::subckt_name(device), &ve, &bench::GUMMEL_TEMPS, what.clone())?)?;
+    let plots = runner.run(&bench::gummel_session(&models, &card::subckt_name(device), &ve, &bench::GUMMEL_TEMPS, &bench::FORWARD_VB, what.clone())?)?;
     eprintln!("session {what}: {} plots", plots.len());
-    bench::gummel_read(&plots, &ve, &bench::GUMMEL_TEMPS)
+    bench::gummel_read(&plots, &ve, &bench::GUMMEL_TEMPS, &bench::FORWARD_VB)
 }
 
 fn curve(s: &bench::CvSweep, name: &str) -> CvCurve {
@@ -117,10 +118,9 @@ fn played_back() -> Vec<String> {
         format!("C(V) CBE at VEB {lo:.3}..{hi:.3} V, VCB = 0 ({} points, the 25 mV offsets of the fit grid), 1 MHz, 25 C", u.len()),
         format!("C(V) CBC at VCB {lo:.3}..{hi:.3} V, VEB = 0 ({} points, the 25 mV offsets of the fit grid), 1 MHz, 25 C", u.len()),
         format!(
-            "forward Gummel (VCB = 0) IC, IB and beta(IC) at VEB {:.3}..{:.3} V on the 5 mV offsets of the fit grid where IC >= {:.0} pA, 25 C (the low-injection window until flow step 6 is built)",
-            g[0],
-            bench::LOW_INJECTION_VEB_MAX,
-            bench::IC_FLOOR * 1e12
+            "forward Gummel (VCB = 0) IC, IB and beta(IC) on the 5 mV offsets of the fit grid where the kit's IC >= {:.0} pA, up to VEB = {:.3} V, 25 C (the low-injection window until flow step 6 is built)",
+            bench::IC_FLOOR * 1e12,
+            g.iter().copied().filter(|v| *v <= bench::LOW_INJECTION_VEB_MAX + 1e-9).fold(f64::NAN, f64::max)
         ),
     ]
 }

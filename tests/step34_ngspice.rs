@@ -42,9 +42,9 @@ fn runner(tag: &str) -> Runner {
 fn forward(r: &Runner, k: &Known) -> GummelCurve {
     let ve = bench::gummel_all_grid();
     let models = format!(".include \"{}\"", case(k.file).display());
-    let session = bench::gummel_session(&models, k.subckt, &ve, &bench::GUMMEL_TEMPS, format!("test {}", k.subckt)).unwrap();
+    let session = bench::gummel_session(&models, k.subckt, &ve, &bench::GUMMEL_TEMPS, &bench::GUMMEL_VB, format!("test {}", k.subckt)).unwrap();
     let plots = r.run(&session).unwrap();
-    let gummel = bench::gummel_read(&plots, &ve, &bench::GUMMEL_TEMPS).unwrap();
+    let gummel = bench::gummel_read(&plots, &ve, &bench::GUMMEL_TEMPS, &bench::GUMMEL_VB).unwrap();
     gummel.forward(25.0).unwrap().select(&bench::gummel_fit_grid())
 }
 

@@ -132,10 +132,10 @@ held, and 2, printing no MISS line, when the fit could not run or no card of DEV
 The faults built so far are IS x 1000 (caught on the large device by `ic_err_pct`) and the small
 card fitted from the large device's sweeps (caught on the small device by `ic_err_pct`).
 
-The first bench fault stands in the large device's configuration. In signoff's faults check, its
-build damages the CJE of the written large cards (a `sed` on `build/cards/`), and the run must see
-`spec:cbe_err` fail. This shows that the playback runs the card in its card arm, and not the kit in
-both arms.
+Two bench faults stand in the large device's configuration. In signoff's faults check, the build
+of each damages the written large cards with a `sed` on `build/cards/`. A changed CJE must fail
+`spec:cbe_err`, and a changed IS must fail `spec:ic_err`. This shows that both benches of the
+playback run the card in the card's arm, and not the kit in both arms.
 
 ## 5. Status
 
@@ -148,7 +148,7 @@ Each part not built is a row of `signoff/pending`.
 | flow steps            | 2 (CJE VJE MJE CJC VJC MJC from C(V)), 3 (IS, VAR with NF = 1) and 4 (BF, ISE, NE) from the forward Gummel | 5 to 14                                                                   |
 | playback (use case 1) | C(V) on its unseen points, IC, IB and beta(IC) on the forward Gummel's low-injection window                | the whole Gummel sweep, the saturation curve, the output and Early curves |
 | use cases 2 to 4      |                                                                                                            | temperature, temperature recovery, Delta-VBE                              |
-| faults                | the bench fault on CJE, the code faults IS x 1000 and small-from-large                                     | VAF and VAR exchanged, XTI with its sign flipped                          |
+| faults                | the bench faults on CJE and IS, the code faults IS x 1000 and small-from-large                             | VAF and VAR exchanged, XTI with its sign flipped                          |
 | samples               |                                                                                                            | the committed tt cards and reports (`doc/samples`)                        |
 | release 2             |                                                                                                            | steps 15 to 18, the `_mm` and `mc` sections, npn_05v5                     |
 

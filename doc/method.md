@@ -140,9 +140,10 @@ ideal term IS/BF exp(VEB/VT) is not divided by qb, so no parameter of the card b
 small device carries an ideality above 1 in both currents, and on the card only the leakage term
 (ISE, NE) is left to follow it in IB, while that term has its own shape and dominates at low VEB.
 The small device's worst IB error in run 75a2c0af is 0.72% against 0.10% on the large device,
-and its IB fit has the larger residual (0.93% against 0.12%). The design review
-estimated 2.7 to 4.5% over the whole Gummel window for the same reason, which is close to the 5%
-bound, so this figure is the one to watch when the window widens.
+and its IB fit has the larger residual (0.93% against 0.12%). For the whole playback window, the
+architecture (section 6) puts the small device's best worst-case IB error at 2.7 to 4.5%, from a
+minimax on the kit's equations, and the smaller points of the design review put it at 4.1 to 5.1%,
+which reaches the 5% bound. This figure is the one to watch when the window widens.
 
 ## 6. The card and its proof
 
