@@ -44,8 +44,10 @@ The Gummel bench gives one `dc` plot a (temperature, VB), with the emitter sourc
 emitter source's current and IB the base source's, and IC = IE - IB. The template loops over a
 temperature list inside the session, and this release passes 25 C only. The options
 gmin = 1e-18 S and abstol = 1e-18 A keep both terms under 0.1% of the smallest current of the
-sweep, the small device's IC at VEB = 0.20 V (1.18e-15 A in run 75a2c0af). The saturation curve is
-simulated with the forward one, and it is not used yet (section 7).
+sweep at 25 C, the small device's IC at VEB = 0.20 V (1.18e-15 A in run 75a2c0af). The
+saturation curve (VEB = VE + 0.5 V) is run on the kit only, and it is not used yet (section 7). A
+card runs the forward curve alone, because without series resistances its saturation currents
+run away at the top of the sweep.
 
 The kit runs in one ngspice session a (device, section, bench), and the candidate card in one more.
 A session is a `.control` script on one thread that writes an ASCII rawfile with one plot per
@@ -166,9 +168,10 @@ The figures are listed in the table below.
 The window of the Gummel figures is the set of unseen forward points where the kit's IC is at least
 100 pA and VEB is at most 0.70 V. It widens to the whole sweep as steps 6 to 10 are built. beta is
 compared at equal IC, because a circuit sets the current and not the voltage. The card's beta(IC)
-over its whole unseen sweep is interpolated linearly in ln IC at each of the kit's IC values. A
-table whose IC does not rise, or a kit IC outside it, fails rather than being extrapolated. An
-empty window fails too.
+on its unseen points within 0.10 V of the window is interpolated linearly in ln IC at each of the
+kit's IC values. A table whose IC does not rise, or a kit IC outside it, is never extrapolated. The
+figure is then not a number, which is a miss, and the card is not written. An empty window, or a
+current of either run that is not a number, means the playback could not run.
 
 Each figure is judged against its spec row's bound, which is read from signoff's files so that it
 is written once. A figure above its bound, or one that is not a number, is a miss. A card that
