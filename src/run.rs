@@ -105,6 +105,13 @@ pub fn card_gummel(runner: &Runner, card_path: &Path, device: &str, section: &st
     bench::gummel_read(&plots, &ve, &bench::GUMMEL_TEMPS, &bench::FORWARD_VB)
 }
 
+/// every playback figure of a card against the kit's runs
+fn card_figures(runner: &Runner, kit: &Cv, kit_g: &Gummel, card_path: &Path, device: &str, section: &str) -> Result<Vec<Figure>, CantRun> {
+    let mut figures = playback::cv_figures(kit, &card_cv(runner, card_path, device, section)?)?;
+    figures.extend(playback::gummel_figures(kit_g, &card_gummel(runner, card_path, device, section)?, bench::CV_TEMP)?);
+    Ok(figures)
+}
+
 fn curve(s: &bench::CvSweep, name: &str) -> CvCurve {
     let fit = bench::select(s, &bench::cv_fit_grid());
     CvCurve { v: fit.v, c: fit.c, label: format!("C(V) {name}, {} C, {} MHz", bench::CV_TEMP, bench::CV_FREQ / 1e6) }
@@ -240,8 +247,7 @@ pub fn fit_one(ctx: &Ctx, device: &str, section: &str) -> Result<Outcome, CantRu
     if misses.is_empty() {
         let cand = candidate_path(&ctx.out, device, section);
         put(&cand, &text)?;
-        let mut figures = playback::cv_figures(&kit, &card_cv(&ctx.runner, &cand, device, section)?)?;
-        figures.extend(playback::gummel_figures(&kit_g, &card_gummel(&ctx.runner, &cand, device, section)?, bench::CV_TEMP)?);
+        let figures = card_figures(&ctx.runner, &kit, &kit_g, &cand, device, section)?;
         let rows = limits::device_rows(&ctx.signoff, device)?;
         let (j, m) = judge(&rows, device, section, figures)?;
         judged = j;
@@ -387,9 +393,7 @@ pub fn playback_figures(ctx: &Ctx, device: &str, section: &str, header_file: Opt
             format!(".include \"{}\"", abs.display())
         }
     };
-    let mut figures = playback::cv_figures(&kit_cv(&ctx.runner, &models, device, section)?, &card_cv(&ctx.runner, &card, device, section)?)?;
-    figures.extend(playback::gummel_figures(&kit_gummel(&ctx.runner, &models, device, section)?, &card_gummel(&ctx.runner, &card, device, section)?, bench::CV_TEMP)?);
-    Ok(figures)
+    card_figures(&ctx.runner, &kit_cv(&ctx.runner, &models, device, section)?, &kit_gummel(&ctx.runner, &models, device, section)?, &card, device, section)
 }
 
 // -----------------------------------------------------------------------------
@@ -455,4 +459,3 @@ mod tests {
         assert!(corners_toml(&k, kit::DEVICES[0], &["tt_mm".into()]).is_err());
     }
 }
-
