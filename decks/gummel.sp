@@ -2,7 +2,9 @@
 *-------------------------------------------------------------------------------
 * The collector is the substrate at node 0 with no ammeter, so IC is taken as
 * IE - IB from the emitter and base sources. VB = 0 gives the forward curve
-* (VCB = 0) and VB = -0.5 V the saturation curve (VCB = +0.5 V).
+* (VCB = 0) and VB = -0.5 V the saturation curve (VCB = +0.5 V). The saturation
+* curve starts lower, at VE = -0.8 V as the reference flow measures it, because
+* flow step 7 reads its leakage region below VEB = 0.6 V.
 
 * models
 {{MODELS}}
@@ -23,17 +25,22 @@ xq1 0 b e {{SUBCKT}}
 vb  b 0 dc 0
 ve  e 0 dc 0
 
-* sweeps, one dc plot a (temperature, VB)
+* sweeps, two dc plots a temperature
 .control
 set filetype=ascii
 set appendwrite
 foreach t {{TEMPS}}
   option temp=$t
-  foreach vbase {{VB_LIST}}
-    alter vb dc = $vbase
-    dc ve {{VE_SWEEP}}
-    write {{RAW}}
-  end
+
+  * forward, VCB = 0
+  alter vb dc = 0
+  dc ve {{VE_FORWARD}}
+  write {{RAW}}
+
+  * saturation, VCB = +0.5 V
+  alter vb dc = -0.5
+  dc ve {{VE_SATURATION}}
+  write {{RAW}}
 end
 .endc
 .end

@@ -123,11 +123,11 @@ pub fn select(s: &CvSweep, grid: &[f64]) -> CvSweep {
 /// the flow's list, in C
 pub const FLOW_TEMPS: [f64; 9] = [-40.0, -20.0, 0.0, 25.0, 50.0, 75.0, 100.0, 125.0, 150.0];
 
-/// VB of the forward (VCB = 0) and the saturation (VCB = +0.5 V) curves, for the kit
+/// VB of the forward (VCB = 0) and the saturation (VCB = +0.5 V) curves, in the deck's order
 pub const GUMMEL_VB: [f64; 2] = [0.0, -0.5];
 
-/// VB of the forward curve alone, for a card until the saturation curve is played back
-pub const FORWARD_VB: [f64; 1] = [0.0];
+/// VCB of the saturation curve
+pub const SATURATION_VCB: f64 = 0.5;
 
 /// the temperatures this release sweeps
 pub const GUMMEL_TEMPS: [f64; 1] = [25.0];
@@ -154,6 +154,28 @@ pub fn gummel_all_grid() -> Vec<f64> {
     grid_mv(200, 1200, 5)
 }
 
+/// Saturation VE -0.800..1.200 V, both grids, for the kit's session. The reference flow starts
+/// the sweep at -0.8 V, and step 7's leakage region lies below VE = 0.1 V.
+pub fn saturation_all_ve() -> Vec<f64> {
+    grid_mv(-800, 1200, 5)
+}
+
+/// Saturation fit points as VEB (VE + 0.5 V), -0.300..1.700 V in 10 mV steps
+pub fn saturation_fit_veb() -> Vec<f64> {
+    grid_mv(-300, 1700, 10)
+}
+
+/// the 5 mV offsets as VEB, -0.295..1.695 V
+pub fn saturation_unseen_veb() -> Vec<f64> {
+    grid_mv(-295, 1695, 10)
+}
+
+/// VE of the saturation points that a card runs: the unseen points up to VEB = 0.695 V, the
+/// low-injection window until flow steps 8 to 10 are built.
+pub fn saturation_card_ve() -> Vec<f64> {
+    grid_mv(-795, 195, 10)
+}
+
 /// A VE sweep for ngspice's dc: start, stop and step of an evenly spaced grid.
 fn dc_sweep(ve: &[f64]) -> Result<String, CantRun> {
     if ve.len() < 2 {
@@ -166,30 +188,30 @@ fn dc_sweep(ve: &[f64]) -> Result<String, CantRun> {
     Ok(format!("{:.3} {:.3} {:.3}", ve[0], ve[ve.len() - 1], step))
 }
 
-/// One dc plot a (temperature, VB), temperatures outer.
-pub fn gummel_session(models: &str, subckt: &str, ve: &[f64], temps: &[f64], vbs: &[f64], label: String) -> Result<Session, CantRun> {
+/// Two dc plots a temperature (forward, then saturation), temperatures outer.
+pub fn gummel_session(models: &str, subckt: &str, forward_ve: &[f64], saturation_ve: &[f64], temps: &[f64], label: String) -> Result<Session, CantRun> {
     let vars = [
         ("SUBCKT", subckt.to_string()),
         ("MODELS", models.to_string()),
         ("RAW", RAW_NAME.to_string()),
         ("TEMPS", temps.iter().map(|t| format!("{t}")).collect::<Vec<_>>().join(" ")),
-        ("VB_LIST", deck::volts(vbs)),
-        ("VE_SWEEP", dc_sweep(ve)?),
+        ("VE_FORWARD", dc_sweep(forward_ve)?),
+        ("VE_SATURATION", dc_sweep(saturation_ve)?),
     ];
     let mut expect = Vec::new();
     for t in temps {
-        for &vb in vbs {
+        for (vb, ve) in GUMMEL_VB.iter().zip([forward_ve, saturation_ve]) {
             expect.push(PlotExpect {
                 kind: PlotKind::Dc,
                 points: ve.len(),
-                checks: vec![("v(v-sweep)".into(), ve.to_vec()), ("v(e)".into(), ve.to_vec()), ("v(b)".into(), vec![vb]), ("v(ntemp)".into(), vec![*t])],
+                checks: vec![("v(v-sweep)".into(), ve.to_vec()), ("v(e)".into(), ve.to_vec()), ("v(b)".into(), vec![*vb]), ("v(ntemp)".into(), vec![*t])],
             });
         }
     }
     deck::session(deck::GUMMEL, &vars, SEED, expect, label)
 }
 
-/// One VB at one temperature. IC is IE - IB, never a collector current.
+/// One curve at one temperature. IC is IE - IB, never a collector current.
 #[derive(Debug, Clone, PartialEq)]
 pub struct GummelCurve {
     pub temp: f64,
@@ -228,7 +250,7 @@ impl Gummel {
     }
     /// VCB = +0.5 V
     pub fn saturation(&self, temp: f64) -> Result<&GummelCurve, CantRun> {
-        self.find(temp, 0.5, "saturation")
+        self.find(temp, SATURATION_VCB, "saturation")
     }
 }
 
@@ -240,15 +262,15 @@ fn real(plot: &Plot, name: &str, n: usize) -> Result<Vec<f64>, CantRun> {
 }
 
 /// IE = -i(ve) and IB = i(vb): ngspice's source current flows from + to - inside the source.
-/// VEB is VE - VB, so the saturation curve runs 0.5 V above the forward one.
-pub fn gummel_read(plots: &[Plot], ve: &[f64], temps: &[f64], vbs: &[f64]) -> Result<Gummel, CantRun> {
-    if plots.len() != temps.len() * vbs.len() {
-        return crate::cant!("the Gummel session gave {} plots for {} temperatures ({} each expected)", plots.len(), temps.len(), vbs.len());
+/// VEB is VE - VB, so the saturation curve's VEB is its VE + 0.5 V.
+pub fn gummel_read(plots: &[Plot], forward_ve: &[f64], saturation_ve: &[f64], temps: &[f64]) -> Result<Gummel, CantRun> {
+    if plots.len() != 2 * temps.len() {
+        return crate::cant!("the Gummel session gave {} plots for {} temperatures (2 each expected)", plots.len(), temps.len());
     }
     let mut curves = Vec::new();
     let mut plot = plots.iter();
     for t in temps {
-        for &vb in vbs {
+        for (&vb, ve) in GUMMEL_VB.iter().zip([forward_ve, saturation_ve]) {
             let p = plot.next().expect("counted");
             let ie: Vec<f64> = real(p, "i(ve)", ve.len())?.iter().map(|x| -x).collect();
             let ib = real(p, "i(vb)", ve.len())?;
@@ -289,20 +311,35 @@ mod tests {
     }
 
     #[test]
-    fn the_gummel_session_asks_for_a_dc_plot_a_temperature_and_vb() {
-        let s = gummel_session(".include x", "dev", &gummel_unseen_grid(), &[-40.0, 25.0], &GUMMEL_VB, "t".into()).unwrap();
-        assert_eq!(s.expect.len(), 4);
-        assert!(s.expect.iter().all(|e| e.points == 100));
-        assert!(s.deck.contains("dc ve 0.205 1.195 0.010"));
-        assert!(s.deck.contains("foreach t -40 25\n"));
-        assert!(s.deck.contains("foreach vbase 0.000 -0.500\n"));
-        assert!(!s.deck.contains("{{"));
-        assert!(gummel_session(".include x", "dev", &[0.2, 0.21, 0.23], &[25.0], &GUMMEL_VB, "t".into()).is_err());
+    fn saturation_fit_and_unseen_points_are_disjoint_and_the_card_runs_unseen_points_only() {
+        let (fit, unseen, all) = (saturation_fit_veb(), saturation_unseen_veb(), saturation_all_ve());
+        assert_eq!((fit.len(), unseen.len(), all.len()), (201, 200, 401));
+        assert!(unseen.iter().all(|v| !on_grid(*v, &fit)));
+        let all_veb: Vec<f64> = all.iter().map(|v| v + SATURATION_VCB).collect();
+        assert!(all_veb.iter().all(|v| on_grid(*v, &fit) != on_grid(*v, &unseen)));
+        let card_veb: Vec<f64> = saturation_card_ve().iter().map(|v| v + SATURATION_VCB).collect();
+        assert!(card_veb.iter().all(|v| on_grid(*v, &unseen) && *v <= LOW_INJECTION_VEB_MAX));
+        assert_eq!(card_veb.len(), 100);
+        assert!((card_veb[0] + 0.295).abs() < 1e-9 && (card_veb[99] - 0.695).abs() < 1e-9);
+    }
 
-        // the forward curve alone
-        let s = gummel_session(".include x", "dev", &gummel_unseen_grid(), &[25.0], &FORWARD_VB, "t".into()).unwrap();
-        assert_eq!(s.expect.len(), 1);
-        assert!(s.deck.contains("foreach vbase 0.000\n"));
+    #[test]
+    fn the_gummel_session_asks_for_two_dc_plots_a_temperature() {
+        let s = gummel_session(".include x", "dev", &gummel_unseen_grid(), &saturation_card_ve(), &[-40.0, 25.0], "t".into()).unwrap();
+        assert_eq!(s.expect.len(), 4);
+        let points: Vec<usize> = s.expect.iter().map(|e| e.points).collect();
+        assert_eq!(points, [100, 100, 100, 100]);
+        assert!(s.deck.contains("dc ve 0.205 1.195 0.010"));
+        assert!(s.deck.contains("dc ve -0.795 0.195 0.010"));
+        assert!(s.deck.contains("foreach t -40 25\n"));
+        assert!(s.deck.contains("alter vb dc = 0\n") && s.deck.contains("alter vb dc = -0.5\n"));
+        assert!(!s.deck.contains("{{"));
+        assert!(gummel_session(".include x", "dev", &[0.2, 0.21, 0.23], &saturation_card_ve(), &[25.0], "t".into()).is_err());
+        assert!(gummel_session(".include x", "dev", &gummel_unseen_grid(), &[0.2], &[25.0], "t".into()).is_err());
+
+        // the saturation plot is checked at VB = -0.5 V
+        let vb = &s.expect[1].checks.iter().find(|c| c.0 == "v(b)").unwrap().1;
+        assert_eq!(vb, &vec![-0.5]);
     }
 
     #[test]
@@ -347,7 +384,7 @@ mod read_tests {
         // IE = 10 uA; 1 uA leaves the base into vb, i(vb) = +1 uA; IC = IE - IB = 9 uA.
         let ve = [0.7, 0.8];
         let p = dc(&ve, &[-10e-6, -20e-6], &[1e-6, 3e-6]);
-        let g = gummel_read(&[p.clone(), p.clone()], &ve, &[25.0], &GUMMEL_VB).unwrap();
+        let g = gummel_read(&[p.clone(), p.clone()], &ve, &ve, &[25.0]).unwrap();
         let f = g.forward(25.0).unwrap();
         assert_eq!((f.ie[0], f.ib[0]), (10e-6, 1e-6));
         assert!((f.ic[0] - 9e-6).abs() < 1e-18 && (f.ic[1] - 17e-6).abs() < 1e-18);
@@ -359,20 +396,25 @@ mod read_tests {
         assert!((sat.veb[0] - 1.2).abs() < 1e-12 && (sat.veb[1] - 1.3).abs() < 1e-12, "{:?}", sat.veb);
         assert_eq!(f.veb, ve);
 
-        // the forward curve alone
-        let g = gummel_read(&[p], &ve, &[25.0], &FORWARD_VB).unwrap();
-        assert!(g.forward(25.0).is_ok() && g.saturation(25.0).is_err());
+        // a saturation sweep of its own length
+        let sat_ve = [-0.8, -0.79, -0.78];
+        let q = dc(&sat_ve, &[1e-10, 1e-10, 1e-10], &[1e-7, 1e-7, 1e-7]);
+        let g = gummel_read(&[p, q], &ve, &sat_ve, &[25.0]).unwrap();
+        let sat = g.saturation(25.0).unwrap();
+        assert_eq!(sat.veb.len(), 3);
+        assert!((sat.veb[0] + 0.3).abs() < 1e-12 && (sat.ic[0] + (1e-7 + 1e-10)).abs() < 1e-20, "{sat:?}");
     }
 
     #[test]
     fn a_gummel_plot_count_or_vector_that_is_wrong_fails() {
         let ve = [0.7, 0.8];
         let p = dc(&ve, &[-10e-6, -20e-6], &[1e-6, 3e-6]);
-        assert!(gummel_read(&[p.clone()], &ve, &[25.0], &GUMMEL_VB).is_err());
+        assert!(gummel_read(&[p.clone()], &ve, &ve, &[25.0]).is_err());
         let short = dc(&ve[..1], &[-10e-6], &[1e-6]);
-        assert!(gummel_read(&[short.clone(), short], &ve, &[25.0], &GUMMEL_VB).is_err());
+        assert!(gummel_read(&[short.clone(), short], &ve, &ve, &[25.0]).is_err());
+        assert!(gummel_read(&[p.clone(), p.clone()], &ve, &[0.7, 0.8, 0.9], &[25.0]).is_err());
         let nan = dc(&ve, &[-10e-6, f64::NAN], &[1e-6, 3e-6]);
-        assert!(gummel_read(&[nan.clone(), nan], &ve, &[25.0], &GUMMEL_VB).is_err());
+        assert!(gummel_read(&[nan.clone(), nan], &ve, &ve, &[25.0]).is_err());
     }
 
     #[test]

@@ -72,12 +72,24 @@ pub fn range(name: &str) -> Option<Range> {
     const ISE: Range = Range { lo: 0.0, lo_open: true,  hi: 1e-9,  why: "base-emitter leakage saturation current, positive" };
     const NE:  Range = Range { lo: 1.0, lo_open: false, hi: 4.0,   why: "base-emitter leakage emission coefficient" };
 
+    // VAF past 10 kV leaves an Early slope that the 4 V sweep can't tell from zero. IKF is bounded
+    // at 1 A, three decades above these devices' knees. BR is asked only to be positive, because on
+    // this kit it also carries the collector junction's recombination current (about 1e-3).
+    const VAF: Range = Range { lo: 0.0, lo_open: true,  hi: 1e4,           why: "forward Early voltage, positive and finite" };
+    const IKF: Range = Range { lo: 0.0, lo_open: true,  hi: 1.0,           why: "forward knee current, positive" };
+    const NKF: Range = Range { lo: 0.0, lo_open: true,  hi: 1.0,           why: "high-injection exponent of qb, 0.5 in the classic model" };
+    const BR:  Range = Range { lo: 0.0, lo_open: true,  hi: f64::INFINITY, why: "reverse current gain with the collector junction's recombination, positive" };
+
     match name {
         "IS" => Some(IS),
         "VAR" => Some(VAR),
         "BF" => Some(BF),
         "ISE" => Some(ISE),
         "NE" => Some(NE),
+        "VAF" => Some(VAF),
+        "IKF" => Some(IKF),
+        "NKF" => Some(NKF),
+        "BR" => Some(BR),
         "CJE" | "CJC" => Some(CJ),
         "VJE" | "VJC" => Some(VJ),
         "MJE" | "MJC" => Some(MJ),
@@ -260,6 +272,15 @@ mod tests {
             ("ISE", 1e-30, 0.0),
             ("NE", 1.0, 1.0 - 1e-9),
             ("NE", 4.0, 4.0 + 1e-9),
+            ("VAF", 1e4, 1e4 * (1.0 + 1e-9)),
+            ("VAF", 1e-3, 0.0),
+            ("IKF", 1.0, 1.0 + 1e-9),
+            ("IKF", 1e-12, 0.0),
+            ("NKF", 1.0, 1.0 + 1e-9),
+            ("NKF", 1e-3, 0.0),
+            ("BR", 1e-12, 0.0),
+            ("BR", 1e-12, -1e-12),
+            ("BR", 1e6, f64::INFINITY),
         ] {
             assert!(range_misses("d", "tt", &[p(name, inside)]).is_empty(), "{name} {inside}");
             let m = range_misses("d", "tt", &[p(name, outside)]);

@@ -197,8 +197,9 @@ fn main() -> ExitCode {
     }
 }
 
+/// one line a figure name, the worst of its curves
 fn print_figures(figures: &[playback::Figure]) {
-    for f in figures {
+    for f in playback::worst_by_name(figures) {
         println!("{} = {:.6}", f.name, f.value);
     }
 }

@@ -2,7 +2,7 @@
 // playback.rs    Card against kit on unseen bias points
 // =============================================================================
 
-use crate::bench::{self, Cv, CvSweep, Gummel, GummelCurve};
+use crate::bench::{self, on_grid, Cv, CvSweep, Early, Gummel, GummelCurve, Output};
 use crate::error::CantRun;
 
 /// one "name = value" line of a bench
@@ -112,7 +112,8 @@ fn at_veb(curve: &GummelCurve, values: &[f64], veb: &[f64]) -> Vec<f64> {
 /// IC, far beyond a card that holds its IC figure.
 pub const BETA_TABLE_MARGIN_V: f64 = 0.10;
 
-/// ic_err_pct, ib_err_pct and beta_err_pct of the forward curve (VCB = 0) at `temp`
+/// ic_err_pct and ib_err_pct of the forward curve (VCB = 0) at `temp` on the low-injection window,
+/// and beta_err_pct over the whole sweep
 pub fn gummel_figures(kit: &Gummel, card: &Gummel, temp: f64) -> Result<Vec<Figure>, CantRun> {
     let unseen = bench::gummel_unseen_grid();
     let (kit, card) = (kit.forward(temp)?, card.forward(temp)?);
@@ -134,13 +135,14 @@ pub fn gummel_figures(kit: &Gummel, card: &Gummel, temp: f64) -> Result<Vec<Figu
         return crate::cant!("the kit's {curve} at {temp} C: IC {:e}, IB {:e} at VEB = {:.3} V", kit.ic[i], kit.ib[i], kit.veb[i]);
     }
 
-    // window
+    // windows
     let keep: Vec<usize> = (0..kit.veb.len()).filter(|&i| kit.ic[i] >= bench::IC_FLOOR && kit.veb[i] <= bench::LOW_INJECTION_VEB_MAX + 1e-9).collect();
     if keep.is_empty() {
         return crate::cant!("the kit's {curve} at {temp} C has no point with IC >= {:e} A and VEB <= {} V", bench::IC_FLOOR, bench::LOW_INJECTION_VEB_MAX);
     }
     let pick = |x: &[f64]| keep.iter().map(|&i| x[i]).collect::<Vec<f64>>();
     let (veb, kit_ic, kit_ib) = (pick(&kit.veb), pick(&kit.ic), pick(&kit.ib));
+    let whole: Vec<usize> = (0..kit.veb.len()).filter(|&i| kit.ic[i] >= bench::IC_FLOOR).collect();
 
     // IC and IB at equal VEB
     let mut out = Vec::new();
@@ -149,14 +151,14 @@ pub fn gummel_figures(kit: &Gummel, card: &Gummel, temp: f64) -> Result<Vec<Figu
         out.push(Figure { name: name.to_string(), value, at: format!("{curve} at VEB = {:.3} V, {temp} C", veb[i]), points: veb.len() });
     }
 
-    // beta at equal IC
-    let kit_beta: Vec<f64> = kit_ic.iter().zip(&kit_ib).map(|(c, b)| c / b).collect();
+    // beta at equal IC, whole sweep
+    let (veb, kit_ic): (Vec<f64>, Vec<f64>) = (whole.iter().map(|&i| kit.veb[i]).collect(), whole.iter().map(|&i| kit.ic[i]).collect());
+    let kit_beta: Vec<f64> = whole.iter().map(|&i| kit.ic[i] / kit.ib[i]).collect();
     if let Some(i) = (0..card.veb.len()).find(|&i| !(card.ic[i].is_finite() && card.ib[i].is_finite() && card.ib[i] != 0.0)) {
         return crate::cant!("the card's {curve} at {temp} C: IC {:e}, IB {:e} at VEB = {:.3} V", card.ic[i], card.ib[i], card.veb[i]);
     }
     // The card's table holds its points within BETA_TABLE_MARGIN_V of the window, so that the
-    // card's behaviour far from the window (where VEB nears VAR, or the currents sink below
-    // abstol) does not decide the figure.
+    // card's currents where they sink below abstol do not decide the figure.
     let (lo, hi) = (veb[0] - BETA_TABLE_MARGIN_V - 1e-9, veb[veb.len() - 1] + BETA_TABLE_MARGIN_V + 1e-9);
     let table: Vec<usize> = (0..card.veb.len()).filter(|&i| card.veb[i] >= lo && card.veb[i] <= hi).collect();
     let table_ic: Vec<f64> = table.iter().map(|&i| card.ic[i]).collect();
@@ -183,6 +185,141 @@ pub fn gummel_figures(kit: &Gummel, card: &Gummel, temp: f64) -> Result<Vec<Figu
         }),
     }
     Ok(out)
+}
+
+// -----------------------------------------------------------------------------
+// Saturation figures
+// -----------------------------------------------------------------------------
+
+/// IC = IE - IB is judged only where abs(IC) >= abs(IB), because elsewhere it is a small
+/// difference of two larger currents (review O5). IE stands in for IC there, and is itself judged
+/// only where abs(IE) >= abs(IB): below VEB = VCB the emitter carries the reverse transport
+/// current, a thousandth of IB, which changes sign near VEB = VCB. The kit's currents decide.
+pub fn saturation_points(kit: &GummelCurve, keep: &[usize]) -> (Vec<usize>, Vec<usize>) {
+    let ic = keep.iter().copied().filter(|&i| kit.ic[i].abs() >= kit.ib[i].abs()).collect();
+    let ie = keep.iter().copied().filter(|&i| kit.ie[i].abs() >= kit.ib[i].abs()).collect();
+    (ic, ie)
+}
+
+/// ib_err_pct at every unseen point of the saturation curve (VCB = +0.5 V) that the card ran, and
+/// ic_err_pct from IC and IE where the rule above lets them stand
+pub fn saturation_figures(kit: &Gummel, card: &Gummel, temp: f64) -> Result<Vec<Figure>, CantRun> {
+    let unseen = bench::saturation_unseen_veb();
+    let (kit, card) = (kit.saturation(temp)?, card.saturation(temp)?);
+    let curve = "saturation Gummel (VCB = +0.5 V)";
+
+    // card run on unseen points
+    if card.veb.is_empty() || card.veb.iter().any(|v| !on_grid(*v, &unseen)) {
+        return crate::cant!("the card's {curve} at {temp} C was not run on unseen points only");
+    }
+    let card_all = [&card.ie, &card.ib, &card.ic];
+    if let Some(i) = (0..card.veb.len()).find(|&i| card_all.iter().any(|x| !x[i].is_finite())) {
+        return crate::cant!("the card's {curve} at {temp} C: IE {:e}, IB {:e} at VEB = {:.3} V", card.ie[i], card.ib[i], card.veb[i]);
+    }
+
+    // the kit at the card's points
+    let kit = kit.select(&card.veb);
+    if kit.veb.len() != card.veb.len() || kit.veb.iter().zip(&card.veb).any(|(k, c)| (k - c).abs() >= 1e-6) {
+        return crate::cant!("the kit's {curve} at {temp} C lacks some of the card's {} points", card.veb.len());
+    }
+    if let Some(i) = (0..kit.veb.len()).find(|&i| !(kit.ie[i].is_finite() && kit.ib[i].is_finite() && kit.ic[i].is_finite())) {
+        return crate::cant!("the kit's {curve} at {temp} C: IE {:e}, IB {:e} at VEB = {:.3} V", kit.ie[i], kit.ib[i], kit.veb[i]);
+    }
+    let all: Vec<usize> = (0..kit.veb.len()).collect();
+    let (ic_points, ie_points) = saturation_points(&kit, &all);
+
+    // IB, IC and IE at equal VEB
+    let mut out = Vec::new();
+    for (name, what, points, k, c) in [
+        ("ib_err_pct", "IB", &all, &kit.ib, &card.ib),
+        ("ic_err_pct", "IC", &ic_points, &kit.ic, &card.ic),
+        ("ic_err_pct", "IE", &ie_points, &kit.ie, &card.ie),
+    ] {
+        if points.is_empty() {
+            continue;
+        }
+        let pick = |x: &[f64]| points.iter().map(|&i| x[i]).collect::<Vec<f64>>();
+        let (value, i) = worst_rel_err_pct(&pick(k), &pick(c))?;
+        out.push(Figure { name: name.to_string(), value, at: format!("{curve} {what} at VEB = {:.3} V, {temp} C", kit.veb[points[i]]), points: points.len() });
+    }
+    Ok(out)
+}
+
+// -----------------------------------------------------------------------------
+// Early and output figures
+// -----------------------------------------------------------------------------
+
+/// ic_err_pct of each Early curve that the card ran (VEB held, VCB 0..-4 V), at every point
+pub fn early_figures(kit: &Early, card: &Early) -> Result<Vec<Figure>, CantRun> {
+    let mut out = Vec::new();
+    for c in &card.curves {
+        if !bench::EARLY_VEB_UNSEEN.iter().any(|u| (u - c.veb).abs() < 1e-9) {
+            return crate::cant!("the card's Early curve at VEB = {:.3} V is not at an unseen VEB", c.veb);
+        }
+        let k = kit.at(c.veb)?;
+        if k.vcb.len() != c.vcb.len() || k.vcb.iter().zip(&c.vcb).any(|(a, b)| (a - b).abs() >= 1e-6) {
+            return crate::cant!("the kit's and the card's Early curves at VEB = {:.3} V have different VCB points", c.veb);
+        }
+        let (value, i) = worst_rel_err_pct(&k.ic, &c.ic)?;
+        out.push(Figure { name: "ic_err_pct".into(), value, at: format!("Early (VEB = {:.3} V) at VCB = {:.3} V, 25 C", c.veb, c.vcb[i]), points: c.vcb.len() });
+    }
+    Ok(out)
+}
+
+/// Lowest VEC of the output window.
+pub const OUTPUT_VEC_MIN: f64 = 0.2;
+
+/// ic_err_pct of each output curve that the card ran (IB forced), at VEC >= 0.2 V where the kit's
+/// VEB <= `veb_max` and abs(IC) >= abs(IB). Near VEC = 0.2 V the collector junction is still
+/// forward biased on the small device and IC = IE - IB is a small difference, as in review O5.
+pub fn output_figures(kit: &Output, card: &Output, veb_max: f64) -> Result<Vec<Figure>, CantRun> {
+    let mut out = Vec::new();
+    for c in &card.curves {
+        if !bench::OUTPUT_IB_UNSEEN.iter().any(|u| (u / c.ib_forced - 1.0).abs() < 1e-9) {
+            return crate::cant!("the card's output curve at IB = {:e} A is not at an unseen IB", c.ib_forced);
+        }
+        let k = kit.at(c.ib_forced)?;
+        if k.vec.len() != c.vec.len() || k.vec.iter().zip(&c.vec).any(|(a, b)| (a - b).abs() >= 1e-6) {
+            return crate::cant!("the kit's and the card's output curves at IB = {:e} A have different VEC points", c.ib_forced);
+        }
+        if let Some(i) = (0..k.vec.len()).find(|&i| ![k.veb[i], k.ic[i], k.ib[i]].iter().all(|x| x.is_finite())) {
+            return crate::cant!("the kit's output curve at IB = {:e} A: VEB {}, IC {:e} at VEC = {:.3} V", c.ib_forced, k.veb[i], k.ic[i], k.vec[i]);
+        }
+        let keep: Vec<usize> = (0..k.vec.len()).filter(|&i| k.vec[i] >= OUTPUT_VEC_MIN - 1e-9 && k.veb[i] <= veb_max + 1e-9 && k.ic[i].abs() >= k.ib[i].abs()).collect();
+        if keep.is_empty() {
+            continue;
+        }
+        let pick = |x: &[f64]| keep.iter().map(|&i| x[i]).collect::<Vec<f64>>();
+        let (value, i) = worst_rel_err_pct(&pick(&k.ic), &pick(&c.ic))?;
+        out.push(Figure {
+            name: "ic_err_pct".into(),
+            value,
+            at: format!("output (IB = {:.0} nA) at VEC = {:.3} V, 25 C", c.ib_forced * 1e9, k.vec[keep[i]]),
+            points: keep.len(),
+        });
+    }
+    Ok(out)
+}
+
+// -----------------------------------------------------------------------------
+// Worst figure of each name
+// -----------------------------------------------------------------------------
+
+/// One figure a name, in the order the names first appear: the greatest value, and a NaN before
+/// any number, because a figure that can't be read is a miss.
+pub fn worst_by_name(figures: &[Figure]) -> Vec<Figure> {
+    let mut out: Vec<Figure> = Vec::new();
+    for f in figures {
+        match out.iter_mut().find(|o| o.name == f.name) {
+            None => out.push(f.clone()),
+            Some(o) => {
+                if !o.value.is_nan() && (f.value.is_nan() || f.value > o.value) {
+                    *o = f.clone();
+                }
+            }
+        }
+    }
+    out
 }
 
 // -----------------------------------------------------------------------------
@@ -312,17 +449,19 @@ mod tests {
 
     #[test]
     fn the_card_on_the_kit_gives_three_zero_figures_over_the_window() {
+        // IC and IB on 0.355..0.695 V, beta on 0.355..1.195 V
         let f = gummel_figures(&kit(), &card(), 25.0).unwrap();
         assert_eq!(f.iter().map(|f| f.name.as_str()).collect::<Vec<_>>(), ["ic_err_pct", "ib_err_pct", "beta_err_pct"]);
-        assert!(f.iter().all(|f| f.value.abs() < 1e-9 && f.points == 35));
+        assert!(f.iter().all(|f| f.value.abs() < 1e-9));
+        assert_eq!(f.iter().map(|f| f.points).collect::<Vec<_>>(), [35, 35, 85]);
     }
 
     #[test]
     fn the_worst_ic_ib_and_beta_points_are_picked_first_and_last() {
         // 5 percent at the worst point, 2 at the other end, and beta rises where the card's IB falls
-        let cases = [("ic_err_pct", "ic", 1.05, 1.02), ("ib_err_pct", "ib", 1.05, 1.02), ("beta_err_pct", "ib", 1.0 / 1.05, 1.0 / 1.02)];
-        for (name, what, worst_by, other_by) in cases {
-            for (worst, other) in [(0.355, 0.695), (0.695, 0.355)] {
+        let cases = [("ic_err_pct", "ic", 1.05, 1.02, 0.695), ("ib_err_pct", "ib", 1.05, 1.02, 0.695), ("beta_err_pct", "ib", 1.0 / 1.05, 1.0 / 1.02, 1.195)];
+        for (name, what, worst_by, other_by, top) in cases {
+            for (worst, other) in [(0.355, top), (top, 0.355)] {
                 let mut c = card();
                 scale(&mut c, what, worst, worst_by);
                 scale(&mut c, what, other, other_by);
@@ -371,12 +510,12 @@ mod tests {
     fn beta_is_compared_at_equal_ic_not_at_equal_veb() {
         // The card's IC is the kit's 5 mV later, so the kit's IC at VEB is the card's at VEB - 5 mV,
         // halfway in ln IC between two unseen points. The card's beta is 100 + 200 (VEB - 0.2), linear
-        // in ln IC, so at the kit's 0.695 V it reads 100 + 200 * 0.49 = 198 against the kit's 100 (98
-        // percent). At equal VEB it would read 199.
+        // in ln IC, so at the kit's 1.195 V, the top of the sweep, it reads 100 + 200 * 0.99 = 298
+        // against the kit's 100 (198 percent). At equal VEB it would read 299.
         let c = forward(&bench::gummel_unseen_grid(), |v| kit_ic(v + 0.005), |v| kit_ic(v + 0.005) / (100.0 + 200.0 * (v - 0.2)));
         let f = gummel_figures(&kit(), &c, 25.0).unwrap();
-        assert!((f[2].value - 98.0).abs() < 1e-6, "{:?}", f[2]);
-        assert!(f[2].at.contains("kit VEB = 0.695 V") && f[2].at.contains(&format!("IC = {:.3e} A", kit_ic(0.695))), "{}", f[2].at);
+        assert!((f[2].value - 198.0).abs() < 1e-6, "{:?}", f[2]);
+        assert!(f[2].at.contains("kit VEB = 1.195 V") && f[2].at.contains(&format!("IC = {:.3e} A", kit_ic(1.195))), "{}", f[2].at);
 
         // IC is exp(0.2) - 1 high everywhere
         assert!((f[0].value - 100.0 * (0.2f64.exp() - 1.0)).abs() < 1e-6, "{:?}", f[0]);
@@ -441,5 +580,115 @@ mod tests {
         let s = CvSweep { v: v.clone(), c: vec![1e-15; v.len()] };
         let kit = CvSweep { v: bench::cv_all_grid(), c: vec![1e-15; bench::cv_all_grid().len()] };
         assert!(cv_figures(&Cv { cbe: kit.clone(), cbc: kit }, &Cv { cbe: s.clone(), cbc: s }).is_err());
+    }
+
+    // -------------------------------------------------------------------------
+    // Saturation figures
+    // -------------------------------------------------------------------------
+
+    const SAT_IB: f64 = 1e-7;
+
+    // IE crosses zero at VEB = 0.5 V and equals IB at 0.4 and 0.6 V
+    fn sat_ie(v: f64) -> f64 {
+        SAT_IB * ((v - 0.5) / 0.1).powi(3)
+    }
+
+    fn saturation(ve: &[f64]) -> Gummel {
+        let veb: Vec<f64> = ve.iter().map(|v| v + bench::SATURATION_VCB).collect();
+        let ie: Vec<f64> = veb.iter().map(|v| sat_ie(*v)).collect();
+        let ib = vec![SAT_IB; veb.len()];
+        let ic = ie.iter().map(|e| e - SAT_IB).collect();
+        Gummel { curves: vec![GummelCurve { temp: 25.0, vcb: bench::SATURATION_VCB, veb, ie, ib, ic }] }
+    }
+
+    fn sat_scale(g: &mut Gummel, what: &str, veb: f64, by: f64) {
+        let c = &mut g.curves[0];
+        let i = c.veb.iter().position(|x| (x - veb).abs() < 1e-6).unwrap();
+        match what {
+            "ic" => c.ic[i] *= by,
+            "ie" => c.ie[i] *= by,
+            "ib" => c.ib[i] *= by,
+            _ => unreachable!(),
+        }
+    }
+
+    fn sat_figures(card: &Gummel) -> Vec<Figure> {
+        saturation_figures(&saturation(&bench::saturation_all_ve()), card, 25.0).unwrap()
+    }
+
+    #[test]
+    fn o5_ic_counts_only_where_it_is_at_least_ib_on_either_side() {
+        // VEB 0.455 V: IE = -9.1e-9 A, so abs(IC) = 1.09e-7 >= IB and IC counts. VEB 0.555 V:
+        // IE = +1.7e-8 A, abs(IC) = 8.3e-8 < IB, a small difference, so it does not.
+        let card = || saturation(&bench::saturation_card_ve());
+        let ic = |c: &Gummel| sat_figures(c).into_iter().filter(|f| f.at.contains(" IC ")).collect::<Vec<_>>();
+        let mut c = card();
+        sat_scale(&mut c, "ic", 0.555, 1.5);
+        sat_scale(&mut c, "ic", 0.455, 1.02);
+        let f = ic(&c);
+        assert!(f.len() == 1 && (f[0].value - 2.0).abs() < 1e-9 && f[0].at.contains("VEB = 0.455 V"), "{f:?}");
+
+        // the other way round: the large error where IC counts
+        let mut c = card();
+        sat_scale(&mut c, "ic", 0.455, 1.5);
+        sat_scale(&mut c, "ic", 0.555, 1.02);
+        let f = ic(&c);
+        assert!((f[0].value - 50.0).abs() < 1e-9 && f[0].at.contains("VEB = 0.455 V"), "{f:?}");
+
+        // IC's points: VEB -0.295..0.495 V where IE <= 0, none from 0.505 to 0.625 V, and again
+        // 0.635..0.695 V where IE >= 2 IB
+        assert_eq!(f[0].points, 87);
+    }
+
+    #[test]
+    fn ie_counts_only_where_it_is_at_least_ib_and_ib_everywhere() {
+        // abs(IE) >= IB at VEB <= 0.4 V and >= 0.6 V: 70 + 10 points of the card's 100
+        let mut c = saturation(&bench::saturation_card_ve());
+        sat_scale(&mut c, "ie", 0.505, 3.0);
+        sat_scale(&mut c, "ie", 0.605, 1.03);
+        sat_scale(&mut c, "ib", 0.505, 1.04);
+        let f = sat_figures(&c);
+        let ie = f.iter().find(|f| f.at.contains(" IE ")).unwrap();
+        assert!(ie.name == "ic_err_pct" && (ie.value - 3.0).abs() < 1e-9 && ie.at.contains("VEB = 0.605 V") && ie.points == 80, "{ie:?}");
+        let ib = f.iter().find(|f| f.name == "ib_err_pct").unwrap();
+        assert!((ib.value - 4.0).abs() < 1e-9 && ib.points == 100, "{ib:?}");
+    }
+
+    #[test]
+    fn a_saturation_card_off_the_unseen_points_or_garbled_fails() {
+        let kit = saturation(&bench::saturation_all_ve());
+        let off: Vec<f64> = bench::saturation_card_ve().iter().map(|v| v + 0.005).collect();
+        assert!(saturation_figures(&kit, &saturation(&off), 25.0).is_err());
+        let mut c = saturation(&bench::saturation_card_ve());
+        c.curves[0].ie[7] = f64::NAN;
+        assert!(saturation_figures(&kit, &c, 25.0).is_err());
+        let short = saturation(&bench::saturation_card_ve()[..50]);
+        assert!(saturation_figures(&saturation(&bench::saturation_card_ve()[..40]), &short, 25.0).is_err());
+        assert!(saturation_figures(&kit, &c, 50.0).is_err());
+    }
+
+    // -------------------------------------------------------------------------
+    // Worst figure of each name
+    // -------------------------------------------------------------------------
+
+    fn named(name: &str, value: f64, at: &str) -> Figure {
+        Figure { name: name.into(), value, at: at.into(), points: 1 }
+    }
+
+    #[test]
+    fn the_worst_of_each_name_is_kept_in_both_orders_and_a_nan_wins() {
+        let a = [named("ic_err_pct", 1.0, "forward"), named("ib_err_pct", 2.0, "forward"), named("ic_err_pct", 3.0, "early")];
+        let w = worst_by_name(&a);
+        assert_eq!(w.iter().map(|f| (f.name.as_str(), f.value)).collect::<Vec<_>>(), [("ic_err_pct", 3.0), ("ib_err_pct", 2.0)]);
+        let mut b = a.clone();
+        b.reverse();
+        let w = worst_by_name(&b);
+        assert!(w.iter().any(|f| f.name == "ic_err_pct" && f.value == 3.0 && f.at == "early"));
+
+        // a figure that can't be read is kept over any number, first or last
+        for order in [[named("x", f64::NAN, "n"), named("x", 9.0, "v")], [named("x", 9.0, "v"), named("x", f64::NAN, "n")]] {
+            let w = worst_by_name(&order);
+            assert!(w.len() == 1 && w[0].value.is_nan(), "{w:?}");
+        }
     }
 }

@@ -2,11 +2,11 @@
 // run.rs    One (device, section) fit and the bench commands
 // =============================================================================
 
-use crate::bench::{self, Cv, Gummel};
+use crate::bench::{self, Cv, Early, Gummel, Output};
 use crate::card::{self, Header, Miss, Param};
 use crate::error::CantRun;
 use crate::flow::s02_junction_caps::{self as s02, CvCurve, Undecided};
-use crate::flow::{s03_collector_current as s03, s04_base_current as s04};
+use crate::flow::{s03_collector_current as s03, s04_base_current as s04, s05_early as s05, s06_knee as s06, s07_reverse_base as s07};
 use crate::kit::{self, Kit};
 use crate::limits;
 use crate::pending;
@@ -84,31 +84,95 @@ pub fn card_cv(runner: &Runner, card_path: &Path, device: &str, section: &str) -
     bench::cv_read(&plots, &v)
 }
 
-/// fit and unseen points, every temperature of the release
+/// fit and unseen points of both curves, every temperature of the release
 pub fn kit_gummel(runner: &Runner, models: &str, device: &str, section: &str) -> Result<Gummel, CantRun> {
-    let ve = bench::gummel_all_grid();
+    let (forward, saturation) = (bench::gummel_all_grid(), bench::saturation_all_ve());
     let what = label(device, section, "gummel kit");
-    let plots = runner.run(&bench::gummel_session(models, device, &ve, &bench::GUMMEL_TEMPS, &bench::GUMMEL_VB, what.clone())?)?;
+    let plots = runner.run(&bench::gummel_session(models, device, &forward, &saturation, &bench::GUMMEL_TEMPS, what.clone())?)?;
     eprintln!("session {what}: {} plots", plots.len());
-    bench::gummel_read(&plots, &ve, &bench::GUMMEL_TEMPS, &bench::GUMMEL_VB)
+    bench::gummel_read(&plots, &forward, &saturation, &bench::GUMMEL_TEMPS)
 }
 
-/// Unseen points of the forward curve only. A card without series resistances runs away on the
-/// saturation curve, whose VEB reaches 1.7 V, and no figure judges that curve yet.
+/// Unseen points: the whole forward curve, and the saturation curve up to VEB = 0.695 V. A card
+/// without series resistances runs away higher up the saturation curve, whose VEB reaches 1.7 V.
 pub fn card_gummel(runner: &Runner, card_path: &Path, device: &str, section: &str) -> Result<Gummel, CantRun> {
-    let ve = bench::gummel_unseen_grid();
-    let path = fs::canonicalize(card_path).map_err(|e| CantRun(format!("{}: {e}", card_path.display())))?;
-    let models = format!(".include \"{}\"", path.display());
+    let (forward, saturation) = (bench::gummel_unseen_grid(), bench::saturation_card_ve());
+    let models = card_models(card_path)?;
     let what = label(device, section, "gummel card");
-    let plots = runner.run(&bench::gummel_session(&models, &card::subckt_name(device), &ve, &bench::GUMMEL_TEMPS, &bench::FORWARD_VB, what.clone())?)?;
+    let plots = runner.run(&bench::gummel_session(&models, &card::subckt_name(device), &forward, &saturation, &bench::GUMMEL_TEMPS, what.clone())?)?;
     eprintln!("session {what}: {} plots", plots.len());
-    bench::gummel_read(&plots, &ve, &bench::GUMMEL_TEMPS, &bench::FORWARD_VB)
+    bench::gummel_read(&plots, &forward, &saturation, &bench::GUMMEL_TEMPS)
 }
 
-/// every playback figure of a card against the kit's runs
-fn card_figures(runner: &Runner, kit: &Cv, kit_g: &Gummel, card_path: &Path, device: &str, section: &str) -> Result<Vec<Figure>, CantRun> {
-    let mut figures = playback::cv_figures(kit, &card_cv(runner, card_path, device, section)?)?;
-    figures.extend(playback::gummel_figures(kit_g, &card_gummel(runner, card_path, device, section)?, bench::CV_TEMP)?);
+/// Early curves at the fit and the unseen VEB
+pub fn kit_early(runner: &Runner, models: &str, device: &str, section: &str) -> Result<Early, CantRun> {
+    let veb = [bench::EARLY_VEB_FIT.as_slice(), bench::EARLY_VEB_UNSEEN.as_slice()].concat();
+    let what = label(device, section, "early kit");
+    let plots = runner.run(&bench::early_session(models, device, &veb, what.clone())?)?;
+    eprintln!("session {what}: {} plots", plots.len());
+    bench::early_read(&plots, &veb)
+}
+
+/// output curves at the fit and the unseen IB
+pub fn kit_output(runner: &Runner, models: &str, device: &str, section: &str) -> Result<Output, CantRun> {
+    let ib = [bench::OUTPUT_IB_FIT.as_slice(), bench::OUTPUT_IB_UNSEEN.as_slice()].concat();
+    let what = label(device, section, "output kit");
+    let plots = runner.run(&bench::output_session(models, device, &ib, what.clone())?)?;
+    eprintln!("session {what}: {} plots", plots.len());
+    bench::output_read(&plots, &ib)
+}
+
+/// Unseen VEB within the low-injection window, until flow steps 8 to 10 are built.
+pub fn card_early_veb() -> Vec<f64> {
+    bench::EARLY_VEB_UNSEEN.iter().copied().filter(|v| *v <= bench::LOW_INJECTION_VEB_MAX + 1e-9).collect()
+}
+
+fn card_models(card_path: &Path) -> Result<String, CantRun> {
+    let path = fs::canonicalize(card_path).map_err(|e| CantRun(format!("{}: {e}", card_path.display())))?;
+    Ok(format!(".include \"{}\"", path.display()))
+}
+
+pub fn card_early(runner: &Runner, card_path: &Path, device: &str, section: &str) -> Result<Early, CantRun> {
+    let veb = card_early_veb();
+    let what = label(device, section, "early card");
+    let plots = runner.run(&bench::early_session(&card_models(card_path)?, &card::subckt_name(device), &veb, what.clone())?)?;
+    eprintln!("session {what}: {} plots", plots.len());
+    bench::early_read(&plots, &veb)
+}
+
+pub fn card_output(runner: &Runner, card_path: &Path, device: &str, section: &str) -> Result<Output, CantRun> {
+    let what = label(device, section, "output card");
+    let plots = runner.run(&bench::output_session(&card_models(card_path)?, &card::subckt_name(device), &bench::OUTPUT_IB_UNSEEN, what.clone())?)?;
+    eprintln!("session {what}: {} plots", plots.len());
+    bench::output_read(&plots, &bench::OUTPUT_IB_UNSEEN)
+}
+
+/// the kit's runs that a card is played back against
+pub struct KitRuns {
+    pub cv: Cv,
+    pub gummel: Gummel,
+    pub early: Early,
+    pub output: Output,
+}
+
+pub fn kit_runs(runner: &Runner, models: &str, device: &str, section: &str) -> Result<KitRuns, CantRun> {
+    Ok(KitRuns {
+        cv: kit_cv(runner, models, device, section)?,
+        gummel: kit_gummel(runner, models, device, section)?,
+        early: kit_early(runner, models, device, section)?,
+        output: kit_output(runner, models, device, section)?,
+    })
+}
+
+/// every playback figure of a card against the kit's runs, one a curve
+fn card_figures(runner: &Runner, kit: &KitRuns, card_path: &Path, device: &str, section: &str) -> Result<Vec<Figure>, CantRun> {
+    let t = bench::CV_TEMP;
+    let mut figures = playback::cv_figures(&kit.cv, &card_cv(runner, card_path, device, section)?)?;
+    let g = card_gummel(runner, card_path, device, section)?;
+    figures.extend(playback::gummel_figures(&kit.gummel, &g, t)?);
+    figures.extend(playback::saturation_figures(&kit.gummel, &g, t)?);
+    figures.extend(playback::early_figures(&kit.early, &card_early(runner, card_path, device, section)?)?);
+    figures.extend(playback::output_figures(&kit.output, &card_output(runner, card_path, device, section)?, bench::LOW_INJECTION_VEB_MAX)?);
     Ok(figures)
 }
 
@@ -120,15 +184,24 @@ fn curve(s: &bench::CvSweep, name: &str) -> CvCurve {
 fn played_back() -> Vec<String> {
     let u = bench::cv_unseen_grid();
     let (lo, hi) = (u[0], u[u.len() - 1]);
-    let g = bench::gummel_unseen_grid();
+    let top = bench::LOW_INJECTION_VEB_MAX;
+    let sat = bench::saturation_card_ve();
+    let early: Vec<String> = card_early_veb().iter().map(|v| format!("{v:.2}")).collect();
+    let output: Vec<String> = bench::OUTPUT_IB_UNSEEN.iter().map(|i| format!("{:.0}", i * 1e9)).collect();
     vec![
         format!("C(V) CBE at VEB {lo:.3}..{hi:.3} V, VCB = 0 ({} points, the 25 mV offsets of the fit grid), 1 MHz, 25 C", u.len()),
         format!("C(V) CBC at VCB {lo:.3}..{hi:.3} V, VEB = 0 ({} points, the 25 mV offsets of the fit grid), 1 MHz, 25 C", u.len()),
         format!(
-            "forward Gummel (VCB = 0) IC, IB and beta(IC) on the 5 mV offsets of the fit grid where the kit's IC >= {:.0} pA, up to VEB = {:.3} V, 25 C (the low-injection window until flow step 6 is built)",
-            bench::IC_FLOOR * 1e12,
-            g.iter().copied().filter(|v| *v <= bench::LOW_INJECTION_VEB_MAX + 1e-9).fold(f64::NAN, f64::max)
+            "forward Gummel (VCB = 0) on the 5 mV offsets of the fit grid where the kit's IC >= {:.0} pA: beta(IC) at equal IC up to VEB = 1.195 V, IC and IB at equal VEB up to {top:.2} V (the low-injection window until flow steps 8 to 10 are built), 25 C",
+            bench::IC_FLOOR * 1e12
         ),
+        format!(
+            "saturation Gummel (VCB = +0.5 V) at VEB {:.3}..{:.3} V (the 5 mV offsets up to the low-injection window): IB at every point, IC = IE - IB where abs(IC) >= abs(IB), IE where abs(IE) >= abs(IB), 25 C",
+            sat[0] + bench::SATURATION_VCB,
+            sat[sat.len() - 1] + bench::SATURATION_VCB
+        ),
+        format!("Early IC at VEB = {} V (the unseen VEB up to {top:.2} V), VCB 0..-4 V, 25 C", early.join(", ")),
+        format!("output IC at IB = {} nA, VEC >= {:.1} V where the kit's VEB <= {top:.2} V and abs(IC) >= abs(IB), 25 C", output.join(", "), playback::OUTPUT_VEC_MIN),
     ]
 }
 
@@ -145,7 +218,7 @@ pub fn header(ctx: &Ctx, device: &str, section: &str) -> Header {
         temp_range: "25 C only (flow steps 11 to 14, temperature, are not built yet)".to_string(),
         played_back: played_back(),
         notes: vec![
-            "Flow steps 2 to 4 are built (junction capacitances, IS and VAR with NF = 1, BF, ISE and NE). VAF, IKF, NKF, BR and the series resistances keep ngspice's defaults, so the card models the currents only in the low-injection window played back.".to_string(),
+            "Flow steps 2 to 7 are built (junction capacitances, IS and VAR with NF = 1, BF, ISE and NE, VAF, IKF and NKF, BR). The series resistances (steps 8 to 10) keep ngspice's zero, so IC and IB against VEB are played back on the low-injection window only; beta(IC) does not depend on them and is played back over the whole sweep.".to_string(),
         ],
     }
 }
@@ -212,13 +285,12 @@ pub fn fit_one(ctx: &Ctx, device: &str, section: &str) -> Result<Outcome, CantRu
     }
 
     let models = sec.lines.join("\n");
-    let kit = kit_cv(&ctx.runner, &models, device, section)?;
-    let kit_g = kit_gummel(&ctx.runner, &models, device, section)?;
+    let kit = kit_runs(&ctx.runner, &models, device, section)?;
     let mut misses = Vec::new();
     let undecided = |step: u8, u: Undecided| Miss { device: device.into(), section: section.into(), temp: None, figure: u.param.into(), value: u.value, bound: format!("decided by step {step}"), at: u.why };
 
     // step 2
-    let mut params = match s02::step2(&curve(&kit.cbe, "CBE"), &curve(&kit.cbc, "CBC")) {
+    let mut params = match s02::step2(&curve(&kit.cv.cbe, "CBE"), &curve(&kit.cv.cbc, "CBC")) {
         Ok(p) => p,
         Err(u) => {
             misses.push(undecided(2, u));
@@ -226,14 +298,40 @@ pub fn fit_one(ctx: &Ctx, device: &str, section: &str) -> Result<Outcome, CantRu
         }
     };
 
-    // steps 3 and 4, forward Gummel fit points at 25 C
-    let forward = kit_g.forward(bench::CV_TEMP)?.select(&bench::gummel_fit_grid());
-    let label = format!("forward Gummel (VCB = 0), {} C", bench::CV_TEMP);
+    // steps 3 to 7, Gummel fit points and Early curves at 25 C
+    let t = bench::CV_TEMP;
+    let forward = kit.gummel.forward(t)?.select(&bench::gummel_fit_grid());
+    let saturation = kit.gummel.saturation(t)?.select(&bench::saturation_fit_veb());
+    let label = format!("forward Gummel (VCB = 0), {t} C");
     match s03::step3(&forward) {
         Ok(st3) => {
             params.extend(s03::params(&st3, &label));
+
+            // step 5
+            let early = kit.early.at(s05::EARLY_VEB)?;
+            match s05::step5(early, st3.var) {
+                Ok(st5) => params.extend(s05::params(&st5, &format!("Early (VEB = {:.2} V), {t} C", s05::EARLY_VEB))),
+                Err(u) => misses.push(undecided(5, u)),
+            }
+
             match s04::step4(&forward, st3.is) {
-                Ok(st4) => params.extend(s04::params(&st4, &label)),
+                Ok(st4) => {
+                    params.extend(s04::params(&st4, &label));
+
+                    // step 6
+                    let held = s06::Held { is: st3.is, var: st3.var, bf: st4.bf, ise: st4.ise, ne: st4.ne };
+                    match s06::step6(&forward, &held) {
+                        Ok(st6) => params.extend(s06::params(&st6, &label)),
+                        Err(u) => misses.push(undecided(6, u)),
+                    }
+
+                    // step 7
+                    let held = s07::Held { is: st3.is, bf: st4.bf, ise: st4.ise, ne: st4.ne };
+                    match s07::step7(&saturation, &held) {
+                        Ok(st7) => params.extend(s07::params(&st7, &format!("saturation Gummel (VCB = +0.5 V), {t} C"))),
+                        Err(u) => misses.push(undecided(7, u)),
+                    }
+                }
                 Err(u) => misses.push(undecided(4, u)),
             }
         }
@@ -247,7 +345,7 @@ pub fn fit_one(ctx: &Ctx, device: &str, section: &str) -> Result<Outcome, CantRu
     if misses.is_empty() {
         let cand = candidate_path(&ctx.out, device, section);
         put(&cand, &text)?;
-        let figures = card_figures(&ctx.runner, &kit, &kit_g, &cand, device, section)?;
+        let figures = card_figures(&ctx.runner, &kit, &cand, device, section)?;
         let rows = limits::device_rows(&ctx.signoff, device)?;
         let (j, m) = judge(&rows, device, section, figures)?;
         judged = j;
@@ -393,7 +491,7 @@ pub fn playback_figures(ctx: &Ctx, device: &str, section: &str, header_file: Opt
             format!(".include \"{}\"", abs.display())
         }
     };
-    card_figures(&ctx.runner, &kit_cv(&ctx.runner, &models, device, section)?, &kit_gummel(&ctx.runner, &models, device, section)?, &card, device, section)
+    card_figures(&ctx.runner, &kit_runs(&ctx.runner, &models, device, section)?, &card, device, section)
 }
 
 // -----------------------------------------------------------------------------
