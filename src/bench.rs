@@ -260,6 +260,218 @@ pub fn gummel_read(plots: &[Plot], ve: &[f64], temps: &[f64], vbs: &[f64]) -> Re
 }
 
 // -----------------------------------------------------------------------------
+// Early bench
+// -----------------------------------------------------------------------------
+
+/// VEB held, in V
+pub const EARLY_VEB_FIT: [f64; 4] = [0.60, 0.70, 0.80, 0.90];
+pub const EARLY_VEB_UNSEEN: [f64; 3] = [0.65, 0.75, 0.85];
+
+/// in C
+pub const EARLY_TEMP: f64 = 25.0;
+
+/// VB 0.000..4.000 V in 50 mV steps, VCB 0..-4 V
+pub fn early_vb_grid() -> Vec<f64> {
+    grid_mv(0, 4000, 50)
+}
+
+/// a named vector of n finite real values
+fn finite(plot: &Plot, name: &str, n: usize, bench: &str) -> Result<Vec<f64>, CantRun> {
+    match plot.vector(name) {
+        Some(v) if v.len() == n && v.iter().all(|x| x.0.is_finite()) => Ok(v.iter().map(|x| x.0).collect()),
+        _ => crate::cant!("the {bench} plot has no {n} finite values of {name}"),
+    }
+}
+
+/// One dc plot a VEB, in the order given.
+pub fn early_session(models: &str, subckt: &str, vebs: &[f64], label: String) -> Result<Session, CantRun> {
+    if vebs.is_empty() {
+        return crate::cant!("{label}: the Early session has no VEB to hold");
+    }
+    let vb = early_vb_grid();
+    let vars = [
+        ("SUBCKT", subckt.to_string()),
+        ("MODELS", models.to_string()),
+        ("RAW", RAW_NAME.to_string()),
+        ("TEMP", format!("{EARLY_TEMP}")),
+        ("VEB_LIST", deck::volts(vebs)),
+        ("VB_SWEEP", dc_sweep(&vb)?),
+    ];
+    let expect = vebs
+        .iter()
+        .map(|veb| PlotExpect {
+            kind: PlotKind::Dc,
+            points: vb.len(),
+            checks: vec![
+                ("v(v-sweep)".into(), vb.clone()),
+                ("v(b)".into(), vb.clone()),
+                ("v(e)".into(), vb.iter().map(|v| v + veb).collect()),
+                ("v(ntemp)".into(), vec![EARLY_TEMP]),
+            ],
+        })
+        .collect();
+    deck::session(deck::EARLY, &vars, SEED, expect, label)
+}
+
+/// One VEB. IC is IE - IB, never a collector current.
+#[derive(Debug, Clone, PartialEq)]
+pub struct EarlyCurve {
+    pub veb: f64,
+    /// VC - VB with PNP signs, 0..-4 V
+    pub vcb: Vec<f64>,
+    pub ie: Vec<f64>,
+    pub ib: Vec<f64>,
+    pub ic: Vec<f64>,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Early {
+    pub curves: Vec<EarlyCurve>,
+}
+
+impl Early {
+    /// to the nanovolt
+    pub fn at(&self, veb: f64) -> Result<&EarlyCurve, CantRun> {
+        self.curves
+            .iter()
+            .find(|c| (c.veb - veb).abs() < 1e-9)
+            .ok_or_else(|| CantRun(format!("the Early session has no curve at VEB = {veb:.3} V")))
+    }
+}
+
+/// IE = -i(ve). ve sits between e and b, so KCL at the base node gives i(vb) = IB - IE and
+/// IB = i(vb) - i(ve).
+pub fn early_read(plots: &[Plot], vebs: &[f64]) -> Result<Early, CantRun> {
+    if plots.len() != vebs.len() {
+        return crate::cant!("the Early session gave {} plots for {} VEB values (1 each expected)", plots.len(), vebs.len());
+    }
+    let n = early_vb_grid().len();
+    let mut curves = Vec::new();
+    for (p, &veb) in plots.iter().zip(vebs) {
+        let vb = finite(p, "v(b)", n, "Early")?;
+        let ve = finite(p, "v(e)", n, "Early")?;
+        if let Some(i) = (0..n).find(|&i| !((ve[i] - vb[i] - veb).abs() < 1e-9)) {
+            return crate::cant!("the Early plot for VEB = {veb:.3} V has VE - VB = {:e} V at point {i}", ve[i] - vb[i]);
+        }
+        let i_ve = finite(p, "i(ve)", n, "Early")?;
+        let i_vb = finite(p, "i(vb)", n, "Early")?;
+        let ie: Vec<f64> = i_ve.iter().map(|x| -x).collect();
+        let ib: Vec<f64> = i_vb.iter().zip(&i_ve).map(|(b, e)| b - e).collect();
+        let ic = ie.iter().zip(&ib).map(|(e, b)| e - b).collect();
+        curves.push(EarlyCurve { veb, vcb: vb.iter().map(|v| 0.0 - v).collect(), ie, ib, ic });
+    }
+    Ok(Early { curves })
+}
+
+// -----------------------------------------------------------------------------
+// Output bench
+// -----------------------------------------------------------------------------
+
+/// IB forced, in A
+pub const OUTPUT_IB_FIT: [f64; 4] = [10e-9, 100e-9, 1e-6, 10e-6];
+pub const OUTPUT_IB_UNSEEN: [f64; 3] = [30e-9, 300e-9, 3e-6];
+
+/// in C
+pub const OUTPUT_TEMP: f64 = 25.0;
+
+/// A read IB further than this from the forced one, relative, fails the plot.
+pub const OUTPUT_IB_TOLERANCE: f64 = 1e-6;
+
+/// VE = VEC 0.000..5.000 V in 50 mV steps
+pub fn output_vec_grid() -> Vec<f64> {
+    grid_mv(0, 5000, 50)
+}
+
+/// forced IB in microamps, the unit of vforce
+fn microamps(ib: f64) -> f64 {
+    ib * 1e6
+}
+
+/// One dc plot a forced IB, in the order given.
+pub fn output_session(models: &str, subckt: &str, ibs: &[f64], label: String) -> Result<Session, CantRun> {
+    if ibs.is_empty() {
+        return crate::cant!("{label}: the output session has no base current to force");
+    }
+    if let Some(ib) = ibs.iter().find(|ib| !(ib.is_finite() && **ib > 0.0)) {
+        return crate::cant!("{label}: the forced base current {ib:e} A is not a positive current");
+    }
+    let vec = output_vec_grid();
+    let vars = [
+        ("SUBCKT", subckt.to_string()),
+        ("MODELS", models.to_string()),
+        ("RAW", RAW_NAME.to_string()),
+        ("TEMP", format!("{OUTPUT_TEMP}")),
+        ("IB_UA_LIST", ibs.iter().map(|ib| format!("{:.12e}", microamps(*ib))).collect::<Vec<_>>().join(" ")),
+        ("VE_SWEEP", dc_sweep(&vec)?),
+    ];
+    let expect = ibs
+        .iter()
+        .map(|ib| PlotExpect {
+            kind: PlotKind::Dc,
+            points: vec.len(),
+            checks: vec![
+                ("v(v-sweep)".into(), vec.clone()),
+                ("v(e)".into(), vec.clone()),
+                ("v(nforce)".into(), vec![microamps(*ib)]),
+                ("v(ntemp)".into(), vec![OUTPUT_TEMP]),
+            ],
+        })
+        .collect();
+    deck::session(deck::OUTPUT, &vars, SEED, expect, label)
+}
+
+/// One forced IB. IC is IE - IB, never a collector current.
+#[derive(Debug, Clone, PartialEq)]
+pub struct OutputCurve {
+    pub ib_forced: f64,
+    /// VE - VC, with VC = 0
+    pub vec: Vec<f64>,
+    /// VE - VB a point
+    pub veb: Vec<f64>,
+    pub ie: Vec<f64>,
+    /// read through the base ammeter
+    pub ib: Vec<f64>,
+    pub ic: Vec<f64>,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Output {
+    pub curves: Vec<OutputCurve>,
+}
+
+impl Output {
+    /// to OUTPUT_IB_TOLERANCE, relative
+    pub fn at(&self, ib: f64) -> Result<&OutputCurve, CantRun> {
+        self.curves
+            .iter()
+            .find(|c| ((c.ib_forced - ib) / ib).abs() < OUTPUT_IB_TOLERANCE)
+            .ok_or_else(|| CantRun(format!("the output session has no curve at IB = {ib:e} A")))
+    }
+}
+
+/// IE = -i(ve) and IB = i(vbase), the base current flowing out of the base through the ammeter.
+pub fn output_read(plots: &[Plot], ibs: &[f64]) -> Result<Output, CantRun> {
+    if plots.len() != ibs.len() {
+        return crate::cant!("the output session gave {} plots for {} base currents (1 each expected)", plots.len(), ibs.len());
+    }
+    let n = output_vec_grid().len();
+    let mut curves = Vec::new();
+    for (p, &forced) in plots.iter().zip(ibs) {
+        let ve = finite(p, "v(e)", n, "output")?;
+        let vb = finite(p, "v(b)", n, "output")?;
+        let ib = finite(p, "i(vbase)", n, "output")?;
+        if let Some(i) = (0..n).find(|&i| !(((ib[i] - forced) / forced).abs() <= OUTPUT_IB_TOLERANCE)) {
+            return crate::cant!("the output plot forcing IB = {forced:e} A reads IB = {:e} A at VEC = {:.3} V", ib[i], ve[i]);
+        }
+        let ie: Vec<f64> = finite(p, "i(ve)", n, "output")?.iter().map(|x| -x).collect();
+        let ic = ie.iter().zip(&ib).map(|(e, b)| e - b).collect();
+        let veb = ve.iter().zip(&vb).map(|(e, b)| e - b).collect();
+        curves.push(OutputCurve { ib_forced: forced, vec: ve, veb, ie, ib, ic });
+    }
+    Ok(Output { curves })
+}
+
+// -----------------------------------------------------------------------------
 // Tests
 // -----------------------------------------------------------------------------
 
@@ -312,6 +524,55 @@ mod tests {
         assert!(s.deck.contains("foreach veb -1.000 0.000 0.400"));
         assert!(s.deck.contains("foreach vb 1.000 0.000 -0.400"));
         assert!(!s.deck.contains("{{"));
+    }
+
+    #[test]
+    fn early_and_output_grids_and_lists() {
+        let (vb, vec) = (early_vb_grid(), output_vec_grid());
+        assert_eq!((vb.len(), vec.len()), (81, 101));
+        assert_eq!((vb[0], vb[1], vb[80], vec[1], vec[100]), (0.0, 0.05, 4.0, 0.05, 5.0));
+
+        // fit and unseen lists are disjoint
+        assert!(EARLY_VEB_UNSEEN.iter().all(|v| !on_grid(*v, &EARLY_VEB_FIT)));
+        assert!(OUTPUT_IB_UNSEEN.iter().all(|u| OUTPUT_IB_FIT.iter().all(|f| ((u - f) / f).abs() > 0.1)));
+    }
+
+    #[test]
+    fn the_early_session_asks_for_a_dc_plot_a_veb() {
+        let s = early_session(".include x", "dev", &EARLY_VEB_FIT, "t".into()).unwrap();
+        assert_eq!(s.expect.len(), 4);
+        assert!(s.expect.iter().all(|e| e.kind == PlotKind::Dc && e.points == 81));
+        assert!(s.deck.contains("dc vb 0.000 4.000 0.050\n"));
+        assert!(s.deck.contains("foreach veb 0.600 0.700 0.800 0.900\n"));
+        assert!(s.deck.contains(".temp 25\n") && s.deck.contains("xq1 0 b e dev\n"));
+        assert!(!s.deck.contains("{{"));
+
+        // VE = VB + VEB at every point, and the temperature
+        let e = &s.expect[1].checks;
+        let ve = &e.iter().find(|c| c.0 == "v(e)").unwrap().1;
+        assert!((ve[0] - 0.7).abs() < 1e-12 && (ve[80] - 4.7).abs() < 1e-12, "{ve:?}");
+        assert_eq!(e.iter().find(|c| c.0 == "v(ntemp)").unwrap().1, [EARLY_TEMP]);
+        assert!(early_session(".include x", "dev", &[], "t".into()).is_err());
+    }
+
+    #[test]
+    fn the_output_session_asks_for_a_dc_plot_a_base_current() {
+        let s = output_session(".include x", "dev", &OUTPUT_IB_FIT, "t".into()).unwrap();
+        assert_eq!(s.expect.len(), 4);
+        assert!(s.expect.iter().all(|e| e.kind == PlotKind::Dc && e.points == 101));
+        assert!(s.deck.contains("dc ve 0.000 5.000 0.050\n"));
+        assert!(s.deck.contains("foreach ibua 1.000000000000e-2 1.000000000000e-1 1.000000000000e0 1.000000000000e1\n"), "{}", s.deck);
+        assert!(!s.deck.contains("{{"));
+
+        // forced IB in microamps, on vforce
+        let e = &s.expect[2].checks;
+        assert_eq!(e.iter().find(|c| c.0 == "v(nforce)").unwrap().1, [1.0]);
+        assert_eq!(e.iter().find(|c| c.0 == "v(ntemp)").unwrap().1, [OUTPUT_TEMP]);
+
+        // no current, a zero or a negative one
+        for bad in [&[][..], &[0.0], &[-1e-6], &[1e-6, f64::NAN]] {
+            assert!(output_session(".include x", "dev", bad, "t".into()).is_err(), "{bad:?}");
+        }
     }
 }
 
@@ -391,5 +652,103 @@ mod read_tests {
         assert!(cv_read(&[op(), ac(w * 1e-15, 0.0, 0.0)], &[0.0]).is_err());
         assert!(cv_read(&[op(), ac(-w * 1e-15, 0.0, 0.0), op(), ac(0.0, -w * 5e-15, w * 2e-15)], &[0.0]).is_err());
         assert!(cv_read(&[op(), ac(w * 1e-15, 0.0, 0.0), op(), ac(0.0, w * 5e-15, w * 2e-15)], &[0.0]).is_err());
+    }
+
+    fn early_plot(veb: f64, i_ve: f64, i_vb: f64) -> Plot {
+        let vb = early_vb_grid();
+        let column = |f: &dyn Fn(f64) -> f64| vb.iter().map(|v| (f(*v), 0.0)).collect::<Vec<_>>();
+        Plot {
+            name: "DC transfer characteristic".into(),
+            complex: false,
+            vars: vec!["v(v-sweep)".into(), "v(b)".into(), "v(e)".into(), "i(vb)".into(), "i(ve)".into()],
+            data: vec![column(&|v| v), column(&|v| v), column(&|v| v + veb), column(&|_| i_vb), column(&|_| i_ve)],
+        }
+    }
+
+    #[test]
+    fn early_currents_are_read_with_their_signs() {
+        // Hand calculation: 10 uA flows out of ve's + node into the emitter, so i(ve) = -10 uA and
+        // IE = 10 uA. 1 uA leaves the base into node b, and vb takes IB - IE = -9 uA, so
+        // IB = i(vb) - i(ve) = 1 uA and IC = IE - IB = 9 uA. IB = i(vb) alone would give -9 uA.
+        let e = early_read(&[early_plot(0.6, -10e-6, -9e-6), early_plot(0.7, -20e-6, -18e-6)], &[0.6, 0.7]).unwrap();
+        let c = e.at(0.6).unwrap();
+        assert!((c.ie[0] - 10e-6).abs() < 1e-18 && (c.ib[0] - 1e-6).abs() < 1e-18 && (c.ic[0] - 9e-6).abs() < 1e-18, "{c:?}");
+        let c = e.at(0.7).unwrap();
+        assert!((c.ib[40] - 2e-6).abs() < 1e-18 && (c.ic[40] - 18e-6).abs() < 1e-18, "{c:?}");
+
+        // VCB = VC - VB = -VB, reverse
+        assert_eq!((c.vcb[0], c.vcb[1], c.vcb[80]), (0.0, -0.05, -4.0));
+        assert!(c.vcb[0].is_sign_positive());
+        assert!(e.at(0.65).is_err());
+    }
+
+    #[test]
+    fn an_early_plot_count_vector_or_veb_that_is_wrong_fails() {
+        let p = early_plot(0.6, -10e-6, -9e-6);
+        assert!(early_read(&[p.clone()], &[0.6, 0.7]).is_err(), "count");
+        assert!(early_read(&[p.clone()], &[0.7]).is_err(), "plot of another VEB");
+        let mut short = p.clone();
+        short.data.iter_mut().for_each(|v| { v.pop(); });
+        assert!(early_read(&[short], &[0.6]).is_err(), "short");
+        let mut nan = p.clone();
+        nan.data[3][40].0 = f64::NAN;
+        assert!(early_read(&[nan], &[0.6]).is_err(), "NaN i(vb)");
+        let mut missing = p.clone();
+        missing.vars[4] = "i(vx)".into();
+        assert!(early_read(&[missing], &[0.6]).is_err(), "no i(ve)");
+    }
+
+    fn output_plot(ve_top: f64, vb_top: f64, i_ve: f64, i_vbase: f64) -> Plot {
+        let vec = output_vec_grid();
+        let column = |f: &dyn Fn(f64) -> f64| vec.iter().map(|v| (f(*v), 0.0)).collect::<Vec<_>>();
+        Plot {
+            name: "DC transfer characteristic".into(),
+            complex: false,
+            vars: vec!["v(v-sweep)".into(), "v(b)".into(), "v(e)".into(), "i(vbase)".into(), "i(ve)".into()],
+            data: vec![column(&|v| v), column(&|v| v - ve_top + vb_top), column(&|v| v), column(&|_| i_vbase), column(&|_| i_ve)],
+        }
+    }
+
+    #[test]
+    fn output_currents_are_read_with_their_signs() {
+        // Hand calculation: i(ve) = -110 uA gives IE = 110 uA into the emitter; 10 uA leaves the
+        // base through vbase from + to -, so i(vbase) = IB = 10 uA and IC = IE - IB = 100 uA. VB is
+        // 4.2 V at VE = 5 V, so VEB = 0.8 V.
+        let o = output_read(&[output_plot(5.0, 4.2, -110e-6, 10e-6)], &[10e-6]).unwrap();
+        let c = o.at(10e-6).unwrap();
+        assert!((c.ie[100] - 110e-6).abs() < 1e-18 && (c.ib[100] - 10e-6).abs() < 1e-18, "{c:?}");
+        assert!((c.ic[100] - 100e-6).abs() < 1e-17, "{c:?}");
+        assert!((c.veb[100] - 0.8).abs() < 1e-12 && (c.veb[0] - 0.8).abs() < 1e-12, "{:?}", c.veb);
+        assert_eq!((c.vec[0], c.vec[100], c.ib_forced), (0.0, 5.0, 10e-6));
+        assert!(o.at(3e-6).is_err());
+    }
+
+    #[test]
+    fn a_read_base_current_just_past_the_forced_one_fails() {
+        // 0.9e-6 relative passes and 1.1e-6 fails, on either side
+        for sign in [1.0, -1.0] {
+            let near = 10e-6 * (1.0 + sign * 0.9e-6);
+            let far = 10e-6 * (1.0 + sign * 1.1e-6);
+            assert!(output_read(&[output_plot(5.0, 4.2, -110e-6, near)], &[10e-6]).is_ok(), "{sign}");
+            assert!(output_read(&[output_plot(5.0, 4.2, -110e-6, far)], &[10e-6]).is_err(), "{sign}");
+        }
+
+        // IB read with the wrong sign
+        assert!(output_read(&[output_plot(5.0, 4.2, -110e-6, -10e-6)], &[10e-6]).is_err());
+    }
+
+    #[test]
+    fn an_output_plot_count_or_vector_that_is_wrong_fails() {
+        let p = output_plot(5.0, 4.2, -110e-6, 10e-6);
+        assert!(output_read(&[p.clone(), p.clone()], &[10e-6]).is_err(), "count");
+        let mut short = p.clone();
+        short.data.iter_mut().for_each(|v| { v.pop(); });
+        assert!(output_read(&[short], &[10e-6]).is_err(), "short");
+        let mut nan = p.clone();
+        nan.data[4][7].0 = f64::NAN;
+        assert!(output_read(&[nan], &[10e-6]).is_err(), "NaN i(ve)");
+        let mut nan = p.clone();
+        nan.data[1][0].0 = f64::NAN;
+        assert!(output_read(&[nan], &[10e-6]).is_err(), "NaN v(b)");
     }
 }

@@ -7,9 +7,11 @@ use crate::ngspice::{PlotExpect, Session};
 
 pub const CV: (&str, &str) = ("decks/cv.sp", include_str!("../decks/cv.sp"));
 pub const GUMMEL: (&str, &str) = ("decks/gummel.sp", include_str!("../decks/gummel.sp"));
+pub const EARLY: (&str, &str) = ("decks/early.sp", include_str!("../decks/early.sp"));
+pub const OUTPUT: (&str, &str) = ("decks/output.sp", include_str!("../decks/output.sp"));
 
 /// Every template, for the run id.
-pub const ALL: [(&str, &str); 2] = [CV, GUMMEL];
+pub const ALL: [(&str, &str); 4] = [CV, GUMMEL, EARLY, OUTPUT];
 
 /// Each `{{NAME}}` replaced by its value. A placeholder with no value, or a value with no
 /// placeholder, is an error.
