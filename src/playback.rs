@@ -691,4 +691,97 @@ mod tests {
             assert!(w.len() == 1 && w[0].value.is_nan(), "{w:?}");
         }
     }
+
+    // -------------------------------------------------------------------------
+    // Early and output figures
+    // -------------------------------------------------------------------------
+
+    fn early_curve(veb: f64, by: &[(usize, f64)]) -> bench::EarlyCurve {
+        let vcb: Vec<f64> = bench::early_vb_grid().iter().map(|v| -v).collect();
+        let mut ic: Vec<f64> = vcb.iter().map(|v| 1e-6 * (1.0 - v / 100.0)).collect();
+        for (i, f) in by {
+            ic[*i] *= f;
+        }
+        let ib = vec![1e-7; vcb.len()];
+        let ie = ic.iter().map(|c| c + 1e-7).collect();
+        bench::EarlyCurve { veb, vcb, ie, ib, ic }
+    }
+
+    fn early_kit() -> Early {
+        Early { curves: [0.60, 0.65, 0.70].iter().map(|v| early_curve(*v, &[])).collect() }
+    }
+
+    #[test]
+    fn early_ic_is_judged_at_every_vcb_and_the_worst_is_picked_in_both_orders() {
+        for (worst, other) in [(0, 80), (80, 0)] {
+            let card = Early { curves: vec![early_curve(0.65, &[(worst, 1.04), (other, 0.99)])] };
+            let f = early_figures(&early_kit(), &card).unwrap();
+            assert!(f.len() == 1 && f[0].name == "ic_err_pct" && (f[0].value - 4.0).abs() < 1e-9 && f[0].points == 81, "{f:?}");
+            let vcb = -(worst as f64) * 0.05;
+            assert!(f[0].at.contains(&format!("VCB = {vcb:.3} V")) && f[0].at.contains("VEB = 0.650 V"), "{}", f[0].at);
+        }
+    }
+
+    #[test]
+    fn an_early_card_at_a_fit_veb_or_on_other_vcb_points_or_missing_from_the_kit_fails() {
+        assert!(early_figures(&early_kit(), &Early { curves: vec![early_curve(0.60, &[])] }).is_err());
+        let mut c = early_curve(0.65, &[]);
+        c.vcb[3] -= 0.01;
+        assert!(early_figures(&early_kit(), &Early { curves: vec![c] }).is_err());
+        assert!(early_figures(&early_kit(), &Early { curves: vec![early_curve(0.75, &[])] }).is_err());
+        let mut c = early_curve(0.65, &[]);
+        c.ic[5] = f64::NAN;
+        assert!(early_figures(&early_kit(), &Early { curves: vec![c] }).is_err());
+    }
+
+    /// VEB rises from 0.60 V by 2 mV a step, so it passes 0.70 V after VEC = 2.5 V, and
+    /// IC = IB (VEC - 0.21 V) / 0.06 V reaches IB at VEC = 0.27 V
+    fn output_curve(ib: f64) -> bench::OutputCurve {
+        let vec = bench::output_vec_grid();
+        let veb: Vec<f64> = (0..vec.len()).map(|i| 0.60 + 0.002 * i as f64).collect();
+        let ic: Vec<f64> = vec.iter().map(|v| ib * (v - 0.21) / 0.06).collect();
+        let ie = ic.iter().map(|c| c + ib).collect();
+        bench::OutputCurve { ib_forced: ib, vec, veb, ie, ib: vec![ib; 101], ic }
+    }
+
+    fn output_kit() -> Output {
+        Output { curves: [10e-9, 30e-9, 100e-9].iter().map(|i| output_curve(*i)).collect() }
+    }
+
+    fn scaled(i: usize, by: f64) -> bench::OutputCurve {
+        let mut c = output_curve(30e-9);
+        c.ic[i] *= by;
+        c
+    }
+
+    #[test]
+    fn output_ic_counts_from_vec_0_2_where_it_is_at_least_ib_and_under_the_veb_top() {
+        // IC at VEC = 0.20 V (index 4) is -0.17 IB and at 0.25 V 0.67 IB, small differences that do
+        // not count, so the first point that counts is VEC = 0.30 V (index 6). VEB <= 0.70 V holds
+        // up to index 50 (VEC = 2.5 V), so 45 points count.
+        let f = output_figures(&output_kit(), &Output { curves: vec![scaled(4, 2.0)] }, 0.70).unwrap();
+        assert!(f[0].value.abs() < 1e-9 && f[0].points == 45, "{f:?}");
+        let f = output_figures(&output_kit(), &Output { curves: vec![scaled(6, 1.03)] }, 0.70).unwrap();
+        assert!((f[0].value - 3.0).abs() < 1e-9 && f[0].at.contains("VEC = 0.300 V") && f[0].at.contains("IB = 30 nA"), "{f:?}");
+
+        // just past the VEB top, and inside it
+        let f = output_figures(&output_kit(), &Output { curves: vec![scaled(51, 1.5)] }, 0.70).unwrap();
+        assert!(f[0].value.abs() < 1e-9);
+        let f = output_figures(&output_kit(), &Output { curves: vec![scaled(50, 1.5)] }, 0.70).unwrap();
+        assert!((f[0].value - 50.0).abs() < 1e-9);
+
+        // the whole curve once the window is whole
+        let f = output_figures(&output_kit(), &Output { curves: vec![scaled(100, 1.05)] }, f64::INFINITY).unwrap();
+        assert!((f[0].value - 5.0).abs() < 1e-9 && f[0].points == 95, "{f:?}");
+    }
+
+    #[test]
+    fn an_output_curve_with_no_point_in_the_window_gives_no_figure_and_a_wrong_one_fails() {
+        assert!(output_figures(&output_kit(), &Output { curves: vec![output_curve(30e-9)] }, 0.55).unwrap().is_empty());
+        assert!(output_figures(&output_kit(), &Output { curves: vec![output_curve(10e-9)] }, 0.70).is_err());
+        assert!(output_figures(&output_kit(), &Output { curves: vec![output_curve(300e-9)] }, 0.70).is_err());
+        let mut c = output_curve(30e-9);
+        c.vec.pop();
+        assert!(output_figures(&output_kit(), &Output { curves: vec![c] }, 0.70).is_err());
+    }
 }

@@ -308,9 +308,9 @@ pub fn fit_one(ctx: &Ctx, device: &str, section: &str) -> Result<Outcome, CantRu
             params.extend(s03::params(&st3, &label));
 
             // step 5
-            let early = kit.early.at(s05::EARLY_VEB)?;
+            let early = kit.early.at(s05::VEB)?;
             match s05::step5(early, st3.var) {
-                Ok(st5) => params.extend(s05::params(&st5, &format!("Early (VEB = {:.2} V), {t} C", s05::EARLY_VEB))),
+                Ok(st5) => params.extend(s05::params(&st5, &s05::curve_label(s05::VEB))),
                 Err(u) => misses.push(undecided(5, u)),
             }
 
