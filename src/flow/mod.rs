@@ -7,6 +7,7 @@
 pub mod s02_junction_caps;
 pub mod s03_collector_current;
 pub mod s04_base_current;
+pub mod s06_knee;
 
 // ngspice 45's CONSTboltz, CHARGE and CONSTCtoK
 const BOLTZMANN:    f64 = 1.38064852e-23;

@@ -1,0 +1,745 @@
+// =============================================================================
+// s06_knee.rs    Flow step 6, IKF and NKF on beta(IC)
+// =============================================================================
+
+use crate::bench::{self, GummelCurve};
+use crate::card::{Param, Provenance};
+use crate::fit::{self, Line};
+use crate::flow::s02_junction_caps::Undecided;
+use crate::flow::s03_collector_current::{check_forward, curve_name, span};
+use crate::flow::vt;
+
+pub const STEP_NAME: &str = "Forward knee current";
+
+// NKF searched by both the correlation and the refinement
+const NKF_LO: f64 = 0.25;
+const NKF_HI: f64 = 1.0;
+const NKF_GRID:   usize = 76; // trial NKF, 0.01 apart
+const NKF_REFINE: usize = 60; // golden-section steps, at most
+
+const MIN_POINTS: usize = 5;
+
+// refinement boxes
+const IKF_SPAN:   f64 = 4.0;   // outer box from direct IKF / 4 to direct IKF * 4
+const BOX_POINTS: usize = 41;  // a side, both ends included
+const ROUNDS:     usize = 6;
+const SHRINK:     f64 = 4.0;   // side of a box over that of the next
+
+// card VEB at a given IC
+const BISECTIONS: usize = 56;
+const VEB_CAP:    f64 = 2.0;
+
+// -----------------------------------------------------------------------------
+// Inputs and results
+// -----------------------------------------------------------------------------
+
+/// IS and VAR from step 3, BF, ISE and NE from step 4
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Held {
+    pub is: f64,
+    pub var: f64,
+    pub bf: f64,
+    pub ise: f64,
+    pub ne: f64,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Step6 {
+    /// after the refinement on beta(IC)
+    pub ikf: f64,
+    pub nkf: f64,
+    /// from the line of maximum correlation
+    pub direct_ikf: f64,
+    pub direct_nkf: f64,
+    /// correlation of that line
+    pub r: f64,
+    pub points: usize,
+    pub v_lo: f64,
+    pub v_hi: f64,
+    pub ic_lo: f64,
+    pub ic_hi: f64,
+    /// largest |card beta / data beta - 1| over the points, at the refined IKF and NKF
+    pub worst_beta_err_pct: f64,
+}
+
+struct Failed {
+    param: &'static str,
+    value: f64,
+    why: String,
+}
+
+fn failed(param: &'static str, value: f64, why: String) -> Failed {
+    Failed { param, value, why }
+}
+
+fn undecided(param: &'static str, value: f64, why: String) -> Undecided {
+    Undecided { param, value, why }
+}
+
+fn check_held(held: &Held) -> Result<(), String> {
+    let positive = [("IS", held.is), ("VAR", held.var), ("BF", held.bf), ("NE", held.ne)];
+    if let Some((name, v)) = positive.iter().find(|(_, v)| !(v.is_finite() && *v > 0.0)) {
+        return Err(format!("held {name} = {v:e} is not finite and positive"));
+    }
+    if !(held.ise.is_finite() && held.ise >= 0.0) {
+        return Err(format!("held ISE = {:e} A is not finite and >= 0", held.ise));
+    }
+    Ok(())
+}
+
+// -----------------------------------------------------------------------------
+// Card equations at VCB = 0, no resistances
+// -----------------------------------------------------------------------------
+
+fn card_ic(held: &Held, ikf: f64, nkf: f64, vt: f64, veb: f64) -> f64 {
+    let forward = held.is * (veb / vt).exp_m1();
+    let q1 = 1.0 / (1.0 - veb / held.var);
+    let q2 = forward / ikf;
+    let qb = q1 * (1.0 + (1.0 + 4.0 * q2).max(0.0).powf(nkf)) / 2.0;
+    forward / qb
+}
+
+fn card_ib(held: &Held, vt: f64, veb: f64) -> f64 {
+    let x = veb / vt;
+    held.is / held.bf * x.exp_m1() + held.ise * (x / held.ne).exp_m1()
+}
+
+/// The card's IC/IB where its IC equals `ic`, its VEB found by bisection.
+pub fn card_beta_at_ic(held: &Held, ikf: f64, nkf: f64, vt: f64, ic: f64) -> Result<f64, String> {
+    check_held(held)?;
+    if !(ikf.is_finite() && ikf > 0.0) {
+        return Err(format!("IKF = {ikf:e} A is not finite and positive"));
+    }
+    if !(nkf.is_finite() && nkf > 0.0) {
+        return Err(format!("NKF = {nkf} is not finite and positive"));
+    }
+    if !(vt.is_finite() && vt > 0.0) {
+        return Err(format!("VT = {vt} V is not positive"));
+    }
+    if !(ic.is_finite() && ic > 0.0) {
+        return Err(format!("IC = {ic:e} A is not finite and positive"));
+    }
+
+    // The card's IC turns down as VEB nears VAR, where q1 grows without bound, and its rise
+    // slows to (1 - NKF)/VT once q2 dominates. The bracket ends where (1 - NKF)/VT = 1/(VAR - VEB)
+    // to keep the bisection on the rising branch, and at 2 V, far above every bench point.
+    let top = if nkf < 1.0 { (held.var - vt / (1.0 - nkf)).min(VEB_CAP) } else { f64::NAN };
+    if !(top > 0.0) {
+        return Err(format!("VAR = {} V and NKF = {nkf} leave no rising branch of IC to bracket", held.var));
+    }
+    let top_ic = card_ic(held, ikf, nkf, vt, top);
+    if !(top_ic >= ic) {
+        return Err(format!("the card's IC reaches {top_ic:e} A at VEB = {top:.4} V, below {ic:e} A"));
+    }
+
+    // bisection
+    let (mut lo, mut hi) = (0.0, top);
+    for _ in 0..BISECTIONS {
+        let mid = 0.5 * (lo + hi);
+        if card_ic(held, ikf, nkf, vt, mid) < ic {
+            lo = mid;
+        } else {
+            hi = mid;
+        }
+    }
+    let veb = 0.5 * (lo + hi);
+    let beta = card_ic(held, ikf, nkf, vt, veb) / card_ib(held, vt, veb);
+    if !(beta.is_finite() && beta > 0.0) {
+        return Err(format!("the card's beta at VEB = {veb:.6} V is {beta:e}"));
+    }
+    Ok(beta)
+}
+
+// -----------------------------------------------------------------------------
+// Direct extraction
+// -----------------------------------------------------------------------------
+
+fn knee_line(x: &[f64], w: &[f64], nkf: f64) -> Option<Line> {
+    let y: Vec<f64> = x.iter().map(|&xi| (2.0 * xi - 1.0).powf(1.0 / nkf) - 1.0).collect();
+    fit::regress(w, &y).ok()
+}
+
+/// (NKF, r, IKF) of the direct extraction
+fn direct(x: &[f64], icstar: &[f64], lo: f64, hi: f64) -> Result<(f64, f64, f64), Failed> {
+    // garbled input
+    let n = x.len();
+    if icstar.len() != n {
+        return Err(failed("NKF", f64::NAN, format!("{n} values of BF/beta* but {} of IC*", icstar.len())));
+    }
+    if n < MIN_POINTS {
+        return Err(failed("IKF", f64::NAN, format!("{n} points on the high-current side of the beta peak, at least {MIN_POINTS} needed")));
+    }
+    if let Some(i) = (0..n).find(|&i| !x[i].is_finite() || !(icstar[i].is_finite() && icstar[i] > 0.0)) {
+        return Err(failed("NKF", f64::NAN, format!("point {i} (BF/beta*, IC*) = ({}, {:e}) is not finite with IC* > 0", x[i], icstar[i])));
+    }
+    if !(lo.is_finite() && hi.is_finite() && 0.0 < lo && lo < hi) {
+        return Err(failed("NKF", f64::NAN, format!("NKF range {lo}..{hi} is not a positive interval")));
+    }
+
+    // 2 BF/beta* - 1 = (1 + 4 q2)^NKF is above 1 for any IKF, so a value at or below 0 means beta
+    // stands above BF or the held BF is wrong, and no NKF fits.
+    if let Some(i) = (0..n).find(|&i| !(2.0 * x[i] - 1.0 > 0.0)) {
+        return Err(failed("NKF", f64::NAN, format!("BF/beta* = {} at point {i}, so 2 BF/beta* - 1 is not positive", x[i])));
+    }
+
+    // NKF of maximum r
+    let w: Vec<f64> = (0..n).map(|i| icstar[i] * x[i]).collect();
+    let peak = fit::max_search(|nkf| knee_line(x, &w, nkf).map(|l| l.r), lo, hi, NKF_GRID, NKF_REFINE).map_err(|e| failed("NKF", f64::NAN, e))?;
+    if peak.at_bound {
+        return Err(failed("NKF", peak.x, format!("maximum r = {:.9} at NKF = {:.6}, on a bound of the search ({lo}..{hi}, or where the regression stops being defined)", peak.value, peak.x)));
+    }
+    let line = knee_line(x, &w, peak.x).ok_or_else(|| failed("NKF", peak.x, format!("regression undefined at NKF = {:.6}", peak.x)))?;
+
+    // IKF from the slope
+    if !(line.slope > 0.0) {
+        return Err(failed("IKF", 4.0 / line.slope, format!("slope {:e} 1/A at NKF = {:.6} is not positive", line.slope, peak.x)));
+    }
+    Ok((peak.x, line.r, 4.0 / line.slope))
+}
+
+/// NKF of the greatest signed r of (2x - 1)^(1/NKF) - 1 against IC* x over lo..hi, with x =
+/// BF/beta*, and IKF = 4/slope of that line. The sign is kept, because a falling line has no
+/// positive IKF.
+pub fn nkf_by_max_correlation(x: &[f64], icstar: &[f64], lo: f64, hi: f64) -> Result<(f64, f64, f64), String> {
+    direct(x, icstar, lo, hi).map_err(|f| f.why)
+}
+
+// -----------------------------------------------------------------------------
+// Refinement on beta(IC)
+// -----------------------------------------------------------------------------
+
+/// index of the greatest finite value, the first on a tie
+fn greatest(values: &[f64]) -> Option<usize> {
+    let mut best: Option<usize> = None;
+    for (i, &v) in values.iter().enumerate() {
+        if v.is_finite() && best.is_none_or(|b| v > values[b]) {
+            best = Some(i);
+        }
+    }
+    best
+}
+
+/// index of the least finite value, the first on a tie
+fn least(values: &[f64]) -> Option<usize> {
+    let negated: Vec<f64> = values.iter().map(|v| -v).collect();
+    greatest(&negated)
+}
+
+/// largest |card beta / data beta - 1|, infinite where the card can't reach a point's IC
+fn worst_beta_error(held: &Held, ikf: f64, nkf: f64, vt: f64, ic: &[f64], beta: &[f64]) -> f64 {
+    let mut worst: f64 = 0.0;
+    for (&c, &b) in ic.iter().zip(beta) {
+        let error = match card_beta_at_ic(held, ikf, nkf, vt, c) {
+            Ok(card) => (card / b - 1.0).abs(),
+            Err(_) => return f64::INFINITY,
+        };
+        if error.is_nan() {
+            return f64::INFINITY;
+        }
+        worst = worst.max(error);
+    }
+    worst
+}
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+struct Refined {
+    ikf: f64,
+    nkf: f64,
+    worst: f64,
+}
+
+/// Minimax of the beta error over ln IKF and NKF by nested grids, each centred on the best of the
+/// one before. A best on the outer box's edge or on the last box's edge is undecided, because no
+/// grid bracketed it. A best on an inner box's edge is followed by the next box.
+fn refine(held: &Held, vt: f64, ic: &[f64], beta: &[f64], ikf_start: f64) -> Result<Refined, Failed> {
+    let outer = [(ikf_start / IKF_SPAN).ln(), (ikf_start * IKF_SPAN).ln(), NKF_LO, NKF_HI];
+    let mut bounds = outer;
+    let last = BOX_POINTS - 1;
+    let at = |lo: f64, hi: f64, i: usize| if i == last { hi } else { lo + (hi - lo) * i as f64 / last as f64 };
+    let mut best = Refined { ikf: f64::NAN, nkf: f64::NAN, worst: f64::INFINITY };
+
+    for round in 1..=ROUNDS {
+        let [a0, a1, n0, n1] = bounds;
+
+        // grid, ln IKF outer
+        let mut values = Vec::with_capacity(BOX_POINTS * BOX_POINTS);
+        for i in 0..BOX_POINTS {
+            let ikf = at(a0, a1, i).exp();
+            for j in 0..BOX_POINTS {
+                values.push(worst_beta_error(held, ikf, at(n0, n1, j), vt, ic, beta));
+            }
+        }
+        let Some(k) = least(&values) else {
+            let why = format!("round {round}: the card reaches the data's IC nowhere in IKF {:.4e}..{:.4e} A, NKF {n0:.4}..{n1:.4}", a0.exp(), a1.exp());
+            return Err(failed("IKF", f64::NAN, why));
+        };
+        let (i, j) = (k / BOX_POINTS, k % BOX_POINTS);
+        let (log_ikf, nkf) = (at(a0, a1, i), at(n0, n1, j));
+        best = Refined { ikf: log_ikf.exp(), nkf, worst: values[k] };
+
+        // edge of the outer box or of the last one
+        let ikf_edge = (i == 0 && (a0 == outer[0] || round == ROUNDS)) || (i == last && (a1 == outer[1] || round == ROUNDS));
+        let nkf_edge = (j == 0 && (n0 == outer[2] || round == ROUNDS)) || (j == last && (n1 == outer[3] || round == ROUNDS));
+        if ikf_edge || nkf_edge {
+            let param = if ikf_edge { "IKF" } else { "NKF" };
+            let value = if param == "IKF" { best.ikf } else { nkf };
+            let why = format!(
+                "round {round}: least worst beta error {:.4} % at IKF = {:.4e} A, NKF = {nkf:.5}, on the edge of the box IKF {:.4e}..{:.4e} A, NKF {n0:.5}..{n1:.5}",
+                100.0 * best.worst, best.ikf, a0.exp(), a1.exp()
+            );
+            return Err(failed(param, value, why));
+        }
+
+        // next box, inside the outer one
+        let half_a = (a1 - a0) / (2.0 * SHRINK);
+        let half_n = (n1 - n0) / (2.0 * SHRINK);
+        bounds = [(log_ikf - half_a).max(outer[0]), (log_ikf + half_a).min(outer[1]), (nkf - half_n).max(outer[2]), (nkf + half_n).min(outer[3])];
+    }
+    Ok(best)
+}
+
+// -----------------------------------------------------------------------------
+// Step 6
+// -----------------------------------------------------------------------------
+
+/// Beta must be read against IC and not against VEB, because only beta(IC) is free of the series
+/// resistances, none of which is fitted yet. The region is the high-current side of the beta peak,
+/// so the fall of beta for recombination below it is not read as high injection.
+pub fn step6(curve: &GummelCurve, held: &Held) -> Result<Step6, Undecided> {
+    check_forward(curve).map_err(|why| undecided("IKF", f64::NAN, why))?;
+    check_held(held).map_err(|why| undecided("IKF", f64::NAN, format!("{}: {why}", curve_name(curve))))?;
+    let vt = vt(curve.temp);
+
+    // beta above the floor
+    let above: Vec<usize> = (0..curve.veb.len()).filter(|&i| curve.ic[i] >= bench::IC_FLOOR).collect();
+    if let Some(&i) = above.iter().find(|&&i| !(curve.ib[i] > 0.0)) {
+        let why = format!("{}: IB = {:e} A at VEB = {:.3} V, where IC >= {:e} A, is not positive", curve_name(curve), curve.ib[i], curve.veb[i], bench::IC_FLOOR);
+        return Err(undecided("IKF", f64::NAN, why));
+    }
+    let beta_above: Vec<f64> = above.iter().map(|&i| curve.ic[i] / curve.ib[i]).collect();
+
+    // high-current side of the peak
+    let Some(peak) = greatest(&beta_above) else {
+        return Err(undecided("IKF", f64::NAN, format!("{}: no point with IC >= {:e} A", curve_name(curve), bench::IC_FLOOR)));
+    };
+    let v_peak = curve.veb[above[peak]];
+    let region: Vec<usize> = above.iter().copied().filter(|&i| curve.veb[i] > v_peak).collect();
+    if region.len() < MIN_POINTS {
+        let why = format!("{}: {} points above the beta peak at VEB = {v_peak:.3} V, at least {MIN_POINTS} needed", curve_name(curve), region.len());
+        return Err(undecided("IKF", f64::NAN, why));
+    }
+    let veb: Vec<f64> = region.iter().map(|&i| curve.veb[i]).collect();
+    let ic: Vec<f64> = region.iter().map(|&i| curve.ic[i]).collect();
+    let ib: Vec<f64> = region.iter().map(|&i| curve.ib[i]).collect();
+    let beta: Vec<f64> = (0..region.len()).map(|k| ic[k] / ib[k]).collect();
+
+    // internal VEB from IB, recombination neglected
+    let mut icstar = Vec::with_capacity(region.len());
+    let mut x = Vec::with_capacity(region.len());
+    for k in 0..region.len() {
+        let vebi = vt * (held.bf * ib[k] / held.is).ln();
+        let early = 1.0 - vebi / held.var;
+        if !(early > 0.0) {
+            let why = format!("{}: internal VEB {vebi:.4} V at VEB = {:.3} V is not below VAR = {} V", curve_name(curve), veb[k], held.var);
+            return Err(undecided("IKF", f64::NAN, why));
+        }
+        icstar.push(ic[k] / early);
+        x.push(held.bf / (beta[k] / early));
+    }
+
+    // direct IKF and NKF
+    let (direct_nkf, r, direct_ikf) = direct(&x, &icstar, NKF_LO, NKF_HI).map_err(|f| undecided(f.param, f.value, format!("{}: {}", curve_name(curve), f.why)))?;
+
+    // refinement on beta(IC), earlier parameters held
+    let refined = refine(held, vt, &ic, &beta, direct_ikf).map_err(|f| undecided(f.param, f.value, format!("{}: {}", curve_name(curve), f.why)))?;
+
+    let (v_lo, v_hi) = span(&veb);
+    let (ic_lo, ic_hi) = span(&ic);
+    Ok(Step6 {
+        ikf: refined.ikf,
+        nkf: refined.nkf,
+        direct_ikf,
+        direct_nkf,
+        r,
+        points: region.len(),
+        v_lo,
+        v_hi,
+        ic_lo,
+        ic_hi,
+        worst_beta_err_pct: 100.0 * refined.worst,
+    })
+}
+
+pub fn params(s: &Step6, label: &str) -> Vec<Param> {
+    let prov = Provenance {
+        step: 6,
+        step_name: STEP_NAME,
+        curve: label.to_string(),
+        range: format!("VEB {:.3}..{:.3} V, IC {:.3e}..{:.3e} A (above the beta peak)", s.v_lo, s.v_hi, s.ic_lo, s.ic_hi),
+        points: s.points,
+        figure: format!(
+            "direct IKF {:.4e} A, NKF {:.4} at r = {:.9}; refined by least worst beta(IC) error over IKF and NKF, earlier parameters held: {:.3} %",
+            s.direct_ikf, s.direct_nkf, s.r, s.worst_beta_err_pct
+        ),
+    };
+    vec![
+        Param { name: "IKF", value: s.ikf, unit: "A", prov: prov.clone() },
+        Param { name: "NKF", value: s.nkf, unit: "", prov },
+    ]
+}
+// -----------------------------------------------------------------------------
+// Tests
+// -----------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::card;
+    use std::sync::OnceLock;
+
+    const LARGE: Held = Held { is: 3.0e-18, var: 3.8, bf: 19.0, ise: 5.0e-16, ne: 1.64 };
+    const SMALL: Held = Held { is: 5.0e-19, var: 1.35, bf: 32.0, ise: 2.5e-17, ne: 1.5 };
+
+    fn close(a: f64, b: f64, tol: f64) -> bool {
+        ((a - b) / b).abs() < tol
+    }
+
+    /// A forward curve of the card equations on the fit grid, 25 C, VCB = 0.
+    fn knee_curve(held: &Held, ikf: f64, nkf: f64) -> GummelCurve {
+        let vt = vt(25.0);
+        let veb = bench::gummel_fit_grid();
+        let ic: Vec<f64> = veb.iter().map(|&v| card_ic(held, ikf, nkf, vt, v)).collect();
+        let ib: Vec<f64> = veb.iter().map(|&v| card_ib(held, vt, v)).collect();
+        let ie = ic.iter().zip(&ib).map(|(c, b)| c + b).collect();
+        GummelCurve { temp: 25.0, vcb: 0.0, veb, ie, ib, ic }
+    }
+
+    fn without_recombination(held: &Held) -> Held {
+        Held { ise: 0.0, ..*held }
+    }
+
+    /// Step 6 on the large-like card, run once for the tests that read it.
+    fn large() -> &'static Step6 {
+        static RESULT: OnceLock<Step6> = OnceLock::new();
+        RESULT.get_or_init(|| step6(&knee_curve(&LARGE, 4e-4, 0.426), &LARGE).unwrap())
+    }
+
+    /// BF/beta* and IC* of exact high injection at q2 = 1e-2..1e4, ten a decade. With
+    /// s = (1 + 4 q2)^NKF, BF/beta* = (1 + s)/2 and IC* = q2 IKF / (BF/beta*).
+    fn exact_points(ikf: f64, nkf: f64) -> (Vec<f64>, Vec<f64>) {
+        let q2: Vec<f64> = (0..=60).map(|k| 10f64.powf(-2.0 + k as f64 / 10.0)).collect();
+        let x: Vec<f64> = q2.iter().map(|q| (1.0 + (1.0 + 4.0 * q).powf(nkf)) / 2.0).collect();
+        let icstar = q2.iter().zip(&x).map(|(q, xi)| q * ikf / xi).collect();
+        (x, icstar)
+    }
+
+    #[test]
+    fn card_beta_by_hand() {
+        // Hand calculation at VEB = 0.900 V, 25 C, IKF = 4e-4 A, NKF = 0.426: x = 35.029582,
+        // IS (e^x - 1) = 4.900895e-3 A, q1 = 1.310345, q2 = 12.25224, qb = 4.123738, so
+        // IC = 1.188459e-3 A, IB = 2.588865e-4 A and beta = 4.590657.
+        let vt = vt(25.0);
+        let beta = card_beta_at_ic(&LARGE, 4e-4, 0.426, vt, 1.188459281541996e-3).unwrap();
+        assert!(close(beta, 4.590657317248927, 1e-9), "{beta}");
+
+        // a factor of 2 in IKF or NKF
+        for (ikf, nkf) in [(8e-4, 0.426), (2e-4, 0.426), (4e-4, 0.852), (4e-4, 0.213)] {
+            let off = card_beta_at_ic(&LARGE, ikf, nkf, vt, 1.188459281541996e-3);
+            let off = off.unwrap();
+            assert!(!close(off, beta, 0.05), "IKF {ikf:e} NKF {nkf}: {off} against {beta}");
+        }
+    }
+
+    #[test]
+    fn card_beta_garbled_or_out_of_reach_fails() {
+        let vt = vt(25.0);
+        let ok = |h: &Held, ikf: f64, nkf: f64, vt: f64, ic: f64| card_beta_at_ic(h, ikf, nkf, vt, ic);
+        assert!(ok(&LARGE, 4e-4, 0.426, vt, 1e-3).is_ok());
+        for (what, r) in [
+            ("IC = 0", ok(&LARGE, 4e-4, 0.426, vt, 0.0)),
+            ("IC < 0", ok(&LARGE, 4e-4, 0.426, vt, -1e-3)),
+            ("IC NaN", ok(&LARGE, 4e-4, 0.426, vt, f64::NAN)),
+            ("IKF = 0", ok(&LARGE, 0.0, 0.426, vt, 1e-3)),
+            ("IKF NaN", ok(&LARGE, f64::NAN, 0.426, vt, 1e-3)),
+            ("NKF = 0", ok(&LARGE, 4e-4, 0.0, vt, 1e-3)),
+            ("VT = 0", ok(&LARGE, 4e-4, 0.426, 0.0, 1e-3)),
+            ("IS = 0", ok(&Held { is: 0.0, ..LARGE }, 4e-4, 0.426, vt, 1e-3)),
+            ("VAR NaN", ok(&Held { var: f64::NAN, ..LARGE }, 4e-4, 0.426, vt, 1e-3)),
+            ("ISE < 0", ok(&Held { ise: -1e-16, ..LARGE }, 4e-4, 0.426, vt, 1e-3)),
+            ("NKF = 1, no rising branch", ok(&LARGE, 4e-4, 1.0, vt, 1e-3)),
+            ("IC beyond the card's reach", ok(&LARGE, 4e-4, 0.426, vt, 1e12)),
+        ] {
+            assert!(r.is_err(), "{what}: {r:?}");
+        }
+
+        // ISE = 0 is a card without recombination, not garbled
+        assert!(ok(&without_recombination(&LARGE), 4e-4, 0.426, vt, 1e-3).is_ok());
+    }
+
+    #[test]
+    fn worst_beta_error_is_the_largest_in_either_order() {
+        // Hand calculation: data betas 1.01 and 0.97 times the card's are off by 1/1.01 - 1 =
+        // -0.990% and 1/0.97 - 1 = +3.093%, so the worst is 3.093% in either order, and a least
+        // pick would give 0.990%.
+        let vt = vt(25.0);
+        let ic = [1e-4, 1e-3];
+        let card: Vec<f64> = ic.iter().map(|&c| card_beta_at_ic(&LARGE, 4e-4, 0.426, vt, c).unwrap()).collect();
+        for (order, scale) in [([0, 1], [1.01, 0.97]), ([1, 0], [0.97, 1.01])] {
+            let ic = [ic[order[0]], ic[order[1]]];
+            let beta = [card[order[0]] * scale[0], card[order[1]] * scale[1]];
+            let worst = worst_beta_error(&LARGE, 4e-4, 0.426, vt, &ic, &beta);
+            assert!((worst - (1.0 / 0.97 - 1.0)).abs() < 1e-12, "{worst}");
+        }
+
+        // a point out of the card's reach or a NaN beta is no small error
+        assert_eq!(worst_beta_error(&LARGE, 4e-4, 0.426, vt, &[1e-3, 1e12], &[card[1], 1.0]), f64::INFINITY);
+        assert_eq!(worst_beta_error(&LARGE, 4e-4, 0.426, vt, &[1e-3], &[f64::NAN]), f64::INFINITY);
+    }
+
+    #[test]
+    fn greatest_and_least_in_either_order() {
+        assert_eq!(greatest(&[1.0, 3.0, 2.0]), Some(1));
+        assert_eq!(greatest(&[2.0, 3.0, 1.0]), Some(1));
+        assert_eq!(least(&[1.0, 3.0, 2.0]), Some(0));
+        assert_eq!(least(&[2.0, 3.0, 1.0]), Some(2));
+
+        // non-finite values never win
+        assert_eq!(greatest(&[f64::NAN, f64::INFINITY, 1.0]), Some(2));
+        assert_eq!(least(&[f64::INFINITY, 2.0, f64::NAN]), Some(1));
+        assert_eq!(least(&[f64::INFINITY, f64::NAN]), None);
+        assert_eq!(greatest(&[]), None);
+    }
+
+    #[test]
+    fn nkf_by_max_correlation_on_exact_points() {
+        // NKF = 0.35 and 0.85 lie on either side of the middle of 0.25..1, so a search for the
+        // least r, or one that keeps the first or the last trial, stops on a bound for one of them.
+        for (ikf, nkf) in [(4e-4, 0.35), (1e-4, 0.85), (4e-4, 0.426), (1e-4, 0.5)] {
+            let (x, icstar) = exact_points(ikf, nkf);
+            let (found, r, ikf_found) = nkf_by_max_correlation(&x, &icstar, NKF_LO, NKF_HI).unwrap();
+            assert!((found - nkf).abs() < 1e-6 && close(ikf_found, ikf, 1e-6), "NKF {nkf}: {found} {ikf_found:e}");
+            assert!(r > 0.999999999, "{r}");
+
+            // The same points in reverse order round r differently, and r is flat to second order
+            // at its maximum, so the golden-section search settles within about 1e-8 of NKF.
+            let (xr, ir): (Vec<f64>, Vec<f64>) = (x.iter().rev().copied().collect(), icstar.iter().rev().copied().collect());
+            let (again, _, ikf_again) = nkf_by_max_correlation(&xr, &ir, NKF_LO, NKF_HI).unwrap();
+            assert!((again - found).abs() < 1e-7 && close(ikf_again, ikf_found, 1e-6), "{found} {again} {ikf_found:e} {ikf_again:e}");
+        }
+    }
+
+    #[test]
+    fn nkf_just_past_the_search_range_is_err_just_inside_is_found() {
+        for (nkf, inside) in [(0.24, false), (0.26, true), (0.98, true), (1.02, false)] {
+            let (x, icstar) = exact_points(1e-4, nkf);
+            let got = nkf_by_max_correlation(&x, &icstar, NKF_LO, NKF_HI);
+            match (inside, got) {
+                (true, Ok((found, _, _))) => assert!((found - nkf).abs() < 1e-6, "{nkf}: {found}"),
+                (false, Err(why)) => assert!(why.contains("on a bound"), "{nkf}: {why}"),
+                (_, other) => panic!("NKF {nkf}: {other:?}"),
+            }
+        }
+    }
+
+    #[test]
+    fn nkf_by_max_correlation_garbled_or_short_input_fails() {
+        let (x, icstar) = exact_points(1e-4, 0.5);
+        let fails = |x: &[f64], i: &[f64]| nkf_by_max_correlation(x, i, NKF_LO, NKF_HI).is_err();
+        assert!(fails(&[], &[]), "empty");
+        assert!(fails(&x, &icstar[1..]), "unequal lengths");
+        let mut nan = x.clone();
+        nan[7] = f64::NAN;
+        assert!(fails(&nan, &icstar), "NaN x");
+        let mut negative = icstar.clone();
+        negative[3] = -negative[3];
+        assert!(fails(&x, &negative), "negative IC*");
+        assert!(nkf_by_max_correlation(&x, &icstar, 1.0, 0.25).is_err(), "range reversed");
+
+        // five points decide, four do not
+        let five: Vec<usize> = vec![10, 20, 30, 40, 50];
+        let pick = |v: &[f64], k: &[usize]| k.iter().map(|&i| v[i]).collect::<Vec<f64>>();
+        assert!(nkf_by_max_correlation(&pick(&x, &five), &pick(&icstar, &five), NKF_LO, NKF_HI).is_ok());
+        let why = nkf_by_max_correlation(&pick(&x, &five[1..]), &pick(&icstar, &five[1..]), NKF_LO, NKF_HI).unwrap_err();
+        assert!(why.contains("4 points"), "{why}");
+
+        // 2x - 1 at 0 and just above it
+        let mut half = x.clone();
+        half[0] = 0.5;
+        assert!(nkf_by_max_correlation(&half, &icstar, NKF_LO, NKF_HI).unwrap_err().contains("not positive"));
+        half[0] = 0.5 + 1e-9;
+        let r = nkf_by_max_correlation(&half, &icstar, NKF_LO, NKF_HI);
+        assert!(r.as_ref().map_or_else(|e| !e.contains("2 BF/beta* - 1"), |_| true), "{r:?}");
+
+        // falling line: beta* rising with IC
+        let falling: Vec<f64> = x.iter().rev().copied().collect();
+        assert!(fails(&falling, &icstar), "falling");
+    }
+
+    #[test]
+    fn direct_is_exact_without_recombination() {
+        // With ISE = 0 the VEB taken from IB is the card's own, so the direct values are exact.
+        for (held, ikf, nkf) in [(LARGE, 4e-4, 0.426), (SMALL, 1e-4, 0.5), (LARGE, 2e-3, 0.7)] {
+            let held = without_recombination(&held);
+            let s = step6(&knee_curve(&held, ikf, nkf), &held).unwrap();
+            assert!(close(s.direct_ikf, ikf, 1e-6) && close(s.direct_nkf, nkf, 1e-6), "{s:?}");
+            assert!(close(s.ikf, ikf, 1e-3) && close(s.nkf, nkf, 1e-3), "{s:?}");
+            assert!(s.worst_beta_err_pct < 0.05, "{s:?}");
+        }
+    }
+
+    #[test]
+    fn step6_recovers_cards_with_recombination() {
+        let s = large();
+        assert!(close(s.direct_ikf, 4e-4, 5e-3) && close(s.direct_nkf, 0.426, 5e-3), "{s:?}");
+        assert!(close(s.ikf, 4e-4, 1e-3) && close(s.nkf, 0.426, 1e-3), "{s:?}");
+        assert!(s.worst_beta_err_pct < 0.05 && s.r > 0.99999, "{s:?}");
+
+        // region from the first point past the beta peak to the top of the sweep
+        assert_eq!((s.v_hi, s.points), (1.2, 48), "{s:?}");
+        assert!((s.v_lo - 0.73).abs() < 1e-9, "{s:?}");
+    }
+
+    #[test]
+    fn points_below_the_beta_peak_are_not_read() {
+        // Below 0.65 V IB is raised by e^((0.65 - VEB)/0.05), a fall-off of beta toward low current
+        // that no IKF or NKF makes, so the peak moves to 0.65 V and only the points above it are read.
+        let held = without_recombination(&LARGE);
+        let clean = knee_curve(&held, 4e-4, 0.426);
+        let mut falling = clean.clone();
+        for i in 0..falling.veb.len() {
+            if falling.veb[i] < 0.65 - 1e-9 {
+                falling.ib[i] *= ((0.65 - falling.veb[i]) / 0.05).exp();
+                falling.ie[i] = falling.ic[i] + falling.ib[i];
+            }
+        }
+        let (a, b) = (step6(&clean, &held).unwrap(), step6(&falling, &held).unwrap());
+        assert!(a.v_lo < 0.5 && (b.v_lo - 0.66).abs() < 1e-9, "{a:?}\n{b:?}");
+        for s in [&a, &b] {
+            assert!(close(s.direct_ikf, 4e-4, 1e-6) && close(s.direct_nkf, 0.426, 1e-6), "{s:?}");
+            assert!(close(s.ikf, 4e-4, 1e-3) && close(s.nkf, 0.426, 1e-3), "{s:?}");
+        }
+
+        // Read over every point above the IC floor, the fall-off would put the true card 45 times
+        // off in beta at 0.46 V, so the refinement would chase it.
+        let vt = vt(25.0);
+        let all: Vec<usize> = (0..falling.veb.len()).filter(|&i| falling.ic[i] >= bench::IC_FLOOR).collect();
+        let ic: Vec<f64> = all.iter().map(|&i| falling.ic[i]).collect();
+        let beta: Vec<f64> = all.iter().map(|&i| falling.ic[i] / falling.ib[i]).collect();
+        assert!(worst_beta_error(&held, 4e-4, 0.426, vt, &ic, &beta) > 10.0);
+        assert!(b.worst_beta_err_pct < 0.05, "{b:?}");
+    }
+
+    #[test]
+    fn the_same_curve_in_reverse_order_gives_the_same_card() {
+        let mut c = knee_curve(&LARGE, 4e-4, 0.426);
+        for v in [&mut c.veb, &mut c.ie, &mut c.ib, &mut c.ic] {
+            v.reverse();
+        }
+        let (s, want) = (step6(&c, &LARGE).unwrap(), large());
+        assert_eq!((s.points, s.v_lo, s.v_hi, s.ic_lo, s.ic_hi), (want.points, want.v_lo, want.v_hi, want.ic_lo, want.ic_hi));
+        // The direct NKF settles within about 1e-8 either way (see the correlation test), and the
+        // refinement's grids move with the direct IKF.
+        for (got, want) in [(s.ikf, want.ikf), (s.nkf, want.nkf), (s.direct_ikf, want.direct_ikf), (s.direct_nkf, want.direct_nkf)] {
+            assert!(close(got, want, 1e-6), "{s:?}\n{want:?}");
+        }
+    }
+
+    #[test]
+    fn ic_floor_and_point_count_just_inside_and_just_past() {
+        // ISE = 0, so beta falls from the lowest point, whose IB is set to make it the peak
+        let held = without_recombination(&LARGE);
+        let full = knee_curve(&held, 4e-4, 0.426);
+        let mut c = full.select(&[0.60, 0.90, 0.95, 1.00, 1.05, 1.10]);
+        c.ic[0] = bench::IC_FLOOR;
+        c.ib[0] = bench::IC_FLOOR / 100.0;
+        let s = step6(&c, &held).unwrap();
+        assert_eq!((s.points, s.v_lo), (5, 0.90), "{s:?}");
+
+        // just below the floor the 0.60 V point is no peak, and 4 points lie above 0.90 V
+        c.ic[0] = bench::IC_FLOOR * (1.0 - 1e-9);
+        let u = step6(&c, &held).unwrap_err();
+        assert!(u.param == "IKF" && u.why.contains("4 points above the beta peak at VEB = 0.900 V"), "{u:?}");
+    }
+
+    #[test]
+    fn refinement_box_edges_are_undecided() {
+        // The outer box spans IKF / 4 to IKF * 4 about the start, so a start 3.5 times off still
+        // brackets the true IKF and one 4.5 times off does not.
+        let vt = vt(25.0);
+        let c = knee_curve(&LARGE, 4e-4, 0.426);
+        let top: Vec<usize> = (0..c.veb.len()).filter(|&i| c.veb[i] > 0.725).collect();
+        let ic: Vec<f64> = top.iter().map(|&i| c.ic[i]).collect();
+        let beta: Vec<f64> = top.iter().map(|&i| c.ic[i] / c.ib[i]).collect();
+        let r = refine(&LARGE, vt, &ic, &beta, 4e-4 * 3.5).map_err(|f| f.why).unwrap();
+        assert!(close(r.ikf, 4e-4, 1e-3) && close(r.nkf, 0.426, 1e-3), "{r:?}");
+        let f = refine(&LARGE, vt, &ic, &beta, 4e-4 * 4.5).unwrap_err();
+        assert!(f.param == "IKF" && close(f.value, 4e-4 * 4.5 / 4.0, 1e-9), "{} {} {}", f.param, f.value, f.why);
+        let f = refine(&LARGE, vt, &ic, &beta, 4e-4 / 4.5).unwrap_err();
+        assert!(f.param == "IKF" && close(f.value, 4e-4 / 4.5 * 4.0, 1e-9), "{} {} {}", f.param, f.value, f.why);
+
+        // NKF = 0.24 lies below the box
+        let c = knee_curve(&LARGE, 4e-4, 0.24);
+        let ic: Vec<f64> = top.iter().map(|&i| c.ic[i]).collect();
+        let beta: Vec<f64> = top.iter().map(|&i| c.ic[i] / c.ib[i]).collect();
+        let f = refine(&LARGE, vt, &ic, &beta, 4e-4).unwrap_err();
+        assert!(f.param == "NKF" && f.value == NKF_LO, "{} {} {}", f.param, f.value, f.why);
+    }
+
+    #[test]
+    fn held_bf_too_low_leaves_no_nkf() {
+        // Held BF at 0.4 of the card's puts BF/beta* near 0.4 at the peak, below 1/2.
+        let c = knee_curve(&LARGE, 4e-4, 0.426);
+        let u = step6(&c, &Held { bf: 0.4 * LARGE.bf, ..LARGE }).unwrap_err();
+        assert!(u.param == "NKF" && u.why.contains("2 BF/beta* - 1 is not positive"), "{u:?}");
+    }
+
+    #[test]
+    fn garbled_or_wrong_curves_fail() {
+        let good = knee_curve(&LARGE, 4e-4, 0.426);
+        let with = |f: &dyn Fn(&mut GummelCurve)| {
+            let mut c = good.clone();
+            f(&mut c);
+            c
+        };
+        let bad = [
+            ("empty", with(&|c| { c.veb.clear(); c.ie.clear(); c.ib.clear(); c.ic.clear(); })),
+            ("unequal lengths", with(&|c| { c.ib.pop(); })),
+            ("NaN IC in the region", with(&|c| c.ic[80] = f64::NAN)),
+            ("NaN IB below the region", with(&|c| c.ib[0] = f64::NAN)),
+            ("negative IB above the floor", with(&|c| c.ib[90] = -c.ib[90])),
+            ("zero IB above the floor", with(&|c| c.ib[60] = 0.0)),
+            ("saturation curve", with(&|c| c.vcb = 0.5)),
+            ("temperature not a number", with(&|c| c.temp = f64::NAN)),
+            ("IC below the floor everywhere", with(&|c| c.ic.iter_mut().for_each(|x| *x = 1e-12))),
+            ("beta peak at the top", with(&|c| { let n = c.ib.len(); c.ib[n - 1] = c.ic[n - 1] / 1e3; })),
+        ];
+        for (what, c) in &bad {
+            let u = step6(c, &LARGE).unwrap_err();
+            assert!(u.value.is_nan(), "{what}: {u:?}");
+        }
+
+        // held values
+        for held in [Held { is: 0.0, ..LARGE }, Held { var: -3.8, ..LARGE }, Held { bf: f64::NAN, ..LARGE }, Held { ise: -1e-16, ..LARGE }, Held { ne: 0.0, ..LARGE }] {
+            let u = step6(&good, &held).unwrap_err();
+            assert!(u.value.is_nan() && u.why.contains("held"), "{held:?}: {u:?}");
+        }
+    }
+
+    #[test]
+    fn params_names_units_and_provenance() {
+        let s = large();
+        let p = params(s, "forward Gummel (VCB = 0), 25 C");
+        let got: Vec<(&str, &str, f64)> = p.iter().map(|p| (p.name, p.unit, p.value)).collect();
+        assert_eq!(got, [("IKF", "A", s.ikf), ("NKF", "", s.nkf)]);
+        for q in &p {
+            assert_eq!((q.prov.step, q.prov.step_name, q.prov.curve.as_str(), q.prov.points), (6, STEP_NAME, "forward Gummel (VCB = 0), 25 C", 48));
+            assert_eq!(q.prov.range, format!("VEB 0.730..1.200 V, IC {:.3e}..{:.3e} A (above the beta peak)", s.ic_lo, s.ic_hi));
+            assert!(q.prov.figure.starts_with(&format!("direct IKF {:.4e} A, NKF {:.4} at r = ", s.direct_ikf, s.direct_nkf)), "{}", q.prov.figure);
+            assert!(q.prov.figure.contains("refined by least worst beta(IC) error over IKF and NKF, earlier parameters held"), "{}", q.prov.figure);
+        }
+
+        // card.rs writes no range for IKF or NKF yet, so both are listed as misses there
+        let misses = card::range_misses("d", "tt", &p);
+        assert_eq!(misses.iter().map(|m| m.figure.as_str()).collect::<Vec<_>>(), ["IKF", "NKF"]);
+    }
+}
