@@ -1,0 +1,138 @@
+// =============================================================================
+// knee_ngspice.rs    Flow step 6 on ngspice Gummel of known cards
+// =============================================================================
+
+use gauge_sgp::bench::{self, GummelCurve};
+use gauge_sgp::flow::s03_collector_current::step3;
+use gauge_sgp::flow::s04_base_current::step4;
+use gauge_sgp::flow::s06_knee::{card_beta_at_ic, step6, Held};
+use gauge_sgp::flow::vt;
+use gauge_sgp::kit::{self, Kit};
+use gauge_sgp::ngspice::Runner;
+use std::path::PathBuf;
+use std::sync::Mutex;
+
+// -----------------------------------------------------------------------------
+// Helpers
+// -----------------------------------------------------------------------------
+
+struct Known {
+    file: &'static str,
+    subckt: &'static str,
+    held: Held,
+    ikf: f64,
+    nkf: f64,
+}
+
+const CARDS: [Known; 2] = [
+    Known { file: "known_nkf0p426.spice", subckt: "known_nkf0p426", held: Held { is: 3.0e-18, var: 3.8,  bf: 19.0, ise: 5.0e-16, ne: 1.64 }, ikf: 4.0e-4, nkf: 0.426 },
+    Known { file: "known_nkf0p5.spice",   subckt: "known_nkf0p5",   held: Held { is: 5.0e-19, var: 1.35, bf: 32.0, ise: 2.5e-17, ne: 1.5 },  ikf: 1.0e-4, nkf: 0.5 },
+];
+
+fn case(name: &str) -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases/knee").join(name)
+}
+
+fn runner(tag: &str) -> Runner {
+    let dir = std::env::temp_dir().join(format!("gauge-sgp-test-{tag}-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&dir);
+    Runner::new(None, &dir).expect("ngspice must be on PATH for this test")
+}
+
+// The tests of this file run in parallel, so they take turns at ngspice to keep to one run at a
+// time.
+static NGSPICE: Mutex<()> = Mutex::new(());
+
+/// the forward curve at 25 C on the fit grid, as run.rs's kit_gummel reads the kit
+fn forward(r: &Runner, models: &str, subckt: &str) -> GummelCurve {
+    let ve = bench::gummel_all_grid();
+    let session = bench::gummel_session(models, subckt, &ve, &bench::GUMMEL_TEMPS, &bench::GUMMEL_VB, format!("test {subckt}")).unwrap();
+    let plots = {
+        let _one = NGSPICE.lock().unwrap_or_else(|e| e.into_inner());
+        r.run(&session).unwrap()
+    };
+    let gummel = bench::gummel_read(&plots, &ve, &bench::GUMMEL_TEMPS, &bench::GUMMEL_VB).unwrap();
+    gummel.forward(25.0).unwrap().select(&bench::gummel_fit_grid())
+}
+
+fn card_models(k: &Known) -> String {
+    format!(".include \"{}\"", case(k.file).display())
+}
+
+fn within(name: &str, got: f64, want: f64, tol: f64) {
+    assert!(((got - want) / want).abs() < tol, "{name}: {got:e} against {want:e}");
+}
+
+/// Held values from steps 3 and 4 on the same curve
+fn held_from_steps(c: &GummelCurve) -> Result<Held, String> {
+    let s3 = step3(c).map_err(|u| format!("step 3: {u:?}"))?;
+    let s4 = step4(c, s3.is).map_err(|u| format!("step 4: {u:?}"))?;
+    Ok(Held { is: s3.is, var: s3.var, bf: s4.bf, ise: s4.ise, ne: s4.ne })
+}
+
+// -----------------------------------------------------------------------------
+// Tests
+// -----------------------------------------------------------------------------
+
+#[test]
+fn step_6_recovers_known_cards_from_their_ngspice_gummel() {
+    let r = runner("knee-known");
+    for k in &CARDS {
+        let c = forward(&r, &card_models(k), k.subckt);
+
+        // the card's own IS to NE held
+        let s = step6(&c, &k.held).unwrap();
+        eprintln!("{}: {s:?}", k.subckt);
+        within("direct IKF", s.direct_ikf, k.ikf, 0.02);
+        within("direct NKF", s.direct_nkf, k.nkf, 0.02);
+        within("IKF", s.ikf, k.ikf, 0.02);
+        within("NKF", s.nkf, k.nkf, 0.02);
+
+        // steps 3 and 4 held, reported only
+        match held_from_steps(&c).and_then(|h| step6(&c, &h).map(|s| (h, s)).map_err(|u| format!("step 6: {u:?}"))) {
+            Ok((h, s)) => eprintln!("{}: held from steps 3 and 4 {h:?}\n  {s:?}", k.subckt),
+            Err(e) => eprintln!("{}: held from steps 3 and 4: {e}", k.subckt),
+        }
+    }
+}
+
+#[test]
+fn card_beta_matches_ngspice_at_one_point() {
+    // At VEB = 0.900 V the known cards run at q2 = 12 (NKF 0.426) and 8 (NKF 0.5), so IKF and
+    // NKF both move beta there. gmin (1e-18 S) adds 9e-19 A to IB, far below 1e-4 of it.
+    let r = runner("knee-beta");
+    let vt = vt(25.0);
+    for k in &CARDS {
+        let c = forward(&r, &card_models(k), k.subckt);
+        let i = c.veb.iter().position(|&v| v == 0.9).unwrap();
+        let beta = c.ic[i] / c.ib[i];
+        let card = card_beta_at_ic(&k.held, k.ikf, k.nkf, vt, c.ic[i]).unwrap();
+        eprintln!("{}: beta at 0.9 V, card {card} against ngspice {beta}", k.subckt);
+        within("beta at 0.9 V", card, beta, 1e-4);
+
+        // A factor of 2 in IKF or NKF. At NKF = 1 the card's IC has no rising branch to bracket, so
+        // an error is the figure there.
+        for (ikf, nkf) in [(2.0 * k.ikf, k.nkf), (0.5 * k.ikf, k.nkf), (k.ikf, 2.0 * k.nkf), (k.ikf, 0.5 * k.nkf)] {
+            match card_beta_at_ic(&k.held, ikf, nkf, vt, c.ic[i]) {
+                Ok(off) => assert!(((off - beta) / beta).abs() > 0.05, "{} IKF {ikf:e} NKF {nkf}: {off} against {beta}", k.subckt),
+                Err(e) => assert!(nkf >= 1.0, "{} IKF {ikf:e} NKF {nkf}: {e}", k.subckt),
+            }
+        }
+    }
+}
+
+#[test]
+fn step_6_on_the_kit_at_tt() {
+    // Steps 3 and 4 give the held values, as fit_one runs them. The figures are printed for the
+    // report, and a step that can't decide fails the test.
+    let r = runner("knee-kit");
+    let k = Kit::load(&kit::default_kit_path().unwrap()).unwrap();
+    let models = k.section("tt").unwrap().lines.join("\n");
+    for device in kit::DEVICES {
+        let c = forward(&r, &models, device);
+        let held = held_from_steps(&c).unwrap();
+        let s = step6(&c, &held).unwrap_or_else(|u| panic!("{device}: {u:?}"));
+        eprintln!("{device} tt: held {held:?}\n  {s:?}");
+        assert!(s.worst_beta_err_pct.is_finite(), "{s:?}");
+    }
+}
