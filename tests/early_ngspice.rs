@@ -71,8 +71,9 @@ fn output(r: &Runner, models: &str, subckt: &str, ibs: &[f64]) -> Output {
 /// step 3's VAR from the forward Gummel curve at 25 C on the fit grid
 fn var_of(r: &Runner, models: &str, subckt: &str) -> f64 {
     let ve = bench::gummel_all_grid();
-    let session = bench::gummel_session(models, subckt, &ve, &bench::GUMMEL_TEMPS, &bench::FORWARD_VB, format!("test gummel {subckt}")).unwrap();
-    let gummel = bench::gummel_read(&r.run(&session).unwrap(), &ve, &bench::GUMMEL_TEMPS, &bench::FORWARD_VB).unwrap();
+    let sat = bench::saturation_card_ve();
+    let session = bench::gummel_session(models, subckt, &ve, &sat, &bench::GUMMEL_TEMPS, format!("test gummel {subckt}")).unwrap();
+    let gummel = bench::gummel_read(&r.run(&session).unwrap(), &ve, &sat, &bench::GUMMEL_TEMPS).unwrap();
     step3(&gummel.forward(25.0).unwrap().select(&bench::gummel_fit_grid())).unwrap().var
 }
 
