@@ -8,8 +8,10 @@ gauge-sgp design review
 Each case is a way in which the design, as planned or as built, could write a wrong card, sign one
 off, stop a run or hide a figure. Cases O, L and B come from the review of the architecture before
 the first issue, R from the second review of the plan, C from the review of the changes that
-followed it, F from the review of the first slice as it landed, and G from the Gummel slice (flow
-steps 3 and 4).
+followed it, F from the review of the first slice as it landed, G from the Gummel slice (flow
+steps 3 and 4), and H from the review of the plan change for the Early and output slice (flow steps
+5 to 7), made by one reviewer who read the plan and the change only and ran ngspice on the kit in
+all nine sections at 25 C with a card of its own.
 
 The severity of a case is graded as follows.
 
@@ -48,25 +50,30 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
        meaningless VAF.
      - high
      - Every bench voltage is a terminal difference with PNP signs. Early bench with VB 0..+4 V
-       (VCB 0..-4 V, reverse), VE = VB + VEB and VC = 0. Not built yet.
-     - Issue 4 (``gauge-sgp:todo:step/5``): a test that the Early deck's IC is positive and rises
-       with reverse VCB at every VEB.
+       (VCB 0..-4 V, reverse), VE = VB + VEB (the emitter source stacked on the base source) and
+       VC = 0.
+     - ``tests/early_ngspice.rs``
+       ``the_kits_ic_is_positive_and_rises_with_reverse_vcb_at_every_veb`` (kit tt, both devices,
+       all seven VEB).
    * - O2
      - Step 5 read as "the slope gives VAF". The Gummel-Poon slope of IC/IC0 is
        -1/(VAF (1 - VEB/VAR)), so with the small device's VAR near 1.35 V the card's Early slope
        is 1.8 to 2.5 times the kit's (4.5 to 5.2% IC error at IB = 3 uA, VEC = 5 V).
      - high
-     - VAF = -1/(slope (1 - VEB/VAR)) with step 3's VAR. Not built yet.
-     - Issue 4 (``gauge-sgp:todo:step/5``): step 5 recovers VAF within 1% from ngspice curves of
-       known plain cards with VAR = 4.3 V and 1.35 V.
+     - VAF = -1/(slope (1 - VEB/VAR)) with step 3's VAR, on the Early curve at VEB = 0.60 V.
+     - ``tests/early_ngspice.rs`` ``step5_recovers_vaf_of_known_cards_from_their_ngspice_early``
+       (VAF 110 V with VAR 4.3 V and 240 V with VAR 1.35 V, within 1e-7), and
+       ``s05_early::tests::vaf_takes_the_early_factor_of_var`` (the bare slope is far off).
    * - O3
      - The large device's model has NKF = 0.426. A card with the default 0.5 misses beta(IC) by 4
        to 19% over the Gummel window, and no resistance can help.
      - medium
-     - Step 6 extracts IKF and NKF (NKF by maximum correlation) before any resistance, and the card
-       writes NKF with its provenance. Not built yet.
-     - Issue 4 (``gauge-sgp:todo:step/6``): step 6 recovers NKF 0.426 and IKF from a known plain
-       card, the NKF search on unequal inputs in both orders, ``beta_err`` over the whole window.
+     - Step 6 extracts IKF and NKF (NKF by maximum correlation) before any resistance, then
+       finalizes both on beta(IC), and the card writes them with their provenance.
+     - ``tests/knee_ngspice.rs`` ``step_6_recovers_known_cards_from_their_ngspice_gummel`` (NKF
+       0.426 and IKF 4e-4 A within 0.05%), ``s06_knee::tests::nkf_by_max_correlation_on_exact_points``
+       (both orders). Run b0697449: ``beta_err_pct`` over the whole sweep 4.63% (small) and 0.37%
+       (large).
    * - O4
      - The small device's NF(T) can't be carried by NF = 1, TLEV = 0. As first planned the small
        card would be withheld everywhere, its configuration would have no corner, and every fault
@@ -84,10 +91,11 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
      - On the saturation Gummel IC = IE - IB is a small difference of large currents, so a 1.3%
        transport error shows as a 5 to 8% IC error and withholds a good card.
      - medium
-     - On the saturation curve IB and IE are judged at every point, IC only where
-       abs(IC) >= abs(IB), and the report states the definition. Not built yet.
-     - Issue 4 (``gauge-sgp:todo:step/7``): a playback test on a saturation curve with a point on
-       each side of abs(IC) = abs(IB).
+     - On the saturation curve IB is judged at every point, IC only where abs(IC) >= abs(IB), and
+       IE only where abs(IE) >= abs(IB) (H7). The kit's currents decide, and the report and the
+       card's header state the definition.
+     - ``playback::tests::o5_ic_counts_only_where_it_is_at_least_ib_on_either_side`` and
+       ``ie_counts_only_where_it_is_at_least_ib_and_ib_everywhere``.
    * - L1
      - A pending row ``DEVICE:cards:...`` stands under a configuration's name, and signoff requires
        such a row to name one of its checks, so one listed miss ends the run in SIGNOFF ERROR.
@@ -103,11 +111,10 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
      - ``build = "cargo build --release --locked"`` and ``command = "tests/faults/caught.sh DEVICE
        FIGURE"``, which exits 1 with the MISS line only when that figure missed by value and 2,
        with no MISS line, when the fit could not run. ``says`` is ``MISS DEVICE``. Built with the
-       faults ``is_off_by_1000`` and ``small_from_large``.
+       faults ``is_off_by_1000``, ``small_from_large`` and ``vaf_var_exchanged``.
      - ``tests/caught.rs`` (a stub fit: exit 0 clean, 1 with the MISS line, 2 with none when the
-       fit can't run). CI run: signoff's faults check, 3 of 3 on
-       ``signoff/pnp_05v5_W3p40L3p40.toml``. ``gauge-sgp:todo:fault/vaf_var_exchanged`` and
-       ``fault/xti_sign`` for the other two.
+       fit can't run). CI run: signoff's faults check, 5 of 5 on
+       ``signoff/pnp_05v5_W3p40L3p40.toml``. ``gauge-sgp:todo:fault/xti_sign`` for the last one.
    * - L5
      - ``tt_mm`` and ``mc`` include tt's parameter files, so a corners file would map them to
        (tt, typ, typ) and judge mismatch and Monte Carlo cards against the deterministic kit.
@@ -298,8 +305,9 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
        curve, which has no series resistance, ran away at VEB = 1.7 V, and it could have stopped
        a fit on a curve that no figure judges.
      - medium
-     - VEB is VE - VB on every curve. The card runs the forward curve alone until the saturation
-       curve is played back. The VE range that step 7's leakage region needs is open.
+     - VEB is VE - VB on every curve. The saturation curve is swept from VE = -0.8 V, as the
+       reference flow sweeps it, so step 7 reads its leakage region (VEB -0.30..0.64 V). The card
+       runs it up to VEB = 0.695 V until steps 8 to 10 are built.
      - ``bench::read_tests::gummel_currents_are_read_with_their_signs``.
        ``gauge-sgp:todo:replay/saturation``.
    * - G9
@@ -330,3 +338,94 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
      - None yet, because the deck runs 25 C only. The options must be set for the coldest
        temperature, or the points below the IC floor left out of every table, before use case 2.
      - ``gauge-sgp:todo:usecase/2``.
+   * - H1
+     - The replay windows of this slice were narrowed with no pending row, and an output curve
+       with no point in its window could have printed nothing, or a zero.
+     - medium
+     - Each narrowed window stands as a ``gauge-sgp:todo:replay/`` row (forward IC and IB,
+       saturation, Early, output), and the card's header names every window. An output curve
+       with no point in its window is an error, never a zero or a pass.
+     - ``playback::tests::a_wrong_or_garbled_output_curve_fails``. CI run: ``gauge-sgp
+       check-pending``.
+   * - H2
+     - The output replay held to the kit's VEB <= 0.70 V kept 1 point of 291 on the small device,
+       although with IB forced the active region does not depend on RE or RB.
+     - high
+     - All three unseen IB are judged at VEC >= 0.5 V now (91 points a curve). VEC 0.20..0.45 V,
+       where the kit's collector resistance brings quasi-saturation, waits for steps 8 to 10.
+     - ``playback::tests::output_points_just_below_the_lowest_vec_do_not_count``. Run b0697449:
+       output ``ic_err_pct`` 2.62, 4.02 and 2.06% (small), 0.15, 0.30 and 0.21% (large).
+   * - H3
+     - The rule abs(IC) >= abs(IB) on the output curves, as first planned, dropped the point that
+       fails: the small device at 30 nA and VEC = 0.20 V (5.3% at tt, 21% in hh and hl by the
+       reviewer's card), while IE there is 0.5% off.
+     - medium
+     - IE is judged wherever abs(IC) < abs(IB), so every point of the output window is judged
+       once.
+     - ``playback::tests::output_ic_counts_where_it_is_at_least_ib_and_ie_stands_in_below``.
+   * - H4
+     - The kit's collector resistance forward-biases the large device's internal collector
+       junction at the top of the forward Gummel (+0.56 V at tt, +0.70 V at fs at VEB = 1.2 V), so
+       beta(IC) at VCB = 0 depends on it, and step 6 fitted without resistances takes it into IKF
+       and NKF. The reviewer's best fit at fs was 10.9%, against 0.28% on a Gummel at VCB = -2 V.
+       In one run outside the product the kit's beta at VCB = 0 fell 2.4% (large) and 1.9% (small)
+       below the VCB = -2 V curve's at the top of the sweep at tt, beyond the Early shift.
+     - high
+     - None yet. A VCB = -2 V curve brings its own low-current terms (the collector junction's
+       reverse current in fs), so the fix goes with steps 8 to 10, which give RC. At tt both cards
+       hold ``beta_err`` (4.63% and 0.37%).
+     - ``gauge-sgp:todo:method/knee_quasi_saturation``.
+   * - H5
+     - A mask taken from the card's curve would let a bad card drop its own points (with IS / 1000
+       the card-side masks emptied two output curves).
+     - medium
+     - Every mask is taken from the kit's curve.
+     - ``playback::tests::o5_ic_counts_only_where_it_is_at_least_ib_on_either_side`` (a card IC
+       1.5 times off at a point the kit's mask leaves out does not count).
+   * - H6
+     - VAF is fitted at VEB = 0.60 V and only 0.65 V was replayed, while the card's Early voltage
+       falls 1.7 times from 0.60 to 0.90 V on the small device and the kit's stays flat (the
+       slope error alone is 1.7% at tt and 3.2% at fs at 0.85 V, by the reviewer's card).
+     - medium
+     - 0.75 V is replayed now. 0.85 V is judged whole (its absolute IC, which holds the slope)
+       once the resistances land. VAF stays at the flow's low VEB; a minimax over the fit VEB is
+       not taken up.
+     - Run b0697449: Early ``ic_err_pct`` 0.12 and 1.00% (small), 0.14 and 0.36% (large).
+       ``gauge-sgp:todo:replay/early``.
+   * - H7
+     - The change gave the reverse IE misses as 228% and 25%, which are relative errors where IE
+       changes sign, said that no point had abs(IE) >= abs(IB) on either device, and put the large
+       device's reverse IE at 1.7e-10 A (it is 0.7 to 1.1e-9 A).
+     - low
+     - ``doc/method.md`` section 9 gives the measured counts: the large device's saturation IE is
+       judged on 5 points at tt, the small device's on none.
+     - Run b0697449: the reports' playback tables.
+   * - H8
+     - On the architecture's saturation window the rule keeps IE at every point only while the
+       kit's IC > 0 from VEB = 0.705 V on, which holds by less than 5 mV in hh and hl on the small
+       device.
+     - low
+     - None yet, because the window is not played back whole. The check on the kit's curve goes
+       with it.
+     - ``gauge-sgp:todo:replay/saturation``.
+   * - H9
+     - The bench printed the worst value a name, which lost the curve of the worst point and hid
+       IE under ``ic_err_pct``.
+     - low
+     - The bench prints one value a curve, and signoff judges every value printed under a name. The
+       report and the MISS line name the curve, the bias and whether IC or IE was judged.
+     - Run of ``gauge-sgp playback``: 12 lines for the small device, 13 for the large.
+   * - H10
+     - The small device's beta(IC) over the whole sweep is 4.63% at tt, and the reviewer's card
+       was highest in hh and hl.
+     - low
+     - None needed at tt. The nine sections are run with issue 6, and a card over 5% is listed
+       with its error.
+     - Run b0697449. ``gauge-sgp:todo:section/hh``, ``section/hl``.
+   * - H11
+     - Step 6's direct values gave the small device a beta(IC) error of 7.1% over the whole sweep,
+       because VAR = 1.344 V drives q1 towards 3.5 at the top.
+     - high
+     - The flow's item 6: IKF and NKF finalized by the least worst beta error on the fit points
+       above the beta peak, every earlier parameter held.
+     - ``s06_knee::tests::refinement_box_edges_are_undecided``. Run b0697449: 4.63%.

@@ -197,9 +197,9 @@ fn main() -> ExitCode {
     }
 }
 
-/// one line a figure name, the worst of its curves
+/// one line a curve; signoff judges every value printed under a name
 fn print_figures(figures: &[playback::Figure]) {
-    for f in playback::worst_by_name(figures) {
+    for f in figures {
         println!("{} = {:.6}", f.name, f.value);
     }
 }

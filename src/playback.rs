@@ -269,10 +269,14 @@ pub fn early_figures(kit: &Early, card: &Early) -> Result<Vec<Figure>, CantRun> 
 /// Lowest VEC of the output window.
 pub const OUTPUT_VEC_MIN: f64 = 0.2;
 
-/// ic_err_pct of each output curve that the card ran (IB forced), at VEC >= 0.2 V where the kit's
-/// VEB <= `veb_max` and abs(IC) >= abs(IB). Near VEC = 0.2 V the collector junction is still
-/// forward biased on the small device and IC = IE - IB is a small difference, as in review O5.
-pub fn output_figures(kit: &Output, card: &Output, veb_max: f64) -> Result<Vec<Figure>, CantRun> {
+/// Lowest VEC judged while the card has no series resistances. Below it the kit's collector
+/// resistance takes the device into quasi-saturation at the higher base currents.
+pub const OUTPUT_VEC_MIN_BEFORE_RESISTANCES: f64 = 0.5;
+
+/// ic_err_pct of each output curve that the card ran (IB forced) at VEC >= `vec_min`: IC where
+/// abs(IC) >= abs(IB), and IE where abs(IC) < abs(IB), because IC = IE - IB is a small difference
+/// there (as review O5 found on the saturation curve). The kit's currents decide.
+pub fn output_figures(kit: &Output, card: &Output, vec_min: f64) -> Result<Vec<Figure>, CantRun> {
     let mut out = Vec::new();
     for c in &card.curves {
         if !bench::OUTPUT_IB_UNSEEN.iter().any(|u| (u / c.ib_forced - 1.0).abs() < 1e-9) {
@@ -282,44 +286,33 @@ pub fn output_figures(kit: &Output, card: &Output, veb_max: f64) -> Result<Vec<F
         if k.vec.len() != c.vec.len() || k.vec.iter().zip(&c.vec).any(|(a, b)| (a - b).abs() >= 1e-6) {
             return crate::cant!("the kit's and the card's output curves at IB = {:e} A have different VEC points", c.ib_forced);
         }
-        if let Some(i) = (0..k.vec.len()).find(|&i| ![k.veb[i], k.ic[i], k.ib[i]].iter().all(|x| x.is_finite())) {
-            return crate::cant!("the kit's output curve at IB = {:e} A: VEB {}, IC {:e} at VEC = {:.3} V", c.ib_forced, k.veb[i], k.ic[i], k.vec[i]);
+        if let Some(i) = (0..k.vec.len()).find(|&i| ![k.ie[i], k.ic[i], k.ib[i], c.ie[i], c.ic[i]].iter().all(|x| x.is_finite())) {
+            return crate::cant!("output curve at IB = {:e} A: a current at VEC = {:.3} V is not a number", c.ib_forced, k.vec[i]);
         }
-        let keep: Vec<usize> = (0..k.vec.len()).filter(|&i| k.vec[i] >= OUTPUT_VEC_MIN - 1e-9 && k.veb[i] <= veb_max + 1e-9 && k.ic[i].abs() >= k.ib[i].abs()).collect();
+
+        // window
+        let keep: Vec<usize> = (0..k.vec.len()).filter(|&i| k.vec[i] >= vec_min - 1e-9).collect();
         if keep.is_empty() {
-            continue;
+            return crate::cant!("the output curve at IB = {:e} A has no point at VEC >= {vec_min} V", c.ib_forced);
         }
-        let pick = |x: &[f64]| keep.iter().map(|&i| x[i]).collect::<Vec<f64>>();
-        let (value, i) = worst_rel_err_pct(&pick(&k.ic), &pick(&c.ic))?;
-        out.push(Figure {
-            name: "ic_err_pct".into(),
-            value,
-            at: format!("output (IB = {:.0} nA) at VEC = {:.3} V, 25 C", c.ib_forced * 1e9, k.vec[keep[i]]),
-            points: keep.len(),
-        });
+        let (ic_points, ie_points): (Vec<usize>, Vec<usize>) = keep.iter().partition(|&&i| k.ic[i].abs() >= k.ib[i].abs());
+
+        // IC, and IE where IC is a small difference
+        for (what, points, kc, cc) in [("IC", &ic_points, &k.ic, &c.ic), ("IE", &ie_points, &k.ie, &c.ie)] {
+            if points.is_empty() {
+                continue;
+            }
+            let pick = |x: &[f64]| points.iter().map(|&i| x[i]).collect::<Vec<f64>>();
+            let (value, i) = worst_rel_err_pct(&pick(kc), &pick(cc))?;
+            out.push(Figure {
+                name: "ic_err_pct".into(),
+                value,
+                at: format!("output (IB = {:.0} nA) {what} at VEC = {:.3} V, 25 C", c.ib_forced * 1e9, k.vec[points[i]]),
+                points: points.len(),
+            });
+        }
     }
     Ok(out)
-}
-
-// -----------------------------------------------------------------------------
-// Worst figure of each name
-// -----------------------------------------------------------------------------
-
-/// One figure a name, in the order the names first appear: the greatest value, and a NaN before
-/// any number, because a figure that can't be read is a miss.
-pub fn worst_by_name(figures: &[Figure]) -> Vec<Figure> {
-    let mut out: Vec<Figure> = Vec::new();
-    for f in figures {
-        match out.iter_mut().find(|o| o.name == f.name) {
-            None => out.push(f.clone()),
-            Some(o) => {
-                if !o.value.is_nan() && (f.value.is_nan() || f.value > o.value) {
-                    *o = f.clone();
-                }
-            }
-        }
-    }
-    out
 }
 
 // -----------------------------------------------------------------------------
@@ -668,31 +661,6 @@ mod tests {
     }
 
     // -------------------------------------------------------------------------
-    // Worst figure of each name
-    // -------------------------------------------------------------------------
-
-    fn named(name: &str, value: f64, at: &str) -> Figure {
-        Figure { name: name.into(), value, at: at.into(), points: 1 }
-    }
-
-    #[test]
-    fn the_worst_of_each_name_is_kept_in_both_orders_and_a_nan_wins() {
-        let a = [named("ic_err_pct", 1.0, "forward"), named("ib_err_pct", 2.0, "forward"), named("ic_err_pct", 3.0, "early")];
-        let w = worst_by_name(&a);
-        assert_eq!(w.iter().map(|f| (f.name.as_str(), f.value)).collect::<Vec<_>>(), [("ic_err_pct", 3.0), ("ib_err_pct", 2.0)]);
-        let mut b = a.clone();
-        b.reverse();
-        let w = worst_by_name(&b);
-        assert!(w.iter().any(|f| f.name == "ic_err_pct" && f.value == 3.0 && f.at == "early"));
-
-        // a figure that can't be read is kept over any number, first or last
-        for order in [[named("x", f64::NAN, "n"), named("x", 9.0, "v")], [named("x", 9.0, "v"), named("x", f64::NAN, "n")]] {
-            let w = worst_by_name(&order);
-            assert!(w.len() == 1 && w[0].value.is_nan(), "{w:?}");
-        }
-    }
-
-    // -------------------------------------------------------------------------
     // Early and output figures
     // -------------------------------------------------------------------------
 
@@ -734,7 +702,6 @@ mod tests {
         assert!(early_figures(&early_kit(), &Early { curves: vec![c] }).is_err());
     }
 
-    /// VEB rises from 0.60 V by 2 mV a step, so it passes 0.70 V after VEC = 2.5 V, and
     /// IC = IB (VEC - 0.21 V) / 0.06 V reaches IB at VEC = 0.27 V
     fn output_curve(ib: f64) -> bench::OutputCurve {
         let vec = bench::output_vec_grid();
@@ -748,40 +715,61 @@ mod tests {
         Output { curves: [10e-9, 30e-9, 100e-9].iter().map(|i| output_curve(*i)).collect() }
     }
 
-    fn scaled(i: usize, by: f64) -> bench::OutputCurve {
+    fn scaled(what: &str, i: usize, by: f64) -> bench::OutputCurve {
         let mut c = output_curve(30e-9);
-        c.ic[i] *= by;
+        match what {
+            "ic" => c.ic[i] *= by,
+            "ie" => c.ie[i] *= by,
+            _ => unreachable!(),
+        }
         c
     }
 
-    #[test]
-    fn output_ic_counts_from_vec_0_2_where_it_is_at_least_ib_and_under_the_veb_top() {
-        // IC at VEC = 0.20 V (index 4) is -0.17 IB and at 0.25 V 0.67 IB, small differences that do
-        // not count, so the first point that counts is VEC = 0.30 V (index 6). VEB <= 0.70 V holds
-        // up to index 50 (VEC = 2.5 V), so 45 points count.
-        let f = output_figures(&output_kit(), &Output { curves: vec![scaled(4, 2.0)] }, 0.70).unwrap();
-        assert!(f[0].value.abs() < 1e-9 && f[0].points == 45, "{f:?}");
-        let f = output_figures(&output_kit(), &Output { curves: vec![scaled(6, 1.03)] }, 0.70).unwrap();
-        assert!((f[0].value - 3.0).abs() < 1e-9 && f[0].at.contains("VEC = 0.300 V") && f[0].at.contains("IB = 30 nA"), "{f:?}");
-
-        // just past the VEB top, and inside it
-        let f = output_figures(&output_kit(), &Output { curves: vec![scaled(51, 1.5)] }, 0.70).unwrap();
-        assert!(f[0].value.abs() < 1e-9);
-        let f = output_figures(&output_kit(), &Output { curves: vec![scaled(50, 1.5)] }, 0.70).unwrap();
-        assert!((f[0].value - 50.0).abs() < 1e-9);
-
-        // the whole curve once the window is whole
-        let f = output_figures(&output_kit(), &Output { curves: vec![scaled(100, 1.05)] }, f64::INFINITY).unwrap();
-        assert!((f[0].value - 5.0).abs() < 1e-9 && f[0].points == 95, "{f:?}");
+    fn output(card: bench::OutputCurve, vec_min: f64) -> Vec<Figure> {
+        output_figures(&output_kit(), &Output { curves: vec![card] }, vec_min).unwrap()
     }
 
     #[test]
-    fn an_output_curve_with_no_point_in_the_window_gives_no_figure_and_a_wrong_one_fails() {
-        assert!(output_figures(&output_kit(), &Output { curves: vec![output_curve(30e-9)] }, 0.55).unwrap().is_empty());
-        assert!(output_figures(&output_kit(), &Output { curves: vec![output_curve(10e-9)] }, 0.70).is_err());
-        assert!(output_figures(&output_kit(), &Output { curves: vec![output_curve(300e-9)] }, 0.70).is_err());
+    fn output_ic_counts_where_it_is_at_least_ib_and_ie_stands_in_below() {
+        // From VEC = 0.2 V: IC at 0.20 V (index 4) is -0.17 IB and at 0.25 V 0.67 IB, small
+        // differences, so IE is judged there; IC from 0.30 V (index 6) on, 95 points.
+        let f = output(scaled("ic", 4, 2.0), OUTPUT_VEC_MIN);
+        assert!(f.len() == 2 && f.iter().all(|f| f.value.abs() < 1e-9), "{f:?}");
+        assert_eq!((f[0].points, f[1].points), (95, 2));
+        let f = output(scaled("ie", 4, 1.06), OUTPUT_VEC_MIN);
+        assert!((f[1].value - 6.0).abs() < 1e-9 && f[1].at.contains("IE at VEC = 0.200 V") && f[1].at.contains("IB = 30 nA"), "{f:?}");
+        let f = output(scaled("ic", 6, 1.03), OUTPUT_VEC_MIN);
+        assert!((f[0].value - 3.0).abs() < 1e-9 && f[0].at.contains("IC at VEC = 0.300 V"), "{f:?}");
+
+        // the worst IC first and last
+        for (worst, other) in [(6, 100), (100, 6)] {
+            let mut c = scaled("ic", worst, 1.04);
+            c.ic[other] *= 1.01;
+            let f = output(c, OUTPUT_VEC_MIN);
+            assert!((f[0].value - 4.0).abs() < 1e-9 && f[0].at.contains(&format!("VEC = {:.3} V", worst as f64 * 0.05)), "{f:?}");
+        }
+    }
+
+    #[test]
+    fn output_points_just_below_the_lowest_vec_do_not_count() {
+        // From VEC = 0.5 V (index 10): 91 points of IC, none of IE
+        let f = output(scaled("ic", 9, 1.5), OUTPUT_VEC_MIN_BEFORE_RESISTANCES);
+        assert!(f.len() == 1 && f[0].value.abs() < 1e-9 && f[0].points == 91, "{f:?}");
+        let f = output(scaled("ic", 10, 1.5), OUTPUT_VEC_MIN_BEFORE_RESISTANCES);
+        assert!((f[0].value - 50.0).abs() < 1e-9);
+    }
+
+    #[test]
+    fn a_wrong_or_garbled_output_curve_fails() {
+        let kit = output_kit();
+        assert!(output_figures(&kit, &Output { curves: vec![output_curve(10e-9)] }, OUTPUT_VEC_MIN).is_err());
+        assert!(output_figures(&kit, &Output { curves: vec![output_curve(300e-9)] }, OUTPUT_VEC_MIN).is_err());
         let mut c = output_curve(30e-9);
         c.vec.pop();
-        assert!(output_figures(&output_kit(), &Output { curves: vec![c] }, 0.70).is_err());
+        assert!(output_figures(&kit, &Output { curves: vec![c] }, OUTPUT_VEC_MIN).is_err());
+        let mut c = output_curve(30e-9);
+        c.ie[50] = f64::NAN;
+        assert!(output_figures(&kit, &Output { curves: vec![c] }, OUTPUT_VEC_MIN).is_err());
+        assert!(output_figures(&kit, &Output { curves: vec![output_curve(30e-9)] }, 5.1).is_err());
     }
 }

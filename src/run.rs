@@ -122,9 +122,12 @@ pub fn kit_output(runner: &Runner, models: &str, device: &str, section: &str) ->
     bench::output_read(&plots, &ib)
 }
 
-/// Unseen VEB within the low-injection window, until flow steps 8 to 10 are built.
+/// Highest unseen Early VEB while the card has no series resistances: at 0.85 V the kit's forward
+/// IC already depends on them (21% on the small device without them at tt).
+pub const EARLY_VEB_BEFORE_RESISTANCES: f64 = 0.75;
+
 pub fn card_early_veb() -> Vec<f64> {
-    bench::EARLY_VEB_UNSEEN.iter().copied().filter(|v| *v <= bench::LOW_INJECTION_VEB_MAX + 1e-9).collect()
+    bench::EARLY_VEB_UNSEEN.iter().copied().filter(|v| *v <= EARLY_VEB_BEFORE_RESISTANCES + 1e-9).collect()
 }
 
 fn card_models(card_path: &Path) -> Result<String, CantRun> {
@@ -172,7 +175,7 @@ fn card_figures(runner: &Runner, kit: &KitRuns, card_path: &Path, device: &str, 
     figures.extend(playback::gummel_figures(&kit.gummel, &g, t)?);
     figures.extend(playback::saturation_figures(&kit.gummel, &g, t)?);
     figures.extend(playback::early_figures(&kit.early, &card_early(runner, card_path, device, section)?)?);
-    figures.extend(playback::output_figures(&kit.output, &card_output(runner, card_path, device, section)?, bench::LOW_INJECTION_VEB_MAX)?);
+    figures.extend(playback::output_figures(&kit.output, &card_output(runner, card_path, device, section)?, playback::OUTPUT_VEC_MIN_BEFORE_RESISTANCES)?);
     Ok(figures)
 }
 
@@ -200,8 +203,14 @@ fn played_back() -> Vec<String> {
             sat[0] + bench::SATURATION_VCB,
             sat[sat.len() - 1] + bench::SATURATION_VCB
         ),
-        format!("Early IC at VEB = {} V (the unseen VEB up to {top:.2} V), VCB 0..-4 V, 25 C", early.join(", ")),
-        format!("output IC at IB = {} nA, VEC >= {:.1} V where the kit's VEB <= {top:.2} V and abs(IC) >= abs(IB), 25 C", output.join(", "), playback::OUTPUT_VEC_MIN),
+        format!("Early IC at VEB = {} V, VCB 0..-4 V, 25 C (0.85 V waits for flow steps 8 to 10)", early.join(", ")),
+        format!(
+            "output at IB = {} nA, VEC >= {:.1} V: IC where abs(IC) >= abs(IB), IE where abs(IC) < abs(IB), 25 C (VEC {:.1}..{:.2} V waits for flow steps 8 to 10)",
+            output.join(", "),
+            playback::OUTPUT_VEC_MIN_BEFORE_RESISTANCES,
+            playback::OUTPUT_VEC_MIN,
+            playback::OUTPUT_VEC_MIN_BEFORE_RESISTANCES - 0.05
+        ),
     ]
 }
 

@@ -97,9 +97,10 @@ again by `signoff` at its corner headers.
 
 `signoff` is the project's sign-off command. Only **SIGNOFF PASS**, the last line of `signoff run`,
 is signed off. Each device's configuration includes its locked limits file, which holds the C(V)
-rows and their bounds, and the corners file of section 3. The forward Gummel rows (`ic_err`,
-`ib_err`, `beta_err`, 5% each) stand in the configuration itself beside the locked file, and
-gauge-sgp reads every bound from these two files. The bench is `gauge-sgp playback` with
+rows and their bounds, and the corners file of section 3. The current rows (`ic_err`, `ib_err`,
+`beta_err`, 5% each) stand in the configuration itself beside the locked file, and gauge-sgp reads
+every bound from these two files. The bench prints one `name = value` line a curve, and signoff
+judges every value printed under a name. The bench is `gauge-sgp playback` with
 `--header $SIGNOFF_HEADER`, which takes the kit from signoff's corner header instead of the section
 and refuses a header unless it holds a single `.temp` line, at 25 C.
 
@@ -129,8 +130,9 @@ project, runs `cargo build --release --locked`, and then `tests/faults/caught.sh
 That script fits DEVICE at the first section, in the kit's order, whose card the clean run wrote,
 and exits 1 with the fit's MISS line only when FIGURE missed by value. It exits 0 when the figure
 held, and 2, printing no MISS line, when the fit could not run or no card of DEVICE was written.
-The faults built so far are IS x 1000 (caught on the large device by `ic_err_pct`) and the small
-card fitted from the large device's sweeps (caught on the small device by `ic_err_pct`).
+The faults built so far are IS x 1000 and VAF and VAR exchanged (each caught on the large device
+by `ic_err_pct`), and the small card fitted from the large device's sweeps (caught on the small
+device by `ic_err_pct`).
 
 Two bench faults stand in the large device's configuration. In signoff's faults check, the build
 of each damages the written large cards with a `sed` on `build/cards/`. A changed CJE must fail
@@ -142,19 +144,19 @@ playback run the card in the card's arm, and not the kit in both arms.
 The parts of the project that are built, and those that are not yet, are listed in the table below.
 Each part not built is a row of `signoff/pending`.
 
-| Part                  | Built                                                                                                      | Not built yet                                                             |
-|-----------------------|------------------------------------------------------------------------------------------------------------|---------------------------------------------------------------------------|
-| sections              | tt                                                                                                         | sf ff ss fs ll hh hl lh                                                   |
-| flow steps            | 2 (CJE VJE MJE CJC VJC MJC from C(V)), 3 (IS, VAR with NF = 1) and 4 (BF, ISE, NE) from the forward Gummel | 5 to 14                                                                   |
-| playback (use case 1) | C(V) on its unseen points, IC, IB and beta(IC) on the forward Gummel's low-injection window                | the whole Gummel sweep, the saturation curve, the output and Early curves |
-| use cases 2 to 4      |                                                                                                            | temperature, temperature recovery, Delta-VBE                              |
-| faults                | the bench faults on CJE and IS, the code faults IS x 1000 and small-from-large                             | VAF and VAR exchanged, XTI with its sign flipped                          |
-| samples               |                                                                                                            | the committed tt cards and reports (`doc/samples`)                        |
-| release 2             |                                                                                                            | steps 15 to 18, the `_mm` and `mc` sections, npn_05v5                     |
+| Part                  | Built                                                                                                                                                                                              | Not built yet                                                                                                 |
+|-----------------------|----------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|---------------------------------------------------------------------------------------------------------------|
+| sections              | tt                                                                                                                                                                                                 | sf ff ss fs ll hh hl lh                                                                                       |
+| flow steps            | 2 (CJE VJE MJE CJC VJC MJC from C(V)), 3 (IS, VAR with NF = 1), 4 (BF, ISE, NE), 6 (IKF, NKF) from the forward Gummel, 5 (VAF) from the Early curves, 7 (BR) from the saturation Gummel            | 8 to 14                                                                                                       |
+| playback (use case 1) | C(V) on its unseen points; forward Gummel beta(IC) over the whole sweep, IC and IB up to VEB = 0.70 V; saturation Gummel up to VEB = 0.695 V; Early at VEB 0.65 and 0.75 V; output at VEC >= 0.5 V | IC and IB above VEB = 0.70 V, the saturation curve above 0.695 V, Early at 0.85 V, output at VEC 0.20..0.45 V |
+| use cases 2 to 4      |                                                                                                                                                                                                    | temperature, temperature recovery, Delta-VBE                                                                  |
+| faults                | the bench faults on CJE and IS, the code faults IS x 1000, VAF and VAR exchanged, and small-from-large                                                                                             | XTI with its sign flipped                                                                                     |
+| samples               |                                                                                                                                                                                                    | the committed tt cards and reports (`doc/samples`)                                                            |
+| release 2             |                                                                                                                                                                                                    | steps 15 to 18, the `_mm` and `mc` sections, npn_05v5                                                         |
 
-The cards of this release carry the junction capacitances and the low-injection currents. VAF,
-IKF, NKF, BR and the series resistances keep ngspice's defaults, so a card models the currents only
-in the window that it is played back on (VEB <= 0.70 V at 25 C).
+The cards of this release carry every parameter of flow steps 2 to 7. The series resistances keep
+ngspice's zero until steps 8 to 10 are built, so a card models IC and IB against VEB only in the
+windows that it is played back on. beta(IC) does not depend on the resistances.
 
 ## 6. Figures
 

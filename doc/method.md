@@ -20,11 +20,14 @@ VCB > 0 the collector junction.
 
 The benches are listed in the table below.
 
-| Bench                                      | Template          | Built | Fit points                                                                                                   | Unseen points (playback)            |
-|--------------------------------------------|-------------------|-------|--------------------------------------------------------------------------------------------------------------|-------------------------------------|
-| C(V)                                       | `decks/cv.sp`     | yes   | CBE at VEB -1.000..+0.400 V with VCB = 0, CBC at VCB -1.000..+0.400 V with VEB = 0, 50 mV steps, 1 MHz, 25 C | the 25 mV offsets, -0.975..+0.375 V |
-| Gummel                                     | `decks/gummel.sp` | yes   | VE 0.200..1.200 V in 10 mV steps, VB = 0 (VCB = 0) and VB = -0.5 V (VCB = +0.5 V), VC = 0, 25 C              | the 5 mV offsets, 0.205..1.195 V    |
-| output, Early, VBE(T), recovery, Delta-VBE |                   | no    |                                                                                                              |                                     |
+| Bench                       | Template          | Built | Fit points                                                                                                    | Unseen points (playback)                |
+|-----------------------------|-------------------|-------|---------------------------------------------------------------------------------------------------------------|-----------------------------------------|
+| C(V)                        | `decks/cv.sp`     | yes   | CBE at VEB -1.000..+0.400 V with VCB = 0, CBC at VCB -1.000..+0.400 V with VEB = 0, 50 mV steps, 1 MHz, 25 C  | the 25 mV offsets, -0.975..+0.375 V     |
+| Gummel, forward             | `decks/gummel.sp` | yes   | VE 0.200..1.200 V in 10 mV steps, VB = 0 (VCB = 0), VC = 0, 25 C                                              | the 5 mV offsets, 0.205..1.195 V        |
+| Gummel, saturation          | `decks/gummel.sp` | yes   | VE -0.800..1.200 V in 10 mV steps, VB = -0.5 V (VCB = +0.5 V, VEB = VE + 0.5 V), VC = 0, 25 C                 | the 5 mV offsets, VEB -0.295..1.695 V   |
+| Early                       | `decks/early.sp`  | yes   | VEB held at 0.60, 0.70, 0.80 and 0.90 V, VB 0..+4 V in 50 mV steps (VCB 0..-4 V), VE = VB + VEB, VC = 0, 25 C | VEB 0.65, 0.75 and 0.85 V               |
+| output                      | `decks/output.sp` | yes   | IB forced at 10 nA, 100 nA, 1 uA and 10 uA, VEC 0..5 V in 50 mV steps, VC = 0, 25 C                           | IB 30 nA, 300 nA and 3 uA, VEC >= 0.2 V |
+| VBE(T), recovery, Delta-VBE |                   | no    |                                                                                                               |                                         |
 
 Each C(V) bias point gives one `op` plot and one `ac` plot at 1 MHz, with 1 V AC on the base. The
 `op` plot carries the biases and the simulator's temperature, read back from a `temper` source. CBE
@@ -40,14 +43,21 @@ The options gmin = 1e-15 S and abstol = 1e-15 A are each under 0.1% of the small
 In run 7b112745 that current was 2.97e-9 A, the AC current of the small device's CBE at
 VEB = -1 V.
 
-The Gummel bench gives one `dc` plot a (temperature, VB), with the emitter source swept. IE is the
-emitter source's current and IB the base source's, and IC = IE - IB. The template loops over a
-temperature list inside the session, and this release passes 25 C only. The options
-gmin = 1e-18 S and abstol = 1e-18 A keep both terms under 0.1% of the smallest current of the
-sweep at 25 C, the small device's IC at VEB = 0.20 V (1.18e-15 A in run 75a2c0af). The
-saturation curve (VEB = VE + 0.5 V) is run on the kit only, and it is not used yet (section 7). A
-card runs the forward curve alone, because without series resistances its saturation currents
-run away at the top of the sweep.
+The Gummel bench gives two `dc` plots a temperature, with the emitter source swept, the forward
+curve (VB = 0) and then the saturation curve (VB = -0.5 V). IE is the emitter source's current and
+IB the base source's, and IC = IE - IB. The template loops over a temperature list inside the
+session, and this release passes 25 C only. The options gmin = 1e-18 S and abstol = 1e-18 A keep
+both terms under 0.1% of the smallest current of the forward sweep at 25 C, the small device's IC
+at VEB = 0.20 V (1.18e-15 A in run 75a2c0af). The saturation curve starts at VE = -0.8 V, as the
+reference flow's measurement list sweeps it, because flow step 7 reads its leakage region below
+VEB = 0.65 V. A card runs the whole forward curve, and the saturation curve up to VEB = 0.695 V
+only, because without series resistances its currents run away higher up.
+
+The Early bench stacks the emitter source on the base source, so VE = VB + VEB holds exactly while
+VB is swept. IE is the emitter source's current, IB follows from the base node's balance as
+i(vb) - i(ve), and IC = IE - IB. The output bench draws the forced base current through a 0 V
+ammeter, which reads IB. A read IB more than 1e-6 away from the forced one, in relative terms, is
+an error. VEB is kept at every output point.
 
 The kit runs in one ngspice session a (device, section, bench), and the candidate card in one more.
 A session is a `.control` script on one thread that writes an ASCII rawfile with one plot per
@@ -109,8 +119,8 @@ The step gives the parameters in the table below.
 The kit's collector current rises with an ideality a little above 1, which a card with NF = 1
 carries through VAR. On the small device this gives VAR = 1.344 V against 3.761 V on the large
 device (run 75a2c0af). The small device's VAR lies just above the top of the sweep (1.2 V), where
-(1 - VEB/VAR) falls to 0.11, so the card must not be used beyond the window that it is played
-back on until steps 6 to 10 are built.
+(1 - VEB/VAR) falls to 0.11. Step 6 takes that into account through IC* and beta*, and the card must
+not be used beyond the windows that it is played back on until steps 8 to 10 are built.
 
 ## 5. Flow step 4, "Forward base current"
 
@@ -147,39 +157,141 @@ architecture (section 6) puts the small device's best worst-case IB error at 2.7
 minimax on the kit's equations, and the smaller points of the design review put it at 4.1 to 5.1%,
 which reaches the 5% bound. This figure is the one to watch when the window widens.
 
-## 6. The card and its proof
+## 6. Flow step 5, "Forward Early voltage"
 
-The card (`build/cards/DEVICE/SECTION.spice`) holds the parameters of sections 3 to 5 and defaults
-for the rest. Its `.model` switches, and the rule that a netlist must name its subcircuit
-`DEVICE_sgp` to use it, are given in section 3 of the README.
+With the collector junction reverse biased and no high injection, q1 = 1/(1 - VCB/VAF - VEB/VAR),
+so IC/IC0 = 1 - VCB/(VAF (1 - VEB/VAR)) at a held VEB, with IC0 the current at VCB = 0. The slope of
+IC/IC0 against VCB is therefore -1/(VAF (1 - VEB/VAR)), and the step takes
+VAF = -1/(slope (1 - VEB/VAR)) with step 3's VAR. The bare slope would put VAF off by the factor
+1 - VEB/VAR, 0.55 on the small device at 0.60 V (review O2).
+
+The curve is the Early curve at the lowest fit VEB, 0.60 V, where IC is 4 nA on the small device and
+37 nA on the large one, far below the knee. The slope is the least-squares line over the 81 points
+of VCB 0..-4 V. A slope that is not negative (IC does not rise with reverse VCB), VEB at or above
+VAR, or a garbled curve is undecided. The finalizing fit of the flow is not run.
+
+The step gives the parameter in the table below.
+
+| Parameter | Unit | Data                | Method                     | Range           |
+|-----------|------|---------------------|----------------------------|-----------------|
+| VAF       | V    | Early, VEB = 0.60 V | -1 / (slope (1 - VEB/VAR)) | > 0, <= 10000 V |
+
+In run b0697449 VAF came out 236.4 V on the small device (the bare slope gives 130.9 V) and
+114.3 V on the large one (96.0 V). The kit's Early slope hardly moves with VEB, while the card's
+moves as 1/(1 - VEB/VAR). The card's slope is therefore right at 0.60 V and steeper above it, by
+1.4 times at 0.80 V on the small device.
+
+## 7. Flow step 6, "Forward knee current"
+
+The step works on beta against IC, never on the Gummel plot against VEB, and before any series
+resistance is fitted. Its items are run on the forward fit points above the maximum of beta (the
+high-current side of the peak, VEB 0.73..1.20 V at tt), with IC >= 100 pA:
+
+1. VBEi = VT ln(BF IB / IS), from IB with the recombination current neglected. The resistive drops
+   are thereby left out.
+2. IC* = IC / (1 - VBEi/VAR) and beta* = beta / (1 - VBEi/VAR), corrected by step 3's VAR.
+3. With x = BF/beta*, ngspice's qb = q1 (1 + (1 + 4 q2)^NKF)/2 gives
+   (2x - 1)^(1/NKF) - 1 = 4 IC* x / IKF. NKF is taken at the maximum correlation of the left side
+   against IC* x (76 trial values over 0.25..1.0, then golden-section steps), and IKF = 4/slope.
+   With NKF = 0.5 this is the flow's line IC* = IKF (BF/beta* - 1).
+4. The flow's item 6, a global optimization of IKF on beta(IC) at high IC, is run over IKF and NKF
+   together. It minimises the worst relative error of the card's beta against the kit's at equal IC
+   over the same points, with every earlier parameter held. The card's beta(IC) comes from its own
+   equations at VCB = 0, solved for VEB by 56 bisections. The search is 6 rounds of a 41 x 41 grid,
+   each box a quarter of the one before. A best on the outer box's edge is undecided.
+
+The step gives the parameters in the table below.
+
+| Parameter | Unit | Data                                | Method                                     | Range       |
+|-----------|------|-------------------------------------|--------------------------------------------|-------------|
+| IKF       | A    | forward Gummel, above the beta peak | 4 / slope, then the least worst beta error | > 0, <= 1 A |
+| NKF       |      | forward Gummel, above the beta peak | maximum r, then the least worst beta error | > 0, <= 1   |
+
+The results of run b0697449 are listed in the table below.
+
+| Device | Direct IKF (A) | Direct NKF | IKF (A)   | NKF    | Worst beta error on the fit points |
+|--------|----------------|------------|-----------|--------|------------------------------------|
+| small  | 7.604e-5       | 0.4501     | 1.0603e-4 | 0.4787 | 4.49%                              |
+| large  | 4.215e-4       | 0.4277     | 4.237e-4  | 0.4283 | 0.33%                              |
+
+The direct values alone give a beta(IC) error of 7.1% on the small device, because the card carries
+the kit's ideality above 1 through VAR = 1.344 V, which drives q1 towards 3.5 at the top of the
+sweep. The large device's NKF lies near its model's own 0.426.
+
+## 8. Flow step 7, "Reverse base current"
+
+On the saturation curve (VCB = +0.5 V) the card's base current is
+IB = IS/BF (e^x - 1) + ISE (e^(x/NE) - 1) + IS (e^(VCB/VT) - 1)/BR, with x = VEB/VT and ISC = 0. In
+the leakage region the last term carries IB. The region is the set of saturation fit points where
+the first two terms, from steps 3 and 4, carry at most 1% of the measured IB. 1/BR comes from a
+least-squares fit of the relative IB error, which is linear in 1/BR. Fewer than 5 points, or a
+1/BR that is not positive, is undecided.
+
+The step gives the parameter in the table below.
+
+| Parameter | Unit | Data                              | Method                        | Range |
+|-----------|------|-----------------------------------|-------------------------------|-------|
+| BR        |      | saturation Gummel, leakage region | least squares on IB, relative | > 0   |
+
+On this kit the collector junction's base current at VCB = +0.5 V is about a thousand times
+IS e^(VCB/VT), because the kit's model carries a recombination current there. BR takes it, so BR
+comes out 9.81e-4 on the small device (VEB -0.30..0.64 V, 95 points) and 3.47e-3 on the large one
+(VEB -0.30..0.59 V, 90 points) in run b0697449. Only BR > 0 is asked of it.
+
+## 9. The card and its proof
+
+The card (`build/cards/DEVICE/SECTION.spice`) holds the parameters of sections 3 to 8. The series
+resistances, which steps 8 to 10 will give, keep ngspice's zero. Its `.model` switches, and the rule
+that a netlist must name its subcircuit `DEVICE_sgp` to use it, are given in section 3 of the
+README.
 
 A parameter outside its range is a miss. When all parameters lie in their ranges, the candidate
-card is run on the C(V) and Gummel benches at the unseen points and compared with the kit's run.
-The figures are listed in the table below.
+card is run on every bench at the unseen points and compared with the kit's run, one figure a curve.
+Every figure is the worst |card - kit| / |kit| over its points, in percent. The figures are listed
+in the table below.
 
-| Figure         | Curve                    | Value                                                             |
-|----------------|--------------------------|-------------------------------------------------------------------|
-| `cbe_err_pct`  | CBE(VEB)                 | worst \|card - kit\| / \|kit\| over the unseen points, in percent |
-| `cbc_err_pct`  | CBC(VCB)                 | worst \|card - kit\| / \|kit\| over the unseen points, in percent |
-| `ic_err_pct`   | forward Gummel, IC(VEB)  | the same, at equal VEB, over the window                           |
-| `ib_err_pct`   | forward Gummel, IB(VEB)  | the same, at equal VEB, over the window                           |
-| `beta_err_pct` | forward Gummel, beta(IC) | the same, at equal IC, over the window                            |
+| Figure         | Curve                             | Points judged in this release                                                        |
+|----------------|-----------------------------------|--------------------------------------------------------------------------------------|
+| `cbe_err_pct`  | CBE(VEB)                          | every unseen point                                                                   |
+| `cbc_err_pct`  | CBC(VCB)                          | every unseen point                                                                   |
+| `ic_err_pct`   | forward Gummel, IC(VEB)           | IC >= 100 pA and VEB <= 0.70 V, at equal VEB                                         |
+| `ib_err_pct`   | forward Gummel, IB(VEB)           | the same                                                                             |
+| `beta_err_pct` | forward Gummel, beta(IC)          | IC >= 100 pA over the whole sweep, at equal IC                                       |
+| `ib_err_pct`   | saturation Gummel, IB(VEB)        | every point the card runs, VEB -0.295..0.695 V                                       |
+| `ic_err_pct`   | saturation Gummel, IC(VEB) and IE | IC where abs(IC) >= abs(IB), IE where abs(IE) >= abs(IB), on the same points         |
+| `ic_err_pct`   | Early, IC(VCB), one a VEB         | VEB 0.65 and 0.75 V, every VCB                                                       |
+| `ic_err_pct`   | output, IC(VEC), one an IB        | IB 30 nA, 300 nA and 3 uA at VEC >= 0.5 V; IC where abs(IC) >= abs(IB), IE elsewhere |
 
-The window of the Gummel figures is the set of unseen forward points where the kit's IC is at least
-100 pA and VEB is at most 0.70 V. It widens to the whole sweep as steps 6 to 10 are built. beta is
+The narrower windows stand on `signoff/pending`, and each widens when steps 8 to 10 give the series
+resistances. beta does not depend on them, so it is judged over the whole sweep already. beta is
 compared at equal IC, because a circuit sets the current and not the voltage. The card's beta(IC)
 on its unseen points within 0.10 V of the window is interpolated linearly in ln IC at each of the
 kit's IC values. A table whose IC does not rise, or a kit IC outside it, is never extrapolated. The
 figure is then not a number, which is a miss, and the card is not written. An empty window, or a
 current of either run that is not a number, means the playback could not run.
 
+IC = IE - IB is a small difference of two larger currents where abs(IC) < abs(IB), so a small
+transport error there reads as a large IC error (review O5). On the saturation curve IC is judged
+only where abs(IC) >= abs(IB), and IE only where abs(IE) >= abs(IB). Below VEB = VCB the emitter
+carries the reverse transport current, which changes sign near VEB = 0.5 V. On the output curves IE
+is judged wherever IC is not, so every point of the window is judged once. The kit's currents
+decide which points count, never the card's. In run b0697449 the large device's saturation IE is
+judged on 5 points (VEB 0.655..0.695 V) and the small device's on none. Below VEB = 0.5 V the
+saturation IC differs from -IB only by the reverse emitter current, under 0.4% of IB in the kit's
+tt runs, so there the IC figure adds little to the IB figure.
+
+The playback bench that signoff runs prints one `name = value` line a curve, and signoff judges
+every value printed under a name.
+
 Each figure is judged against its spec row's bound, which is read from signoff's files so that it
 is written once. A figure above its bound, or one that is not a number, is a miss. A card that
 misses goes to `build/rejected/`, and its misses go to the pair's miss file and the printed `MISS`
 lines. It stands on `signoff/pending` as `gauge-sgp:cards:DEVICE/SECTION/present`.
 
-## 7. Steps not built
+## 10. Steps not built
 
-Steps 5 to 14 are not built, and each is a row of `signoff/pending`. The next slice adds the Early
-and output benches with steps 5 (VAF), 6 (IKF and NKF, before any resistance) and 7 (BR), the
-replay of the saturation curve, and beta(IC) over the whole Gummel sweep.
+Steps 8 to 14 are not built, and each is a row of `signoff/pending`. The next slice adds steps 8 to
+10 (RE, RC, RB, RBM and IRB) by bounded least squares, and with them every playback window whole.
+The kit's collector resistance takes the large device into quasi-saturation at the top of the
+forward Gummel, and step 6 fits IKF and NKF without it. That case is open (review H4) and must be
+settled with steps 8 to 10.
