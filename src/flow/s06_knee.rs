@@ -26,7 +26,8 @@ const ROUNDS:     usize = 6;
 const SHRINK:     f64 = 4.0;   // side of a box over that of the next
 
 // card VEB at a given IC
-const BISECTIONS: usize = 56;
+const VEB_STEPS:  usize = 56;
+const LN_IC_TOL:  f64 = 1e-13;
 const VEB_CAP:    f64 = 2.0;
 
 // -----------------------------------------------------------------------------
@@ -99,12 +100,21 @@ fn card_ic(held: &Held, ikf: f64, nkf: f64, vt: f64, veb: f64) -> f64 {
     forward / qb
 }
 
+/// d ln IC / d VEB of card_ic
+fn card_ln_ic_slope(held: &Held, ikf: f64, nkf: f64, vt: f64, veb: f64) -> f64 {
+    let e = (veb / vt).exp();
+    let forward = held.is * (e - 1.0);
+    let arg = 1.0 + 4.0 * forward / ikf;
+    let s = arg.powf(nkf);
+    e / (vt * (e - 1.0)) - 1.0 / (held.var - veb) - nkf * s / arg * 4.0 * held.is * e / (vt * ikf) / (1.0 + s)
+}
+
 fn card_ib(held: &Held, vt: f64, veb: f64) -> f64 {
     let x = veb / vt;
     held.is / held.bf * x.exp_m1() + held.ise * (x / held.ne).exp_m1()
 }
 
-/// The card's IC/IB where its IC equals `ic`, its VEB found by bisection.
+/// The card's IC/IB where its IC equals `ic`, its VEB found by Newton steps kept in a bracket.
 pub fn card_beta_at_ic(held: &Held, ikf: f64, nkf: f64, vt: f64, ic: f64) -> Result<f64, String> {
     check_held(held)?;
     if !(ikf.is_finite() && ikf > 0.0) {
@@ -132,17 +142,24 @@ pub fn card_beta_at_ic(held: &Held, ikf: f64, nkf: f64, vt: f64, ic: f64) -> Res
         return Err(format!("the card's IC reaches {top_ic:e} A at VEB = {top:.4} V, below {ic:e} A"));
     }
 
-    // bisection
+    // Newton steps on ln IC inside the bracket, a bisection wherever a step would leave it. The
+    // low-injection VEB is a lower bound of the answer, since qb >= 1.
     let (mut lo, mut hi) = (0.0, top);
-    for _ in 0..BISECTIONS {
-        let mid = 0.5 * (lo + hi);
-        if card_ic(held, ikf, nkf, vt, mid) < ic {
-            lo = mid;
-        } else {
-            hi = mid;
+    let mut veb = (vt * (ic / held.is).ln_1p()).clamp(lo, hi);
+    for _ in 0..VEB_STEPS {
+        let g = card_ic(held, ikf, nkf, vt, veb).ln() - ic.ln();
+        if g.abs() < LN_IC_TOL {
+            break;
         }
+        if g < 0.0 {
+            lo = veb;
+        } else {
+            hi = veb;
+        }
+        let slope = card_ln_ic_slope(held, ikf, nkf, vt, veb);
+        let next = veb - g / slope;
+        veb = if slope.is_finite() && slope > 0.0 && next > lo && next < hi { next } else { 0.5 * (lo + hi) };
     }
-    let veb = 0.5 * (lo + hi);
     let beta = card_ic(held, ikf, nkf, vt, veb) / card_ib(held, vt, veb);
     if !(beta.is_finite() && beta > 0.0) {
         return Err(format!("the card's beta at VEB = {veb:.6} V is {beta:e}"));
@@ -740,5 +757,33 @@ mod tests {
 
         // inside card.rs's ranges
         assert!(card::range_misses("d", "tt", &p).is_empty());
+    }
+
+    #[test]
+    fn the_card_veb_is_the_root_on_the_rising_branch() {
+        // Against 200 plain bisections over the same bracket, on IC 5.5 uA..7.2 mA and NKF on both
+        // sides of 0.5. An early Newton stop once returned beta = 0.002 here against 14.24.
+        let vt = vt(25.0);
+        for (ikf, nkf) in [(4.2151e-4, 0.4277), (1.529e-4, 0.358), (4.2e-4, 0.6), (2e-3, 0.9)] {
+            let top = (LARGE.var - vt / (1.0 - nkf)).min(VEB_CAP);
+            for k in 0..40 {
+                let ic = 5.5e-6 * (7.2e-3f64 / 5.5e-6).powf(k as f64 / 39.0);
+                let (mut lo, mut hi) = (0.0, top);
+                for _ in 0..200 {
+                    let mid = 0.5 * (lo + hi);
+                    if card_ic(&LARGE, ikf, nkf, vt, mid) < ic {
+                        lo = mid;
+                    } else {
+                        hi = mid;
+                    }
+                }
+                let v = 0.5 * (lo + hi);
+                let want = card_ic(&LARGE, ikf, nkf, vt, v) / card_ib(&LARGE, vt, v);
+                match card_beta_at_ic(&LARGE, ikf, nkf, vt, ic) {
+                    Ok(got) => assert!(((got - want) / want).abs() < 1e-9, "IKF {ikf:e} NKF {nkf} IC {ic:e}: {got} against {want}"),
+                    Err(e) => assert!(card_ic(&LARGE, ikf, nkf, vt, top) < ic, "{e}"),
+                }
+            }
+        }
     }
 }

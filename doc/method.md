@@ -197,8 +197,9 @@ high-current side of the peak, VEB 0.73..1.20 V at tt), with IC >= 100 pA:
 4. The flow's item 6, a global optimization of IKF on beta(IC) at high IC, is run over IKF and NKF
    together. It minimises the worst relative error of the card's beta against the kit's at equal IC
    over the same points, with every earlier parameter held. The card's beta(IC) comes from its own
-   equations at VCB = 0, solved for VEB by 56 bisections. The search is 6 rounds of a 41 x 41 grid,
-   each box a quarter of the one before. A best on the outer box's edge is undecided.
+   equations at VCB = 0, solved for VEB by at most 56 Newton steps kept inside a bracket. The
+   search is 6 rounds of a 41 x 41 grid, each box a quarter of the one before. A best on the outer
+   box's edge is undecided.
 
 The step gives the parameters in the table below.
 
