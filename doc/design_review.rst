@@ -72,7 +72,7 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
        finalizes both on beta(IC), and the card writes them with their provenance.
      - ``tests/knee_ngspice.rs`` ``step_6_recovers_known_cards_from_their_ngspice_gummel`` (NKF
        0.426 and IKF 4e-4 A within 0.05%), ``s06_knee::tests::nkf_by_max_correlation_on_exact_points``
-       (both orders). Run b0697449: ``beta_err_pct`` over the whole sweep 4.63% (small) and 0.37%
+       (both orders). Run 4fc34c1a: ``beta_err_pct`` over the whole sweep 4.63% (small) and 0.37%
        (large).
    * - O4
      - The small device's NF(T) can't be carried by NF = 1, TLEV = 0. As first planned the small
@@ -353,7 +353,7 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
      - high
      - All three unseen IB are judged at VEC >= 0.5 V now (91 points a curve). VEC 0.20..0.45 V,
        where the kit's collector resistance brings quasi-saturation, waits for steps 8 to 10.
-     - ``playback::tests::output_points_just_below_the_lowest_vec_do_not_count``. Run b0697449:
+     - ``playback::tests::output_points_just_below_the_lowest_vec_do_not_count``. Run 4fc34c1a:
        output ``ic_err_pct`` 2.62, 4.02 and 2.06% (small), 0.15, 0.30 and 0.21% (large).
    * - H3
      - The rule abs(IC) >= abs(IB) on the output curves, as first planned, dropped the point that
@@ -390,7 +390,7 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
      - 0.75 V is replayed now. 0.85 V is judged whole (its absolute IC, which holds the slope)
        once the resistances land. VAF stays at the flow's low VEB; a minimax over the fit VEB is
        not taken up.
-     - Run b0697449: Early ``ic_err_pct`` 0.12 and 1.00% (small), 0.14 and 0.36% (large).
+     - Run 4fc34c1a: Early ``ic_err_pct`` 0.12 and 1.00% (small), 0.14 and 0.36% (large).
        ``gauge-sgp:todo:replay/early``.
    * - H7
      - The change gave the reverse IE misses as 228% and 25%, which are relative errors where IE
@@ -399,7 +399,7 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
      - low
      - ``doc/method.md`` section 9 gives the measured counts: the large device's saturation IE is
        judged on 5 points at tt, the small device's on none.
-     - Run b0697449: the reports' playback tables.
+     - Run 4fc34c1a: the reports' playback tables.
    * - H8
      - On the architecture's saturation window the rule keeps IE at every point only while the
        kit's IC > 0 from VEB = 0.705 V on, which holds by less than 5 mV in hh and hl on the small
@@ -421,11 +421,11 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
      - low
      - None needed at tt. The nine sections are run with issue 6, and a card over 5% is listed
        with its error.
-     - Run b0697449. ``gauge-sgp:todo:section/hh``, ``section/hl``.
+     - Run 4fc34c1a. ``gauge-sgp:todo:section/hh``, ``section/hl``.
    * - H11
      - Step 6's direct values gave the small device a beta(IC) error of 7.1% over the whole sweep,
        because VAR = 1.344 V drives q1 towards 3.5 at the top.
      - high
      - The flow's item 6: IKF and NKF finalized by the least worst beta error on the fit points
        above the beta peak, every earlier parameter held.
-     - ``s06_knee::tests::refinement_box_edges_are_undecided``. Run b0697449: 4.63%.
+     - ``s06_knee::tests::refinement_box_edges_are_undecided``. Run 4fc34c1a: 4.63%.

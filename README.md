@@ -160,23 +160,26 @@ windows that it is played back on. beta(IC) does not depend on the resistances.
 
 ## 6. Figures
 
-All figures come from run `75a2c0af5c7bbf586f83f75a0a79092fe243de00d2447ed9283efe62888f564a`
-(gauge-sgp commit 1bfbdda, `make bench` followed by the cards of that fit), on a machine of 8 cores
+All figures come from run `4fc34c1a3469f4df2bd3fd72a51b028fac89d788a23527029aa95a265e23c61d`
+(gauge-sgp commit 2d32bc3, `make bench` followed by the cards of that fit), on a machine of 8 cores
 with the fit held to `--jobs 2`. The timings are given in the table below.
 
 | Measurement                                                                                      | Value                          |
 |--------------------------------------------------------------------------------------------------|--------------------------------|
-| kit load, one ngspice session, the tt section as plain `.include` lines (as gauge-sgp writes it) | 0.136 s                        |
-| kit load, one ngspice session, `.lib sky130.lib.spice tt`                                        | 2.834 s (20.8 times the above) |
-| `gauge-sgp fit`, both devices at tt, cold cache                                                  | 0.391 s                        |
-| `gauge-sgp fit`, both devices at tt, hot cache                                                   | 0.036 s                        |
+| kit load, one ngspice session, the tt section as plain `.include` lines (as gauge-sgp writes it) | 0.232 s                        |
+| kit load, one ngspice session, `.lib sky130.lib.spice tt`                                        | 8.814 s (38.0 times the above) |
+| `gauge-sgp fit`, both devices at tt, cold cache                                                  | 2.855 s                        |
+| `gauge-sgp fit`, both devices at tt, hot cache                                                   | 1.067 s                        |
 
-The parameters of steps 3 and 4 at tt are given in the table below.
+The hot fit is mostly flow step 6, whose refinement evaluates the card's beta(IC) about 480 000
+times a device.
 
-| Device                              | IS          | VAR     | BF    | ISE         | NE    |
-|-------------------------------------|-------------|---------|-------|-------------|-------|
-| `sky130_fd_pr__pnp_05v5_W0p68L0p68` | 5.248e-19 A | 1.344 V | 32.55 | 2.394e-17 A | 1.507 |
-| `sky130_fd_pr__pnp_05v5_W3p40L3p40` | 3.204e-18 A | 3.761 V | 18.71 | 4.729e-16 A | 1.636 |
+The parameters of steps 3 to 7 at tt are given in the table below.
+
+| Device                              | IS          | VAR     | BF    | ISE         | NE    | VAF     | IKF        | NKF    | BR       |
+|-------------------------------------|-------------|---------|-------|-------------|-------|---------|------------|--------|----------|
+| `sky130_fd_pr__pnp_05v5_W0p68L0p68` | 5.248e-19 A | 1.344 V | 32.55 | 2.394e-17 A | 1.507 | 236.4 V | 1.060e-4 A | 0.4787 | 9.811e-4 |
+| `sky130_fd_pr__pnp_05v5_W3p40L3p40` | 3.204e-18 A | 3.761 V | 18.71 | 4.729e-16 A | 1.636 | 114.3 V | 4.237e-4 A | 0.4283 | 3.470e-3 |
 
 The playback of the tt cards against the kit on the unseen C(V) points is given in the table below.
 The bound is 5% on each figure.
@@ -189,15 +192,27 @@ The bound is 5% on each figure.
 The worst C(V) points sit at the forward end of each sweep, where the kit's model, unlike the card,
 also carries a diffusion capacitance (its transit times). This run did not separate the two.
 
-The playback on the forward Gummel's unseen points (IC >= 100 pA, VEB <= 0.70 V, 25 C) is given in
-the table below. The bound is 5% on each figure.
+The playback of the currents at 25 C is given in the table below, one row a curve, with the worst
+point of each. The bound is 5% on each figure, and `doc/method.md` section 9 gives the points
+judged.
 
-| Device                              | `ic_err_pct`               | `ib_err_pct`               | `beta_err_pct`              | Points |
-|-------------------------------------|----------------------------|----------------------------|-----------------------------|--------|
-| `sky130_fd_pr__pnp_05v5_W0p68L0p68` | 0.393 % (at VEB = 0.505 V) | 0.722 % (at VEB = 0.695 V) | 0.898 % (at IC = 1.42e-7 A) | 20     |
-| `sky130_fd_pr__pnp_05v5_W3p40L3p40` | 0.225 % (at VEB = 0.695 V) | 0.098 % (at VEB = 0.695 V) | 0.123 % (at IC = 1.46e-6 A) | 25     |
+| Curve                                 | Figure         | Small device                     | Large device             |
+|---------------------------------------|----------------|----------------------------------|--------------------------|
+| forward Gummel, IC (VEB <= 0.70 V)    | `ic_err_pct`   | 0.447 % (VEB = 0.695 V)          | 0.149 % (VEB = 0.675 V)  |
+| forward Gummel, IB (VEB <= 0.70 V)    | `ib_err_pct`   | 0.722 % (VEB = 0.695 V)          | 0.098 % (VEB = 0.695 V)  |
+| forward Gummel, beta(IC), whole sweep | `beta_err_pct` | 4.627 % (IC = 7.53e-5 A)         | 0.366 % (IC = 9.58e-4 A) |
+| saturation Gummel, IB                 | `ib_err_pct`   | 0.200 % (VEB = 0.695 V)          | 0.335 % (VEB = 0.695 V)  |
+| saturation Gummel, IC                 | `ic_err_pct`   | 0.042 % (VEB = 0.505 V)          | 0.041 % (VEB = 0.695 V)  |
+| saturation Gummel, IE                 | `ic_err_pct`   | no point with abs(IE) >= abs(IB) | 0.062 % (VEB = 0.675 V)  |
+| Early, VEB = 0.65 V                   | `ic_err_pct`   | 0.122 % (VCB = -4 V)             | 0.136 % (VCB = 0)        |
+| Early, VEB = 0.75 V                   | `ic_err_pct`   | 0.997 % (VCB = -4 V)             | 0.360 % (VCB = -4 V)     |
+| output, IB = 30 nA                    | `ic_err_pct`   | 2.619 % (VEC = 0.50 V)           | 0.149 % (VEC = 0.50 V)   |
+| output, IB = 300 nA                   | `ic_err_pct`   | 4.018 % (VEC = 0.50 V)           | 0.302 % (VEC = 0.50 V)   |
+| output, IB = 3 uA                     | `ic_err_pct`   | 2.056 % (VEC = 5.00 V)           | 0.215 % (VEC = 0.50 V)   |
 
-The small device's IB error is the largest of these. Section 5 of `doc/method.md` gives the reason.
+The small device's figures are the larger ones throughout. Its kit model carries an ideality above
+1 that the card, with NF = 1, carries through VAR = 1.344 V, and beta(IC) over the whole sweep
+(4.63%) is the figure nearest its bound. Sections 5 and 7 of `doc/method.md` give the reasons.
 
 ## 7. Related documents
 

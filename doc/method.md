@@ -176,7 +176,7 @@ The step gives the parameter in the table below.
 |-----------|------|---------------------|----------------------------|-----------------|
 | VAF       | V    | Early, VEB = 0.60 V | -1 / (slope (1 - VEB/VAR)) | > 0, <= 10000 V |
 
-In run b0697449 VAF came out 236.4 V on the small device (the bare slope gives 130.9 V) and
+In run 4fc34c1a VAF came out 236.4 V on the small device (the bare slope gives 130.9 V) and
 114.3 V on the large one (96.0 V). The kit's Early slope hardly moves with VEB, while the card's
 moves as 1/(1 - VEB/VAR). The card's slope is therefore right at 0.60 V and steeper above it, by
 1.4 times at 0.80 V on the small device.
@@ -208,7 +208,7 @@ The step gives the parameters in the table below.
 | IKF       | A    | forward Gummel, above the beta peak | 4 / slope, then the least worst beta error | > 0, <= 1 A |
 | NKF       |      | forward Gummel, above the beta peak | maximum r, then the least worst beta error | > 0, <= 1   |
 
-The results of run b0697449 are listed in the table below.
+The results of run 4fc34c1a are listed in the table below.
 
 | Device | Direct IKF (A) | Direct NKF | IKF (A)   | NKF    | Worst beta error on the fit points |
 |--------|----------------|------------|-----------|--------|------------------------------------|
@@ -237,7 +237,7 @@ The step gives the parameter in the table below.
 On this kit the collector junction's base current at VCB = +0.5 V is about a thousand times
 IS e^(VCB/VT), because the kit's model carries a recombination current there. BR takes it, so BR
 comes out 9.81e-4 on the small device (VEB -0.30..0.64 V, 95 points) and 3.47e-3 on the large one
-(VEB -0.30..0.59 V, 90 points) in run b0697449. Only BR > 0 is asked of it.
+(VEB -0.30..0.59 V, 90 points) in run 4fc34c1a. Only BR > 0 is asked of it.
 
 ## 9. The card and its proof
 
@@ -276,7 +276,7 @@ transport error there reads as a large IC error (review O5). On the saturation c
 only where abs(IC) >= abs(IB), and IE only where abs(IE) >= abs(IB). Below VEB = VCB the emitter
 carries the reverse transport current, which changes sign near VEB = 0.5 V. On the output curves IE
 is judged wherever IC is not, so every point of the window is judged once. The kit's currents
-decide which points count, never the card's. In run b0697449 the large device's saturation IE is
+decide which points count, never the card's. In run 4fc34c1a the large device's saturation IE is
 judged on 5 points (VEB 0.655..0.695 V) and the small device's on none. Below VEB = 0.5 V the
 saturation IC differs from -IB only by the reverse emitter current, under 0.4% of IB in the kit's
 tt runs, so there the IC figure adds little to the IB figure.
