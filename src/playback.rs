@@ -648,6 +648,29 @@ mod tests {
     }
 
     #[test]
+    fn o5_a_point_at_abs_ic_equal_to_abs_ib_counts_and_just_below_does_not() {
+        // At VEB = 0.505 V the kit's IC is set to -IB exactly, then to -IB (1 - 1e-9); the card's
+        // IC there is 10% off.
+        let card = saturation(&bench::saturation_card_ve());
+        let j = point_of(&card, 0.505);
+        for (by, counts) in [(1.0, true), (1.0 - 1e-9, false)] {
+            let mut kit = saturation(&bench::saturation_all_ve());
+            let c = &mut kit.curves[0];
+            let i = c.veb.iter().position(|x| (x - 0.505).abs() < 1e-6).unwrap();
+            c.ic[i] = -SAT_IB * by;
+            let mut card = card.clone();
+            card.curves[0].ic[j] = c.ic[i] * 1.1;
+            let f = saturation_figures(&kit, &card, 25.0).unwrap();
+            let ic = f.iter().find(|f| f.at.contains(" IC ")).unwrap();
+            assert_eq!((ic.value - 10.0).abs() < 1e-6, counts, "{by}: {ic:?}");
+        }
+    }
+
+    fn point_of(g: &Gummel, veb: f64) -> usize {
+        g.curves[0].veb.iter().position(|x| (x - veb).abs() < 1e-6).unwrap()
+    }
+
+    #[test]
     fn a_saturation_card_off_the_unseen_points_or_garbled_fails() {
         let kit = saturation(&bench::saturation_all_ve());
         let off: Vec<f64> = bench::saturation_card_ve().iter().map(|v| v + 0.005).collect();

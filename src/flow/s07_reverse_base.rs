@@ -209,4 +209,34 @@ mod tests {
         g.ic.truncate(4);
         assert!(step7(&g, &HELD).is_err());
     }
+
+    #[test]
+    fn the_leakage_share_and_the_point_count_hold_just_at_their_limits() {
+        // Five points of flat leakage IB, then a sixth whose IB puts the emitter junction's current
+        // just inside 1% of it (counted) or just past (not counted).
+        let vt = vt(25.0);
+        let c = HELD.is * (0.5 / vt).exp_m1() / 1e-3;
+        let veb: Vec<f64> = (0..6).map(|k| k as f64 / 100.0).collect();
+        let g = GummelCurve { temp: 25.0, vcb: 0.5, veb, ie: vec![0.0; 6], ib: vec![c; 6], ic: vec![0.0; 6] };
+        let ibe = emitter_base_current(&HELD, 0.05, vt);
+        let points = |by: f64| {
+            let mut g = g.clone();
+            g.ib[5] = ibe / LEAKAGE_SHARE * by;
+            step7(&g, &HELD).map(|s| s.points)
+        };
+        assert_eq!(points(1.0 + 1e-9).unwrap(), 6);
+        assert_eq!(points(1.0 - 1e-9).unwrap(), 5);
+
+        // five points decide, four do not
+        let cut = |n: usize| {
+            let mut g = g.clone();
+            g.veb.truncate(n);
+            g.ib.truncate(n);
+            g.ie.truncate(n);
+            g.ic.truncate(n);
+            step7(&g, &HELD)
+        };
+        assert_eq!(cut(5).unwrap().points, 5);
+        assert!(cut(4).is_err());
+    }
 }
