@@ -96,10 +96,11 @@ again by `signoff` at its corner headers.
 ## 4. Sign-off
 
 `signoff` is the project's sign-off command. Only **SIGNOFF PASS**, the last line of `signoff run`,
-is signed off. Each device's configuration includes its locked limits file, which holds the C(V)
-rows and their bounds, and the corners file of section 3. The current rows (`ic_err`, `ib_err`,
-`beta_err`, 5% each) stand in the configuration itself beside the locked file, and gauge-sgp reads
-every bound from these two files. The bench prints one `name = value` line a curve, and signoff
+is signed off. Each device's configuration includes its locked limits file and the corners file
+of section 3. The locked file holds the five rows of use case 1 (`cbe_err`, `cbc_err`, `ic_err`,
+`ib_err`, `beta_err`, 5% each), each written there once, and gauge-sgp reads every bound from the
+files that the configuration includes. The locked files are copies of the team's lock, which
+`signoff run` compares with it. The bench prints one `name = value` line a curve, and signoff
 judges every value printed under a name. The bench is `gauge-sgp playback` with
 `--header $SIGNOFF_HEADER`, which takes the kit from signoff's corner header instead of the section
 and refuses a header unless it holds a single `.temp` line, at 25 C.
