@@ -6,41 +6,28 @@
 * curve starts lower, at VE = -0.8 V as the reference flow measures it, because
 * flow step 7 reads its leakage region below VEB = 0.6 V.
 
-* models
-{{MODELS}}
-
-* Options. gmin and abstol are each under 0.1% of the smallest current used,
-* 1.18e-15 A, the small device's IC at VEB = 0.20 V and 25 C in the tt section
-* (run 75a2c0af); gmin across 0.2 V carries 2e-19 A.
-.options gmin=1e-18 abstol=1e-18 reltol=1e-6
-.option seed={{SEED}}
-.temp 25
-
-* temperature read back into every plot
-btemp ntemp 0 v=temper
-rtemp ntemp 0 1
-
 * device under test
-xq1 0 b e {{SUBCKT}}
-vb  b 0 dc 0
-ve  e 0 dc 0
+xq_gum 0 b_gum e_gum {{SUBCKT}}
+vb_gum b_gum 0 dc 0
+ve_gum e_gum 0 dc 0
 
-* sweeps, two dc plots a temperature
+* Sweeps, two dc plots a temperature. gmin and abstol are each under 0.1% of
+* the smallest current used, 1.18e-15 A, the small device's IC at VEB = 0.20 V
+* and 25 C in the tt section (run 75a2c0af); gmin across 0.2 V carries 2e-19 A.
 .control
-set filetype=ascii
-set appendwrite
+option gmin=1e-18 abstol=1e-18 reltol=1e-6
 foreach t {{TEMPS}}
   option temp=$t
 
   * forward, VCB = 0
-  alter vb dc = 0
-  dc ve {{VE_FORWARD}}
-  write {{RAW}}
+  alter vb_gum dc = 0
+  dc ve_gum {{VE_FORWARD}}
+  write {{RAW}} v(e_gum) v(b_gum) i(ve_gum) i(vb_gum) v(ntemp)
 
   * saturation, VCB = +0.5 V
-  alter vb dc = -0.5
-  dc ve {{VE_SATURATION}}
-  write {{RAW}}
+  alter vb_gum dc = -0.5
+  dc ve_gum {{VE_SATURATION}}
+  write {{RAW}} v(e_gum) v(b_gum) i(ve_gum) i(vb_gum) v(ntemp)
 end
+alter vb_gum dc = 0
 .endc
-.end

@@ -2,7 +2,7 @@
 // bench.rs    Bias grids, bench sessions and their curves
 // =============================================================================
 
-use crate::deck;
+use crate::deck::{self, Part};
 use crate::error::CantRun;
 use crate::ngspice::{Plot, PlotExpect, PlotKind, Session, RAW_NAME};
 
@@ -49,26 +49,31 @@ pub fn on_grid(v: f64, grid: &[f64]) -> bool {
 // C(V) bench
 // -----------------------------------------------------------------------------
 
-/// `models` loads the kit's section, signoff's header or the card, and `subckt` is instantiated.
-pub fn cv_session(models: &str, subckt: &str, v: &[f64], label: String) -> Result<Session, CantRun> {
+/// `subckt` is instantiated, from the models that the session loads (the kit's section, signoff's
+/// header or the card).
+pub fn cv_part(subckt: &str, v: &[f64]) -> Result<Part, CantRun> {
     let vb: Vec<f64> = v.iter().map(|x| if *x == 0.0 { 0.0 } else { -x }).collect();
     let vars = [
         ("SUBCKT", subckt.to_string()),
-        ("MODELS", models.to_string()),
         ("RAW", RAW_NAME.to_string()),
         ("VEB_LIST", deck::volts(v)),
         ("VB_LIST", deck::volts(&vb)),
     ];
     let mut expect = Vec::new();
     for x in v {
-        expect.push(PlotExpect { kind: PlotKind::Op, points: 1, checks: vec![("v(ntemp)".into(), vec![CV_TEMP]), ("v(e1)".into(), vec![*x]), ("v(b1)".into(), vec![0.0])] });
+        expect.push(PlotExpect { kind: PlotKind::Op, points: 1, checks: vec![("v(ntemp)".into(), vec![CV_TEMP]), ("v(e_cbe)".into(), vec![*x]), ("v(b_cbe)".into(), vec![0.0])] });
         expect.push(PlotExpect { kind: PlotKind::Ac, points: 1, checks: vec![("frequency".into(), vec![CV_FREQ])] });
     }
     for b in &vb {
-        expect.push(PlotExpect { kind: PlotKind::Op, points: 1, checks: vec![("v(ntemp)".into(), vec![CV_TEMP]), ("v(b2)".into(), vec![*b]), ("v(e2)".into(), vec![*b])] });
+        expect.push(PlotExpect { kind: PlotKind::Op, points: 1, checks: vec![("v(ntemp)".into(), vec![CV_TEMP]), ("v(b_cbc)".into(), vec![*b]), ("v(e_cbc)".into(), vec![*b])] });
         expect.push(PlotExpect { kind: PlotKind::Ac, points: 1, checks: vec![("frequency".into(), vec![CV_FREQ])] });
     }
-    deck::session(deck::CV, &vars, SEED, expect, label)
+    deck::part(deck::CV, &vars, expect)
+}
+
+/// the C(V) bench alone in a session
+pub fn cv_session(models: &str, subckt: &str, v: &[f64], label: String) -> Result<Session, CantRun> {
+    deck::benches(models, vec![cv_part(subckt, v)?], SEED, label)
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -99,9 +104,9 @@ pub fn cv_read(plots: &[Plot], v: &[f64]) -> Result<Cv, CantRun> {
     let (mut cbe, mut cbc) = (Vec::new(), Vec::new());
     for i in 0..v.len() {
         let ac1 = &plots[2 * i + 1];
-        cbe.push(imag(ac1, "i(ve1)")? / w);
+        cbe.push(imag(ac1, "i(ve_cbe)")? / w);
         let ac2 = &plots[2 * v.len() + 2 * i + 1];
-        cbc.push((-imag(ac2, "i(vb2)")? - imag(ac2, "i(ve2)")?) / w);
+        cbc.push((-imag(ac2, "i(vb_cbc)")? - imag(ac2, "i(ve_cbc)")?) / w);
     }
     for (name, c) in [("CBE", &cbe), ("CBC", &cbc)] {
         if let Some(i) = c.iter().position(|x| !(x.is_finite() && *x > 0.0)) {
@@ -189,10 +194,9 @@ fn dc_sweep(ve: &[f64]) -> Result<String, CantRun> {
 }
 
 /// Two dc plots a temperature (forward, then saturation), temperatures outer.
-pub fn gummel_session(models: &str, subckt: &str, forward_ve: &[f64], saturation_ve: &[f64], temps: &[f64], label: String) -> Result<Session, CantRun> {
+pub fn gummel_part(subckt: &str, forward_ve: &[f64], saturation_ve: &[f64], temps: &[f64]) -> Result<Part, CantRun> {
     let vars = [
         ("SUBCKT", subckt.to_string()),
-        ("MODELS", models.to_string()),
         ("RAW", RAW_NAME.to_string()),
         ("TEMPS", temps.iter().map(|t| format!("{t}")).collect::<Vec<_>>().join(" ")),
         ("VE_FORWARD", dc_sweep(forward_ve)?),
@@ -204,11 +208,16 @@ pub fn gummel_session(models: &str, subckt: &str, forward_ve: &[f64], saturation
             expect.push(PlotExpect {
                 kind: PlotKind::Dc,
                 points: ve.len(),
-                checks: vec![("v(v-sweep)".into(), ve.to_vec()), ("v(e)".into(), ve.to_vec()), ("v(b)".into(), vec![*vb]), ("v(ntemp)".into(), vec![*t])],
+                checks: vec![("v(v-sweep)".into(), ve.to_vec()), ("v(e_gum)".into(), ve.to_vec()), ("v(b_gum)".into(), vec![*vb]), ("v(ntemp)".into(), vec![*t])],
             });
         }
     }
-    deck::session(deck::GUMMEL, &vars, SEED, expect, label)
+    deck::part(deck::GUMMEL, &vars, expect)
+}
+
+/// the Gummel bench alone in a session
+pub fn gummel_session(models: &str, subckt: &str, forward_ve: &[f64], saturation_ve: &[f64], temps: &[f64], label: String) -> Result<Session, CantRun> {
+    deck::benches(models, vec![gummel_part(subckt, forward_ve, saturation_ve, temps)?], SEED, label)
 }
 
 /// One curve at one temperature. IC is IE - IB, never a collector current.
@@ -261,7 +270,8 @@ fn real(plot: &Plot, name: &str, n: usize) -> Result<Vec<f64>, CantRun> {
     }
 }
 
-/// IE = -i(ve) and IB = i(vb): ngspice's source current flows from + to - inside the source.
+/// IE = -i(ve_gum) and IB = i(vb_gum): ngspice's source current flows from + to - inside the
+/// source.
 /// VEB is VE - VB, so the saturation curve's VEB is its VE + 0.5 V.
 pub fn gummel_read(plots: &[Plot], forward_ve: &[f64], saturation_ve: &[f64], temps: &[f64]) -> Result<Gummel, CantRun> {
     if plots.len() != 2 * temps.len() {
@@ -272,8 +282,8 @@ pub fn gummel_read(plots: &[Plot], forward_ve: &[f64], saturation_ve: &[f64], te
     for t in temps {
         for (&vb, ve) in GUMMEL_VB.iter().zip([forward_ve, saturation_ve]) {
             let p = plot.next().expect("counted");
-            let ie: Vec<f64> = real(p, "i(ve)", ve.len())?.iter().map(|x| -x).collect();
-            let ib = real(p, "i(vb)", ve.len())?;
+            let ie: Vec<f64> = real(p, "i(ve_gum)", ve.len())?.iter().map(|x| -x).collect();
+            let ib = real(p, "i(vb_gum)", ve.len())?;
             let ic = ie.iter().zip(&ib).map(|(e, b)| e - b).collect();
             curves.push(GummelCurve { temp: *t, vcb: -vb, veb: ve.iter().map(|v| v - vb).collect(), ie, ib, ic });
         }
@@ -306,14 +316,13 @@ fn finite(plot: &Plot, name: &str, n: usize, bench: &str) -> Result<Vec<f64>, Ca
 }
 
 /// One dc plot a VEB, in the order given.
-pub fn early_session(models: &str, subckt: &str, vebs: &[f64], label: String) -> Result<Session, CantRun> {
+pub fn early_part(subckt: &str, vebs: &[f64]) -> Result<Part, CantRun> {
     if vebs.is_empty() {
-        return crate::cant!("{label}: the Early session has no VEB to hold");
+        return crate::cant!("the Early bench has no VEB to hold");
     }
     let vb = early_vb_grid();
     let vars = [
         ("SUBCKT", subckt.to_string()),
-        ("MODELS", models.to_string()),
         ("RAW", RAW_NAME.to_string()),
         ("TEMP", format!("{EARLY_TEMP}")),
         ("VEB_LIST", deck::volts(vebs)),
@@ -326,13 +335,18 @@ pub fn early_session(models: &str, subckt: &str, vebs: &[f64], label: String) ->
             points: vb.len(),
             checks: vec![
                 ("v(v-sweep)".into(), vb.clone()),
-                ("v(b)".into(), vb.clone()),
-                ("v(e)".into(), vb.iter().map(|v| v + veb).collect()),
+                ("v(b_ear)".into(), vb.clone()),
+                ("v(e_ear)".into(), vb.iter().map(|v| v + veb).collect()),
                 ("v(ntemp)".into(), vec![EARLY_TEMP]),
             ],
         })
         .collect();
-    deck::session(deck::EARLY, &vars, SEED, expect, label)
+    deck::part(deck::EARLY, &vars, expect)
+}
+
+/// the Early bench alone in a session
+pub fn early_session(models: &str, subckt: &str, vebs: &[f64], label: String) -> Result<Session, CantRun> {
+    deck::benches(models, vec![early_part(subckt, vebs)?], SEED, label)
 }
 
 /// One VEB. IC is IE - IB, never a collector current.
@@ -361,8 +375,8 @@ impl Early {
     }
 }
 
-/// IE = -i(ve). ve sits between e and b, so KCL at the base node gives i(vb) = IB - IE and
-/// IB = i(vb) - i(ve).
+/// IE = -i(ve_ear). ve_ear sits between the emitter and the base, so KCL at the base node gives
+/// i(vb_ear) = IB - IE and IB = i(vb_ear) - i(ve_ear).
 pub fn early_read(plots: &[Plot], vebs: &[f64]) -> Result<Early, CantRun> {
     if plots.len() != vebs.len() {
         return crate::cant!("the Early session gave {} plots for {} VEB values (1 each expected)", plots.len(), vebs.len());
@@ -370,13 +384,13 @@ pub fn early_read(plots: &[Plot], vebs: &[f64]) -> Result<Early, CantRun> {
     let n = early_vb_grid().len();
     let mut curves = Vec::new();
     for (p, &veb) in plots.iter().zip(vebs) {
-        let vb = finite(p, "v(b)", n, "Early")?;
-        let ve = finite(p, "v(e)", n, "Early")?;
+        let vb = finite(p, "v(b_ear)", n, "Early")?;
+        let ve = finite(p, "v(e_ear)", n, "Early")?;
         if let Some(i) = (0..n).find(|&i| !((ve[i] - vb[i] - veb).abs() < 1e-9)) {
             return crate::cant!("the Early plot for VEB = {veb:.3} V has VE - VB = {:e} V at point {i}", ve[i] - vb[i]);
         }
-        let i_ve = finite(p, "i(ve)", n, "Early")?;
-        let i_vb = finite(p, "i(vb)", n, "Early")?;
+        let i_ve = finite(p, "i(ve_ear)", n, "Early")?;
+        let i_vb = finite(p, "i(vb_ear)", n, "Early")?;
         let ie: Vec<f64> = i_ve.iter().map(|x| -x).collect();
         let ib: Vec<f64> = i_vb.iter().zip(&i_ve).map(|(b, e)| b - e).collect();
         let ic = ie.iter().zip(&ib).map(|(e, b)| e - b).collect();
@@ -410,17 +424,16 @@ fn microamps(ib: f64) -> f64 {
 }
 
 /// One dc plot a forced IB, in the order given.
-pub fn output_session(models: &str, subckt: &str, ibs: &[f64], label: String) -> Result<Session, CantRun> {
+pub fn output_part(subckt: &str, ibs: &[f64]) -> Result<Part, CantRun> {
     if ibs.is_empty() {
-        return crate::cant!("{label}: the output session has no base current to force");
+        return crate::cant!("the output bench has no base current to force");
     }
     if let Some(ib) = ibs.iter().find(|ib| !(ib.is_finite() && **ib > 0.0)) {
-        return crate::cant!("{label}: the forced base current {ib:e} A is not a positive current");
+        return crate::cant!("the output bench's forced base current {ib:e} A is not a positive current");
     }
     let vec = output_vec_grid();
     let vars = [
         ("SUBCKT", subckt.to_string()),
-        ("MODELS", models.to_string()),
         ("RAW", RAW_NAME.to_string()),
         ("TEMP", format!("{OUTPUT_TEMP}")),
         ("IB_UA_LIST", ibs.iter().map(|ib| format!("{:.12e}", microamps(*ib))).collect::<Vec<_>>().join(" ")),
@@ -433,13 +446,18 @@ pub fn output_session(models: &str, subckt: &str, ibs: &[f64], label: String) ->
             points: vec.len(),
             checks: vec![
                 ("v(v-sweep)".into(), vec.clone()),
-                ("v(e)".into(), vec.clone()),
-                ("v(nforce)".into(), vec![microamps(*ib)]),
+                ("v(e_out)".into(), vec.clone()),
+                ("v(nforce_out)".into(), vec![microamps(*ib)]),
                 ("v(ntemp)".into(), vec![OUTPUT_TEMP]),
             ],
         })
         .collect();
-    deck::session(deck::OUTPUT, &vars, SEED, expect, label)
+    deck::part(deck::OUTPUT, &vars, expect)
+}
+
+/// the output bench alone in a session
+pub fn output_session(models: &str, subckt: &str, ibs: &[f64], label: String) -> Result<Session, CantRun> {
+    deck::benches(models, vec![output_part(subckt, ibs)?], SEED, label)
 }
 
 /// One forced IB. IC is IE - IB, never a collector current.
@@ -471,7 +489,8 @@ impl Output {
     }
 }
 
-/// IE = -i(ve) and IB = i(vbase), the base current flowing out of the base through the ammeter.
+/// IE = -i(ve_out) and IB = i(vb_out), the base current flowing out of the base through the
+/// ammeter.
 pub fn output_read(plots: &[Plot], ibs: &[f64]) -> Result<Output, CantRun> {
     if plots.len() != ibs.len() {
         return crate::cant!("the output session gave {} plots for {} base currents (1 each expected)", plots.len(), ibs.len());
@@ -479,13 +498,13 @@ pub fn output_read(plots: &[Plot], ibs: &[f64]) -> Result<Output, CantRun> {
     let n = output_vec_grid().len();
     let mut curves = Vec::new();
     for (p, &forced) in plots.iter().zip(ibs) {
-        let ve = finite(p, "v(e)", n, "output")?;
-        let vb = finite(p, "v(b)", n, "output")?;
-        let ib = finite(p, "i(vbase)", n, "output")?;
+        let ve = finite(p, "v(e_out)", n, "output")?;
+        let vb = finite(p, "v(b_out)", n, "output")?;
+        let ib = finite(p, "i(vb_out)", n, "output")?;
         if let Some(i) = (0..n).find(|&i| !(((ib[i] - forced) / forced).abs() <= OUTPUT_IB_TOLERANCE)) {
             return crate::cant!("the output plot forcing IB = {forced:e} A reads IB = {:e} A at VEC = {:.3} V", ib[i], ve[i]);
         }
-        let ie: Vec<f64> = finite(p, "i(ve)", n, "output")?.iter().map(|x| -x).collect();
+        let ie: Vec<f64> = finite(p, "i(ve_out)", n, "output")?.iter().map(|x| -x).collect();
         let ic = ie.iter().zip(&ib).map(|(e, b)| e - b).collect();
         let veb = ve.iter().zip(&vb).map(|(e, b)| e - b).collect();
         curves.push(OutputCurve { ib_forced: forced, vec: ve, veb, ie, ib, ic });
@@ -541,16 +560,16 @@ mod tests {
         assert_eq!(s.expect.len(), 4);
         let points: Vec<usize> = s.expect.iter().map(|e| e.points).collect();
         assert_eq!(points, [100, 100, 100, 100]);
-        assert!(s.deck.contains("dc ve 0.205 1.195 0.010"));
-        assert!(s.deck.contains("dc ve -0.795 0.195 0.010"));
+        assert!(s.deck.contains("dc ve_gum 0.205 1.195 0.010"));
+        assert!(s.deck.contains("dc ve_gum -0.795 0.195 0.010"));
         assert!(s.deck.contains("foreach t -40 25\n"));
-        assert!(s.deck.contains("alter vb dc = 0\n") && s.deck.contains("alter vb dc = -0.5\n"));
+        assert!(s.deck.contains("alter vb_gum dc = 0\n") && s.deck.contains("alter vb_gum dc = -0.5\n"));
         assert!(!s.deck.contains("{{"));
         assert!(gummel_session(".include x", "dev", &[0.2, 0.21, 0.23], &saturation_card_ve(), &[25.0], "t".into()).is_err());
         assert!(gummel_session(".include x", "dev", &gummel_unseen_grid(), &[0.2], &[25.0], "t".into()).is_err());
 
         // the saturation plot is checked at VB = -0.5 V
-        let vb = &s.expect[1].checks.iter().find(|c| c.0 == "v(b)").unwrap().1;
+        let vb = &s.expect[1].checks.iter().find(|c| c.0 == "v(b_gum)").unwrap().1;
         assert_eq!(vb, &vec![-0.5]);
     }
 
@@ -579,14 +598,14 @@ mod tests {
         let s = early_session(".include x", "dev", &EARLY_VEB_FIT, "t".into()).unwrap();
         assert_eq!(s.expect.len(), 4);
         assert!(s.expect.iter().all(|e| e.kind == PlotKind::Dc && e.points == 81));
-        assert!(s.deck.contains("dc vb 0.000 4.000 0.050\n"));
+        assert!(s.deck.contains("dc vb_ear 0.000 4.000 0.050\n"));
         assert!(s.deck.contains("foreach veb 0.600 0.700 0.800 0.900\n"));
-        assert!(s.deck.contains(".temp 25\n") && s.deck.contains("xq1 0 b e dev\n"));
+        assert!(s.deck.contains("option temp=25\n") && s.deck.contains("xq_ear 0 b_ear e_ear dev\n"));
         assert!(!s.deck.contains("{{"));
 
         // VE = VB + VEB at every point, and the temperature
         let e = &s.expect[1].checks;
-        let ve = &e.iter().find(|c| c.0 == "v(e)").unwrap().1;
+        let ve = &e.iter().find(|c| c.0 == "v(e_ear)").unwrap().1;
         assert!((ve[0] - 0.7).abs() < 1e-12 && (ve[80] - 4.7).abs() < 1e-12, "{ve:?}");
         assert_eq!(e.iter().find(|c| c.0 == "v(ntemp)").unwrap().1, [EARLY_TEMP]);
         assert!(early_session(".include x", "dev", &[], "t".into()).is_err());
@@ -597,13 +616,13 @@ mod tests {
         let s = output_session(".include x", "dev", &OUTPUT_IB_FIT, "t".into()).unwrap();
         assert_eq!(s.expect.len(), 4);
         assert!(s.expect.iter().all(|e| e.kind == PlotKind::Dc && e.points == 101));
-        assert!(s.deck.contains("dc ve 0.000 5.000 0.050\n"));
+        assert!(s.deck.contains("dc ve_out 0.000 5.000 0.050\n"));
         assert!(s.deck.contains("foreach ibua 1.000000000000e-2 1.000000000000e-1 1.000000000000e0 1.000000000000e1\n"), "{}", s.deck);
         assert!(!s.deck.contains("{{"));
 
-        // forced IB in microamps, on vforce
+        // forced IB in microamps, on vforce_out
         let e = &s.expect[2].checks;
-        assert_eq!(e.iter().find(|c| c.0 == "v(nforce)").unwrap().1, [1.0]);
+        assert_eq!(e.iter().find(|c| c.0 == "v(nforce_out)").unwrap().1, [1.0]);
         assert_eq!(e.iter().find(|c| c.0 == "v(ntemp)").unwrap().1, [OUTPUT_TEMP]);
 
         // no current, a zero or a negative one
@@ -621,7 +640,7 @@ mod read_tests {
         Plot {
             name: "AC Analysis".into(),
             complex: true,
-            vars: vec!["frequency".into(), "i(ve1)".into(), "i(vb2)".into(), "i(ve2)".into()],
+            vars: vec!["frequency".into(), "i(ve_cbe)".into(), "i(vb_cbc)".into(), "i(ve_cbc)".into()],
             data: vec![vec![(CV_FREQ, 0.0)], vec![(0.0, ie)], vec![(0.0, ib)], vec![(0.0, ie2)]],
         }
     }
@@ -634,15 +653,16 @@ mod read_tests {
         Plot {
             name: "DC transfer characteristic".into(),
             complex: false,
-            vars: vec!["v(v-sweep)".into(), "i(ve)".into(), "i(vb)".into()],
+            vars: vec!["v(v-sweep)".into(), "i(ve_gum)".into(), "i(vb_gum)".into()],
             data: vec![ve.iter().map(|v| (*v, 0.0)).collect(), i_ve.iter().map(|v| (*v, 0.0)).collect(), i_vb.iter().map(|v| (*v, 0.0)).collect()],
         }
     }
 
     #[test]
     fn gummel_currents_are_read_with_their_signs() {
-        // Hand calculation: 10 uA flows out of ve's + node into the emitter, so i(ve) = -10 uA and
-        // IE = 10 uA; 1 uA leaves the base into vb, i(vb) = +1 uA; IC = IE - IB = 9 uA.
+        // Hand calculation: 10 uA flows out of ve_gum's + node into the emitter, so i(ve_gum) =
+        // -10 uA and IE = 10 uA; 1 uA leaves the base into vb_gum, i(vb_gum) = +1 uA; IC = IE - IB
+        // = 9 uA.
         let ve = [0.7, 0.8];
         let p = dc(&ve, &[-10e-6, -20e-6], &[1e-6, 3e-6]);
         let g = gummel_read(&[p.clone(), p.clone()], &ve, &ve, &[25.0]).unwrap();
@@ -680,7 +700,7 @@ mod read_tests {
 
     #[test]
     fn capacitances_are_read_with_their_signs() {
-        // Hand calculation: Im i(ve1) = w * 1 fF gives CBE = 1 fF; -Im i(vb2) - Im i(ve2) = w * 3 fF
+        // Hand calculation: Im i(ve_cbe) = w * 1 fF gives CBE = 1 fF; -Im i(vb_cbc) - Im i(ve_cbc) = w * 3 fF
         // gives CBC = 3 fF. A swapped sign would give a negative capacitance and fail.
         let w = 2.0 * std::f64::consts::PI * CV_FREQ;
         let plots = vec![op(), ac(w * 1e-15, 0.0, 0.0), op(), ac(0.0, -w * 5e-15, w * 2e-15)];
@@ -702,16 +722,17 @@ mod read_tests {
         Plot {
             name: "DC transfer characteristic".into(),
             complex: false,
-            vars: vec!["v(v-sweep)".into(), "v(b)".into(), "v(e)".into(), "i(vb)".into(), "i(ve)".into()],
+            vars: vec!["v(v-sweep)".into(), "v(b_ear)".into(), "v(e_ear)".into(), "i(vb_ear)".into(), "i(ve_ear)".into()],
             data: vec![column(&|v| v), column(&|v| v), column(&|v| v + veb), column(&|_| i_vb), column(&|_| i_ve)],
         }
     }
 
     #[test]
     fn early_currents_are_read_with_their_signs() {
-        // Hand calculation: 10 uA flows out of ve's + node into the emitter, so i(ve) = -10 uA and
-        // IE = 10 uA. 1 uA leaves the base into node b, and vb takes IB - IE = -9 uA, so
-        // IB = i(vb) - i(ve) = 1 uA and IC = IE - IB = 9 uA. IB = i(vb) alone would give -9 uA.
+        // Hand calculation: 10 uA flows out of ve_ear's + node into the emitter, so i(ve_ear) =
+        // -10 uA and IE = 10 uA. 1 uA leaves the base into node b_ear, and vb_ear takes IB - IE =
+        // -9 uA, so IB = i(vb_ear) - i(ve_ear) = 1 uA and IC = IE - IB = 9 uA. IB = i(vb_ear) alone
+        // would give -9 uA.
         let e = early_read(&[early_plot(0.6, -10e-6, -9e-6), early_plot(0.7, -20e-6, -18e-6)], &[0.6, 0.7]).unwrap();
         let c = e.at(0.6).unwrap();
         assert!((c.ie[0] - 10e-6).abs() < 1e-18 && (c.ib[0] - 1e-6).abs() < 1e-18 && (c.ic[0] - 9e-6).abs() < 1e-18, "{c:?}");
@@ -734,28 +755,28 @@ mod read_tests {
         assert!(early_read(&[short], &[0.6]).is_err(), "short");
         let mut nan = p.clone();
         nan.data[3][40].0 = f64::NAN;
-        assert!(early_read(&[nan], &[0.6]).is_err(), "NaN i(vb)");
+        assert!(early_read(&[nan], &[0.6]).is_err(), "NaN i(vb_ear)");
         let mut missing = p.clone();
-        missing.vars[4] = "i(vx)".into();
-        assert!(early_read(&[missing], &[0.6]).is_err(), "no i(ve)");
+        missing.vars[4] = "i(vx_ear)".into();
+        assert!(early_read(&[missing], &[0.6]).is_err(), "no i(ve_ear)");
     }
 
-    fn output_plot(ve_top: f64, vb_top: f64, i_ve: f64, i_vbase: f64) -> Plot {
+    fn output_plot(ve_top: f64, vb_top: f64, i_ve: f64, i_vb: f64) -> Plot {
         let vec = output_vec_grid();
         let column = |f: &dyn Fn(f64) -> f64| vec.iter().map(|v| (f(*v), 0.0)).collect::<Vec<_>>();
         Plot {
             name: "DC transfer characteristic".into(),
             complex: false,
-            vars: vec!["v(v-sweep)".into(), "v(b)".into(), "v(e)".into(), "i(vbase)".into(), "i(ve)".into()],
-            data: vec![column(&|v| v), column(&|v| v - ve_top + vb_top), column(&|v| v), column(&|_| i_vbase), column(&|_| i_ve)],
+            vars: vec!["v(v-sweep)".into(), "v(b_out)".into(), "v(e_out)".into(), "i(vb_out)".into(), "i(ve_out)".into()],
+            data: vec![column(&|v| v), column(&|v| v - ve_top + vb_top), column(&|v| v), column(&|_| i_vb), column(&|_| i_ve)],
         }
     }
 
     #[test]
     fn output_currents_are_read_with_their_signs() {
-        // Hand calculation: i(ve) = -110 uA gives IE = 110 uA into the emitter; 10 uA leaves the
-        // base through vbase from + to -, so i(vbase) = IB = 10 uA and IC = IE - IB = 100 uA. VB is
-        // 4.2 V at VE = 5 V, so VEB = 0.8 V.
+        // Hand calculation: i(ve_out) = -110 uA gives IE = 110 uA into the emitter; 10 uA leaves
+        // the base through vb_out from + to -, so i(vb_out) = IB = 10 uA and IC = IE - IB = 100 uA.
+        // VB is 4.2 V at VE = 5 V, so VEB = 0.8 V.
         let o = output_read(&[output_plot(5.0, 4.2, -110e-6, 10e-6)], &[10e-6]).unwrap();
         let c = o.at(10e-6).unwrap();
         assert!((c.ie[100] - 110e-6).abs() < 1e-18 && (c.ib[100] - 10e-6).abs() < 1e-18, "{c:?}");
@@ -788,7 +809,7 @@ mod read_tests {
         assert!(output_read(&[short], &[10e-6]).is_err(), "short");
         let mut nan = p.clone();
         nan.data[4][7].0 = f64::NAN;
-        assert!(output_read(&[nan], &[10e-6]).is_err(), "NaN i(ve)");
+        assert!(output_read(&[nan], &[10e-6]).is_err(), "NaN i(ve_out)");
         let mut nan = p.clone();
         nan.data[1][0].0 = f64::NAN;
         assert!(output_read(&[nan], &[10e-6]).is_err(), "NaN v(b)");

@@ -361,8 +361,33 @@ pub struct Session {
     pub deck: String,
     pub expect: Vec<PlotExpect>,
     pub seed: u64,
-    /// for messages, e.g. "sky130_fd_pr__pnp_05v5_W0p68L0p68 tt cv"
+    /// for messages, e.g. "pnp_05v5_W0p68L0p68 tt kit"
     pub label: String,
+    /// benches in deck order, each with its count of plots
+    pub parts: Vec<(String, usize)>,
+}
+
+impl Session {
+    /// The plots of each bench, in the order of `parts`. A count that does not add up is an error.
+    pub fn split<'a>(&self, plots: &'a [Plot]) -> Result<Vec<&'a [Plot]>, CantRun> {
+        let total: usize = self.parts.iter().map(|p| p.1).sum();
+        if plots.len() != total {
+            return cant!("{}: {} plots, the benches ({}) ask for {total}", self.label, plots.len(), self.summary());
+        }
+        let mut rest = plots;
+        let mut out = Vec::with_capacity(self.parts.len());
+        for (_, n) in &self.parts {
+            let (mine, after) = rest.split_at(*n);
+            out.push(mine);
+            rest = after;
+        }
+        Ok(out)
+    }
+
+    /// "cv 228, gummel 2, ..."
+    pub fn summary(&self) -> String {
+        self.parts.iter().map(|(name, n)| format!("{name} {n}")).collect::<Vec<_>>().join(", ")
+    }
 }
 
 #[derive(Debug, Clone)]
@@ -589,6 +614,23 @@ mod tests {
     }
 
     #[test]
+    fn split_gives_each_bench_its_plots_and_a_wrong_count_fails() {
+        let p = parse_raw(MULTI).unwrap();
+        let mut s = session(1);
+        s.parts = vec![("first".into(), 1), ("second".into(), 2)];
+        let parts = s.split(&p).unwrap();
+        assert_eq!((parts[0].len(), parts[1].len()), (1, 2));
+        assert_eq!((parts[0][0].name.as_str(), parts[1][1].name.as_str()), ("Operating Point", "DC transfer characteristic"));
+        assert_eq!(s.summary(), "first 1, second 2");
+
+        // one plot short or one over
+        assert!(s.split(&p[..2]).unwrap_err().0.contains("2 plots, the benches (first 1, second 2) ask for 3"));
+        let mut more = p.clone();
+        more.push(p[0].clone());
+        assert!(s.split(&more).is_err());
+    }
+
+    #[test]
     fn validate_checks_count_kind_points_vectors() {
         let p = parse_raw(MULTI).unwrap();
         assert_eq!(validate(&p, &multi()), Ok(()));
@@ -755,7 +797,7 @@ mod tests {
     fn session(seed: u64) -> Session {
         let deck =
             std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/rawfile/multi.sp")).unwrap();
-        Session { deck: deck.replace("multi.raw", RAW_NAME), expect: multi(), seed, label: "multi".into() }
+        Session { deck: deck.replace("multi.raw", RAW_NAME), expect: multi(), seed, label: "multi".into(), parts: vec![("multi".into(), 3)] }
     }
 
     fn entries(dir: &Path) -> Vec<String> {

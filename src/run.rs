@@ -10,6 +10,7 @@ use crate::flow::{s03_collector_current as s03, s04_base_current as s04, s05_ear
 use crate::kit::{self, Kit};
 use crate::limits;
 use crate::pending;
+use crate::deck;
 use crate::ngspice::Runner;
 use crate::playback::{self, Figure};
 use crate::report::{self, Judged};
@@ -68,58 +69,21 @@ fn label(device: &str, section: &str, what: &str) -> String {
 // Sessions
 // -----------------------------------------------------------------------------
 
-pub fn kit_cv(runner: &Runner, models: &str, device: &str, section: &str) -> Result<Cv, CantRun> {
-    let v = bench::cv_all_grid();
-    let plots = runner.run(&bench::cv_session(models, device, &v, label(device, section, "cv kit"))?)?;
-    eprintln!("session {}: {} plots", label(device, section, "cv kit"), plots.len());
-    bench::cv_read(&plots, &v)
+/// the curves of one session, the kit's or a card's
+pub struct Runs {
+    pub cv: Cv,
+    pub gummel: Gummel,
+    pub early: Early,
+    pub output: Output,
 }
 
-pub fn card_cv(runner: &Runner, card_path: &Path, device: &str, section: &str) -> Result<Cv, CantRun> {
-    let v = bench::cv_unseen_grid();
-    let path = fs::canonicalize(card_path).map_err(|e| CantRun(format!("{}: {e}", card_path.display())))?;
-    let models = format!(".include \"{}\"", path.display());
-    let plots = runner.run(&bench::cv_session(&models, &card::subckt_name(device), &v, label(device, section, "cv card"))?)?;
-    eprintln!("session {}: {} plots", label(device, section, "cv card"), plots.len());
-    bench::cv_read(&plots, &v)
-}
-
-/// fit and unseen points of both curves, every temperature of the release
-pub fn kit_gummel(runner: &Runner, models: &str, device: &str, section: &str) -> Result<Gummel, CantRun> {
-    let (forward, saturation) = (bench::gummel_all_grid(), bench::saturation_all_ve());
-    let what = label(device, section, "gummel kit");
-    let plots = runner.run(&bench::gummel_session(models, device, &forward, &saturation, &bench::GUMMEL_TEMPS, what.clone())?)?;
-    eprintln!("session {what}: {} plots", plots.len());
-    bench::gummel_read(&plots, &forward, &saturation, &bench::GUMMEL_TEMPS)
-}
-
-/// Unseen points: the whole forward curve, and the saturation curve up to VEB = 0.695 V. A card
-/// without series resistances runs away higher up the saturation curve, whose VEB reaches 1.7 V.
-pub fn card_gummel(runner: &Runner, card_path: &Path, device: &str, section: &str) -> Result<Gummel, CantRun> {
-    let (forward, saturation) = (bench::gummel_unseen_grid(), bench::saturation_card_ve());
-    let models = card_models(card_path)?;
-    let what = label(device, section, "gummel card");
-    let plots = runner.run(&bench::gummel_session(&models, &card::subckt_name(device), &forward, &saturation, &bench::GUMMEL_TEMPS, what.clone())?)?;
-    eprintln!("session {what}: {} plots", plots.len());
-    bench::gummel_read(&plots, &forward, &saturation, &bench::GUMMEL_TEMPS)
-}
-
-/// Early curves at the fit and the unseen VEB
-pub fn kit_early(runner: &Runner, models: &str, device: &str, section: &str) -> Result<Early, CantRun> {
-    let veb = [bench::EARLY_VEB_FIT.as_slice(), bench::EARLY_VEB_UNSEEN.as_slice()].concat();
-    let what = label(device, section, "early kit");
-    let plots = runner.run(&bench::early_session(models, device, &veb, what.clone())?)?;
-    eprintln!("session {what}: {} plots", plots.len());
-    bench::early_read(&plots, &veb)
-}
-
-/// output curves at the fit and the unseen IB
-pub fn kit_output(runner: &Runner, models: &str, device: &str, section: &str) -> Result<Output, CantRun> {
-    let ib = [bench::OUTPUT_IB_FIT.as_slice(), bench::OUTPUT_IB_UNSEEN.as_slice()].concat();
-    let what = label(device, section, "output kit");
-    let plots = runner.run(&bench::output_session(models, device, &ib, what.clone())?)?;
-    eprintln!("session {what}: {} plots", plots.len());
-    bench::output_read(&plots, &ib)
+/// bias points of one session's benches
+struct Points {
+    cv: Vec<f64>,
+    forward: Vec<f64>,
+    saturation: Vec<f64>,
+    veb: Vec<f64>,
+    ib: Vec<f64>,
 }
 
 /// Highest unseen Early VEB while the card has no series resistances: at 0.85 V the kit's forward
@@ -130,52 +94,74 @@ pub fn card_early_veb() -> Vec<f64> {
     bench::EARLY_VEB_UNSEEN.iter().copied().filter(|v| *v <= EARLY_VEB_BEFORE_RESISTANCES + 1e-9).collect()
 }
 
+/// fit and unseen points of every bench
+fn kit_points() -> Points {
+    Points {
+        cv: bench::cv_all_grid(),
+        forward: bench::gummel_all_grid(),
+        saturation: bench::saturation_all_ve(),
+        veb: [bench::EARLY_VEB_FIT.as_slice(), bench::EARLY_VEB_UNSEEN.as_slice()].concat(),
+        ib: [bench::OUTPUT_IB_FIT.as_slice(), bench::OUTPUT_IB_UNSEEN.as_slice()].concat(),
+    }
+}
+
+/// Unseen points only: the whole forward Gummel curve, and the saturation curve up to
+/// VEB = 0.695 V, because a card without series resistances runs away higher up the saturation
+/// curve, whose VEB reaches 1.7 V.
+fn card_points() -> Points {
+    Points {
+        cv: bench::cv_unseen_grid(),
+        forward: bench::gummel_unseen_grid(),
+        saturation: bench::saturation_card_ve(),
+        veb: card_early_veb(),
+        ib: bench::OUTPUT_IB_UNSEEN.to_vec(),
+    }
+}
+
 fn card_models(card_path: &Path) -> Result<String, CantRun> {
     let path = fs::canonicalize(card_path).map_err(|e| CantRun(format!("{}: {e}", card_path.display())))?;
     Ok(format!(".include \"{}\"", path.display()))
 }
 
-pub fn card_early(runner: &Runner, card_path: &Path, device: &str, section: &str) -> Result<Early, CantRun> {
-    let veb = card_early_veb();
-    let what = label(device, section, "early card");
-    let plots = runner.run(&bench::early_session(&card_models(card_path)?, &card::subckt_name(device), &veb, what.clone())?)?;
-    eprintln!("session {what}: {} plots", plots.len());
-    bench::early_read(&plots, &veb)
-}
-
-pub fn card_output(runner: &Runner, card_path: &Path, device: &str, section: &str) -> Result<Output, CantRun> {
-    let what = label(device, section, "output card");
-    let plots = runner.run(&bench::output_session(&card_models(card_path)?, &card::subckt_name(device), &bench::OUTPUT_IB_UNSEEN, what.clone())?)?;
-    eprintln!("session {what}: {} plots", plots.len());
-    bench::output_read(&plots, &bench::OUTPUT_IB_UNSEEN)
-}
-
-/// the kit's runs that a card is played back against
-pub struct KitRuns {
-    pub cv: Cv,
-    pub gummel: Gummel,
-    pub early: Early,
-    pub output: Output,
-}
-
-pub fn kit_runs(runner: &Runner, models: &str, device: &str, section: &str) -> Result<KitRuns, CantRun> {
-    Ok(KitRuns {
-        cv: kit_cv(runner, models, device, section)?,
-        gummel: kit_gummel(runner, models, device, section)?,
-        early: kit_early(runner, models, device, section)?,
-        output: kit_output(runner, models, device, section)?,
+/// Every bench in one ngspice session, at every temperature of the release.
+fn runs(runner: &Runner, models: &str, subckt: &str, at: &Points, label: String) -> Result<Runs, CantRun> {
+    let parts = vec![
+        bench::cv_part(subckt, &at.cv)?,
+        bench::gummel_part(subckt, &at.forward, &at.saturation, &bench::GUMMEL_TEMPS)?,
+        bench::early_part(subckt, &at.veb)?,
+        bench::output_part(subckt, &at.ib)?,
+    ];
+    let session = deck::benches(models, parts, bench::SEED, label)?;
+    let plots = runner.run(&session)?;
+    eprintln!("session {}: {} plots ({})", session.label, plots.len(), session.summary());
+    let [cv, gummel, early, output] = session.split(&plots)?[..] else {
+        return crate::cant!("{}: {} benches, four expected", session.label, session.parts.len());
+    };
+    Ok(Runs {
+        cv: bench::cv_read(cv, &at.cv)?,
+        gummel: bench::gummel_read(gummel, &at.forward, &at.saturation, &bench::GUMMEL_TEMPS)?,
+        early: bench::early_read(early, &at.veb)?,
+        output: bench::output_read(output, &at.ib)?,
     })
 }
 
+pub fn kit_runs(runner: &Runner, models: &str, device: &str, section: &str) -> Result<Runs, CantRun> {
+    runs(runner, models, device, &kit_points(), label(device, section, "kit"))
+}
+
+pub fn card_runs(runner: &Runner, card_path: &Path, device: &str, section: &str) -> Result<Runs, CantRun> {
+    runs(runner, &card_models(card_path)?, &card::subckt_name(device), &card_points(), label(device, section, "card"))
+}
+
 /// every playback figure of a card against the kit's runs, one a curve
-fn card_figures(runner: &Runner, kit: &KitRuns, card_path: &Path, device: &str, section: &str) -> Result<Vec<Figure>, CantRun> {
+fn card_figures(runner: &Runner, kit: &Runs, card_path: &Path, device: &str, section: &str) -> Result<Vec<Figure>, CantRun> {
     let t = bench::CV_TEMP;
-    let mut figures = playback::cv_figures(&kit.cv, &card_cv(runner, card_path, device, section)?)?;
-    let g = card_gummel(runner, card_path, device, section)?;
-    figures.extend(playback::gummel_figures(&kit.gummel, &g, t)?);
-    figures.extend(playback::saturation_figures(&kit.gummel, &g, t)?);
-    figures.extend(playback::early_figures(&kit.early, &card_early(runner, card_path, device, section)?)?);
-    figures.extend(playback::output_figures(&kit.output, &card_output(runner, card_path, device, section)?, playback::OUTPUT_VEC_MIN_BEFORE_RESISTANCES)?);
+    let card = card_runs(runner, card_path, device, section)?;
+    let mut figures = playback::cv_figures(&kit.cv, &card.cv)?;
+    figures.extend(playback::gummel_figures(&kit.gummel, &card.gummel, t)?);
+    figures.extend(playback::saturation_figures(&kit.gummel, &card.gummel, t)?);
+    figures.extend(playback::early_figures(&kit.early, &card.early)?);
+    figures.extend(playback::output_figures(&kit.output, &card.output, playback::OUTPUT_VEC_MIN_BEFORE_RESISTANCES)?);
     Ok(figures)
 }
 

@@ -1,0 +1,110 @@
+// =============================================================================
+// one_session.rs    Two sessions a pair, same cards as before
+// =============================================================================
+
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+const DEVICES: [&str; 2] = ["sky130_fd_pr__pnp_05v5_W0p68L0p68", "sky130_fd_pr__pnp_05v5_W3p40L3p40"];
+
+fn case(name: &str) -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases/one_session").join(name)
+}
+
+fn scratch(tag: &str) -> PathBuf {
+    let d = std::env::temp_dir().join(format!("gauge-sgp-one-session-{tag}-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&d);
+    d
+}
+
+/// exit code, stdout, stderr
+fn gauge(args: &[&str], out: &Path, env: &[(&str, &str)]) -> (i32, String, String) {
+    let o = Command::new(env!("CARGO_BIN_EXE_gauge-sgp")).args(args).arg("--out").arg(out).envs(env.iter().copied()).output().unwrap();
+    (o.status.code().unwrap_or(-1), String::from_utf8_lossy(&o.stdout).into(), String::from_utf8_lossy(&o.stderr).into())
+}
+
+/// `+ name=value` lines of a card's .model
+fn params(card: &str) -> BTreeMap<String, f64> {
+    card.lines()
+        .filter_map(|l| l.strip_prefix("+ "))
+        .filter_map(|l| l.split_once('='))
+        .filter_map(|(n, v)| v.trim().parse::<f64>().ok().map(|v| (n.trim().to_string(), v)))
+        .collect()
+}
+
+/// `name = value` lines, in order
+fn figures(text: &str) -> Vec<(String, f64)> {
+    text.lines()
+        .map(|l| {
+            let (n, v) = l.split_once(" = ").unwrap_or_else(|| panic!("not a figure line: {l}"));
+            (n.to_string(), v.trim().parse().unwrap_or_else(|_| panic!("not a number: {l}")))
+        })
+        .collect()
+}
+
+// -----------------------------------------------------------------------------
+// Tests
+// -----------------------------------------------------------------------------
+
+#[test]
+fn the_tt_cards_and_figures_hold_across_the_change_to_one_session() {
+    let out = scratch("tt");
+    let (code, _, err) = gauge(&["fit", "--section", "tt", "--jobs", "2"], &out, &[]);
+    assert_eq!(code, 0, "{err}");
+
+    // two sessions a pair: the kit's and the card's
+    let sessions: Vec<&str> = err.lines().filter(|l| l.starts_with("session ")).collect();
+    assert_eq!(sessions.len(), 4, "{err}");
+    for d in DEVICES {
+        let short = d.trim_start_matches("sky130_fd_pr__");
+        for arm in ["kit", "card"] {
+            let n = sessions.iter().filter(|l| l.starts_with(&format!("session {short} tt {arm}: "))).count();
+            assert_eq!(n, 1, "{short} {arm}:\n{err}");
+        }
+    }
+
+    // Every parameter within 0.1% of the card of commit d13ce34, eight ngspice sessions a pair
+    for d in DEVICES {
+        let short = d.trim_start_matches("sky130_fd_pr__");
+        let before = params(&std::fs::read_to_string(case(&format!("before/{short}.spice"))).unwrap());
+        let after = params(&std::fs::read_to_string(out.join(format!("cards/{d}/tt.spice"))).unwrap());
+        assert_eq!(before.keys().collect::<Vec<_>>(), after.keys().collect::<Vec<_>>(), "{short}");
+        assert!(before.len() >= 15, "{short}: {before:?}");
+        for (name, b) in &before {
+            let a = after[name];
+            eprintln!("{short} {name}: {b:e} before, {a:e} after");
+            assert!(((a - b) / b).abs() <= 1e-3, "{short} {name}: {a:e} against {b:e}");
+        }
+
+        // playback figures within 0.01 percentage points, curve by curve
+        let (code, stdout, err) = gauge(&["playback", "--device", d, "--section", "tt"], &out, &[]);
+        assert_eq!(code, 0, "{err}");
+        let before = figures(&std::fs::read_to_string(case(&format!("before/{short}.figures"))).unwrap());
+        let after = figures(&stdout);
+        assert_eq!(before.len(), after.len(), "{short}: {stdout}");
+        for ((nb, b), (na, a)) in before.iter().zip(&after) {
+            assert_eq!(nb, na, "{short}");
+            eprintln!("{short} {nb}: {b} before, {a} after");
+            assert!((a - b).abs() <= 0.01, "{short} {nb}: {a} % against {b} %");
+        }
+    }
+    std::fs::remove_dir_all(&out).unwrap();
+}
+
+#[test]
+fn a_session_that_loses_or_reorders_a_bench_stops_the_fit() {
+    let stub = case("ngspice_edit.sh");
+    for (edit, says) in [("drop_early", "plots, expected"), ("early_last", "plot 231 (DC transfer characteristic) has 101 points, expected 81")] {
+        let out = scratch(edit);
+        let (code, stdout, err) = gauge(
+            &["fit", "--device", "pnp_05v5_W3p40L3p40", "--section", "tt", "--ngspice", stub.to_str().unwrap()],
+            &out,
+            &[("RAW_EDIT", edit)],
+        );
+        assert_eq!(code, 2, "{edit}: {err}");
+        assert!(err.contains("tt kit: ngspice run failed") && err.contains(says), "{edit}: {err}");
+        assert!(!stdout.contains("MISS") && !out.join("cards/sky130_fd_pr__pnp_05v5_W3p40L3p40/tt.spice").exists(), "{edit}");
+        let _ = std::fs::remove_dir_all(&out);
+    }
+}

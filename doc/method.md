@@ -59,11 +59,22 @@ i(vb) - i(ve), and IC = IE - IB. The output bench draws the forced base current 
 ammeter, which reads IB. A read IB more than 1e-6 away from the forced one, in relative terms, is
 an error. VEB is kept at every output point.
 
-The kit runs in one ngspice session a (device, section, bench), and the candidate card in one more.
-A session is a `.control` script on one thread that writes an ASCII rawfile with one plot per
-analysis. Every plot is checked against what the deck asked for (count, kind, points, bias,
-temperature, frequency) before any number is used. A session whose log has an error line is neither
-used nor cached.
+The kit's benches of one (device, section) run in one ngspice session, and the candidate card's in
+one more, so the kit is loaded once a pair. `decks/session.sp` loads the models and takes the bench
+templates in the order C(V), Gummel, Early, output. Each bench keeps its own instance and sources,
+named with its own suffix (`_cbe`, `_cbc`, `_gum`, `_ear`, `_out`), and shares only ground and the
+temperature readback with the others. It sets its options and temperature inside its own
+`.control` block, writes only its own vectors and puts its sources back to rest at the end. A dot
+card in a bench template would hold for the whole session, so such a template is refused. A session
+runs on one thread and writes an ASCII rawfile with one plot per analysis. Every plot is checked
+against what its bench asked for (count, kind, points, bias, temperature, frequency) before any
+number is used, so a bench whose plots are missing or out of order stops the fit. A session whose
+log has an error line is neither used nor cached.
+
+The tt cards and playback figures of commit d13ce34 (run bf09cd9c), which ran eight sessions a pair,
+are kept in `tests/cases/one_session` with the script that made them. A test holds each tt card of
+the current tree to within 0.1% of them in every parameter, and to within 0.01 percentage points in
+every playback figure.
 
 ## 3. Flow step 2, "Junction capacitances"
 
