@@ -11,7 +11,9 @@ the first issue, R from the second review of the plan, C from the review of the 
 followed it, F from the review of the first slice as it landed, G from the Gummel slice (flow
 steps 3 and 4), and H from the review of the plan change for the Early and output slice (flow steps
 5 to 7), made by one reviewer who read the plan and the change only and ran ngspice on the kit in
-all nine sections at 25 C with a card of its own.
+all nine sections at 25 C with a card of its own. Cases T come from the review of the temperature
+slice and the locked current rows, whose reviewer ran small decks of its own on the kit, and S from
+the change to two sessions a pair and flow step 6's new search.
 
 The severity of a case is graded as follows.
 
@@ -429,3 +431,73 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
      - The flow's item 6: IKF and NKF finalized by the least worst beta error on the fit points
        above the beta peak, every earlier parameter held.
      - ``s06_knee::tests::refinement_box_edges_are_undecided``. Run 4fc34c1a: 4.63%.
+   * - T1
+     - Use case 2 built without flow step 14 but with the rule that a card holds at all nine
+       temperatures. The kit's small device carries TIKF1 = -0.0038/K, and the reviewer's card with
+       TIKF1 = 0 and EG, XTI refitted missed VBE at 10 uA from 75 C on (-1.23 mV at 75 C, -5.87 mV
+       at 150 C), so no small card would be written in any section and both small configurations
+       would lose their corners.
+     - medium
+     - Step 14 (TIKF1, TIKF2) is built in the same issue as steps 12 and 13 (issue 16). Step 6,
+       which step 14 runs at every temperature, is held to 50 ms a call first (case T3).
+     - Issue 16: the use-case-2 run at tt, VBE error against temperature on both devices.
+       ``gauge-sgp:todo:step/14``, ``gauge-sgp:todo:usecase/2``.
+   * - T2
+     - The ``vbe_err`` row (max 1 mV) without ``as_printed``. signoff 1.6c fails a printed value of
+       0.0005 to 0.03 mV as a unit error, and the large device's clean errors (0.006 to 0.31 mV)
+       fall in that band, so clean cards would end in SIGNOFF FAIL.
+     - medium
+     - The vbe-t bench lists ``vbe_err_mv`` in ``as_printed``, and so will the dvbe and recover
+       benches (architecture section 9).
+     - Issue 16: both temperature configurations in SIGNOFF PASS on clean cards.
+       ``gauge-sgp:todo:usecase/2``.
+   * - T3
+     - Step 6 runs at every temperature for step 14, about ten calls a pair. At 0.97 s a pair hot,
+       eighteen pairs on 2 cores would take about 70 s against the budget of 5 s. The fit also ran
+       eight ngspice sessions a pair (four benches, kit and card), loading the kit four times, where
+       the specification asks for one session a device and corner: 3.0 s a pair cold on one core
+       against 2 s.
+     - medium
+     - The kit's benches of a pair run in one session and the card's in one more
+       (``decks/session.sp``). Step 6 finishes with a bracketed search on NKF, with IKF solved at
+       each NKF, in place of the nested grids, and is held to 50 ms a call.
+     - ``one_session::the_tt_cards_and_figures_hold_across_the_change_to_one_session`` (two session
+       lines a pair, every parameter and playback figure against the cards of commit d13ce34).
+       ``make bench``: sessions, cold and hot fit of a pair, evaluations and time of a step 6 call
+       (README section 6).
+   * - T4
+     - The card's TNOM is 25 C, so a damaged EG changes nothing at the ``SECTION_25`` corners and
+       the EG bench fault is caught only at the other eight. A temperature corners file cut to
+       25 C would pass the damaged card.
+     - high
+     - The EG bench fault says that it is caught away from 25 C, and a test holds the temperature
+       corners file to all nine temperatures of every written card (issue 16).
+     - Issue 16: signoff's faults check with the EG fault, and the corners-file test.
+       ``gauge-sgp:todo:usecase/2``.
+   * - S1
+     - With every bench in one session, a dot card in a bench template (``.options``, ``.temp``)
+       holds for every bench. The C(V) bench's gmin of 1e-15 S would then reach the Gummel bench,
+       where across 0.2 V it carries 2e-16 A, 17% of the small device's IC at VEB = 0.20 V
+       (1.18e-15 A in run 75a2c0af).
+     - medium
+     - A bench template may hold element lines, comments and its ``.control`` block only. Each
+       bench sets its options and temperature inside that block, and ``deck::part`` refuses any
+       other dot card.
+     - ``deck::tests::a_bench_template_with_a_dot_card_is_refused``.
+   * - S2
+     - ngspice's expression parser reads the node names ge, gt, le, lt, eq and ne as operators, so
+       a ``write`` that names ``v(ge)`` writes no plot. The first session deck of this change named
+       the Gummel bench's emitter so, and lost both Gummel plots.
+     - medium
+     - The bench suffixes avoid those words, and ``decks/session.sp`` says why. A plot that is
+       missing, or a bench's plots out of order, stops the session and the fit with exit 2.
+     - ``one_session::a_session_that_loses_or_reorders_a_bench_stops_the_fit`` (an ngspice that
+       drops the Early plots, and one that moves them after the output plots).
+   * - S3
+     - The benches of one session share ground and the global Newton iteration, so a bench left
+       biased could move another bench's results at the level of the simulator's tolerances.
+     - low
+     - Each bench puts its sources back to rest at the end of its block. One run of the kit's
+       four benches at tt on the small device, in one deck and in four, outside the product, gave
+       Early and output currents equal within 1.2e-10, relative.
+     - ``one_session::the_tt_cards_and_figures_hold_across_the_change_to_one_session``.

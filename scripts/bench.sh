@@ -1,18 +1,24 @@
 #!/usr/bin/env bash
 # ==============================================================================
-# bench.sh    Kit load and fit times for the README
+# bench.sh    Kit load, session and fit times for the README
 # ==============================================================================
 set -euo pipefail
 cd "$(dirname "$0")/.."
 BIN=target/release/gauge-sgp
 JOBS=${JOBS:-2}    # the CI machine's cores
 KIT=${KIT:-$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice}
+DEVICES=(sky130_fd_pr__pnp_05v5_W0p68L0p68 sky130_fd_pr__pnp_05v5_W3p40L3p40)
+SECTIONS=(tt)      # the fit's default sections
 work=build/bench
+out=$work/out
 rm -rf "$work" && mkdir -p "$work"
 printf 'set num_threads=1\nset ngbehavior=hsa\n' > "$work/.spiceinit"
 
 now() { date +%s.%N; }
 secs() { awk -v a="$1" -v b="$2" 'BEGIN { printf "%.3f", b - a }'; }
+
+# The benchmark runs in its own output folder, so its cold runs never empty the project's cache.
+fit() { $BIN fit --out "$out" "$@" || [ $? -le 1 ]; }
 
 # ------------------------------------------------------------------------------
 # Kit load in one session
@@ -39,19 +45,36 @@ for deck in include lib; do
   grep -q 'Compatibility modes selected: hs a' "$work/$deck.log" || { echo "bench: $deck.sp did not read its .spiceinit" >&2; exit 1; }
   eval "t_$deck=$(secs $t0 $t1)"
 done
-echo "session load, tt section by .include lines: ${t_include} s"
-echo "session load, .lib sky130.lib.spice tt:     ${t_lib} s"
+echo "kit load, tt section by .include lines: ${t_include} s"
+echo "kit load, .lib sky130.lib.spice tt:     ${t_lib} s"
 awk -v a="$t_lib" -v b="$t_include" 'BEGIN { printf "ratio .lib / .include: %.1f\n", a / b }'
 
 # ------------------------------------------------------------------------------
-# Fit, cold and hot cache
+# One (device, section) on one core, cold and hot cache
 # ------------------------------------------------------------------------------
 
-# Exit 1 of the fit (a card missed) is still timed. Only exit 2, a fit that could not run, stops
-# the benchmark.
-rm -rf build/cache
-t0=$(now); $BIN fit --jobs "$JOBS" 2> "$work/fit-cold.err" || [ $? -le 1 ]; t1=$(now)
-echo "gauge-sgp fit, both devices at tt, cold cache: $(secs $t0 $t1) s with --jobs $JOBS ($(nproc) cores)"
-t0=$(now); $BIN fit --jobs "$JOBS" 2> "$work/fit-hot.err" || [ $? -le 1 ]; t1=$(now)
-echo "gauge-sgp fit, both devices at tt, hot cache:  $(secs $t0 $t1) s with --jobs $JOBS ($(nproc) cores)"
+printf '\n%-20s %-7s %-8s %-10s %-9s %-22s\n' device section sessions "cold (s)" "hot (s)" "step 6 call"
+for d in "${DEVICES[@]}"; do
+  for s in "${SECTIONS[@]}"; do
+    rm -rf "$out/cache"
+    log=$work/fit-${d#sky130_fd_pr__}-$s
+    t0=$(now); fit --device "$d" --section "$s" --jobs 1 2> "$log-cold.err"; t1=$(now)
+    t2=$(now); fit --device "$d" --section "$s" --jobs 1 2> "$log-hot.err"; t3=$(now)
+    sessions=$(grep -c '^session ' "$log-cold.err" || true)
+    step6=$(grep -m1 '^step 6 ' "$log-cold.err" | sed 's/^step 6 [^:]*: //' || true)
+    [ -n "$step6" ] || { echo "bench: no step 6 line for $d $s" >&2; exit 1; }
+    printf '%-20s %-7s %-8s %-10s %-9s %-22s\n' "${d#sky130_fd_pr__}" "$s" "$sessions" "$(secs $t0 $t1)" "$(secs $t2 $t3)" "$step6"
+  done
+done
+
+# ------------------------------------------------------------------------------
+# Whole fit, cold and hot cache
+# ------------------------------------------------------------------------------
+
+rm -rf "$out/cache"
+t0=$(now); fit --jobs "$JOBS" 2> "$work/fit-cold.err"; t1=$(now)
+t2=$(now); fit --jobs "$JOBS" 2> "$work/fit-hot.err"; t3=$(now)
+echo
+echo "gauge-sgp fit, ${#DEVICES[@]} devices x ${#SECTIONS[@]} sections, cold cache: $(secs $t0 $t1) s with --jobs $JOBS ($(nproc) cores)"
+echo "gauge-sgp fit, ${#DEVICES[@]} devices x ${#SECTIONS[@]} sections, hot cache:  $(secs $t2 $t3) s with --jobs $JOBS ($(nproc) cores)"
 grep -m1 '^run ' "$work/fit-cold.err"

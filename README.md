@@ -59,10 +59,11 @@ because a run that missed still leaves the written cards and the list of misses.
 
 Sections with a Monte Carlo switch at 1 (the `_mm` sections and `mc`) are refused with exit 2, as is
 an unknown device or section, and nothing is written. The (device, section) pairs run in parallel,
-at most `--jobs` at once (the cores by default), each in ngspice sessions of one thread. A clean
-session is kept in `build/cache`, keyed by the SHA-256 of the deck text, the included files, the
-seed, the ngspice version line and the session's `.spiceinit`. Every deck template sets ngspice's
-seed (`.option seed=N`) from the session's seed.
+at most `--jobs` at once (the cores by default). Each pair runs two ngspice sessions of one thread,
+one for all the kit's benches and one for all the card's. A clean session is kept in `build/cache`,
+keyed by the SHA-256 of the deck text, the included files, the seed, the ngspice version line and
+the session's `.spiceinit`. The session's deck sets ngspice's seed (`.option seed=N`) from the
+session's seed.
 
 ## 3. Outputs
 
