@@ -100,13 +100,16 @@ fn card_ic(held: &Held, ikf: f64, nkf: f64, vt: f64, veb: f64) -> f64 {
     forward / qb
 }
 
-/// d ln IC / d VEB of card_ic
-fn card_ln_ic_slope(held: &Held, ikf: f64, nkf: f64, vt: f64, veb: f64) -> f64 {
-    let e = (veb / vt).exp();
-    let forward = held.is * (e - 1.0);
+/// IC of card_ic and d ln IC / d VEB, from one exponential and one power
+fn card_ic_and_slope(held: &Held, ikf: f64, nkf: f64, vt: f64, veb: f64) -> (f64, f64) {
+    let em1 = (veb / vt).exp_m1();
+    let e = em1 + 1.0;
+    let forward = held.is * em1;
     let arg = 1.0 + 4.0 * forward / ikf;
-    let s = arg.powf(nkf);
-    e / (vt * (e - 1.0)) - 1.0 / (held.var - veb) - nkf * s / arg * 4.0 * held.is * e / (vt * ikf) / (1.0 + s)
+    let s = arg.max(0.0).powf(nkf);
+    let qb = (1.0 + s) / (2.0 * (1.0 - veb / held.var));
+    let slope = e / (vt * em1) - 1.0 / (held.var - veb) - nkf * s / arg * 4.0 * held.is * e / (vt * ikf) / (1.0 + s);
+    (forward / qb, slope)
 }
 
 fn card_ib(held: &Held, vt: f64, veb: f64) -> f64 {
@@ -117,6 +120,12 @@ fn card_ib(held: &Held, vt: f64, veb: f64) -> f64 {
 /// The card's IC/IB where its IC equals `ic`, its VEB found by Newton steps kept in a bracket.
 pub fn card_beta_at_ic(held: &Held, ikf: f64, nkf: f64, vt: f64, ic: f64) -> Result<f64, String> {
     check_held(held)?;
+    card_solve(held, ikf, nkf, vt, ic, f64::NAN).map(|(beta, _)| beta)
+}
+
+/// (beta, VEB) of card_beta_at_ic, the Newton steps started from `start` where it lies in the
+/// bracket and from the low-injection VEB elsewhere. The held values are the caller's to check.
+fn card_solve(held: &Held, ikf: f64, nkf: f64, vt: f64, ic: f64, start: f64) -> Result<(f64, f64), String> {
     if !(ikf.is_finite() && ikf > 0.0) {
         return Err(format!("IKF = {ikf:e} A is not finite and positive"));
     }
@@ -145,26 +154,27 @@ pub fn card_beta_at_ic(held: &Held, ikf: f64, nkf: f64, vt: f64, ic: f64) -> Res
     // Newton steps on ln IC inside the bracket, a bisection wherever a step would leave it. The
     // low-injection VEB is a lower bound of the answer, since qb >= 1.
     let (mut lo, mut hi) = (0.0, top);
-    let mut veb = (vt * (ic / held.is).ln_1p()).clamp(lo, hi);
+    let ln_ic = ic.ln();
+    let mut veb = if start > lo && start < hi { start } else { (vt * (ic / held.is).ln_1p()).clamp(lo, hi) };
     for _ in 0..VEB_STEPS {
-        let g = card_ic(held, ikf, nkf, vt, veb).ln() - ic.ln();
+        let (card, slope) = card_ic_and_slope(held, ikf, nkf, vt, veb);
+        let g = card.ln() - ln_ic;
         if g.abs() < LN_IC_TOL {
-            break;
+            let beta = card / card_ib(held, vt, veb);
+            if !(beta.is_finite() && beta > 0.0) {
+                return Err(format!("the card's beta at VEB = {veb:.6} V is {beta:e}"));
+            }
+            return Ok((beta, veb));
         }
         if g < 0.0 {
             lo = veb;
         } else {
             hi = veb;
         }
-        let slope = card_ln_ic_slope(held, ikf, nkf, vt, veb);
         let next = veb - g / slope;
         veb = if slope.is_finite() && slope > 0.0 && next > lo && next < hi { next } else { 0.5 * (lo + hi) };
     }
-    let beta = card_ic(held, ikf, nkf, vt, veb) / card_ib(held, vt, veb);
-    if !(beta.is_finite() && beta > 0.0) {
-        return Err(format!("the card's beta at VEB = {veb:.6} V is {beta:e}"));
-    }
-    Ok(beta)
+    Err(format!("VEB for IC = {ic:e} A not settled in {VEB_STEPS} steps, bracket {lo:.9}..{hi:.9} V"))
 }
 
 // -----------------------------------------------------------------------------
@@ -783,6 +793,15 @@ mod tests {
                     Ok(got) => assert!(((got - want) / want).abs() < 1e-9, "IKF {ikf:e} NKF {nkf} IC {ic:e}: {got} against {want}"),
                     Err(e) => assert!(card_ic(&LARGE, ikf, nkf, vt, top) < ic, "{e}"),
                 }
+
+                // warm starts on either side of the root, on the bracket's ends and outside it
+                for start in [v - 0.1, v + 0.1, v - 1e-6, v + 1e-6, 0.0, top, -1.0, 5.0, f64::NAN] {
+                    match card_solve(&LARGE, ikf, nkf, vt, ic, start) {
+                        Ok((got, veb)) => assert!(((got - want) / want).abs() < 1e-9 && (veb - v).abs() < 1e-9, "start {start}: {got} at {veb} against {want} at {v}"),
+                        Err(e) => assert!(card_ic(&LARGE, ikf, nkf, vt, top) < ic, "start {start}: {e}"),
+                    }
+                }
+
             }
         }
     }
