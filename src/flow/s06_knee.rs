@@ -8,6 +8,7 @@ use crate::fit::{self, Line};
 use crate::flow::s02_junction_caps::Undecided;
 use crate::flow::s03_collector_current::{check_forward, curve_name, span};
 use crate::flow::vt;
+use std::cell::RefCell;
 
 pub const STEP_NAME: &str = "Forward knee current";
 
@@ -19,11 +20,14 @@ const NKF_REFINE: usize = 60; // golden-section steps, at most
 
 const MIN_POINTS: usize = 5;
 
-// refinement boxes
-const IKF_SPAN:   f64 = 4.0;   // outer box from direct IKF / 4 to direct IKF * 4
-const BOX_POINTS: usize = 41;  // a side, both ends included
-const ROUNDS:     usize = 6;
-const SHRINK:     f64 = 4.0;   // side of a box over that of the next
+// refinement
+const IKF_SPAN:     f64   = 4.0;   // box from direct IKF / 4 to direct IKF * 4
+const LN_IKF_TOL:   f64   = 1e-10; // ln IKF bracket closing on the edge of the card's reach
+const ROOT_TOL:     f64   = 1e-11; // greatest + least error, 100 times the VEB solve's tolerance
+const EDGE_LN:      f64   = 1e-4;  // ln IKF from an edge that counts as on it
+const IKF_STEPS:    usize = 140;   // 4 steps for each of the 35 halvings from ln 16 to LN_IKF_TOL
+const SEARCH_GRID:  usize = 16;    // trial NKF, 0.05 apart
+const SEARCH_STEPS: usize = 30;    // golden-section steps, a 0.1 bracket down to 5e-8
 
 // card VEB at a given IC
 const VEB_STEPS:  usize = 56;
@@ -61,6 +65,8 @@ pub struct Step6 {
     pub ic_hi: f64,
     /// largest |card beta / data beta - 1| over the points, at the refined IKF and NKF
     pub worst_beta_err_pct: f64,
+    /// card beta(IC) solves of the refinement, one a point
+    pub evaluations: usize,
 }
 
 struct Failed {
@@ -246,26 +252,131 @@ fn greatest(values: &[f64]) -> Option<usize> {
     best
 }
 
-/// index of the least finite value, the first on a tie
-fn least(values: &[f64]) -> Option<usize> {
-    let negated: Vec<f64> = values.iter().map(|v| -v).collect();
-    greatest(&negated)
+/// card beta errors against the data, each point's VEB kept as the Newton start of its next solve
+struct Trial<'a> {
+    held: &'a Held,
+    vt: f64,
+    ic: &'a [f64],
+    beta: &'a [f64],
+    veb: Vec<f64>,
+    evaluations: usize,
 }
 
-/// largest |card beta / data beta - 1|, infinite where the card can't reach a point's IC
-fn worst_beta_error(held: &Held, ikf: f64, nkf: f64, vt: f64, ic: &[f64], beta: &[f64]) -> f64 {
-    let mut worst: f64 = 0.0;
-    for (&c, &b) in ic.iter().zip(beta) {
-        let error = match card_beta_at_ic(held, ikf, nkf, vt, c) {
-            Ok(card) => (card / b - 1.0).abs(),
-            Err(_) => return f64::INFINITY,
-        };
-        if error.is_nan() {
-            return f64::INFINITY;
-        }
-        worst = worst.max(error);
+impl<'a> Trial<'a> {
+    fn new(held: &'a Held, vt: f64, ic: &'a [f64], beta: &'a [f64]) -> Self {
+        Trial { held, vt, ic, beta, veb: vec![f64::NAN; ic.len()], evaluations: 0 }
     }
-    worst
+
+    /// least and greatest card beta / data beta - 1, None where the card can't reach a point's IC
+    fn spread(&mut self, ikf: f64, nkf: f64) -> Option<(f64, f64)> {
+        let (mut least, mut greatest) = (f64::INFINITY, f64::NEG_INFINITY);
+        for i in 0..self.ic.len() {
+            self.evaluations += 1;
+            let (card, veb) = card_solve(self.held, ikf, nkf, self.vt, self.ic[i], self.veb[i]).ok()?;
+            self.veb[i] = veb;
+            let error = card / self.beta[i] - 1.0;
+            if error.is_nan() {
+                return None;
+            }
+            least = least.min(error);
+            greatest = greatest.max(error);
+        }
+        (least <= greatest).then_some((least, greatest))
+    }
+}
+
+/// largest |card beta / data beta - 1| of a spread
+fn worst(spread: (f64, f64)) -> f64 {
+    spread.1.max(-spread.0)
+}
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+enum Edge {
+    Low,
+    High,
+    /// the lowest IKF at which the card reaches every point's IC
+    Reach,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+struct Best {
+    ikf: f64,
+    worst: f64,
+    edge: Option<Edge>,
+}
+
+/// (greatest + least error, worst error) at one IKF, the least worst error so far kept in `best`
+fn probe(trial: &mut Trial, nkf: f64, ikf: f64, best: &mut Option<Best>) -> Option<(f64, f64)> {
+    let spread = trial.spread(ikf, nkf)?;
+    if best.is_none_or(|b| worst(spread) < b.worst) {
+        *best = Some(Best { ikf, worst: worst(spread), edge: None });
+    }
+    Some((spread.0 + spread.1, worst(spread)))
+}
+
+/// Least worst error over ln IKF at one NKF, None where the card reaches the data nowhere in the
+/// box. The card's beta at a fixed IC rises with IKF, so every error rises with ln IKF and the
+/// worst |error| is least where greatest + least = 0. That root is bracketed by the box and found
+/// by regula falsi with the Illinois halving. A bisection follows every three steps that failed to
+/// halve the bracket, so the bracket halves at least every four steps.
+fn best_ikf(trial: &mut Trial, nkf: f64, ikf_lo: f64, ikf_hi: f64) -> Result<Option<Best>, Failed> {
+    let mut best: Option<Best> = None;
+    let on = |best: Option<Best>, edge: Option<Edge>| best.map(|b| Best { edge, ..b });
+
+    // box ends, the lower one out of the card's reach or below the root
+    let Some((h1, worst_hi)) = probe(trial, nkf, ikf_hi, &mut best) else {
+        return Ok(None);
+    };
+    if h1 <= 0.0 {
+        return Ok(Some(Best { ikf: ikf_hi, worst: worst_hi, edge: Some(Edge::High) }));
+    }
+    let lower = probe(trial, nkf, ikf_lo, &mut best);
+    if let Some((h0, worst_lo)) = lower {
+        if h0 >= 0.0 {
+            return Ok(Some(Best { ikf: ikf_lo, worst: worst_lo, edge: Some(Edge::Low) }));
+        }
+    }
+    let h0 = lower.map(|(h, _)| h);
+
+    // Illinois steps on ln IKF
+    let (mut a, mut fa, mut b, mut fb) = (ikf_lo.ln(), h0, ikf_hi.ln(), h1);
+    let mut widths = [f64::INFINITY; 3];
+    let mut kept_upper: Option<bool> = None;
+    for _ in 0..IKF_STEPS {
+        let width = b - a;
+        if width < LN_IKF_TOL {
+            return Ok(on(best, fa.is_none().then_some(Edge::Reach)));
+        }
+        let bisect = width > 0.5 * widths[0];
+        widths = [widths[1], widths[2], width];
+        let x = match fa {
+            Some(fa) if !bisect => a - fa * (b - a) / (fb - fa),
+            _ => 0.5 * (a + b),
+        };
+        let x = if x > a && x < b { x } else { 0.5 * (a + b) };
+
+        // A point out of the card's reach moves the lower end, as one below the root does, and
+        // the value at an end kept twice running is halved.
+        match probe(trial, nkf, x.exp(), &mut best).map(|(h, _)| h) {
+            Some(h) if h.abs() <= ROOT_TOL => return Ok(on(best, None)),
+            Some(h) if h > 0.0 => {
+                (b, fb) = (x, h);
+                if kept_upper == Some(false) {
+                    fa = fa.map(|v| 0.5 * v);
+                }
+                kept_upper = Some(false);
+            }
+            h => {
+                (a, fa) = (x, h);
+                if kept_upper == Some(true) {
+                    fb *= 0.5;
+                }
+                kept_upper = Some(true);
+            }
+        }
+    }
+    let why = format!("NKF = {nkf:.6}: greatest + least error not settled to 0 in {IKF_STEPS} steps, bracket IKF {:.6e}..{:.6e} A", a.exp(), b.exp());
+    Err(failed("IKF", f64::NAN, why))
 }
 
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -273,56 +384,87 @@ struct Refined {
     ikf: f64,
     nkf: f64,
     worst: f64,
+    evaluations: usize,
 }
 
-/// Minimax of the beta error over ln IKF and NKF by nested grids, each centred on the best of the
-/// one before. A best on the outer box's edge or on the last box's edge is undecided, because no
-/// grid bracketed it. A best on an inner box's edge is followed by the next box.
+/// Minimax of the beta error over ln IKF and NKF. NKF is searched outside by a coarse grid and
+/// golden-section steps on the least worst error over ln IKF, which best_ikf finds at each trial
+/// NKF. A best NKF on a bound of its range, or a best IKF on the box's edge or on the edge of the
+/// card's reach, is undecided.
 fn refine(held: &Held, vt: f64, ic: &[f64], beta: &[f64], ikf_start: f64) -> Result<Refined, Failed> {
-    let outer = [(ikf_start / IKF_SPAN).ln(), (ikf_start * IKF_SPAN).ln(), NKF_LO, NKF_HI];
-    let mut bounds = outer;
-    let last = BOX_POINTS - 1;
-    let at = |lo: f64, hi: f64, i: usize| if i == last { hi } else { lo + (hi - lo) * i as f64 / last as f64 };
-    let mut best = Refined { ikf: f64::NAN, nkf: f64::NAN, worst: f64::INFINITY };
+    // garbled input
+    if ic.len() != beta.len() || ic.is_empty() {
+        return Err(failed("IKF", f64::NAN, format!("{} values of IC but {} of beta", ic.len(), beta.len())));
+    }
+    if let Some(i) = (0..ic.len()).find(|&i| !(ic[i].is_finite() && ic[i] > 0.0 && beta[i].is_finite() && beta[i] > 0.0)) {
+        return Err(failed("IKF", f64::NAN, format!("point {i} (IC, beta) = ({:e}, {}) is not finite and positive", ic[i], beta[i])));
+    }
+    check_held(held).map_err(|why| failed("IKF", f64::NAN, why))?;
+    if !(ikf_start.is_finite() && ikf_start > 0.0) {
+        return Err(failed("IKF", ikf_start, format!("start IKF = {ikf_start:e} A is not finite and positive")));
+    }
+    let (ikf_lo, ikf_hi) = (ikf_start / IKF_SPAN, ikf_start * IKF_SPAN);
 
-    for round in 1..=ROUNDS {
-        let [a0, a1, n0, n1] = bounds;
-
-        // grid, ln IKF outer
-        let mut values = Vec::with_capacity(BOX_POINTS * BOX_POINTS);
-        for i in 0..BOX_POINTS {
-            let ikf = at(a0, a1, i).exp();
-            for j in 0..BOX_POINTS {
-                values.push(worst_beta_error(held, ikf, at(n0, n1, j), vt, ic, beta));
+    // NKF of the least worst error. The first failure of best_ikf stops the trials.
+    let trial = RefCell::new(Trial::new(held, vt, ic, beta));
+    let fault: RefCell<Option<Failed>> = RefCell::new(None);
+    let negated_worst = |nkf: f64| -> Option<f64> {
+        if fault.borrow().is_some() {
+            return None;
+        }
+        match best_ikf(&mut trial.borrow_mut(), nkf, ikf_lo, ikf_hi) {
+            Ok(best) => best.map(|b| -b.worst),
+            Err(f) => {
+                *fault.borrow_mut() = Some(f);
+                None
             }
         }
-        let Some(k) = least(&values) else {
-            let why = format!("round {round}: the card reaches the data's IC nowhere in IKF {:.4e}..{:.4e} A, NKF {n0:.4}..{n1:.4}", a0.exp(), a1.exp());
-            return Err(failed("IKF", f64::NAN, why));
-        };
-        let (i, j) = (k / BOX_POINTS, k % BOX_POINTS);
-        let (log_ikf, nkf) = (at(a0, a1, i), at(n0, n1, j));
-        best = Refined { ikf: log_ikf.exp(), nkf, worst: values[k] };
-
-        // edge of the outer box or of the last one
-        let ikf_edge = (i == 0 && (a0 == outer[0] || round == ROUNDS)) || (i == last && (a1 == outer[1] || round == ROUNDS));
-        let nkf_edge = (j == 0 && (n0 == outer[2] || round == ROUNDS)) || (j == last && (n1 == outer[3] || round == ROUNDS));
-        if ikf_edge || nkf_edge {
-            let param = if ikf_edge { "IKF" } else { "NKF" };
-            let value = if param == "IKF" { best.ikf } else { nkf };
-            let why = format!(
-                "round {round}: least worst beta error {:.4} % at IKF = {:.4e} A, NKF = {nkf:.5}, on the edge of the box IKF {:.4e}..{:.4e} A, NKF {n0:.5}..{n1:.5}",
-                100.0 * best.worst, best.ikf, a0.exp(), a1.exp()
-            );
-            return Err(failed(param, value, why));
-        }
-
-        // next box, inside the outer one
-        let half_a = (a1 - a0) / (2.0 * SHRINK);
-        let half_n = (n1 - n0) / (2.0 * SHRINK);
-        bounds = [(log_ikf - half_a).max(outer[0]), (log_ikf + half_a).min(outer[1]), (nkf - half_n).max(outer[2]), (nkf + half_n).min(outer[3])];
+    };
+    let peak = fit::max_search(negated_worst, NKF_LO, NKF_HI, SEARCH_GRID, SEARCH_STEPS);
+    if let Some(f) = fault.into_inner() {
+        return Err(f);
     }
-    Ok(best)
+    let reached_nowhere = |why: String| failed("IKF", f64::NAN, format!("the card reaches the data's IC nowhere in IKF {ikf_lo:.4e}..{ikf_hi:.4e} A: {why}"));
+    let peak = peak.map_err(reached_nowhere)?;
+
+    // best IKF at that NKF
+    let mut trial = trial.into_inner();
+    let best = best_ikf(&mut trial, peak.x, ikf_lo, ikf_hi)?.ok_or_else(|| reached_nowhere(format!("NKF = {:.6}", peak.x)))?;
+
+    // Where the least worst error lies on an edge of IKF, the NKF search closes on the NKF at which
+    // the best IKF meets that edge, from the inside and only to about 1e-6 in ln IKF. A best IKF
+    // within EDGE_LN of an edge is therefore taken as on it.
+    let edge = best.edge.or_else(|| {
+        if (best.ikf / ikf_lo).ln() < EDGE_LN {
+            Some(Edge::Low)
+        } else if (ikf_hi / best.ikf).ln() < EDGE_LN {
+            Some(Edge::High)
+        } else if trial.spread(best.ikf * (-EDGE_LN).exp(), peak.x).is_none() {
+            Some(Edge::Reach)
+        } else {
+            None
+        }
+    });
+    let found = Refined { ikf: best.ikf, nkf: peak.x, worst: best.worst, evaluations: trial.evaluations };
+
+    // edges
+    let at = format!("least worst beta error {:.4} % at IKF = {:.4e} A, NKF = {:.5}", 100.0 * found.worst, found.ikf, found.nkf);
+    match edge {
+        Some(Edge::Low) => return Err(failed("IKF", ikf_lo, format!("{at}, on the low edge of the box IKF {ikf_lo:.4e}..{ikf_hi:.4e} A"))),
+        Some(Edge::High) => return Err(failed("IKF", ikf_hi, format!("{at}, on the high edge of the box IKF {ikf_lo:.4e}..{ikf_hi:.4e} A"))),
+        Some(Edge::Reach) => return Err(failed("IKF", found.ikf, format!("{at}, on the least IKF at which the card reaches every point's IC"))),
+        None => {}
+    }
+
+    // The golden-section steps approach a bound without reaching it, so the bound within one grid
+    // step is given as the value. Elsewhere the best lies next to an NKF where the card reaches the
+    // data nowhere in the box.
+    if peak.at_bound {
+        let step = (NKF_HI - NKF_LO) / (SEARCH_GRID - 1) as f64;
+        let value = if peak.x - NKF_LO < step { NKF_LO } else if NKF_HI - peak.x < step { NKF_HI } else { peak.x };
+        return Err(failed("NKF", value, format!("{at}, on a bound of the search (NKF {NKF_LO}..{NKF_HI}, or where the card stops reaching the data)")));
+    }
+    Ok(found)
 }
 
 // -----------------------------------------------------------------------------
@@ -394,6 +536,7 @@ pub fn step6(curve: &GummelCurve, held: &Held) -> Result<Step6, Undecided> {
         ic_lo,
         ic_hi,
         worst_beta_err_pct: 100.0 * refined.worst,
+        evaluations: refined.evaluations,
     })
 }
 
@@ -405,7 +548,7 @@ pub fn params(s: &Step6, label: &str) -> Vec<Param> {
         range: format!("VEB {:.3}..{:.3} V, IC {:.3e}..{:.3e} A (above the beta peak)", s.v_lo, s.v_hi, s.ic_lo, s.ic_hi),
         points: s.points,
         figure: format!(
-            "direct IKF {:.4e} A, NKF {:.4} at r = {:.9}; refined by least worst beta(IC) error over IKF and NKF, earlier parameters held: {:.3} %",
+            "direct IKF {:.4e} A, NKF {:.4} at r = {:.9}; refined by least worst beta(IC) error over IKF and NKF, earlier parameters held (golden-section NKF, Illinois root in ln IKF): {:.3} %",
             s.direct_ikf, s.direct_nkf, s.r, s.worst_beta_err_pct
         ),
     };
@@ -429,6 +572,22 @@ mod tests {
 
     fn close(a: f64, b: f64, tol: f64) -> bool {
         ((a - b) / b).abs() < tol
+    }
+
+    /// worst error at one IKF and NKF, infinite where the card can't reach a point's IC
+    fn worst_beta_error(held: &Held, ikf: f64, nkf: f64, vt: f64, ic: &[f64], beta: &[f64]) -> f64 {
+        Trial::new(held, vt, ic, beta).spread(ikf, nkf).map_or(f64::INFINITY, worst)
+    }
+
+    /// IC and beta of the card above 0.725 V, where the large-like card's beta peak lies below
+    fn high_current(held: &Held, ikf: f64, nkf: f64) -> (Vec<f64>, Vec<f64>) {
+        let c = knee_curve(held, ikf, nkf);
+        let top: Vec<usize> = (0..c.veb.len()).filter(|&i| c.veb[i] > 0.725).collect();
+        (top.iter().map(|&i| c.ic[i]).collect(), top.iter().map(|&i| c.ic[i] / c.ib[i]).collect())
+    }
+
+    fn reversed(v: &[f64]) -> Vec<f64> {
+        v.iter().rev().copied().collect()
     }
 
     /// A forward curve of the card equations on the fit grid, 25 C, VCB = 0.
@@ -524,16 +683,37 @@ mod tests {
     }
 
     #[test]
-    fn greatest_and_least_in_either_order() {
+    fn spread_is_the_least_and_greatest_in_either_order() {
+        // Data betas 1.01, 0.97 and 1.02 times the card's are off by -0.990 %, +3.093 % and
+        // -1.961 %, so the middle point is neither end of the spread.
+        let vt = vt(25.0);
+        let ic = [1e-4, 1e-3, 3e-3];
+        let scale = [1.01, 0.97, 1.02];
+        let beta: Vec<f64> = (0..3).map(|i| scale[i] * card_beta_at_ic(&LARGE, 4e-4, 0.426, vt, ic[i]).unwrap()).collect();
+        for (ic, beta) in [(ic.to_vec(), beta.clone()), (reversed(&ic), reversed(&beta))] {
+            let (least, greatest) = Trial::new(&LARGE, vt, &ic, &beta).spread(4e-4, 0.426).unwrap();
+            assert!((least - (1.0 / 1.02 - 1.0)).abs() < 1e-12 && (greatest - (1.0 / 0.97 - 1.0)).abs() < 1e-12, "{least} {greatest}");
+        }
+
+        // each point solved once, and a point out of reach stops the spread there
+        let mut trial = Trial::new(&LARGE, vt, &ic, &beta);
+        trial.spread(4e-4, 0.426).unwrap();
+        assert_eq!(trial.evaluations, 3);
+        let far = [1e-3, 1e12, 1e-4];
+        let mut trial = Trial::new(&LARGE, vt, &far, &beta);
+        assert_eq!((trial.spread(4e-4, 0.426), trial.evaluations), (None, 2));
+    }
+
+    #[test]
+    fn greatest_in_either_order() {
         assert_eq!(greatest(&[1.0, 3.0, 2.0]), Some(1));
         assert_eq!(greatest(&[2.0, 3.0, 1.0]), Some(1));
-        assert_eq!(least(&[1.0, 3.0, 2.0]), Some(0));
-        assert_eq!(least(&[2.0, 3.0, 1.0]), Some(2));
+        assert_eq!(greatest(&[3.0, 1.0, 2.0]), Some(0));
+        assert_eq!(greatest(&[1.0, 2.0, 3.0]), Some(2));
 
         // non-finite values never win
         assert_eq!(greatest(&[f64::NAN, f64::INFINITY, 1.0]), Some(2));
-        assert_eq!(least(&[f64::INFINITY, 2.0, f64::NAN]), Some(1));
-        assert_eq!(least(&[f64::INFINITY, f64::NAN]), None);
+        assert_eq!(greatest(&[f64::NAN]), None);
         assert_eq!(greatest(&[]), None);
     }
 
@@ -713,6 +893,134 @@ mod tests {
     }
 
     #[test]
+    fn refinement_finds_an_optimum_near_each_end_in_either_order() {
+        // NKF = 0.26 and 0.98 lie just inside 0.25..1, and a start 3.9 times above or below the
+        // card's IKF puts it just inside the low or the high edge of the box.
+        let vt = vt(25.0);
+        for (nkf, start) in [(0.26, 3.9), (0.98, 1.0 / 3.9), (0.26, 1.0 / 3.9), (0.98, 3.9)] {
+            let (ic, beta) = high_current(&LARGE, 4e-4, nkf);
+            for (ic, beta) in [(ic.clone(), beta.clone()), (reversed(&ic), reversed(&beta))] {
+                let r = refine(&LARGE, vt, &ic, &beta, 4e-4 * start).map_err(|f| f.why).unwrap();
+                assert!(close(r.ikf, 4e-4, 1e-6) && (r.nkf - nkf).abs() < 1e-6, "NKF {nkf}, start {start}: {r:?}");
+
+                // Near NKF = 1 the worst error moves by about 400 a unit of NKF, so the 5e-8 bracket
+                // of the NKF search leaves up to 1e-5 of it.
+                assert!(r.worst < 1e-5, "NKF {nkf}, start {start}: {r:?}");
+            }
+        }
+    }
+
+    #[test]
+    fn refinement_optimum_just_past_each_end_is_undecided_at_that_end() {
+        let vt = vt(25.0);
+
+        // NKF just below 0.25
+        let (ic, beta) = high_current(&LARGE, 4e-4, 0.24);
+        for (ic, beta) in [(ic.clone(), beta.clone()), (reversed(&ic), reversed(&beta))] {
+            let f = refine(&LARGE, vt, &ic, &beta, 4e-4).unwrap_err();
+            assert!(f.param == "NKF" && f.value == NKF_LO, "{} {} {}", f.param, f.value, f.why);
+        }
+
+        // A start 4.1 times above the card's IKF puts it just below the box, and one 4.1 times
+        // below puts it just above.
+        let (ic, beta) = high_current(&LARGE, 4e-4, 0.426);
+        for (start, edge) in [(4e-4 * 4.1, 4e-4 * 4.1 / 4.0), (4e-4 / 4.1, 4e-4 / 4.1 * 4.0)] {
+            for (ic, beta) in [(ic.clone(), beta.clone()), (reversed(&ic), reversed(&beta))] {
+                let f = refine(&LARGE, vt, &ic, &beta, start).unwrap_err();
+                assert!(f.param == "IKF" && close(f.value, edge, 1e-12), "start {start:e}: {} {} {}", f.param, f.value, f.why);
+            }
+        }
+    }
+
+    #[test]
+    fn refinement_nkf_just_past_one_is_undecided_at_one() {
+        // A card with NKF above 1 has IC falling with VEB at high injection, so its beta(IC) is
+        // double-valued and no card of NKF < 1 comes near it.
+        let vt = vt(25.0);
+        let (ic, beta) = high_current(&LARGE, 4e-4, 1.02);
+        for (ic, beta) in [(ic.clone(), beta.clone()), (reversed(&ic), reversed(&beta))] {
+            let f = refine(&LARGE, vt, &ic, &beta, 4e-4).map(|r| format!("{r:?}")).unwrap_err();
+            assert!(f.param == "NKF" && f.value == NKF_HI, "{} {} {}", f.param, f.value, f.why);
+        }
+    }
+
+    #[test]
+    fn best_ikf_is_the_minimax_in_either_order() {
+        // One data beta 2 % above the card's pulls the least error to -1.96 % at the card's IKF,
+        // so the minimax IKF lies above it, where the greatest error rises to meet it.
+        let vt = vt(25.0);
+        let (ic, mut beta) = high_current(&LARGE, 4e-4, 0.426);
+        beta[20] *= 1.02;
+        for (ic, beta) in [(ic.clone(), beta.clone()), (reversed(&ic), reversed(&beta))] {
+            let mut trial = Trial::new(&LARGE, vt, &ic, &beta);
+            let b = best_ikf(&mut trial, 0.426, 1e-4, 1.6e-3).map_err(|f| f.why).unwrap().unwrap();
+            let (least, greatest) = trial.spread(b.ikf, 0.426).unwrap();
+            assert!(b.edge.is_none() && b.ikf > 4e-4 * 1.001 && (least + greatest).abs() < 1e-9, "{b:?} {least} {greatest}");
+            for off in [1.0 - 1e-4, 1.0 + 1e-4] {
+                assert!(worst(trial.spread(b.ikf * off, 0.426).unwrap()) > b.worst, "{b:?}");
+            }
+        }
+
+        // the box's own edges
+        let mut trial = Trial::new(&LARGE, vt, &ic, &beta);
+        let low = best_ikf(&mut trial, 0.426, 5e-4, 1e-3).map_err(|f| f.why).unwrap().unwrap();
+        let high = best_ikf(&mut trial, 0.426, 1e-4, 3e-4).map_err(|f| f.why).unwrap().unwrap();
+        assert_eq!((low.ikf, low.edge, high.ikf, high.edge), (5e-4, Some(Edge::Low), 3e-4, Some(Edge::High)));
+    }
+
+    #[test]
+    fn an_optimum_on_the_edge_of_the_card_reach_is_found_there() {
+        // The top point's IC is the card's own at VEB = 2 V, the cap of its bracket, with IKF =
+        // 4e-4 A, so no lower IKF reaches it. Data betas half the card's put every error above 0
+        // wherever the card reaches the data, so the least worst error lies on that edge.
+        let vt = vt(25.0);
+        let ic = [1e-3, card_ic(&LARGE, 4e-4, 0.426, vt, VEB_CAP)];
+        let beta: Vec<f64> = ic.iter().map(|&c| 0.5 * card_beta_at_ic(&LARGE, 4e-4, 0.426, vt, c).unwrap()).collect();
+        for (ic, beta) in [(ic.to_vec(), beta.clone()), (reversed(&ic), reversed(&beta))] {
+            let mut trial = Trial::new(&LARGE, vt, &ic, &beta);
+            let b = best_ikf(&mut trial, 0.426, 1e-4, 1.6e-3).map_err(|f| f.why).unwrap().unwrap();
+            assert!(b.edge == Some(Edge::Reach) && close(b.ikf, 4e-4, 1e-9), "{b:?}");
+
+            // out of reach in the whole box
+            assert_eq!(best_ikf(&mut trial, 0.426, 1e-4, 3.9e-4).map_err(|f| f.why).unwrap(), None);
+        }
+    }
+
+    #[test]
+    fn refinement_garbled_input_fails() {
+        let vt = vt(25.0);
+        let (ic, beta) = high_current(&LARGE, 4e-4, 0.426);
+        let with = |i: usize, v: f64, of_ic: bool| {
+            let (mut a, mut b) = (ic.clone(), beta.clone());
+            if of_ic { a[i] = v } else { b[i] = v }
+            (a, b)
+        };
+        let bad = [
+            ("empty", (vec![], vec![])),
+            ("unequal lengths", (ic.clone(), beta[1..].to_vec())),
+            ("NaN IC", with(7, f64::NAN, true)),
+            ("zero IC", with(0, 0.0, true)),
+            ("NaN beta", with(30, f64::NAN, false)),
+            ("negative beta", with(3, -1.0, false)),
+            ("infinite beta", with(3, f64::INFINITY, false)),
+        ];
+        for (what, (a, b)) in &bad {
+            let f = refine(&LARGE, vt, a, b, 4e-4).map(|r| format!("{r:?}")).unwrap_err();
+            assert!(f.value.is_nan(), "{what}: {}", f.why);
+        }
+        assert!(refine(&LARGE, vt, &ic, &beta, f64::NAN).is_err(), "NaN start");
+        assert!(refine(&Held { ne: f64::NAN, ..LARGE }, vt, &ic, &beta, 4e-4).is_err(), "NaN NE");
+    }
+
+    #[test]
+    fn evaluations_are_the_same_every_call() {
+        let c = knee_curve(&LARGE, 4e-4, 0.426);
+        let s = step6(&c, &LARGE).unwrap();
+        assert_eq!(s.evaluations, large().evaluations);
+        assert!(s.evaluations >= s.points, "{s:?}");
+    }
+
+    #[test]
     fn held_bf_too_low_leaves_no_nkf() {
         // Held BF at 0.4 of the card's puts BF/beta* near 0.4 at the peak, below 1/2.
         let c = knee_curve(&LARGE, 4e-4, 0.426);
@@ -763,6 +1071,7 @@ mod tests {
             assert_eq!(q.prov.range, format!("VEB 0.730..1.200 V, IC {:.3e}..{:.3e} A (above the beta peak)", s.ic_lo, s.ic_hi));
             assert!(q.prov.figure.starts_with(&format!("direct IKF {:.4e} A, NKF {:.4} at r = ", s.direct_ikf, s.direct_nkf)), "{}", q.prov.figure);
             assert!(q.prov.figure.contains("refined by least worst beta(IC) error over IKF and NKF, earlier parameters held"), "{}", q.prov.figure);
+            assert!(q.prov.figure.contains("(golden-section NKF, Illinois root in ln IKF)"), "{}", q.prov.figure);
         }
 
         // inside card.rs's ranges
@@ -801,7 +1110,6 @@ mod tests {
                         Err(e) => assert!(card_ic(&LARGE, ikf, nkf, vt, top) < ic, "start {start}: {e}"),
                     }
                 }
-
             }
         }
     }
