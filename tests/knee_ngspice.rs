@@ -71,6 +71,81 @@ fn held_from_steps(c: &GummelCurve) -> Result<Held, String> {
 }
 
 // -----------------------------------------------------------------------------
+// Reference, the nested grids step 6 ran before
+// -----------------------------------------------------------------------------
+
+// A copy of the search that step 6 replaced, built on the public card_beta_at_ic.
+const IKF_SPAN:   f64 = 4.0;
+const BOX_POINTS: usize = 41;
+const ROUNDS:     usize = 6;
+const SHRINK:     f64 = 4.0;
+const NKF_LO:     f64 = 0.25;
+const NKF_HI:     f64 = 1.0;
+
+/// (IKF, NKF, worst error, card evaluations), or the parameter undecided and its value
+fn nested_grids(held: &Held, vt: f64, ic: &[f64], beta: &[f64], ikf_start: f64) -> Result<(f64, f64, f64, usize), (&'static str, f64)> {
+    let mut evaluations = 0usize;
+    let mut worst_of = |ikf: f64, nkf: f64| -> f64 {
+        let mut worst: f64 = 0.0;
+        for (&c, &b) in ic.iter().zip(beta) {
+            evaluations += 1;
+            let error = match card_beta_at_ic(held, ikf, nkf, vt, c) {
+                Ok(card) => (card / b - 1.0).abs(),
+                Err(_) => return f64::INFINITY,
+            };
+            if error.is_nan() {
+                return f64::INFINITY;
+            }
+            worst = worst.max(error);
+        }
+        worst
+    };
+
+    let outer = [(ikf_start / IKF_SPAN).ln(), (ikf_start * IKF_SPAN).ln(), NKF_LO, NKF_HI];
+    let mut bounds = outer;
+    let last = BOX_POINTS - 1;
+    let at = |lo: f64, hi: f64, i: usize| if i == last { hi } else { lo + (hi - lo) * i as f64 / last as f64 };
+    let mut best = (f64::NAN, f64::NAN, f64::INFINITY);
+    for round in 1..=ROUNDS {
+        let [a0, a1, n0, n1] = bounds;
+
+        // grid, ln IKF outer, the first least value kept
+        let mut k_best: Option<(usize, f64)> = None;
+        for i in 0..BOX_POINTS {
+            let ikf = at(a0, a1, i).exp();
+            for j in 0..BOX_POINTS {
+                let v = worst_of(ikf, at(n0, n1, j));
+                if v.is_finite() && k_best.is_none_or(|(_, b)| v < b) {
+                    k_best = Some((i * BOX_POINTS + j, v));
+                }
+            }
+        }
+        let Some((k, value)) = k_best else {
+            return Err(("IKF", f64::NAN));
+        };
+        let (i, j) = (k / BOX_POINTS, k % BOX_POINTS);
+        let (log_ikf, nkf) = (at(a0, a1, i), at(n0, n1, j));
+        best = (log_ikf.exp(), nkf, value);
+
+        // edge of the outer box or of the last one
+        let ikf_edge = (i == 0 && (a0 == outer[0] || round == ROUNDS)) || (i == last && (a1 == outer[1] || round == ROUNDS));
+        let nkf_edge = (j == 0 && (n0 == outer[2] || round == ROUNDS)) || (j == last && (n1 == outer[3] || round == ROUNDS));
+        if ikf_edge {
+            return Err(("IKF", best.0));
+        }
+        if nkf_edge {
+            return Err(("NKF", nkf));
+        }
+
+        // next box, inside the outer one
+        let half_a = (a1 - a0) / (2.0 * SHRINK);
+        let half_n = (n1 - n0) / (2.0 * SHRINK);
+        bounds = [(log_ikf - half_a).max(outer[0]), (log_ikf + half_a).min(outer[1]), (nkf - half_n).max(outer[2]), (nkf + half_n).min(outer[3])];
+    }
+    Ok((best.0, best.1, best.2, evaluations))
+}
+
+// -----------------------------------------------------------------------------
 // Tests
 // -----------------------------------------------------------------------------
 
@@ -134,5 +209,34 @@ fn step_6_on_the_kit_at_tt() {
         let s = step6(&c, &held).unwrap_or_else(|u| panic!("{device}: {u:?}"));
         eprintln!("{device} tt: held {held:?}\n  {s:?}");
         assert!(s.worst_beta_err_pct.is_finite(), "{s:?}");
+    }
+}
+
+#[test]
+fn step_6_matches_the_nested_grids_on_the_kit_at_tt() {
+    // The same points, held values and start as step 6 gives both searches. The grids' last box
+    // is 1.8e-5 in NKF and 6.8e-5 in ln IKF a step, well inside 0.1 %.
+    let r = runner("knee-grids");
+    let k = Kit::load(&kit::default_kit_path().unwrap()).unwrap();
+    let models = k.section("tt").unwrap().lines.join("\n");
+    let vt = vt(25.0);
+    for device in kit::DEVICES {
+        let c = forward(&r, &models, device);
+        let held = held_from_steps(&c).unwrap();
+        let s = step6(&c, &held).unwrap_or_else(|u| panic!("{device}: {u:?}"));
+
+        // region step 6 read
+        let region: Vec<usize> = (0..c.veb.len()).filter(|&i| c.veb[i] >= s.v_lo && c.ic[i] >= bench::IC_FLOOR).collect();
+        assert_eq!(region.len(), s.points, "{device}");
+        let ic: Vec<f64> = region.iter().map(|&i| c.ic[i]).collect();
+        let beta: Vec<f64> = region.iter().map(|&i| c.ic[i] / c.ib[i]).collect();
+
+        let (ikf, nkf, worst, evaluations) = nested_grids(&held, vt, &ic, &beta, s.direct_ikf).unwrap_or_else(|u| panic!("{device}: grids undecided {u:?}"));
+        eprintln!(
+            "{device} tt: grids IKF {ikf:.6e} A, NKF {nkf:.6}, worst {:.4} %, {evaluations} evaluations; step 6 IKF {:.6e} A, NKF {:.6}, worst {:.4} %, {} evaluations",
+            100.0 * worst, s.ikf, s.nkf, s.worst_beta_err_pct, s.evaluations
+        );
+        within("IKF against the grids", s.ikf, ikf, 1e-3);
+        within("NKF against the grids", s.nkf, nkf, 1e-3);
     }
 }
