@@ -197,9 +197,45 @@ high-current side of the peak, VEB 0.73..1.20 V at tt), with IC >= 100 pA:
 4. The flow's item 6, a global optimization of IKF on beta(IC) at high IC, is run over IKF and NKF
    together. It minimises the worst relative error of the card's beta against the kit's at equal IC
    over the same points, with every earlier parameter held. The card's beta(IC) comes from its own
-   equations at VCB = 0, solved for VEB by at most 56 Newton steps kept inside a bracket. The
-   search is 6 rounds of a 41 x 41 grid, each box a quarter of the one before. A best on the outer
-   box's edge is undecided.
+   equations at VCB = 0, solved for VEB by at most 56 Newton steps kept inside a bracket. Each
+   solve starts from the VEB that the same point took in the trial before, and one that does not
+   settle fails.
+
+The card's beta at a fixed IC rises with IKF, so at a fixed NKF every error rises with ln IKF and
+the worst error is least where the greatest and the least error sum to zero. That root is found over
+IKF from a quarter to four times the direct value by regula falsi with the Illinois halving. A
+bisection follows any three steps that failed to halve the bracket, so at most 140 steps bring the
+bracket to 1e-10 in ln IKF, and the root is taken where the sum is within 1e-11 of zero. NKF is
+searched outside it over 0.25..1.0 by 16 trial values and at most 30 golden-section steps on that
+least worst error. A search that runs out of its steps fails. The search is sized to hold a call of
+the step within 50 ms on one core, and each call reports its count of card beta evaluations.
+
+A result on an edge is undecided in the cases listed in the table below. The NKF search closes on
+an edge of IKF from the inside, to about 1e-6 in ln IKF, so a best IKF within 1e-4 in ln IKF of an
+edge is taken as on it. The golden-section steps approach a bound of NKF without reaching it, so a
+best on a bound is given as that bound when it lies within one trial step (0.05) of it.
+
+| Best lies                                                    | Undecided | Value given     |
+|--------------------------------------------------------------|-----------|-----------------|
+| on, or within 1e-4 in ln of, an edge of the IKF box          | IKF       | the edge        |
+| within 1e-4 in ln above the least IKF that reaches every IC  | IKF       | the best IKF    |
+| on a bound of 0.25..1.0                                      | NKF       | the bound       |
+| next to an NKF where the card reaches the data nowhere       | NKF       | the best NKF    |
+
+This search replaced 6 rounds of a 41 x 41 grid over ln IKF and NKF, each box a quarter of the one
+before. Both are compared on the tt curves of the kit in the table below, with steps 3 and 4 held,
+as the step 6 ngspice test runs them.
+
+| Device | Search                   | IKF (A)    | NKF      | Worst beta error | Card beta evaluations |
+|--------|--------------------------|------------|----------|------------------|-----------------------|
+| small  | nested grids             | 1.06035e-4 | 0.478699 | 4.4906%          | 465007                |
+| small  | golden section, Illinois | 1.06049e-4 | 0.478712 | 4.4900%          | 25832                 |
+| large  | nested grids             | 4.23717e-4 | 0.428253 | 0.3304%          | 477535                |
+| large  | golden section, Illinois | 4.23742e-4 | 0.428258 | 0.3303%          | 25137                 |
+
+Note that a beta(IC) which only an NKF above 1 would fit is reported as undecided on IKF, at the low
+edge of the box, and not on NKF. A card with NKF above 1 has IC falling with VEB at high injection,
+so every card of NKF below 1 misses such data by about 100%.
 
 The step gives the parameters in the table below.
 
