@@ -501,3 +501,29 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
        four benches at tt on the small device, in one deck and in four, outside the product, gave
        Early and output currents equal within 1.2e-10, relative.
      - ``one_session::the_tt_cards_and_figures_hold_across_the_change_to_one_session``.
+   * - S4
+     - Flow step 6 on beta(IC) that only an NKF above 1 would fit (data made with NKF = 1.02) comes
+       back undecided on the low edge of the IKF box with a 100% worst error, not undecided on NKF
+       at its bound of 1.0. The nested grids that the search replaced gave the same answer.
+     - low
+     - None yet. No card is written either way, because the step is undecided, but the miss names
+       IKF where NKF is the cause.
+     - ``s06_knee::tests::refinement_nkf_just_past_one_is_undecided_at_one``, kept as an expected
+       failure. ``gauge-sgp:todo:method/knee_nkf_past_one``.
+   * - S5
+     - Step 6's search takes any interior best as decided, whatever its worst beta error, so a
+       result near 100% off the edges would go on the card.
+     - low
+     - None in the step, because its figure is the worst error itself. The card's beta(IC) is
+       played back on the unseen points, and the ``beta_err`` row at 5% lists such a card as a
+       miss.
+     - ``playback::tests::the_worst_ic_ib_and_beta_points_are_picked_first_and_last``. CI run:
+       ``spec:beta_err`` on every written card.
+   * - S6
+     - The card's VEB solve of step 6 returned beta at its last Newton step without saying that the
+       step had not settled, so a slow solve would have passed an unsettled beta to the search.
+     - medium
+     - A solve that does not settle within its 56 steps fails, and the trial's card then counts as
+       out of reach of the data.
+     - ``s06_knee::tests::the_card_veb_is_the_root_on_the_rising_branch`` (warm starts on both sides of
+       the root, on the bracket's ends and outside it, against 200 bisections).

@@ -315,8 +315,13 @@ pub fn fit_one(ctx: &Ctx, device: &str, section: &str) -> Result<Outcome, CantRu
 
                     // step 6
                     let held = s06::Held { is: st3.is, var: st3.var, bf: st4.bf, ise: st4.ise, ne: st4.ne };
+                    let started = std::time::Instant::now();
                     match s06::step6(&forward, &held) {
-                        Ok(st6) => params.extend(s06::params(&st6, &label)),
+                        Ok(st6) => {
+                            let ms = 1e3 * started.elapsed().as_secs_f64();
+                            eprintln!("step 6 {} {section}: {} card evaluations, {ms:.1} ms", kit::short_name(device), st6.evaluations);
+                            params.extend(s06::params(&st6, &label));
+                        }
                         Err(u) => misses.push(undecided(6, u)),
                     }
 

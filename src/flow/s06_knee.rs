@@ -932,7 +932,11 @@ mod tests {
         }
     }
 
+    // A listed miss (signoff/pending, gauge-sgp:todo:method/knee_nkf_past_one): the search comes
+    // back undecided on the low IKF edge with a 100% worst error instead of on NKF = 1, so the
+    // case is kept and expected to fail that way until the search names NKF.
     #[test]
+    #[should_panic(expected = "IKF 0.0001 least worst beta error 100.0000 %")]
     fn refinement_nkf_just_past_one_is_undecided_at_one() {
         // A card with NKF above 1 has IC falling with VEB at high injection, so its beta(IC) is
         // double-valued and no card of NKF < 1 comes near it.

@@ -235,7 +235,8 @@ best on a bound is given as that bound when it lies within one trial step (0.05)
 
 This search replaced 6 rounds of a 41 x 41 grid over ln IKF and NKF, each box a quarter of the one
 before. Both are compared on the tt curves of the kit in the table below, with steps 3 and 4 held,
-as the step 6 ngspice test runs them.
+as printed by the test `knee_ngspice::step_6_matches_the_nested_grids_on_the_kit_at_tt` at commit
+8763175, whose Gummel curves still came from the session of that bench alone.
 
 | Device | Search                   | IKF (A)    | NKF      | Worst beta error | Card beta evaluations |
 |--------|--------------------------|------------|----------|------------------|-----------------------|
