@@ -162,19 +162,28 @@ windows that it is played back on. beta(IC) does not depend on the resistances.
 
 ## 6. Figures
 
-All figures come from run `4fc34c1a3469f4df2bd3fd72a51b028fac89d788a23527029aa95a265e23c61d`
-(gauge-sgp commit 2d32bc3, `make bench` followed by the cards of that fit), on a machine of 8 cores
-with the fit held to `--jobs 2`. The timings are given in the table below.
+All figures come from run `e039c8d21f76d6b5e92ad610651cd0a83245f88e63b8879d555873fc1e659770`
+(gauge-sgp commit a5509fb, `make bench`, whose fit also made the cards and reports quoted), on a
+machine of 8 cores. The kit loads and the whole fit are given in the table below, the fit held to
+`--jobs 2`.
 
 | Measurement                                                                                      | Value                          |
 |--------------------------------------------------------------------------------------------------|--------------------------------|
-| kit load, one ngspice session, the tt section as plain `.include` lines (as gauge-sgp writes it) | 0.232 s                        |
-| kit load, one ngspice session, `.lib sky130.lib.spice tt`                                        | 8.814 s (38.0 times the above) |
-| `gauge-sgp fit`, both devices at tt, cold cache                                                  | 2.855 s                        |
-| `gauge-sgp fit`, both devices at tt, hot cache                                                   | 1.067 s                        |
+| kit load, one ngspice session, the tt section as plain `.include` lines (as gauge-sgp writes it) | 0.362 s                        |
+| kit load, one ngspice session, `.lib sky130.lib.spice tt`                                        | 6.875 s (19.0 times the above) |
+| `gauge-sgp fit`, both devices at tt, cold cache                                                  | 1.608 s                        |
+| `gauge-sgp fit`, both devices at tt, hot cache                                                   | 0.150 s                        |
 
-The hot fit is mostly flow step 6, whose refinement evaluates the card's beta(IC) about 480 000
-times a device.
+Each (device, section) was also fitted alone on one core (`--jobs 1`), with the results in the
+table below. The budget of architecture section 10 is 2 s a pair cold, and 50 ms a call of flow
+step 6.
+
+| Device                              | Section | ngspice sessions | Cold fit | Hot fit | Step 6, one call                   |
+|-------------------------------------|---------|------------------|----------|---------|------------------------------------|
+| `sky130_fd_pr__pnp_05v5_W0p68L0p68` | tt      | 2                | 1.638 s  | 0.140 s | 25 880 card evaluations in 24.0 ms |
+| `sky130_fd_pr__pnp_05v5_W3p40L3p40` | tt      | 2                | 1.565 s  | 0.161 s | 25 185 card evaluations in 20.4 ms |
+
+The cold fit is mostly ngspice, in the kit's session of every bench and the card's.
 
 The parameters of steps 3 to 7 at tt are given in the table below.
 
@@ -202,15 +211,15 @@ judged.
 |---------------------------------------|----------------|----------------------------------|--------------------------|
 | forward Gummel, IC (VEB <= 0.70 V)    | `ic_err_pct`   | 0.447 % (VEB = 0.695 V)          | 0.149 % (VEB = 0.675 V)  |
 | forward Gummel, IB (VEB <= 0.70 V)    | `ib_err_pct`   | 0.722 % (VEB = 0.695 V)          | 0.098 % (VEB = 0.695 V)  |
-| forward Gummel, beta(IC), whole sweep | `beta_err_pct` | 4.627 % (IC = 7.53e-5 A)         | 0.366 % (IC = 9.58e-4 A) |
+| forward Gummel, beta(IC), whole sweep | `beta_err_pct` | 4.630 % (IC = 7.53e-5 A)         | 0.367 % (IC = 9.58e-4 A) |
 | saturation Gummel, IB                 | `ib_err_pct`   | 0.200 % (VEB = 0.695 V)          | 0.335 % (VEB = 0.695 V)  |
 | saturation Gummel, IC                 | `ic_err_pct`   | 0.042 % (VEB = 0.505 V)          | 0.041 % (VEB = 0.695 V)  |
 | saturation Gummel, IE                 | `ic_err_pct`   | no point with abs(IE) >= abs(IB) | 0.062 % (VEB = 0.675 V)  |
 | Early, VEB = 0.65 V                   | `ic_err_pct`   | 0.122 % (VCB = -4 V)             | 0.136 % (VCB = 0)        |
 | Early, VEB = 0.75 V                   | `ic_err_pct`   | 0.997 % (VCB = -4 V)             | 0.360 % (VCB = -4 V)     |
-| output, IB = 30 nA                    | `ic_err_pct`   | 2.619 % (VEC = 0.50 V)           | 0.149 % (VEC = 0.50 V)   |
-| output, IB = 300 nA                   | `ic_err_pct`   | 4.018 % (VEC = 0.50 V)           | 0.302 % (VEC = 0.50 V)   |
-| output, IB = 3 uA                     | `ic_err_pct`   | 2.056 % (VEC = 5.00 V)           | 0.215 % (VEC = 0.50 V)   |
+| output, IB = 30 nA                    | `ic_err_pct`   | 2.618 % (VEC = 0.50 V)           | 0.149 % (VEC = 0.50 V)   |
+| output, IB = 300 nA                   | `ic_err_pct`   | 4.017 % (VEC = 0.50 V)           | 0.302 % (VEC = 0.50 V)   |
+| output, IB = 3 uA                     | `ic_err_pct`   | 2.057 % (VEC = 5.00 V)           | 0.214 % (VEC = 0.50 V)   |
 
 The small device's figures are the larger ones throughout. Its kit model carries an ideality above
 1 that the card, with NF = 1, carries through VAR = 1.344 V, and beta(IC) over the whole sweep
