@@ -256,12 +256,12 @@ The step gives the parameters in the table below.
 | IKF       | A    | forward Gummel, above the beta peak | 4 / slope, then the least worst beta error | > 0, <= 1 A |
 | NKF       |      | forward Gummel, above the beta peak | maximum r, then the least worst beta error | > 0, <= 1   |
 
-The results of run 4fc34c1a are listed in the table below.
+The results of run e039c8d2 are listed in the table below.
 
 | Device | Direct IKF (A) | Direct NKF | IKF (A)   | NKF    | Worst beta error on the fit points |
 |--------|----------------|------------|-----------|--------|------------------------------------|
-| small  | 7.604e-5       | 0.4501     | 1.0603e-4 | 0.4787 | 4.49%                              |
-| large  | 4.215e-4       | 0.4277     | 4.237e-4  | 0.4283 | 0.33%                              |
+| small  | 7.604e-5       | 0.4501     | 1.0605e-4 | 0.4787 | 4.49%                              |
+| large  | 4.215e-4       | 0.4277     | 4.2374e-4 | 0.4283 | 0.33%                              |
 
 The direct values alone give a beta(IC) error of 7.1% on the small device, because the card carries
 the kit's ideality above 1 through VAR = 1.344 V, which drives q1 towards 3.5 at the top of the
