@@ -141,7 +141,7 @@ pub const GUMMEL_TEMPS: [f64; 1] = [25.0];
 /// to be a figure that a circuit uses.
 pub const IC_FLOOR: f64 = 100e-12;
 
-/// Top of the low-injection window, below 0.01 IKF on both devices, until step 6 is built.
+/// Top of step 3's and step 4's ideal region, below 0.01 IKF on both devices.
 pub const LOW_INJECTION_VEB_MAX: f64 = 0.70;
 
 /// VE 0.200..1.200 V in 10 mV steps
@@ -152,6 +152,16 @@ pub fn gummel_fit_grid() -> Vec<f64> {
 /// the 5 mV offsets, 0.205..1.195 V
 pub fn gummel_unseen_grid() -> Vec<f64> {
     grid_mv(205, 1195, 10)
+}
+
+/// Highest VE of a card's forward curve. The card runs 0.1 V past the sweep's top, so that its
+/// beta(IC) table reaches the kit's IC at 1.195 V when the card's IC there is a little lower.
+/// These points are read for the table only and never judged.
+pub const CARD_FORWARD_TOP_MV: i32 = 1295;
+
+/// the card's forward points, the unseen offsets and the table's points above them
+pub fn gummel_card_grid() -> Vec<f64> {
+    grid_mv(205, CARD_FORWARD_TOP_MV, 10)
 }
 
 /// both grids, for the kit's session
@@ -175,10 +185,9 @@ pub fn saturation_unseen_veb() -> Vec<f64> {
     grid_mv(-295, 1695, 10)
 }
 
-/// VE of the saturation points that a card runs: the unseen points up to VEB = 0.695 V, the
-/// low-injection window until flow steps 8 to 10 are built.
+/// VE of the saturation points that a card runs, every unseen point (VEB -0.295..1.695 V)
 pub fn saturation_card_ve() -> Vec<f64> {
-    grid_mv(-795, 195, 10)
+    grid_mv(-795, 1195, 10)
 }
 
 /// A VE sweep for ngspice's dc: start, stop and step of an evenly spaced grid.
@@ -513,6 +522,69 @@ pub fn output_read(plots: &[Plot], ibs: &[f64]) -> Result<Output, CantRun> {
 }
 
 // -----------------------------------------------------------------------------
+// Open-collector bench
+// -----------------------------------------------------------------------------
+
+/// IE = IB forced, in A, the high base currents of flow step 8
+pub const OPEN_COLLECTOR_IB: [f64; 2] = [100e-6, 1e-3];
+
+/// One operating point a current, in the order given.
+pub fn open_collector_part(subckt: &str, ibs: &[f64]) -> Result<Part, CantRun> {
+    if ibs.is_empty() {
+        return crate::cant!("the open-collector bench has no current to force");
+    }
+    if let Some(ib) = ibs.iter().find(|ib| !(ib.is_finite() && **ib > 0.0)) {
+        return crate::cant!("the open-collector bench's forced current {ib:e} A is not a positive current");
+    }
+    let vars = [
+        ("SUBCKT", subckt.to_string()),
+        ("RAW", RAW_NAME.to_string()),
+        ("TEMP", format!("{OUTPUT_TEMP}")),
+        ("IB_UA_LIST", ibs.iter().map(|ib| format!("{:.12e}", microamps(*ib))).collect::<Vec<_>>().join(" ")),
+    ];
+    let expect = ibs
+        .iter()
+        .map(|ib| PlotExpect { kind: PlotKind::Op, points: 1, checks: vec![("v(nforce_oc)".into(), vec![microamps(*ib)]), ("v(ntemp)".into(), vec![OUTPUT_TEMP])] })
+        .collect();
+    deck::part(deck::OPEN_COLLECTOR, &vars, expect)
+}
+
+/// VEC where IC = 0 at one forced current
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct OpenCollectorPoint {
+    pub ib: f64,
+    pub vec: f64,
+    pub veb: f64,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct OpenCollector {
+    pub points: Vec<OpenCollectorPoint>,
+}
+
+/// IE and IB are read through their ammeters, and each must be the forced current, so that
+/// IC = IE - IB is 0 to OUTPUT_IB_TOLERANCE.
+pub fn open_collector_read(plots: &[Plot], ibs: &[f64]) -> Result<OpenCollector, CantRun> {
+    if plots.len() != ibs.len() {
+        return crate::cant!("the open-collector session gave {} plots for {} currents (1 each expected)", plots.len(), ibs.len());
+    }
+    let mut points = Vec::new();
+    for (p, &forced) in plots.iter().zip(ibs) {
+        let ve = finite(p, "v(e_oc)", 1, "open-collector")?[0];
+        let vb = finite(p, "v(b_oc)", 1, "open-collector")?[0];
+        let ie = finite(p, "i(ve_oc)", 1, "open-collector")?[0];
+        let ib = finite(p, "i(vb_oc)", 1, "open-collector")?[0];
+        for (what, i) in [("IE", ie), ("IB", ib)] {
+            if !(((i - forced) / forced).abs() <= OUTPUT_IB_TOLERANCE) {
+                return crate::cant!("the open-collector plot forcing {forced:e} A reads {what} = {i:e} A");
+            }
+        }
+        points.push(OpenCollectorPoint { ib: forced, vec: ve, veb: ve - vb });
+    }
+    Ok(OpenCollector { points })
+}
+
+// -----------------------------------------------------------------------------
 // Tests
 // -----------------------------------------------------------------------------
 
@@ -549,9 +621,18 @@ mod tests {
         let all_veb: Vec<f64> = all.iter().map(|v| v + SATURATION_VCB).collect();
         assert!(all_veb.iter().all(|v| on_grid(*v, &fit) != on_grid(*v, &unseen)));
         let card_veb: Vec<f64> = saturation_card_ve().iter().map(|v| v + SATURATION_VCB).collect();
-        assert!(card_veb.iter().all(|v| on_grid(*v, &unseen) && *v <= LOW_INJECTION_VEB_MAX));
-        assert_eq!(card_veb.len(), 100);
-        assert!((card_veb[0] + 0.295).abs() < 1e-9 && (card_veb[99] - 0.695).abs() < 1e-9);
+        assert!(card_veb.iter().all(|v| on_grid(*v, &unseen)));
+        assert_eq!(card_veb.len(), 200);
+        assert!((card_veb[0] + 0.295).abs() < 1e-9 && (card_veb[199] - 1.695).abs() < 1e-9);
+    }
+
+    #[test]
+    fn the_card_forward_grid_is_the_unseen_grid_and_the_table_margin_above_it() {
+        let (card, unseen, fit) = (gummel_card_grid(), gummel_unseen_grid(), gummel_fit_grid());
+        assert_eq!(card.len(), 110);
+        assert_eq!(card[..100], unseen[..]);
+        assert!(card.iter().all(|v| !on_grid(*v, &fit)));
+        assert!((card[109] - 1.295).abs() < 1e-12);
     }
 
     #[test]
@@ -559,9 +640,9 @@ mod tests {
         let s = gummel_session(".include x", "dev", &gummel_unseen_grid(), &saturation_card_ve(), &[-40.0, 25.0], "t".into()).unwrap();
         assert_eq!(s.expect.len(), 4);
         let points: Vec<usize> = s.expect.iter().map(|e| e.points).collect();
-        assert_eq!(points, [100, 100, 100, 100]);
+        assert_eq!(points, [100, 200, 100, 200]);
         assert!(s.deck.contains("dc ve_gum 0.205 1.195 0.010"));
-        assert!(s.deck.contains("dc ve_gum -0.795 0.195 0.010"));
+        assert!(s.deck.contains("dc ve_gum -0.795 1.195 0.010"));
         assert!(s.deck.contains("foreach t -40 25\n"));
         assert!(s.deck.contains("alter vb_gum dc = 0\n") && s.deck.contains("alter vb_gum dc = -0.5\n"));
         assert!(!s.deck.contains("{{"));

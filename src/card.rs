@@ -80,6 +80,15 @@ pub fn range(name: &str) -> Option<Range> {
     const NKF: Range = Range { lo: 0.0, lo_open: true,  hi: 1.0,           why: "high-injection exponent of qb, 0.5 in the classic model" };
     const BR:  Range = Range { lo: 0.0, lo_open: true,  hi: f64::INFINITY, why: "reverse current gain with the collector junction's recombination, positive" };
 
+    // Series resistances are >= 0. The upper ends are those of the steps' fits: 10 kOhm of RE or
+    // RC drops 1 V at 100 uA and 100 kOhm of RB 1 V at 10 uA of IB. RBM <= RB is checked across
+    // the pair in range_misses.
+    const RE:  Range = Range { lo: 0.0,  lo_open: false, hi: 1e4, why: "emitter series resistance" };
+    const RC:  Range = Range { lo: 0.0,  lo_open: false, hi: 1e4, why: "collector series resistance" };
+    const RB:  Range = Range { lo: 0.0,  lo_open: false, hi: 1e5, why: "zero-bias base resistance" };
+    const RBM: Range = Range { lo: 0.0,  lo_open: false, hi: 1e5, why: "high-current base resistance, at most RB" };
+    const IRB: Range = Range { lo: 1e-9, lo_open: false, hi: 1.0, why: "current where the base resistance falls halfway to RBM" };
+
     match name {
         "IS" => Some(IS),
         "VAR" => Some(VAR),
@@ -90,6 +99,11 @@ pub fn range(name: &str) -> Option<Range> {
         "IKF" => Some(IKF),
         "NKF" => Some(NKF),
         "BR" => Some(BR),
+        "RE" => Some(RE),
+        "RC" => Some(RC),
+        "RB" => Some(RB),
+        "RBM" => Some(RBM),
+        "IRB" => Some(IRB),
         "CJE" | "CJC" => Some(CJ),
         "VJE" | "VJC" => Some(VJ),
         "MJE" | "MJC" => Some(MJ),
@@ -148,6 +162,23 @@ fn fmt_value(v: f64) -> String {
 /// A parameter with no range written is a miss too.
 pub fn range_misses(device: &str, section: &str, params: &[Param]) -> Vec<Miss> {
     let mut out = Vec::new();
+
+    // RBM <= RB
+    let value = |name: &str| params.iter().find(|p| p.name == name);
+    if let (Some(rb), Some(rbm)) = (value("RB"), value("RBM")) {
+        if !(rbm.value <= rb.value) {
+            out.push(Miss {
+                device: device.to_string(),
+                section: section.to_string(),
+                temp: None,
+                figure: "RBM".to_string(),
+                value: rbm.value,
+                bound: format!("<= RB = {:e}", rb.value),
+                at: format!("step {} ({}), {}", rbm.prov.step, rbm.prov.step_name, rbm.prov.range),
+            });
+        }
+    }
+
     for p in params {
         let r = range(p.name).unwrap_or(Range { lo: f64::NEG_INFINITY, lo_open: false, hi: f64::INFINITY, why: "no range written" });
         if range(p.name).is_none() || !r.holds(p.value) {
@@ -281,6 +312,15 @@ mod tests {
             ("BR", 1e-12, 0.0),
             ("BR", 1e-12, -1e-12),
             ("BR", 1e6, f64::INFINITY),
+            ("RE", 0.0, -1e-9),
+            ("RE", 1e4, 1e4 * (1.0 + 1e-9)),
+            ("RC", 0.0, -1e-9),
+            ("RC", 1e4, 1e4 * (1.0 + 1e-9)),
+            ("RB", 0.0, -1e-9),
+            ("RB", 1e5, 1e5 * (1.0 + 1e-9)),
+            ("RBM", 0.0, -1e-9),
+            ("IRB", 1e-9, 1e-9 * (1.0 - 1e-9)),
+            ("IRB", 1.0, 1.0 + 1e-9),
         ] {
             assert!(range_misses("d", "tt", &[p(name, inside)]).is_empty(), "{name} {inside}");
             let m = range_misses("d", "tt", &[p(name, outside)]);
@@ -291,6 +331,16 @@ mod tests {
         // not a number, negative
         assert_eq!(range_misses("d", "tt", &[p("CJE", f64::NAN)]).len(), 1);
         assert_eq!(range_misses("d", "tt", &[p("CJE", -1e-15)]).len(), 1);
+    }
+
+    #[test]
+    fn rbm_just_above_rb_is_a_miss() {
+        assert!(range_misses("d", "tt", &[p("RB", 300.0), p("RBM", 300.0)]).is_empty());
+        let m = range_misses("d", "tt", &[p("RB", 300.0), p("RBM", 300.0 * (1.0 + 1e-9))]);
+        assert!(m.len() == 1 && m[0].figure == "RBM", "{m:?}");
+        // the other order on the card
+        let m = range_misses("d", "tt", &[p("RBM", 300.0 * (1.0 + 1e-9)), p("RB", 300.0)]);
+        assert!(m.len() == 1 && m[0].figure == "RBM", "{m:?}");
     }
 
     #[test]

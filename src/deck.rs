@@ -10,12 +10,13 @@ pub const CV: (&str, &str) = ("decks/cv.sp", include_str!("../decks/cv.sp"));
 pub const GUMMEL: (&str, &str) = ("decks/gummel.sp", include_str!("../decks/gummel.sp"));
 pub const EARLY: (&str, &str) = ("decks/early.sp", include_str!("../decks/early.sp"));
 pub const OUTPUT: (&str, &str) = ("decks/output.sp", include_str!("../decks/output.sp"));
+pub const OPEN_COLLECTOR: (&str, &str) = ("decks/open_collector.sp", include_str!("../decks/open_collector.sp"));
 
 /// every template, for the run id
-pub const ALL: [(&str, &str); 5] = [SESSION, CV, GUMMEL, EARLY, OUTPUT];
+pub const ALL: [(&str, &str); 6] = [SESSION, CV, GUMMEL, EARLY, OUTPUT, OPEN_COLLECTOR];
 
 /// the bench templates, which go into SESSION
-pub const BENCHES: [(&str, &str); 4] = [CV, GUMMEL, EARLY, OUTPUT];
+pub const BENCHES: [(&str, &str); 5] = [CV, GUMMEL, EARLY, OUTPUT, OPEN_COLLECTOR];
 
 /// Each `{{NAME}}` replaced by its value. A placeholder with no value, or a value with no
 /// placeholder, is an error.

@@ -16,5 +16,6 @@ pub mod pending;
 pub mod playback;
 pub mod report;
 pub mod run;
+pub mod sgp;
 
 pub use error::CantRun;

@@ -103,25 +103,27 @@ pub fn interp_log_x(x: &[f64], y: &[f64], at: f64) -> Result<f64, CantRun> {
 // Gummel figures
 // -----------------------------------------------------------------------------
 
-/// the card's value at each VEB, from a curve on the unseen grid
+/// the card's value at each VEB, from a curve on the card's grid
 fn at_veb(curve: &GummelCurve, values: &[f64], veb: &[f64]) -> Vec<f64> {
     veb.iter().map(|v| values[curve.veb.iter().position(|c| (c - v).abs() < 1e-6).expect("on the unseen grid")]).collect()
 }
 
 /// Half-width beyond the window of the card's beta(IC) table. At 25 C it spans a factor of 49 in
-/// IC, far beyond a card that holds its IC figure.
+/// IC at low injection, far beyond a card that holds its IC figure. Above the sweep the card runs
+/// to bench::CARD_FORWARD_TOP_MV for the same margin.
 pub const BETA_TABLE_MARGIN_V: f64 = 0.10;
 
-/// ic_err_pct and ib_err_pct of the forward curve (VCB = 0) at `temp` on the low-injection window,
-/// and beta_err_pct over the whole sweep
+/// ic_err_pct, ib_err_pct and beta_err_pct of the forward curve (VCB = 0) at `temp`, at every
+/// unseen point where the kit's IC >= IC_FLOOR
 pub fn gummel_figures(kit: &Gummel, card: &Gummel, temp: f64) -> Result<Vec<Figure>, CantRun> {
     let unseen = bench::gummel_unseen_grid();
+    let card_grid = bench::gummel_card_grid();
     let (kit, card) = (kit.forward(temp)?, card.forward(temp)?);
     let curve = "forward Gummel (VCB = 0)";
 
-    // card run on the unseen grid
-    if card.veb.len() != unseen.len() || card.veb.iter().zip(&unseen).any(|(v, u)| (v - u).abs() >= 1e-6) {
-        return crate::cant!("the card's {curve} at {temp} C was not run on the unseen grid");
+    // card run on the unseen grid and the table's points above it
+    if card.veb.len() != card_grid.len() || card.veb.iter().zip(&card_grid).any(|(v, u)| (v - u).abs() >= 1e-6) {
+        return crate::cant!("the card's {curve} at {temp} C was not run on the card's grid (the unseen points and the beta table's points above them)");
     }
 
     // kit run on every unseen point
@@ -135,14 +137,13 @@ pub fn gummel_figures(kit: &Gummel, card: &Gummel, temp: f64) -> Result<Vec<Figu
         return crate::cant!("the kit's {curve} at {temp} C: IC {:e}, IB {:e} at VEB = {:.3} V", kit.ic[i], kit.ib[i], kit.veb[i]);
     }
 
-    // windows
-    let keep: Vec<usize> = (0..kit.veb.len()).filter(|&i| kit.ic[i] >= bench::IC_FLOOR && kit.veb[i] <= bench::LOW_INJECTION_VEB_MAX + 1e-9).collect();
+    // window
+    let keep: Vec<usize> = (0..kit.veb.len()).filter(|&i| kit.ic[i] >= bench::IC_FLOOR).collect();
     if keep.is_empty() {
-        return crate::cant!("the kit's {curve} at {temp} C has no point with IC >= {:e} A and VEB <= {} V", bench::IC_FLOOR, bench::LOW_INJECTION_VEB_MAX);
+        return crate::cant!("the kit's {curve} at {temp} C has no point with IC >= {:e} A", bench::IC_FLOOR);
     }
     let pick = |x: &[f64]| keep.iter().map(|&i| x[i]).collect::<Vec<f64>>();
     let (veb, kit_ic, kit_ib) = (pick(&kit.veb), pick(&kit.ic), pick(&kit.ib));
-    let whole: Vec<usize> = (0..kit.veb.len()).filter(|&i| kit.ic[i] >= bench::IC_FLOOR).collect();
 
     // IC and IB at equal VEB
     let mut out = Vec::new();
@@ -151,9 +152,8 @@ pub fn gummel_figures(kit: &Gummel, card: &Gummel, temp: f64) -> Result<Vec<Figu
         out.push(Figure { name: name.to_string(), value, at: format!("{curve} at VEB = {:.3} V, {temp} C", veb[i]), points: veb.len() });
     }
 
-    // beta at equal IC, whole sweep
-    let (veb, kit_ic): (Vec<f64>, Vec<f64>) = (whole.iter().map(|&i| kit.veb[i]).collect(), whole.iter().map(|&i| kit.ic[i]).collect());
-    let kit_beta: Vec<f64> = whole.iter().map(|&i| kit.ic[i] / kit.ib[i]).collect();
+    // beta at equal IC
+    let kit_beta: Vec<f64> = keep.iter().map(|&i| kit.ic[i] / kit.ib[i]).collect();
     if let Some(i) = (0..card.veb.len()).find(|&i| !(card.ic[i].is_finite() && card.ib[i].is_finite() && card.ib[i] != 0.0)) {
         return crate::cant!("the card's {curve} at {temp} C: IC {:e}, IB {:e} at VEB = {:.3} V", card.ic[i], card.ib[i], card.veb[i]);
     }
@@ -201,6 +201,10 @@ pub fn saturation_points(kit: &GummelCurve, keep: &[usize]) -> (Vec<usize>, Vec<
     (ic, ie)
 }
 
+/// Lowest VEB of the saturation window of the benches' table (VE 0.20..1.20 V). Above it the
+/// kit's IC must be positive, so that IE > IB and IE is judged at every point there.
+pub const SATURATION_WINDOW_VEB: f64 = 0.70;
+
 /// ib_err_pct at every unseen point of the saturation curve (VCB = +0.5 V) that the card ran, and
 /// ic_err_pct from IC and IE where the rule above lets them stand
 pub fn saturation_figures(kit: &Gummel, card: &Gummel, temp: f64) -> Result<Vec<Figure>, CantRun> {
@@ -224,6 +228,13 @@ pub fn saturation_figures(kit: &Gummel, card: &Gummel, temp: f64) -> Result<Vec<
     }
     if let Some(i) = (0..kit.veb.len()).find(|&i| !(kit.ie[i].is_finite() && kit.ib[i].is_finite() && kit.ic[i].is_finite())) {
         return crate::cant!("the kit's {curve} at {temp} C: IE {:e}, IB {:e} at VEB = {:.3} V", kit.ie[i], kit.ib[i], kit.veb[i]);
+    }
+    if let Some(i) = (0..kit.veb.len()).find(|&i| kit.veb[i] > SATURATION_WINDOW_VEB && !(kit.ic[i] > 0.0)) {
+        return crate::cant!(
+            "the kit's {curve} at {temp} C: IC = {:e} A at VEB = {:.3} V is not positive, so IE would not be judged at every point above VEB = {SATURATION_WINDOW_VEB} V (review H8)",
+            kit.ic[i],
+            kit.veb[i]
+        );
     }
     let all: Vec<usize> = (0..kit.veb.len()).collect();
     let (ic_points, ie_points) = saturation_points(&kit, &all);
@@ -268,10 +279,6 @@ pub fn early_figures(kit: &Early, card: &Early) -> Result<Vec<Figure>, CantRun> 
 
 /// Lowest VEC of the output window.
 pub const OUTPUT_VEC_MIN: f64 = 0.2;
-
-/// Lowest VEC judged while the card has no series resistances. Below it the kit's collector
-/// resistance takes the device into quasi-saturation at the higher base currents.
-pub const OUTPUT_VEC_MIN_BEFORE_RESISTANCES: f64 = 0.5;
 
 /// ic_err_pct of each output curve that the card ran (IB forced) at VEC >= `vec_min`: IC where
 /// abs(IC) >= abs(IB), and IE where abs(IC) < abs(IB), because IC = IE - IB is a small difference
@@ -775,11 +782,11 @@ mod tests {
 
     #[test]
     fn output_points_just_below_the_lowest_vec_do_not_count() {
-        // From VEC = 0.5 V (index 10): 91 points of IC, none of IE
-        let f = output(scaled("ic", 9, 1.5), OUTPUT_VEC_MIN_BEFORE_RESISTANCES);
-        assert!(f.len() == 1 && f[0].value.abs() < 1e-9 && f[0].points == 91, "{f:?}");
-        let f = output(scaled("ic", 10, 1.5), OUTPUT_VEC_MIN_BEFORE_RESISTANCES);
-        assert!((f[0].value - 50.0).abs() < 1e-9);
+        // From VEC = 0.2 V (index 4): IE at 0.20 and 0.25 V, IC from 0.30 V on
+        let f = output(scaled("ie", 3, 1.5), OUTPUT_VEC_MIN);
+        assert!(f.len() == 2 && f.iter().all(|f| f.value.abs() < 1e-9), "{f:?}");
+        let f = output(scaled("ie", 4, 1.5), OUTPUT_VEC_MIN);
+        assert!((f[1].value - 50.0).abs() < 1e-9 && f[1].at.contains("IE at VEC = 0.200 V"), "{f:?}");
     }
 
     #[test]

@@ -22,7 +22,7 @@ fn value(v: f64) -> String {
 }
 
 /// flow steps of release 1 that no parameter comes from yet
-const NOT_BUILT: &str = "8 to 14";
+const NOT_BUILT: &str = "11 to 14";
 
 /// "2 (Junction capacitances), 3 (Forward collector current)", or "none" for a fit that stopped first
 fn steps_run(params: &[Param]) -> String {

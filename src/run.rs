@@ -2,11 +2,11 @@
 // run.rs    One (device, section) fit and the bench commands
 // =============================================================================
 
-use crate::bench::{self, Cv, Early, Gummel, Output};
+use crate::bench::{self, Cv, Early, Gummel, OpenCollector, Output};
 use crate::card::{self, Header, Miss, Param};
 use crate::error::CantRun;
 use crate::flow::s02_junction_caps::{self as s02, CvCurve, Undecided};
-use crate::flow::{s03_collector_current as s03, s04_base_current as s04, s05_early as s05, s06_knee as s06, s07_reverse_base as s07};
+use crate::flow::{s03_collector_current as s03, s04_base_current as s04, s05_early as s05, s06_knee as s06, s07_reverse_base as s07, s08_10_resistances as s08};
 use crate::kit::{self, Kit};
 use crate::limits;
 use crate::pending;
@@ -75,6 +75,8 @@ pub struct Runs {
     pub gummel: Gummel,
     pub early: Early,
     pub output: Output,
+    /// the kit's only, for flow step 8
+    pub open_collector: Option<OpenCollector>,
 }
 
 /// bias points of one session's benches
@@ -84,14 +86,7 @@ struct Points {
     saturation: Vec<f64>,
     veb: Vec<f64>,
     ib: Vec<f64>,
-}
-
-/// Highest unseen Early VEB while the card has no series resistances: at 0.85 V the kit's forward
-/// IC already depends on them (21% on the small device without them at tt).
-pub const EARLY_VEB_BEFORE_RESISTANCES: f64 = 0.75;
-
-pub fn card_early_veb() -> Vec<f64> {
-    bench::EARLY_VEB_UNSEEN.iter().copied().filter(|v| *v <= EARLY_VEB_BEFORE_RESISTANCES + 1e-9).collect()
+    open_collector: Vec<f64>,
 }
 
 /// fit and unseen points of every bench
@@ -102,19 +97,19 @@ fn kit_points() -> Points {
         saturation: bench::saturation_all_ve(),
         veb: [bench::EARLY_VEB_FIT.as_slice(), bench::EARLY_VEB_UNSEEN.as_slice()].concat(),
         ib: [bench::OUTPUT_IB_FIT.as_slice(), bench::OUTPUT_IB_UNSEEN.as_slice()].concat(),
+        open_collector: bench::OPEN_COLLECTOR_IB.to_vec(),
     }
 }
 
-/// Unseen points only: the whole forward Gummel curve, and the saturation curve up to
-/// VEB = 0.695 V, because a card without series resistances runs away higher up the saturation
-/// curve, whose VEB reaches 1.7 V.
+/// Unseen points only, and the forward curve's beta table above the sweep (never judged).
 fn card_points() -> Points {
     Points {
         cv: bench::cv_unseen_grid(),
-        forward: bench::gummel_unseen_grid(),
+        forward: bench::gummel_card_grid(),
         saturation: bench::saturation_card_ve(),
-        veb: card_early_veb(),
+        veb: bench::EARLY_VEB_UNSEEN.to_vec(),
         ib: bench::OUTPUT_IB_UNSEEN.to_vec(),
+        open_collector: Vec::new(),
     }
 }
 
@@ -123,25 +118,33 @@ fn card_models(card_path: &Path) -> Result<String, CantRun> {
     Ok(format!(".include \"{}\"", path.display()))
 }
 
-/// Every bench in one ngspice session, at every temperature of the release.
+/// Every bench in one ngspice session, at every temperature of the release. The open-collector
+/// bench runs only where it has currents to force.
 fn runs(runner: &Runner, models: &str, subckt: &str, at: &Points, label: String) -> Result<Runs, CantRun> {
-    let parts = vec![
+    let mut parts = vec![
         bench::cv_part(subckt, &at.cv)?,
         bench::gummel_part(subckt, &at.forward, &at.saturation, &bench::GUMMEL_TEMPS)?,
         bench::early_part(subckt, &at.veb)?,
         bench::output_part(subckt, &at.ib)?,
     ];
+    if !at.open_collector.is_empty() {
+        parts.push(bench::open_collector_part(subckt, &at.open_collector)?);
+    }
     let session = deck::benches(models, parts, bench::SEED, label)?;
     let plots = runner.run(&session)?;
     eprintln!("session {}: {} plots ({})", session.label, plots.len(), session.summary());
-    let [cv, gummel, early, output] = session.split(&plots)?[..] else {
-        return crate::cant!("{}: {} benches, four expected", session.label, session.parts.len());
+    let split = session.split(&plots)?;
+    let (cv, gummel, early, output, open_collector) = match split[..] {
+        [cv, gummel, early, output] if at.open_collector.is_empty() => (cv, gummel, early, output, None),
+        [cv, gummel, early, output, oc] if !at.open_collector.is_empty() => (cv, gummel, early, output, Some(oc)),
+        _ => return crate::cant!("{}: {} benches, not the session's own", session.label, session.parts.len()),
     };
     Ok(Runs {
         cv: bench::cv_read(cv, &at.cv)?,
         gummel: bench::gummel_read(gummel, &at.forward, &at.saturation, &bench::GUMMEL_TEMPS)?,
         early: bench::early_read(early, &at.veb)?,
         output: bench::output_read(output, &at.ib)?,
+        open_collector: open_collector.map(|p| bench::open_collector_read(p, &at.open_collector)).transpose()?,
     })
 }
 
@@ -161,7 +164,7 @@ fn card_figures(runner: &Runner, kit: &Runs, card_path: &Path, device: &str, sec
     figures.extend(playback::gummel_figures(&kit.gummel, &card.gummel, t)?);
     figures.extend(playback::saturation_figures(&kit.gummel, &card.gummel, t)?);
     figures.extend(playback::early_figures(&kit.early, &card.early)?);
-    figures.extend(playback::output_figures(&kit.output, &card.output, playback::OUTPUT_VEC_MIN_BEFORE_RESISTANCES)?);
+    figures.extend(playback::output_figures(&kit.output, &card.output, playback::OUTPUT_VEC_MIN)?);
     Ok(figures)
 }
 
@@ -173,29 +176,26 @@ fn curve(s: &bench::CvSweep, name: &str) -> CvCurve {
 fn played_back() -> Vec<String> {
     let u = bench::cv_unseen_grid();
     let (lo, hi) = (u[0], u[u.len() - 1]);
-    let top = bench::LOW_INJECTION_VEB_MAX;
     let sat = bench::saturation_card_ve();
-    let early: Vec<String> = card_early_veb().iter().map(|v| format!("{v:.2}")).collect();
+    let early: Vec<String> = bench::EARLY_VEB_UNSEEN.iter().map(|v| format!("{v:.2}")).collect();
     let output: Vec<String> = bench::OUTPUT_IB_UNSEEN.iter().map(|i| format!("{:.0}", i * 1e9)).collect();
     vec![
         format!("C(V) CBE at VEB {lo:.3}..{hi:.3} V, VCB = 0 ({} points, the 25 mV offsets of the fit grid), 1 MHz, 25 C", u.len()),
         format!("C(V) CBC at VCB {lo:.3}..{hi:.3} V, VEB = 0 ({} points, the 25 mV offsets of the fit grid), 1 MHz, 25 C", u.len()),
         format!(
-            "forward Gummel (VCB = 0) on the 5 mV offsets of the fit grid where the kit's IC >= {:.0} pA: beta(IC) at equal IC up to VEB = 1.195 V, IC and IB at equal VEB up to {top:.2} V (the low-injection window until flow steps 8 to 10 are built), 25 C",
+            "forward Gummel (VCB = 0) on the 5 mV offsets of the fit grid, VEB 0.205..1.195 V, where the kit's IC >= {:.0} pA: IC and IB at equal VEB, beta(IC) at equal IC, 25 C",
             bench::IC_FLOOR * 1e12
         ),
         format!(
-            "saturation Gummel (VCB = +0.5 V) at VEB {:.3}..{:.3} V (the 5 mV offsets up to the low-injection window): IB at every point, IC = IE - IB where abs(IC) >= abs(IB), IE where abs(IE) >= abs(IB), 25 C",
+            "saturation Gummel (VCB = +0.5 V) at VEB {:.3}..{:.3} V (the 5 mV offsets): IB at every point, IC = IE - IB where abs(IC) >= abs(IB), IE where abs(IE) >= abs(IB), 25 C",
             sat[0] + bench::SATURATION_VCB,
             sat[sat.len() - 1] + bench::SATURATION_VCB
         ),
-        format!("Early IC at VEB = {} V, VCB 0..-4 V, 25 C (0.85 V waits for flow steps 8 to 10)", early.join(", ")),
+        format!("Early IC at VEB = {} V, VCB 0..-4 V, 25 C", early.join(", ")),
         format!(
-            "output at IB = {} nA, VEC >= {:.1} V: IC where abs(IC) >= abs(IB), IE where abs(IC) < abs(IB), 25 C (VEC {:.1}..{:.2} V waits for flow steps 8 to 10)",
+            "output at IB = {} nA, VEC {:.1}..5 V: IC where abs(IC) >= abs(IB), IE where abs(IC) < abs(IB), 25 C",
             output.join(", "),
-            playback::OUTPUT_VEC_MIN_BEFORE_RESISTANCES,
-            playback::OUTPUT_VEC_MIN,
-            playback::OUTPUT_VEC_MIN_BEFORE_RESISTANCES - 0.05
+            playback::OUTPUT_VEC_MIN
         ),
     ]
 }
@@ -213,7 +213,7 @@ pub fn header(ctx: &Ctx, device: &str, section: &str) -> Header {
         temp_range: "25 C only (flow steps 11 to 14, temperature, are not built yet)".to_string(),
         played_back: played_back(),
         notes: vec![
-            "Flow steps 2 to 7 are built (junction capacitances, IS and VAR with NF = 1, BF, ISE and NE, VAF, IKF and NKF, BR). The series resistances (steps 8 to 10) keep ngspice's zero, so IC and IB against VEB are played back on the low-injection window only; beta(IC) does not depend on them and is played back over the whole sweep.".to_string(),
+            "Flow steps 2 to 10 are built (junction capacitances, IS and VAR with NF = 1, BF, ISE and NE, VAF, IKF and NKF, BR, RE, RC, RB, RBM and IRB).".to_string(),
         ],
     }
 }
@@ -271,6 +271,23 @@ fn candidate_path(out: &Path, device: &str, section: &str) -> PathBuf {
 // Fit of one (device, section)
 // -----------------------------------------------------------------------------
 
+/// DC results of steps 3 to 7 that steps 8 to 10 hold
+#[derive(Default)]
+struct DcSteps {
+    s3: Option<s03::Step3>,
+    s4: Option<s04::Step4>,
+    vaf: Option<f64>,
+    knee: Option<(f64, f64)>,
+    br: Option<f64>,
+}
+
+impl DcSteps {
+    fn held(&self) -> Option<s08::Held> {
+        let (s3, s4, (ikf, nkf)) = (self.s3?, self.s4?, self.knee?);
+        Some(s08::Held { is: s3.is, var: s3.var, bf: s4.bf, ise: s4.ise, ne: s4.ne, vaf: self.vaf?, ikf, nkf, br: self.br? })
+    }
+}
+
 pub fn fit_one(ctx: &Ctx, device: &str, section: &str) -> Result<Outcome, CantRun> {
     let sec = ctx.kit.section(section)?;
 
@@ -298,20 +315,26 @@ pub fn fit_one(ctx: &Ctx, device: &str, section: &str) -> Result<Outcome, CantRu
     let forward = kit.gummel.forward(t)?.select(&bench::gummel_fit_grid());
     let saturation = kit.gummel.saturation(t)?.select(&bench::saturation_fit_veb());
     let label = format!("forward Gummel (VCB = 0), {t} C");
+    let mut dc = DcSteps::default();
     match s03::step3(&forward) {
         Ok(st3) => {
             params.extend(s03::params(&st3, &label));
+            dc.s3 = Some(st3);
 
             // step 5
             let early = kit.early.at(s05::VEB)?;
             match s05::step5(early, st3.var) {
-                Ok(st5) => params.extend(s05::params(&st5, &s05::curve_label(s05::VEB))),
+                Ok(st5) => {
+                    params.extend(s05::params(&st5, &s05::curve_label(s05::VEB)));
+                    dc.vaf = Some(st5.vaf);
+                }
                 Err(u) => misses.push(undecided(5, u)),
             }
 
             match s04::step4(&forward, st3.is) {
                 Ok(st4) => {
                     params.extend(s04::params(&st4, &label));
+                    dc.s4 = Some(st4);
 
                     // step 6
                     let held = s06::Held { is: st3.is, var: st3.var, bf: st4.bf, ise: st4.ise, ne: st4.ne };
@@ -321,6 +344,7 @@ pub fn fit_one(ctx: &Ctx, device: &str, section: &str) -> Result<Outcome, CantRu
                             let ms = 1e3 * started.elapsed().as_secs_f64();
                             eprintln!("step 6 {} {section}: {} card evaluations, {ms:.1} ms", kit::short_name(device), st6.evaluations);
                             params.extend(s06::params(&st6, &label));
+                            dc.knee = Some((st6.ikf, st6.nkf));
                         }
                         Err(u) => misses.push(undecided(6, u)),
                     }
@@ -328,7 +352,10 @@ pub fn fit_one(ctx: &Ctx, device: &str, section: &str) -> Result<Outcome, CantRu
                     // step 7
                     let held = s07::Held { is: st3.is, bf: st4.bf, ise: st4.ise, ne: st4.ne };
                     match s07::step7(&saturation, &held) {
-                        Ok(st7) => params.extend(s07::params(&st7, &format!("saturation Gummel (VCB = +0.5 V), {t} C"))),
+                        Ok(st7) => {
+                            params.extend(s07::params(&st7, &format!("saturation Gummel (VCB = +0.5 V), {t} C")));
+                            dc.br = Some(st7.br);
+                        }
                         Err(u) => misses.push(undecided(7, u)),
                     }
                 }
@@ -336,6 +363,48 @@ pub fn fit_one(ctx: &Ctx, device: &str, section: &str) -> Result<Outcome, CantRu
             }
         }
         Err(u) => misses.push(undecided(3, u)),
+    }
+
+    // steps 8 to 10, last, every DC parameter above held
+    match dc.held() {
+        Some(held) => {
+            let started = std::time::Instant::now();
+            let mut evaluations = 0;
+            let open_collector = kit.open_collector.as_ref().ok_or_else(|| CantRun("the kit's session has no open-collector bench".into()))?;
+            match s08::step8(open_collector, &held) {
+                Ok(st8) => {
+                    evaluations += st8.evaluations;
+                    params.extend(s08::params(&st8));
+                    let re = st8.value("RE");
+                    match s08::step9(&kit.output, &held, re) {
+                        Ok(st9) => {
+                            evaluations += st9.evaluations;
+                            params.extend(s08::params(&st9));
+                            match s08::step10(kit.gummel.forward(t)?, &held, re) {
+                                Ok(st10) => {
+                                    evaluations += st10.evaluations;
+                                    params.extend(s08::params(&st10));
+                                }
+                                Err(u) => misses.push(undecided(10, u)),
+                            }
+                        }
+                        Err(u) => misses.push(undecided(9, u)),
+                    }
+                }
+                Err(u) => misses.push(undecided(8, u)),
+            }
+            let ms = 1e3 * started.elapsed().as_secs_f64();
+            eprintln!("steps 8 to 10 {} {section}: {evaluations} residual evaluations, {ms:.1} ms", kit::short_name(device));
+        }
+        None => misses.push(Miss {
+            device: device.into(),
+            section: section.into(),
+            temp: None,
+            figure: "RE".into(),
+            value: f64::NAN,
+            bound: "decided by step 8".into(),
+            at: "steps 8 to 10 not run, because steps 3 to 7 did not decide every DC parameter that they hold".into(),
+        }),
     }
 
     misses.extend(card::range_misses(device, section, &params));

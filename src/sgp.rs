@@ -1,0 +1,270 @@
+// =============================================================================
+// sgp.rs    SGP DC equations of a card at TNOM
+// =============================================================================
+
+// ngspice's BJT level 1 (bjtload.c) at the card's TNOM, NF = NR = 1, ISC = 0, IKR = 0, written
+// with PNP signs: VEBi and VCBi forward-bias the internal junctions, IE flows into the emitter,
+// IB and IC flow out of the base and the collector. The junctions' gmin current is left out,
+// because the benches set gmin = 1e-18 S, under 1e-17 of every current judged.
+
+/// DC parameters of a card. VAF, VAR and IKF may be infinite (not written).
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Card {
+    pub is:  f64,
+    pub bf:  f64,
+    pub ise: f64,
+    pub ne:  f64,
+    pub br:  f64,
+    pub vaf: f64,
+    pub var: f64,
+    pub ikf: f64,
+    pub nkf: f64,
+    pub re:  f64,
+    pub rc:  f64,
+    pub rb:  f64,
+    pub rbm: f64,
+    /// 0 selects ngspice's other form, RBM + (RB - RBM)/qb
+    pub irb: f64,
+}
+
+/// one solved bias point
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Point {
+    pub veb:   f64,
+    pub vcb:   f64,
+    pub veb_i: f64,
+    pub vcb_i: f64,
+    pub ie:    f64,
+    pub ib:    f64,
+    pub ic:    f64,
+    /// rbb at the point
+    pub rbb:   f64,
+}
+
+// Newton steps
+const STEPS:      usize = 200;
+const MAX_STEP_V: f64   = 0.05;  // junction voltage change a step, at most
+const TOL_V:      f64   = 1e-12;
+const TOL_REL:    f64   = 1e-11;
+const DELTA_V:    f64   = 1e-7;  // finite-difference step of the Jacobian
+
+// ngspice's constants of the IRB form, 144/pi^2 and 24/pi^2 to its digits
+const IRB_A: f64 = 14.59025;
+const IRB_B: f64 = 2.4317;
+
+fn inverse(v: f64) -> f64 {
+    if v.is_finite() { 1.0 / v } else { 0.0 }
+}
+
+// -----------------------------------------------------------------------------
+// Intrinsic device
+// -----------------------------------------------------------------------------
+
+/// (IE, IB, IC, qb) of the intrinsic transistor
+pub fn intrinsic(card: &Card, vt: f64, veb_i: f64, vcb_i: f64) -> (f64, f64, f64, f64) {
+    let cbe = card.is * (veb_i / vt).exp_m1();
+    let cben = card.ise * (veb_i / (card.ne * vt)).exp_m1();
+    let cbc = card.is * (vcb_i / vt).exp_m1();
+
+    // base charge
+    let q1 = 1.0 / (1.0 - inverse(card.vaf) * vcb_i - inverse(card.var) * veb_i);
+    let q2 = inverse(card.ikf) * cbe;
+    let arg = (1.0 + 4.0 * q2).max(0.0);
+    let qb = q1 * (1.0 + arg.powf(card.nkf)) / 2.0;
+
+    let ic = (cbe - cbc) / qb - cbc / card.br;
+    let ib = cbe / card.bf + cben + cbc / card.br;
+    (ic + ib, ib, ic, qb)
+}
+
+/// rbb at base current `ib` and base charge `qb`, as ngspice evaluates it
+pub fn rbb(card: &Card, ib: f64, qb: f64) -> f64 {
+    let rbpi = card.rb - card.rbm;
+    if card.irb == 0.0 {
+        return card.rbm + rbpi / qb;
+    }
+    let x = (ib / card.irb).max(1e-9);
+    let z = (-1.0 + (1.0 + IRB_A * x).sqrt()) / IRB_B / x.sqrt();
+    let t = z.tan();
+    card.rbm + 3.0 * rbpi * (t - z) / z / t / t
+}
+
+// -----------------------------------------------------------------------------
+// Bias solves
+// -----------------------------------------------------------------------------
+
+fn point(card: &Card, vt: f64, veb_i: f64, vcb_i: f64) -> Point {
+    let (ie, ib, ic, qb) = intrinsic(card, vt, veb_i, vcb_i);
+    let r = rbb(card, ib, qb);
+    Point {
+        veb: veb_i + ie * card.re + ib * r,
+        vcb: vcb_i - ic * card.rc + ib * r,
+        veb_i,
+        vcb_i,
+        ie,
+        ib,
+        ic,
+        rbb: r,
+    }
+}
+
+/// Damped Newton steps on the two internal junction voltages. Each step is capped at
+/// MAX_STEP_V on either junction, because a full step on an exponential overshoots by volts.
+fn newton<F: Fn(f64, f64) -> Option<[f64; 2]>>(residual: F, start: [f64; 2], scale: [f64; 2], what: &str) -> Result<[f64; 2], String> {
+    let mut x = start;
+    for _ in 0..STEPS {
+        let f = residual(x[0], x[1]).ok_or_else(|| format!("{what}: the card's currents are not finite at VEBi = {:.6} V, VCBi = {:.6} V", x[0], x[1]))?;
+        if f[0].abs() <= scale[0] && f[1].abs() <= scale[1] {
+            return Ok(x);
+        }
+
+        // Jacobian by forward differences
+        let f_e = residual(x[0] + DELTA_V, x[1]).ok_or_else(|| format!("{what}: not finite at VEBi + {DELTA_V} V"))?;
+        let f_c = residual(x[0], x[1] + DELTA_V).ok_or_else(|| format!("{what}: not finite at VCBi + {DELTA_V} V"))?;
+        let j = [[(f_e[0] - f[0]) / DELTA_V, (f_c[0] - f[0]) / DELTA_V], [(f_e[1] - f[1]) / DELTA_V, (f_c[1] - f[1]) / DELTA_V]];
+        let det = j[0][0] * j[1][1] - j[0][1] * j[1][0];
+        if !(det.is_finite() && det != 0.0) {
+            return Err(format!("{what}: singular Jacobian at VEBi = {:.6} V, VCBi = {:.6} V", x[0], x[1]));
+        }
+
+        // capped step
+        let mut dx = [-(j[1][1] * f[0] - j[0][1] * f[1]) / det, -(-j[1][0] * f[0] + j[0][0] * f[1]) / det];
+        let big = dx[0].abs().max(dx[1].abs());
+        if big > MAX_STEP_V {
+            dx = [dx[0] * MAX_STEP_V / big, dx[1] * MAX_STEP_V / big];
+        }
+        x = [x[0] + dx[0], x[1] + dx[1]];
+    }
+    Err(format!("{what}: not settled in {STEPS} Newton steps"))
+}
+
+fn finite2(a: f64, b: f64) -> Option<[f64; 2]> {
+    (a.is_finite() && b.is_finite()).then_some([a, b])
+}
+
+/// External VEB and VCB forced (Gummel, Early), collector at 0. `start` is the internal
+/// (VEBi, VCBi) of a nearby point, or None.
+pub fn at_veb_vcb(card: &Card, vt: f64, veb: f64, vcb: f64, start: Option<[f64; 2]>) -> Result<Point, String> {
+    let what = format!("card at VEB = {veb:.4} V, VCB = {vcb:.4} V");
+    let residual = |e: f64, c: f64| {
+        let p = point(card, vt, e, c);
+        finite2(p.veb - veb, p.vcb - vcb)
+    };
+    let x = newton(residual, start.unwrap_or([veb.min(0.8), vcb.min(0.5)]), [TOL_V, TOL_V], &what)?;
+    Ok(point(card, vt, x[0], x[1]))
+}
+
+/// IB forced out of the base and VEC forced, collector at 0 (output bench).
+pub fn at_ib_vec(card: &Card, vt: f64, ib: f64, vec: f64, start: Option<[f64; 2]>) -> Result<Point, String> {
+    if !(ib.is_finite() && ib > 0.0) {
+        return Err(format!("forced IB = {ib:e} A is not a positive current"));
+    }
+    let what = format!("card at IB = {ib:e} A, VEC = {vec:.4} V");
+    // IB's residual in volts of VT ln, so that both rows are voltages
+    let residual = |e: f64, c: f64| {
+        let p = point(card, vt, e, c);
+        if !(p.ib > 0.0) {
+            return finite2((p.ib - ib) / ib * vt, p.veb - p.vcb - vec);
+        }
+        finite2(vt * (p.ib / ib).ln(), p.veb - p.vcb - vec)
+    };
+    let x = newton(residual, start.unwrap_or([0.6, 0.6 - vec.min(0.6)]), [vt * TOL_REL, TOL_V], &what)?;
+    Ok(point(card, vt, x[0], x[1]))
+}
+
+/// IE = IB forced, collector at 0, so IC = 0 (open-collector bench).
+pub fn open_collector(card: &Card, vt: f64, ib: f64, start: Option<[f64; 2]>) -> Result<Point, String> {
+    if !(ib.is_finite() && ib > 0.0) {
+        return Err(format!("forced IB = {ib:e} A is not a positive current"));
+    }
+    let what = format!("card open-collector at IB = {ib:e} A");
+    let residual = |e: f64, c: f64| {
+        let p = point(card, vt, e, c);
+        if !(p.ib > 0.0) {
+            return finite2((p.ib - ib) / ib * vt, p.ic / ib * vt);
+        }
+        finite2(vt * (p.ib / ib).ln(), p.ic / ib * vt)
+    };
+    let x = newton(residual, start.unwrap_or([0.7, 0.5]), [vt * TOL_REL, vt * TOL_REL], &what)?;
+    Ok(point(card, vt, x[0], x[1]))
+}
+
+// -----------------------------------------------------------------------------
+// Tests
+// -----------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::flow::vt;
+
+    fn card() -> Card {
+        Card { is: 1e-18, bf: 30.0, ise: 2e-17, ne: 1.5, br: 1e-3, vaf: 200.0, var: 2.0, ikf: 1e-4, nkf: 0.5, re: 200.0, rc: 500.0, rb: 300.0, rbm: 50.0, irb: 1e-5 }
+    }
+
+    #[test]
+    fn no_resistance_gives_the_intrinsic_currents() {
+        let c = Card { re: 0.0, rc: 0.0, rb: 0.0, rbm: 0.0, ..card() };
+        let p = at_veb_vcb(&c, vt(25.0), 0.7, 0.0, None).unwrap();
+        let (ie, ib, ic, _) = intrinsic(&c, vt(25.0), 0.7, 0.0);
+        assert!((p.veb_i - 0.7).abs() < 1e-12 && p.vcb_i.abs() < 1e-12);
+        assert_eq!((p.ie, p.ib, p.ic), (ie, ib, ic));
+    }
+
+    #[test]
+    fn ic_by_hand_at_vcb_zero() {
+        // IS e^(VEB/VT) / qb with q1 = 1/(1 - 0.6/2) and q2 = IS e^x / IKF
+        let c = Card { re: 0.0, rc: 0.0, rb: 0.0, rbm: 0.0, ..card() };
+        let t = vt(25.0);
+        let forward = 1e-18 * (0.6 / t).exp_m1();
+        let qb = (1.0 / 0.7) * (1.0 + (1.0 + 4.0 * forward / 1e-4).sqrt()) / 2.0;
+        let (_, ib, ic, _) = intrinsic(&c, t, 0.6, 0.0);
+        assert!((ic / (forward / qb) - 1.0).abs() < 1e-12, "{ic:e}");
+        assert!((ib / (forward / 30.0 + 2e-17 * (0.6 / (1.5 * t)).exp_m1()) - 1.0).abs() < 1e-12);
+    }
+
+    #[test]
+    fn rbb_falls_from_rb_to_rbm() {
+        let c = card();
+        assert!((rbb(&c, 1e-15, 1.0) - 300.0).abs() < 1e-3);
+        assert!((rbb(&c, 1e3, 1.0) - 50.0) < 5.0);
+        // at IB = IRB, by hand: x = 1, z = (sqrt(15.59025) - 1)/2.4317 = 1.212436, tan z = 2.6587
+        let z: f64 = ((1.0f64 + 14.59025).sqrt() - 1.0) / 2.4317;
+        let t = z.tan();
+        let want = 50.0 + 3.0 * 250.0 * (t - z) / (z * t * t);
+        assert!((rbb(&c, 1e-5, 1.0) - want).abs() < 1e-9 && want > 50.0 && want < 300.0);
+        // the qb form when IRB = 0
+        assert!((rbb(&Card { irb: 0.0, ..c }, 1e-5, 2.0) - 175.0).abs() < 1e-12);
+    }
+
+    #[test]
+    fn solved_points_meet_their_bias() {
+        let c = card();
+        let t = vt(25.0);
+        for (veb, vcb) in [(0.3, 0.0), (0.8, 0.0), (1.2, 0.0), (1.7, 0.5), (0.9, -4.0)] {
+            let p = at_veb_vcb(&c, t, veb, vcb, None).unwrap();
+            assert!((p.veb - veb).abs() < 1e-10 && (p.vcb - vcb).abs() < 1e-10, "{veb} {vcb}: {p:?}");
+            assert!((p.ie - p.ib - p.ic).abs() <= 1e-12 * p.ie.abs().max(p.ib.abs()), "{p:?}");
+        }
+        for (ib, vec) in [(1e-8, 0.0), (1e-5, 0.2), (1e-5, 5.0), (3e-6, 0.25)] {
+            let p = at_ib_vec(&c, t, ib, vec, None).unwrap();
+            assert!((p.ib / ib - 1.0).abs() < 1e-9 && (p.veb - p.vcb - vec).abs() < 1e-10, "{ib} {vec}: {p:?}");
+        }
+    }
+
+    #[test]
+    fn series_resistance_raises_the_internal_collector_junction() {
+        // VCBi = VCB + IC RC - IB rbb at VCB = 0 and high current
+        let c = card();
+        let p = at_veb_vcb(&c, vt(25.0), 1.2, 0.0, None).unwrap();
+        assert!((p.vcb_i - (p.ic * c.rc - p.ib * p.rbb)).abs() < 1e-10 && p.vcb_i > 0.0, "{p:?}");
+    }
+
+    #[test]
+    fn a_card_with_no_current_gain_or_a_bad_bias_fails() {
+        let c = Card { bf: f64::NAN, ..card() };
+        assert!(at_veb_vcb(&c, vt(25.0), 0.7, 0.0, None).is_err());
+        assert!(at_ib_vec(&card(), vt(25.0), 0.0, 1.0, None).is_err());
+        assert!(at_ib_vec(&card(), vt(25.0), -1e-6, 1.0, None).is_err());
+    }
+}
