@@ -17,6 +17,13 @@ vforce_oc nforce_oc 0 dc 0
 ge_oc 0 es_oc nforce_oc 0 1e-6
 gb_oc bs_oc 0 nforce_oc 0 1e-6
 
+* The forced nodes are tied to ground through 1 TOhm, because they float while
+* the other benches run and ngspice then finds the matrix singular. At 2 V the
+* leak is 2 pA, 2e-8 of the lowest forced current, and the ammeters read the
+* device's own currents.
+rleak_e_oc es_oc 0 1e12
+rleak_b_oc bs_oc 0 1e12
+
 * One operating point a current. gmin and abstol as in the output bench.
 .control
 option gmin=1e-18 abstol=1e-18 reltol=1e-6

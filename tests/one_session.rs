@@ -33,22 +33,15 @@ fn params(card: &str) -> BTreeMap<String, f64> {
         .collect()
 }
 
-/// `name = value` lines, in order
-fn figures(text: &str) -> Vec<(String, f64)> {
-    text.lines()
-        .map(|l| {
-            let (n, v) = l.split_once(" = ").unwrap_or_else(|| panic!("not a figure line: {l}"));
-            (n.to_string(), v.trim().parse().unwrap_or_else(|_| panic!("not a number: {l}")))
-        })
-        .collect()
-}
-
 // -----------------------------------------------------------------------------
 // Tests
 // -----------------------------------------------------------------------------
 
+/// The playback figures of commit d13ce34 were taken on the narrowed windows of a card without
+/// series resistances, so since flow steps 8 to 10 they no longer describe the card and only the
+/// parameters of steps 2 to 7 are compared.
 #[test]
-fn the_tt_cards_and_figures_hold_across_the_change_to_one_session() {
+fn the_tt_parameters_of_steps_2_to_7_hold_across_the_change_to_one_session() {
     let out = scratch("tt");
     let (code, _, err) = gauge(&["fit", "--section", "tt", "--jobs", "2"], &out, &[]);
     assert_eq!(code, 0, "{err}");
@@ -64,29 +57,21 @@ fn the_tt_cards_and_figures_hold_across_the_change_to_one_session() {
         }
     }
 
-    // Every parameter within 0.1% of the card of commit d13ce34, eight ngspice sessions a pair
+    // Every parameter of commit d13ce34 (eight ngspice sessions a pair) within 0.1%, and the
+    // resistances of steps 8 to 10 beside them
     for d in DEVICES {
         let short = d.trim_start_matches("sky130_fd_pr__");
         let before = params(&std::fs::read_to_string(case(&format!("before/{short}.spice"))).unwrap());
-        let after = params(&std::fs::read_to_string(out.join(format!("cards/{d}/tt.spice"))).unwrap());
+        let mut after = params(&std::fs::read_to_string(out.join(format!("cards/{d}/tt.spice"))).unwrap());
+        for name in ["re", "rc", "rb", "rbm", "irb"] {
+            assert!(after.remove(name).is_some(), "{short}: no {name} on the card");
+        }
         assert_eq!(before.keys().collect::<Vec<_>>(), after.keys().collect::<Vec<_>>(), "{short}");
         assert!(before.len() >= 15, "{short}: {before:?}");
         for (name, b) in &before {
             let a = after[name];
             eprintln!("{short} {name}: {b:e} before, {a:e} after");
             assert!(((a - b) / b).abs() <= 1e-3, "{short} {name}: {a:e} against {b:e}");
-        }
-
-        // playback figures within 0.01 percentage points, curve by curve
-        let (code, stdout, err) = gauge(&["playback", "--device", d, "--section", "tt"], &out, &[]);
-        assert_eq!(code, 0, "{err}");
-        let before = figures(&std::fs::read_to_string(case(&format!("before/{short}.figures"))).unwrap());
-        let after = figures(&stdout);
-        assert_eq!(before.len(), after.len(), "{short}: {stdout}");
-        for ((nb, b), (na, a)) in before.iter().zip(&after) {
-            assert_eq!(nb, na, "{short}");
-            eprintln!("{short} {nb}: {b} before, {a} after");
-            assert!((a - b).abs() <= 0.01, "{short} {nb}: {a} % against {b} %");
         }
     }
     std::fs::remove_dir_all(&out).unwrap();
