@@ -13,7 +13,9 @@ steps 3 and 4), and H from the review of the plan change for the Early and outpu
 5 to 7), made by one reviewer who read the plan and the change only and ran ngspice on the kit in
 all nine sections at 25 C with a card of its own. Cases T come from the review of the temperature
 slice and the locked current rows, whose reviewer ran small decks of its own on the kit, and S from
-the change to two sessions a pair and flow step 6's new search.
+the change to two sessions a pair and flow step 6's new search. Cases R8 come from the review of
+the plan for flow steps 8 to 10 and the open-collector bench, made by one reviewer who read the
+requirements and that plan only, and cases S7 to S10 from building them.
 
 The severity of a case is graded as follows.
 
@@ -500,7 +502,7 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
      - Each bench puts its sources back to rest at the end of its block. One run of the kit's
        four benches at tt on the small device, in one deck and in four, outside the product, gave
        Early and output currents equal within 1.2e-10, relative.
-     - ``one_session::the_tt_cards_and_figures_hold_across_the_change_to_one_session``.
+     - ``one_session::the_tt_parameters_of_steps_2_to_7_hold_across_the_change_to_one_session``.
    * - S4
      - Flow step 6 on beta(IC) that only an NKF above 1 would fit (data made with NKF = 1.02) comes
        back undecided on the low edge of the IKF box with a 100% worst error, not undecided on NKF
@@ -527,3 +529,134 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
        out of reach of the data.
      - ``s06_knee::tests::the_card_veb_is_the_root_on_the_rising_branch`` (warm starts on both sides of
        the root, on the bracket's ends and outside it, against 200 bisections).
+   * - R8-1
+     - Step 6 fits IKF and NKF at VCB = 0 before any resistance, so the knee takes in the fall of IC
+       that RE, RB and the collector resistance's quasi-saturation cause, and steps 8 to 10 then add
+       those resistances on top. The card's IC and beta at the top of the Gummel fall twice.
+     - high
+     - None in the flow, which finds IKF before and independently of the series resistances, and a
+       step never changes an earlier step's parameter. The beta(IC) figure on the whole sweep judges
+       the outcome. At tt both cards hold it, and at fs the large card misses.
+     - CI run (``spec:beta_err`` at tt). ``gauge-sgp:todo:method/knee_quasi_saturation`` for the
+       sections beyond tt (issue 6).
+   * - R8-2
+     - Step 8 fits one RE through the origin, so any difference between the card's and the kit's
+       intrinsic open-collector offset at 100 uA and 1 mA goes into RE (about 1.1 Ohm a mV).
+     - high
+     - None beyond the choice of currents. The flow's step is a one-parameter global optimization,
+       and the offset difference at low current (0.3 mV) stays small against IB RE at 1 mA (5.4 mV
+       on the large device, 0.22 V on the small one). The known card's RE comes back from ngspice
+       curves, and the saturation Gummel up to VEB = 1.695 V judges the card's RE and RB together.
+     - ``resistances_ngspice`` (known card, within 5%). CI run (``spec:ib_err`` and ``spec:ic_err``
+       on the saturation curve).
+   * - R8-3
+     - The same forced currents serve both devices, so on the small device 1 mA lies above the
+       forward Gummel's top current, and the operating point of two current-fed nodes can fail to
+       solve in some section.
+     - medium
+     - The forced nodes are tied to ground through 1 TOhm (S7). The currents stay common to both
+       devices. On the small device the open-collector offset at 100 uA and below follows the
+       card's intrinsic error more than IB RE, and 1 mA is where IB RE leads. A session that does
+       not solve stops the fit with exit 2, never a default.
+     - CI run. The run of all nine sections for issue 6.
+   * - R8-4
+     - The open-collector reader's check that IE and IB each equal the forced current can't catch a
+       wrong operating point, because KCL makes it hold at any solution.
+     - low
+     - None more in the reader. A session whose log holds an error line, a singular matrix or a
+       failed gmin or source stepping among them, is neither used nor cached, and the check does
+       catch a leak or a source left at rest.
+     - ``ngspice::tests::error_lines_catch_real_ngspice_messages``.
+   * - R8-5
+     - Step 10's rBB1 magnifies other errors. An RE error enters as RE (beta + 1), the held
+       base-current equation's error becomes a large apparent rbb at the low end of the window, and
+       at the top of the small device's window the collector junction carries part of IB.
+     - high
+     - The residual is weighted by IB/VT, the relative IB error at equal VEB, so the low end does
+       not lead the fit. The card is judged on the forward and saturation curves over the whole
+       window, where a wrong split of RE and RB shows (S9).
+     - ``resistances_ngspice``. CI run.
+   * - R8-6
+     - On the small device IRB ends on its 1 nA bound, so RB and IRB are not decided by the data,
+       and below the window the card's rbb climbs toward RB (3.6e4 Ohm at tt).
+     - high
+     - The parameter is flagged in the report as on its bound, as the specification asks. Its
+       effect is within the use case 1 figures at tt (the forward IB at 0.825 V is the small card's
+       worst IB point), and its effect on VBE at IE = 10 uA is measured with use case 2.
+     - CI run. ``gauge-sgp:todo:usecase/2``.
+   * - R8-7
+     - The bound flag's tolerance, 1e-6 of the box's width, may be too tight to fire, because the
+       sine map flattens at a bound and the solver can stop short of it.
+     - medium
+     - None. Fits whose optimum lies outside the box end within 1.4e-13 of the width from the
+       bound and are flagged, and on the kit the small device's IRB ends flagged at 1 nA.
+     - ``fit::tests::least_squares_out_of_box_ends_flagged_on_that_bound``,
+       ``fit::tests::least_squares_both_out_of_box_end_on_opposite_bounds``.
+   * - R8-8
+     - RC of step 9 rests on a few points of a 50 mV grid, and on the large device RC IC is about
+       the card's own saturation error, so model error can go into RC.
+     - medium
+     - None. At tt the large device's RC fits on 4 points and the small one's on 5, and the
+       output curves from VEC = 0.2 V and the saturation Gummel judge the card.
+     - ``resistances_ngspice``. CI run.
+   * - R8-9
+     - The playback hardly tests RE and RC: the output window starts at VEC = 0.2 V, the
+       open-collector VEC is not played back, and the specification's faults do not touch the
+       resistances.
+     - medium
+     - The output window is the architecture's. The saturation Gummel up to VEB = 1.695 V is played
+       back and depends on RE, RB and RC together (S9 shows a card with RE at 0 missing it by
+       8.8%). The fault list is the specification's and is fixed. The small-from-large fault takes
+       the large device's open-collector points with its other sweeps.
+     - CI run. ``tests/faults/small_from_large.patch``.
+   * - R8-10
+     - RE, RC and RB carry no temperature coefficient on a TLEV = 0 card, while VBE at 10 uA and
+       Delta-VBE see them.
+     - high
+     - Not built yet. It is measured with use case 2, and TRE and TRB are release 2's step 15.
+     - ``gauge-sgp:todo:usecase/2``, ``gauge-sgp:todo:release2/step15``.
+   * - R8-11
+     - Steps 8 to 10 fit on a Rust solve of the card's DC equations, so a difference from ngspice
+       (TNOM, qb, the IRB form, signs) would give a card that fits in Rust and misses in ngspice.
+     - medium
+     - Every card writes TNOM = 25, and every bench runs at 25 C. The Rust solve is held to ngspice's
+       run of a known card with all five resistances.
+     - ``sgp_ngspice::gummel_and_output_points_agree_with_ngspice`` (1e-5 on every Gummel and output
+       point).
+   * - R8-12
+     - Step 10's count of 20 000 evaluations hints at an ill-posed fit, and the windows and currents
+       are fixed for every device and section.
+     - low
+     - None. The count is spent only where the data do not decide IRB (1 255 evaluations on the
+       small device at tt, 67 on the large one) and the report gives the count used.
+     - CI run (``steps 8 to 10`` lines of the fit's log).
+   * - S7
+     - The open-collector bench's forced nodes float while the other benches of the session run,
+       so ngspice finds the matrix singular and, in some sections, the session's log holds warning
+       lines and the fit stops.
+     - medium
+     - The forced nodes are tied to ground through 1 TOhm (2 pA at 2 V, 2e-8 of the lower current).
+       A run of all nine sections before the ties failed four sessions of the large device so.
+     - The run of all nine sections for issue 6. CI run.
+   * - S8
+     - With series resistances the card's IC at VEB = 1.195 V can be a little below the kit's, so
+       its beta(IC) table on the unseen points did not reach the kit's top IC and the figure read
+       not a number (both devices at tt, before the change).
+     - medium
+     - The card's forward curve runs on to VE = 1.295 V, and those points serve its beta table only.
+     - ``playback::tests``. CI run.
+   * - S9
+     - Step 8 on the output bench's points near IC = 0 at 1 and 10 uA could not see RE on the large
+       device (IB RE at most 54 uV), so RE ended on 0, RB took RE's share, and the card missed the
+       saturation IB by 8.8% at VEB = 1.125 V.
+     - high
+     - The open-collector bench at 100 uA and 1 mA (R8-2, R8-3). The large device's card then holds
+       every figure.
+     - CI run (``spec:ib_err`` on the saturation curve).
+   * - S10
+     - Step 10 with the card's rBB1 taken from its own full solve did not converge within 400
+       evaluations on the small device, drifting toward a large RB and a small IRB.
+     - medium
+     - The closed form of ngspice's rbb is fitted to the kit's rBB1 instead, weighted by IB/VT, with
+       a count of 20 000 that the closed form can afford.
+     - CI run.

@@ -27,6 +27,7 @@ The benches are listed in the table below.
 | Gummel, saturation          | `decks/gummel.sp` | yes   | VE -0.800..1.200 V in 10 mV steps, VB = -0.5 V (VCB = +0.5 V, VEB = VE + 0.5 V), VC = 0, 25 C                 | the 5 mV offsets, VEB -0.295..1.695 V   |
 | Early                       | `decks/early.sp`  | yes   | VEB held at 0.60, 0.70, 0.80 and 0.90 V, VB 0..+4 V in 50 mV steps (VCB 0..-4 V), VE = VB + VEB, VC = 0, 25 C | VEB 0.65, 0.75 and 0.85 V               |
 | output                      | `decks/output.sp` | yes   | IB forced at 10 nA, 100 nA, 1 uA and 10 uA, VEC 0..5 V in 50 mV steps, VC = 0, 25 C                           | IB 30 nA, 300 nA and 3 uA, VEC >= 0.2 V |
+| open collector              | `decks/open_collector.sp` | yes | IE = IB forced at 100 uA and 1 mA, VC = 0, 25 C, one operating point each (the kit only)             | none                                    |
 | VBE(T), recovery, Delta-VBE |                   | no    |                                                                                                               |                                         |
 
 Each C(V) bias point gives one `op` plot and one `ac` plot at 1 MHz, with 1 V AC on the base. The
@@ -50,8 +51,9 @@ session, and this release passes 25 C only. The options gmin = 1e-18 S and absto
 both terms under 0.1% of the smallest current of the forward sweep at 25 C, the small device's IC
 at VEB = 0.20 V (1.18e-15 A in run 75a2c0af). The saturation curve starts at VE = -0.8 V, as the
 reference flow's measurement list sweeps it, because flow step 7 reads its leakage region below
-VEB = 0.65 V. A card runs the whole forward curve, and the saturation curve up to VEB = 0.695 V
-only, because without series resistances its currents run away higher up.
+VEB = 0.65 V. A card runs both curves on their unseen points. Its forward curve goes on past the
+sweep to VE = 1.295 V, and those ten points serve only the card's beta(IC) table (section 12), so
+that the table reaches the kit's IC at 1.195 V when the card's IC there is a little lower.
 
 The Early bench stacks the emitter source on the base source, so VE = VB + VEB holds exactly while
 VB is swept. IE is the emitter source's current, IB follows from the base node's balance as
@@ -59,10 +61,19 @@ i(vb) - i(ve), and IC = IE - IB. The output bench draws the forced base current 
 ammeter, which reads IB. A read IB more than 1e-6 away from the forced one, in relative terms, is
 an error. VEB is kept at every output point.
 
+The open-collector bench feeds the emitter and draws the base with the same current, from two
+transconductances on one control source, so IC = IE - IB = 0 and VEC is the point of the output
+characteristic where IC = 0. Each current gives one `op` plot, and the read IE and IB must each be
+the forced current to 1e-6, relative. The forced nodes are tied to ground through 1 TOhm, because
+they float while the other benches of the session run and ngspice then finds the matrix singular
+(in a run of all nine sections before the ties, four sessions of the large device failed so). The
+leak at 2 V is 2 pA, 2e-8 of the lower current. Only the kit's session runs this bench.
+
 The kit's benches of one (device, section) run in one ngspice session, and the candidate card's in
 one more, so the kit is loaded once a pair. `decks/session.sp` loads the models and takes the bench
-templates in the order C(V), Gummel, Early, output. Each bench keeps its own instance and sources,
-named with its own suffix (`_cbe`, `_cbc`, `_gum`, `_ear`, `_out`), and shares only ground and the
+templates in the order C(V), Gummel, Early, output, open collector. Each bench keeps its own
+instance and sources, named with its own suffix (`_cbe`, `_cbc`, `_gum`, `_ear`, `_out`, `_oc`),
+and shares only ground and the
 temperature readback with the others. It sets its options and temperature inside its own
 `.control` block, writes only its own vectors and puts its sources back to rest at the end. A dot
 card in a bench template would hold for the whole session, so such a template is refused. A session
@@ -71,10 +82,10 @@ against what its bench asked for (count, kind, points, bias, temperature, freque
 number is used, so a bench whose plots are missing or out of order stops the fit. A session whose
 log has an error line is neither used nor cached.
 
-The tt cards and playback figures of commit d13ce34 (run bf09cd9c), which ran eight sessions a pair,
-are kept in `tests/cases/one_session` with the script that made them. A test holds each tt card of
-the current tree to within 0.1% of them in every parameter, and to within 0.01 percentage points in
-every playback figure.
+The tt cards of commit d13ce34 (run bf09cd9c), which ran eight sessions a pair, are kept in
+`tests/cases/one_session` with the script that made them. A test holds each parameter of steps 2
+to 7 on the tt cards of the current tree to within 0.1% of them. Their playback figures were taken
+on the narrowed windows of a card without series resistances, so they are no longer compared.
 
 ## 3. Flow step 2, "Junction capacitances"
 
@@ -287,10 +298,65 @@ IS e^(VCB/VT), because the kit's model carries a recombination current there. BR
 comes out 9.81e-4 on the small device (VEB -0.30..0.64 V, 95 points) and 3.47e-3 on the large one
 (VEB -0.30..0.59 V, 90 points) in run 4fc34c1a. Only BR > 0 is asked of it.
 
-## 9. The card and its proof
+## 9. Flow steps 8 to 10, series resistances
 
-The card (`build/cards/DEVICE/SECTION.spice`) holds the parameters of sections 3 to 8. The series
-resistances, which steps 8 to 10 will give, keep ngspice's zero. Its `.model` switches, and the rule
+The series resistances come last, each by a global optimization on the curve that the flow names,
+with every DC parameter of steps 3 to 7 held. The fits are bounded least squares, a
+Levenberg-Marquardt solver (crate `levenberg-marquardt` on nalgebra) on parameters mapped into
+their boxes by x = lo + (hi - lo)(1 + sin u)/2. Each fit is limited by its count of residual
+evaluations, and a fit that has not converged within it is a miss. A parameter that ends within
+1e-6 of its box's width from a bound is flagged in the report as not decided by the data. The
+card's currents in these fits come from its own DC equations, ngspice's BJT level 1 at TNOM solved
+in `src/sgp.rs` for the two internal junction voltages. A test holds that solve to within 1e-5 of
+ngspice's own run of a known card, on every Gummel and output point.
+
+The three steps are listed in the table below.
+
+| Step | Parameters     | Curve                                                                 | Residual                          | Box                                                | Count  |
+|------|----------------|-----------------------------------------------------------------------|-----------------------------------|----------------------------------------------------|--------|
+| 8    | RE             | open collector (IC = 0) at IB = 100 uA and 1 mA                       | VEC error / VT                    | 0..10 kOhm                                         | 400    |
+| 9    | RC             | output at IB = 1 and 10 uA, from IC = IB to 90% of IC at VEC = 1 V    | relative IC error                 | 0..10 kOhm                                         | 400    |
+| 10   | RB, RBM, IRB   | rBB1 = f(IB), forward Gummel at VEB 0.85..1.2 V                       | (rbb - rBB1) IB / VT              | RB 0..100 kOhm, RBM 0..RB, IRB 1 nA..1 A (ln IRB)   | 20 000 |
+
+Step 8 reads the output characteristic where IC = 0, the open-collector VEC. There IE = IB, so
+VEC is the intrinsic offset plus IB RE, and RC and RB carry no part of it. The currents are high
+because the card's own offset differs from the kit's by about 0.3 mV at low current, while IB RE
+is at most 54 uV on the large device at 10 uA. In one ngspice run of an open-collector deck
+outside the product, the kit's offset less that of a card of steps 2 to 7 at tt grew from -0.27 mV
+at 10 nA to +5.40 mV at 1 mA on the large device, and to +223 mV on the small one. A 10 kOhm RE
+would drop 1 V at 100 uA, more than the whole VEB span of the Gummel's top, so a value on the upper
+bound is a failed fit.
+
+Step 9 fits the tangent of the output characteristic at low VEC, where the collector resistance
+sets how fast IC rises from IB to its active value. RE is held from step 8.
+
+Step 10 takes the flow's rBB1 = (VEB - VEBi)/IB - RE IE/IB. VEBi comes from IB through the held
+base-current equation, IS/BF (e^(VEBi/VT) - 1) + ISE (e^(VEBi/(NE VT)) - 1), which holds because
+the card's IB is not divided by qb. The measured IE stands in for the flow's (1 + BF) IB, because
+beta falls below BF above the knee. ngspice's base resistance in its IRB form is fitted to that
+plot. The residual is weighted by IB/VT, so each point counts by the relative base-current error
+that it makes at equal VEB, and the low-current end, where rBB1 is a small voltage over a small
+current, does not lead the fit. RBM is fitted as its share of RB, which keeps RBM <= RB.
+
+The results at tt in run RUN_TT are listed in the table below.
+
+| Parameter | Small device    | Large device  |
+|-----------|-----------------|---------------|
+| RE        | SMALL_RE        | LARGE_RE      |
+| RC        | SMALL_RC        | LARGE_RC      |
+| RB        | SMALL_RB        | LARGE_RB      |
+| RBM       | SMALL_RBM       | LARGE_RBM     |
+| IRB       | SMALL_IRB       | LARGE_IRB     |
+
+On the small device IRB ends on its lower bound, so the IRB form acts as an rbb falling with IB
+across the whole window, and RB and IRB together are not decided by the data. The flag stands in
+the report. The falling rbb carries the difference between the kit's base current and the card's
+held base-current equation at moderate injection, where the kit's NF is above 1 (review R8-6).
+
+## 10. The card and its proof
+
+The card (`build/cards/DEVICE/SECTION.spice`) holds the parameters of sections 3 to 9. Its
+`.model` switches, and the rule
 that a netlist must name its subcircuit `DEVICE_sgp` to use it, are given in section 3 of the
 README.
 
@@ -299,35 +365,35 @@ card is run on every bench at the unseen points and compared with the kit's run,
 Every figure is the worst |card - kit| / |kit| over its points, in percent. The figures are listed
 in the table below.
 
-| Figure         | Curve                             | Points judged in this release                                                        |
-|----------------|-----------------------------------|--------------------------------------------------------------------------------------|
-| `cbe_err_pct`  | CBE(VEB)                          | every unseen point                                                                   |
-| `cbc_err_pct`  | CBC(VCB)                          | every unseen point                                                                   |
-| `ic_err_pct`   | forward Gummel, IC(VEB)           | IC >= 100 pA and VEB <= 0.70 V, at equal VEB                                         |
-| `ib_err_pct`   | forward Gummel, IB(VEB)           | the same                                                                             |
-| `beta_err_pct` | forward Gummel, beta(IC)          | IC >= 100 pA over the whole sweep, at equal IC                                       |
-| `ib_err_pct`   | saturation Gummel, IB(VEB)        | every point the card runs, VEB -0.295..0.695 V                                       |
-| `ic_err_pct`   | saturation Gummel, IC(VEB) and IE | IC where abs(IC) >= abs(IB), IE where abs(IE) >= abs(IB), on the same points         |
-| `ic_err_pct`   | Early, IC(VCB), one a VEB         | VEB 0.65 and 0.75 V, every VCB                                                       |
-| `ic_err_pct`   | output, IC(VEC), one an IB        | IB 30 nA, 300 nA and 3 uA at VEC >= 0.5 V; IC where abs(IC) >= abs(IB), IE elsewhere |
+| Figure         | Curve                             | Points judged                                                                   |
+|----------------|-----------------------------------|---------------------------------------------------------------------------------|
+| `cbe_err_pct`  | CBE(VEB)                          | every unseen point                                                              |
+| `cbc_err_pct`  | CBC(VCB)                          | every unseen point                                                              |
+| `ic_err_pct`   | forward Gummel, IC(VEB)           | IC >= 100 pA, at equal VEB                                                      |
+| `ib_err_pct`   | forward Gummel, IB(VEB)           | the same                                                                        |
+| `beta_err_pct` | forward Gummel, beta(IC)          | the same, at equal IC                                                           |
+| `ib_err_pct`   | saturation Gummel, IB(VEB)        | every unseen point, VEB -0.295..1.695 V                                         |
+| `ic_err_pct`   | saturation Gummel, IC(VEB) and IE | IC where abs(IC) >= abs(IB), IE where abs(IE) >= abs(IB), on the same points    |
+| `ic_err_pct`   | Early, IC(VCB), one a VEB         | VEB 0.65, 0.75 and 0.85 V, every VCB                                            |
+| `ic_err_pct`   | output, IC(VEC), one an IB        | IB 30 nA, 300 nA and 3 uA at VEC >= 0.2 V; IC where abs(IC) >= abs(IB), IE elsewhere |
 
-The narrower windows stand on `signoff/pending`, and each widens when steps 8 to 10 give the series
-resistances. beta does not depend on them, so it is judged over the whole sweep already. beta is
-compared at equal IC, because a circuit sets the current and not the voltage. The card's beta(IC)
-on its unseen points within 0.10 V of the window is interpolated linearly in ln IC at each of the
-kit's IC values. A table whose IC does not rise, or a kit IC outside it, is never extrapolated. The
-figure is then not a number, which is a miss, and the card is not written. An empty window, or a
-current of either run that is not a number, means the playback could not run.
+beta is compared at equal IC, because a circuit sets the current and not the voltage. The card's
+beta(IC) on its points within 0.10 V of the window, the ten points above the sweep included, is
+interpolated linearly in ln IC at each of the kit's IC values. A table whose IC does not rise, or a
+kit IC outside it, is never extrapolated. The figure is then not a number, which is a miss, and the
+card is not written. An empty window, or a current of either run that is not a number, means the
+playback could not run.
 
 IC = IE - IB is a small difference of two larger currents where abs(IC) < abs(IB), so a small
 transport error there reads as a large IC error (review O5). On the saturation curve IC is judged
 only where abs(IC) >= abs(IB), and IE only where abs(IE) >= abs(IB). Below VEB = VCB the emitter
 carries the reverse transport current, which changes sign near VEB = 0.5 V. On the output curves IE
 is judged wherever IC is not, so every point of the window is judged once. The kit's currents
-decide which points count, never the card's. In run 4fc34c1a the large device's saturation IE is
-judged on 5 points (VEB 0.655..0.695 V) and the small device's on none. Below VEB = 0.5 V the
-saturation IC differs from -IB only by the reverse emitter current, under 0.4% of IB in the kit's
-tt runs, so there the IC figure adds little to the IB figure.
+decide which points count, never the card's. Above VEB = 0.70 V, the window of the benches' table,
+the kit's saturation IC must be positive, so that IE > IB and IE is judged at every point there
+(review H8). A kit curve that breaks this stops the playback. Below VEB = 0.5 V the saturation IC
+differs from -IB only by the reverse emitter current, under 0.4% of IB in the kit's tt runs, so
+there the IC figure adds little to the IB figure.
 
 The playback bench that signoff runs prints one `name = value` line a curve, and signoff judges
 every value printed under a name.
@@ -337,10 +403,11 @@ is written once. A figure above its bound, or one that is not a number, is a mis
 misses goes to `build/rejected/`, and its misses go to the pair's miss file and the printed `MISS`
 lines. It stands on `signoff/pending` as `gauge-sgp:cards:DEVICE/SECTION/present`.
 
-## 10. Steps not built
+## 11. Steps not built
 
-Steps 8 to 14 are not built, and each is a row of `signoff/pending`. The next slice adds steps 8 to
-10 (RE, RC, RB, RBM and IRB) by bounded least squares, and with them every playback window whole.
-The kit's collector resistance takes the large device into quasi-saturation at the top of the
-forward Gummel, and step 6 fits IKF and NKF without it. That case is open (review H4) and must be
-settled with steps 8 to 10.
+Steps 11 to 14 (temperature) are not built, and each is a row of `signoff/pending`. Step 6 fits IKF
+and NKF on the forward Gummel at VCB = 0 before any resistance, as the flow asks, while the kit's
+collector resistance forward-biases the internal collector junction at the top of that sweep. With
+RC on the card the card reproduces that itself, so the knee's share of it is counted twice. At tt
+the beta(IC) figures still hold (run RUN_TT: SMALL_BETA small, LARGE_BETA large). The case stays
+open for the sections beyond tt (review H4, R8-1).
