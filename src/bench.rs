@@ -895,4 +895,56 @@ mod read_tests {
         nan.data[1][0].0 = f64::NAN;
         assert!(output_read(&[nan], &[10e-6]).is_err(), "NaN v(b)");
     }
+
+    // -------------------------------------------------------------------------
+    // open-collector bench
+    // -------------------------------------------------------------------------
+
+    fn oc_plot(ve: f64, vb: f64, i_ve: f64, i_vb: f64) -> Plot {
+        Plot {
+            name: "Operating Point".into(),
+            complex: false,
+            vars: ["v(e_oc)", "v(b_oc)", "i(ve_oc)", "i(vb_oc)"].iter().map(|v| v.to_string()).collect(),
+            data: [ve, vb, i_ve, i_vb].iter().map(|x| vec![(*x, 0.0)]).collect(),
+        }
+    }
+
+    #[test]
+    fn the_open_collector_session_asks_for_an_op_plot_a_current() {
+        let part = open_collector_part("dev", &OPEN_COLLECTOR_IB).unwrap();
+        assert_eq!(part.expect.len(), 2);
+        assert!(part.expect.iter().all(|e| e.kind == PlotKind::Op && e.points == 1));
+        assert_eq!(part.expect[1].checks[0], ("v(nforce_oc)".to_string(), vec![1000.0]));
+        assert!(part.text.contains("foreach ibua 1.000000000000e2 1.000000000000e3\n"), "{}", part.text);
+        assert!(open_collector_part("dev", &[]).is_err());
+        assert!(open_collector_part("dev", &[1e-4, 0.0]).is_err());
+        assert!(open_collector_part("dev", &[f64::NAN]).is_err());
+    }
+
+    #[test]
+    fn open_collector_vec_is_ve_and_each_current_must_be_the_forced_one() {
+        // VEC = VE = 0.9 V, VEB = 0.9 - (-0.05) = 0.95 V
+        let oc = open_collector_read(&[oc_plot(0.9, -0.05, 1e-4, 1e-4)], &[1e-4]).unwrap();
+        let p = oc.points[0];
+        assert!(oc.points.len() == 1 && p.ib == 1e-4 && p.vec == 0.9 && (p.veb - 0.95).abs() < 1e-12, "{p:?}");
+
+        // each current just inside and just past the tolerance, IE and then IB
+        for (i_ve, i_vb, ok) in [
+            (1e-4 * (1.0 + 0.9e-6), 1e-4, true),
+            (1e-4 * (1.0 + 1.1e-6), 1e-4, false),
+            (1e-4, 1e-4 * (1.0 - 0.9e-6), true),
+            (1e-4, 1e-4 * (1.0 - 1.1e-6), false),
+            (-1e-4, 1e-4, false),
+        ] {
+            assert_eq!(open_collector_read(&[oc_plot(0.9, -0.05, i_ve, i_vb)], &[1e-4]).is_ok(), ok, "{i_ve:e} {i_vb:e}");
+        }
+
+        // count, garbled, missing vector
+        let p = oc_plot(0.9, -0.05, 1e-4, 1e-4);
+        assert!(open_collector_read(&[p.clone(), p.clone()], &[1e-4]).is_err());
+        assert!(open_collector_read(&[oc_plot(f64::NAN, -0.05, 1e-4, 1e-4)], &[1e-4]).is_err());
+        let mut missing = p.clone();
+        missing.vars[3] = "i(vb_out)".into();
+        assert!(open_collector_read(&[missing], &[1e-4]).is_err());
+    }
 }
