@@ -7,7 +7,7 @@ BIN     ?= target/release/gauge-sgp
 CONFIGS := pnp_05v5_W0p68L0p68 pnp_05v5_W3p40L3p40
 LOGS    := build/signoff-logs
 
-.PHONY: build cards test signoff bench
+.PHONY: build cards test signoff bench samples
 
 build:
 	$(CARGO) build --release --locked
@@ -39,3 +39,6 @@ signoff:
 
 bench: build
 	bash scripts/bench.sh
+
+samples: build
+	bash scripts/samples.sh

@@ -53,7 +53,7 @@ awk -v a="$t_lib" -v b="$t_include" 'BEGIN { printf "ratio .lib / .include: %.1f
 # One (device, section) on one core, cold and hot cache
 # ------------------------------------------------------------------------------
 
-printf '\n%-20s %-7s %-8s %-10s %-9s %-22s\n' device section sessions "cold (s)" "hot (s)" "step 6 call"
+printf '\n%-20s %-7s %-8s %-10s %-9s %-38s %s\n' device section sessions "cold (s)" "hot (s)" "step 6 call" "steps 8 to 10"
 for d in "${DEVICES[@]}"; do
   for s in "${SECTIONS[@]}"; do
     rm -rf "$out/cache"
@@ -62,8 +62,9 @@ for d in "${DEVICES[@]}"; do
     t2=$(now); fit --device "$d" --section "$s" --jobs 1 2> "$log-hot.err"; t3=$(now)
     sessions=$(grep -c '^session ' "$log-cold.err" || true)
     step6=$(grep -m1 '^step 6 ' "$log-cold.err" | sed 's/^step 6 [^:]*: //' || true)
-    [ -n "$step6" ] || { echo "bench: no step 6 line for $d $s" >&2; exit 1; }
-    printf '%-20s %-7s %-8s %-10s %-9s %-22s\n' "${d#sky130_fd_pr__}" "$s" "$sessions" "$(secs $t0 $t1)" "$(secs $t2 $t3)" "$step6"
+    steps=$(grep -m1 '^steps 8 to 10 ' "$log-cold.err" | sed 's/^steps 8 to 10 [^:]*: //' || true)
+    [ -n "$step6" ] && [ -n "$steps" ] || { echo "bench: no step 6 or steps 8 to 10 line for $d $s" >&2; exit 1; }
+    printf '%-20s %-7s %-8s %-10s %-9s %-38s %s\n' "${d#sky130_fd_pr__}" "$s" "$sessions" "$(secs $t0 $t1)" "$(secs $t2 $t3)" "$step6" "$steps"
   done
 done
 
