@@ -412,3 +412,380 @@ pub fn params(s: &Step) -> Vec<Param> {
         })
         .collect()
 }
+
+// -----------------------------------------------------------------------------
+// Tests
+// -----------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::bench::{OpenCollectorPoint, OPEN_COLLECTOR_IB};
+
+    const HELD: Held = Held { is: 5.0e-19, var: 1.35, bf: 32.0, ise: 2.4e-17, ne: 1.5, vaf: 240.0, ikf: 1.0e-4, nkf: 0.48, br: 1.0e-3 };
+
+    const RE:  f64 = 150.0;
+    const RC:  f64 = 400.0;
+    const RB:  f64 = 500.0;
+    const RBM: f64 = 60.0;
+    const IRB: f64 = 2.0e-5;
+
+    fn known() -> Card {
+        HELD.card(RE, RC, RB, RBM, IRB)
+    }
+
+    fn close(got: f64, want: f64, relative: f64) -> bool {
+        (got - want).abs() <= relative * want.abs()
+    }
+
+    fn undecided_by<T: std::fmt::Debug>(result: Result<T, Undecided>, reason: &str) {
+        match result {
+            Err(u) => assert!(u.why.contains(reason), "wanted {reason:?}, got {u:?}"),
+            Ok(s) => panic!("wanted {reason:?}, got {s:?}"),
+        }
+    }
+
+    // every held parameter at 0, then negative
+    fn spoiled_helds() -> Vec<Held> {
+        let mut out = Vec::new();
+        for scale in [0.0, -1.0] {
+            let mut each = [HELD; 9];
+            each[0].is *= scale;
+            each[1].var *= scale;
+            each[2].bf *= scale;
+            each[3].ise *= scale;
+            each[4].ne *= scale;
+            each[5].vaf *= scale;
+            each[6].ikf *= scale;
+            each[7].nkf *= scale;
+            each[8].br *= scale;
+            out.extend(each);
+        }
+        out
+    }
+
+    // -------------------------------------------------------------------------
+    // Synthetic benches
+    // -------------------------------------------------------------------------
+
+    /// The card's open-collector VEC, less `offset_ohm` times IE. RC and RB are in the card too.
+    fn open_collector(re: f64, offset_ohm: f64) -> OpenCollector {
+        let card = HELD.card(re, RC, RB, RBM, IRB);
+        let points = OPEN_COLLECTOR_IB
+            .iter()
+            .map(|&ib| {
+                let p = sgp::open_collector(&card, vt(25.0), ib, None).unwrap();
+                OpenCollectorPoint { ib, vec: p.veb - p.vcb - offset_ohm * p.ie, veb: p.veb }
+            })
+            .collect();
+        OpenCollector { points }
+    }
+
+    /// the card's output curves at HIGH_IB, VEC 0..5 V in 50 mV steps
+    fn output(card: &Card) -> Output {
+        let vec: Vec<f64> = (0..=100).map(|k| k as f64 * 0.05).collect();
+        let curves = HIGH_IB
+            .iter()
+            .map(|&ib| {
+                let mut start = None;
+                let mut c = OutputCurve { ib_forced: ib, vec: vec.clone(), veb: Vec::new(), ie: Vec::new(), ib: Vec::new(), ic: Vec::new() };
+                for &v in &vec {
+                    let p = sgp::at_ib_vec(card, vt(25.0), ib, v, start).unwrap();
+                    start = Some([p.veb_i, p.vcb_i]);
+                    c.veb.push(p.veb);
+                    c.ie.push(p.ie);
+                    c.ib.push(p.ib);
+                    c.ic.push(p.ic);
+                }
+                c
+            })
+            .collect();
+        Output { curves }
+    }
+
+    fn remove_point(c: &mut OutputCurve, vec: f64) {
+        let i = c.vec.iter().position(|v| (v - vec).abs() < 1e-9).unwrap();
+        for x in [&mut c.vec, &mut c.veb, &mut c.ie, &mut c.ib, &mut c.ic] {
+            x.remove(i);
+        }
+    }
+
+    /// the card's forward Gummel, VEB 0.2..1.2 V in 5 mV steps
+    fn forward(card: &Card) -> GummelCurve {
+        let veb: Vec<f64> = (0..=200).map(|k| 0.2 + k as f64 * 0.005).collect();
+        let (mut ie, mut ib, mut ic) = (Vec::new(), Vec::new(), Vec::new());
+        let mut start = None;
+        for &v in &veb {
+            let p = sgp::at_veb_vcb(card, vt(25.0), v, 0.0, start).unwrap();
+            start = Some([p.veb_i, p.vcb_i]);
+            ie.push(p.ie);
+            ib.push(p.ib);
+            ic.push(p.ic);
+        }
+        GummelCurve { temp: 25.0, vcb: 0.0, veb, ie, ib, ic }
+    }
+
+    /// A forward Gummel whose rBB1 is `r(IB)`, IB 3 to 300 uA and IE = 30 IB. The window keeps
+    /// the points that land on VEB 0.85..1.2 V.
+    fn forward_from_rbb1(r: impl Fn(f64) -> f64) -> GummelCurve {
+        let t = vt(25.0);
+        let ib: Vec<f64> = (0..71).map(|k| 3e-6 * 100f64.powf(k as f64 / 70.0)).collect();
+        let ie: Vec<f64> = ib.iter().map(|b| 30.0 * b).collect();
+        let veb = ib.iter().zip(&ie).map(|(&b, &e)| internal_veb(&HELD, t, b).unwrap() + RE * e + b * r(b)).collect();
+        let ic = ie.iter().zip(&ib).map(|(e, b)| e - b).collect();
+        GummelCurve { temp: 25.0, vcb: 0.0, veb, ie, ib, ic }
+    }
+
+    // -------------------------------------------------------------------------
+    // Step 8
+    // -------------------------------------------------------------------------
+
+    #[test]
+    fn step8_recovers_re_from_the_cards_open_collector_vec() {
+        // RC, RB, RBM and IRB of the data card drop out of VEC at IC = 0
+        for re in [RE, 4000.0, 1.0] {
+            let s = step8(&open_collector(re, 0.0), &HELD).unwrap();
+            assert!(close(s.value("RE"), re, 1e-6), "RE {re}: {s:?}");
+            assert_eq!(s.params[0].on_bound, None, "RE {re}: {s:?}");
+            assert_eq!(s.points, 2);
+        }
+    }
+
+    #[test]
+    fn step8_re_past_the_upper_bound_ends_flagged_on_it() {
+        // 20 kOhm, then just past the 10 kOhm bound
+        for re in [20e3, 10.5e3] {
+            let s = step8(&open_collector(re, 0.0), &HELD).unwrap();
+            assert_eq!(s.params[0].on_bound.as_deref(), Some("1e4 Ohm"), "RE {re}: {s:?}");
+            assert!((s.value("RE") - 1e4).abs() <= 1e-2, "RE {re}: {s:?}");
+        }
+    }
+
+    #[test]
+    fn step8_negative_re_offset_ends_flagged_on_0() {
+        // VEC of a card with RE = 0, lowered by 50 Ohm and by 1 Ohm times IE
+        for offset in [50.0, 1.0] {
+            let s = step8(&open_collector(0.0, offset), &HELD).unwrap();
+            assert_eq!(s.params[0].on_bound.as_deref(), Some("0e0 Ohm"), "offset {offset}: {s:?}");
+            assert!(s.value("RE") <= 1e-2, "offset {offset}: {s:?}");
+        }
+    }
+
+    #[test]
+    fn step8_garbled_input_is_undecided() {
+        let good = open_collector(RE, 0.0);
+        assert!(step8(&good, &HELD).is_ok());
+
+        // one point
+        let one = OpenCollector { points: good.points[..1].to_vec() };
+        undecided_by(step8(&one, &HELD), "1 open-collector points, at least 2 needed");
+        undecided_by(step8(&OpenCollector { points: Vec::new() }, &HELD), "0 open-collector points");
+
+        // NaN, infinite or no current
+        for (k, field, value) in [(0, "vec", f64::NAN), (1, "vec", f64::INFINITY), (1, "ib", f64::NAN), (0, "ib", 0.0), (0, "ib", -1e-4)] {
+            let mut bad = good.clone();
+            match field {
+                "vec" => bad.points[k].vec = value,
+                _ => bad.points[k].ib = value,
+            }
+            undecided_by(step8(&bad, &HELD), "is not a positive current and a finite voltage");
+        }
+
+        for held in spoiled_helds() {
+            undecided_by(step8(&good, &held), "is not finite and positive");
+        }
+    }
+
+    // -------------------------------------------------------------------------
+    // Step 9
+    // -------------------------------------------------------------------------
+
+    /// IC rising through IB and through 90% of IC(1 V), a point on each side of either edge
+    fn tangent_curve(ib: f64) -> OutputCurve {
+        let vec = vec![0.0, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.5, 1.0, 1.5];
+        let at_1v = 30.0 * ib;
+        let top = TANGENT_TOP * at_1v;
+        let ic = vec![0.5 * ib, ib * (1.0 - 1e-9), ib, 5.0 * ib, 20.0 * ib, top, top * (1.0 + 1e-9), 29.0 * ib, at_1v, 30.1 * ib];
+        let n = vec.len();
+        OutputCurve { ib_forced: ib, vec, veb: vec![0.8; n], ie: ic.iter().map(|c| c + ib).collect(), ib: vec![ib; n], ic }
+    }
+
+    #[test]
+    fn rc_points_take_exactly_ib_to_90_percent_of_ic_at_1_v() {
+        let output = Output { curves: HIGH_IB.iter().map(|&ib| tangent_curve(ib)).collect() };
+        let got = rc_points(&output).unwrap();
+
+        // points 2 to 5 of each curve, IC = IB to IC = 0.9 IC(1 V) both included
+        let mut want = Vec::new();
+        for c in &output.curves {
+            for i in 2..=5 {
+                want.push(OutputPoint { ib: c.ib_forced, vec: c.vec[i], ic: c.ic[i] });
+            }
+        }
+        assert_eq!(got, want);
+    }
+
+    #[test]
+    fn step9_recovers_rc_from_the_cards_output_curves() {
+        let s = step9(&output(&known()), &HELD, RE).unwrap();
+        assert!(close(s.value("RC"), RC, 1e-6), "{s:?}");
+        assert_eq!(s.params[0].on_bound, None, "{s:?}");
+        assert_eq!(s.points, 4, "{s:?}");
+    }
+
+    #[test]
+    fn step9_garbled_input_is_undecided() {
+        let good = output(&known());
+
+        // The card's tangent holds VEC 0.25 and 0.30 V on both curves. Three points still fit,
+        // two are too few.
+        let mut three = good.clone();
+        remove_point(&mut three.curves[1], 0.3);
+        assert_eq!(step9(&three, &HELD, RE).unwrap().points, 3);
+        let mut two = three.clone();
+        remove_point(&mut two.curves[0], 0.3);
+        undecided_by(step9(&two, &HELD, RE), "2 output points on the tangent at IB = 1 and 10 uA, at least 3 needed");
+
+        // NaN and missing data
+        for (k, i) in [(0, 0), (1, 60)] {
+            let mut bad = good.clone();
+            bad.curves[k].ic[i] = f64::NAN;
+            undecided_by(step9(&bad, &HELD, RE), &format!("point {i} is not finite"));
+        }
+        let mut short = good.clone();
+        short.curves[1].ic.pop();
+        undecided_by(step9(&short, &HELD, RE), "101 VEC values against 100 IC");
+        let mut no_1v = good.clone();
+        remove_point(&mut no_1v.curves[0], 1.0);
+        undecided_by(step9(&no_1v, &HELD, RE), "has no point at VEC = 1 V");
+        let one_curve = Output { curves: good.curves[..1].to_vec() };
+        undecided_by(step9(&one_curve, &HELD, RE), "no curve at IB = 1e-5 A");
+
+        // held values
+        for held in spoiled_helds() {
+            undecided_by(step9(&good, &held, RE), "is not finite and positive");
+        }
+        for re in [-1e-9, f64::NAN] {
+            undecided_by(step9(&good, &HELD, re), "is not finite and >= 0");
+        }
+    }
+
+    // -------------------------------------------------------------------------
+    // Step 10
+    // -------------------------------------------------------------------------
+
+    #[test]
+    fn internal_veb_and_rbb1_by_hand() {
+        // VEBi = 0.9 V at 25 C, VT = 25.692570 mV
+        //   IS/BF (e^(0.9/VT) - 1)       = 1.5625e-20 * 1.633632e15 = 2.552549e-5 A
+        //   ISE (e^(0.9/(1.5 VT)) - 1)   = 2.4e-17 * 1.387084e10    = 3.329002e-7 A
+        //   IB                                                       = 2.5858395e-5 A
+        let t = vt(25.0);
+        let ib = 2.5858395e-5;
+        let v = internal_veb(&HELD, t, ib).unwrap();
+        assert!((v - 0.9).abs() < 1e-9, "{v}");
+
+        // rBB = 300 Ohm and IE = 0.8 mA through RE = 150 Ohm
+        //   VEB   = 0.9 + 150 * 8e-4 + 300 * 2.5858395e-5 = 1.0277575185 V
+        //   rBB1  = (1.0277575185 - 0.9)/2.5858395e-5 - 150 * 8e-4/2.5858395e-5
+        //         = 0.0077575185/2.5858395e-5            = 300.0 Ohm
+        let r = rbb1(&HELD, RE, t, 1.0277575185, 8e-4, ib).unwrap();
+        assert!((r - 300.0).abs() < 1e-3, "{r}");
+
+        // The held equation gives 1.0019e14 A at 2 V, the top of the bisection.
+        assert_eq!(internal_veb(&HELD, t, 0.0), None);
+        assert_eq!(internal_veb(&HELD, t, 1.01e14), None);
+        assert!(internal_veb(&HELD, t, 0.99e14).is_some_and(|v| v > 1.99 && v < 2.0));
+    }
+
+    #[test]
+    fn step10_recovers_rb_rbm_and_irb_from_the_cards_forward_gummel() {
+        let s = step10(&forward(&known()), &HELD, RE).unwrap();
+        for (name, want) in [("RB", RB), ("RBM", RBM), ("IRB", IRB)] {
+            assert!(close(s.value(name), want, 1e-6), "{name}: {s:?}");
+        }
+        assert!(s.params.iter().all(|p| p.on_bound.is_none()), "{s:?}");
+        assert_eq!(s.points, 71, "{s:?}");
+    }
+
+    #[test]
+    fn step10_garbled_input_is_undecided() {
+        let good = forward(&known());
+        let in_window = |c: &GummelCurve, k: usize| c.veb.iter().position(|&v| v >= RBB_VEB_LO - 1e-9).unwrap() + k;
+
+        // Three points in the window still fit, two are too few.
+        let keep = |n: usize| {
+            let first = in_window(&good, 0);
+            let pick = |x: &[f64]| x[first - 5..first + n].to_vec();
+            GummelCurve { temp: 25.0, vcb: 0.0, veb: pick(&good.veb), ie: pick(&good.ie), ib: pick(&good.ib), ic: pick(&good.ic) }
+        };
+        assert_eq!(step10(&keep(3), &HELD, RE).unwrap().points, 3);
+        undecided_by(step10(&keep(2), &HELD, RE), "2 forward Gummel points at VEB 0.85..1.2 V, at least 3 needed");
+
+        // NaN or no current in the window
+        for (field, k, value) in [("ie", 0, f64::NAN), ("ib", 10, f64::NAN), ("ib", 70, 0.0), ("ib", 30, -1e-6)] {
+            let mut bad = good.clone();
+            let i = in_window(&bad, k);
+            match field {
+                "ie" => bad.ie[i] = value,
+                _ => bad.ib[i] = value,
+            }
+            undecided_by(step10(&bad, &HELD, RE), "is not defined");
+        }
+
+        // the saturation curve, and a VCB just off 0
+        for vcb in [0.5, 1e-12] {
+            let other = GummelCurve { vcb, ..good.clone() };
+            undecided_by(step10(&other, &HELD, RE), "the step takes the forward Gummel (VCB = 0)");
+        }
+
+        // held values
+        for held in spoiled_helds() {
+            undecided_by(step10(&good, &held, RE), "is not finite and positive");
+        }
+        for re in [-1e-9, f64::INFINITY] {
+            undecided_by(step10(&good, &HELD, re), "is not finite and >= 0");
+        }
+    }
+
+    #[test]
+    fn step10_that_runs_out_of_evaluations_is_undecided() {
+        // A constant 1 mV across rbb, rBB1 = 1 mV/IB, which the IRB form can't follow
+        let c = forward_from_rbb1(|ib| 1e-3 / ib);
+        undecided_by(step10(&c, &HELD, RE), &format!("not converged within {RBB_EVALUATIONS} evaluations"));
+    }
+
+    // -------------------------------------------------------------------------
+    // Known faults of step 10
+    // -------------------------------------------------------------------------
+
+    #[test]
+    #[should_panic(expected = "a NaN VEB inside the window gave a result")]
+    fn step10_nan_veb_is_undecided() {
+        // The window test is false on a NaN VEB, so the point drops out and the step fits the rest.
+        let mut bad = forward(&known());
+        let i = bad.veb.iter().position(|&v| (v - 1.0).abs() < 1e-9).unwrap();
+        bad.veb[i] = f64::NAN;
+        assert!(step10(&bad, &HELD, RE).is_err(), "a NaN VEB inside the window gave a result");
+    }
+
+    #[test]
+    #[should_panic(expected = "index out of bounds")]
+    fn step10_ie_shorter_than_veb_is_undecided() {
+        // The lengths are never compared, so IE is indexed past its end.
+        let mut bad = forward(&known());
+        bad.ie.pop();
+        assert!(step10(&bad, &HELD, RE).is_err());
+    }
+
+    #[test]
+    #[should_panic(expected = "IRB moves nothing once RBM = RB")]
+    fn step10_irb_with_rbm_on_rb_is_flagged() {
+        // A rising rBB1 sends RBM onto RB. rbb is then RB at every current whatever IRB is, yet
+        // IRB comes back unflagged.
+        let s = step10(&forward_from_rbb1(|ib| 300.0 + 1e5 * ib), &HELD, RE).unwrap();
+        let flag = |name: &str| s.params.iter().find(|p| p.name == name).unwrap().on_bound.clone();
+        assert_eq!(flag("RBM").as_deref(), Some("RBM = RB"), "{s:?}");
+        assert!(flag("IRB").is_some(), "IRB moves nothing once RBM = RB, but it is {:e} A unflagged", s.value("IRB"));
+    }
+}

@@ -1,0 +1,13 @@
+* A known plain SGP card, written as a test input for flow steps 8 to 10: the open-collector,
+* output and Gummel benches are run on it (a second simulation). It is known_r.spice with
+* IRB = 10 mA, far above the base currents of the Gummel's top (VEB 0.85 to 1.2 V), so that
+* ngspice's rbb falls only a few percent under RB across that window. The card is not any
+* device's model.
+.model known_r_irb10m_model pnp level=1 nf=1 tnom=25
++ is=5.0e-19 var=1.35 vaf=240
++ bf=32 ise=2.4e-17 ne=1.5
++ ikf=1.0e-4 nkf=0.48 br=1.0e-3
++ re=150 rc=400 rb=500 rbm=60 irb=1.0e-2
+.subckt known_r_irb10m c b e
+q1 c b e c known_r_irb10m_model
+.ends known_r_irb10m

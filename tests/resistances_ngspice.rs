@@ -1,0 +1,128 @@
+// =============================================================================
+// resistances_ngspice.rs    Flow steps 8 to 10 on known cards
+// =============================================================================
+
+use gauge_sgp::bench::{self, GummelCurve, OpenCollector, Output};
+use gauge_sgp::deck;
+use gauge_sgp::flow::s08_10_resistances::{step10, step8, step9, Held, Step};
+use gauge_sgp::ngspice::Runner;
+use std::path::PathBuf;
+use std::sync::Mutex;
+
+// -----------------------------------------------------------------------------
+// Helpers
+// -----------------------------------------------------------------------------
+
+struct Known {
+    file:   &'static str,
+    subckt: &'static str,
+    re:     f64,
+    rc:     f64,
+    rb:     f64,
+    rbm:    f64,
+    irb:    f64,
+}
+
+// DC parameters of both cards, as known_r.spice writes them
+const HELD: Held = Held { is: 5.0e-19, var: 1.35, bf: 32.0, ise: 2.4e-17, ne: 1.5, vaf: 240.0, ikf: 1.0e-4, nkf: 0.48, br: 1.0e-3 };
+
+const KNOWN_R:      Known = Known { file: "known_r.spice",        subckt: "known_r",        re: 150.0, rc: 400.0, rb: 500.0, rbm: 60.0, irb: 2.0e-5 };
+const KNOWN_IRB10M: Known = Known { file: "known_r_irb10m.spice", subckt: "known_r_irb10m", re: 150.0, rc: 400.0, rb: 500.0, rbm: 60.0, irb: 1.0e-2 };
+
+// relative, every resistance and IRB
+const BAR: f64 = 0.05;
+
+fn case(name: &str) -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases/resistances").join(name)
+}
+
+fn runner(tag: &str) -> Runner {
+    let dir = std::env::temp_dir().join(format!("gauge-sgp-test-{tag}-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&dir);
+    Runner::new(None, &dir).expect("ngspice must be on PATH for this test")
+}
+
+// The tests of this file run in parallel, so they take turns at ngspice to keep to one run at a
+// time.
+static NGSPICE: Mutex<()> = Mutex::new(());
+
+struct Benches {
+    open_collector: OpenCollector,
+    output:         Output,
+    forward:        GummelCurve,
+}
+
+/// open-collector, output at the fit IBs and Gummel in one session, as run.rs runs the kit
+fn benches(k: &Known) -> Benches {
+    let r = runner(k.subckt);
+    let models = format!(".include \"{}\"", case(k.file).display());
+    let (ve, sat) = (bench::gummel_all_grid(), bench::saturation_all_ve());
+    let ibs = bench::OUTPUT_IB_FIT;
+    let oc = bench::OPEN_COLLECTOR_IB;
+    let parts = vec![
+        bench::open_collector_part(k.subckt, &oc).unwrap(),
+        bench::output_part(k.subckt, &ibs).unwrap(),
+        bench::gummel_part(k.subckt, &ve, &sat, &bench::GUMMEL_TEMPS).unwrap(),
+    ];
+    let session = deck::benches(&models, parts, bench::SEED, format!("test {}", k.subckt)).unwrap();
+    let plots = {
+        let _one = NGSPICE.lock().unwrap_or_else(|e| e.into_inner());
+        r.run(&session).unwrap()
+    };
+    let split = session.split(&plots).unwrap();
+    let gummel = bench::gummel_read(split[2], &ve, &sat, &bench::GUMMEL_TEMPS).unwrap();
+    Benches {
+        open_collector: bench::open_collector_read(split[0], &oc).unwrap(),
+        output:         bench::output_read(split[1], &ibs).unwrap(),
+        forward:        gummel.forward(25.0).unwrap().clone(),
+    }
+}
+
+/// steps 8, 9 and 10 in order, each on the RE of step 8
+fn steps(b: &Benches) -> [Step; 3] {
+    let s8 = step8(&b.open_collector, &HELD).unwrap_or_else(|u| panic!("step 8: {u:?}"));
+    let re = s8.value("RE");
+    let s9 = step9(&b.output, &HELD, re).unwrap_or_else(|u| panic!("step 9: {u:?}"));
+    let s10 = step10(&b.forward, &HELD, re).unwrap_or_else(|u| panic!("step 10: {u:?}"));
+    for s in [&s8, &s9, &s10] {
+        eprintln!("step {}: {:?}, {} points, rms {:.4e}, {} evaluations, {}", s.step, s.params, s.points, s.rms, s.evaluations, s.range);
+    }
+    [s8, s9, s10]
+}
+
+/// (name, extracted, known, relative error) of the five, printed
+fn results(k: &Known, [s8, s9, s10]: &[Step; 3]) -> Vec<(&'static str, f64, f64, f64)> {
+    let out: Vec<_> = [(s8, "RE", k.re), (s9, "RC", k.rc), (s10, "RB", k.rb), (s10, "RBM", k.rbm), (s10, "IRB", k.irb)]
+        .into_iter()
+        .map(|(s, name, want)| (name, s.value(name), want, (s.value(name) - want) / want))
+        .collect();
+    for (name, got, want, error) in &out {
+        eprintln!("{}: {name} {got:e} against {want:e}, {error:+.1e} relative", k.subckt);
+    }
+    out
+}
+
+// -----------------------------------------------------------------------------
+// Tests
+// -----------------------------------------------------------------------------
+
+#[test]
+fn steps_8_to_10_recover_the_known_card() {
+    let steps = steps(&benches(&KNOWN_R));
+    for (name, got, want, error) in results(&KNOWN_R, &steps) {
+        assert!(error.abs() < BAR, "{name}: {got:e} against {want:e}");
+    }
+}
+
+#[test]
+fn steps_8_to_10_on_a_card_with_irb_of_10_ma() {
+    // IRB = 10 mA lies 33 times above the window's top base current of 0.31 mA, where rbb has
+    // fallen only 5% under RB. The run still decides RBM and IRB from these noise-free ngspice
+    // points, all three within 1e-6 and none on a bound, in 231 evaluations against 50 on
+    // known_r.
+    let steps = steps(&benches(&KNOWN_IRB10M));
+    assert!(steps[2].params.iter().all(|p| p.on_bound.is_none()), "{:?}", steps[2]);
+    for (name, got, want, error) in results(&KNOWN_IRB10M, &steps) {
+        assert!(error.abs() < BAR, "{name}: {got:e} against {want:e}");
+    }
+}
