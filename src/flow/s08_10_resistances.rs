@@ -84,7 +84,7 @@ pub struct Fitted {
     pub name: &'static str,
     pub value: f64,
     pub unit: &'static str,
-    /// "0 Ohm", when the fit ended on a bound
+    /// why the data did not decide it ("on its bound 0e0 Ohm"), or None
     pub on_bound: Option<String>,
 }
 
@@ -118,7 +118,7 @@ fn least_squares<F: Fn(&[f64]) -> Option<Vec<f64>>>(param: &'static str, residua
 fn bound_text(on: bool, value: f64, lo: f64, hi: f64, unit: &str) -> Option<String> {
     on.then(|| {
         let b = if (value - lo).abs() <= (value - hi).abs() { lo } else { hi };
-        format!("{b:e} {unit}")
+        format!("on its bound {b:e} {unit}")
     })
 }
 
@@ -327,6 +327,13 @@ pub fn step10(forward: &GummelCurve, held: &Held, re: f64) -> Result<Step, Undec
     if forward.vcb != 0.0 {
         return Err(undecided("RB", format!("the step takes the forward Gummel (VCB = 0), not VCB = {} V", forward.vcb)));
     }
+    let n = forward.veb.len();
+    if forward.ie.len() != n || forward.ib.len() != n {
+        return Err(undecided("RB", format!("forward Gummel: {n} VEB values against {} IE and {} IB", forward.ie.len(), forward.ib.len())));
+    }
+    if let Some(i) = (0..n).find(|&i| !forward.veb[i].is_finite()) {
+        return Err(undecided("RB", format!("forward Gummel: VEB of point {i} is not finite")));
+    }
     let t = vt(forward.temp);
 
     // window
@@ -356,13 +363,20 @@ pub fn step10(forward: &GummelCurve, held: &Held, re: f64) -> Result<Step, Undec
 
     let (rb, share, irb) = (ls.x[0] * OHM_SCALE, ls.x[1], ls.x[2].exp());
     let rbm = rb * share;
+
+    // With RBM on RB the base resistance is RB at every current, so IRB moves nothing.
+    let irb_flag = match bound_text(ls.on_bound[2], irb, IRB_LO, IRB_HI, "A") {
+        Some(b) => Some(b),
+        None if ls.on_bound[1] && share > 0.5 => Some("without effect, because RBM = RB".to_string()),
+        None => None,
+    };
     let ib: Vec<f64> = data.iter().map(|d| d.1).collect();
     Ok(Step {
         step: 10,
         params: vec![
             Fitted { name: "RB", value: rb, unit: "Ohm", on_bound: bound_text(ls.on_bound[0], rb, RB_BOUND.lo * OHM_SCALE, RB_BOUND.hi * OHM_SCALE, "Ohm") },
-            Fitted { name: "RBM", value: rbm, unit: "Ohm", on_bound: ls.on_bound[1].then(|| if share < 0.5 { "RBM = 0".to_string() } else { "RBM = RB".to_string() }) },
-            Fitted { name: "IRB", value: irb, unit: "A", on_bound: bound_text(ls.on_bound[2], irb, IRB_LO, IRB_HI, "A") },
+            Fitted { name: "RBM", value: rbm, unit: "Ohm", on_bound: ls.on_bound[1].then(|| if share < 0.5 { "on its bound RBM = 0".to_string() } else { "on its bound RBM = RB".to_string() }) },
+            Fitted { name: "IRB", value: irb, unit: "A", on_bound: irb_flag },
         ],
         curve: format!("forward Gummel (VCB = 0), {} C, as rBB1 = f(IB)", forward.temp),
         range: format!(
@@ -393,7 +407,7 @@ pub fn params(s: &Step) -> Vec<Param> {
         .iter()
         .map(|p| {
             let flag = match &p.on_bound {
-                Some(b) => format!("; ON ITS BOUND ({b}), so the data did not decide it"),
+                Some(b) => format!("; NOT DECIDED BY THE DATA, {b}"),
                 None => String::new(),
             };
             Param {
@@ -556,7 +570,7 @@ mod tests {
         // 20 kOhm, then just past the 10 kOhm bound
         for re in [20e3, 10.5e3] {
             let s = step8(&open_collector(re, 0.0), &HELD).unwrap();
-            assert_eq!(s.params[0].on_bound.as_deref(), Some("1e4 Ohm"), "RE {re}: {s:?}");
+            assert_eq!(s.params[0].on_bound.as_deref(), Some("on its bound 1e4 Ohm"), "RE {re}: {s:?}");
             assert!((s.value("RE") - 1e4).abs() <= 1e-2, "RE {re}: {s:?}");
         }
     }
@@ -566,7 +580,7 @@ mod tests {
         // VEC of a card with RE = 0, lowered by 50 Ohm and by 1 Ohm times IE
         for offset in [50.0, 1.0] {
             let s = step8(&open_collector(0.0, offset), &HELD).unwrap();
-            assert_eq!(s.params[0].on_bound.as_deref(), Some("0e0 Ohm"), "offset {offset}: {s:?}");
+            assert_eq!(s.params[0].on_bound.as_deref(), Some("on its bound 0e0 Ohm"), "offset {offset}: {s:?}");
             assert!(s.value("RE") <= 1e-2, "offset {offset}: {s:?}");
         }
     }
@@ -756,13 +770,11 @@ mod tests {
     }
 
     // -------------------------------------------------------------------------
-    // Known faults of step 10
+    // Garbled Gummel and an IRB left without effect
     // -------------------------------------------------------------------------
 
     #[test]
-    #[should_panic(expected = "a NaN VEB inside the window gave a result")]
     fn step10_nan_veb_is_undecided() {
-        // The window test is false on a NaN VEB, so the point drops out and the step fits the rest.
         let mut bad = forward(&known());
         let i = bad.veb.iter().position(|&v| (v - 1.0).abs() < 1e-9).unwrap();
         bad.veb[i] = f64::NAN;
@@ -770,22 +782,18 @@ mod tests {
     }
 
     #[test]
-    #[should_panic(expected = "index out of bounds")]
     fn step10_ie_shorter_than_veb_is_undecided() {
-        // The lengths are never compared, so IE is indexed past its end.
         let mut bad = forward(&known());
         bad.ie.pop();
         assert!(step10(&bad, &HELD, RE).is_err());
     }
 
     #[test]
-    #[should_panic(expected = "IRB moves nothing once RBM = RB")]
     fn step10_irb_with_rbm_on_rb_is_flagged() {
-        // A rising rBB1 sends RBM onto RB. rbb is then RB at every current whatever IRB is, yet
-        // IRB comes back unflagged.
+        // A rising rBB1 sends RBM onto RB, and rbb is then RB at every current whatever IRB is.
         let s = step10(&forward_from_rbb1(|ib| 300.0 + 1e5 * ib), &HELD, RE).unwrap();
         let flag = |name: &str| s.params.iter().find(|p| p.name == name).unwrap().on_bound.clone();
-        assert_eq!(flag("RBM").as_deref(), Some("RBM = RB"), "{s:?}");
+        assert_eq!(flag("RBM").as_deref(), Some("on its bound RBM = RB"), "{s:?}");
         assert!(flag("IRB").is_some(), "IRB moves nothing once RBM = RB, but it is {:e} A unflagged", s.value("IRB"));
     }
 }
