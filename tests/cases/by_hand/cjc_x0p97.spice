@@ -1,0 +1,16 @@
+* cjc_x0p97.spice    CJC 3 % below the kit stand-in
+*-------------------------------------------------------------------------------
+* A plain SGP card written as a test input for tests/figures_by_hand.rs, where it
+* stands for the card played back against kit.spice of this folder.
+* CJC is 19.4 fF against the kit stand-in's 20.0 fF, and nothing else differs. CBC is
+* proportional to CJC at every VCB, so cbc_err_pct is 3 % relative to the kit
+* (3.093 % relative to this card) and cbe_err_pct is zero.
+.model by_hand_cjc_x0p97_model pnp level=1 nf=1 nr=1 tnom=25
++ is=1.5e-18     bf=21          br=0.05
++ vaf=100        var=3.2        ikf=1.0e-3
++ cje=6.0e-15    vje=0.70       mje=0.36
++ cjc=19.4e-15   vjc=0.58       mjc=0.30
++ fc=0.5
+.subckt by_hand_cjc_x0p97 c b e
+q1 c b e c by_hand_cjc_x0p97_model
+.ends by_hand_cjc_x0p97
