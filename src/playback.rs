@@ -410,7 +410,7 @@ mod tests {
     const VT: f64 = 0.025;
     const BETA: f64 = 100.0;
 
-    // The kit's IC reaches the floor exactly at 0.355 V, so the window is 0.355..0.695 V.
+    // The kit's IC reaches the floor exactly at 0.355 V, so the window is 0.355..1.195 V.
     fn kit_ic(v: f64) -> f64 {
         bench::IC_FLOOR * ((v - 0.355) / VT).exp()
     }
@@ -426,7 +426,7 @@ mod tests {
     }
 
     fn card() -> Gummel {
-        forward(&bench::gummel_unseen_grid(), kit_ic, |v| kit_ic(v) / BETA)
+        forward(&bench::gummel_card_grid(), kit_ic, |v| kit_ic(v) / BETA)
     }
 
     fn point(g: &Gummel, v: f64) -> usize {
@@ -449,19 +449,19 @@ mod tests {
 
     #[test]
     fn the_card_on_the_kit_gives_three_zero_figures_over_the_window() {
-        // IC and IB on 0.355..0.695 V, beta on 0.355..1.195 V
+        // IC, IB and beta on 0.355..1.195 V
         let f = gummel_figures(&kit(), &card(), 25.0).unwrap();
         assert_eq!(f.iter().map(|f| f.name.as_str()).collect::<Vec<_>>(), ["ic_err_pct", "ib_err_pct", "beta_err_pct"]);
         assert!(f.iter().all(|f| f.value.abs() < 1e-9));
-        assert_eq!(f.iter().map(|f| f.points).collect::<Vec<_>>(), [35, 35, 85]);
+        assert_eq!(f.iter().map(|f| f.points).collect::<Vec<_>>(), [85, 85, 85]);
     }
 
     #[test]
     fn the_worst_ic_ib_and_beta_points_are_picked_first_and_last() {
         // 5 percent at the worst point, 2 at the other end, and beta rises where the card's IB falls
-        let cases = [("ic_err_pct", "ic", 1.05, 1.02, 0.695), ("ib_err_pct", "ib", 1.05, 1.02, 0.695), ("beta_err_pct", "ib", 1.0 / 1.05, 1.0 / 1.02, 1.195)];
-        for (name, what, worst_by, other_by, top) in cases {
-            for (worst, other) in [(0.355, top), (top, 0.355)] {
+        let cases = [("ic_err_pct", "ic", 1.05, 1.02), ("ib_err_pct", "ib", 1.05, 1.02), ("beta_err_pct", "ib", 1.0 / 1.05, 1.0 / 1.02)];
+        for (name, what, worst_by, other_by) in cases {
+            for (worst, other) in [(0.355, 1.195), (1.195, 0.355)] {
                 let mut c = card();
                 scale(&mut c, what, worst, worst_by);
                 scale(&mut c, what, other, other_by);
@@ -479,27 +479,30 @@ mod tests {
         let i = point(&k, 0.355);
         k.curves[0].ic[i] = bench::IC_FLOOR * (1.0 - 1e-9);
 
-        // 10 percent at both excluded points, 1 percent at the first and last points inside
+        // 10 percent below the floor and at 1.205 V, the card's first point above the sweep, and
+        // 1 and 0.5 percent at the first and last points inside (0.365..1.195 V)
         let mut c = card();
         scale(&mut c, "ib", 0.355, 1.10);
-        scale(&mut c, "ib", 0.705, 1.10);
+        scale(&mut c, "ib", 1.205, 1.10);
         scale(&mut c, "ib", 0.365, 1.01);
-        scale(&mut c, "ib", 0.695, 1.005);
+        scale(&mut c, "ib", 1.195, 1.005);
         let f = figure(&k, &c, "ib_err_pct");
-        assert!((f.value - 1.0).abs() < 1e-9 && f.points == 34, "{f:?}");
+        assert!((f.value - 1.0).abs() < 1e-9 && f.points == 84, "{f:?}");
         assert!(f.at.contains("VEB = 0.365 V"));
     }
 
     #[test]
     fn an_empty_window_fails() {
-        let k = forward(&bench::gummel_all_grid(), |v| kit_ic(v) * 1e-12, |v| kit_ic(v) * 1e-14);
-        let c = forward(&bench::gummel_unseen_grid(), |v| kit_ic(v) * 1e-12, |v| kit_ic(v) * 1e-14);
-        assert!(gummel_figures(&k, &c, 25.0).is_err());
+        // the kit's IC at 1.195 V is 3.9e4 A * 1e-15 = 3.9e-11 A, below the floor
+        let k = forward(&bench::gummel_all_grid(), |v| kit_ic(v) * 1e-15, |v| kit_ic(v) * 1e-17);
+        let c = forward(&bench::gummel_card_grid(), |v| kit_ic(v) * 1e-15, |v| kit_ic(v) * 1e-17);
+        let e = gummel_figures(&k, &c, 25.0).unwrap_err().0;
+        assert!(e.contains("no point with IC >="), "{e}");
     }
 
     #[test]
     fn an_ic_three_percent_high_at_equal_ib_gives_three_percent_in_ic_and_beta() {
-        let c = forward(&bench::gummel_unseen_grid(), |v| 1.03 * kit_ic(v), |v| kit_ic(v) / BETA);
+        let c = forward(&bench::gummel_card_grid(), |v| 1.03 * kit_ic(v), |v| kit_ic(v) / BETA);
         let f = gummel_figures(&kit(), &c, 25.0).unwrap();
         assert!((f[0].value - 3.0).abs() < 1e-9, "{:?}", f[0]);
         assert!(f[1].value.abs() < 1e-9, "{:?}", f[1]);
@@ -512,7 +515,7 @@ mod tests {
         // halfway in ln IC between two unseen points. The card's beta is 100 + 200 (VEB - 0.2), linear
         // in ln IC, so at the kit's 1.195 V, the top of the sweep, it reads 100 + 200 * 0.99 = 298
         // against the kit's 100 (198 percent). At equal VEB it would read 299.
-        let c = forward(&bench::gummel_unseen_grid(), |v| kit_ic(v + 0.005), |v| kit_ic(v + 0.005) / (100.0 + 200.0 * (v - 0.2)));
+        let c = forward(&bench::gummel_card_grid(), |v| kit_ic(v + 0.005), |v| kit_ic(v + 0.005) / (100.0 + 200.0 * (v - 0.2)));
         let f = gummel_figures(&kit(), &c, 25.0).unwrap();
         assert!((f[2].value - 198.0).abs() < 1e-6, "{:?}", f[2]);
         assert!(f[2].at.contains("kit VEB = 1.195 V") && f[2].at.contains(&format!("IC = {:.3e} A", kit_ic(1.195))), "{}", f[2].at);
@@ -531,6 +534,23 @@ mod tests {
     }
 
     #[test]
+    fn a_card_on_the_unseen_grid_alone_or_one_point_short_or_long_of_the_card_grid_fails() {
+        // the old card grid 0.205..1.195 V, then 0.205..1.285 V and 0.205..1.305 V
+        let on = |grid: &[f64]| forward(grid, kit_ic, |v| kit_ic(v) / BETA);
+        let card_grid = bench::gummel_card_grid();
+        let longer: Vec<f64> = card_grid.iter().copied().chain([1.305]).collect();
+        for grid in [bench::gummel_unseen_grid(), card_grid[..card_grid.len() - 1].to_vec(), longer] {
+            let e = gummel_figures(&kit(), &on(&grid), 25.0).unwrap_err().0;
+            assert!(e.contains("not run on the card's grid"), "{} points: {e}", grid.len());
+        }
+
+        // one point moved 1 mV
+        let mut c = card();
+        c.curves[0].veb[105] += 0.001;
+        assert!(gummel_figures(&kit(), &c, 25.0).is_err());
+    }
+
+    #[test]
     fn a_card_ic_that_does_not_rise_or_does_not_reach_the_kit_is_a_miss_and_a_nan_fails() {
         // The window starts at 0.355 V, so the table starts at 0.255 V. IC not rising from the
         // table's first point is a miss, and from the point just outside it is not read.
@@ -544,27 +564,107 @@ mod tests {
         assert!(f[2].value.is_finite(), "{:?}", f[2]);
 
         // the kit's IC at 0.355 V below the card's whole table
-        let c = forward(&bench::gummel_unseen_grid(), |v| kit_ic(v) * 1e4, |v| kit_ic(v) * 1e4 / BETA);
+        let c = forward(&bench::gummel_card_grid(), |v| kit_ic(v) * 1e4, |v| kit_ic(v) * 1e4 / BETA);
         let f = gummel_figures(&kit(), &c, 25.0).unwrap();
         assert!(f[2].value.is_nan() && f[2].at.contains("can't be read"), "{:?}", f[2]);
 
         // a card IB of zero leaves beta undefined, which no ngspice run of a card gives
         let mut c = card();
-        let i = point(&c, 0.905);
+        let i = point(&c, 1.245);
         c.curves[0].ib[i] = 0.0;
-        assert!(gummel_figures(&kit(), &c, 25.0).is_err());
+        let e = gummel_figures(&kit(), &c, 25.0).unwrap_err().0;
+        assert!(e.contains("the card's") && e.contains("VEB = 1.245 V"), "{e}");
 
-        // garbled inside the window, and outside it where only the beta table reads it
-        for v in [0.505, 0.905] {
-            let mut c = card();
-            let i = point(&c, v);
-            c.curves[0].ib[i] = f64::NAN;
-            assert!(gummel_figures(&kit(), &c, 25.0).is_err());
+        // garbled inside the window, above the sweep where only the beta table reads it, and
+        // below the table where nothing reads it
+        for v in [0.505, 1.245, 0.205] {
+            for what in ["ic", "ib"] {
+                let mut c = card();
+                let i = point(&c, v);
+                match what {
+                    "ic" => c.curves[0].ic[i] = f64::NAN,
+                    _ => c.curves[0].ib[i] = f64::NAN,
+                }
+                assert!(gummel_figures(&kit(), &c, 25.0).is_err(), "{what} at {v}");
+            }
         }
-        let mut k = kit();
-        let i = point(&k, 0.355);
-        k.curves[0].ic[i] = f64::NAN;
-        assert!(gummel_figures(&k, &card(), 25.0).is_err());
+
+        // a kit NaN in the window, and below the floor where it would drop out of the window
+        for (what, v) in [("ic", 0.355), ("ic", 0.205), ("ib", 1.195)] {
+            let mut k = kit();
+            let i = point(&k, v);
+            match what {
+                "ic" => k.curves[0].ic[i] = f64::NAN,
+                _ => k.curves[0].ib[i] = f64::NAN,
+            }
+            let e = gummel_figures(&k, &card(), 25.0).unwrap_err().0;
+            assert!(e.contains("the kit's") && e.contains(&format!("VEB = {v:.3} V")), "{what} at {v}: {e}");
+        }
+    }
+
+    #[test]
+    fn card_points_above_the_sweep_are_never_judged_and_feed_beta_only_where_the_kit_needs_them() {
+        // The card's IC ten times high at 1.245 V leaves IC and IB at zero on their 85 points. It
+        // also makes the card's IC fall from 1.245 to 1.255 V, and the beta table holds every card
+        // point from 0.255 to 1.295 V, so beta is a miss although no kit IC is read there.
+        let mut c = card();
+        scale(&mut c, "ic", 1.245, 10.0);
+        let f = gummel_figures(&kit(), &c, 25.0).unwrap();
+        assert!(f[..2].iter().all(|f| f.value.abs() < 1e-9 && f.points == 85), "{f:?}");
+        assert!(f[2].value.is_nan() && f[2].at.contains("does not rise"), "{:?}", f[2]);
+
+        // beta ten times high at 1.245 V through IB, the card's IC still rising: every figure stays
+        // zero, because the kit's IC at 1.195 V equals the card's IC at 1.195 V
+        let mut c = card();
+        scale(&mut c, "ib", 1.245, 0.1);
+        let f = gummel_figures(&kit(), &c, 25.0).unwrap();
+        assert!(f.iter().all(|f| f.value.abs() < 1e-9 && f.points == 85), "{f:?}");
+
+        // A card 45 mV late (IC = kit_ic(VEB - 0.045)) meets the kit's IC at 1.195 V at its own
+        // 1.240 V, halfway in ln IC between 1.235 and 1.245 V, so beta reads (100 + 1000) / 2 = 550
+        // against 100 (450 percent). Without the scale it reads 100. IC is 1 - exp(-1.8) = 83.470
+        // percent low either way.
+        let late = || forward(&bench::gummel_card_grid(), |v| kit_ic(v - 0.045), |v| kit_ic(v - 0.045) / BETA);
+        let f = gummel_figures(&kit(), &late(), 25.0).unwrap();
+        assert!(f[2].value.abs() < 1e-6 && (f[0].value - 83.4701).abs() < 1e-3, "{f:?}");
+        let mut c = late();
+        scale(&mut c, "ib", 1.245, 0.1);
+        let f = gummel_figures(&kit(), &c, 25.0).unwrap();
+        assert!((f[2].value - 450.0).abs() < 1e-6 && f[2].at.contains("kit VEB = 1.195 V"), "{:?}", f[2]);
+        assert!((f[0].value - 83.4701).abs() < 1e-3 && f[0].points == 85, "{:?}", f[0]);
+    }
+
+    #[test]
+    fn the_beta_table_reaches_the_kit_top_ic_through_the_points_above_the_sweep() {
+        // The card's IC and IB are 1 percent low everywhere, and its beta is 110 at 1.205 V. The
+        // kit's IC at 1.195 V lies ln(1 / 0.99) / 0.4 = 0.025126 of the way from the card's 1.195 V
+        // to its 1.205 V in ln IC, so beta reads 100 + 10 * 0.025126 = 100.2513 (0.2513 percent).
+        let mut c = forward(&bench::gummel_card_grid(), |v| 0.99 * kit_ic(v), |v| 0.99 * kit_ic(v) / BETA);
+        scale(&mut c, "ib", 1.205, 1.0 / 1.1);
+        let f = gummel_figures(&kit(), &c, 25.0).unwrap();
+        assert!((f[0].value - 1.0).abs() < 1e-9 && (f[1].value - 1.0).abs() < 1e-9, "{f:?}");
+        assert!((f[2].value - 0.251258).abs() < 1e-5 && f[2].at.contains("kit VEB = 1.195 V"), "{:?}", f[2]);
+
+        // the same table cut at 1.195 V does not reach the kit's IC there
+        let curve = &c.curves[0];
+        let table: Vec<usize> = (0..curve.veb.len()).filter(|&i| curve.veb[i] >= 0.255 - 1e-9).collect();
+        let beta = |i: &usize| curve.ic[*i] / curve.ib[*i];
+        let (ic, b): (Vec<f64>, Vec<f64>) = table.iter().map(|i| (curve.ic[*i], beta(i))).unzip();
+        assert!(interp_log_x(&ic[..95], &b[..95], kit_ic(1.195)).is_err());
+        assert!((interp_log_x(&ic[..96], &b[..96], kit_ic(1.195)).unwrap() - 100.2513).abs() < 1e-4);
+
+        // The table's top, 1.295 V, is 4 e-folds of IC above 1.195 V. A card IC low by exp(-3.9)
+        // still reaches the kit's, and one low by exp(-4.1) does not, a miss.
+        for (by, reaches) in [((-3.9f64).exp(), true), ((-4.1f64).exp(), false)] {
+            let c = forward(&bench::gummel_card_grid(), |v| by * kit_ic(v), |v| by * kit_ic(v) / BETA);
+            let f = gummel_figures(&kit(), &c, 25.0).unwrap();
+            assert_eq!(f[2].value.is_finite(), reaches, "{by}: {:?}", f[2]);
+            if reaches {
+                assert!(f[2].value.abs() < 1e-6, "{:?}", f[2]);
+            } else {
+                assert!(f[2].at.contains("can't be read"), "{:?}", f[2]);
+            }
+        }
     }
 
     #[test]
@@ -635,23 +735,71 @@ mod tests {
         let f = ic(&c);
         assert!((f[0].value - 50.0).abs() < 1e-9 && f[0].at.contains("VEB = 0.455 V"), "{f:?}");
 
-        // IC's points: VEB -0.295..0.495 V where IE <= 0, none from 0.505 to 0.625 V, and again
-        // 0.635..0.695 V where IE >= 2 IB
-        assert_eq!(f[0].points, 87);
+        // IC's points: VEB -0.295..0.495 V where IE <= 0 (80), none from 0.505 to 0.625 V, and
+        // again 0.635..1.695 V where IE >= 2 IB (107)
+        assert_eq!(f[0].points, 187);
     }
 
     #[test]
     fn ie_counts_only_where_it_is_at_least_ib_and_ib_everywhere() {
-        // abs(IE) >= IB at VEB <= 0.4 V and >= 0.6 V: 70 + 10 points of the card's 100
+        // abs(IE) >= IB at VEB <= 0.4 V and >= 0.6 V: 70 + 110 points of the card's 200
         let mut c = saturation(&bench::saturation_card_ve());
         sat_scale(&mut c, "ie", 0.505, 3.0);
         sat_scale(&mut c, "ie", 0.605, 1.03);
         sat_scale(&mut c, "ib", 0.505, 1.04);
         let f = sat_figures(&c);
         let ie = f.iter().find(|f| f.at.contains(" IE ")).unwrap();
-        assert!(ie.name == "ic_err_pct" && (ie.value - 3.0).abs() < 1e-9 && ie.at.contains("VEB = 0.605 V") && ie.points == 80, "{ie:?}");
+        assert!(ie.name == "ic_err_pct" && (ie.value - 3.0).abs() < 1e-9 && ie.at.contains("VEB = 0.605 V") && ie.points == 180, "{ie:?}");
         let ib = f.iter().find(|f| f.name == "ib_err_pct").unwrap();
-        assert!((ib.value - 4.0).abs() < 1e-9 && ib.points == 100, "{ib:?}");
+        assert!((ib.value - 4.0).abs() < 1e-9 && ib.points == 200, "{ib:?}");
+    }
+
+    #[test]
+    fn the_worst_saturation_point_is_picked_first_and_last_in_each_window() {
+        // IB, IC and IE all run from VEB = -0.295 V to 1.695 V, 5 percent at the worst end and 2
+        // at the other
+        for (what, label) in [("ib", " IB at"), ("ic", " IC at"), ("ie", " IE at")] {
+            for (worst, other) in [(-0.295, 1.695), (1.695, -0.295)] {
+                let mut c = saturation(&bench::saturation_card_ve());
+                sat_scale(&mut c, what, worst, 1.05);
+                sat_scale(&mut c, what, other, 1.02);
+                let f = sat_figures(&c);
+                let f = f.iter().find(|f| f.at.contains(label)).unwrap();
+                assert!((f.value - 5.0).abs() < 1e-9 && f.at.contains(&format!("VEB = {worst:.3} V")), "{what} {worst}: {f:?}");
+            }
+        }
+    }
+
+    #[test]
+    fn h8_a_kit_ic_not_positive_above_the_window_edge_fails_and_just_below_it_does_not() {
+        let card = saturation(&bench::saturation_card_ve());
+        let with_ic = |veb: f64, ic: f64| {
+            let mut kit = saturation(&bench::saturation_all_ve());
+            let i = point_of(&kit, veb);
+            kit.curves[0].ic[i] = ic;
+            saturation_figures(&kit, &card, 25.0)
+        };
+
+        // IC exactly 0 and negative, at 0.705 V and at 0.695 V. At 0.695 V abs(IC) < IB, so IC
+        // is not judged there and its points drop from 187 to 186.
+        for ic in [0.0, -0.5 * SAT_IB] {
+            let e = with_ic(0.705, ic).unwrap_err().0;
+            assert!(e.contains("VEB = 0.705 V") && e.contains("H8"), "{ic}: {e}");
+            let f = with_ic(0.695, ic).unwrap();
+            let n = f.iter().find(|f| f.at.contains(" IC at")).unwrap().points;
+            assert_eq!(n, 186, "{ic}");
+        }
+
+        // the smallest positive IC at 0.705 V passes
+        assert!(with_ic(0.705, f64::MIN_POSITIVE).is_ok());
+
+        // IE is judged at each of the 100 points above 0.70 V
+        let kit = saturation(&bench::saturation_all_ve()).curves[0].select(&bench::saturation_unseen_veb());
+        let all: Vec<usize> = (0..kit.veb.len()).collect();
+        let (_, ie) = saturation_points(&kit, &all);
+        let above: Vec<usize> = all.iter().copied().filter(|&i| kit.veb[i] > SATURATION_WINDOW_VEB).collect();
+        assert_eq!(above.len(), 100);
+        assert!(above.iter().all(|i| ie.contains(i)));
     }
 
     #[test]
@@ -688,6 +836,42 @@ mod tests {
         let short = saturation(&bench::saturation_card_ve()[..50]);
         assert!(saturation_figures(&saturation(&bench::saturation_card_ve()[..40]), &short, 25.0).is_err());
         assert!(saturation_figures(&kit, &c, 50.0).is_err());
+
+        // one point past either end, VEB = -0.305 V and 1.705 V
+        for extra in [-0.805, 1.205] {
+            let mut ve = bench::saturation_card_ve();
+            ve.push(extra);
+            let e = saturation_figures(&kit, &saturation(&ve), 25.0).unwrap_err().0;
+            assert!(e.contains("not run on unseen points only"), "{extra}: {e}");
+        }
+
+        // a card IC where it is not judged (0.555 V), and the kit's at the top
+        let mut c = saturation(&bench::saturation_card_ve());
+        let i = point_of(&c, 0.555);
+        c.curves[0].ic[i] = f64::NAN;
+        assert!(saturation_figures(&kit, &c, 25.0).is_err());
+        for what in ["ie", "ib", "ic"] {
+            let mut k = kit.clone();
+            let i = point_of(&k, 1.695);
+            match what {
+                "ie" => k.curves[0].ie[i] = f64::NAN,
+                "ib" => k.curves[0].ib[i] = f64::NAN,
+                _ => k.curves[0].ic[i] = f64::NAN,
+            }
+            let e = saturation_figures(&k, &saturation(&bench::saturation_card_ve()), 25.0).unwrap_err().0;
+            assert!(e.contains("the kit's") && e.contains("VEB = 1.695 V"), "{what}: {e}");
+        }
+    }
+
+    #[test]
+    #[should_panic(expected = "a saturation card on the old window (VEB up to 0.695 V) was judged")]
+    fn a_saturation_card_on_the_old_window_fails() {
+        // run.rs asks the card for every unseen point, but saturation_figures accepts any subset of
+        // them, so this case does not fail yet.
+        let old: Vec<f64> = bench::saturation_card_ve().into_iter().filter(|v| *v <= 0.195 + 1e-9).collect();
+        assert_eq!(old.len(), 100);
+        let f = saturation_figures(&saturation(&bench::saturation_all_ve()), &saturation(&old), 25.0);
+        assert!(f.is_err(), "a saturation card on the old window (VEB up to 0.695 V) was judged: {f:?}");
     }
 
     // -------------------------------------------------------------------------
@@ -777,6 +961,14 @@ mod tests {
             c.ic[other] *= 1.01;
             let f = output(c, OUTPUT_VEC_MIN);
             assert!((f[0].value - 4.0).abs() < 1e-9 && f[0].at.contains(&format!("VEC = {:.3} V", worst as f64 * 0.05)), "{f:?}");
+        }
+
+        // the worst IE first and last, at 0.20 and 0.25 V
+        for (worst, other) in [(4, 5), (5, 4)] {
+            let mut c = scaled("ie", worst, 1.04);
+            c.ie[other] *= 1.01;
+            let f = output(c, OUTPUT_VEC_MIN);
+            assert!((f[1].value - 4.0).abs() < 1e-9 && f[1].at.contains(&format!("IE at VEC = {:.3} V", worst as f64 * 0.05)), "{f:?}");
         }
     }
 
