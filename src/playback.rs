@@ -205,16 +205,16 @@ pub fn saturation_points(kit: &GummelCurve, keep: &[usize]) -> (Vec<usize>, Vec<
 /// kit's IC must be positive, so that IE > IB and IE is judged at every point there.
 pub const SATURATION_WINDOW_VEB: f64 = 0.70;
 
-/// ib_err_pct at every unseen point of the saturation curve (VCB = +0.5 V) that the card ran, and
+/// ib_err_pct at every unseen point of the saturation curve (VCB = +0.5 V), and
 /// ic_err_pct from IC and IE where the rule above lets them stand
 pub fn saturation_figures(kit: &Gummel, card: &Gummel, temp: f64) -> Result<Vec<Figure>, CantRun> {
     let unseen = bench::saturation_unseen_veb();
     let (kit, card) = (kit.saturation(temp)?, card.saturation(temp)?);
     let curve = "saturation Gummel (VCB = +0.5 V)";
 
-    // card run on unseen points
-    if card.veb.is_empty() || card.veb.iter().any(|v| !on_grid(*v, &unseen)) {
-        return crate::cant!("the card's {curve} at {temp} C was not run on unseen points only");
+    // card run on every unseen point
+    if card.veb.len() != unseen.len() || card.veb.iter().zip(&unseen).any(|(v, u)| (v - u).abs() >= 1e-6) {
+        return crate::cant!("the card's {curve} at {temp} C was not run on every unseen point, VEB {:.3}..{:.3} V", unseen[0], unseen[unseen.len() - 1]);
     }
     let card_all = [&card.ie, &card.ib, &card.ic];
     if let Some(i) = (0..card.veb.len()).find(|&i| card_all.iter().any(|x| !x[i].is_finite())) {
@@ -842,7 +842,7 @@ mod tests {
             let mut ve = bench::saturation_card_ve();
             ve.push(extra);
             let e = saturation_figures(&kit, &saturation(&ve), 25.0).unwrap_err().0;
-            assert!(e.contains("not run on unseen points only"), "{extra}: {e}");
+            assert!(e.contains("not run on every unseen point"), "{extra}: {e}");
         }
 
         // a card IC where it is not judged (0.555 V), and the kit's at the top
@@ -864,10 +864,7 @@ mod tests {
     }
 
     #[test]
-    #[should_panic(expected = "a saturation card on the old window (VEB up to 0.695 V) was judged")]
     fn a_saturation_card_on_the_old_window_fails() {
-        // run.rs asks the card for every unseen point, but saturation_figures accepts any subset of
-        // them, so this case does not fail yet.
         let old: Vec<f64> = bench::saturation_card_ve().into_iter().filter(|v| *v <= 0.195 + 1e-9).collect();
         assert_eq!(old.len(), 100);
         let f = saturation_figures(&saturation(&bench::saturation_all_ve()), &saturation(&old), 25.0);
