@@ -644,7 +644,8 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
        not a number (both devices at tt, before the change).
      - medium
      - The card's forward curve runs on to VE = 1.295 V, and those points serve its beta table only.
-     - ``playback::tests``. CI run.
+     - ``playback::tests::the_beta_table_reaches_the_kit_top_ic_through_the_points_above_the_sweep``.
+       CI run.
    * - S9
      - Step 8 on the output bench's points near IC = 0 at 1 and 10 uA could not see RE on the large
        device (IB RE at most 54 uV), so RE ended on 0, RB took RE's share, and the card missed the
@@ -660,3 +661,27 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
      - The closed form of ngspice's rbb is fitted to the kit's rBB1 instead, weighted by IB/VT, with
        a count of 20 000 that the closed form can afford.
      - CI run.
+   * - S11
+     - Step 10 skipped a point whose VEB was not a number, because the window test is false on it,
+       and indexed past the end of an IE or IB shorter than VEB. It also left IRB unflagged when RBM
+       ended on RB, where IRB has no effect.
+     - medium
+     - A VEB that is not finite, or curves of unequal length, make the step undecided. IRB is
+       flagged as without effect when RBM ends on RB.
+     - ``s08_10_resistances::tests::step10_nan_veb_is_undecided``,
+       ``step10_ie_shorter_than_veb_is_undecided``, ``step10_irb_with_rbm_on_rb_is_flagged``.
+   * - S12
+     - The saturation playback accepted a card run on any subset of the unseen points, so a card
+       run on the old window up to VEB = 0.695 V would have been judged there only.
+     - medium
+     - The card must be run on every unseen point, VEB -0.295..1.695 V.
+     - ``playback::tests::a_saturation_card_on_the_old_window_fails``.
+   * - S13
+     - The one-session test compared the playback figures with those of commit d13ce34, which were
+       taken on the narrowed windows of a card without series resistances, so it failed on any card
+       of steps 8 to 10.
+     - low
+     - The test compares the parameters of steps 2 to 7 only, and the figure files and their
+       generator's figure step are removed. The figures of the current cards are judged by the spec
+       rows.
+     - ``one_session::the_tt_parameters_of_steps_2_to_7_hold_across_the_change_to_one_session``.
