@@ -685,3 +685,9 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
        generator's figure step are removed. The figures of the current cards are judged by the spec
        rows.
      - ``one_session::the_tt_parameters_of_steps_2_to_7_hold_across_the_change_to_one_session``.
+   * - S14
+     - Step 10 as first built took the kit's whole forward curve, so its rBB1 fit used the unseen
+       points at the 5 mV offsets as well as the fit points (71 points at tt, not 36).
+     - high
+     - run.rs passes the fit grid's curve, and step 10 refuses a point that is not on the fit grid.
+     - ``s08_10_resistances::tests::step10_refuses_an_unseen_point``.

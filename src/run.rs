@@ -380,7 +380,7 @@ pub fn fit_one(ctx: &Ctx, device: &str, section: &str) -> Result<Outcome, CantRu
                         Ok(st9) => {
                             evaluations += st9.evaluations;
                             params.extend(s08::params(&st9));
-                            match s08::step10(kit.gummel.forward(t)?, &held, re) {
+                            match s08::step10(&forward, &held, re) {
                                 Ok(st10) => {
                                     evaluations += st10.evaluations;
                                     params.extend(s08::params(&st10));

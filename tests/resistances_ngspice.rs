@@ -74,7 +74,7 @@ fn benches(k: &Known) -> Benches {
     Benches {
         open_collector: bench::open_collector_read(split[0], &oc).unwrap(),
         output:         bench::output_read(split[1], &ibs).unwrap(),
-        forward:        gummel.forward(25.0).unwrap().clone(),
+        forward:        gummel.forward(25.0).unwrap().select(&bench::gummel_fit_grid()),
     }
 }
 

@@ -2,7 +2,7 @@
 // s08_10_resistances.rs    Flow steps 8 to 10, RE, RC, RB, RBM and IRB
 // =============================================================================
 
-use crate::bench::{GummelCurve, OpenCollector, Output, OutputCurve};
+use crate::bench::{self, GummelCurve, OpenCollector, Output, OutputCurve};
 use crate::card::{Param, Provenance};
 use crate::fit::{self, Bound, LeastSquares};
 use crate::flow::s02_junction_caps::Undecided;
@@ -341,6 +341,10 @@ pub fn step10(forward: &GummelCurve, held: &Held, re: f64) -> Result<Step, Undec
     if keep.len() < MIN_POINTS {
         return Err(undecided("RB", format!("{} forward Gummel points at VEB {RBB_VEB_LO}..{RBB_VEB_HI} V, at least {MIN_POINTS} needed", keep.len())));
     }
+    let fit_grid = bench::gummel_fit_grid();
+    if let Some(&i) = keep.iter().find(|&&i| !bench::on_grid(forward.veb[i], &fit_grid)) {
+        return Err(undecided("RB", format!("forward Gummel point at VEB = {:.3} V is not a fit point, and the fit never takes an unseen point", forward.veb[i])));
+    }
     let mut data = Vec::new();
     for &i in &keep {
         let (v, e, b) = (forward.veb[i], forward.ie[i], forward.ib[i]);
@@ -526,7 +530,7 @@ mod tests {
 
     /// the card's forward Gummel, VEB 0.2..1.2 V in 5 mV steps
     fn forward(card: &Card) -> GummelCurve {
-        let veb: Vec<f64> = (0..=200).map(|k| 0.2 + k as f64 * 0.005).collect();
+        let veb = bench::gummel_fit_grid();
         let (mut ie, mut ib, mut ic) = (Vec::new(), Vec::new(), Vec::new());
         let mut start = None;
         for &v in &veb {
@@ -541,11 +545,24 @@ mod tests {
 
     /// A forward Gummel whose rBB1 is `r(IB)`, IB 3 to 300 uA and IE = 30 IB. The window keeps
     /// the points that land on VEB 0.85..1.2 V.
+    /// A forward Gummel on the fit grid whose rBB1 is r(IB), with IE = 30 IB: at each VEB the IB
+    /// that meets VEB = VEBi(IB) + RE IE + r(IB) IB, by bisection in ln IB.
     fn forward_from_rbb1(r: impl Fn(f64) -> f64) -> GummelCurve {
         let t = vt(25.0);
-        let ib: Vec<f64> = (0..71).map(|k| 3e-6 * 100f64.powf(k as f64 / 70.0)).collect();
+        let veb_at = |b: f64| internal_veb(&HELD, t, b).unwrap() + RE * 30.0 * b + b * r(b);
+        let veb: Vec<f64> = bench::gummel_fit_grid().into_iter().filter(|v| *v >= 0.7 - 1e-9).collect();
+        let ib: Vec<f64> = veb
+            .iter()
+            .map(|&v| {
+                let (mut lo, mut hi) = (1e-15f64.ln(), 1e-2f64.ln());
+                for _ in 0..200 {
+                    let mid = 0.5 * (lo + hi);
+                    if veb_at(mid.exp()) > v { hi = mid } else { lo = mid }
+                }
+                (0.5 * (lo + hi)).exp()
+            })
+            .collect();
         let ie: Vec<f64> = ib.iter().map(|b| 30.0 * b).collect();
-        let veb = ib.iter().zip(&ie).map(|(&b, &e)| internal_veb(&HELD, t, b).unwrap() + RE * e + b * r(b)).collect();
         let ic = ie.iter().zip(&ib).map(|(e, b)| e - b).collect();
         GummelCurve { temp: 25.0, vcb: 0.0, veb, ie, ib, ic }
     }
@@ -719,7 +736,7 @@ mod tests {
             assert!(close(s.value(name), want, 1e-6), "{name}: {s:?}");
         }
         assert!(s.params.iter().all(|p| p.on_bound.is_none()), "{s:?}");
-        assert_eq!(s.points, 71, "{s:?}");
+        assert_eq!(s.points, 36, "{s:?}");
     }
 
     #[test]
@@ -737,7 +754,7 @@ mod tests {
         undecided_by(step10(&keep(2), &HELD, RE), "2 forward Gummel points at VEB 0.85..1.2 V, at least 3 needed");
 
         // NaN or no current in the window
-        for (field, k, value) in [("ie", 0, f64::NAN), ("ib", 10, f64::NAN), ("ib", 70, 0.0), ("ib", 30, -1e-6)] {
+        for (field, k, value) in [("ie", 0, f64::NAN), ("ib", 10, f64::NAN), ("ib", 35, 0.0), ("ib", 30, -1e-6)] {
             let mut bad = good.clone();
             let i = in_window(&bad, k);
             match field {
@@ -772,6 +789,16 @@ mod tests {
     // -------------------------------------------------------------------------
     // Garbled Gummel and an IRB left without effect
     // -------------------------------------------------------------------------
+
+    #[test]
+    fn step10_refuses_an_unseen_point() {
+        let card = known();
+        let mut c = forward(&card);
+        let i = c.veb.iter().position(|v| (v - 1.0).abs() < 1e-9).unwrap();
+        let p = sgp::at_veb_vcb(&card, vt(25.0), 1.005, 0.0, None).unwrap();
+        (c.veb[i], c.ie[i], c.ib[i], c.ic[i]) = (1.005, p.ie, p.ib, p.ic);
+        undecided_by(step10(&c, &HELD, RE), "VEB = 1.005 V is not a fit point");
+    }
 
     #[test]
     fn step10_nan_veb_is_undecided() {
