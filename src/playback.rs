@@ -2,7 +2,7 @@
 // playback.rs    Card against kit on unseen bias points
 // =============================================================================
 
-use crate::bench::{self, on_grid, Cv, CvSweep, Early, Gummel, GummelCurve, Output};
+use crate::bench::{self, Cv, CvSweep, Early, Gummel, GummelCurve, Output};
 use crate::error::CantRun;
 
 /// one "name = value" line of a bench
