@@ -73,9 +73,9 @@ The kit's benches of one (device, section) run in one ngspice session, and the c
 one more, so the kit is loaded once a pair. `decks/session.sp` loads the models and takes the bench
 templates in the order C(V), Gummel, Early, output, open collector. Each bench keeps its own
 instance and sources, named with its own suffix (`_cbe`, `_cbc`, `_gum`, `_ear`, `_out`, `_oc`),
-and shares only ground and the
-temperature readback with the others. It sets its options and temperature inside its own
-`.control` block, writes only its own vectors and puts its sources back to rest at the end. A dot
+and shares only ground and the temperature readback with the others. It sets its options and
+temperature inside its own `.control` block, writes only its own vectors and puts its sources back
+to rest at the end. A dot
 card in a bench template would hold for the whole session, so such a template is refused. A session
 runs on one thread and writes an ASCII rawfile with one plot per analysis. Every plot is checked
 against what its bench asked for (count, kind, points, bias, temperature, frequency) before any
@@ -338,15 +338,15 @@ plot. The residual is weighted by IB/VT, so each point counts by the relative ba
 that it makes at equal VEB, and the low-current end, where rBB1 is a small voltage over a small
 current, does not lead the fit. RBM is fitted as its share of RB, which keeps RBM <= RB.
 
-The results at tt in run RUN_TT are listed in the table below.
+The results at tt in run 9b809c82 are listed in the table below.
 
-| Parameter | Small device    | Large device  |
-|-----------|-----------------|---------------|
-| RE        | SMALL_RE        | LARGE_RE      |
-| RC        | SMALL_RC        | LARGE_RC      |
-| RB        | SMALL_RB        | LARGE_RB      |
-| RBM       | SMALL_RBM       | LARGE_RBM     |
-| IRB       | SMALL_IRB       | LARGE_IRB     |
+| Parameter | Small device               | Large device |
+|-----------|----------------------------|--------------|
+| RE        | 223.7 Ohm                  | 5.617 Ohm    |
+| RC        | 693.2 Ohm                  | 100.3 Ohm    |
+| RB        | 3.564e4 Ohm                | 75.49 Ohm    |
+| RBM       | 271.8 Ohm                  | 24.96 Ohm    |
+| IRB       | 1.000e-9 A (on its bound)  | 1.632e-4 A   |
 
 On the small device IRB ends on its lower bound, so the IRB form acts as an rbb falling with IB
 across the whole window, and RB and IRB together are not decided by the data. The flag stands in
@@ -409,5 +409,5 @@ Steps 11 to 14 (temperature) are not built, and each is a row of `signoff/pendin
 and NKF on the forward Gummel at VCB = 0 before any resistance, as the flow asks, while the kit's
 collector resistance forward-biases the internal collector junction at the top of that sweep. With
 RC on the card the card reproduces that itself, so the knee's share of it is counted twice. At tt
-the beta(IC) figures still hold (run RUN_TT: SMALL_BETA small, LARGE_BETA large). The case stays
+the beta(IC) figures still hold (run 9b809c82: 4.697% small, 1.478% large). The case stays
 open for the sections beyond tt (review H4, R8-1).
