@@ -28,6 +28,10 @@ Two commands set up and run the project on a fresh machine. They are given in th
 | `make cards` | builds gauge-sgp and makes the cards, with the machine's kit (`$PDK_ROOT/sky130A`) as default |
 | `make test`  | builds, passes the tests, makes the cards, checks `signoff/pending` and runs the sign-off     |
 
+Two more targets make the committed samples and the figures of section 6: `make samples` fits both
+devices at tt and copies the cards and reports to `doc/samples/`, and `make bench` times the kit
+load, each (device, section) and the whole fit.
+
 `.ci/run` installs what it uses and calls `make test`. The project needs the tools in the table
 below.
 
@@ -79,7 +83,39 @@ session's seed.
 | `misses.tsv`                           | all misses, assembled from the files above                                                                            |
 
 A card holds a `.model` (level=1, nf=1, tlev=0, tlevc=0, tnom=25) and a subcircuit
-`DEVICE_sgp c b e` that ties the substrate to c, as the kit's subcircuit does. Its header names the
+`DEVICE_sgp c b e` that ties the substrate to c, as the kit's subcircuit does. The large device's
+tt card of run 9b809c82 is shown below, without its header comments. It is committed whole, with
+its report and the small device's, in `doc/samples/`.
+
+```
+.model sky130_fd_pr__pnp_05v5_W3p40L3p40_sgp_model pnp level=1 nf=1 tlev=0 tlevc=0 tnom=25
++ cje=9.9034652e-15
++ vje=7.4877633e-1
++ mje=2.9999480e-1
++ cjc=1.4403440e-14
++ vjc=5.5207251e-1
++ mjc=2.3999431e-1
++ is=3.2038597e-18
++ var=3.7612321e0
++ vaf=1.1425488e2
++ bf=1.8713838e1
++ ise=4.7285152e-16
++ ne=1.6361745e0
++ ikf=4.2374155e-4
++ nkf=4.2825751e-1
++ br=3.4697644e-3
++ re=5.6170895e0
++ rc=1.0032015e2
++ rb=7.5494732e1
++ rbm=2.4960521e1
++ irb=1.6315292e-4
++ fc=0.5 cjs=0
+.subckt sky130_fd_pr__pnp_05v5_W3p40L3p40_sgp c b e mult=1
+q1 c b e c sky130_fd_pr__pnp_05v5_W3p40L3p40_sgp_model
+.ends sky130_fd_pr__pnp_05v5_W3p40L3p40_sgp
+```
+
+ Its header names the
 kit and its SHA-256, the ngspice version, the gauge-sgp commit, the run id and the bias ranges
 played back. A netlist uses the card by naming `DEVICE_sgp` in its instances. Including the file
 alone leaves instances of the kit's name on the kit's model.
@@ -146,84 +182,94 @@ playback run the card in the card's arm, and not the kit in both arms.
 The parts of the project that are built, and those that are not yet, are listed in the table below.
 Each part not built is a row of `signoff/pending`.
 
-| Part                  | Built                                                                                                                                                                                              | Not built yet                                                                                                 |
-|-----------------------|----------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|---------------------------------------------------------------------------------------------------------------|
-| sections              | tt                                                                                                                                                                                                 | sf ff ss fs ll hh hl lh                                                                                       |
-| flow steps            | 2 (CJE VJE MJE CJC VJC MJC from C(V)), 3 (IS, VAR with NF = 1), 4 (BF, ISE, NE), 6 (IKF, NKF) from the forward Gummel, 5 (VAF) from the Early curves, 7 (BR) from the saturation Gummel            | 8 to 14                                                                                                       |
-| playback (use case 1) | C(V) on its unseen points; forward Gummel beta(IC) over the whole sweep, IC and IB up to VEB = 0.70 V; saturation Gummel up to VEB = 0.695 V; Early at VEB 0.65 and 0.75 V; output at VEC >= 0.5 V | IC and IB above VEB = 0.70 V, the saturation curve above 0.695 V, Early at 0.85 V, output at VEC 0.20..0.45 V |
-| use cases 2 to 4      |                                                                                                                                                                                                    | temperature, temperature recovery, Delta-VBE                                                                  |
-| faults                | the bench faults on CJE and IS, the code faults IS x 1000, VAF and VAR exchanged, and small-from-large                                                                                             | XTI with its sign flipped                                                                                     |
-| samples               |                                                                                                                                                                                                    | the committed tt cards and reports (`doc/samples`)                                                            |
-| release 2             |                                                                                                                                                                                                    | steps 15 to 18, the `_mm` and `mc` sections, npn_05v5                                                         |
+| Part                  | Built                                                                                                                                             | Not built yet                                         |
+|-----------------------|---------------------------------------------------------------------------------------------------------------------------------------------------|-------------------------------------------------------|
+| sections              | tt                                                                                                                                                | sf ff ss fs ll hh hl lh                               |
+| flow steps            | 2 (C(V)), 3, 4 and 6 (forward Gummel), 5 (Early), 7 (saturation Gummel), 8 (RE, open collector), 9 (RC, output), 10 (RB, RBM, IRB, forward Gummel) | 11 to 14                                              |
+| playback (use case 1) | every window of the benches' table: C(V), forward Gummel IC, IB and beta(IC), saturation Gummel, Early at 0.65, 0.75 and 0.85 V, output from 0.2 V | none                                                  |
+| use cases 2 to 4      |                                                                                                                                                   | temperature, temperature recovery, Delta-VBE          |
+| faults                | the bench faults on CJE and IS, the code faults IS x 1000, VAF and VAR exchanged, and small-from-large                                            | XTI with its sign flipped                             |
+| samples               | the tt cards and reports of both devices (`doc/samples`)                                                                                          |                                                       |
+| release 2             |                                                                                                                                                   | steps 15 to 18, the `_mm` and `mc` sections, npn_05v5 |
 
-The cards of this release carry every parameter of flow steps 2 to 7. The series resistances keep
-ngspice's zero until steps 8 to 10 are built, so a card models IC and IB against VEB only in the
-windows that it is played back on. beta(IC) does not depend on the resistances.
+The cards of this release carry every parameter of flow steps 2 to 10 at 25 C. The small device's
+IRB ends on its bound in step 10, and its report flags it as not decided by the data
+(`doc/method.md` section 9).
 
 ## 6. Figures
 
-All figures come from run `e039c8d21f76d6b5e92ad610651cd0a83245f88e63b8879d555873fc1e659770`
-(gauge-sgp commit a5509fb, `make bench`, whose fit also made the cards and reports quoted), on a
-machine of 8 cores. The kit loads and the whole fit are given in the table below, the fit held to
-`--jobs 2`.
+All figures come from run `9b809c82af40aee49fcecd952ebdfdf9be57f4d673375ef2745eddf9a1f9eb15`
+(gauge-sgp commit d252f6b), on a machine of 8 cores. The timings are those of the third of three
+`make bench` runs of that build, and the cards, parameters and playback figures are those of
+`make samples` (`doc/samples`). The kit loads and the whole fit are given in the table below, the
+fit held to `--jobs 2`.
 
 | Measurement                                                                                      | Value                          |
 |--------------------------------------------------------------------------------------------------|--------------------------------|
-| kit load, one ngspice session, the tt section as plain `.include` lines (as gauge-sgp writes it) | 0.362 s                        |
-| kit load, one ngspice session, `.lib sky130.lib.spice tt`                                        | 6.875 s (19.0 times the above) |
-| `gauge-sgp fit`, both devices at tt, cold cache                                                  | 1.608 s                        |
-| `gauge-sgp fit`, both devices at tt, hot cache                                                   | 0.150 s                        |
+| kit load, one ngspice session, the tt section as plain `.include` lines (as gauge-sgp writes it) | 0.248 s                        |
+| kit load, one ngspice session, `.lib sky130.lib.spice tt`                                        | 9.361 s (37.7 times the above) |
+| `gauge-sgp fit`, both devices at tt, cold cache                                                  | 2.126 s                        |
+| `gauge-sgp fit`, both devices at tt, hot cache                                                   | 0.135 s                        |
 
 Each (device, section) was also fitted alone on one core (`--jobs 1`), with the results in the
 table below. The budget of architecture section 10 is 2 s a pair cold, and 50 ms a call of flow
-step 6.
+step 6. Over the three runs the cold fit of a pair took 1.37 to 2.01 s, so it sits at the budget on
+a loaded machine.
 
-| Device                              | Section | ngspice sessions | Cold fit | Hot fit | Step 6, one call                   |
-|-------------------------------------|---------|------------------|----------|---------|------------------------------------|
-| `sky130_fd_pr__pnp_05v5_W0p68L0p68` | tt      | 2                | 1.638 s  | 0.140 s | 25 880 card evaluations in 24.0 ms |
-| `sky130_fd_pr__pnp_05v5_W3p40L3p40` | tt      | 2                | 1.565 s  | 0.161 s | 25 185 card evaluations in 20.4 ms |
+| Device                              | Section | ngspice sessions | Cold fit | Hot fit | Step 6, one call                   | Steps 8 to 10                          |
+|-------------------------------------|---------|------------------|----------|---------|------------------------------------|----------------------------------------|
+| `sky130_fd_pr__pnp_05v5_W0p68L0p68` | tt      | 2                | 1.374 s  | 0.140 s | 25 880 card evaluations in 19.2 ms | 1 227 residual evaluations in 4.2 ms   |
+| `sky130_fd_pr__pnp_05v5_W3p40L3p40` | tt      | 2                | 1.535 s  | 0.165 s | 25 185 card evaluations in 21.1 ms | 108 residual evaluations in 1.4 ms     |
 
 The cold fit is mostly ngspice, in the kit's session of every bench and the card's.
 
-The parameters of steps 3 to 7 at tt are given in the table below.
+The DC parameters at tt are given in the two tables below.
 
 | Device                              | IS          | VAR     | BF    | ISE         | NE    | VAF     | IKF        | NKF    | BR       |
 |-------------------------------------|-------------|---------|-------|-------------|-------|---------|------------|--------|----------|
 | `sky130_fd_pr__pnp_05v5_W0p68L0p68` | 5.248e-19 A | 1.344 V | 32.55 | 2.394e-17 A | 1.507 | 236.4 V | 1.060e-4 A | 0.4787 | 9.811e-4 |
 | `sky130_fd_pr__pnp_05v5_W3p40L3p40` | 3.204e-18 A | 3.761 V | 18.71 | 4.729e-16 A | 1.636 | 114.3 V | 4.237e-4 A | 0.4283 | 3.470e-3 |
 
+| Device                              | RE        | RC        | RB          | RBM       | IRB                       |
+|-------------------------------------|-----------|-----------|-------------|-----------|---------------------------|
+| `sky130_fd_pr__pnp_05v5_W0p68L0p68` | 223.7 Ohm | 693.2 Ohm | 3.564e4 Ohm | 271.8 Ohm | 1.000e-9 A (on its bound) |
+| `sky130_fd_pr__pnp_05v5_W3p40L3p40` | 5.617 Ohm | 100.3 Ohm | 75.49 Ohm   | 24.96 Ohm | 1.632e-4 A                |
+
 The playback of the tt cards against the kit on the unseen C(V) points is given in the table below.
 The bound is 5% on each figure.
 
 | Device                              | `cbe_err_pct`               | `cbc_err_pct`               |
 |-------------------------------------|-----------------------------|-----------------------------|
-| `sky130_fd_pr__pnp_05v5_W0p68L0p68` | 0.0019 % (at VEB = 0.375 V) | 0.0256 % (at VCB = 0.375 V) |
-| `sky130_fd_pr__pnp_05v5_W3p40L3p40` | 0.0009 % (at VEB = 0.375 V) | 0.0698 % (at VCB = 0.375 V) |
+| `sky130_fd_pr__pnp_05v5_W0p68L0p68` | 0.0036 % (at VEB = 0.375 V) | 0.1967 % (at VCB = 0.375 V) |
+| `sky130_fd_pr__pnp_05v5_W3p40L3p40` | 0.0009 % (at VEB = 0.375 V) | 0.0730 % (at VCB = 0.375 V) |
 
 The worst C(V) points sit at the forward end of each sweep, where the kit's model, unlike the card,
 also carries a diffusion capacitance (its transit times). This run did not separate the two.
 
 The playback of the currents at 25 C is given in the table below, one row a curve, with the worst
-point of each. The bound is 5% on each figure, and `doc/method.md` section 9 gives the points
+point of each. The bound is 5% on each figure, and `doc/method.md` section 10 gives the points
 judged.
 
-| Curve                                 | Figure         | Small device                     | Large device             |
-|---------------------------------------|----------------|----------------------------------|--------------------------|
-| forward Gummel, IC (VEB <= 0.70 V)    | `ic_err_pct`   | 0.447 % (VEB = 0.695 V)          | 0.149 % (VEB = 0.675 V)  |
-| forward Gummel, IB (VEB <= 0.70 V)    | `ib_err_pct`   | 0.722 % (VEB = 0.695 V)          | 0.098 % (VEB = 0.695 V)  |
-| forward Gummel, beta(IC), whole sweep | `beta_err_pct` | 4.630 % (IC = 7.53e-5 A)         | 0.367 % (IC = 9.58e-4 A) |
-| saturation Gummel, IB                 | `ib_err_pct`   | 0.200 % (VEB = 0.695 V)          | 0.335 % (VEB = 0.695 V)  |
-| saturation Gummel, IC                 | `ic_err_pct`   | 0.042 % (VEB = 0.505 V)          | 0.041 % (VEB = 0.695 V)  |
-| saturation Gummel, IE                 | `ic_err_pct`   | no point with abs(IE) >= abs(IB) | 0.062 % (VEB = 0.675 V)  |
-| Early, VEB = 0.65 V                   | `ic_err_pct`   | 0.122 % (VCB = -4 V)             | 0.136 % (VCB = 0)        |
-| Early, VEB = 0.75 V                   | `ic_err_pct`   | 0.997 % (VCB = -4 V)             | 0.360 % (VCB = -4 V)     |
-| output, IB = 30 nA                    | `ic_err_pct`   | 2.618 % (VEC = 0.50 V)           | 0.149 % (VEC = 0.50 V)   |
-| output, IB = 300 nA                   | `ic_err_pct`   | 4.017 % (VEC = 0.50 V)           | 0.302 % (VEC = 0.50 V)   |
-| output, IB = 3 uA                     | `ic_err_pct`   | 2.057 % (VEC = 5.00 V)           | 0.214 % (VEC = 0.50 V)   |
+| Curve                          | Figure         | Small device                          | Large device                         |
+|--------------------------------|----------------|---------------------------------------|--------------------------------------|
+| forward Gummel, IC             | `ic_err_pct`   | 3.905 % (VEB = 0.875 V)               | 0.765 % (VEB = 1.195 V)              |
+| forward Gummel, IB             | `ib_err_pct`   | 4.818 % (VEB = 0.825 V)               | 0.198 % (VEB = 0.795 V)              |
+| forward Gummel, beta(IC)       | `beta_err_pct` | 4.697 % (IC = 3.13e-4 A)              | 1.478 % (IC = 7.10e-3 A)             |
+| saturation Gummel, IB          | `ib_err_pct`   | 4.644 % (VEB = 0.835 V)               | 0.495 % (VEB = 1.075 V)              |
+| saturation Gummel, IC          | `ic_err_pct`   | 4.842 % (VEB = 1.205 V)               | 0.677 % (VEB = 1.095 V)              |
+| saturation Gummel, IE          | `ic_err_pct`   | 3.609 % (VEB = 0.865 V)               | 0.231 % (VEB = 0.845 V)              |
+| Early, VEB = 0.65 V            | `ic_err_pct`   | 0.185 % (VCB = 0)                     | 0.148 % (VCB = 0)                    |
+| Early, VEB = 0.75 V            | `ic_err_pct`   | 1.518 % (VCB = 0)                     | 0.184 % (VCB = 0)                    |
+| Early, VEB = 0.85 V            | `ic_err_pct`   | 4.686 % (VCB = -4 V)                  | 0.290 % (VCB = -4 V)                 |
+| output, IB = 30 nA             | `ic_err_pct`   | 2.621 % IC (VEC = 0.45 V), 0.786 % IE | 0.149 % (VEC = 0.45 V)               |
+| output, IB = 300 nA            | `ic_err_pct`   | 4.028 % IC (VEC = 0.45 V), 0.487 % IE | 0.303 % (VEC = 0.40 V)               |
+| output, IB = 3 uA              | `ic_err_pct`   | 2.032 % IC (VEC = 5.00 V), 0.083 % IE | 0.220 % (VEC = 0.40 V)               |
 
-The small device's figures are the larger ones throughout. Its kit model carries an ideality above
-1 that the card, with NF = 1, carries through VAR = 1.344 V, and beta(IC) over the whole sweep
-(4.63%) is the figure nearest its bound. Sections 5 and 7 of `doc/method.md` give the reasons.
+On the small device the IE figures of the output curves are taken at VEC = 0.2 V, where
+abs(IC) < abs(IB). The small device's figures are the larger ones throughout, and five of them lie
+within 0.4 points of the bound. Its kit model carries an ideality above 1 that the card, with
+NF = 1, carries through VAR = 1.344 V, and its step 10 fit carries the base current's share of it
+through an rbb that falls with IB. Sections 5, 7 and 9 of `doc/method.md` give the reasons.
 
 ## 7. Related documents
 
