@@ -2,9 +2,6 @@
 # ==============================================================================
 # samples.sh    tt cards and reports into doc/samples
 # ==============================================================================
-# Fits both devices at tt into build/samples and copies each written card and
-# its report to doc/samples/DEVICE/. A device whose tt card missed gets its
-# report, marked not written, in place of the card.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 BIN=target/release/gauge-sgp
@@ -16,6 +13,7 @@ mkdir -p doc/samples
 $BIN fit --section tt --out "$out" 2> "$out.err" || [ $? -le 1 ] || { cat "$out.err" >&2; exit 1; }
 run=$(grep -m1 '^run ' "$out.err")
 
+# A device whose tt card missed gets its report, marked not written, in place of the card.
 for d in "${DEVICES[@]}"; do
   mkdir -p "doc/samples/$d"
   if [ -f "$out/cards/$d/tt.spice" ]; then

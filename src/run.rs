@@ -80,17 +80,17 @@ pub struct Runs {
 }
 
 /// bias points of one session's benches
-struct Points {
-    cv: Vec<f64>,
-    forward: Vec<f64>,
-    saturation: Vec<f64>,
-    veb: Vec<f64>,
-    ib: Vec<f64>,
-    open_collector: Vec<f64>,
+pub struct Points {
+    pub cv: Vec<f64>,
+    pub forward: Vec<f64>,
+    pub saturation: Vec<f64>,
+    pub veb: Vec<f64>,
+    pub ib: Vec<f64>,
+    pub open_collector: Vec<f64>,
 }
 
 /// fit and unseen points of every bench
-fn kit_points() -> Points {
+pub fn kit_points() -> Points {
     Points {
         cv: bench::cv_all_grid(),
         forward: bench::gummel_all_grid(),
@@ -102,7 +102,7 @@ fn kit_points() -> Points {
 }
 
 /// Unseen points only, and the forward curve's beta table above the sweep (never judged).
-fn card_points() -> Points {
+pub fn card_points() -> Points {
     Points {
         cv: bench::cv_unseen_grid(),
         forward: bench::gummel_card_grid(),

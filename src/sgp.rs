@@ -261,6 +261,27 @@ mod tests {
     }
 
     #[test]
+    fn the_open_collector_point_has_no_collector_current() {
+        let c = card();
+        for ib in [1e-7, 1e-4, 1e-3] {
+            let p = open_collector(&c, vt(25.0), ib, None).unwrap();
+            assert!((p.ib / ib - 1.0).abs() < 1e-9 && p.ic.abs() < 1e-9 * ib, "{ib}: {p:?}");
+            // VEC = VEBi - VCBi + IB RE, since IE = IB
+            assert!((p.veb - p.vcb - (p.veb_i - p.vcb_i + ib * c.re)).abs() < 1e-9, "{p:?}");
+        }
+        assert!(open_collector(&c, vt(25.0), 0.0, None).is_err());
+        assert!(open_collector(&c, vt(25.0), f64::NAN, None).is_err());
+    }
+
+    #[test]
+    fn a_bias_the_card_can_not_reach_fails() {
+        // 100 V across the junctions overflows the exponentials on the first steps or leaves the
+        // solve unsettled within its count, and either way no point comes back
+        assert!(at_veb_vcb(&card(), vt(25.0), 100.0, 0.0, None).is_err());
+        assert!(at_ib_vec(&card(), vt(25.0), 1e3, 0.5, None).is_err());
+    }
+
+    #[test]
     fn a_card_with_no_current_gain_or_a_bad_bias_fails() {
         let c = Card { bf: f64::NAN, ..card() };
         assert!(at_veb_vcb(&c, vt(25.0), 0.7, 0.0, None).is_err());

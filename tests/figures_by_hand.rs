@@ -3,6 +3,7 @@
 // =============================================================================
 
 use gauge_sgp::bench::{self, Cv, Early, Gummel, Output};
+use gauge_sgp::run::{card_points, kit_points, Points};
 use gauge_sgp::flow::vt;
 use gauge_sgp::ngspice::{Plot, Runner, Session};
 use gauge_sgp::playback::{self, Figure};
@@ -58,37 +59,6 @@ static NGSPICE: Mutex<()> = Mutex::new(());
 fn run(r: &Runner, session: &Session) -> Vec<Plot> {
     let _one = NGSPICE.lock().unwrap_or_else(|e| e.into_inner());
     r.run(session).unwrap()
-}
-
-/// bias points of one side's benches
-struct Points {
-    cv: Vec<f64>,
-    forward: Vec<f64>,
-    saturation: Vec<f64>,
-    veb: Vec<f64>,
-    ib: Vec<f64>,
-}
-
-/// fit and unseen points, as the kit's session runs them
-fn kit_points() -> Points {
-    Points {
-        cv: bench::cv_all_grid(),
-        forward: bench::gummel_all_grid(),
-        saturation: bench::saturation_all_ve(),
-        veb: [bench::EARLY_VEB_FIT.as_slice(), bench::EARLY_VEB_UNSEEN.as_slice()].concat(),
-        ib: [bench::OUTPUT_IB_FIT.as_slice(), bench::OUTPUT_IB_UNSEEN.as_slice()].concat(),
-    }
-}
-
-/// unseen points and the forward curve's beta table, as a card's session runs them
-fn card_points() -> Points {
-    Points {
-        cv: bench::cv_unseen_grid(),
-        forward: bench::gummel_card_grid(),
-        saturation: bench::saturation_card_ve(),
-        veb: bench::EARLY_VEB_UNSEEN.to_vec(),
-        ib: bench::OUTPUT_IB_UNSEEN.to_vec(),
-    }
 }
 
 fn cv(r: &Runner, c: &Card, at: &Points) -> Cv {
