@@ -536,7 +536,8 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
      - high
      - None in the flow, which finds IKF before and independently of the series resistances, and a
        step never changes an earlier step's parameter. The beta(IC) figure on the whole sweep judges
-       the outcome. At tt both cards hold it, and at fs the large card misses.
+       the outcome. At tt both cards hold it (run 9b809c82), and at fs the large card misses
+       (run 91e9e57b).
      - CI run (``spec:beta_err`` at tt). ``gauge-sgp:todo:method/knee_quasi_saturation`` for the
        sections beyond tt (issue 6).
    * - R8-2
@@ -558,7 +559,7 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
        devices. On the small device the open-collector offset at 100 uA and below follows the
        card's intrinsic error more than IB RE, and 1 mA is where IB RE leads. A session that does
        not solve stops the fit with exit 2, never a default.
-     - CI run. The run of all nine sections for issue 6.
+     - CI run. Run 91e9e57b of all nine sections (commit c794f4b), in which every session solved.
    * - R8-4
      - The open-collector reader's check that IE and IB each equal the forced current can't catch a
        wrong operating point, because KCL makes it hold at any solution.
@@ -596,7 +597,7 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
      - RC of step 9 rests on a few points of a 50 mV grid, and on the large device RC IC is about
        the card's own saturation error, so model error can go into RC.
      - medium
-     - None. At tt the large device's RC fits on 4 points and the small one's on 5, and the
+     - None. At tt in run 9b809c82 the large device's RC fits on 4 points and the small one's on 5, and the
        output curves from VEC = 0.2 V and the saturation Gummel judge the card.
      - ``resistances_ngspice``. CI run.
    * - R8-9
@@ -627,8 +628,8 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
      - Step 10's count of 20 000 evaluations hints at an ill-posed fit, and the windows and currents
        are fixed for every device and section.
      - low
-     - None. The count is spent only where the data do not decide IRB (1 255 evaluations on the
-       small device at tt, 67 on the large one) and the report gives the count used.
+     - None. The count is spent only where the data do not decide IRB (1 184 evaluations on the
+       small device at tt, 65 on the large one, run 9b809c82) and the report gives the count used.
      - CI run (``steps 8 to 10`` lines of the fit's log).
    * - S7
      - The open-collector bench's forced nodes float while the other benches of the session run,
@@ -636,8 +637,9 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
        lines and the fit stops.
      - medium
      - The forced nodes are tied to ground through 1 TOhm (2 pA at 2 V, 2e-8 of the lower current).
-       A run of all nine sections before the ties failed four sessions of the large device so.
-     - The run of all nine sections for issue 6. CI run.
+       A run of all nine sections before the ties, of a working tree that was not committed, failed
+       four sessions of the large device so.
+     - Run 91e9e57b of all nine sections (commit c794f4b), in which every session solved. CI run.
    * - S8
      - With series resistances the card's IC at VEB = 1.195 V can be a little below the kit's, so
        its beta(IC) table on the unseen points did not reach the kit's top IC and the figure read
@@ -649,7 +651,7 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
    * - S9
      - Step 8 on the output bench's points near IC = 0 at 1 and 10 uA could not see RE on the large
        device (IB RE at most 54 uV), so RE ended on 0, RB took RE's share, and the card missed the
-       saturation IB by 8.8% at VEB = 1.125 V.
+       saturation IB by 8.8% at VEB = 1.125 V (a run of a working tree that was not committed).
      - high
      - The open-collector bench at 100 uA and 1 mA (R8-2, R8-3). The large device's card then holds
        every figure.

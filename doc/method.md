@@ -66,7 +66,8 @@ transconductances on one control source, so IC = IE - IB = 0 and VEC is the poin
 characteristic where IC = 0. Each current gives one `op` plot, and the read IE and IB must each be
 the forced current to 1e-6, relative. The forced nodes are tied to ground through 1 TOhm, because
 they float while the other benches of the session run and ngspice then finds the matrix singular
-(in a run of all nine sections before the ties, four sessions of the large device failed so). The
+(in a run of all nine sections before the ties, of a working tree that was not committed, four
+sessions of the large device failed so). The
 leak at 2 V is 2 pA, 2e-8 of the lower current. Only the kit's session runs this bench.
 
 The kit's benches of one (device, section) run in one ngspice session, and the candidate card's in
@@ -409,5 +410,6 @@ Steps 11 to 14 (temperature) are not built, and each is a row of `signoff/pendin
 and NKF on the forward Gummel at VCB = 0 before any resistance, as the flow asks, while the kit's
 collector resistance forward-biases the internal collector junction at the top of that sweep. With
 RC on the card the card reproduces that itself, so the knee's share of it is counted twice. At tt
-the beta(IC) figures still hold (run 9b809c82: 4.697% small, 1.478% large). The case stays
-open for the sections beyond tt (review H4, R8-1).
+the beta(IC) figures still hold (run 9b809c82: 4.697% small, 1.478% large). At fs, in run
+91e9e57b of all nine sections, step 6's own worst beta error on the large device was 9.72% and
+its card missed ic_err by 22.7%. The case stays open for the sections beyond tt (review H4, R8-1).
