@@ -24,7 +24,7 @@ pub const DEVICES: [&str; 2] = [
     "sky130_fd_pr__pnp_05v5_W3p40L3p40",
 ];
 
-/// deterministic sections, kit order
+/// sections of release 1, in the machine kit's order
 pub const DETERMINISTIC: [&str; 9] = ["tt", "sf", "ff", "ss", "fs", "ll", "hh", "hl", "lh"];
 
 /// by full or short name
@@ -94,6 +94,11 @@ impl Kit {
         }
 
         Ok(Kit { path, sha256, sections })
+    }
+
+    /// Sections with both Monte Carlo switches at 0, in the kit's order: the fit's default.
+    pub fn deterministic(&self) -> Vec<&str> {
+        self.sections.iter().filter(|s| s.mc_mm_switch == 0.0 && s.mc_pr_switch == 0.0).map(|s| s.name.as_str()).collect()
     }
 
     /// Only sections with both Monte Carlo switches at 0 are accepted in this release.
@@ -399,6 +404,33 @@ mod tests {
         for name in DETERMINISTIC {
             kit.section(name).unwrap();
         }
+    }
+
+    #[test]
+    fn machine_kit_deterministic_sections_are_the_release_sections_in_order() {
+        assert_eq!(machine_kit().deterministic(), DETERMINISTIC);
+    }
+
+    #[test]
+    fn deterministic_sections_keep_file_order_and_need_both_switches_at_zero() {
+        let section = |name: &str, mm: &str, pr: &str| format!(".lib {name}\n.param MC_MM_SWITCH={mm}\n.param MC_PR_SWITCH={pr}\n.endl {name}\n");
+        let text: String = [
+            section("zz", "0", "0"),
+            section("mm", "1", "0"),
+            section("pr", "0", "1"),
+            section("aa", "{0}", "'0'"),
+            section("tiny", "1e-30", "0"),
+            section("below", "0", "-1e-30"),
+            section("word", "off", "0"),
+            section("yy", "0.0", "0"),
+        ]
+        .concat();
+        let dir = scratch("deterministic", &[("k.lib", &text), ("none.lib", &section("mc", "0", "1"))]);
+        let kit = Kit::load(&dir.join("k.lib")).unwrap();
+        let none = Kit::load(&dir.join("none.lib")).unwrap();
+        std::fs::remove_dir_all(&dir).unwrap();
+        assert_eq!(kit.deterministic(), ["zz", "aa", "yy"]);
+        assert!(none.deterministic().is_empty());
     }
 
     #[test]

@@ -46,7 +46,7 @@ enum Command {
         /// Device, full or short name (default: both pnp_05v5 devices)
         #[arg(long)]
         device: Vec<String>,
-        /// Kit section (default: tt; any section with both Monte Carlo switches at 0)
+        /// Kit section (default: every section with both Monte Carlo switches at 0, in the kit's order: tt sf ff ss fs ll hh hl lh)
         #[arg(long)]
         section: Vec<String>,
         /// (device, section) sessions at once, one ngspice process each (default: the cores)
@@ -100,13 +100,16 @@ enum Command {
 // Commands
 // -----------------------------------------------------------------------------
 
-// Every section asked for is checked before anything is written.
-fn context(common: &Common, sections: &[String]) -> Result<Ctx, CantRun> {
+fn load_kit(common: &Common) -> Result<Kit, CantRun> {
     let path = match &common.kit {
         Some(p) => p.clone(),
         None => kit::default_kit_path()?,
     };
-    let kit = Kit::load(&path)?;
+    Kit::load(&path)
+}
+
+// Every section asked for is checked before anything is written.
+fn context(common: &Common, kit: Kit, sections: &[String]) -> Result<Ctx, CantRun> {
     for s in sections {
         kit.section(s)?;
     }
@@ -117,8 +120,12 @@ fn context(common: &Common, sections: &[String]) -> Result<Ctx, CantRun> {
 
 fn fit(devices: &[String], sections: &[String], jobs: Option<usize>, common: &Common) -> Result<ExitCode, CantRun> {
     let devices: Vec<&'static str> = if devices.is_empty() { kit::DEVICES.to_vec() } else { devices.iter().map(|d| kit::device(d)).collect::<Result<_, _>>()? };
-    let sections: Vec<String> = if sections.is_empty() { vec!["tt".to_string()] } else { sections.to_vec() };
-    let ctx = context(common, &sections)?;
+    let kit = load_kit(common)?;
+    let sections: Vec<String> = if sections.is_empty() { kit.deterministic().iter().map(|s| s.to_string()).collect() } else { sections.to_vec() };
+    if sections.is_empty() {
+        return gauge_sgp::cant!("{}: no section has both Monte Carlo switches at 0, so there is no default section", kit.path.display());
+    }
+    let ctx = context(common, kit, &sections)?;
     eprintln!("run {} (gauge-sgp {} commit {})", ctx.run_id, run::VERSION, run::COMMIT);
 
     // one session a (device, section)
@@ -170,7 +177,7 @@ fn main() -> ExitCode {
         Command::Fit { device, section, jobs, common } => fit(device, section, *jobs, common),
         Command::Playback { device, section, header, common } => (|| {
             let device = kit::device(device)?;
-            let ctx = context(common, std::slice::from_ref(section))?;
+            let ctx = context(common, load_kit(common)?, std::slice::from_ref(section))?;
             let figures = run::playback_figures(&ctx, device, section, header.as_deref())?;
             print_figures(&figures);
             Ok(ExitCode::SUCCESS)

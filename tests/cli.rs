@@ -41,6 +41,36 @@ fn an_unknown_section_or_device_is_refused_with_the_known_names() {
 }
 
 #[test]
+fn the_default_sections_are_read_from_the_kit_and_checked_before_anything_is_written() {
+    let out = scratch("default-sections");
+    std::fs::create_dir_all(&out).unwrap();
+    let switches = |mm: &str, pr: &str| format!(".param MC_MM_SWITCH={mm}\n.param MC_PR_SWITCH={pr}\n");
+    let params = ".include parameters_fet_tt.spice\n.include parameters_res_nom.spice\n.include parameters_cap_nom.spice\n";
+    for f in ["parameters_fet_tt.spice", "parameters_res_nom.spice", "parameters_cap_nom.spice"] {
+        std::fs::write(out.join(f), "* stands in for a kit file\n").unwrap();
+    }
+
+    // A deterministic section without its fet include shows that the default took it.
+    let kit = out.join("kit.lib");
+    let text = format!(".lib whole_mm\n{}{params}.endl\n.lib no_fet\n{}.include parameters_res_nom.spice\n.include parameters_cap_nom.spice\n.endl\n", switches("1", "0"), switches("0", "0"));
+    std::fs::write(&kit, text).unwrap();
+    let build = out.join("build");
+    let (code, err) = gauge(&["fit", "--kit", kit.to_str().unwrap()], &build);
+    assert_eq!(code, 2, "{err}");
+    assert!(err.contains("section no_fet includes no parameters_fet file"), "{err}");
+    assert!(!build.exists(), "something was written");
+
+    // a kit of Monte Carlo sections alone has no default
+    let text = format!(".lib mc\n{}{params}.endl\n.lib tt_mm\n{}{params}.endl\n", switches("0", "1"), switches("1", "0"));
+    std::fs::write(&kit, text).unwrap();
+    let (code, err) = gauge(&["fit", "--kit", kit.to_str().unwrap()], &build);
+    assert_eq!(code, 2, "{err}");
+    assert!(err.contains("no section has both Monte Carlo switches at 0"), "{err}");
+    assert!(!build.exists(), "something was written");
+    let _ = std::fs::remove_dir_all(&out);
+}
+
+#[test]
 fn playback_without_a_written_card_is_refused() {
     let out = scratch("nocard");
     let (code, err) = gauge(&["playback", "--device", "pnp_05v5_W0p68L0p68", "--section", "tt"], &out);
@@ -69,7 +99,7 @@ fn a_card_that_misses_is_not_written_and_is_listed() {
     let out = scratch("miss");
     let root = env!("CARGO_MANIFEST_DIR");
     let o = Command::new(env!("CARGO_BIN_EXE_gauge-sgp"))
-        .args(["fit", "--device", "pnp_05v5_W0p68L0p68", "--signoff", &format!("{root}/tests/cases/tight_limits"), "--out"])
+        .args(["fit", "--device", "pnp_05v5_W0p68L0p68", "--section", "tt", "--signoff", &format!("{root}/tests/cases/tight_limits"), "--out"])
         .arg(&out)
         .output()
         .unwrap();
@@ -106,7 +136,7 @@ fn misses_of_an_earlier_section_stay_until_that_section_runs_again() {
     assert!(out.join(format!("misses/{dev}/ff.tsv")).exists());
 
     // tt alone, under the project's bounds: the ff miss is still printed and listed
-    let (code, stdout) = fit(&["--signoff", &format!("{root}/signoff")]);
+    let (code, stdout) = fit(&["--section", "tt", "--signoff", &format!("{root}/signoff")]);
     assert_eq!(code, 0, "{stdout}");
     assert!(stdout.contains(&format!("MISS {dev} ff cbc_err_pct")), "{stdout}");
     let tsv = std::fs::read_to_string(out.join("misses.tsv")).unwrap();
