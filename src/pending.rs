@@ -314,6 +314,47 @@ mod tests {
     }
 
     #[test]
+    fn a_miss_without_its_row_or_a_row_without_its_miss_fails_in_either_device_or_section() {
+        let small_tt = "gauge-sgp:cards:pnp_05v5_W0p68L0p68/tt/present  cbe_err_pct 7.1 over 5\n";
+        let large_tt = "gauge-sgp:cards:pnp_05v5_W3p40L3p40/tt/present  cbe_err_pct 7.1 over 5\n";
+        let neither = |_d: &str, s: &str| Outputs { card: false, rejected: s == "tt" };
+        let both_tt = format!("{small_tt}{large_tt}");
+        for (rows, missed, what) in [
+            (small_tt, vec!["pnp_05v5_W3p40L3p40/tt"], "row small, miss large"),
+            (large_tt, vec!["pnp_05v5_W0p68L0p68/tt"], "row large, miss small"),
+            (both_tt.as_str(), vec!["pnp_05v5_W0p68L0p68/tt", "pnp_05v5_W3p40L3p40/sf"], "miss one section past"),
+        ] {
+            let f = check(&with(rows), &keys(&missed), &neither);
+            assert!(f.iter().any(|x| x.contains("and no gauge-sgp:cards:") && x.contains("row lists it")), "{what}: {f:?}");
+            assert!(f.iter().any(|x| x.contains("is listed, and the run did not miss")), "{what}: {f:?}");
+        }
+    }
+
+    #[test]
+    fn reasons_are_not_compared_with_the_miss() {
+        let tsv = format!("{MISS_HEAD}\n{SMALL}\ttt\t\tcbe_err_pct\t7.1000\tmax 5\tCBE at VEB = 0.375 V\n{SMALL}\ttt\t-40\tvbe_err_mv\t2.1\tmax 1\tIE = 10 uA\n");
+        let misses = miss_keys(&tsv).unwrap();
+        let small_missing = |d: &str, s: &str| Outputs { card: s == "tt" && d != SMALL, rejected: s == "tt" && d == SMALL };
+        for reason in [
+            "cbe_err_pct 7.1 over 5 at VEB = 0.375 V, run 9b809c82",
+            "cbe_err_pct 9.9 over 5 at VEB = 0.125 V, run 91e9e57b",
+            "ic_err_pct 0.1 over 5 at no point, run 00000000",
+            "worst figure not given here",
+        ] {
+            let f = check(&with(&format!("gauge-sgp:cards:pnp_05v5_W0p68L0p68/tt/present  {reason}\n")), &misses, &small_missing);
+            assert!(f.is_empty(), "{reason}: {f:?}");
+        }
+    }
+
+    #[test]
+    fn a_cards_row_without_its_device_or_section_fails() {
+        for key in ["gauge-sgp:cards:tt/present", "gauge-sgp:cards:pnp_05v5_W0p68L0p68/tt", "gauge-sgp:cards:pnp_05v5_W0p68L0p68/tt/here/present"] {
+            let f = check(&with(&format!("{key}  cbe_err_pct 7.1 over 5\n")), &BTreeSet::new(), &tt_written);
+            assert!(f.iter().any(|x| x.contains("is not gauge-sgp:cards:DEVICE/SECTION/present")), "{key}: {f:?}");
+        }
+    }
+
+    #[test]
     fn a_listed_card_that_exists_fails() {
         let miss = keys(&["pnp_05v5_W0p68L0p68/tt"]);
         let listed = with("gauge-sgp:cards:pnp_05v5_W0p68L0p68/tt/present  cbe_err_pct 7.1 over 5\n");
