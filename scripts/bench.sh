@@ -8,7 +8,7 @@ BIN=target/release/gauge-sgp
 JOBS=${JOBS:-2}    # the CI machine's cores
 KIT=${KIT:-$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice}
 DEVICES=(sky130_fd_pr__pnp_05v5_W0p68L0p68 sky130_fd_pr__pnp_05v5_W3p40L3p40)
-SECTIONS=(tt)      # the fit's default sections
+SECTIONS=(tt sf ff ss fs ll hh hl lh)    # the fit's default sections, in the kit's order
 work=build/bench
 out=$work/out
 rm -rf "$work" && mkdir -p "$work"
@@ -54,6 +54,7 @@ awk -v a="$t_lib" -v b="$t_include" 'BEGIN { printf "ratio .lib / .include: %.1f
 # ------------------------------------------------------------------------------
 
 printf '\n%-20s %-7s %-8s %-10s %-9s %-38s %s\n' device section sessions "cold (s)" "hot (s)" "step 6 call" "steps 8 to 10"
+t_pairs=0
 for d in "${DEVICES[@]}"; do
   for s in "${SECTIONS[@]}"; do
     rm -rf "$out/cache"
@@ -65,8 +66,10 @@ for d in "${DEVICES[@]}"; do
     steps=$(grep -m1 '^steps 8 to 10 ' "$log-cold.err" | sed 's/^steps 8 to 10 [^:]*: //' || true)
     [ -n "$step6" ] && [ -n "$steps" ] || { echo "bench: no step 6 or steps 8 to 10 line for $d $s" >&2; exit 1; }
     printf '%-20s %-7s %-8s %-10s %-9s %-38s %s\n' "${d#sky130_fd_pr__}" "$s" "$sessions" "$(secs $t0 $t1)" "$(secs $t2 $t3)" "$step6" "$steps"
+    t_pairs=$(awk -v a="$t_pairs" -v b="$(secs $t0 $t1)" 'BEGIN { printf "%.3f", a + b }')
   done
 done
+echo "sum of the cold times above: ${t_pairs} s"
 
 # ------------------------------------------------------------------------------
 # Whole fit, cold and hot cache
@@ -75,6 +78,17 @@ done
 rm -rf "$out/cache"
 t0=$(now); fit --jobs "$JOBS" 2> "$work/fit-cold.err"; t1=$(now)
 t2=$(now); fit --jobs "$JOBS" 2> "$work/fit-hot.err"; t3=$(now)
+
+# The default must have run every (device, section) above once, and no other.
+for log in fit-cold fit-hot; do
+  n=$(grep -c '^done ' "$work/$log.err" || true)
+  [ "$n" -eq $(( ${#DEVICES[@]} * ${#SECTIONS[@]} )) ] || { echo "bench: $log ran $n sessions, not ${#DEVICES[@]} x ${#SECTIONS[@]}" >&2; exit 1; }
+  for d in "${DEVICES[@]}"; do
+    for s in "${SECTIONS[@]}"; do
+      grep -q "^done ${d#sky130_fd_pr__} $s: " "$work/$log.err" || { echo "bench: $log did not run ${d#sky130_fd_pr__} at $s" >&2; exit 1; }
+    done
+  done
+done
 echo
 echo "gauge-sgp fit, ${#DEVICES[@]} devices x ${#SECTIONS[@]} sections, cold cache: $(secs $t0 $t1) s with --jobs $JOBS ($(nproc) cores)"
 echo "gauge-sgp fit, ${#DEVICES[@]} devices x ${#SECTIONS[@]} sections, hot cache:  $(secs $t2 $t3) s with --jobs $JOBS ($(nproc) cores)"
