@@ -59,8 +59,8 @@ for d in "${DEVICES[@]}"; do
   for s in "${SECTIONS[@]}"; do
     rm -rf "$out/cache"
     log=$work/fit-${d#sky130_fd_pr__}-$s
-    t0=$(now); fit --device "$d" --section "$s" --jobs 1 2> "$log-cold.err"; t1=$(now)
-    t2=$(now); fit --device "$d" --section "$s" --jobs 1 2> "$log-hot.err"; t3=$(now)
+    t0=$(now); fit --device "$d" --section "$s" --jobs 1 > "$log-cold.out" 2> "$log-cold.err"; t1=$(now)
+    t2=$(now); fit --device "$d" --section "$s" --jobs 1 > "$log-hot.out" 2> "$log-hot.err"; t3=$(now)
     sessions=$(grep -c '^session ' "$log-cold.err" || true)
     step6=$(grep -m1 '^step 6 ' "$log-cold.err" | sed 's/^step 6 [^:]*: //' || true)
     steps=$(grep -m1 '^steps 8 to 10 ' "$log-cold.err" | sed 's/^steps 8 to 10 [^:]*: //' || true)
@@ -76,8 +76,8 @@ echo "sum of the cold times above: ${t_pairs} s"
 # ------------------------------------------------------------------------------
 
 rm -rf "$out/cache"
-t0=$(now); fit --jobs "$JOBS" 2> "$work/fit-cold.err"; t1=$(now)
-t2=$(now); fit --jobs "$JOBS" 2> "$work/fit-hot.err"; t3=$(now)
+t0=$(now); fit --jobs "$JOBS" > "$work/fit-cold.out" 2> "$work/fit-cold.err"; t1=$(now)
+t2=$(now); fit --jobs "$JOBS" > "$work/fit-hot.out" 2> "$work/fit-hot.err"; t3=$(now)
 
 # The default must have run every (device, section) above once, and no other.
 for log in fit-cold fit-hot; do
@@ -92,4 +92,5 @@ done
 echo
 echo "gauge-sgp fit, ${#DEVICES[@]} devices x ${#SECTIONS[@]} sections, cold cache: $(secs $t0 $t1) s with --jobs $JOBS ($(nproc) cores)"
 echo "gauge-sgp fit, ${#DEVICES[@]} devices x ${#SECTIONS[@]} sections, hot cache:  $(secs $t2 $t3) s with --jobs $JOBS ($(nproc) cores)"
+echo "cards written: $(grep -c '^done .*: card written$' "$work/fit-cold.err" || true) of $(( ${#DEVICES[@]} * ${#SECTIONS[@]} )), misses printed: $(grep -c '^MISS ' "$work/fit-cold.out" || true)"
 grep -m1 '^run ' "$work/fit-cold.err"
