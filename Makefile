@@ -7,7 +7,7 @@ BIN     ?= target/release/gauge-sgp
 CONFIGS := pnp_05v5_W0p68L0p68 pnp_05v5_W3p40L3p40
 LOGS    := build/signoff-logs
 
-.PHONY: build cards test signoff bench samples
+.PHONY: build cards test signoff bench samples table
 
 build:
 	$(CARGO) build --release --locked
@@ -42,3 +42,7 @@ bench: build
 
 samples: build
 	bash scripts/samples.sh
+
+# reads a finished build/ and runs nothing
+table:
+	bash scripts/table.sh build

@@ -1,0 +1,148 @@
+#!/usr/bin/env bash
+# ==============================================================================
+# table.sh    README table of cards from a finished build
+# ==============================================================================
+set -euo pipefail
+BUILD=${1:-build}
+DEVICES=(sky130_fd_pr__pnp_05v5_W0p68L0p68 sky130_fd_pr__pnp_05v5_W3p40L3p40)
+read -ra SECTIONS <<< "${SECTIONS:-tt sf ff ss fs ll hh hl lh}"    # the fit's default sections, in the kit's order
+
+fail() { echo "table.sh: $*" >&2; exit 1; }
+[ -d "$BUILD" ] || fail "$BUILD is not a folder"
+
+# ------------------------------------------------------------------------------
+# Readers
+# ------------------------------------------------------------------------------
+
+# The report's one run id line, 64 hex digits.
+run_id() {
+  local ids
+  ids=$(grep -E '^- run id: ' "$1" | sed 's/^- run id: //') || true
+  [ "$(printf '%s' "$ids" | grep -c '')" -eq 1 ] || fail "$1: not one run id line"
+  printf '%s\n' "$ids" | grep -Eq '^[0-9a-f]{64}$' || fail "$1: run id '$ids' is not 64 hex digits"
+  printf '%s\n' "$ids"
+}
+
+# The heading and the card line must agree with the file's place in the build.
+heading() {
+  local file=$1 device=$2 section=$3 card=$4
+  [ "$(head -n 1 "$file")" = "# $device at section $section" ] || fail "$file: heading is not '# $device at section $section'"
+  grep -q "^Card: $card" "$file" || fail "$file: no line 'Card: $card'"
+}
+
+# Worst figure of the playback table, as value over bound, the first of equals. Prints
+# name, value, bound and where, tab-separated, as the report writes them.
+worst_playback() {
+  awk -F'|' -v file="$1" '
+    function bad(why) { print "table.sh: " file ": " why > "/dev/stderr"; failed = 1; exit 1 }
+    function trim(s) { gsub(/^[ \t]+|[ \t]+$/, "", s); return s }
+    function number(s) { return s ~ /^[+-]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][+-]?[0-9]+)?$/ }
+    /^## Playback against the kit/ { inside = 1; next }
+    inside && /^## / { inside = 0 }
+    !inside { next }
+    table && !/^\|/ { inside = 0; next }
+    /^\|/ {
+      gsub(/\\\|/, "\001")
+      if (!table) {
+        if ($0 != "| figure | worst error | bound | worst at | points | holds |") bad("playback table head is " $0)
+        table = 1; next
+      }
+      if ($0 ~ /^\|---/) next
+      if (NF != 8) bad("playback row of " NF - 2 " cells: " $0)
+      name = trim($2); value = trim($3); bound = trim($4); at = trim($5); holds = trim($7)
+      split(value, v, " "); split(bound, b, " ")
+      if (name == "" || at == "") bad("playback row without a figure or a place: " $0)
+      if (!number(v[1]) || !number(b[1]) || value != v[1] " " v[2] || bound != b[1] " " b[2]) bad("playback row without a number and a unit: " $0)
+      if (v[2] != b[2]) bad("playback row in " v[2] " against a bound in " b[2] ": " $0)
+      if (b[1] + 0 <= 0) bad("playback bound is not positive: " $0)
+      if (holds != "yes") bad("written card with a figure that does not hold: " $0)
+      ratio = (v[1] + 0) / (b[1] + 0)
+      if (rows == 0 || ratio > worst) { worst = ratio; line = name "\t" value "\t" bound "\t" at }
+      rows++
+    }
+    END {
+      if (failed) exit 1
+      if (!table) bad("no playback table")
+      if (rows == 0) bad("playback table without a row")
+      gsub(/\001/, "\\|", line)
+      print line
+    }
+  ' "$1"
+}
+
+# Worst miss of a miss file. A miss without a number or against a range (a parameter, an
+# undecided step) outranks every figure miss, because the card's figures can't be judged past it;
+# the first of those is taken. Figure misses rank by value over bound, the first of equals.
+worst_miss() {
+  awk -F'\t' -v file="$1" -v device="$2" -v section="$3" '
+    function bad(why) { print "table.sh: " file ": " why > "/dev/stderr"; failed = 1; exit 1 }
+    function number(s) { return s ~ /^[+-]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][+-]?[0-9]+)?$/ }
+    NR == 1 { if ($0 != "# device\tsection\ttemp\tfigure\tvalue\tbound\tat") bad("first line is not the miss head"); next }
+    /^[ \t]*$/ { next }
+    {
+      if (NF != 7) bad("miss row of " NF " fields: " $0)
+      if ($1 != device || $2 != section) bad("miss of " $1 " at " $2 " in the file of " device " at " section)
+      if ($3 != "" && !number($3)) bad("miss temperature is not a number: " $0)
+      if ($4 == "" || $6 == "" || $7 == "") bad("miss row without a figure, bound or place: " $0)
+      if ($5 != "NaN" && !number($5)) bad("miss value is not a number: " $0)
+      at = ($3 == "") ? $7 : $7 ", " $3 " C"
+      gsub(/\|/, "\\|", at)
+      n = split($6, b, " ")
+      gross = $5 == "NaN" || !(n == 2 && b[1] == "max" && number(b[2]) && b[2] + 0 > 0)
+      ratio = gross ? 0 : ($5 + 0) / (b[2] + 0)
+      if (rows == 0 || (gross && !worst_gross) || (!gross && !worst_gross && ratio > worst)) {
+        worst = ratio; worst_gross = gross; line = $4 "\t" $5 "\t" $6 "\t" at
+      }
+      rows++
+    }
+    END {
+      if (failed) exit 1
+      if (NR == 0) bad("empty")
+      if (rows == 0) bad("a rejected card with no miss")
+      print line
+    }
+  ' "$1"
+}
+
+# ------------------------------------------------------------------------------
+# Table
+# ------------------------------------------------------------------------------
+
+run=
+rows=
+for d in "${DEVICES[@]}"; do
+  for s in "${SECTIONS[@]}"; do
+    card=$BUILD/cards/$d/$s.spice
+    report=$BUILD/reports/$d/$s.md
+    rejected=$BUILD/rejected/$d/$s.md
+    misses=$BUILD/misses/$d/$s.tsv
+    if [ -f "$card" ] && [ -f "$rejected" ]; then
+      fail "$d at $s has a written card and a rejected one"
+    elif [ -f "$card" ]; then
+      [ -f "$report" ] || fail "$card has no report $report"
+      [ ! -e "$misses" ] || fail "$card is written and has misses in $misses"
+      heading "$report" "$d" "$s" written
+      id=$(run_id "$report")
+      worst=$(worst_playback "$report")
+      state=written
+    elif [ -f "$rejected" ]; then
+      [ -f "$misses" ] || fail "$rejected has no miss file $misses"
+      heading "$rejected" "$d" "$s" "NOT written"
+      id=$(run_id "$rejected")
+      worst=$(worst_miss "$misses" "$d" "$s")
+      state=missed
+    else
+      fail "$d at $s is neither written ($card) nor rejected ($rejected)"
+    fi
+    [ -z "$run" ] || [ "$id" = "$run" ] || fail "$d at $s is of run $id, and an earlier pair of run $run"
+    run=$id
+    IFS=$'\t' read -r figure value bound at <<< "$worst"
+    rows+="| ${d#sky130_fd_pr__} | $s | $state | $figure | $value | $bound | $at |"$'\n'
+  done
+done
+
+echo "Cards of run $run, from $BUILD (generated by scripts/table.sh)."
+echo
+echo "| device | section | card | worst figure | value | bound | worst at |"
+echo "|---|---|---|---|---|---|---|"
+printf '%s' "$rows"
