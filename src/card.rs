@@ -56,6 +56,9 @@ impl Range {
 }
 
 /// A value outside its range is a miss, and the card is not written.
+/// every parameter that the flow's steps 2 to 10 put on a card, in the card's order
+pub const NAMES: [&str; 20] = ["CJE", "VJE", "MJE", "CJC", "VJC", "MJC", "IS", "VAR", "VAF", "BF", "ISE", "NE", "IKF", "NKF", "BR", "RE", "RC", "RB", "RBM", "IRB"];
+
 pub fn range(name: &str) -> Option<Range> {
     // The CJ bound of 10 pF is three decades above the larger device's junctions (about 1e-14 F),
     // so a value past it is a failed fit and not a device.

@@ -6,7 +6,7 @@ use crate::bench::{self, Cv, Early, Gummel, OpenCollector, Output};
 use crate::card::{self, Header, Miss, Param};
 use crate::error::CantRun;
 use crate::flow::s02_junction_caps::{self as s02, CvCurve, Undecided};
-use crate::flow::{s03_collector_current as s03, s04_base_current as s04, s05_early as s05, s06_knee as s06, s07_reverse_base as s07, s08_10_resistances as s08};
+use crate::flow::{s03_collector_current as s03, s04_base_current as s04, s05_early as s05, s06_knee as s06, s07_reverse_base as s07, s08_10_resistances as s08, s06_10_rounds as rounds};
 use crate::kit::{self, Kit};
 use crate::limits;
 use crate::pending;
@@ -278,6 +278,7 @@ struct DcSteps {
     s4: Option<s04::Step4>,
     vaf: Option<f64>,
     knee: Option<(f64, f64)>,
+    step6: Option<s06::Step6>,
     br: Option<f64>,
 }
 
@@ -345,6 +346,7 @@ pub fn fit_one(ctx: &Ctx, device: &str, section: &str) -> Result<Outcome, CantRu
                             eprintln!("step 6 {} {section}: {} card evaluations, {ms:.1} ms", kit::short_name(device), st6.evaluations);
                             params.extend(s06::params(&st6, &label));
                             dc.knee = Some((st6.ikf, st6.nkf));
+                            dc.step6 = Some(st6);
                         }
                         Err(u) => misses.push(undecided(6, u)),
                     }
@@ -365,36 +367,37 @@ pub fn fit_one(ctx: &Ctx, device: &str, section: &str) -> Result<Outcome, CantRu
         Err(u) => misses.push(undecided(3, u)),
     }
 
-    // steps 8 to 10, last, every DC parameter above held
+    // steps 8 to 10, every DC parameter above held, and step 6 finalized with their resistances
     match dc.held() {
         Some(held) => {
             let started = std::time::Instant::now();
-            let mut evaluations = 0;
             let open_collector = kit.open_collector.as_ref().ok_or_else(|| CantRun("the kit's session has no open-collector bench".into()))?;
-            match s08::step8(open_collector, &held) {
-                Ok(st8) => {
-                    evaluations += st8.evaluations;
-                    params.extend(s08::params(&st8));
-                    let re = st8.value("RE");
-                    match s08::step9(&kit.output, &held, re) {
-                        Ok(st9) => {
-                            evaluations += st9.evaluations;
-                            params.extend(s08::params(&st9));
-                            match s08::step10(&forward, &held, re) {
-                                Ok(st10) => {
-                                    evaluations += st10.evaluations;
-                                    params.extend(s08::params(&st10));
-                                }
-                                Err(u) => misses.push(undecided(10, u)),
-                            }
-                        }
-                        Err(u) => misses.push(undecided(9, u)),
+            let (st6, v_lo, v_hi) = dc.step6.as_ref().map(|s| (s, s.v_lo, s.v_hi)).ok_or_else(|| CantRun("step 6 result missing beside its knee".into()))?;
+            match rounds::rounds(&forward, v_lo, v_hi, &kit.output, open_collector, held) {
+                Ok(r) => {
+                    let t = &r.last;
+                    for p in params.iter_mut().filter(|p| p.name == "IKF" || p.name == "NKF") {
+                        *p = s06::final_params(st6, &t.knee, t.rc_held, r.trials, &label).into_iter().find(|q| q.name == p.name).expect("IKF and NKF");
                     }
+                    for st in [&t.st8, &t.st9, &t.st10] {
+                        params.extend(s08::params(st));
+                    }
+                    if !r.settled() {
+                        misses.push(Miss {
+                            device: device.into(),
+                            section: section.into(),
+                            temp: None,
+                            figure: "RC".into(),
+                            value: t.st9.value("RC"),
+                            bound: format!("steps 9 and 10 give back the RC, RB, RBM and IRB held by step 6's finalization within {:e} of each", rounds::GAP_TOL),
+                            at: format!("the trial of least RC gap of {} trial RC: RC held {:.6e} Ohm, step 9 {:.6e} Ohm; largest relative gap of RB, RBM and IRB {:.2e}", r.trials, t.rc_held, t.st9.value("RC"), t.base_gap()),
+                        });
+                    }
+                    let ms = 1e3 * started.elapsed().as_secs_f64();
+                    eprintln!("steps 8 to 10 {} {section}: {} trial RC, {} card evaluations of step 6's finalization, {ms:.1} ms", kit::short_name(device), r.trials, r.evaluations);
                 }
-                Err(u) => misses.push(undecided(8, u)),
+                Err((step, u)) => misses.push(undecided(step, u)),
             }
-            let ms = 1e3 * started.elapsed().as_secs_f64();
-            eprintln!("steps 8 to 10 {} {section}: {evaluations} residual evaluations, {ms:.1} ms", kit::short_name(device));
         }
         None => misses.push(Miss {
             device: device.into(),
@@ -407,11 +410,15 @@ pub fn fit_one(ctx: &Ctx, device: &str, section: &str) -> Result<Outcome, CantRu
         }),
     }
 
-    misses.extend(card::range_misses(device, section, &params));
+    // A card with every parameter inside its range is played back even where a step was left
+    // undecided, so that its miss carries a measured error.
+    let range = card::range_misses(device, section, &params);
+    let complete = range.is_empty() && card::NAMES.iter().all(|n| params.iter().any(|p| p.name == *n && p.value.is_finite()));
+    misses.extend(range);
     let h = header(ctx, device, section);
     let mut judged = Vec::new();
     let text = card::write(&h, &params, s02::FC);
-    if misses.is_empty() {
+    if complete {
         let cand = candidate_path(&ctx.out, device, section);
         put(&cand, &text)?;
         let figures = card_figures(&ctx.runner, &kit, &cand, device, section)?;

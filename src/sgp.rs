@@ -154,6 +154,27 @@ pub fn at_veb_vcb(card: &Card, vt: f64, veb: f64, vcb: f64, start: Option<[f64; 
     Ok(point(card, vt, x[0], x[1]))
 }
 
+/// IC forced out of the collector and VCB forced. RE takes no part, because the emitter's drop
+/// moves VEB only.
+pub fn at_ic_vcb(card: &Card, vt: f64, ic: f64, vcb: f64, start: Option<[f64; 2]>) -> Result<Point, String> {
+    if !(ic.is_finite() && ic > 0.0) {
+        return Err(format!("forced IC = {ic:e} A is not a positive current"));
+    }
+    let what = format!("card at IC = {ic:e} A, VCB = {vcb:.4} V");
+    let ln_ic = ic.ln();
+    let residual = |e: f64, c: f64| {
+        let (_, ib, i, qb) = intrinsic(card, vt, e, c);
+        let vcb_e = c - i * card.rc + ib * rbb(card, ib, qb);
+        if !(i > 0.0) {
+            return finite2((i - ic) / ic * vt, vcb_e - vcb);
+        }
+        finite2(vt * (i.ln() - ln_ic), vcb_e - vcb)
+    };
+    let low_injection = vt * (ic / card.is).ln_1p();
+    let x = newton(residual, start.unwrap_or([low_injection, vcb.min(0.0)]), [vt * TOL_REL, TOL_V], &what)?;
+    Ok(point(card, vt, x[0], x[1]))
+}
+
 /// IB forced out of the base and VEC forced, collector at 0 (output bench).
 pub fn at_ib_vec(card: &Card, vt: f64, ib: f64, vec: f64, start: Option<[f64; 2]>) -> Result<Point, String> {
     if !(ib.is_finite() && ib > 0.0) {
@@ -250,6 +271,33 @@ mod tests {
             let p = at_ib_vec(&c, t, ib, vec, None).unwrap();
             assert!((p.ib / ib - 1.0).abs() < 1e-9 && (p.veb - p.vcb - vec).abs() < 1e-10, "{ib} {vec}: {p:?}");
         }
+    }
+
+    #[test]
+    fn the_ic_forced_solve_meets_the_veb_forced_one_both_ways() {
+        let c = card();
+        let t = vt(25.0);
+        for (veb, vcb) in [(0.55, 0.0), (0.9, 0.0), (1.2, 0.0), (0.9, -4.0), (1.1, 0.5)] {
+            let p = at_veb_vcb(&c, t, veb, vcb, None).unwrap();
+            let q = at_ic_vcb(&c, t, p.ic, vcb, None).unwrap();
+            assert!((q.veb - veb).abs() < 1e-9 && (q.vcb - vcb).abs() < 1e-10, "{veb} {vcb}: {q:?}");
+            assert!((q.ib / p.ib - 1.0).abs() < 1e-8 && (q.ic / p.ic - 1.0).abs() < 1e-9, "{veb} {vcb}: {p:?} {q:?}");
+            let r = at_veb_vcb(&c, t, q.veb, vcb, Some([q.veb_i, q.vcb_i])).unwrap();
+            assert!((r.ic / p.ic - 1.0).abs() < 1e-8, "{veb} {vcb}: back {r:?}");
+        }
+        // RE moves VEB only, so IC-forced currents don't see it
+        let a = at_ic_vcb(&c, t, 1e-3, 0.0, None).unwrap();
+        let b = at_ic_vcb(&Card { re: 0.0, ..c }, t, 1e-3, 0.0, None).unwrap();
+        assert!((a.ib / b.ib - 1.0).abs() < 1e-9 && (a.veb - b.veb - a.ie * c.re).abs() < 1e-9);
+    }
+
+    #[test]
+    fn an_ic_forced_solve_of_no_current_or_out_of_reach_fails() {
+        let t = vt(25.0);
+        assert!(at_ic_vcb(&card(), t, 0.0, 0.0, None).is_err());
+        assert!(at_ic_vcb(&card(), t, -1e-6, 0.0, None).is_err());
+        assert!(at_ic_vcb(&card(), t, f64::NAN, 0.0, None).is_err());
+        assert!(at_ic_vcb(&card(), t, 1e3, 0.0, None).is_err());
     }
 
     #[test]

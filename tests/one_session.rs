@@ -39,7 +39,8 @@ fn params(card: &str) -> BTreeMap<String, f64> {
 
 /// The playback figures of commit d13ce34 were taken on the narrowed windows of a card without
 /// series resistances, so since flow steps 8 to 10 they no longer describe the card and only the
-/// parameters of steps 2 to 7 are compared.
+/// parameters of steps 2 to 7 are compared. IKF and NKF are left out as well, because step 6 is
+/// now finalized with the resistances of steps 8 to 10 in place.
 #[test]
 fn the_tt_parameters_of_steps_2_to_7_hold_across_the_change_to_one_session() {
     let out = scratch("tt");
@@ -57,17 +58,21 @@ fn the_tt_parameters_of_steps_2_to_7_hold_across_the_change_to_one_session() {
         }
     }
 
-    // Every parameter of commit d13ce34 (eight ngspice sessions a pair) within 0.1%, and the
-    // resistances of steps 8 to 10 beside them
+    // Every parameter of commit d13ce34 (eight ngspice sessions a pair) within 0.1%, but the knee,
+    // and the resistances of steps 8 to 10 beside them
     for d in DEVICES {
         let short = d.trim_start_matches("sky130_fd_pr__");
         let before = params(&std::fs::read_to_string(case(&format!("before/{short}.spice"))).unwrap());
         let mut after = params(&std::fs::read_to_string(out.join(format!("cards/{d}/tt.spice"))).unwrap());
-        for name in ["re", "rc", "rb", "rbm", "irb"] {
+        for name in ["re", "rc", "rb", "rbm", "irb", "ikf", "nkf"] {
             assert!(after.remove(name).is_some(), "{short}: no {name} on the card");
         }
+        let mut before = before;
+        for name in ["ikf", "nkf"] {
+            assert!(before.remove(name).is_some(), "{short}: no {name} before");
+        }
         assert_eq!(before.keys().collect::<Vec<_>>(), after.keys().collect::<Vec<_>>(), "{short}");
-        assert!(before.len() >= 15, "{short}: {before:?}");
+        assert!(before.len() >= 13, "{short}: {before:?}");
         for (name, b) in &before {
             let a = after[name];
             eprintln!("{short} {name}: {b:e} before, {a:e} after");

@@ -4,6 +4,7 @@
 
 use gauge_sgp::bench::{self, GummelCurve, OpenCollector, Output};
 use gauge_sgp::deck;
+use gauge_sgp::flow::s06_10_rounds::rounds;
 use gauge_sgp::flow::s08_10_resistances::{step10, step8, step9, Held, Step};
 use gauge_sgp::ngspice::Runner;
 use std::path::PathBuf;
@@ -124,5 +125,23 @@ fn steps_8_to_10_on_a_card_with_irb_of_10_ma() {
     assert!(steps[2].params.iter().all(|p| p.on_bound.is_none()), "{:?}", steps[2]);
     for (name, got, want, error) in results(&KNOWN_IRB10M, &steps) {
         assert!(error.abs() < BAR, "{name}: {got:e} against {want:e}");
+    }
+}
+
+#[test]
+fn step_6_finalized_with_steps_8_to_10_returns_the_known_knee() {
+    // The knee starts off by half in IKF and by 0.04 in NKF, as step 6 leaves it where the card's
+    // own RC takes part of the fall of beta, and the rounds must bring both back with RC.
+    let b = benches(&KNOWN_R);
+    let start = Held { ikf: HELD.ikf * 1.5, nkf: HELD.nkf - 0.04, ..HELD };
+    let r = rounds(&b.forward, 0.75, 1.2, &b.output, &b.open_collector, start).unwrap_or_else(|(step, u)| panic!("step {step}: {u:?}"));
+    let t = &r.last;
+    eprintln!("{} trial RC, IKF {:e}, NKF {}, RC held {:e}, worst beta {:.4} %", r.trials, t.knee.ikf, t.knee.nkf, t.rc_held, t.knee.worst_beta_err_pct);
+    assert!(r.settled(), "{r:?}");
+    // noise-free points of a card of the same form, so every value comes back to 1e-5
+    assert!(((t.knee.ikf - HELD.ikf) / HELD.ikf).abs() < 1e-5, "IKF {:e}", t.knee.ikf);
+    assert!((t.knee.nkf - HELD.nkf).abs() < 1e-5, "NKF {}", t.knee.nkf);
+    for (name, got, want, error) in results(&KNOWN_R, &[t.st8.clone(), t.st9.clone(), t.st10.clone()]) {
+        assert!(error.abs() < 1e-5, "{name}: {got:e} against {want:e}");
     }
 }

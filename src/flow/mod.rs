@@ -10,6 +10,7 @@ pub mod s04_base_current;
 pub mod s05_early;
 pub mod s06_knee;
 pub mod s07_reverse_base;
+pub mod s06_10_rounds;
 pub mod s08_10_resistances;
 
 // ngspice 45's CONSTboltz, CHARGE and CONSTCtoK

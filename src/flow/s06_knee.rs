@@ -8,6 +8,7 @@ use crate::fit::{self, Line};
 use crate::flow::s02_junction_caps::Undecided;
 use crate::flow::s03_collector_current::{check_forward, curve_name, span};
 use crate::flow::vt;
+use crate::sgp::{self, Card};
 use std::cell::RefCell;
 
 pub const STEP_NAME: &str = "Forward knee current";
@@ -252,19 +253,26 @@ fn greatest(values: &[f64]) -> Option<usize> {
     best
 }
 
-/// card beta errors against the data, each point's VEB kept as the Newton start of its next solve
+/// (beta, start of the next solve) of a card where its IC equals `ic`, at trial IKF and NKF
+type Solve<'a> = dyn Fn(f64, f64, f64, [f64; 2]) -> Result<(f64, [f64; 2]), String> + 'a;
+
+/// card beta errors against the data, each point's solution kept as the start of its next solve
 struct Trial<'a> {
-    held: &'a Held,
-    vt: f64,
+    solve: Box<Solve<'a>>,
     ic: &'a [f64],
     beta: &'a [f64],
-    veb: Vec<f64>,
+    start: Vec<[f64; 2]>,
     evaluations: usize,
 }
 
 impl<'a> Trial<'a> {
+    /// the card without series resistances
     fn new(held: &'a Held, vt: f64, ic: &'a [f64], beta: &'a [f64]) -> Self {
-        Trial { held, vt, ic, beta, veb: vec![f64::NAN; ic.len()], evaluations: 0 }
+        Self::with(Box::new(move |ikf, nkf, ic, start| card_solve(held, ikf, nkf, vt, ic, start[0]).map(|(beta, veb)| (beta, [veb, f64::NAN]))), ic, beta)
+    }
+
+    fn with(solve: Box<Solve<'a>>, ic: &'a [f64], beta: &'a [f64]) -> Self {
+        Trial { solve, ic, beta, start: vec![[f64::NAN; 2]; ic.len()], evaluations: 0 }
     }
 
     /// least and greatest card beta / data beta - 1, None where the card can't reach a point's IC
@@ -272,8 +280,8 @@ impl<'a> Trial<'a> {
         let (mut least, mut greatest) = (f64::INFINITY, f64::NEG_INFINITY);
         for i in 0..self.ic.len() {
             self.evaluations += 1;
-            let (card, veb) = card_solve(self.held, ikf, nkf, self.vt, self.ic[i], self.veb[i]).ok()?;
-            self.veb[i] = veb;
+            let (card, start) = (self.solve)(ikf, nkf, self.ic[i], self.start[i]).ok()?;
+            self.start[i] = start;
             let error = card / self.beta[i] - 1.0;
             if error.is_nan() {
                 return None;
@@ -403,10 +411,14 @@ fn refine(held: &Held, vt: f64, ic: &[f64], beta: &[f64], ikf_start: f64) -> Res
     if !(ikf_start.is_finite() && ikf_start > 0.0) {
         return Err(failed("IKF", ikf_start, format!("start IKF = {ikf_start:e} A is not finite and positive")));
     }
+    search(Trial::new(held, vt, ic, beta), ikf_start)
+}
+
+fn search(trial: Trial, ikf_start: f64) -> Result<Refined, Failed> {
     let (ikf_lo, ikf_hi) = (ikf_start / IKF_SPAN, ikf_start * IKF_SPAN);
 
     // NKF of the least worst error. The first failure of best_ikf stops the trials.
-    let trial = RefCell::new(Trial::new(held, vt, ic, beta));
+    let trial = RefCell::new(trial);
     let fault: RefCell<Option<Failed>> = RefCell::new(None);
     let negated_worst = |nkf: f64| -> Option<f64> {
         if fault.borrow().is_some() {
@@ -557,6 +569,73 @@ pub fn params(s: &Step6, label: &str) -> Vec<Param> {
         Param { name: "NKF", value: s.nkf, unit: "", prov },
     ]
 }
+/// IKF and NKF as finalized, with the direct values and the refinement's figure beside them
+pub fn final_params(s: &Step6, f: &Final, rc: f64, trials: usize, label: &str) -> Vec<Param> {
+    let mut out = params(s, label);
+    for p in &mut out {
+        p.value = if p.name == "IKF" { f.ikf } else { f.nkf };
+        p.prov.figure = format!(
+            "direct IKF {:.4e} A, NKF {:.4} at r = {:.9}; refined without series resistances by least worst beta(IC) error: {:.3} %; finalized the same way with RE, RB, RBM and IRB of steps 8 to 10 in place and RC = {rc:.6e} Ohm, where step 9 on this knee gives the same RC back ({trials} trial RC): {:.3} %",
+            s.direct_ikf, s.direct_nkf, s.r, s.worst_beta_err_pct, f.worst_beta_err_pct
+        );
+    }
+    out
+}
+
+// -----------------------------------------------------------------------------
+// Finalization with the series resistances
+// -----------------------------------------------------------------------------
+
+/// the finalized knee
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Final {
+    pub ikf: f64,
+    pub nkf: f64,
+    pub worst_beta_err_pct: f64,
+    pub points: usize,
+    pub evaluations: usize,
+}
+
+/// The card's beta where its IC equals `ic` at VCB = 0, its series resistances in place.
+pub fn card_beta_with_resistances(card: &Card, vt: f64, ic: f64, start: [f64; 2]) -> Result<(f64, [f64; 2]), String> {
+    // A start kept from a trial far from this one can leave the Newton steps unsettled, so the
+    // solve is made again from low injection before the point counts as out of reach.
+    let from = (start[0].is_finite() && start[1].is_finite()).then_some(start);
+    let p = match sgp::at_ic_vcb(card, vt, ic, 0.0, from) {
+        Ok(p) => p,
+        Err(_) if from.is_some() => sgp::at_ic_vcb(card, vt, ic, 0.0, None)?,
+        Err(e) => return Err(e),
+    };
+    let beta = p.ic / p.ib;
+    if !(beta.is_finite() && beta > 0.0) {
+        return Err(format!("the card's beta at IC = {ic:e} A is {beta:e}"));
+    }
+    Ok((beta, [p.veb_i, p.vcb_i]))
+}
+
+/// Item 6 of the step, the fit of IKF and NKF on beta(IC) at high IC, made on the card with the
+/// resistances of steps 8 to 10 in place. At VCB = 0 the drop IC RC forward-biases the internal
+/// collector junction at the top of the sweep, and beta(IC) then falls for that as well as for
+/// high injection. Steps 3 to 5 and 7 are held. The points are those of the direct method, and
+/// the search and its edges are those of the refinement, the IKF box centred on `ikf_start`.
+pub fn finalize(curve: &GummelCurve, v_lo: f64, v_hi: f64, card: &Card, ikf_start: f64) -> Result<Final, Undecided> {
+    check_forward(curve).map_err(|why| undecided("IKF", f64::NAN, why))?;
+    let keep: Vec<usize> = (0..curve.veb.len()).filter(|&i| curve.veb[i] >= v_lo - 1e-9 && curve.veb[i] <= v_hi + 1e-9 && curve.ic[i] >= bench::IC_FLOOR).collect();
+    if keep.len() < MIN_POINTS {
+        let why = format!("{}: {} points in VEB {v_lo:.3}..{v_hi:.3} V, at least {MIN_POINTS} needed", curve_name(curve), keep.len());
+        return Err(undecided("IKF", f64::NAN, why));
+    }
+    let ic: Vec<f64> = keep.iter().map(|&i| curve.ic[i]).collect();
+    let beta: Vec<f64> = keep.iter().map(|&i| curve.ic[i] / curve.ib[i]).collect();
+    if let Some(k) = (0..ic.len()).find(|&k| !(beta[k].is_finite() && beta[k] > 0.0)) {
+        return Err(undecided("IKF", f64::NAN, format!("{}: beta = {} at IC = {:e} A", curve_name(curve), beta[k], ic[k])));
+    }
+    let vt = vt(curve.temp);
+    let solve = move |ikf: f64, nkf: f64, i: f64, start: [f64; 2]| card_beta_with_resistances(&Card { ikf, nkf, ..*card }, vt, i, start);
+    let found = search(Trial::with(Box::new(solve), &ic, &beta), ikf_start).map_err(|f| undecided(f.param, f.value, format!("{}, resistances of steps 8 to 10 in place: {}", curve_name(curve), f.why)))?;
+    Ok(Final { ikf: found.ikf, nkf: found.nkf, worst_beta_err_pct: 100.0 * found.worst, points: ic.len(), evaluations: found.evaluations })
+}
+
 // -----------------------------------------------------------------------------
 // Tests
 // -----------------------------------------------------------------------------
@@ -617,6 +696,60 @@ mod tests {
         let x: Vec<f64> = q2.iter().map(|q| (1.0 + (1.0 + 4.0 * q).powf(nkf)) / 2.0).collect();
         let icstar = q2.iter().zip(&x).map(|(q, xi)| q * ikf / xi).collect();
         (x, icstar)
+    }
+
+    // finalization with the series resistances
+    const RESISTIVE: Card = Card { is: 3.0e-18, bf: 19.0, ise: 5.0e-16, ne: 1.64, br: 3.0e-3, vaf: 110.0, var: 3.8, ikf: 4.0e-4, nkf: 0.43, re: 5.6, rc: 100.0, rb: 75.0, rbm: 25.0, irb: 1.6e-4 };
+
+    /// the forward Gummel of a card with its resistances, on the fit grid
+    fn resistive_curve(card: &Card) -> GummelCurve {
+        let vt = vt(25.0);
+        let veb = bench::gummel_fit_grid();
+        let mut start = None;
+        let (mut ie, mut ib, mut ic) = (vec![], vec![], vec![]);
+        for &v in &veb {
+            let p = sgp::at_veb_vcb(card, vt, v, 0.0, start).unwrap();
+            start = Some([p.veb_i, p.vcb_i]);
+            (ie.push(p.ie), ib.push(p.ib), ic.push(p.ic));
+        }
+        GummelCurve { temp: 25.0, vcb: 0.0, veb, ie, ib, ic }
+    }
+
+    #[test]
+    fn finalization_recovers_the_knee_of_a_card_with_resistances() {
+        let curve = resistive_curve(&RESISTIVE);
+        let off = Card { ikf: 7.0e-4, nkf: 0.5, ..RESISTIVE };
+        let f = finalize(&curve, 0.75, 1.2, &off, off.ikf).map_err(|u| u.why).unwrap();
+        assert!(close(f.ikf, 4.0e-4, 1e-5) && close(f.nkf, 0.43, 1e-5), "{f:?}");
+        assert!(f.worst_beta_err_pct < 1e-3 && f.points == 46, "{f:?}");
+
+        // The same points without RC leave part of the fall of beta unexplained, so the knee moves
+        // and the worst error grows: the finalization takes the card's RC.
+        let no_rc = finalize(&curve, 0.75, 1.2, &Card { rc: 0.0, ..off }, off.ikf).map_err(|u| u.why).unwrap();
+        assert!(!close(no_rc.ikf, 4.0e-4, 1e-2) && no_rc.worst_beta_err_pct > 100.0 * f.worst_beta_err_pct.max(1e-4), "{no_rc:?}");
+    }
+
+    #[test]
+    fn finalization_with_the_knee_outside_its_box_or_garbled_points_fails() {
+        let curve = resistive_curve(&RESISTIVE);
+        // the box is the start / 4 .. * 4, so a start of 4.5 times the knee leaves it outside
+        let f = finalize(&curve, 0.75, 1.2, &RESISTIVE, 4.0e-4 * 4.5).unwrap_err();
+        assert!(f.why.contains("low edge"), "{}", f.why);
+        let f = finalize(&curve, 0.75, 1.2, &RESISTIVE, 4.0e-4 / 4.5).unwrap_err();
+        assert!(f.why.contains("high edge") || f.why.contains("reach"), "{}", f.why);
+
+        // four points in the range, one short of the least
+        assert!(finalize(&curve, 0.75, 0.78, &RESISTIVE, 4.0e-4).unwrap_err().why.contains("at least 5"));
+        assert!(finalize(&curve, 0.75, 0.79, &RESISTIVE, 4.0e-4).is_ok());
+        let mut bad = curve.clone();
+        bad.ib[60] = f64::NAN;
+        assert!(finalize(&bad, 0.75, 1.2, &RESISTIVE, 4.0e-4).is_err());
+        let mut bad = curve.clone();
+        bad.ib[60] = -1e-6;
+        assert!(finalize(&bad, 0.75, 1.2, &RESISTIVE, 4.0e-4).unwrap_err().why.contains("beta"));
+        let mut bad = curve;
+        bad.ic.pop();
+        assert!(finalize(&bad, 0.75, 1.2, &RESISTIVE, 4.0e-4).is_err());
     }
 
     #[test]
