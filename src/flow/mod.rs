@@ -3,7 +3,8 @@
 // =============================================================================
 
 // A step is a pure function of curves and earlier parameters. It must not change a parameter
-// that an earlier step extracted.
+// that an earlier step extracted, but for step 6's knee, which s06_10_rounds fits again once the
+// series resistances are known.
 pub mod s02_junction_caps;
 pub mod s03_collector_current;
 pub mod s04_base_current;

@@ -9,6 +9,7 @@ use crate::flow::s08_10_resistances::{self as s08, Held, Step};
 
 // fixed point of RC
 pub const RC_TOL:     f64   = 1e-7;  // bracket width, relative to RC
+pub const GAP_STOP:   f64   = 1e-6;  // a trial this close to the root ends the search
 pub const RC_STEP:    f64   = 1.05;  // upward search, a factor a step
 pub const RC_SEARCH:  usize = 40;    // upward steps, at most
 pub const ROOT_STEPS: usize = 60;    // Illinois and bisection steps, at most
@@ -128,7 +129,7 @@ pub fn fixed_point<E>(mut run: impl FnMut(f64) -> Result<Option<f64>, E>) -> Res
     let mut kept_lower: Option<bool> = None;
     for _ in 0..ROOT_STEPS {
         let width = hi.0 - lo.0;
-        if width <= RC_TOL * hi.0 && hi.1.is_some() {
+        if width <= RC_TOL * hi.0 && hi.1.is_some() || best.is_some_and(|(r, g)| relative_gap(r, g) <= GAP_STOP) {
             break;
         }
         let bisect = width > 0.5 * widths[0];

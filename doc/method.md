@@ -8,8 +8,10 @@ step, direct methods first. Every curve comes from gauge-sgp's own ngspice runs 
 `libs.tech/combined/sky130.lib.spice`, written out as plain `.param` and `.include` lines.
 
 Each step is a function of curves and earlier parameters, and it never changes an earlier step's
-parameter. A parameter is written on the card only when it lies in its physical range and the card
-plays back within its bounds against the kit on points that the fit did not use.
+parameter. The one exception is step 6's own last item, which fits the knee again once steps 8 to 10
+have given the series resistances (section 10). A parameter is written on the card only when it lies
+in its physical range and the card plays back within its bounds against the kit on points that the
+fit did not use.
 
 ## 2. Benches (flow step 1, "Measurements")
 
@@ -339,22 +341,94 @@ plot. The residual is weighted by IB/VT, so each point counts by the relative ba
 that it makes at equal VEB, and the low-current end, where rBB1 is a small voltage over a small
 current, does not lead the fit. RBM is fitted as its share of RB, which keeps RBM <= RB.
 
-The results at tt in run 9b809c82 are listed in the table below.
+The results at tt in run d151da02, with step 6 finalized (section 10), are listed in the table
+below.
 
 | Parameter | Small device               | Large device |
 |-----------|----------------------------|--------------|
-| RE        | 223.7 Ohm                  | 5.617 Ohm    |
-| RC        | 693.2 Ohm                  | 100.3 Ohm    |
-| RB        | 3.564e4 Ohm                | 75.49 Ohm    |
-| RBM       | 271.8 Ohm                  | 24.96 Ohm    |
-| IRB       | 1.000e-9 A (on its bound)  | 1.632e-4 A   |
+| RE        | 223.8 Ohm                  | 5.664 Ohm    |
+| RC        | 693.4 Ohm                  | 99.79 Ohm    |
+| RB        | 3.559e4 Ohm                | 74.90 Ohm    |
+| RBM       | 271.7 Ohm                  | 24.90 Ohm    |
+| IRB       | 1.000e-9 A (on its bound)  | 1.638e-4 A   |
 
 On the small device IRB ends on its lower bound, so the IRB form acts as an rbb falling with IB
 across the whole window, and RB and IRB together are not decided by the data. The flag stands in
 the report. The falling rbb carries the difference between the kit's base current and the card's
 held base-current equation at moderate injection, where the kit's NF is above 1 (review R8-6).
 
-## 10. The card and its proof
+## 10. Flow step 6, item 6, with the series resistances
+
+Step 6 is fitted on beta(IC) at VCB = 0 before any series resistance, as the flow asks. At the top of
+that sweep the drop IC RC forward-biases the device's internal collector junction, so beta falls for
+quasi-saturation as well as for high injection, and step 6 puts both into IKF and NKF. The card's
+own RC would then count the quasi-saturation a second time (review H4, R8-1). In a run of all nine
+sections before this change (run 91e9e57b) the large device's card missed at ss (beta 6.77%) and fs
+(IC 22.7% at VEB = 1.195 V), where IC at the top of the sweep is largest.
+
+The flow's item 6 of step 6, the global fit of the knee on beta(IC) at high IC, is therefore run
+again once steps 8 to 10 have given the resistances. The finalization takes the points and the search
+of section 7 (the least worst beta error over IKF and NKF, the same edges undecided), with the
+card's beta at each data IC solved with RE, RC, RB, RBM and IRB in place at VCB = 0. That solve is a
+Newton solve of the two internal junction voltages with IC forced (`sgp::at_ic_vcb`). RE moves VEB
+only, so it takes no part. Steps 8, 9 and 10 are then fitted again on the finalized knee.
+
+RC couples the two, because step 9's tangent at IB = 10 uA lies near the knee. Let g(RC) be step 9's
+RC on the knee finalized with RC held. The card's RC is the fixed point RC = g(RC), found as a root of
+g(RC) - RC in the steps listed in the table below. Alternating the two fits, which was tried first,
+settled in 2 to 4 rounds at tt but swung with a growing amplitude at ss and fs on the large device,
+where g falls by about 10 Ohm for each Ohm of RC near the root.
+
+| Step               | Rule                                                                                            | Count       |
+|--------------------|-------------------------------------------------------------------------------------------------|-------------|
+| lower end          | RC = 0, where g >= 0 because step 9's RC is never negative                                      | 1           |
+| upper end          | from g(0) upward by 5% a step, to the first RC with g(RC) <= RC or a failed finalization        | at most 40  |
+| root               | Illinois steps with a bisection after three that fail to halve the bracket                     | at most 60  |
+| end                | bracket within 1e-7 of RC, at an end with a value                                               |             |
+| settled            | step 9 gives back the held RC, and step 10 the held RB, RBM and IRB, each within 1e-5           |             |
+
+A finalization that is undecided at a trial RC counts as above the root, because the card's beta then
+falls too early for any knee in the box. Each trial holds RE, RB, RBM and IRB from the trial before
+and centres the IKF box on that trial's IKF. The trial of least |g(RC) - RC| / RC is kept. Where it
+is not settled, g has jumped across RC and the two fits never agree, which is a miss. Every parameter
+keeps its own curve, so no two are fitted together on the Gummel plot, which the flow's conclusion
+warns against. A card of the same form (tests/cases/resistances/known_r.spice) run through ngspice,
+with the knee started 50% off in IKF and 0.04 off in NKF, comes back with IKF, NKF and all five
+resistances within 1e-7 (test `resistances_ngspice::step_6_finalized_with_steps_8_to_10_returns_the_known_knee`).
+
+The results of run d151da02 are listed in the table below. The worst beta error is the
+finalization's own, on the fit points.
+
+| Device | Section    | IKF (A)   | NKF    | RC (Ohm) | RB (Ohm) | Trial RC | Worst beta error | Settled |
+|--------|------------|-----------|--------|----------|----------|----------|------------------|---------|
+| small  | tt         | 1.0589e-4 | 0.4783 | 693.4    | 3.559e4  | 5        | 4.49%            | yes     |
+| small  | sf         | 1.0686e-4 | 0.4824 | 703.6    | 2.897e4  | 4        | 4.13%            | yes     |
+| small  | ff         | 1.0628e-4 | 0.4794 | 699.3    | 3.385e4  | 7        | 4.41%            | yes     |
+| small  | ss         | 1.0532e-4 | 0.4770 | 685.5    | 3.770e4  | 7        | 4.58%            | yes     |
+| small  | fs         | 1.0425e-4 | 0.4749 | 672.8    | 4.091e4  | 5        | 4.67%            | yes     |
+| small  | ll, lh     | 1.0585e-4 | 0.4780 | 688.4    | 3.508e4  | 5        | 4.52%            | yes     |
+| small  | hh, hl     | 1.0932e-4 | 0.4801 | 707.7    | 3.714e4  | 5        | 4.80%            | yes     |
+| large  | tt         | 4.1994e-4 | 0.4267 | 99.79    | 74.90    | 6        | 0.35%            | yes     |
+| large  | sf         | 4.2183e-4 | 0.4271 | 97.31    | 75.45    | 5        | 0.35%            | yes     |
+| large  | ff         | 4.2041e-4 | 0.4268 | 99.41    | 75.18    | 5        | 0.35%            | yes     |
+| large  | ss         | 4.1818e-4 | 0.4261 | 99.90    | 72.73    | 13       | 0.35%            | yes     |
+| large  | fs         | 4.2541e-4 | 0.4278 | 101.5    | 58.93    | 13       | 0.57%            | no      |
+| large  | ll, lh     | 4.2142e-4 | 0.4267 | 99.55    | 74.60    | 6        | 0.37%            | yes     |
+| large  | hh, hl     | 4.1897e-4 | 0.4266 | 99.92    | 75.02    | 7        | 0.33%            | yes     |
+
+The sections that differ in cap only (ll and lh, hh and hl) give the same figures in this run, so
+the kit's cap corner does not reach this device's model.
+
+At large fs the bracket closed at RC = 98.01 Ohm with step 9 giving 101.51 Ohm and step 10's RB
+12.5% from the RB held. The finalization's minimax is flat along a valley of IKF and NKF there, so
+g(RC) is not smooth: g(98.0097) = 101.5, g(98.2270) = 106.2 and g(98.3668) = 102.4 Ohm in one
+traced run of the uncommitted tree. Its card, played back, misses beta by 8.05% at IC = 8.36 mA.
+It stands on `signoff/pending` with those figures.
+
+Each finalization takes about 2.5e4 card beta solves, so one pair runs 1.1e5 to 2.9e5 of them, and
+steps 8 to 10 with the finalization take 0.35 to 1.7 s a pair (section 6 of the README).
+
+## 11. The card and its proof
 
 The card (`build/cards/DEVICE/SECTION.spice`) holds the parameters of sections 3 to 9. Its
 `.model` switches, and the rule
@@ -363,6 +437,8 @@ README.
 
 A parameter outside its range is a miss. When all parameters lie in their ranges, the candidate
 card is run on every bench at the unseen points and compared with the kit's run, one figure a curve.
+This holds for a card with an undecided step too, so that its miss carries measured figures beside
+the undecided parameter, and such a card is never written.
 Every figure is the worst |card - kit| / |kit| over its points, in percent. The figures are listed
 in the table below.
 
@@ -404,12 +480,13 @@ is written once. A figure above its bound, or one that is not a number, is a mis
 misses goes to `build/rejected/`, and its misses go to the pair's miss file and the printed `MISS`
 lines. It stands on `signoff/pending` as `gauge-sgp:cards:DEVICE/SECTION/present`.
 
-## 11. Steps not built
+## 12. Steps not built
 
-Steps 11 to 14 (temperature) are not built, and each is a row of `signoff/pending`. Step 6 fits IKF
-and NKF on the forward Gummel at VCB = 0 before any resistance, as the flow asks, while the kit's
-collector resistance forward-biases the internal collector junction at the top of that sweep. With
-RC on the card the card reproduces that itself, so the knee's share of it is counted twice. At tt
-the beta(IC) figures still hold (run 9b809c82: 4.697% small, 1.478% large). At fs, in run
-91e9e57b of all nine sections, step 6's own worst beta error on the large device was 9.72% and
-its card missed ic_err by 22.7%. The case stays open for the sections beyond tt (review H4, R8-1).
+Steps 11 to 14 (temperature) are not built, and each is a row of `signoff/pending`.
+
+The small device misses at ss, fs, hh and hl in run d151da02, by 5.1% to 9.8%, on the forward
+base current at VEB = 0.825 V, the saturation IC and the Early IC at VEB = 0.85 V. Its worst figures
+at the five sections it passes lie between 4.2% and 4.8%. The card holds NF = 1, as the flow asks,
+while the kit's small device carries an ideality above 1, which step 3 puts into VAR (section 7) and
+step 10 into a base resistance falling with IB (section 9). Each miss stands on `signoff/pending`
+with its figures.
