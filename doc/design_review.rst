@@ -15,7 +15,10 @@ all nine sections at 25 C with a card of its own. Cases T come from the review o
 slice and the locked current rows, whose reviewer ran small decks of its own on the kit, and S from
 the change to two sessions a pair and flow step 6's new search. Cases R8 come from the review of
 the plan for flow steps 8 to 10 and the open-collector bench, made by one reviewer who read the
-requirements and that plan only, and cases S7 to S10 from building them.
+requirements and that plan only, and cases S7 to S10 from building them. Cases K come from the
+review of the plan for step 6's finalization with the series resistances and the nine sections,
+made by one reviewer who read the requirements and that plan only, and cases S15 to S19 from
+building them.
 
 The severity of a case is graded as follows.
 
@@ -375,10 +378,12 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
        In one run outside the product the kit's beta at VCB = 0 fell 2.4% (large) and 1.9% (small)
        below the VCB = -2 V curve's at the top of the sweep at tt, beyond the Early shift.
      - high
-     - None yet. A VCB = -2 V curve brings its own low-current terms (the collector junction's
-       reverse current in fs), so the fix goes with steps 8 to 10, which give RC. At tt both cards
-       hold ``beta_err`` (4.63% and 0.37%).
-     - ``gauge-sgp:todo:method/knee_quasi_saturation``.
+     - Step 6's last item is run again once steps 8 to 10 have given the resistances, with RC as
+       the fixed point of step 9 on the finalized knee (``doc/method.md`` section 10). In run
+       14eacc8a the large card is written at eight sections, fs not (case K2).
+     - ``s06_knee::tests::finalization_recovers_the_knee_of_a_card_with_resistances``,
+       ``resistances_ngspice::step_6_finalized_with_steps_8_to_10_returns_the_known_knee``. CI run
+       (``spec:beta_err`` at every written section).
    * - H5
      - A mask taken from the card's curve would let a bad card drop its own points (with IS / 1000
        the card-side masks emptied two output curves).
@@ -534,12 +539,9 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
        that RE, RB and the collector resistance's quasi-saturation cause, and steps 8 to 10 then add
        those resistances on top. The card's IC and beta at the top of the Gummel fall twice.
      - high
-     - None in the flow, which finds IKF before and independently of the series resistances, and a
-       step never changes an earlier step's parameter. The beta(IC) figure on the whole sweep judges
-       the outcome. At tt both cards hold it (run 9b809c82), and at fs the large card misses
-       (run 91e9e57b).
-     - CI run (``spec:beta_err`` at tt). ``gauge-sgp:todo:method/knee_quasi_saturation`` for the
-       sections beyond tt (issue 6).
+     - Fixed as H4: the knee is finalized with the resistances in place. Before that, in run
+       91e9e57b, the large card missed at ss and fs. In run 14eacc8a it misses at fs only.
+     - As H4. ``gauge-sgp:cards:pnp_05v5_W3p40L3p40/fs/present``.
    * - R8-2
      - Step 8 fits one RE through the origin, so any difference between the card's and the kit's
        intrinsic open-collector offset at 100 uA and 1 mA goes into RE (about 1.1 Ohm a mV).
@@ -693,3 +695,129 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
      - high
      - run.rs passes the fit grid's curve, and step 10 refuses a point that is not on the fit grid.
      - ``s08_10_resistances::tests::step10_refuses_an_unseen_point``.
+   * - K1
+     - Making beta(IC) depend on RC and closing the loop through a fixed point ties IKF, NKF and RC
+       together, against the flow's advice to find IKF before the resistances. A Gummel at a reverse
+       VCB, large enough to keep the internal collector junction reverse at the top, would leave
+       IKF free of RC.
+     - high
+     - None in this release. The flow names VBC = 0 V for step 6, and a reverse VCB brings the
+       collector junction's reverse current into the low end (H4). Each parameter keeps its own
+       curve, and the playback on unseen points judges the card. A written card must be settled,
+       so its knee and its RC agree.
+     - CI run (``spec:beta_err``, ``spec:ic_err`` at every written section).
+   * - K2
+     - g(RC) is not a function of RC alone, because each trial holds RE, RB, RBM and IRB and
+       centres the IKF box on the trial before, so the search path moves it. With the flat minimax
+       valley of large fs, g is not smooth and the bracket closes on a jump.
+     - high
+     - A card is written only when step 9 gives back the held RC and step 10 the held RB, RBM and
+       IRB within 1e-5 of each, so a written card is consistent whatever the path. The search is
+       deterministic, so a run gives the same card every time. Large fs is not settled and is not
+       written.
+     - ``s06_10_rounds::tests::settled_just_inside_and_just_past_the_gap_tolerance``,
+       ``jobs::*`` (the same cards at ``--jobs 1`` and ``--jobs 2``).
+       ``gauge-sgp:cards:pnp_05v5_W3p40L3p40/fs/present``.
+   * - K3
+     - At fs step 9's RC falls about 10 Ohm for each Ohm of held RC near the root, so its tangent
+       at IB = 10 uA reads the knee more than RC, and a small change moves RC and IKF a lot.
+     - medium
+     - None in this release. The output curves at 30 nA, 300 nA and 3 uA are played back on
+       unseen points at every written section and judge the card's RC. The slope is not reported.
+     - CI run (``spec:ic_err`` on the output curves).
+   * - K4
+     - The settling bound of 1e-5 on the gaps is a consistency bound with no link to the 5%
+       figures. It can refuse a card that would play back within bounds.
+     - medium
+     - Kept, because an unsettled card holds a knee and resistances that disagree with each other.
+       The refused card is still played back and its measured figures stand in its miss.
+     - ``gauge-sgp:cards:pnp_05v5_W3p40L3p40/fs/present`` (beta 8.05% measured).
+   * - K5
+     - A code fault could be caught by an unsettled fixed point or an undecided edge instead of a
+       figure missed by value.
+     - medium
+     - ``caught.sh`` counts only a MISS line of the named figure, and a card whose parameters lie
+       in their ranges is now played back even when a step is undecided, so the figure is measured.
+     - signoff ``faults`` check, 5 of 5 on the large configuration.
+   * - K6
+     - The bracket could close on RC = 0 where step 9 clips, on one of several roots, or find no
+       upper end. The IKF box of the first trial is centred on step 6's knee, which took in the
+       quasi-saturation, so a failed finalization may mean a wrong start and not too high an RC.
+     - medium
+     - No upper end within 40 steps is its own miss. A root at RC = 0 is flagged by step 9 as on
+       its bound. More than one root is not searched for (no case seen). The start is not changed.
+     - ``s06_10_rounds::tests::no_collector_resistance_or_none_reachable``,
+       ``a_failed_region_above_the_root_counts_as_above``.
+   * - K7
+     - IKF and NKF lie in a flat valley of the minimax error along one roll-off, so the optimum
+       jumps between points and g is not smooth. The flow's item 6 names IKF alone.
+     - medium
+     - None in this release. NKF is refitted because the direct NKF is fitted on the same points.
+       The unsettled fixed point shows the case where it matters (large fs).
+     - ``gauge-sgp:cards:pnp_05v5_W3p40L3p40/fs/present``.
+   * - K8
+     - The finalization runs 1e5 to 3e5 card beta solves a pair, so one pair is over its budget of
+       2 s cold on one core.
+     - medium
+     - The search ends at a trial within 1e-6 of the root. The budgets are figures of
+       ``signoff/pending`` while they are not met. Counts, never seconds, bound every search.
+     - ``make bench`` (README section 6). ``gauge-sgp:todo:budget/pair_cold``,
+       ``gauge-sgp:todo:budget/fit_hot``.
+   * - K9
+     - Step 7 and the temperature steps hold parameters that could depend on the knee or the
+       resistances, and are not rerun after the finalization.
+     - low
+     - Step 7's BR is fitted in the leakage region, where the knee and the resistances carry no
+       current. Steps 11 to 14 are not built; they take the finalized card.
+     - ``gauge-sgp:todo:usecase/2``.
+   * - K10
+     - The tests of the loop give RC to the finalization, and no test makes the loop find an
+       unknown RC.
+     - medium
+     - A known card is run through ngspice with its knee started off, and the rounds must return
+       IKF, NKF and all five resistances.
+     - ``resistances_ngspice::step_6_finalized_with_steps_8_to_10_returns_the_known_knee``
+       (within 1e-5).
+   * - K11
+     - A parallel run could give different cards from a serial one.
+     - low
+     - Each pair runs its own sessions and its own fit, single-threaded and deterministic.
+     - ``jobs::*`` (byte for byte).
+   * - K12
+     - The report of RC and the knee gives neither the trial count nor the finalization's figure,
+       and a rejected card's figures could read as a near pass.
+     - low
+     - The knee's figure names the RC it was finalized with, the trial count and the worst beta
+       error, and a rejected card is never written.
+     - The reports under ``build/reports`` and ``build/rejected``.
+   * - S15
+     - Alternating step 6's finalization with steps 8 to 10 swung with a growing amplitude on the
+       large device at ss and fs (RC 131, 78, 109, 82 Ohm at fs).
+     - high
+     - RC is found as the root of g(RC) - RC by the Illinois method, bracketed from RC = 0.
+     - ``s06_10_rounds::tests::a_smooth_or_steep_crossing_is_found`` (slope -10).
+   * - S16
+     - A solve started from the point kept from a trial far away failed to settle, so whole
+       sections came back as "the card reaches the data nowhere" at every trial RC.
+     - high
+     - A solve that fails from a kept start is made again from low injection before the point
+       counts as out of reach.
+     - Run of the nine sections (13 of 18 written, run 14eacc8a).
+   * - S17
+     - A least-squares finalization spread the beta error and took the small device's worst error
+       from 4.7% to 5.2% at tt.
+     - medium
+     - The finalization keeps step 6's minimax search.
+     - CI run (``spec:beta_err`` on the small device).
+   * - S18
+     - The root search kept the last trial, which at large fs was 6 Ohm from its own step 9 RC,
+       and wrote RC = 104.1 Ohm on a knee fitted with 98.4 Ohm (beta 17.5% in playback).
+     - high
+     - The trial of least gap is kept, and it must be settled, RB, RBM and IRB included.
+     - ``s06_10_rounds::tests::the_least_gap_is_kept_in_either_order``.
+   * - S19
+     - A rejected card with an undecided step was not played back, so its pending row could give no
+       measured figure.
+     - low
+     - A card whose parameters all lie in their ranges is played back, written or not.
+     - ``gauge-sgp:cards:pnp_05v5_W3p40L3p40/fs/present``.

@@ -2,8 +2,8 @@
 * Generated file: made by `gauge-sgp fit`; do not edit.
 * kit: /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice (SHA-256 c1c0e4950016db2cf5fb1ad3fbf4e1adcdefa8a0c02b75747114de0e87d63a8b)
 * ngspice: ** ngspice-45 : Circuit level simulation program
-* gauge-sgp 0.1.0 commit d252f6b47825300834d02bdf39392050f40e3c3d
-* run id: 9b809c82af40aee49fcecd952ebdfdf9be57f4d673375ef2745eddf9a1f9eb15
+* gauge-sgp 0.1.0 commit 6bc3b686df548ecbf4b3dc6a3e9cb4bba6ab961c
+* run id: 14eacc8af2bfacd14ce4c2a267b0128fd2a23dc9d2a56113a0b6b027e8e51f5f
 * temperature range played back: 25 C only (flow steps 11 to 14, temperature, are not built yet)
 * played back: C(V) CBE at VEB -0.975..0.375 V, VCB = 0 (28 points, the 25 mV offsets of the fit grid), 1 MHz, 25 C
 * played back: C(V) CBC at VCB -0.975..0.375 V, VEB = 0 (28 points, the 25 mV offsets of the fit grid), 1 MHz, 25 C
@@ -31,13 +31,13 @@
 + bf=3.2547922e1
 + ise=2.3940230e-17
 + ne=1.5069049e0
-+ ikf=1.0604887e-4
-+ nkf=4.7871187e-1
++ ikf=1.0589229e-4
++ nkf=4.7828503e-1
 + br=9.8108431e-4
-+ re=2.2369044e2
-+ rc=6.9317445e2
-+ rb=3.5635898e4
-+ rbm=2.7181551e2
++ re=2.2375849e2
++ rc=6.9343918e2
++ rb=3.5590200e4
++ rbm=2.7174034e2
 + irb=1.0000000e-9
 + fc=0.5 cjs=0
 .subckt sky130_fd_pr__pnp_05v5_W0p68L0p68_sgp c b e mult=1

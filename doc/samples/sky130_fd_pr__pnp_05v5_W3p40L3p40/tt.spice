@@ -2,8 +2,8 @@
 * Generated file: made by `gauge-sgp fit`; do not edit.
 * kit: /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice (SHA-256 c1c0e4950016db2cf5fb1ad3fbf4e1adcdefa8a0c02b75747114de0e87d63a8b)
 * ngspice: ** ngspice-45 : Circuit level simulation program
-* gauge-sgp 0.1.0 commit d252f6b47825300834d02bdf39392050f40e3c3d
-* run id: 9b809c82af40aee49fcecd952ebdfdf9be57f4d673375ef2745eddf9a1f9eb15
+* gauge-sgp 0.1.0 commit 6bc3b686df548ecbf4b3dc6a3e9cb4bba6ab961c
+* run id: 14eacc8af2bfacd14ce4c2a267b0128fd2a23dc9d2a56113a0b6b027e8e51f5f
 * temperature range played back: 25 C only (flow steps 11 to 14, temperature, are not built yet)
 * played back: C(V) CBE at VEB -0.975..0.375 V, VCB = 0 (28 points, the 25 mV offsets of the fit grid), 1 MHz, 25 C
 * played back: C(V) CBC at VCB -0.975..0.375 V, VEB = 0 (28 points, the 25 mV offsets of the fit grid), 1 MHz, 25 C
@@ -31,14 +31,14 @@
 + bf=1.8713838e1
 + ise=4.7285152e-16
 + ne=1.6361745e0
-+ ikf=4.2374155e-4
-+ nkf=4.2825751e-1
++ ikf=4.1994217e-4
++ nkf=4.2664550e-1
 + br=3.4697644e-3
-+ re=5.6170895e0
-+ rc=1.0032015e2
-+ rb=7.5494732e1
-+ rbm=2.4960521e1
-+ irb=1.6315292e-4
++ re=5.6640252e0
++ rc=9.9791135e1
++ rb=7.4899963e1
++ rbm=2.4904862e1
++ irb=1.6375494e-4
 + fc=0.5 cjs=0
 .subckt sky130_fd_pr__pnp_05v5_W3p40L3p40_sgp c b e mult=1
 q1 c b e c sky130_fd_pr__pnp_05v5_W3p40L3p40_sgp_model

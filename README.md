@@ -28,9 +28,10 @@ Two commands set up and run the project on a fresh machine. They are given in th
 | `make cards` | builds gauge-sgp and makes the cards, with the machine's kit (`$PDK_ROOT/sky130A`) as default |
 | `make test`  | builds, passes the tests, makes the cards, checks `signoff/pending` and runs the sign-off     |
 
-Two more targets make the committed samples and the figures of section 6: `make samples` fits both
-devices at tt and copies the cards and reports to `doc/samples/`, and `make bench` times the kit
-load, each (device, section) and the whole fit.
+Three more targets make the committed samples and the figures of section 6: `make samples` fits both
+devices at tt and copies the cards and reports to `doc/samples/`, `make bench` times the kit load,
+each (device, section) and the whole fit, and `make table` prints the table of cards from `build/`
+(`scripts/table.sh`).
 
 `.ci/run` installs what it uses and calls `make test`. The project needs the tools in the table
 below.
@@ -44,13 +45,13 @@ below.
 
 `make cards` runs `gauge-sgp fit`. The commands of gauge-sgp are listed in the table below.
 
-| Command                                                                                | Action                                                                       |
-|----------------------------------------------------------------------------------------|------------------------------------------------------------------------------|
-| `gauge-sgp fit [--device D]... [--section S]... [--kit PATH] [--out build] [--jobs N]` | extracts, plays back and writes the cards (default both devices, section tt) |
-| `gauge-sgp playback --device D --section S [--header FILE]`                            | plays a written card back against the kit, printing `name = value` lines     |
-| `gauge-sgp report --device D --section S`                                              | prints the report of a written or rejected card                              |
-| `gauge-sgp check-pending`                                                              | holds `signoff/pending` against the run's misses and cards                   |
-| `gauge-sgp verdict --config NAME --log FILE`                                           | judges the last line of one `signoff run` (section 4)                        |
+| Command                                                                                | Action                                                                              |
+|----------------------------------------------------------------------------------------|-------------------------------------------------------------------------------------|
+| `gauge-sgp fit [--device D]... [--section S]... [--kit PATH] [--out build] [--jobs N]` | extracts, plays back and writes the cards (default both devices, the nine sections) |
+| `gauge-sgp playback --device D --section S [--header FILE]`                            | plays a written card back against the kit, printing `name = value` lines            |
+| `gauge-sgp report --device D --section S`                                              | prints the report of a written or rejected card                                     |
+| `gauge-sgp check-pending`                                                              | holds `signoff/pending` against the run's misses and cards                          |
+| `gauge-sgp verdict --config NAME --log FILE`                                           | judges the last line of one `signoff run` (section 4)                               |
 
 The exit status of `gauge-sgp fit` is given in the table below. `make cards` accepts 0 and 1,
 because a run that missed still leaves the written cards and the list of misses.
@@ -61,8 +62,10 @@ because a run that missed still leaves the written cards and the list of misses.
 | 1           | some cards missed, and they are listed and not written (a parameter out of its range is a miss)        |
 | 2           | the fit could not run (a missing kit, section, device or ngspice, a simulator error, an unparsed line) |
 
-Sections with a Monte Carlo switch at 1 (the `_mm` sections and `mc`) are refused with exit 2, as is
-an unknown device or section, and nothing is written. The (device, section) pairs run in parallel,
+With no `--section`, the fit runs every section of the kit whose two Monte Carlo switches are 0, in
+the kit's order: tt sf ff ss fs ll hh hl lh. Sections with a Monte Carlo switch at 1 (the `_mm`
+sections and `mc`) are refused with exit 2, as is an unknown device or section, and nothing is
+written. The (device, section) pairs run in parallel,
 at most `--jobs` at once (the cores by default). Each pair runs two ngspice sessions of one thread,
 one for all the kit's benches and one for all the card's. A clean session is kept in `build/cache`,
 keyed by the SHA-256 of the deck text, the included files, the seed, the ngspice version line and
@@ -84,7 +87,7 @@ session's seed.
 
 A card holds a `.model` (level=1, nf=1, tlev=0, tlevc=0, tnom=25) and a subcircuit
 `DEVICE_sgp c b e` that ties the substrate to c, as the kit's subcircuit does. The large device's
-tt card of run 9b809c82 is shown below, without its header comments. It is committed whole, with
+tt card of run 14eacc8a is shown below, without its header comments. It is committed whole, with
 its report and the small device's, in `doc/samples/`.
 
 ```
@@ -101,24 +104,23 @@ its report and the small device's, in `doc/samples/`.
 + bf=1.8713838e1
 + ise=4.7285152e-16
 + ne=1.6361745e0
-+ ikf=4.2374155e-4
-+ nkf=4.2825751e-1
++ ikf=4.1994217e-4
++ nkf=4.2664550e-1
 + br=3.4697644e-3
-+ re=5.6170895e0
-+ rc=1.0032015e2
-+ rb=7.5494732e1
-+ rbm=2.4960521e1
-+ irb=1.6315292e-4
++ re=5.6640252e0
++ rc=9.9791135e1
++ rb=7.4899963e1
++ rbm=2.4904862e1
++ irb=1.6375494e-4
 + fc=0.5 cjs=0
 .subckt sky130_fd_pr__pnp_05v5_W3p40L3p40_sgp c b e mult=1
 q1 c b e c sky130_fd_pr__pnp_05v5_W3p40L3p40_sgp_model
 .ends sky130_fd_pr__pnp_05v5_W3p40L3p40_sgp
 ```
 
- Its header names the
-kit and its SHA-256, the ngspice version, the gauge-sgp commit, the run id and the bias ranges
-played back. A netlist uses the card by naming `DEVICE_sgp` in its instances. Including the file
-alone leaves instances of the kit's name on the kit's model.
+Its header names the kit and its SHA-256, the ngspice version, the gauge-sgp commit, the run id and
+the bias ranges played back. A netlist uses the card by naming `DEVICE_sgp` in its instances.
+Including the file alone leaves instances of the kit's name on the kit's model.
 
 Each fit of a (device, section) writes its own miss file, which is removed or rewritten when that
 pair runs again. `build/misses.tsv` and the printed lines of the form
@@ -182,94 +184,139 @@ playback run the card in the card's arm, and not the kit in both arms.
 The parts of the project that are built, and those that are not yet, are listed in the table below.
 Each part not built is a row of `signoff/pending`.
 
-| Part                  | Built                                                                                                                                             | Not built yet                                         |
-|-----------------------|---------------------------------------------------------------------------------------------------------------------------------------------------|-------------------------------------------------------|
-| sections              | tt                                                                                                                                                | sf ff ss fs ll hh hl lh                               |
-| flow steps            | 2 (C(V)), 3, 4 and 6 (forward Gummel), 5 (Early), 7 (saturation Gummel), 8 (RE, open collector), 9 (RC, output), 10 (RB, RBM, IRB, forward Gummel) | 11 to 14                                              |
-| playback (use case 1) | every window of the benches' table: C(V), forward Gummel IC, IB and beta(IC), saturation Gummel, Early at 0.65, 0.75 and 0.85 V, output from 0.2 V | none                                                  |
-| use cases 2 to 4      |                                                                                                                                                   | temperature, temperature recovery, Delta-VBE          |
-| faults                | the bench faults on CJE and IS, the code faults IS x 1000, VAF and VAR exchanged, and small-from-large                                            | XTI with its sign flipped                             |
-| samples               | the tt cards and reports of both devices (`doc/samples`)                                                                                          |                                                       |
-| release 2             |                                                                                                                                                   | steps 15 to 18, the `_mm` and `mc` sections, npn_05v5 |
+| Part                  | Built                                                                                                                                                                            | Not built yet                                          |
+|-----------------------|----------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|--------------------------------------------------------|
+| sections              | tt sf ff ss fs ll hh hl lh, 13 of 18 cards written (section 6)                                                                                                                   | the 5 cards that miss, each a row of `signoff/pending` |
+| flow steps            | 2 (C(V)), 3, 4 and 6 (forward Gummel), 5 (Early), 7 (saturation Gummel), 8 (RE, open collector), 9 (RC, output), 10 (RB, RBM, IRB, forward Gummel), 6 again with the resistances | 11 to 14                                               |
+| playback (use case 1) | every window of the benches' table: C(V), forward Gummel IC, IB and beta(IC), saturation Gummel, Early at 0.65, 0.75 and 0.85 V, output from 0.2 V                               | none                                                   |
+| use cases 2 to 4      |                                                                                                                                                                                  | temperature, temperature recovery, Delta-VBE           |
+| faults                | the bench faults on CJE and IS, the code faults IS x 1000, VAF and VAR exchanged, and small-from-large                                                                           | XTI with its sign flipped                              |
+| samples               | the tt cards and reports of both devices (`doc/samples`)                                                                                                                         |                                                        |
+| release 2             |                                                                                                                                                                                  | steps 15 to 18, the `_mm` and `mc` sections, npn_05v5  |
 
-The cards of this release carry every parameter of flow steps 2 to 10 at 25 C. The small device's
-IRB ends on its bound in step 10, and its report flags it as not decided by the data
-(`doc/method.md` section 9).
+The cards of this release carry every parameter of flow steps 2 to 10 at 25 C, with step 6's knee
+finalized on the card's own resistances. The small device's IRB ends on its bound in step 10, and
+its report flags it as not decided by the data (`doc/method.md` section 9).
 
 ## 6. Figures
 
-All figures come from run `9b809c82af40aee49fcecd952ebdfdf9be57f4d673375ef2745eddf9a1f9eb15`
-(gauge-sgp commit d252f6b), on a machine of 8 cores. The timings are those of the third of three
-`make bench` runs of that build, and the cards, parameters and playback figures are those of
-`make samples` (`doc/samples`). The kit loads and the whole fit are given in the table below, the
-fit held to `--jobs 2`.
+All figures come from run `14eacc8af2bfacd14ce4c2a267b0128fd2a23dc9d2a56113a0b6b027e8e51f5f`
+(gauge-sgp commit 6bc3b68) on a machine of 8 cores shared with other work (load about 4.5). The
+timings are those of one `make bench` of that build, the table of cards is `make table` on the
+`make cards` of that build, and the tt figures are those of `make samples` (`doc/samples`).
 
-| Measurement                                                                                      | Value                          |
-|--------------------------------------------------------------------------------------------------|--------------------------------|
-| kit load, one ngspice session, the tt section as plain `.include` lines (as gauge-sgp writes it) | 0.248 s                        |
-| kit load, one ngspice session, `.lib sky130.lib.spice tt`                                        | 9.361 s (37.7 times the above) |
-| `gauge-sgp fit`, both devices at tt, cold cache                                                  | 2.126 s                        |
-| `gauge-sgp fit`, both devices at tt, hot cache                                                   | 0.135 s                        |
+The cards of the nine sections are listed in the table below, as `scripts/table.sh` printed it. A
+written card's worst figure is the worst playback figure against its bound, and a missed card's is
+its worst miss. The misses stand on `signoff/pending` with their figures, and `doc/method.md`
+sections 10 and 12 give their causes.
+
+| device              | section | card    | worst figure | value    | bound                                                                                              | worst at                                                                                                                                 |
+|---------------------|---------|---------|--------------|----------|----------------------------------------------------------------------------------------------------|------------------------------------------------------------------------------------------------------------------------------------------|
+| pnp_05v5_W0p68L0p68 | tt      | written | ib_err_pct   | 4.8202 % | 5 %                                                                                                | forward Gummel (VCB = 0) at VEB = 0.825 V, 25 C                                                                                          |
+| pnp_05v5_W0p68L0p68 | sf      | written | beta_err_pct | 4.1659 % | 5 %                                                                                                | forward Gummel (VCB = 0) at IC = 6.044e-5 A (kit VEB = 0.915 V), 25 C                                                                    |
+| pnp_05v5_W0p68L0p68 | ff      | written | ib_err_pct   | 4.5814 % | 5 %                                                                                                | forward Gummel (VCB = 0) at VEB = 0.825 V, 25 C                                                                                          |
+| pnp_05v5_W0p68L0p68 | ss      | missed  | ic_err_pct   | 6.6604   | max 5                                                                                              | saturation Gummel (VCB = +0.5 V) IC at VEB = 1.265 V, 25 C                                                                               |
+| pnp_05v5_W0p68L0p68 | fs      | missed  | ic_err_pct   | 9.7734   | max 5                                                                                              | saturation Gummel (VCB = +0.5 V) IC at VEB = 1.365 V, 25 C                                                                               |
+| pnp_05v5_W0p68L0p68 | ll      | written | ic_err_pct   | 4.8393 % | 5 %                                                                                                | Early (VEB = 0.850 V) at VCB = -4.000 V, 25 C                                                                                            |
+| pnp_05v5_W0p68L0p68 | hh      | missed  | ic_err_pct   | 5.2455   | max 5                                                                                              | saturation Gummel (VCB = +0.5 V) IC at VEB = 1.205 V, 25 C                                                                               |
+| pnp_05v5_W0p68L0p68 | hl      | missed  | ic_err_pct   | 5.2455   | max 5                                                                                              | saturation Gummel (VCB = +0.5 V) IC at VEB = 1.205 V, 25 C                                                                               |
+| pnp_05v5_W0p68L0p68 | lh      | written | ic_err_pct   | 4.8393 % | 5 %                                                                                                | Early (VEB = 0.850 V) at VCB = -4.000 V, 25 C                                                                                            |
+| pnp_05v5_W3p40L3p40 | tt      | written | ib_err_pct   | 0.5512 % | 5 %                                                                                                | saturation Gummel (VCB = +0.5 V) IB at VEB = 1.105 V, 25 C                                                                               |
+| pnp_05v5_W3p40L3p40 | sf      | written | ic_err_pct   | 1.1265 % | 5 %                                                                                                | saturation Gummel (VCB = +0.5 V) IC at VEB = 1.045 V, 25 C                                                                               |
+| pnp_05v5_W3p40L3p40 | ff      | written | ib_err_pct   | 0.3547 % | 5 %                                                                                                | saturation Gummel (VCB = +0.5 V) IB at VEB = 1.175 V, 25 C                                                                               |
+| pnp_05v5_W3p40L3p40 | ss      | written | ib_err_pct   | 0.8277 % | 5 %                                                                                                | saturation Gummel (VCB = +0.5 V) IB at VEB = 1.175 V, 25 C                                                                               |
+| pnp_05v5_W3p40L3p40 | fs      | missed  | RC           | 101.5100 | steps 9 and 10 give back the RC, RB, RBM and IRB held by step 6's finalization within 1e-5 of each | the trial of least RC gap of 13 trial RC: RC held 9.800974e1 Ohm, step 9 1.015100e2 Ohm; largest relative gap of RB, RBM and IRB 1.25e-1 |
+| pnp_05v5_W3p40L3p40 | ll      | written | ib_err_pct   | 0.5021 % | 5 %                                                                                                | saturation Gummel (VCB = +0.5 V) IB at VEB = 1.135 V, 25 C                                                                               |
+| pnp_05v5_W3p40L3p40 | hh      | written | ib_err_pct   | 0.5686 % | 5 %                                                                                                | saturation Gummel (VCB = +0.5 V) IB at VEB = 1.095 V, 25 C                                                                               |
+| pnp_05v5_W3p40L3p40 | hl      | written | ib_err_pct   | 0.5686 % | 5 %                                                                                                | saturation Gummel (VCB = +0.5 V) IB at VEB = 1.095 V, 25 C                                                                               |
+| pnp_05v5_W3p40L3p40 | lh      | written | ib_err_pct   | 0.5021 % | 5 %                                                                                                | saturation Gummel (VCB = +0.5 V) IB at VEB = 1.135 V, 25 C                                                                               |
+
+The kit loads and the whole fit are given in the table below, the fit held to `--jobs 2`. The
+architecture's budgets are 60 s for the whole fit cold on 2 cores and 5 s hot.
+
+| Measurement                                                                                      | Value                           |
+|--------------------------------------------------------------------------------------------------|---------------------------------|
+| kit load, one ngspice session, the tt section as plain `.include` lines (as gauge-sgp writes it) | 0.361 s                         |
+| kit load, one ngspice session, `.lib sky130.lib.spice tt`                                        | 10.501 s (29.1 times the above) |
+| `gauge-sgp fit`, 2 devices x 9 sections, cold cache                                              | 22.535 s                        |
+| `gauge-sgp fit`, 2 devices x 9 sections, hot cache                                               | 5.309 s (over the 5 s budget)   |
 
 Each (device, section) was also fitted alone on one core (`--jobs 1`), with the results in the
-table below. The budget of architecture section 10 is 2 s a pair cold, and 50 ms a call of flow
-step 6. Over the three runs the cold fit of a pair took 1.37 to 2.01 s, so it sits at the budget on
-a loaded machine.
+table below. The budget is 2 s a pair cold, and 50 ms a call of flow step 6. Every pair took 2.27 to
+3.29 s cold, over its budget, and both budgets stand on `signoff/pending`. Step 6's finalization
+with steps 8 to 10 (`doc/method.md` section 10) takes 0.30 to 1.18 s of it and runs hot as well,
+and the ngspice sessions take the rest.
 
-| Device                              | Section | ngspice sessions | Cold fit | Hot fit | Step 6, one call                   | Steps 8 to 10                          |
-|-------------------------------------|---------|------------------|----------|---------|------------------------------------|----------------------------------------|
-| `sky130_fd_pr__pnp_05v5_W0p68L0p68` | tt      | 2                | 1.374 s  | 0.140 s | 25 880 card evaluations in 19.2 ms | 1 227 residual evaluations in 4.2 ms   |
-| `sky130_fd_pr__pnp_05v5_W3p40L3p40` | tt      | 2                | 1.535 s  | 0.165 s | 25 185 card evaluations in 21.1 ms | 108 residual evaluations in 1.4 ms     |
-
-The cold fit is mostly ngspice, in the kit's session of every bench and the card's.
+| Device              | Section | Cold fit | Hot fit | Step 6, one call | Trial RC | Finalization and steps 8 to 10 |
+|---------------------|---------|----------|---------|------------------|----------|--------------------------------|
+| pnp_05v5_W0p68L0p68 | tt      | 2.322 s  | 0.491 s | 23.3 ms          | 3        | 362.6 ms                       |
+| pnp_05v5_W0p68L0p68 | sf      | 2.451 s  | 0.516 s | 24.2 ms          | 3        | 353.4 ms                       |
+| pnp_05v5_W0p68L0p68 | ff      | 2.530 s  | 0.570 s | 23.0 ms          | 3        | 344.2 ms                       |
+| pnp_05v5_W0p68L0p68 | ss      | 2.270 s  | 0.507 s | 22.9 ms          | 3        | 338.7 ms                       |
+| pnp_05v5_W0p68L0p68 | fs      | 2.455 s  | 0.608 s | 22.4 ms          | 4        | 447.1 ms                       |
+| pnp_05v5_W0p68L0p68 | ll      | 2.517 s  | 0.521 s | 22.8 ms          | 3        | 344.4 ms                       |
+| pnp_05v5_W0p68L0p68 | hh      | 2.334 s  | 0.632 s | 19.4 ms          | 3        | 338.7 ms                       |
+| pnp_05v5_W0p68L0p68 | hl      | 2.416 s  | 0.537 s | 21.6 ms          | 3        | 346.8 ms                       |
+| pnp_05v5_W0p68L0p68 | lh      | 2.596 s  | 0.502 s | 25.8 ms          | 3        | 384.4 ms                       |
+| pnp_05v5_W3p40L3p40 | tt      | 2.593 s  | 0.531 s | 23.6 ms          | 4        | 382.4 ms                       |
+| pnp_05v5_W3p40L3p40 | sf      | 2.337 s  | 0.476 s | 26.8 ms          | 3        | 295.0 ms                       |
+| pnp_05v5_W3p40L3p40 | ff      | 2.341 s  | 0.565 s | 22.3 ms          | 4        | 425.3 ms                       |
+| pnp_05v5_W3p40L3p40 | ss      | 2.991 s  | 1.089 s | 21.4 ms          | 10       | 907.5 ms                       |
+| pnp_05v5_W3p40L3p40 | fs      | 3.294 s  | 1.321 s | 26.4 ms          | 13       | 1176.9 ms                      |
+| pnp_05v5_W3p40L3p40 | ll      | 2.599 s  | 0.576 s | 26.2 ms          | 4        | 481.3 ms                       |
+| pnp_05v5_W3p40L3p40 | hh      | 2.435 s  | 0.543 s | 35.6 ms          | 4        | 390.0 ms                       |
+| pnp_05v5_W3p40L3p40 | hl      | 2.499 s  | 0.493 s | 21.0 ms          | 4        | 368.2 ms                       |
+| pnp_05v5_W3p40L3p40 | lh      | 2.533 s  | 0.548 s | 25.2 ms          | 4        | 387.7 ms                       |
 
 The DC parameters at tt are given in the two tables below.
 
 | Device                              | IS          | VAR     | BF    | ISE         | NE    | VAF     | IKF        | NKF    | BR       |
 |-------------------------------------|-------------|---------|-------|-------------|-------|---------|------------|--------|----------|
-| `sky130_fd_pr__pnp_05v5_W0p68L0p68` | 5.248e-19 A | 1.344 V | 32.55 | 2.394e-17 A | 1.507 | 236.4 V | 1.060e-4 A | 0.4787 | 9.811e-4 |
-| `sky130_fd_pr__pnp_05v5_W3p40L3p40` | 3.204e-18 A | 3.761 V | 18.71 | 4.729e-16 A | 1.636 | 114.3 V | 4.237e-4 A | 0.4283 | 3.470e-3 |
+| `sky130_fd_pr__pnp_05v5_W0p68L0p68` | 5.248e-19 A | 1.344 V | 32.55 | 2.394e-17 A | 1.507 | 236.4 V | 1.059e-4 A | 0.4783 | 9.811e-4 |
+| `sky130_fd_pr__pnp_05v5_W3p40L3p40` | 3.204e-18 A | 3.761 V | 18.71 | 4.729e-16 A | 1.636 | 114.3 V | 4.199e-4 A | 0.4267 | 3.470e-3 |
 
 | Device                              | RE        | RC        | RB          | RBM       | IRB                       |
 |-------------------------------------|-----------|-----------|-------------|-----------|---------------------------|
-| `sky130_fd_pr__pnp_05v5_W0p68L0p68` | 223.7 Ohm | 693.2 Ohm | 3.564e4 Ohm | 271.8 Ohm | 1.000e-9 A (on its bound) |
-| `sky130_fd_pr__pnp_05v5_W3p40L3p40` | 5.617 Ohm | 100.3 Ohm | 75.49 Ohm   | 24.96 Ohm | 1.632e-4 A                |
+| `sky130_fd_pr__pnp_05v5_W0p68L0p68` | 223.8 Ohm | 693.4 Ohm | 3.559e4 Ohm | 271.7 Ohm | 1.000e-9 A (on its bound) |
+| `sky130_fd_pr__pnp_05v5_W3p40L3p40` | 5.664 Ohm | 99.79 Ohm | 74.90 Ohm   | 24.90 Ohm | 1.638e-4 A                |
 
 The playback of the tt cards against the kit on the unseen C(V) points is given in the table below.
 The bound is 5% on each figure.
 
 | Device                              | `cbe_err_pct`               | `cbc_err_pct`               |
 |-------------------------------------|-----------------------------|-----------------------------|
-| `sky130_fd_pr__pnp_05v5_W0p68L0p68` | 0.0036 % (at VEB = 0.375 V) | 0.1967 % (at VCB = 0.375 V) |
-| `sky130_fd_pr__pnp_05v5_W3p40L3p40` | 0.0009 % (at VEB = 0.375 V) | 0.0730 % (at VCB = 0.375 V) |
+| `sky130_fd_pr__pnp_05v5_W0p68L0p68` | 0.0036 % (at VEB = 0.375 V) | 0.1965 % (at VCB = 0.375 V) |
+| `sky130_fd_pr__pnp_05v5_W3p40L3p40` | 0.0009 % (at VEB = 0.375 V) | 0.0729 % (at VCB = 0.375 V) |
 
 The worst C(V) points sit at the forward end of each sweep, where the kit's model, unlike the card,
 also carries a diffusion capacitance (its transit times). This run did not separate the two.
 
-The playback of the currents at 25 C is given in the table below, one row a curve, with the worst
-point of each. The bound is 5% on each figure, and `doc/method.md` section 10 gives the points
-judged.
+The playback of the tt cards' currents at 25 C is given in the table below, one row a curve, with
+the worst point of each. The bound is 5% on each figure, and `doc/method.md` section 11 gives the
+points judged.
 
-| Curve                          | Figure         | Small device                          | Large device                         |
-|--------------------------------|----------------|---------------------------------------|--------------------------------------|
-| forward Gummel, IC             | `ic_err_pct`   | 3.905 % (VEB = 0.875 V)               | 0.765 % (VEB = 1.195 V)              |
-| forward Gummel, IB             | `ib_err_pct`   | 4.818 % (VEB = 0.825 V)               | 0.198 % (VEB = 0.795 V)              |
-| forward Gummel, beta(IC)       | `beta_err_pct` | 4.697 % (IC = 3.13e-4 A)              | 1.478 % (IC = 7.10e-3 A)             |
-| saturation Gummel, IB          | `ib_err_pct`   | 4.644 % (VEB = 0.835 V)               | 0.495 % (VEB = 1.075 V)              |
-| saturation Gummel, IC          | `ic_err_pct`   | 4.842 % (VEB = 1.205 V)               | 0.677 % (VEB = 1.095 V)              |
-| saturation Gummel, IE          | `ic_err_pct`   | 3.609 % (VEB = 0.865 V)               | 0.231 % (VEB = 0.845 V)              |
-| Early, VEB = 0.65 V            | `ic_err_pct`   | 0.185 % (VCB = 0)                     | 0.148 % (VCB = 0)                    |
-| Early, VEB = 0.75 V            | `ic_err_pct`   | 1.518 % (VCB = 0)                     | 0.184 % (VCB = 0)                    |
-| Early, VEB = 0.85 V            | `ic_err_pct`   | 4.686 % (VCB = -4 V)                  | 0.290 % (VCB = -4 V)                 |
-| output, IB = 30 nA             | `ic_err_pct`   | 2.621 % IC (VEC = 0.45 V), 0.786 % IE | 0.149 % (VEC = 0.45 V)               |
-| output, IB = 300 nA            | `ic_err_pct`   | 4.028 % IC (VEC = 0.45 V), 0.487 % IE | 0.303 % (VEC = 0.40 V)               |
-| output, IB = 3 uA              | `ic_err_pct`   | 2.032 % IC (VEC = 5.00 V), 0.083 % IE | 0.220 % (VEC = 0.40 V)               |
+| Curve                    | Figure         | Small device                          | Large device             |
+|--------------------------|----------------|---------------------------------------|--------------------------|
+| forward Gummel, IC       | `ic_err_pct`   | 3.923 % (VEB = 0.875 V)               | 0.242 % (VEB = 0.865 V)  |
+| forward Gummel, IB       | `ib_err_pct`   | 4.820 % (VEB = 0.825 V)               | 0.197 % (VEB = 0.795 V)  |
+| forward Gummel, beta(IC) | `beta_err_pct` | 4.526 % (IC = 7.53e-5 A)              | 0.347 % (IC = 8.01e-4 A) |
+| saturation Gummel, IB    | `ib_err_pct`   | 4.648 % (VEB = 0.835 V)               | 0.551 % (VEB = 1.105 V)  |
+| saturation Gummel, IC    | `ic_err_pct`   | 4.748 % (VEB = 1.205 V)               | 0.241 % (VEB = 0.865 V)  |
+| saturation Gummel, IE    | `ic_err_pct`   | 3.620 % (VEB = 0.865 V)               | 0.220 % (VEB = 0.855 V)  |
+| Early, VEB = 0.65 V      | `ic_err_pct`   | 0.185 % (VCB = 0)                     | 0.148 % (VCB = 0)        |
+| Early, VEB = 0.75 V      | `ic_err_pct`   | 1.518 % (VCB = 0)                     | 0.198 % (VCB = 0)        |
+| Early, VEB = 0.85 V      | `ic_err_pct`   | 4.692 % (VCB = -4 V)                  | 0.276 % (VCB = -4 V)     |
+| output, IB = 30 nA       | `ic_err_pct`   | 2.622 % IC (VEC = 0.45 V), 0.786 % IE | 0.150 % (VEC = 0.45 V)   |
+| output, IB = 300 nA      | `ic_err_pct`   | 4.031 % IC (VEC = 0.45 V), 0.488 % IE | 0.308 % (VEC = 0.40 V)   |
+| output, IB = 3 uA        | `ic_err_pct`   | 2.039 % IC (VEC = 5.00 V), 0.081 % IE | 0.255 % (VEC = 0.40 V)   |
 
-On the small device the IE figures of the output curves are taken at VEC = 0.2 V, where
-abs(IC) < abs(IB). The small device's figures are the larger ones throughout, and five of them lie
-within 0.4 points of the bound. Its kit model carries an ideality above 1 that the card, with
-NF = 1, carries through VAR = 1.344 V, and its step 10 fit carries the base current's share of it
-through an rbb that falls with IB. Sections 5, 7 and 9 of `doc/method.md` give the reasons.
+With step 6 finalized on the card's resistances, the large device's worst tt figure fell from
+1.48% (beta at the top of the sweep, run 9b809c82) to 0.55%. On the small device the IE figures of
+the output curves are taken at VEC = 0.2 V, where abs(IC) < abs(IB). The small device's figures are
+the larger ones throughout, and at tt five of them lie within 0.5 points of the bound. Its kit model
+carries an ideality above 1 that the card, with NF = 1, carries through VAR = 1.344 V, and its step
+10 fit carries the base current's share of it through an rbb that falls with IB. Sections 5, 7, 9
+and 12 of `doc/method.md` give the reasons.
 
 ## 7. Related documents
 

@@ -341,7 +341,7 @@ plot. The residual is weighted by IB/VT, so each point counts by the relative ba
 that it makes at equal VEB, and the low-current end, where rBB1 is a small voltage over a small
 current, does not lead the fit. RBM is fitted as its share of RB, which keeps RBM <= RB.
 
-The results at tt in run d151da02, with step 6 finalized (section 10), are listed in the table
+The results at tt in run 14eacc8a, with step 6 finalized (section 10), are listed in the table
 below.
 
 | Parameter | Small device               | Large device |
@@ -375,16 +375,17 @@ only, so it takes no part. Steps 8, 9 and 10 are then fitted again on the finali
 
 RC couples the two, because step 9's tangent at IB = 10 uA lies near the knee. Let g(RC) be step 9's
 RC on the knee finalized with RC held. The card's RC is the fixed point RC = g(RC), found as a root of
-g(RC) - RC in the steps listed in the table below. Alternating the two fits, which was tried first,
-settled in 2 to 4 rounds at tt but swung with a growing amplitude at ss and fs on the large device,
-where g falls by about 10 Ohm for each Ohm of RC near the root.
+g(RC) - RC in the steps listed in the table below. Alternating the two fits, which was tried first in
+runs of an uncommitted tree, settled in 2 to 4 rounds at tt but swung with a growing amplitude at ss
+and fs on the large device, where g falls by about 10 Ohm for each Ohm of RC near the root (a scan of
+g at fs in the same tree: g(95) = 108.9 Ohm, g(100) = 55.5 Ohm).
 
 | Step               | Rule                                                                                            | Count       |
 |--------------------|-------------------------------------------------------------------------------------------------|-------------|
 | lower end          | RC = 0, where g >= 0 because step 9's RC is never negative                                      | 1           |
 | upper end          | from g(0) upward by 5% a step, to the first RC with g(RC) <= RC or a failed finalization        | at most 40  |
 | root               | Illinois steps with a bisection after three that fail to halve the bracket                     | at most 60  |
-| end                | bracket within 1e-7 of RC, at an end with a value                                               |             |
+| end                | a trial within 1e-6 of the root, or the bracket within 1e-7 of RC at an end with a value        |             |
 | settled            | step 9 gives back the held RC, and step 10 the held RB, RBM and IRB, each within 1e-5           |             |
 
 A finalization that is undecided at a trial RC counts as above the root, because the card's beta then
@@ -396,25 +397,25 @@ warns against. A card of the same form (tests/cases/resistances/known_r.spice) r
 with the knee started 50% off in IKF and 0.04 off in NKF, comes back with IKF, NKF and all five
 resistances within 1e-7 (test `resistances_ngspice::step_6_finalized_with_steps_8_to_10_returns_the_known_knee`).
 
-The results of run d151da02 are listed in the table below. The worst beta error is the
+The results of run 14eacc8a are listed in the table below. The worst beta error is the
 finalization's own, on the fit points.
 
 | Device | Section    | IKF (A)   | NKF    | RC (Ohm) | RB (Ohm) | Trial RC | Worst beta error | Settled |
 |--------|------------|-----------|--------|----------|----------|----------|------------------|---------|
-| small  | tt         | 1.0589e-4 | 0.4783 | 693.4    | 3.559e4  | 5        | 4.49%            | yes     |
-| small  | sf         | 1.0686e-4 | 0.4824 | 703.6    | 2.897e4  | 4        | 4.13%            | yes     |
-| small  | ff         | 1.0628e-4 | 0.4794 | 699.3    | 3.385e4  | 7        | 4.41%            | yes     |
-| small  | ss         | 1.0532e-4 | 0.4770 | 685.5    | 3.770e4  | 7        | 4.58%            | yes     |
-| small  | fs         | 1.0425e-4 | 0.4749 | 672.8    | 4.091e4  | 5        | 4.67%            | yes     |
-| small  | ll, lh     | 1.0585e-4 | 0.4780 | 688.4    | 3.508e4  | 5        | 4.52%            | yes     |
-| small  | hh, hl     | 1.0932e-4 | 0.4801 | 707.7    | 3.714e4  | 5        | 4.80%            | yes     |
-| large  | tt         | 4.1994e-4 | 0.4267 | 99.79    | 74.90    | 6        | 0.35%            | yes     |
-| large  | sf         | 4.2183e-4 | 0.4271 | 97.31    | 75.45    | 5        | 0.35%            | yes     |
-| large  | ff         | 4.2041e-4 | 0.4268 | 99.41    | 75.18    | 5        | 0.35%            | yes     |
-| large  | ss         | 4.1818e-4 | 0.4261 | 99.90    | 72.73    | 13       | 0.35%            | yes     |
+| small  | tt         | 1.0589e-4 | 0.4783 | 693.4    | 3.559e4  | 3        | 4.49%            | yes     |
+| small  | sf         | 1.0686e-4 | 0.4824 | 703.6    | 2.897e4  | 3        | 4.13%            | yes     |
+| small  | ff         | 1.0628e-4 | 0.4794 | 699.3    | 3.385e4  | 3        | 4.41%            | yes     |
+| small  | ss         | 1.0532e-4 | 0.4770 | 685.5    | 3.770e4  | 3        | 4.58%            | yes     |
+| small  | fs         | 1.0425e-4 | 0.4749 | 672.8    | 4.091e4  | 4        | 4.67%            | yes     |
+| small  | ll, lh     | 1.0585e-4 | 0.4780 | 688.4    | 3.508e4  | 3        | 4.52%            | yes     |
+| small  | hh, hl     | 1.0932e-4 | 0.4801 | 707.7    | 3.714e4  | 3        | 4.80%            | yes     |
+| large  | tt         | 4.1994e-4 | 0.4267 | 99.79    | 74.90    | 4        | 0.35%            | yes     |
+| large  | sf         | 4.2183e-4 | 0.4271 | 97.31    | 75.45    | 3        | 0.35%            | yes     |
+| large  | ff         | 4.2041e-4 | 0.4268 | 99.41    | 75.18    | 4        | 0.35%            | yes     |
+| large  | ss         | 4.1818e-4 | 0.4261 | 99.90    | 72.73    | 10       | 0.35%            | yes     |
 | large  | fs         | 4.2541e-4 | 0.4278 | 101.5    | 58.93    | 13       | 0.57%            | no      |
-| large  | ll, lh     | 4.2142e-4 | 0.4267 | 99.55    | 74.60    | 6        | 0.37%            | yes     |
-| large  | hh, hl     | 4.1897e-4 | 0.4266 | 99.92    | 75.02    | 7        | 0.33%            | yes     |
+| large  | ll, lh     | 4.2142e-4 | 0.4267 | 99.55    | 74.60    | 4        | 0.37%            | yes     |
+| large  | hh, hl     | 4.1897e-4 | 0.4266 | 99.92    | 75.02    | 4        | 0.33%            | yes     |
 
 The sections that differ in cap only (ll and lh, hh and hl) give the same figures in this run, so
 the kit's cap corner does not reach this device's model.
@@ -425,8 +426,8 @@ g(RC) is not smooth: g(98.0097) = 101.5, g(98.2270) = 106.2 and g(98.3668) = 102
 traced run of the uncommitted tree. Its card, played back, misses beta by 8.05% at IC = 8.36 mA.
 It stands on `signoff/pending` with those figures.
 
-Each finalization takes about 2.5e4 card beta solves, so one pair runs 1.1e5 to 2.9e5 of them, and
-steps 8 to 10 with the finalization take 0.35 to 1.7 s a pair (section 6 of the README).
+Each finalization takes about 2.5e4 card beta solves, so one pair runs 7.8e4 to 2.6e5 of them, and
+steps 8 to 10 with the finalization take 0.3 to 1.2 s a pair (section 6 of the README).
 
 ## 11. The card and its proof
 
@@ -484,7 +485,7 @@ lines. It stands on `signoff/pending` as `gauge-sgp:cards:DEVICE/SECTION/present
 
 Steps 11 to 14 (temperature) are not built, and each is a row of `signoff/pending`.
 
-The small device misses at ss, fs, hh and hl in run d151da02, by 5.1% to 9.8%, on the forward
+The small device misses at ss, fs, hh and hl in run 14eacc8a, by 5.1% to 9.8%, on the forward
 base current at VEB = 0.825 V, the saturation IC and the Early IC at VEB = 0.85 V. Its worst figures
 at the five sections it passes lie between 4.2% and 4.8%. The card holds NF = 1, as the flow asks,
 while the kit's small device carries an ideality above 1, which step 3 puts into VAR (section 7) and

@@ -1,13 +1,13 @@
 # sky130_fd_pr__pnp_05v5_W3p40L3p40 at section tt
 
-Generated file: written by `gauge-sgp fit` (src/report.rs) in run 9b809c82af40aee49fcecd952ebdfdf9be57f4d673375ef2745eddf9a1f9eb15.
+Generated file: written by `gauge-sgp fit` (src/report.rs) in run 14eacc8af2bfacd14ce4c2a267b0128fd2a23dc9d2a56113a0b6b027e8e51f5f.
 
 Card: written (every parameter in its range, every playback figure within its bound).
 
 - kit: /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice (SHA-256 c1c0e4950016db2cf5fb1ad3fbf4e1adcdefa8a0c02b75747114de0e87d63a8b)
 - ngspice: ** ngspice-45 : Circuit level simulation program
-- gauge-sgp 0.1.0 commit d252f6b47825300834d02bdf39392050f40e3c3d
-- run id: 9b809c82af40aee49fcecd952ebdfdf9be57f4d673375ef2745eddf9a1f9eb15
+- gauge-sgp 0.1.0 commit 6bc3b686df548ecbf4b3dc6a3e9cb4bba6ab961c
+- run id: 14eacc8af2bfacd14ce4c2a267b0128fd2a23dc9d2a56113a0b6b027e8e51f5f
 - steps run: 2 (Junction capacitances), 3 (Forward collector current), 4 (Forward base current), 5 (Forward Early voltage), 6 (Forward knee current), 7 (Reverse base current), 8 (Emitter resistance), 9 (Collector resistance), 10 (Base resistance) of *Extraction flow of a natural vertical substrate PNP with the SGP model*; steps 11 to 14 are not built yet (signoff/pending)
 - Flow steps 2 to 10 are built (junction capacitances, IS and VAR with NF = 1, BF, ISE and NE, VAF, IKF and NKF, BR, RE, RC, RB, RBM and IRB).
 
@@ -27,14 +27,14 @@ Card: written (every parameter in its range, every playback figure within its bo
 | BF | 18.71384 |  | 4 (Forward base current) | forward Gummel (VCB = 0), 25 C | VEB 0.450..0.700 V, IC >= 100 pA (ideal region) | 26 | r = 0.999999834 at the maximum r over NE, worst residual 0.1199 %; no refinement |
 | ISE | 4.72852e-16 | A | 4 (Forward base current) | forward Gummel (VCB = 0), 25 C | VEB 0.450..0.700 V, IC >= 100 pA (ideal region) | 26 | r = 0.999999834 at the maximum r over NE, worst residual 0.1199 %; no refinement |
 | NE | 1.63617 |  | 4 (Forward base current) | forward Gummel (VCB = 0), 25 C | VEB 0.450..0.700 V, IC >= 100 pA (ideal region) | 26 | r = 0.999999834 at the maximum r over NE, worst residual 0.1199 %; no refinement |
-| IKF | 4.23742e-4 | A | 6 (Forward knee current) | forward Gummel (VCB = 0), 25 C | VEB 0.730..1.200 V, IC 5.564e-6..7.197e-3 A (above the beta peak) | 48 | direct IKF 4.2151e-4 A, NKF 0.4277 at r = 0.999999640; refined by least worst beta(IC) error over IKF and NKF, earlier parameters held (golden-section NKF, Illinois root in ln IKF): 0.330 % |
-| NKF | 0.42826 |  | 6 (Forward knee current) | forward Gummel (VCB = 0), 25 C | VEB 0.730..1.200 V, IC 5.564e-6..7.197e-3 A (above the beta peak) | 48 | direct IKF 4.2151e-4 A, NKF 0.4277 at r = 0.999999640; refined by least worst beta(IC) error over IKF and NKF, earlier parameters held (golden-section NKF, Illinois root in ln IKF): 0.330 % |
+| IKF | 4.19942e-4 | A | 6 (Forward knee current) | forward Gummel (VCB = 0), 25 C | VEB 0.730..1.200 V, IC 5.564e-6..7.197e-3 A (above the beta peak) | 48 | direct IKF 4.2151e-4 A, NKF 0.4277 at r = 0.999999640; refined without series resistances by least worst beta(IC) error: 0.330 %; finalized the same way with RE, RB, RBM and IRB of steps 8 to 10 in place and RC = 9.979116e1 Ohm, where step 9 on this knee gives the same RC back (4 trial RC): 0.346 % |
+| NKF | 0.42665 |  | 6 (Forward knee current) | forward Gummel (VCB = 0), 25 C | VEB 0.730..1.200 V, IC 5.564e-6..7.197e-3 A (above the beta peak) | 48 | direct IKF 4.2151e-4 A, NKF 0.4277 at r = 0.999999640; refined without series resistances by least worst beta(IC) error: 0.330 %; finalized the same way with RE, RB, RBM and IRB of steps 8 to 10 in place and RC = 9.979116e1 Ohm, where step 9 on this knee gives the same RC back (4 trial RC): 0.346 % |
 | BR | 3.46976e-3 |  | 7 (Reverse base current) | saturation Gummel (VCB = +0.5 V), 25 C | VEB -0.300..0.590 V at VCB = 0.5 V, where the emitter junction carries at most 1% of IB (leakage region); BR also carries the collector junction's recombination current, so only BR > 0 is asked of it | 90 | worst relative IB residual 8.613e-5, least squares on IB relative, ISC = 0 |
-| RE | 5.61709 | Ohm | 8 (Emitter resistance) | output characteristic where IC = 0 (open collector, IE = IB forced), 25 C | IB = 100 uA, 1000 uA, VEC 0.1578..0.1827 V | 2 | bounded least squares (Levenberg-Marquardt), every earlier parameter held: rms VEC error over VT 2.6744e-3, 22 evaluations |
-| RC | 100.32015 | Ohm | 9 (Collector resistance) | output, IB forced, 25 C | IB = 1 uA: VEC 0.200..0.250 V; IB = 10 uA: VEC 0.200..0.250 V, IC from IB to 90% of IC at VEC = 1 V (tangent) | 4 | bounded least squares (Levenberg-Marquardt), every earlier parameter held: rms relative IC error 1.4319e-3, 21 evaluations |
-| RB | 75.49473 | Ohm | 10 (Base resistance) | forward Gummel (VCB = 0), 25 C, as rBB1 = f(IB) | VEB 0.850..1.200 V, IB 3.437e-5..4.997e-3 A | 36 | bounded least squares (Levenberg-Marquardt), every earlier parameter held: rms rBB1 error times IB over VT 3.3480e-4, 65 evaluations |
-| RBM | 24.96052 | Ohm | 10 (Base resistance) | forward Gummel (VCB = 0), 25 C, as rBB1 = f(IB) | VEB 0.850..1.200 V, IB 3.437e-5..4.997e-3 A | 36 | bounded least squares (Levenberg-Marquardt), every earlier parameter held: rms rBB1 error times IB over VT 3.3480e-4, 65 evaluations |
-| IRB | 1.63153e-4 | A | 10 (Base resistance) | forward Gummel (VCB = 0), 25 C, as rBB1 = f(IB) | VEB 0.850..1.200 V, IB 3.437e-5..4.997e-3 A | 36 | bounded least squares (Levenberg-Marquardt), every earlier parameter held: rms rBB1 error times IB over VT 3.3480e-4, 65 evaluations |
+| RE | 5.66403 | Ohm | 8 (Emitter resistance) | output characteristic where IC = 0 (open collector, IE = IB forced), 25 C | IB = 100 uA, 1000 uA, VEC 0.1578..0.1827 V | 2 | bounded least squares (Levenberg-Marquardt), every earlier parameter held: rms VEC error over VT 2.1364e-3, 22 evaluations |
+| RC | 99.79114 | Ohm | 9 (Collector resistance) | output, IB forced, 25 C | IB = 1 uA: VEC 0.200..0.250 V; IB = 10 uA: VEC 0.200..0.250 V, IC from IB to 90% of IC at VEC = 1 V (tangent) | 4 | bounded least squares (Levenberg-Marquardt), every earlier parameter held: rms relative IC error 1.4682e-3, 18 evaluations |
+| RB | 74.89996 | Ohm | 10 (Base resistance) | forward Gummel (VCB = 0), 25 C, as rBB1 = f(IB) | VEB 0.850..1.200 V, IB 3.437e-5..4.997e-3 A | 36 | bounded least squares (Levenberg-Marquardt), every earlier parameter held: rms rBB1 error times IB over VT 3.2245e-4, 53 evaluations |
+| RBM | 24.90486 | Ohm | 10 (Base resistance) | forward Gummel (VCB = 0), 25 C, as rBB1 = f(IB) | VEB 0.850..1.200 V, IB 3.437e-5..4.997e-3 A | 36 | bounded least squares (Levenberg-Marquardt), every earlier parameter held: rms rBB1 error times IB over VT 3.2245e-4, 53 evaluations |
+| IRB | 1.63755e-4 | A | 10 (Base resistance) | forward Gummel (VCB = 0), 25 C, as rBB1 = f(IB) | VEB 0.850..1.200 V, IB 3.437e-5..4.997e-3 A | 36 | bounded least squares (Levenberg-Marquardt), every earlier parameter held: rms rBB1 error times IB over VT 3.2245e-4, 53 evaluations |
 
 Fixed on the card: level=1, NF=1, TLEV=0, TLEVC=0, TNOM=25, FC=0.5, CJS=0 (the substrate is the collector).
 
@@ -43,19 +43,19 @@ Fixed on the card: level=1, NF=1, TLEV=0, TLEVC=0, TNOM=25, FC=0.5, CJS=0 (the s
 | figure | worst error | bound | worst at | points | holds |
 |---|---|---|---|---|---|
 | cbe_err_pct | 0.0009 % | 5 % | CBE at VEB = 0.375 V | 28 | yes |
-| cbc_err_pct | 0.0730 % | 5 % | CBC at VCB = 0.375 V | 28 | yes |
-| ic_err_pct | 0.7649 % | 5 % | forward Gummel (VCB = 0) at VEB = 1.195 V, 25 C | 75 | yes |
-| ib_err_pct | 0.1975 % | 5 % | forward Gummel (VCB = 0) at VEB = 0.795 V, 25 C | 75 | yes |
-| beta_err_pct | 1.4775 % | 5 % | forward Gummel (VCB = 0) at IC = 7.102e-3 A (kit VEB = 1.195 V), 25 C | 75 | yes |
-| ib_err_pct | 0.4950 % | 5 % | saturation Gummel (VCB = +0.5 V) IB at VEB = 1.075 V, 25 C | 200 | yes |
-| ic_err_pct | 0.6771 % | 5 % | saturation Gummel (VCB = +0.5 V) IC at VEB = 1.095 V, 25 C | 123 | yes |
-| ic_err_pct | 0.2313 % | 5 % | saturation Gummel (VCB = +0.5 V) IE at VEB = 0.845 V, 25 C | 105 | yes |
-| ic_err_pct | 0.1480 % | 5 % | Early (VEB = 0.650 V) at VCB = 0.000 V, 25 C | 81 | yes |
-| ic_err_pct | 0.1836 % | 5 % | Early (VEB = 0.750 V) at VCB = 0.000 V, 25 C | 81 | yes |
-| ic_err_pct | 0.2898 % | 5 % | Early (VEB = 0.850 V) at VCB = -4.000 V, 25 C | 81 | yes |
-| ic_err_pct | 0.1490 % | 5 % | output (IB = 30 nA) IC at VEC = 0.450 V, 25 C | 97 | yes |
-| ic_err_pct | 0.3031 % | 5 % | output (IB = 300 nA) IC at VEC = 0.400 V, 25 C | 97 | yes |
-| ic_err_pct | 0.2201 % | 5 % | output (IB = 3000 nA) IC at VEC = 0.400 V, 25 C | 97 | yes |
+| cbc_err_pct | 0.0729 % | 5 % | CBC at VCB = 0.375 V | 28 | yes |
+| ic_err_pct | 0.2422 % | 5 % | forward Gummel (VCB = 0) at VEB = 0.865 V, 25 C | 75 | yes |
+| ib_err_pct | 0.1965 % | 5 % | forward Gummel (VCB = 0) at VEB = 0.795 V, 25 C | 75 | yes |
+| beta_err_pct | 0.3471 % | 5 % | forward Gummel (VCB = 0) at IC = 8.013e-4 A (kit VEB = 0.895 V), 25 C | 75 | yes |
+| ib_err_pct | 0.5512 % | 5 % | saturation Gummel (VCB = +0.5 V) IB at VEB = 1.105 V, 25 C | 200 | yes |
+| ic_err_pct | 0.2405 % | 5 % | saturation Gummel (VCB = +0.5 V) IC at VEB = 0.865 V, 25 C | 123 | yes |
+| ic_err_pct | 0.2200 % | 5 % | saturation Gummel (VCB = +0.5 V) IE at VEB = 0.855 V, 25 C | 105 | yes |
+| ic_err_pct | 0.1483 % | 5 % | Early (VEB = 0.650 V) at VCB = 0.000 V, 25 C | 81 | yes |
+| ic_err_pct | 0.1976 % | 5 % | Early (VEB = 0.750 V) at VCB = 0.000 V, 25 C | 81 | yes |
+| ic_err_pct | 0.2759 % | 5 % | Early (VEB = 0.850 V) at VCB = -4.000 V, 25 C | 81 | yes |
+| ic_err_pct | 0.1496 % | 5 % | output (IB = 30 nA) IC at VEC = 0.450 V, 25 C | 97 | yes |
+| ic_err_pct | 0.3084 % | 5 % | output (IB = 300 nA) IC at VEC = 0.400 V, 25 C | 97 | yes |
+| ic_err_pct | 0.2549 % | 5 % | output (IB = 3000 nA) IC at VEC = 0.400 V, 25 C | 97 | yes |
 
 Played back: C(V) CBE at VEB -0.975..0.375 V, VCB = 0 (28 points, the 25 mV offsets of the fit grid), 1 MHz, 25 C.
 
