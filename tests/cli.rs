@@ -142,12 +142,11 @@ fn misses_of_an_earlier_section_stay_until_that_section_runs_again() {
     let tsv = std::fs::read_to_string(out.join("misses.tsv")).unwrap();
     assert!(tsv.contains(&format!("{dev}\tff\t")), "{tsv}");
 
-    // the committed list says ff is not run and lists no ff card
+    // the committed list lists no ff card, because the clean run writes it
     let o = Command::new(env!("CARGO_BIN_EXE_gauge-sgp")).args(["check-pending", "--pending", &format!("{root}/signoff/pending"), "--out"]).arg(&out).output().unwrap();
     let text = String::from_utf8_lossy(&o.stdout);
     assert_eq!(o.status.code(), Some(1), "{text}");
-    assert!(text.contains("the run missed pnp_05v5_W0p68L0p68/ff"), "{text}");
-    assert!(text.contains("section ff is not run"), "{text}");
+    assert!(text.contains("the run missed pnp_05v5_W0p68L0p68/ff, and no gauge-sgp:cards:pnp_05v5_W0p68L0p68/ff/present row lists it"), "{text}");
 
     // ff again under the project's bounds: its miss file goes
     let (code, stdout) = fit(&["--section", "ff", "--signoff", &format!("{root}/signoff")]);
