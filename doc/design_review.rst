@@ -716,7 +716,7 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
        deterministic, so a run gives the same card every time. Large fs is not settled and is not
        written.
      - ``s06_10_rounds::tests::settled_just_inside_and_just_past_the_gap_tolerance``,
-       ``jobs::*`` (the same cards at ``--jobs 1`` and ``--jobs 2``).
+       ``jobs::two_sections_on_two_jobs_write_what_two_runs_of_one_section_write``.
        ``gauge-sgp:cards:pnp_05v5_W3p40L3p40/fs/present``.
    * - K3
      - At fs step 9's RC falls about 10 Ohm for each Ohm of held RC near the root, so its tangent
@@ -782,7 +782,7 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
      - A parallel run could give different cards from a serial one.
      - low
      - Each pair runs its own sessions and its own fit, single-threaded and deterministic.
-     - ``jobs::*`` (byte for byte).
+     - ``jobs::two_sections_on_two_jobs_write_what_two_runs_of_one_section_write`` (byte for byte).
    * - K12
      - The report of RC and the knee gives neither the trial count nor the finalization's figure,
        and a rejected card's figures could read as a near pass.
@@ -821,3 +821,10 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
      - low
      - A card whose parameters all lie in their ranges is played back, written or not.
      - ``gauge-sgp:cards:pnp_05v5_W3p40L3p40/fs/present``.
+   * - S20
+     - Two tests of ``resistances_ngspice`` ran the same known card in one run folder at once, and
+       the runner of one emptied the folder while the other's ngspice ran, so the second test failed
+       to find its log in a CI run on 2 cores.
+     - low
+     - Each test names its own run folder.
+     - ``resistances_ngspice::*`` in the CI run on 2 cores.

@@ -53,9 +53,11 @@ struct Benches {
     forward:        GummelCurve,
 }
 
-/// open-collector, output at the fit IBs and Gummel in one session, as run.rs runs the kit
-fn benches(k: &Known) -> Benches {
-    let r = runner(k.subckt);
+/// open-collector, output at the fit IBs and Gummel in one session, as run.rs runs the kit. Each
+/// test names its own run folder, because the tests of this file run at once and a runner empties
+/// its folder when it starts.
+fn benches(k: &Known, test: &str) -> Benches {
+    let r = runner(&format!("{}-{test}", k.subckt));
     let models = format!(".include \"{}\"", case(k.file).display());
     let (ve, sat) = (bench::gummel_all_grid(), bench::saturation_all_ve());
     let ibs = bench::OUTPUT_IB_FIT;
@@ -109,7 +111,7 @@ fn results(k: &Known, [s8, s9, s10]: &[Step; 3]) -> Vec<(&'static str, f64, f64,
 
 #[test]
 fn steps_8_to_10_recover_the_known_card() {
-    let steps = steps(&benches(&KNOWN_R));
+    let steps = steps(&benches(&KNOWN_R, "steps"));
     for (name, got, want, error) in results(&KNOWN_R, &steps) {
         assert!(error.abs() < BAR, "{name}: {got:e} against {want:e}");
     }
@@ -121,7 +123,7 @@ fn steps_8_to_10_on_a_card_with_irb_of_10_ma() {
     // fallen only 5% under RB. The run still decides RBM and IRB from these noise-free ngspice
     // points, all three within 1e-6 and none on a bound, in 231 evaluations against 50 on
     // known_r.
-    let steps = steps(&benches(&KNOWN_IRB10M));
+    let steps = steps(&benches(&KNOWN_IRB10M, "steps"));
     assert!(steps[2].params.iter().all(|p| p.on_bound.is_none()), "{:?}", steps[2]);
     for (name, got, want, error) in results(&KNOWN_IRB10M, &steps) {
         assert!(error.abs() < BAR, "{name}: {got:e} against {want:e}");
@@ -132,7 +134,7 @@ fn steps_8_to_10_on_a_card_with_irb_of_10_ma() {
 fn step_6_finalized_with_steps_8_to_10_returns_the_known_knee() {
     // The knee starts off by half in IKF and by 0.04 in NKF, as step 6 leaves it where the card's
     // own RC takes part of the fall of beta, and the rounds must bring both back with RC.
-    let b = benches(&KNOWN_R);
+    let b = benches(&KNOWN_R, "rounds");
     let start = Held { ikf: HELD.ikf * 1.5, nkf: HELD.nkf - 0.04, ..HELD };
     let r = rounds(&b.forward, 0.75, 1.2, &b.output, &b.open_collector, start).unwrap_or_else(|(step, u)| panic!("step {step}: {u:?}"));
     let t = &r.last;
