@@ -134,8 +134,8 @@ pub const GUMMEL_VB: [f64; 2] = [0.0, -0.5];
 /// VCB of the saturation curve
 pub const SATURATION_VCB: f64 = 0.5;
 
-/// the temperatures this release sweeps
-pub const GUMMEL_TEMPS: [f64; 1] = [25.0];
+/// the nominal temperature alone, for the benches that run at 25 C only
+pub const NOMINAL_TEMPS: [f64; 1] = [25.0];
 
 /// Floor of the playback window and of step 3's and step 4's ideal region. Below it IC is too small
 /// to be a figure that a circuit uses.
@@ -248,6 +248,66 @@ impl GummelCurve {
         let pick = |x: &[f64]| keep.iter().map(|&i| x[i]).collect::<Vec<f64>>();
         GummelCurve { temp: self.temp, vcb: self.vcb, veb: pick(&self.veb), ie: pick(&self.ie), ib: pick(&self.ib), ic: pick(&self.ic) }
     }
+}
+
+impl GummelCurve {
+    /// VEB where IC = IE - IB equals `ic` (see veb_at_current)
+    pub fn veb_at_ic(&self, ic: f64) -> Result<f64, String> {
+        veb_at_current(&self.veb, &self.ic, ic).map_err(|e| format!("Gummel VCB = {} V, {} C, IC = {ic:e} A: {e}", self.vcb, self.temp))
+    }
+
+    /// VEB where IB equals `ib` (see veb_at_current)
+    pub fn veb_at_ib(&self, ib: f64) -> Result<f64, String> {
+        veb_at_current(&self.veb, &self.ib, ib).map_err(|e| format!("Gummel VCB = {} V, {} C, IB = {ib:e} A: {e}", self.vcb, self.temp))
+    }
+}
+
+/// VEB at which a current of a sweep equals `target`, by cubic Lagrange interpolation of VEB
+/// against ln I on the four points around the crossing (three in the first or last interval).
+/// The current must be positive and rising over those points, and the target inside the sweep;
+/// anything else is an error, never an extrapolation.
+pub fn veb_at_current(veb: &[f64], current: &[f64], target: f64) -> Result<f64, String> {
+    // table
+    let n = veb.len();
+    if current.len() != n || n < 2 {
+        return Err(format!("{n} VEB values and {} currents, two or more of each needed", current.len()));
+    }
+    if !(target.is_finite() && target > 0.0) {
+        return Err(format!("target {target:e} A is not a positive current"));
+    }
+    if let Some(i) = (0..n).find(|&i| !(veb[i].is_finite() && current[i].is_finite())) {
+        return Err(format!("point {i} (VEB, I) = ({}, {:e}) is not finite", veb[i], current[i]));
+    }
+    if let Some(i) = (1..n).find(|&i| !(veb[i] > veb[i - 1])) {
+        return Err(format!("VEB does not rise at point {i}: {} after {}", veb[i], veb[i - 1]));
+    }
+
+    // first interval that holds the target
+    let Some(k) = (1..n).find(|&i| current[i - 1] <= target && target <= current[i]) else {
+        return Err(format!("the current never crosses {target:e} A rising over VEB {:.3}..{:.3} V", veb[0], veb[n - 1]));
+    };
+
+    // points around it, positive and rising
+    let (lo, hi) = (k.saturating_sub(2), (k + 1).min(n - 1));
+    if let Some(i) = (lo..=hi).find(|&i| !(current[i] > 0.0) || (i > lo && !(current[i] > current[i - 1]))) {
+        return Err(format!("the current is not positive and rising at VEB = {:.3} V, beside the crossing of {target:e} A", veb[i]));
+    }
+
+    // Lagrange in ln I
+    let x: Vec<f64> = (lo..=hi).map(|i| current[i].ln()).collect();
+    let y = &veb[lo..=hi];
+    let at = target.ln();
+    let mut sum = 0.0;
+    for j in 0..x.len() {
+        let mut w = 1.0;
+        for m in 0..x.len() {
+            if m != j {
+                w *= (at - x[m]) / (x[j] - x[m]);
+            }
+        }
+        sum += w * y[j];
+    }
+    Ok(sum)
 }
 
 #[derive(Debug, Clone, PartialEq)]

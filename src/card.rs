@@ -56,8 +56,8 @@ impl Range {
 }
 
 /// A value outside its range is a miss, and the card is not written.
-/// every parameter that the flow's steps 2 to 10 put on a card, in the card's order
-pub const NAMES: [&str; 20] = ["CJE", "VJE", "MJE", "CJC", "VJC", "MJC", "IS", "VAR", "VAF", "BF", "ISE", "NE", "IKF", "NKF", "BR", "RE", "RC", "RB", "RBM", "IRB"];
+/// every parameter that the flow's steps 2 to 10 and 12 to 14 put on a card, in the card's order
+pub const NAMES: [&str; 25] = ["CJE", "VJE", "MJE", "CJC", "VJC", "MJC", "IS", "VAR", "VAF", "BF", "ISE", "NE", "IKF", "NKF", "BR", "RE", "RC", "RB", "RBM", "IRB", "EG", "XTI", "XTB", "TIKF1", "TIKF2"];
 
 pub fn range(name: &str) -> Option<Range> {
     // The CJ bound of 10 pF is three decades above the larger device's junctions (about 1e-14 F),
@@ -92,7 +92,22 @@ pub fn range(name: &str) -> Option<Range> {
     const RBM: Range = Range { lo: 0.0,  lo_open: false, hi: 1e5, why: "high-current base resistance, at most RB" };
     const IRB: Range = Range { lo: 1e-9, lo_open: false, hi: 1.0, why: "current where the base resistance falls halfway to RBM" };
 
+    // Temperature coefficients, TLEV = 0. EG is bounded about silicon's gap (1.12 eV) wide enough
+    // for any fitted value seen on bipolar devices. XTI and XTB are empirical and take either sign;
+    // the bounds are ten times the usual magnitudes. TIKF1 and TIKF2 are bounded where IKF would
+    // move by a factor of 6 over the 125 K from 25 to 150 C.
+    const EG:    Range = Range { lo: 0.6,   lo_open: false, hi: 1.6,  why: "energy gap of the IS temperature law" };
+    const XTI:   Range = Range { lo: -30.0, lo_open: false, hi: 30.0, why: "temperature exponent of IS" };
+    const XTB:   Range = Range { lo: -10.0, lo_open: false, hi: 10.0, why: "temperature exponent of BF" };
+    const TIKF1: Range = Range { lo: -0.04, lo_open: false, hi: 0.04, why: "first-order temperature coefficient of IKF" };
+    const TIKF2: Range = Range { lo: -3e-4, lo_open: false, hi: 3e-4, why: "second-order temperature coefficient of IKF" };
+
     match name {
+        "EG" => Some(EG),
+        "XTI" => Some(XTI),
+        "XTB" => Some(XTB),
+        "TIKF1" => Some(TIKF1),
+        "TIKF2" => Some(TIKF2),
         "IS" => Some(IS),
         "VAR" => Some(VAR),
         "BF" => Some(BF),
@@ -324,6 +339,16 @@ mod tests {
             ("RBM", 0.0, -1e-9),
             ("IRB", 1e-9, 1e-9 * (1.0 - 1e-9)),
             ("IRB", 1.0, 1.0 + 1e-9),
+            ("EG", 0.6, 0.6 - 1e-9),
+            ("EG", 1.6, 1.6 + 1e-9),
+            ("XTI", -30.0, -30.0 - 1e-9),
+            ("XTI", 30.0, 30.0 + 1e-9),
+            ("XTB", -10.0, -10.0 - 1e-9),
+            ("XTB", 10.0, 10.0 + 1e-9),
+            ("TIKF1", -0.04, -0.04 - 1e-12),
+            ("TIKF1", 0.04, 0.04 + 1e-12),
+            ("TIKF2", -3e-4, -3e-4 - 1e-12),
+            ("TIKF2", 3e-4, 3e-4 + 1e-12),
         ] {
             assert!(range_misses("d", "tt", &[p(name, inside)]).is_empty(), "{name} {inside}");
             let m = range_misses("d", "tt", &[p(name, outside)]);

@@ -11,12 +11,13 @@ pub const GUMMEL: (&str, &str) = ("decks/gummel.sp", include_str!("../decks/gumm
 pub const EARLY: (&str, &str) = ("decks/early.sp", include_str!("../decks/early.sp"));
 pub const OUTPUT: (&str, &str) = ("decks/output.sp", include_str!("../decks/output.sp"));
 pub const OPEN_COLLECTOR: (&str, &str) = ("decks/open_collector.sp", include_str!("../decks/open_collector.sp"));
+pub const VBE_T: (&str, &str) = ("decks/vbe_t.sp", include_str!("../decks/vbe_t.sp"));
 
 /// every template, for the run id
-pub const ALL: [(&str, &str); 6] = [SESSION, CV, GUMMEL, EARLY, OUTPUT, OPEN_COLLECTOR];
+pub const ALL: [(&str, &str); 7] = [SESSION, CV, GUMMEL, EARLY, OUTPUT, OPEN_COLLECTOR, VBE_T];
 
 /// the bench templates, which go into SESSION
-pub const BENCHES: [(&str, &str); 5] = [CV, GUMMEL, EARLY, OUTPUT, OPEN_COLLECTOR];
+pub const BENCHES: [(&str, &str); 6] = [CV, GUMMEL, EARLY, OUTPUT, OPEN_COLLECTOR, VBE_T];
 
 /// Each `{{NAME}}` replaced by its value. A placeholder with no value, or a value with no
 /// placeholder, is an error.

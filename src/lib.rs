@@ -14,8 +14,10 @@ pub mod limits;
 pub mod ngspice;
 pub mod pending;
 pub mod playback;
+pub mod records;
 pub mod report;
 pub mod run;
 pub mod sgp;
+pub mod temperature;
 
 pub use error::CantRun;

@@ -33,11 +33,12 @@ pub fn rows(text: &str, what: &str) -> Result<Vec<SpecRow>, CantRun> {
     toml::from_str::<File>(text).map(|f| f.spec).map_err(|e| CantRun(format!("{what}: {e}")))
 }
 
-/// The bounds are read from signoff's files, the locked SHORT.limits.toml and the project's
-/// SHORT.toml in `dir`, so that each bound is written once.
+/// The bounds are read from signoff's files, the locked SHORT.limits.toml, the project's SHORT.toml
+/// and the temperature configuration SHORT-temp.toml in `dir`, so that each bound is written once.
 pub fn device_rows(dir: &Path, device: &str) -> Result<Vec<SpecRow>, CantRun> {
     let mut all = Vec::new();
-    for file in [format!("{}.limits.toml", short_name(device)), format!("{}.toml", short_name(device))] {
+    let short = short_name(device);
+    for file in [format!("{short}.limits.toml"), format!("{short}.toml"), format!("{short}-temp.toml")] {
         let path = dir.join(&file);
         let text = std::fs::read_to_string(&path).map_err(|e| CantRun(format!("{}: {e}", path.display())))?;
         all.extend(rows(&text, &path.display().to_string())?);

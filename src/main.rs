@@ -7,7 +7,7 @@ use gauge_sgp::error::CantRun;
 use gauge_sgp::kit::{self, Kit};
 use gauge_sgp::ngspice::Runner;
 use gauge_sgp::run::{self, Ctx, Outcome};
-use gauge_sgp::{pending, playback};
+use gauge_sgp::{pending, playback, temperature};
 use rayon::prelude::*;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
@@ -66,6 +66,32 @@ enum Command {
         header: Option<PathBuf>,
         #[command(flatten)]
         common: Common,
+    },
+    /// VEB at IE = 10 uA of a written card against the kit; prints "vbe_err_mv = value" lines
+    VbeT {
+        #[arg(long)]
+        device: String,
+        /// Kit section: without --header, one line a temperature of the flow's list
+        #[arg(long, conflicts_with = "corner", required_unless_present = "corner")]
+        section: Option<String>,
+        /// Corner of corners-temp.toml, SECTION_T (tt_m40, tt_150); its T must be the header's .temp
+        #[arg(long, requires = "header")]
+        corner: Option<String>,
+        /// Take the kit from this file (signoff's corner header) instead of the section, at its .temp
+        #[arg(long)]
+        header: Option<PathBuf>,
+        #[command(flatten)]
+        common: Common,
+    },
+    /// Print the first section, in the kit's order, where the last fit's FIGURE held for DEVICE
+    FirstHeld {
+        #[arg(long)]
+        device: String,
+        /// Figure name, as the fit's records give it (ic_err_pct, vbe_err_mv)
+        #[arg(long)]
+        figure: String,
+        #[arg(long, default_value = "build")]
+        out: PathBuf,
     },
     /// Print the report of a written or rejected card
     Report {
@@ -191,6 +217,33 @@ fn main() -> ExitCode {
                 }
             }
             gauge_sgp::cant!("no report for {device} at {section} under {}; run gauge-sgp fit first", out.display())
+        })(),
+        Command::VbeT { device, section, corner, header, common } => (|| {
+            let device = kit::device(device)?;
+            let (section, temp) = match (section, corner) {
+                (Some(s), None) => (s.clone(), None),
+                (None, Some(c)) => {
+                    let (s, t) = temperature::parse_corner(c)?;
+                    (s, Some(t))
+                }
+                _ => return gauge_sgp::cant!("give --section or --corner"),
+            };
+            let ctx = context(common, load_kit(common)?, std::slice::from_ref(&section))?;
+            for (t, f) in temperature::vbe_t_command(&ctx, device, &section, header.as_deref(), temp)? {
+                eprintln!("{t} C: {}", f.at);
+                println!("{} = {:.6}", f.name, f.value);
+            }
+            Ok(ExitCode::SUCCESS)
+        })(),
+        Command::FirstHeld { device, figure, out } => (|| {
+            let device = kit::device(device)?;
+            match gauge_sgp::records::first_held(out, device, figure)? {
+                Some(s) => {
+                    println!("{s}");
+                    Ok(ExitCode::SUCCESS)
+                }
+                None => gauge_sgp::cant!("no section of {device} judged {figure} and held it in the last fit under {}", out.display()),
+            }
         })(),
         Command::CheckPending { pending, out } => check_pending(pending, out),
         Command::Verdict { config, log, pending } => verdict(config, log, pending),

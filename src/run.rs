@@ -13,7 +13,9 @@ use crate::pending;
 use crate::deck;
 use crate::ngspice::Runner;
 use crate::playback::{self, Figure};
-use crate::report::{self, Judged};
+use crate::report::{self, Judged, TempReport};
+use crate::records;
+use crate::temperature::{self, VbePoint};
 use sha2::{Digest, Sha256};
 use std::fs;
 use std::path::{Path, PathBuf};
@@ -77,6 +79,8 @@ pub struct Runs {
     pub output: Output,
     /// the kit's only, for flow step 8
     pub open_collector: Option<OpenCollector>,
+    /// VEB at IE = 10 uA, one a temperature
+    pub vbe: Vec<VbePoint>,
 }
 
 /// bias points of one session's benches
@@ -84,88 +88,113 @@ pub struct Points {
     pub cv: Vec<f64>,
     pub forward: Vec<f64>,
     pub saturation: Vec<f64>,
+    pub gummel_temps: Vec<f64>,
     pub veb: Vec<f64>,
     pub ib: Vec<f64>,
     pub open_collector: Vec<f64>,
+    pub vbe_temps: Vec<f64>,
 }
 
-/// fit and unseen points of every bench
+/// Fit and unseen points of every bench, the Gummel and VBE(T) benches at the flow's temperatures.
 pub fn kit_points() -> Points {
     Points {
         cv: bench::cv_all_grid(),
         forward: bench::gummel_all_grid(),
         saturation: bench::saturation_all_ve(),
+        gummel_temps: bench::FLOW_TEMPS.to_vec(),
         veb: [bench::EARLY_VEB_FIT.as_slice(), bench::EARLY_VEB_UNSEEN.as_slice()].concat(),
         ib: [bench::OUTPUT_IB_FIT.as_slice(), bench::OUTPUT_IB_UNSEEN.as_slice()].concat(),
         open_collector: bench::OPEN_COLLECTOR_IB.to_vec(),
+        vbe_temps: bench::FLOW_TEMPS.to_vec(),
     }
 }
 
-/// Unseen points only, and the forward curve's beta table above the sweep (never judged).
+/// Unseen points only, and the forward curve's beta table above the sweep (never judged). The
+/// card's Gummel runs at 25 C, where it is played back, and its VBE(T) at the flow's temperatures.
 pub fn card_points() -> Points {
     Points {
         cv: bench::cv_unseen_grid(),
         forward: bench::gummel_card_grid(),
         saturation: bench::saturation_card_ve(),
+        gummel_temps: bench::NOMINAL_TEMPS.to_vec(),
         veb: bench::EARLY_VEB_UNSEEN.to_vec(),
         ib: bench::OUTPUT_IB_UNSEEN.to_vec(),
         open_collector: Vec::new(),
+        vbe_temps: bench::FLOW_TEMPS.to_vec(),
     }
 }
 
-fn card_models(card_path: &Path) -> Result<String, CantRun> {
+/// The kit's points of the 25 C playback alone (signoff's corner header at 25 C).
+pub fn kit_points_nominal() -> Points {
+    Points { gummel_temps: bench::NOMINAL_TEMPS.to_vec(), open_collector: Vec::new(), vbe_temps: Vec::new(), ..kit_points() }
+}
+
+pub fn card_models(card_path: &Path) -> Result<String, CantRun> {
     let path = fs::canonicalize(card_path).map_err(|e| CantRun(format!("{}: {e}", card_path.display())))?;
     Ok(format!(".include \"{}\"", path.display()))
 }
 
-/// Every bench in one ngspice session, at every temperature of the release. The open-collector
-/// bench runs only where it has currents to force.
+/// Every bench in one ngspice session. The open-collector and VBE(T) benches run only where they
+/// have points.
 fn runs(runner: &Runner, models: &str, subckt: &str, at: &Points, label: String) -> Result<Runs, CantRun> {
     let mut parts = vec![
         bench::cv_part(subckt, &at.cv)?,
-        bench::gummel_part(subckt, &at.forward, &at.saturation, &bench::GUMMEL_TEMPS)?,
+        bench::gummel_part(subckt, &at.forward, &at.saturation, &at.gummel_temps)?,
         bench::early_part(subckt, &at.veb)?,
         bench::output_part(subckt, &at.ib)?,
     ];
     if !at.open_collector.is_empty() {
         parts.push(bench::open_collector_part(subckt, &at.open_collector)?);
     }
+    if !at.vbe_temps.is_empty() {
+        parts.push(temperature::vbe_t_part(subckt, &at.vbe_temps)?);
+    }
     let session = deck::benches(models, parts, bench::SEED, label)?;
     let plots = runner.run(&session)?;
     eprintln!("session {}: {} plots ({})", session.label, plots.len(), session.summary());
     let split = session.split(&plots)?;
-    let (cv, gummel, early, output, open_collector) = match split[..] {
-        [cv, gummel, early, output] if at.open_collector.is_empty() => (cv, gummel, early, output, None),
-        [cv, gummel, early, output, oc] if !at.open_collector.is_empty() => (cv, gummel, early, output, Some(oc)),
-        _ => return crate::cant!("{}: {} benches, not the session's own", session.label, session.parts.len()),
-    };
+    let of = |name: &str| session.parts.iter().position(|p| p.0 == name).map(|i| split[i]);
+    let need = |name: &str| of(name).ok_or_else(|| CantRun(format!("{}: no {name} bench in the session", session.label)));
     Ok(Runs {
-        cv: bench::cv_read(cv, &at.cv)?,
-        gummel: bench::gummel_read(gummel, &at.forward, &at.saturation, &bench::GUMMEL_TEMPS)?,
-        early: bench::early_read(early, &at.veb)?,
-        output: bench::output_read(output, &at.ib)?,
-        open_collector: open_collector.map(|p| bench::open_collector_read(p, &at.open_collector)).transpose()?,
+        cv: bench::cv_read(need("cv")?, &at.cv)?,
+        gummel: bench::gummel_read(need("gummel")?, &at.forward, &at.saturation, &at.gummel_temps)?,
+        early: bench::early_read(need("early")?, &at.veb)?,
+        output: bench::output_read(need("output")?, &at.ib)?,
+        open_collector: of("open_collector").map(|p| bench::open_collector_read(p, &at.open_collector)).transpose()?,
+        vbe: of("vbe_t").map(|p| temperature::vbe_t_read(p, &at.vbe_temps)).transpose()?.unwrap_or_default(),
     })
 }
 
-pub fn kit_runs(runner: &Runner, models: &str, device: &str, section: &str) -> Result<Runs, CantRun> {
-    runs(runner, models, device, &kit_points(), label(device, section, "kit"))
+pub fn kit_runs(runner: &Runner, models: &str, device: &str, section: &str, at: &Points) -> Result<Runs, CantRun> {
+    runs(runner, models, device, at, label(device, section, "kit"))
 }
 
-pub fn card_runs(runner: &Runner, card_path: &Path, device: &str, section: &str) -> Result<Runs, CantRun> {
-    runs(runner, &card_models(card_path)?, &card::subckt_name(device), &card_points(), label(device, section, "card"))
+pub fn card_runs(runner: &Runner, card_path: &Path, device: &str, section: &str, at: &Points) -> Result<Runs, CantRun> {
+    runs(runner, &card_models(card_path)?, &card::subckt_name(device), at, label(device, section, "card"))
 }
 
-/// every playback figure of a card against the kit's runs, one a curve
-fn card_figures(runner: &Runner, kit: &Runs, card_path: &Path, device: &str, section: &str) -> Result<Vec<Figure>, CantRun> {
+/// playback figures of a card against the kit's runs
+pub struct CardFigures {
+    /// at 25 C, one a curve
+    pub nominal: Vec<Figure>,
+    /// VEB at IE = 10 uA, one a temperature, where the kit's runs carry them
+    pub temps: Vec<(f64, Figure)>,
+}
+
+/// Every playback figure of a card against the kit's runs. The card runs the VBE(T) bench only
+/// where the kit's runs carry it.
+fn card_figures(runner: &Runner, kit: &Runs, card_path: &Path, device: &str, section: &str) -> Result<CardFigures, CantRun> {
     let t = bench::CV_TEMP;
-    let card = card_runs(runner, card_path, device, section)?;
-    let mut figures = playback::cv_figures(&kit.cv, &card.cv)?;
-    figures.extend(playback::gummel_figures(&kit.gummel, &card.gummel, t)?);
-    figures.extend(playback::saturation_figures(&kit.gummel, &card.gummel, t)?);
-    figures.extend(playback::early_figures(&kit.early, &card.early)?);
-    figures.extend(playback::output_figures(&kit.output, &card.output, playback::OUTPUT_VEC_MIN)?);
-    Ok(figures)
+    let mut at = card_points();
+    at.vbe_temps = kit.vbe.iter().map(|p| p.temp).collect();
+    let card = card_runs(runner, card_path, device, section, &at)?;
+    let mut nominal = playback::cv_figures(&kit.cv, &card.cv)?;
+    nominal.extend(playback::gummel_figures(&kit.gummel, &card.gummel, t)?);
+    nominal.extend(playback::saturation_figures(&kit.gummel, &card.gummel, t)?);
+    nominal.extend(playback::early_figures(&kit.early, &card.early)?);
+    nominal.extend(playback::output_figures(&kit.output, &card.output, playback::OUTPUT_VEC_MIN)?);
+    let temps = if kit.vbe.is_empty() { Vec::new() } else { temperature::vbe_figures(&kit.vbe, &card.vbe)? };
+    Ok(CardFigures { nominal, temps })
 }
 
 fn curve(s: &bench::CvSweep, name: &str) -> CvCurve {
@@ -210,10 +239,14 @@ pub fn header(ctx: &Ctx, device: &str, section: &str) -> Header {
         version: VERSION.to_string(),
         commit: COMMIT.to_string(),
         run_id: ctx.run_id.clone(),
-        temp_range: "25 C only (flow steps 11 to 14, temperature, are not built yet)".to_string(),
+        temp_range: format!(
+            "VEB at IE = 10 uA at {} C, every other figure at 25 C. {}",
+            bench::FLOW_TEMPS.iter().map(|t| format!("{t}")).collect::<Vec<_>>().join(" "),
+            temperature::EXTRAPOLATION
+        ),
         played_back: played_back(),
         notes: vec![
-            "Flow steps 2 to 10 are built (junction capacitances, IS and VAR with NF = 1, BF, ISE and NE, VAF, IKF and NKF, BR, RE, RC, RB, RBM and IRB).".to_string(),
+            "Flow steps 2 to 10 and 12 to 14 are built (junction capacitances, IS and VAR with NF = 1, BF, ISE and NE, VAF, IKF and NKF, BR, RE, RC, RB, RBM and IRB; EG and XTI, XTB, TIKF1 and TIKF2 with TLEV = 0). Step 11, the temperature correction of the benches, is not built.".to_string(),
         ],
     }
 }
@@ -293,12 +326,12 @@ pub fn fit_one(ctx: &Ctx, device: &str, section: &str) -> Result<Outcome, CantRu
     let sec = ctx.kit.section(section)?;
 
     // An earlier run's outputs of this pair never stand beside this run's, nor after a failed run.
-    for p in [card_path(&ctx.out, device, section), report_path(&ctx.out, device, section), rejected_path(&ctx.out, device, section, "spice"), rejected_path(&ctx.out, device, section, "md"), misses_path(&ctx.out, device, section)] {
+    for p in [card_path(&ctx.out, device, section), report_path(&ctx.out, device, section), rejected_path(&ctx.out, device, section, "spice"), rejected_path(&ctx.out, device, section, "md"), misses_path(&ctx.out, device, section), records::path(&ctx.out, device, section)] {
         remove(&p);
     }
 
     let models = sec.lines.join("\n");
-    let kit = kit_runs(&ctx.runner, &models, device, section)?;
+    let kit = kit_runs(&ctx.runner, &models, device, section, &kit_points())?;
     let mut misses = Vec::new();
     let undecided = |step: u8, u: Undecided| Miss { device: device.into(), section: section.into(), temp: None, figure: u.param.into(), value: u.value, bound: format!("decided by step {step}"), at: u.why };
 
@@ -410,6 +443,28 @@ pub fn fit_one(ctx: &Ctx, device: &str, section: &str) -> Result<Outcome, CantRu
         }),
     }
 
+    // steps 12 to 14 on the card of steps 3 to 10, at the flow's temperatures
+    let mut temp_steps = None;
+    match (temperature::dc_card(&params), dc.step6.as_ref()) {
+        (Some(dc_card), Some(st6)) => match temperature::steps(&temperature::fit_curves(&kit.gummel)?, &dc_card, (st6.ic_lo, st6.ic_hi)) {
+            Ok(st) => {
+                params.extend(st.params());
+                eprintln!("steps 12 to 14 {} {section}: EG {:.5} eV, XTI {:.4}, XTB {:.4}, TIKF1 {:.4e}, TIKF2 {:.4e}; step 6 at {} temperatures, {} card evaluations", kit::short_name(device), st.s12.used.eg, st.s12.used.xti, st.s13.xtb, st.s14.tikf1, st.s14.tikf2, st.s14.knees.len(), st.s14.evaluations);
+                temp_steps = Some((st, dc_card));
+            }
+            Err((step, u)) => misses.push(undecided(step, u)),
+        },
+        _ => misses.push(Miss {
+            device: device.into(),
+            section: section.into(),
+            temp: None,
+            figure: "EG".into(),
+            value: f64::NAN,
+            bound: "decided by step 12".into(),
+            at: "steps 12 to 14 not run, because steps 3 to 10 did not decide every DC parameter that they hold".into(),
+        }),
+    }
+
     // A card with every parameter inside its range is played back even where a step was left
     // undecided, so that its miss carries a measured error.
     let range = card::range_misses(device, section, &params);
@@ -417,18 +472,24 @@ pub fn fit_one(ctx: &Ctx, device: &str, section: &str) -> Result<Outcome, CantRu
     misses.extend(range);
     let h = header(ctx, device, section);
     let mut judged = Vec::new();
+    let mut judged_temps = Vec::new();
     let text = card::write(&h, &params, s02::FC);
     if complete {
         let cand = candidate_path(&ctx.out, device, section);
         put(&cand, &text)?;
         let figures = card_figures(&ctx.runner, &kit, &cand, device, section)?;
         let rows = limits::device_rows(&ctx.signoff, device)?;
-        let (j, m) = judge(&rows, device, section, figures)?;
+        let (j, m) = judge(&rows, device, section, figures.nominal)?;
         judged = j;
+        misses.extend(m);
+        let (j, m) = temperature::judge(&rows, device, section, figures.temps)?;
+        judged_temps = j;
         misses.extend(m);
     }
     let written = misses.is_empty();
-    let md = report::markdown(&h, &params, &judged, &misses, written);
+    let alternatives = temp_steps.as_ref().map(|(st, c)| temperature::alternatives(st, c, &kit.vbe)).unwrap_or_default();
+    let temps = TempReport { judged: &judged_temps, steps: temp_steps.as_ref().map(|t| &t.0), alternatives: &alternatives };
+    let md = report::markdown(&h, &params, &judged, &temps, &misses, written);
     let mut card_out = None;
     if written {
         let path = card_path(&ctx.out, device, section);
@@ -443,6 +504,7 @@ pub fn fit_one(ctx: &Ctx, device: &str, section: &str) -> Result<Outcome, CantRu
     }
     remove(&candidate_path(&ctx.out, device, section));
     write_misses(&ctx.out, device, section, &misses)?;
+    records::write(&ctx.out, device, section, &judged, &judged_temps)?;
     Ok(Outcome { device: device.into(), section: section.into(), params, judged, misses, card: card_out })
 }
 
@@ -532,6 +594,7 @@ pub fn write_run_files(ctx: &Ctx, devices: &[&str], outcomes: &[Outcome]) -> Res
         }
         written.sort_by_key(|s| kit::DETERMINISTIC.iter().position(|k| k == s));
         put(&ctx.out.join("cards").join(d).join("corners.toml"), &corners_toml(&ctx.kit, d, &written)?)?;
+        put(&ctx.out.join("cards").join(d).join("corners-temp.toml"), &temperature::corners_temp_toml(&ctx.kit, d, &written)?)?;
     }
     let rows = all_misses(&ctx.out)?;
     let mut tsv = format!("{}\n", pending::MISS_HEAD);
@@ -547,27 +610,48 @@ pub fn write_run_files(ctx: &Ctx, devices: &[&str], outcomes: &[Outcome]) -> Res
 // Playback of a written card
 // -----------------------------------------------------------------------------
 
-/// The kit from the section, or from signoff's corner header at 25 C.
+/// The kit from the section, or from signoff's corner header at 25 C. The VBE(T) bench is not run
+/// here: its figure has a command of its own (gauge-sgp vbe-t).
 pub fn playback_figures(ctx: &Ctx, device: &str, section: &str, header_file: Option<&Path>) -> Result<Vec<Figure>, CantRun> {
     let sec = ctx.kit.section(section)?;
-    let card = card_path(&ctx.out, device, section);
-    if !card.exists() {
-        return crate::cant!("no card is written for {device} at {section} ({}); run gauge-sgp fit first", card.display());
-    }
+    let card = written_card(&ctx.out, device, section)?;
     let models = match header_file {
         None => sec.lines.join("\n"),
         Some(h) => {
-            let text = fs::read_to_string(h).map_err(|e| CantRun(format!("{}: {e}", h.display())))?;
-            let temps: Vec<&str> = text.lines().filter_map(|l| l.trim().strip_prefix(".temp")).map(str::trim).collect();
-            match temps.as_slice() {
-                [t] if t.parse::<f64>().ok() == Some(bench::CV_TEMP) => {}
-                _ => return crate::cant!("{}: playback runs at 25 C, and the header sets .temp {:?}", h.display(), temps),
+            let t = header_temp(h).map_err(|e| CantRun(format!("playback runs at 25 C: {e}")))?;
+            if t != bench::CV_TEMP {
+                return crate::cant!("{}: playback runs at 25 C, and the header sets .temp {t}", h.display());
             }
-            let abs = fs::canonicalize(h)?;
-            format!(".include \"{}\"", abs.display())
+            header_models(h)?
         }
     };
-    card_figures(&ctx.runner, &kit_runs(&ctx.runner, &models, device, section)?, &card, device, section)
+    let kit = kit_runs(&ctx.runner, &models, device, section, &kit_points_nominal())?;
+    Ok(card_figures(&ctx.runner, &kit, &card, device, section)?.nominal)
+}
+
+/// the written card of a pair, or the reason there is none
+pub fn written_card(out: &Path, device: &str, section: &str) -> Result<PathBuf, CantRun> {
+    let card = card_path(out, device, section);
+    if !card.exists() {
+        return crate::cant!("no card is written for {device} at {section} ({}); run gauge-sgp fit first", card.display());
+    }
+    Ok(card)
+}
+
+/// The one `.temp` of signoff's corner header; none, two or an unreadable one is an error.
+pub fn header_temp(h: &Path) -> Result<f64, CantRun> {
+    let text = fs::read_to_string(h).map_err(|e| CantRun(format!("{}: {e}", h.display())))?;
+    let temps: Vec<&str> = text.lines().filter_map(|l| l.trim().strip_prefix(".temp")).map(str::trim).collect();
+    match temps.as_slice() {
+        [t] => t.parse::<f64>().map_err(|_| CantRun(format!("{}: .temp {t} is not a number", h.display()))),
+        _ => crate::cant!("{}: the header sets .temp {:?}, one value needed", h.display(), temps),
+    }
+}
+
+/// the header included by its absolute path
+pub fn header_models(h: &Path) -> Result<String, CantRun> {
+    let abs = fs::canonicalize(h)?;
+    Ok(format!(".include \"{}\"", abs.display()))
 }
 
 // -----------------------------------------------------------------------------

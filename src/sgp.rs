@@ -57,6 +57,50 @@ fn inverse(v: f64) -> f64 {
 }
 
 // -----------------------------------------------------------------------------
+// Temperature, TLEV = 0
+// -----------------------------------------------------------------------------
+
+/// Temperature coefficients of a card, TNOM = 25 C. TIKF1 and TIKF2 are per K about TNOM.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct TempCoeffs {
+    pub eg:    f64,
+    pub xti:   f64,
+    pub xtb:   f64,
+    pub tikf1: f64,
+    pub tikf2: f64,
+}
+
+impl TempCoeffs {
+    /// every coefficient of steps 12 to 14 at 0 but EG and XTI
+    pub fn is_only(eg: f64, xti: f64) -> TempCoeffs {
+        TempCoeffs { eg, xti, xtb: 0.0, tikf1: 0.0, tikf2: 0.0 }
+    }
+}
+
+/// TNOM of every card, in C
+pub const TNOM: f64 = 25.0;
+
+/// The card's DC parameters at `temp_c`, as ngspice's bjttemp.c gives them with TLEV = 0:
+/// IS (T/TNOM)^XTI exp((T/TNOM - 1) EG/VT(T)), BF and BR times (T/TNOM)^XTB, ISE times the IS
+/// factor to the power 1/NE over the BF factor, IKF (1 + TIKF1 dT + TIKF2 dT^2). The series
+/// resistances, VAF and VAR carry no coefficient on these cards.
+pub fn at_temp(card: &Card, tc: &TempCoeffs, temp_c: f64) -> Card {
+    let vt = crate::flow::vt(temp_c);
+    let ratio = crate::flow::kelvin(temp_c) / crate::flow::kelvin(TNOM);
+    let dt = temp_c - TNOM;
+    let factlog = (ratio - 1.0) * tc.eg / vt + tc.xti * ratio.ln();
+    let bfactor = (tc.xtb * ratio.ln()).exp();
+    Card {
+        is: card.is * factlog.exp(),
+        bf: card.bf * bfactor,
+        br: card.br * bfactor,
+        ise: card.ise * (factlog / card.ne).exp() / bfactor,
+        ikf: card.ikf * (1.0 + tc.tikf1 * dt + tc.tikf2 * dt * dt),
+        ..*card
+    }
+}
+
+// -----------------------------------------------------------------------------
 // Intrinsic device
 // -----------------------------------------------------------------------------
 
@@ -171,6 +215,24 @@ pub fn at_ic_vcb(card: &Card, vt: f64, ic: f64, vcb: f64, start: Option<[f64; 2]
         finite2(vt * (i.ln() - ln_ic), vcb_e - vcb)
     };
     let low_injection = vt * (ic / card.is).ln_1p();
+    let x = newton(residual, start.unwrap_or([low_injection, vcb.min(0.0)]), [vt * TOL_REL, TOL_V], &what)?;
+    Ok(point(card, vt, x[0], x[1]))
+}
+
+/// IE forced into the emitter and VCB forced, collector at 0 (VBE(T) bench).
+pub fn at_ie_vcb(card: &Card, vt: f64, ie: f64, vcb: f64, start: Option<[f64; 2]>) -> Result<Point, String> {
+    if !(ie.is_finite() && ie > 0.0) {
+        return Err(format!("forced IE = {ie:e} A is not a positive current"));
+    }
+    let what = format!("card at IE = {ie:e} A, VCB = {vcb:.4} V");
+    let residual = |e: f64, c: f64| {
+        let p = point(card, vt, e, c);
+        if !(p.ie > 0.0) {
+            return finite2((p.ie - ie) / ie * vt, p.vcb - vcb);
+        }
+        finite2(vt * (p.ie / ie).ln(), p.vcb - vcb)
+    };
+    let low_injection = vt * (ie / card.is).ln_1p();
     let x = newton(residual, start.unwrap_or([low_injection, vcb.min(0.0)]), [vt * TOL_REL, TOL_V], &what)?;
     Ok(point(card, vt, x[0], x[1]))
 }

@@ -124,9 +124,11 @@ fn a_card_that_misses_is_not_written_and_is_listed() {
 fn misses_of_an_earlier_section_stay_until_that_section_runs_again() {
     let out = scratch("stale");
     let root = env!("CARGO_MANIFEST_DIR");
-    let dev = "sky130_fd_pr__pnp_05v5_W0p68L0p68";
+    // The large device: its tt and ff cards are written under the project's bounds (every small card
+    // misses VEB at 150 C).
+    let dev = "sky130_fd_pr__pnp_05v5_W3p40L3p40";
     let fit = |args: &[&str]| {
-        let o = Command::new(env!("CARGO_BIN_EXE_gauge-sgp")).args(["fit", "--device", "pnp_05v5_W0p68L0p68"]).args(args).arg("--out").arg(&out).output().unwrap();
+        let o = Command::new(env!("CARGO_BIN_EXE_gauge-sgp")).args(["fit", "--device", "pnp_05v5_W3p40L3p40"]).args(args).arg("--out").arg(&out).output().unwrap();
         (o.status.code().unwrap_or(-1), String::from_utf8_lossy(&o.stdout).to_string())
     };
 
@@ -146,7 +148,7 @@ fn misses_of_an_earlier_section_stay_until_that_section_runs_again() {
     let o = Command::new(env!("CARGO_BIN_EXE_gauge-sgp")).args(["check-pending", "--pending", &format!("{root}/signoff/pending"), "--out"]).arg(&out).output().unwrap();
     let text = String::from_utf8_lossy(&o.stdout);
     assert_eq!(o.status.code(), Some(1), "{text}");
-    assert!(text.contains("the run missed pnp_05v5_W0p68L0p68/ff, and no gauge-sgp:cards:pnp_05v5_W0p68L0p68/ff/present row lists it"), "{text}");
+    assert!(text.contains("the run missed pnp_05v5_W3p40L3p40/ff, and no gauge-sgp:cards:pnp_05v5_W3p40L3p40/ff/present row lists it"), "{text}");
 
     // ff again under the project's bounds: its miss file goes
     let (code, stdout) = fit(&["--section", "ff", "--signoff", &format!("{root}/signoff")]);

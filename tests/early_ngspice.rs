@@ -72,8 +72,8 @@ fn output(r: &Runner, models: &str, subckt: &str, ibs: &[f64]) -> Output {
 fn var_of(r: &Runner, models: &str, subckt: &str) -> f64 {
     let ve = bench::gummel_all_grid();
     let sat = bench::saturation_card_ve();
-    let session = bench::gummel_session(models, subckt, &ve, &sat, &bench::GUMMEL_TEMPS, format!("test gummel {subckt}")).unwrap();
-    let gummel = bench::gummel_read(&r.run(&session).unwrap(), &ve, &sat, &bench::GUMMEL_TEMPS).unwrap();
+    let session = bench::gummel_session(models, subckt, &ve, &sat, &bench::NOMINAL_TEMPS, format!("test gummel {subckt}")).unwrap();
+    let gummel = bench::gummel_read(&r.run(&session).unwrap(), &ve, &sat, &bench::NOMINAL_TEMPS).unwrap();
     step3(&gummel.forward(25.0).unwrap().select(&bench::gummel_fit_grid())).unwrap().var
 }
 

@@ -67,8 +67,8 @@ fn cv(r: &Runner, c: &Card, at: &Points) -> Cv {
 }
 
 fn gummel(r: &Runner, c: &Card, at: &Points) -> Gummel {
-    let session = bench::gummel_session(&c.models, &c.subckt, &at.forward, &at.saturation, &bench::GUMMEL_TEMPS, format!("test by hand gummel {}", c.subckt)).unwrap();
-    bench::gummel_read(&run(r, &session), &at.forward, &at.saturation, &bench::GUMMEL_TEMPS).unwrap()
+    let session = bench::gummel_session(&c.models, &c.subckt, &at.forward, &at.saturation, &bench::NOMINAL_TEMPS, format!("test by hand gummel {}", c.subckt)).unwrap();
+    bench::gummel_read(&run(r, &session), &at.forward, &at.saturation, &bench::NOMINAL_TEMPS).unwrap()
 }
 
 fn early(r: &Runner, c: &Card, at: &Points) -> Early {

@@ -67,13 +67,13 @@ fn two_sections_on_two_jobs_write_what_two_runs_of_one_section_write() {
     let together = files(&both);
     let mut apart = files(&tt);
     for (k, v) in files(&sf) {
-        assert!(k.ends_with("corners.toml") || !apart.contains_key(&k), "{k} written by both single runs");
+        assert!(k.ends_with("corners.toml") || k.ends_with("corners-temp.toml") || !apart.contains_key(&k), "{k} written by both single runs");
         apart.entry(k).or_insert(v);
     }
     assert_eq!(together.keys().collect::<Vec<_>>(), apart.keys().collect::<Vec<_>>());
     let mut compared = 0;
     for (k, v) in &together {
-        if k.ends_with("corners.toml") {
+        if k.ends_with("corners.toml") || k.ends_with("corners-temp.toml") {
             continue;
         }
         assert!(v == &apart[k], "{k} differs between --jobs 2 and --jobs 1");
@@ -81,12 +81,14 @@ fn two_sections_on_two_jobs_write_what_two_runs_of_one_section_write() {
     }
     assert!(compared >= 8, "only {compared} files compared");
 
-    // The two-section corners file is the tt one followed by the sf corner.
+    // The two-section corners files are the tt ones followed by the sf corners.
     for d in DEVICES {
-        let read = |out: &Path| std::fs::read_to_string(out.join(format!("cards/{d}/corners.toml"))).unwrap();
-        let sf_text = read(&sf);
-        let (_, sf_corners) = sf_text.split_once('\n').unwrap();
-        assert_eq!(read(&both), format!("{}{sf_corners}", read(&tt)), "{d}");
+        for file in ["corners.toml", "corners-temp.toml"] {
+            let read = |out: &Path| std::fs::read_to_string(out.join(format!("cards/{d}/{file}"))).unwrap();
+            let sf_text = read(&sf);
+            let (_, sf_corners) = sf_text.split_once('\n').unwrap();
+            assert_eq!(read(&both), format!("{}{sf_corners}", read(&tt)), "{d} {file}");
+        }
     }
 
     // the assembled misses, in any order

@@ -46,12 +46,12 @@ static NGSPICE: Mutex<()> = Mutex::new(());
 /// the forward curve at 25 C on the fit grid, as run.rs's kit_gummel reads the kit
 fn forward(r: &Runner, models: &str, subckt: &str) -> GummelCurve {
     let ve = bench::gummel_all_grid();
-    let session = bench::gummel_session(models, subckt, &ve, &bench::saturation_all_ve(), &bench::GUMMEL_TEMPS, format!("test {subckt}")).unwrap();
+    let session = bench::gummel_session(models, subckt, &ve, &bench::saturation_all_ve(), &bench::NOMINAL_TEMPS, format!("test {subckt}")).unwrap();
     let plots = {
         let _one = NGSPICE.lock().unwrap_or_else(|e| e.into_inner());
         r.run(&session).unwrap()
     };
-    let gummel = bench::gummel_read(&plots, &ve, &bench::saturation_all_ve(), &bench::GUMMEL_TEMPS).unwrap();
+    let gummel = bench::gummel_read(&plots, &ve, &bench::saturation_all_ve(), &bench::NOMINAL_TEMPS).unwrap();
     gummel.forward(25.0).unwrap().select(&bench::gummel_fit_grid())
 }
 

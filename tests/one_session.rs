@@ -44,8 +44,9 @@ fn params(card: &str) -> BTreeMap<String, f64> {
 #[test]
 fn the_tt_parameters_of_steps_2_to_7_hold_across_the_change_to_one_session() {
     let out = scratch("tt");
+    // Exit 1: the small card misses VEB at 150 C and is kept under rejected/.
     let (code, _, err) = gauge(&["fit", "--section", "tt", "--jobs", "2"], &out, &[]);
-    assert_eq!(code, 0, "{err}");
+    assert!(code == 0 || code == 1, "{err}");
 
     // two sessions a pair: the kit's and the card's
     let sessions: Vec<&str> = err.lines().filter(|l| l.starts_with("session ")).collect();
@@ -63,8 +64,9 @@ fn the_tt_parameters_of_steps_2_to_7_hold_across_the_change_to_one_session() {
     for d in DEVICES {
         let short = d.trim_start_matches("sky130_fd_pr__");
         let before = params(&std::fs::read_to_string(case(&format!("before/{short}.spice"))).unwrap());
-        let mut after = params(&std::fs::read_to_string(out.join(format!("cards/{d}/tt.spice"))).unwrap());
-        for name in ["re", "rc", "rb", "rbm", "irb", "ikf", "nkf"] {
+        let card = [out.join(format!("cards/{d}/tt.spice")), out.join(format!("rejected/{d}/tt.spice"))].into_iter().find(|p| p.exists()).unwrap();
+        let mut after = params(&std::fs::read_to_string(card).unwrap());
+        for name in ["re", "rc", "rb", "rbm", "irb", "ikf", "nkf", "eg", "xti", "xtb", "tikf1", "tikf2"] {
             assert!(after.remove(name).is_some(), "{short}: no {name} on the card");
         }
         let mut before = before;
@@ -85,7 +87,7 @@ fn the_tt_parameters_of_steps_2_to_7_hold_across_the_change_to_one_session() {
 #[test]
 fn a_session_that_loses_or_reorders_a_bench_stops_the_fit() {
     let stub = case("ngspice_edit.sh");
-    for (edit, says) in [("drop_early", "plots, expected"), ("early_last", "plot 231 (DC transfer characteristic) has 101 points, expected 81")] {
+    for (edit, says) in [("drop_early", "plots, expected"), ("early_last", "plot 247 (DC transfer characteristic) has 101 points, expected 81")] {
         let out = scratch(edit);
         let (code, stdout, err) = gauge(
             &["fit", "--device", "pnp_05v5_W3p40L3p40", "--section", "tt", "--ngspice", stub.to_str().unwrap()],

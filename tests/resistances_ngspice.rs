@@ -65,7 +65,7 @@ fn benches(k: &Known, test: &str) -> Benches {
     let parts = vec![
         bench::open_collector_part(k.subckt, &oc).unwrap(),
         bench::output_part(k.subckt, &ibs).unwrap(),
-        bench::gummel_part(k.subckt, &ve, &sat, &bench::GUMMEL_TEMPS).unwrap(),
+        bench::gummel_part(k.subckt, &ve, &sat, &bench::NOMINAL_TEMPS).unwrap(),
     ];
     let session = deck::benches(&models, parts, bench::SEED, format!("test {}", k.subckt)).unwrap();
     let plots = {
@@ -73,7 +73,7 @@ fn benches(k: &Known, test: &str) -> Benches {
         r.run(&session).unwrap()
     };
     let split = session.split(&plots).unwrap();
-    let gummel = bench::gummel_read(split[2], &ve, &sat, &bench::GUMMEL_TEMPS).unwrap();
+    let gummel = bench::gummel_read(split[2], &ve, &sat, &bench::NOMINAL_TEMPS).unwrap();
     Benches {
         open_collector: bench::open_collector_read(split[0], &oc).unwrap(),
         output:         bench::output_read(split[1], &ibs).unwrap(),

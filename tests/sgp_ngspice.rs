@@ -35,8 +35,8 @@ fn gummel_and_output_points_agree_with_ngspice() {
 
     // Gummel, forward and saturation
     let (fwd, sat) = (bench::gummel_all_grid(), bench::saturation_all_ve());
-    let session = bench::gummel_session(&models(), "known_r", &fwd, &sat, &bench::GUMMEL_TEMPS, "test sgp gummel".into()).unwrap();
-    let g = bench::gummel_read(&r.run(&session).unwrap(), &fwd, &sat, &bench::GUMMEL_TEMPS).unwrap();
+    let session = bench::gummel_session(&models(), "known_r", &fwd, &sat, &bench::NOMINAL_TEMPS, "test sgp gummel".into()).unwrap();
+    let g = bench::gummel_read(&r.run(&session).unwrap(), &fwd, &sat, &bench::NOMINAL_TEMPS).unwrap();
     let mut checked = 0;
     for c in [g.forward(25.0).unwrap(), g.saturation(25.0).unwrap()] {
         let mut start = None;

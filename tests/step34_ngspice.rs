@@ -43,9 +43,9 @@ fn forward(r: &Runner, k: &Known) -> GummelCurve {
     let ve = bench::gummel_all_grid();
     let models = format!(".include \"{}\"", case(k.file).display());
     let sat = bench::saturation_all_ve();
-    let session = bench::gummel_session(&models, k.subckt, &ve, &sat, &bench::GUMMEL_TEMPS, format!("test {}", k.subckt)).unwrap();
+    let session = bench::gummel_session(&models, k.subckt, &ve, &sat, &bench::NOMINAL_TEMPS, format!("test {}", k.subckt)).unwrap();
     let plots = r.run(&session).unwrap();
-    let gummel = bench::gummel_read(&plots, &ve, &sat, &bench::GUMMEL_TEMPS).unwrap();
+    let gummel = bench::gummel_read(&plots, &ve, &sat, &bench::NOMINAL_TEMPS).unwrap();
     gummel.forward(25.0).unwrap().select(&bench::gummel_fit_grid())
 }
 

@@ -13,6 +13,9 @@ pub mod s06_knee;
 pub mod s07_reverse_base;
 pub mod s06_10_rounds;
 pub mod s08_10_resistances;
+pub mod s12_collector_current_vs_t;
+pub mod s13_base_current_vs_t;
+pub mod s14_knee_vs_t;
 
 // ngspice 45's CONSTboltz, CHARGE and CONSTCtoK
 const BOLTZMANN:    f64 = 1.38064852e-23;
@@ -23,6 +26,11 @@ const CELSIUS_TO_K: f64 = 273.15;
 /// 2019 SI values would move IC by 8 ppm at VEB = 0.6 V against the simulator that plays the card.
 pub fn vt(temp_c: f64) -> f64 {
     (temp_c + CELSIUS_TO_K) * (BOLTZMANN / CHARGE)
+}
+
+/// A temperature in C, in K
+pub fn kelvin(temp_c: f64) -> f64 {
+    temp_c + CELSIUS_TO_K
 }
 
 // -----------------------------------------------------------------------------

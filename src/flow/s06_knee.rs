@@ -483,10 +483,19 @@ fn search(trial: Trial, ikf_start: f64) -> Result<Refined, Failed> {
 // Step 6
 // -----------------------------------------------------------------------------
 
+/// Points of the high-current side of the beta peak, with IC* and BF/beta* corrected by VAR.
+struct Region {
+    veb: Vec<f64>,
+    ic: Vec<f64>,
+    beta: Vec<f64>,
+    icstar: Vec<f64>,
+    x: Vec<f64>,
+}
+
 /// Beta must be read against IC and not against VEB, because only beta(IC) is free of the series
 /// resistances, none of which is fitted yet. The region is the high-current side of the beta peak,
 /// so the fall of beta for recombination below it is not read as high injection.
-pub fn step6(curve: &GummelCurve, held: &Held) -> Result<Step6, Undecided> {
+fn region(curve: &GummelCurve, held: &Held) -> Result<Region, Undecided> {
     check_forward(curve).map_err(|why| undecided("IKF", f64::NAN, why))?;
     check_held(held).map_err(|why| undecided("IKF", f64::NAN, format!("{}: {why}", curve_name(curve))))?;
     let vt = vt(curve.temp);
@@ -527,6 +536,12 @@ pub fn step6(curve: &GummelCurve, held: &Held) -> Result<Step6, Undecided> {
         icstar.push(ic[k] / early);
         x.push(held.bf / (beta[k] / early));
     }
+    Ok(Region { veb, ic, beta, icstar, x })
+}
+
+pub fn step6(curve: &GummelCurve, held: &Held) -> Result<Step6, Undecided> {
+    let Region { veb, ic, beta, icstar, x } = region(curve, held)?;
+    let vt = vt(curve.temp);
 
     // direct IKF and NKF
     let (direct_nkf, r, direct_ikf) = direct(&x, &icstar, NKF_LO, NKF_HI).map_err(|f| undecided(f.param, f.value, format!("{}: {}", curve_name(curve), f.why)))?;
@@ -542,7 +557,7 @@ pub fn step6(curve: &GummelCurve, held: &Held) -> Result<Step6, Undecided> {
         direct_ikf,
         direct_nkf,
         r,
-        points: region.len(),
+        points: ic.len(),
         v_lo,
         v_hi,
         ic_lo,
@@ -550,6 +565,70 @@ pub fn step6(curve: &GummelCurve, held: &Held) -> Result<Step6, Undecided> {
         worst_beta_err_pct: 100.0 * refined.worst,
         evaluations: refined.evaluations,
     })
+}
+
+/// IKF of step 6 at a held NKF
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct KneeAt {
+    pub ikf: f64,
+    /// 4/slope of the knee line at the held NKF
+    pub direct_ikf: f64,
+    pub r: f64,
+    pub points: usize,
+    pub v_lo: f64,
+    pub v_hi: f64,
+    pub worst_beta_err_pct: f64,
+    pub evaluations: usize,
+}
+
+/// Step 6 with NKF held, as flow step 14 runs it at each temperature: the points and the knee line
+/// of the direct method at that NKF, then the least worst beta(IC) error over ln IKF alone in the
+/// box of the refinement. A best IKF on an edge of the box or of the card's reach is undecided.
+pub fn ikf_at_nkf(curve: &GummelCurve, held: &Held, nkf: f64) -> Result<KneeAt, Undecided> {
+    let Region { veb, ic, beta, icstar, x } = region(curve, held)?;
+    let vt = vt(curve.temp);
+    let name = curve_name(curve);
+    if !(nkf.is_finite() && nkf > 0.0 && nkf <= NKF_HI) {
+        return Err(undecided("NKF", nkf, format!("{name}: held NKF = {nkf} is not in 0..{NKF_HI}")));
+    }
+
+    // knee line at the held NKF
+    if let Some(i) = (0..x.len()).find(|&i| !(2.0 * x[i] - 1.0 > 0.0)) {
+        return Err(undecided("IKF", f64::NAN, format!("{name}: BF/beta* = {} at point {i}, so 2 BF/beta* - 1 is not positive", x[i])));
+    }
+    let w: Vec<f64> = (0..x.len()).map(|i| icstar[i] * x[i]).collect();
+    let line = knee_line(&x, &w, nkf).ok_or_else(|| undecided("IKF", f64::NAN, format!("{name}: knee line undefined at NKF = {nkf:.6}")))?;
+    if !(line.slope > 0.0) {
+        return Err(undecided("IKF", 4.0 / line.slope, format!("{name}: knee line slope {:e} 1/A at NKF = {nkf:.6} is not positive", line.slope)));
+    }
+    let direct_ikf = 4.0 / line.slope;
+
+    // least worst beta error over ln IKF
+    let (lo, hi) = (direct_ikf / IKF_SPAN, direct_ikf * IKF_SPAN);
+    let mut trial = Trial::new(held, vt, &ic, &beta);
+    let best = best_ikf(&mut trial, nkf, lo, hi).map_err(|f| undecided(f.param, f.value, format!("{name}: {}", f.why)))?;
+    let Some(best) = best else {
+        return Err(undecided("IKF", f64::NAN, format!("{name}: the card reaches the data's IC nowhere in IKF {lo:.4e}..{hi:.4e} A at NKF = {nkf:.6}")));
+    };
+    let at = format!("{name}: least worst beta error {:.4} % at IKF = {:.4e} A, NKF = {nkf:.5} held", 100.0 * best.worst, best.ikf);
+    let edge = best.edge.or_else(|| {
+        if (best.ikf / lo).ln() < EDGE_LN {
+            Some(Edge::Low)
+        } else if (hi / best.ikf).ln() < EDGE_LN {
+            Some(Edge::High)
+        } else if trial.spread(best.ikf * (-EDGE_LN).exp(), nkf).is_none() {
+            Some(Edge::Reach)
+        } else {
+            None
+        }
+    });
+    match edge {
+        Some(Edge::Low) | Some(Edge::High) => return Err(undecided("IKF", best.ikf, format!("{at}, on an edge of the box IKF {lo:.4e}..{hi:.4e} A"))),
+        Some(Edge::Reach) => return Err(undecided("IKF", best.ikf, format!("{at}, on the least IKF at which the card reaches every point's IC"))),
+        None => {}
+    }
+    let (v_lo, v_hi) = span(&veb);
+    Ok(KneeAt { ikf: best.ikf, direct_ikf, r: line.r, points: ic.len(), v_lo, v_hi, worst_beta_err_pct: 100.0 * best.worst, evaluations: trial.evaluations })
 }
 
 pub fn params(s: &Step6, label: &str) -> Vec<Param> {
@@ -634,6 +713,60 @@ pub fn finalize(curve: &GummelCurve, v_lo: f64, v_hi: f64, card: &Card, ikf_star
     let solve = move |ikf: f64, nkf: f64, i: f64, start: [f64; 2]| card_beta_with_resistances(&Card { ikf, nkf, ..*card }, vt, i, start);
     let found = search(Trial::with(Box::new(solve), &ic, &beta), ikf_start).map_err(|f| undecided(f.param, f.value, format!("{}, resistances of steps 8 to 10 in place: {}", curve_name(curve), f.why)))?;
     Ok(Final { ikf: found.ikf, nkf: found.nkf, worst_beta_err_pct: 100.0 * found.worst, points: ic.len(), evaluations: found.evaluations })
+}
+
+/// IKF where the card with its series resistances in place, NKF held, gives the least worst
+/// beta(IC) error on the points of a forward curve with IC in ic_lo..ic_hi, searched over ln IKF in
+/// the refinement's box about `ikf_start`. This is the finalization of item 6 at one NKF, as flow
+/// step 14 runs it at each temperature on the card's parameters for that temperature.
+pub fn ikf_with_resistances(curve: &GummelCurve, ic_lo: f64, ic_hi: f64, card: &Card, ikf_start: f64) -> Result<KneeAt, Undecided> {
+    check_forward(curve).map_err(|why| undecided("IKF", f64::NAN, why))?;
+    let name = curve_name(curve);
+    if !(ic_lo > 0.0 && ic_lo < ic_hi && ic_hi.is_finite()) {
+        return Err(undecided("IKF", f64::NAN, format!("{name}: IC window {ic_lo:e}..{ic_hi:e} A is not a positive interval")));
+    }
+    if !(ikf_start.is_finite() && ikf_start > 0.0) {
+        return Err(undecided("IKF", ikf_start, format!("{name}: start IKF = {ikf_start:e} A is not finite and positive")));
+    }
+    let keep: Vec<usize> = (0..curve.veb.len()).filter(|&i| curve.ic[i] >= ic_lo.max(bench::IC_FLOOR) && curve.ic[i] <= ic_hi).collect();
+    if keep.len() < MIN_POINTS {
+        return Err(undecided("IKF", f64::NAN, format!("{name}: {} points with IC in {ic_lo:.3e}..{ic_hi:.3e} A, at least {MIN_POINTS} needed", keep.len())));
+    }
+    let veb: Vec<f64> = keep.iter().map(|&i| curve.veb[i]).collect();
+    let ic: Vec<f64> = keep.iter().map(|&i| curve.ic[i]).collect();
+    let beta: Vec<f64> = keep.iter().map(|&i| curve.ic[i] / curve.ib[i]).collect();
+    if let Some(k) = (0..ic.len()).find(|&k| !(beta[k].is_finite() && beta[k] > 0.0)) {
+        return Err(undecided("IKF", f64::NAN, format!("{name}: beta = {} at IC = {:e} A", beta[k], ic[k])));
+    }
+
+    // least worst beta error over ln IKF
+    let vt = vt(curve.temp);
+    let solve = move |ikf: f64, nkf: f64, i: f64, start: [f64; 2]| card_beta_with_resistances(&Card { ikf, nkf, ..*card }, vt, i, start);
+    let mut trial = Trial::with(Box::new(solve), &ic, &beta);
+    let (lo, hi) = (ikf_start / IKF_SPAN, ikf_start * IKF_SPAN);
+    let best = best_ikf(&mut trial, card.nkf, lo, hi).map_err(|f| undecided(f.param, f.value, format!("{name}: {}", f.why)))?;
+    let Some(best) = best else {
+        return Err(undecided("IKF", f64::NAN, format!("{name}: the card reaches the data's IC nowhere in IKF {lo:.4e}..{hi:.4e} A at NKF = {:.6}", card.nkf)));
+    };
+    let at = format!("{name}, resistances in place: least worst beta error {:.4} % at IKF = {:.4e} A, NKF = {:.5} held", 100.0 * best.worst, best.ikf, card.nkf);
+    let edge = best.edge.or_else(|| {
+        if (best.ikf / lo).ln() < EDGE_LN {
+            Some(Edge::Low)
+        } else if (hi / best.ikf).ln() < EDGE_LN {
+            Some(Edge::High)
+        } else if trial.spread(best.ikf * (-EDGE_LN).exp(), card.nkf).is_none() {
+            Some(Edge::Reach)
+        } else {
+            None
+        }
+    });
+    match edge {
+        Some(Edge::Low) | Some(Edge::High) => return Err(undecided("IKF", best.ikf, format!("{at}, on an edge of the box IKF {lo:.4e}..{hi:.4e} A"))),
+        Some(Edge::Reach) => return Err(undecided("IKF", best.ikf, format!("{at}, on the least IKF at which the card reaches every point's IC"))),
+        None => {}
+    }
+    let (v_lo, v_hi) = span(&veb);
+    Ok(KneeAt { ikf: best.ikf, direct_ikf: ikf_start, r: f64::NAN, points: ic.len(), v_lo, v_hi, worst_beta_err_pct: 100.0 * best.worst, evaluations: trial.evaluations })
 }
 
 // -----------------------------------------------------------------------------
