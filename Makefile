@@ -4,7 +4,7 @@
 
 CARGO   ?= cargo
 BIN     ?= target/release/gauge-sgp
-CONFIGS := pnp_05v5_W0p68L0p68 pnp_05v5_W3p40L3p40
+CONFIGS := pnp_05v5_W0p68L0p68 pnp_05v5_W3p40L3p40 pnp_05v5_W0p68L0p68-temp pnp_05v5_W3p40L3p40-temp
 LOGS    := build/signoff-logs
 
 .PHONY: build cards test signoff bench samples table
@@ -25,16 +25,18 @@ test: build
 	@cat signoff/pending
 
 # A configuration with no corner can't run its faults, so it fails the target when it holds one.
+# The 25 C configurations take corners.toml, the -temp ones corners-temp.toml.
 signoff:
 	@mkdir -p $(LOGS); ran=0; for c in $(CONFIGS); do \
-	  f=build/cards/sky130_fd_pr__$$c/corners.toml; \
+	  d=$${c%-temp}; f=build/cards/sky130_fd_pr__$$d/corners.toml; \
+	  [ $$c = $$d ] || f=build/cards/sky130_fd_pr__$$d/corners-temp.toml; \
 	  if [ -f $$f ] && grep -q '^\[\[corner\]\]' $$f; then \
 	    signoff run signoff/$$c.toml > $(LOGS)/$$c.log 2>&1; s=$$?; cat $(LOGS)/$$c.log; \
 	    [ $$s -eq 0 ] || { echo "signoff/$$c.toml: signoff run exited with $$s"; exit 1; }; \
 	    $(BIN) verdict --config $$c --log $(LOGS)/$$c.log || exit 1; ran=1; \
 	  elif grep -q '^\[\[fault\]\]' signoff/$$c.toml; then \
-	    echo "signoff/$$c.toml holds faults and has no corner, so its faults can't run"; exit 1; \
-	  else echo "signoff/$$c.toml: no card written, so no corner; its gauge-sgp:cards rows stand"; fi; \
+	    echo "signoff/$$c.toml holds faults and has no corner in $$f, so its faults can't run"; exit 1; \
+	  else echo "signoff/$$c.toml: no card written, so no corner in $$f; its gauge-sgp:cards rows stand"; fi; \
 	done; [ $$ran = 1 ] || { echo "no configuration had a corner: nothing was signed off"; exit 1; }
 
 bench: build

@@ -11,23 +11,29 @@ xq_gum 0 b_gum e_gum {{SUBCKT}}
 vb_gum b_gum 0 dc 0
 ve_gum e_gum 0 dc 0
 
-* Sweeps, two dc plots a temperature. gmin and abstol are each under 0.1% of
-* the smallest current used, 1.18e-15 A, the small device's IC at VEB = 0.20 V
-* and 25 C in the tt section (run 75a2c0af); gmin across 0.2 V carries 2e-19 A.
+* Sweeps, a forward dc plot a temperature and then the saturation plot at
+* 25 C, the one temperature where the saturation curve is fitted and played
+* back. The fit and the playback use only the points where the kit's IC >=
+* 100 pA, at every temperature, and gmin and abstol are each under 0.1% of the
+* smallest current used there: IB at the first such point, 5.9e-12 A at least
+* over both devices, nine sections and nine temperatures (125 C). gmin across
+* 1.2 V carries 1.2e-18 A. Below the window the kit's IC at -40 C falls under
+* abstol and is never read.
 .control
 option gmin=1e-18 abstol=1e-18 reltol=1e-6
+
+* forward, VCB = 0
+alter vb_gum dc = 0
 foreach t {{TEMPS}}
   option temp=$t
-
-  * forward, VCB = 0
-  alter vb_gum dc = 0
   dc ve_gum {{VE_FORWARD}}
   write {{RAW}} v(e_gum) v(b_gum) i(ve_gum) i(vb_gum) v(ntemp)
-
-  * saturation, VCB = +0.5 V
-  alter vb_gum dc = -0.5
-  dc ve_gum {{VE_SATURATION}}
-  write {{RAW}} v(e_gum) v(b_gum) i(ve_gum) i(vb_gum) v(ntemp)
 end
+
+* saturation, VCB = +0.5 V
+alter vb_gum dc = -0.5
+option temp={{NOMINAL}}
+dc ve_gum {{VE_SATURATION}}
+write {{RAW}} v(e_gum) v(b_gum) i(ve_gum) i(vb_gum) v(ntemp)
 alter vb_gum dc = 0
 .endc

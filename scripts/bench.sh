@@ -15,6 +15,7 @@ rm -rf "$work" && mkdir -p "$work"
 printf 'set num_threads=1\nset ngbehavior=hsa\n' > "$work/.spiceinit"
 
 now() { date +%s.%N; }
+load() { cut -d' ' -f1 /proc/loadavg; }
 secs() { awk -v a="$1" -v b="$2" 'BEGIN { printf "%.3f", b - a }'; }
 
 # The benchmark runs in its own output folder, so its cold runs never empty the project's cache.
@@ -45,15 +46,15 @@ for deck in include lib; do
   grep -q 'Compatibility modes selected: hs a' "$work/$deck.log" || { echo "bench: $deck.sp did not read its .spiceinit" >&2; exit 1; }
   eval "t_$deck=$(secs $t0 $t1)"
 done
-echo "kit load, tt section by .include lines: ${t_include} s"
-echo "kit load, .lib sky130.lib.spice tt:     ${t_lib} s"
+echo "kit load, tt section by .include lines: ${t_include} s (load $(load))"
+echo "kit load, .lib sky130.lib.spice tt:     ${t_lib} s (load $(load))"
 awk -v a="$t_lib" -v b="$t_include" 'BEGIN { printf "ratio .lib / .include: %.1f\n", a / b }'
 
 # ------------------------------------------------------------------------------
 # One (device, section) on one core, cold and hot cache
 # ------------------------------------------------------------------------------
 
-printf '\n%-20s %-7s %-8s %-10s %-9s %-38s %s\n' device section sessions "cold (s)" "hot (s)" "step 6 call" "steps 8 to 10"
+printf '\n%-20s %-7s %-8s %-10s %-9s %-5s %-38s %-62s %s\n' device section sessions "cold (s)" "hot (s)" load "step 6 call, 25 C" "steps 8 to 10" "step 6 at each temperature (step 14)"
 t_pairs=0
 for d in "${DEVICES[@]}"; do
   for s in "${SECTIONS[@]}"; do
@@ -64,8 +65,9 @@ for d in "${DEVICES[@]}"; do
     sessions=$(grep -c '^session ' "$log-cold.err" || true)
     step6=$(grep -m1 '^step 6 ' "$log-cold.err" | sed 's/^step 6 [^:]*: //' || true)
     steps=$(grep -m1 '^steps 8 to 10 ' "$log-cold.err" | sed 's/^steps 8 to 10 [^:]*: //' || true)
-    [ -n "$step6" ] && [ -n "$steps" ] || { echo "bench: no step 6 or steps 8 to 10 line for $d $s" >&2; exit 1; }
-    printf '%-20s %-7s %-8s %-10s %-9s %-38s %s\n' "${d#sky130_fd_pr__}" "$s" "$sessions" "$(secs $t0 $t1)" "$(secs $t2 $t3)" "$step6" "$steps"
+    step14=$(grep -m1 '^steps 12 to 14 ' "$log-cold.err" | sed 's/^.*; step 6 at/step 6 at/' || true)
+    [ -n "$step6" ] && [ -n "$steps" ] && [ -n "$step14" ] || { echo "bench: no step 6, steps 8 to 10 or steps 12 to 14 line for $d $s" >&2; exit 1; }
+    printf '%-20s %-7s %-8s %-10s %-9s %-5s %-38s %-62s %s\n' "${d#sky130_fd_pr__}" "$s" "$sessions" "$(secs $t0 $t1)" "$(secs $t2 $t3)" "$(load)" "$step6" "$steps" "$step14"
     t_pairs=$(awk -v a="$t_pairs" -v b="$(secs $t0 $t1)" 'BEGIN { printf "%.3f", a + b }')
   done
 done
@@ -76,7 +78,7 @@ echo "sum of the cold times above: ${t_pairs} s"
 # ------------------------------------------------------------------------------
 
 rm -rf "$out/cache"
-t0=$(now); fit --jobs "$JOBS" > "$work/fit-cold.out" 2> "$work/fit-cold.err"; t1=$(now)
+t0=$(now); fit --jobs "$JOBS" > "$work/fit-cold.out" 2> "$work/fit-cold.err"; t1=$(now); load_cold=$(load)
 t2=$(now); fit --jobs "$JOBS" > "$work/fit-hot.out" 2> "$work/fit-hot.err"; t3=$(now)
 
 # The default must have run every (device, section) above once, and no other.
@@ -90,7 +92,7 @@ for log in fit-cold fit-hot; do
   done
 done
 echo
-echo "gauge-sgp fit, ${#DEVICES[@]} devices x ${#SECTIONS[@]} sections, cold cache: $(secs $t0 $t1) s with --jobs $JOBS ($(nproc) cores)"
-echo "gauge-sgp fit, ${#DEVICES[@]} devices x ${#SECTIONS[@]} sections, hot cache:  $(secs $t2 $t3) s with --jobs $JOBS ($(nproc) cores)"
+echo "gauge-sgp fit, ${#DEVICES[@]} devices x ${#SECTIONS[@]} sections, cold cache: $(secs $t0 $t1) s with --jobs $JOBS ($(nproc) cores, load $load_cold)"
+echo "gauge-sgp fit, ${#DEVICES[@]} devices x ${#SECTIONS[@]} sections, hot cache:  $(secs $t2 $t3) s with --jobs $JOBS ($(nproc) cores, load $(load))"
 echo "cards written: $(grep -c '^done .*: card written$' "$work/fit-cold.err" || true) of $(( ${#DEVICES[@]} * ${#SECTIONS[@]} )), misses printed: $(grep -c '^MISS ' "$work/fit-cold.out" || true)"
 grep -m1 '^run ' "$work/fit-cold.err"

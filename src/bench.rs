@@ -202,25 +202,27 @@ fn dc_sweep(ve: &[f64]) -> Result<String, CantRun> {
     Ok(format!("{:.3} {:.3} {:.3}", ve[0], ve[ve.len() - 1], step))
 }
 
-/// Two dc plots a temperature (forward, then saturation), temperatures outer.
+/// A forward dc plot at each temperature, in the order given, then the saturation plot at 25 C,
+/// which must be one of the temperatures.
 pub fn gummel_part(subckt: &str, forward_ve: &[f64], saturation_ve: &[f64], temps: &[f64]) -> Result<Part, CantRun> {
+    if !temps.contains(&CV_TEMP) || temps.iter().any(|t| !t.is_finite()) {
+        return crate::cant!("the Gummel bench's temperatures {temps:?} must be finite and hold {CV_TEMP} C, where the saturation curve runs");
+    }
     let vars = [
         ("SUBCKT", subckt.to_string()),
         ("RAW", RAW_NAME.to_string()),
         ("TEMPS", temps.iter().map(|t| format!("{t}")).collect::<Vec<_>>().join(" ")),
+        ("NOMINAL", format!("{CV_TEMP}")),
         ("VE_FORWARD", dc_sweep(forward_ve)?),
         ("VE_SATURATION", dc_sweep(saturation_ve)?),
     ];
-    let mut expect = Vec::new();
-    for t in temps {
-        for (vb, ve) in GUMMEL_VB.iter().zip([forward_ve, saturation_ve]) {
-            expect.push(PlotExpect {
-                kind: PlotKind::Dc,
-                points: ve.len(),
-                checks: vec![("v(v-sweep)".into(), ve.to_vec()), ("v(e_gum)".into(), ve.to_vec()), ("v(b_gum)".into(), vec![*vb]), ("v(ntemp)".into(), vec![*t])],
-            });
-        }
-    }
+    let plot = |ve: &[f64], vb: f64, t: f64| PlotExpect {
+        kind: PlotKind::Dc,
+        points: ve.len(),
+        checks: vec![("v(v-sweep)".into(), ve.to_vec()), ("v(e_gum)".into(), ve.to_vec()), ("v(b_gum)".into(), vec![vb]), ("v(ntemp)".into(), vec![t])],
+    };
+    let mut expect: Vec<PlotExpect> = temps.iter().map(|&t| plot(forward_ve, GUMMEL_VB[0], t)).collect();
+    expect.push(plot(saturation_ve, GUMMEL_VB[1], CV_TEMP));
     deck::part(deck::GUMMEL, &vars, expect)
 }
 
@@ -341,22 +343,23 @@ fn real(plot: &Plot, name: &str, n: usize) -> Result<Vec<f64>, CantRun> {
 
 /// IE = -i(ve_gum) and IB = i(vb_gum): ngspice's source current flows from + to - inside the
 /// source.
-/// VEB is VE - VB, so the saturation curve's VEB is its VE + 0.5 V.
+/// VEB is VE - VB, so the saturation curve's VEB is its VE + 0.5 V. The plots are the forward ones
+/// in the order of `temps`, then the saturation one at 25 C.
 pub fn gummel_read(plots: &[Plot], forward_ve: &[f64], saturation_ve: &[f64], temps: &[f64]) -> Result<Gummel, CantRun> {
-    if plots.len() != 2 * temps.len() {
-        return crate::cant!("the Gummel session gave {} plots for {} temperatures (2 each expected)", plots.len(), temps.len());
+    if plots.len() != temps.len() + 1 {
+        return crate::cant!("the Gummel session gave {} plots for {} temperatures (one forward each and one saturation plot expected)", plots.len(), temps.len());
     }
-    let mut curves = Vec::new();
-    let mut plot = plots.iter();
-    for t in temps {
-        for (&vb, ve) in GUMMEL_VB.iter().zip([forward_ve, saturation_ve]) {
-            let p = plot.next().expect("counted");
-            let ie: Vec<f64> = real(p, "i(ve_gum)", ve.len())?.iter().map(|x| -x).collect();
-            let ib = real(p, "i(vb_gum)", ve.len())?;
-            let ic = ie.iter().zip(&ib).map(|(e, b)| e - b).collect();
-            curves.push(GummelCurve { temp: *t, vcb: -vb, veb: ve.iter().map(|v| v - vb).collect(), ie, ib, ic });
-        }
+    let curve = |p: &Plot, vb: f64, ve: &[f64], t: f64| -> Result<GummelCurve, CantRun> {
+        let ie: Vec<f64> = real(p, "i(ve_gum)", ve.len())?.iter().map(|x| -x).collect();
+        let ib = real(p, "i(vb_gum)", ve.len())?;
+        let ic = ie.iter().zip(&ib).map(|(e, b)| e - b).collect();
+        Ok(GummelCurve { temp: t, vcb: -vb, veb: ve.iter().map(|v| v - vb).collect(), ie, ib, ic })
+    };
+    let mut curves = Vec::with_capacity(plots.len());
+    for (p, &t) in plots.iter().zip(temps) {
+        curves.push(curve(p, GUMMEL_VB[0], forward_ve, t)?);
     }
+    curves.push(curve(&plots[temps.len()], GUMMEL_VB[1], saturation_ve, CV_TEMP)?);
     Ok(Gummel { curves })
 }
 
@@ -696,22 +699,27 @@ mod tests {
     }
 
     #[test]
-    fn the_gummel_session_asks_for_two_dc_plots_a_temperature() {
-        let s = gummel_session(".include x", "dev", &gummel_unseen_grid(), &saturation_card_ve(), &[-40.0, 25.0], "t".into()).unwrap();
+    fn the_gummel_session_asks_for_a_forward_plot_a_temperature_and_one_saturation_plot() {
+        let s = gummel_session(".include x", "dev", &gummel_unseen_grid(), &saturation_card_ve(), &[-40.0, 25.0, 150.0], "t".into()).unwrap();
         assert_eq!(s.expect.len(), 4);
         let points: Vec<usize> = s.expect.iter().map(|e| e.points).collect();
-        assert_eq!(points, [100, 200, 100, 200]);
+        assert_eq!(points, [100, 100, 100, 200]);
         assert!(s.deck.contains("dc ve_gum 0.205 1.195 0.010"));
         assert!(s.deck.contains("dc ve_gum -0.795 1.195 0.010"));
-        assert!(s.deck.contains("foreach t -40 25\n"));
+        assert!(s.deck.contains("foreach t -40 25 150\n"));
+        assert!(s.deck.contains("option temp=25\ndc ve_gum -0.795"));
         assert!(s.deck.contains("alter vb_gum dc = 0\n") && s.deck.contains("alter vb_gum dc = -0.5\n"));
         assert!(!s.deck.contains("{{"));
         assert!(gummel_session(".include x", "dev", &[0.2, 0.21, 0.23], &saturation_card_ve(), &[25.0], "t".into()).is_err());
         assert!(gummel_session(".include x", "dev", &gummel_unseen_grid(), &[0.2], &[25.0], "t".into()).is_err());
 
-        // the saturation plot is checked at VB = -0.5 V
-        let vb = &s.expect[1].checks.iter().find(|c| c.0 == "v(b_gum)").unwrap().1;
-        assert_eq!(vb, &vec![-0.5]);
+        // no 25 C, where the saturation curve runs
+        assert!(gummel_session(".include x", "dev", &gummel_unseen_grid(), &saturation_card_ve(), &[-40.0, 150.0], "t".into()).is_err());
+
+        // each forward plot at its temperature, the saturation plot at 25 C and VB = -0.5 V
+        let check = |k: usize, name: &str| s.expect[k].checks.iter().find(|c| c.0 == name).unwrap().1.clone();
+        assert_eq!((check(0, "v(ntemp)"), check(2, "v(ntemp)"), check(3, "v(ntemp)")), (vec![-40.0], vec![150.0], vec![25.0]));
+        assert_eq!((check(1, "v(b_gum)"), check(3, "v(b_gum)")), (vec![0.0], vec![-0.5]));
     }
 
     #[test]
@@ -770,6 +778,99 @@ mod tests {
         for bad in [&[][..], &[0.0], &[-1e-6], &[1e-6, f64::NAN]] {
             assert!(output_session(".include x", "dev", bad, "t".into()).is_err(), "{bad:?}");
         }
+    }
+
+    // -------------------------------------------------------------------------
+    // VEB at a fixed current
+    // -------------------------------------------------------------------------
+
+    // currents of the table, unevenly spaced in ln I, every one different
+    const TABLE_I: [f64; 11] = [1e-12, 3e-12, 2e-11, 7e-11, 4e-10, 1e-9, 6e-9, 1.5e-8, 1e-7, 5e-7, 2e-6];
+
+    /// VEB quadratic in ln I, so that the cubic of four points and the quadratic of three points
+    /// (first and last interval) both give it exactly
+    fn quadratic(current: f64) -> f64 {
+        let x = (current / 1e-9).ln();
+        0.50 + 0.030 * x + 2e-4 * x * x
+    }
+
+    /// VEB cubic in ln I, given exactly by four points only
+    fn cubic(current: f64) -> f64 {
+        let x = (current / 1e-9).ln();
+        quadratic(current) + 1e-5 * x * x * x
+    }
+
+    fn table(veb_of: fn(f64) -> f64) -> (Vec<f64>, Vec<f64>) {
+        (TABLE_I.iter().map(|&i| veb_of(i)).collect(), TABLE_I.to_vec())
+    }
+
+    #[test]
+    fn veb_at_a_current_is_exact_off_the_grid_in_every_kind_of_interval() {
+        // middle (four points), first and last interval (three points), and on a grid point
+        let (veb, current) = table(quadratic);
+        for target in [6.5e-10, 1.7e-12, 1.1e-6, 1e-9] {
+            let got = veb_at_current(&veb, &current, target).unwrap();
+            assert!((got - quadratic(target)).abs() < 1e-12, "{target:e}: {got} against {}", quadratic(target));
+        }
+
+        // the middle uses four points
+        let (veb, current) = table(cubic);
+        let got = veb_at_current(&veb, &current, 6.5e-10).unwrap();
+        assert!((got - cubic(6.5e-10)).abs() < 1e-12, "{got} against {}", cubic(6.5e-10));
+
+        // IS exp(VEB/VT) on uneven VEB steps, exact at VT ln(I/IS)
+        let (is, vt) = (1e-17, 0.025692570400413);
+        let veb: Vec<f64> = [0.40, 0.43, 0.47, 0.50, 0.56, 0.58, 0.65].to_vec();
+        let current: Vec<f64> = veb.iter().map(|v| is * (v / vt).exp()).collect();
+        for target in [2e-10, is * (0.41 / vt).exp(), is * (0.62 / vt).exp()] {
+            let got = veb_at_current(&veb, &current, target).unwrap();
+            let want = vt * (target / is).ln();
+            assert!((got - want).abs() < 1e-12, "{target:e}: {got} against {want}");
+        }
+    }
+
+    #[test]
+    fn veb_at_a_current_out_of_the_sweep_or_beside_a_bad_point_fails() {
+        let (veb, current) = table(quadratic);
+
+        // outside the sweep, on either side
+        for target in [5e-13, 3e-6] {
+            assert!(veb_at_current(&veb, &current, target).is_err(), "{target:e}");
+        }
+
+        // a current that falls beside the crossing of 3e-9 A, after it and before it
+        for (k, value) in [(7, 5e-9), (4, 1.2e-9)] {
+            let mut c = current.clone();
+            c[k] = value;
+            assert!(veb_at_current(&veb, &c, 3e-9).is_err(), "point {k} at {value:e}");
+        }
+
+        // a current of zero or below beside the crossing of 1e-11 A
+        for value in [0.0, -1e-12] {
+            let mut c = current.clone();
+            c[0] = value;
+            assert!(veb_at_current(&veb, &c, 1e-11).is_err(), "{value:e}");
+        }
+
+        // not a number, in the current, in VEB or as the target
+        let mut c = current.clone();
+        c[6] = f64::NAN;
+        assert!(veb_at_current(&veb, &c, 3e-9).is_err());
+        let mut v = veb.clone();
+        v[5] = f64::NAN;
+        assert!(veb_at_current(&v, &current, 3e-9).is_err());
+        assert!(veb_at_current(&veb, &current, f64::NAN).is_err());
+
+        // unequal lengths, either way, and no table
+        assert!(veb_at_current(&veb[..10], &current, 3e-9).is_err());
+        assert!(veb_at_current(&veb, &current[..10], 3e-9).is_err());
+        assert!(veb_at_current(&[], &[], 3e-9).is_err());
+
+        // a target of no current, and VEB that does not rise
+        assert!(veb_at_current(&veb, &current, 0.0).is_err());
+        let mut v = veb.clone();
+        v.swap(2, 3);
+        assert!(veb_at_current(&v, &current, 1e-9).is_err());
     }
 }
 

@@ -150,8 +150,9 @@ fn runs(runner: &Runner, models: &str, subckt: &str, at: &Points, label: String)
         parts.push(temperature::vbe_t_part(subckt, &at.vbe_temps)?);
     }
     let session = deck::benches(models, parts, bench::SEED, label)?;
+    let started = std::time::Instant::now();
     let plots = runner.run(&session)?;
-    eprintln!("session {}: {} plots ({})", session.label, plots.len(), session.summary());
+    eprintln!("session {}: {} plots ({}), {:.2} s", session.label, plots.len(), session.summary(), started.elapsed().as_secs_f64());
     let split = session.split(&plots)?;
     let of = |name: &str| session.parts.iter().position(|p| p.0 == name).map(|i| split[i]);
     let need = |name: &str| of(name).ok_or_else(|| CantRun(format!("{}: no {name} bench in the session", session.label)));
@@ -449,7 +450,19 @@ pub fn fit_one(ctx: &Ctx, device: &str, section: &str) -> Result<Outcome, CantRu
         (Some(dc_card), Some(st6)) => match temperature::steps(&temperature::fit_curves(&kit.gummel)?, &dc_card, (st6.ic_lo, st6.ic_hi)) {
             Ok(st) => {
                 params.extend(st.params());
-                eprintln!("steps 12 to 14 {} {section}: EG {:.5} eV, XTI {:.4}, XTB {:.4}, TIKF1 {:.4e}, TIKF2 {:.4e}; step 6 at {} temperatures, {} card evaluations", kit::short_name(device), st.s12.used.eg, st.s12.used.xti, st.s13.xtb, st.s14.tikf1, st.s14.tikf2, st.s14.knees.len(), st.s14.evaluations);
+                let calls = st.s14.knees.len();
+                eprintln!(
+                    "steps 12 to 14 {} {section}: EG {:.5} eV, XTI {:.4}, XTB {:.4}, TIKF1 {:.4e}, TIKF2 {:.4e}; step 6 at {calls} temperatures, {} card evaluations, {:.1} ms ({:.1} ms a call)",
+                    kit::short_name(device),
+                    st.s12.used.eg,
+                    st.s12.used.xti,
+                    st.s13.xtb,
+                    st.s14.tikf1,
+                    st.s14.tikf2,
+                    st.s14.evaluations,
+                    st.s14_ms,
+                    st.s14_ms / calls as f64
+                );
                 temp_steps = Some((st, dc_card));
             }
             Err((step, u)) => misses.push(undecided(step, u)),

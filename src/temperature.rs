@@ -169,6 +169,8 @@ pub struct Steps {
     pub s12: s12::Step12,
     pub s13: s13::Step13,
     pub s14: s14::Step14,
+    /// wall time of step 14, for make bench
+    pub s14_ms: f64,
 }
 
 impl Steps {
@@ -196,8 +198,10 @@ pub fn steps(curves: &[GummelCurve], card: &Card, knee_ic: (f64, f64)) -> Result
     let s12 = s12::step12(&refs, card).map_err(|u| (12, u))?;
     let s13 = s13::step13(&refs, card, s12.used.eg, s12.used.xti).map_err(|u| (13, u))?;
     let tc = TempCoeffs { xtb: s13.xtb, ..TempCoeffs::is_only(s12.used.eg, s12.used.xti) };
+    let started = std::time::Instant::now();
     let s14 = s14::step14(&refs, card, &tc, knee_ic).map_err(|u| (14, u))?;
-    Ok(Steps { s12, s13, s14 })
+    let s14_ms = 1e3 * started.elapsed().as_secs_f64();
+    Ok(Steps { s12, s13, s14, s14_ms })
 }
 
 /// Worst |card - kit| VEB at IE = 10 uA over the kit's points, in mV, of the card solved in

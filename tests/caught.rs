@@ -10,11 +10,22 @@ const SMALL: &str = "sky130_fd_pr__pnp_05v5_W0p68L0p68";
 const LARGE: &str = "sky130_fd_pr__pnp_05v5_W3p40L3p40";
 const HEAD: &str = "# device\tsection\ttemp\tfigure\tvalue\tbound\tat\n";
 
-// The stub takes its status, its printed lines and its misses.tsv from stub/, and records its
-// arguments there, one a line.
+const RECORD_HEAD: &str = "# device\tsection\ttemp\tfigure\tvalue\tbound\tholds\tat\n";
+
+// The stub's fit takes its status, its printed lines and its misses.tsv from stub/, and records its
+// arguments there, one a line. Its first-held runs the real binary on the copy's records, unless
+// stub/held-rc gives a status and stub/held-printed what it prints.
 const STUB: &str = r#"#!/bin/sh
 # gauge-sgp    Stand-in for the fit, written by tests/caught.rs
 here=$(dirname "$0")/../../stub
+if [ "$1" = first-held ]; then
+  printf '%s\n' "$@" > "$here/held-args"
+  if [ -f "$here/held-rc" ]; then
+    cat "$here/held-printed"
+    exit "$(cat "$here/held-rc")"
+  fi
+  exec "$(cat "$here/real")" "$@"
+fi
 printf '%s\n' "$@" > "$here/args"
 out=
 while [ $# -gt 0 ]; do
@@ -31,7 +42,8 @@ struct Copy {
 }
 
 impl Copy {
-    // project copy with the script, the stub and a large card written at tt
+    // project copy with the script, the stub and the clean run's record of the large device at tt,
+    // where the figure held
     fn new(tag: &str) -> Copy {
         let dir = std::env::temp_dir().join(format!("gauge-sgp-caught-{tag}-{}", std::process::id()));
         let _ = std::fs::remove_dir_all(&dir);
@@ -42,8 +54,9 @@ impl Copy {
         let stub = dir.join("target/release/gauge-sgp");
         std::fs::write(&stub, STUB).unwrap();
         make_executable(&stub);
+        std::fs::write(dir.join("stub/real"), env!("CARGO_BIN_EXE_gauge-sgp")).unwrap();
         let c = Copy { dir };
-        c.corners(LARGE, &corner_list(&["tt"]));
+        c.record(LARGE, "tt", &[("", FIGURE, "yes")]);
         c.fit(0, Some(HEAD), "");
         c
     }
@@ -52,6 +65,30 @@ impl Copy {
         let path = self.dir.join(format!("build/cards/{device}/corners.toml"));
         std::fs::create_dir_all(path.parent().unwrap()).unwrap();
         std::fs::write(path, text).unwrap();
+        self
+    }
+
+    // the clean run's figure record of one section: (temp, figure, holds) a row
+    fn record(&self, device: &str, section: &str, rows: &[(&str, &str, &str)]) -> &Copy {
+        let mut text = RECORD_HEAD.to_string();
+        for (temp, figure, holds) in rows {
+            let value = if *holds == "yes" { "0.250000" } else { "9.750000" };
+            text.push_str(&format!("{device}\t{section}\t{temp}\t{figure}\t{value}\tmax 5\t{holds}\tforward Gummel (VCB = 0) at VEB = 0.865 V, 25 C\n"));
+        }
+        self.record_text(device, section, &text)
+    }
+
+    fn record_text(&self, device: &str, section: &str, text: &str) -> &Copy {
+        let path = self.dir.join(format!("build/figures/{device}/{section}.tsv"));
+        std::fs::create_dir_all(path.parent().unwrap()).unwrap();
+        std::fs::write(path, text).unwrap();
+        self
+    }
+
+    // what the stub's first-held does in place of the real one: exit status and printed lines
+    fn held(&self, rc: i32, printed: &str) -> &Copy {
+        std::fs::write(self.dir.join("stub/held-rc"), rc.to_string()).unwrap();
+        std::fs::write(self.dir.join("stub/held-printed"), printed).unwrap();
         self
     }
 
@@ -74,9 +111,14 @@ impl Copy {
         (o.status.code().unwrap_or(-1), String::from_utf8_lossy(&o.stdout).into_owned(), String::from_utf8_lossy(&o.stderr).into_owned())
     }
 
-    // the stub's arguments, None when it was not called
+    // the stub fit's arguments, None when it was not called
     fn args(&self) -> Option<Vec<String>> {
         std::fs::read_to_string(self.dir.join("stub/args")).ok().map(|t| t.lines().map(String::from).collect())
+    }
+
+    // first-held's arguments, None when it was not called
+    fn held_args(&self) -> Option<Vec<String>> {
+        std::fs::read_to_string(self.dir.join("stub/held-args")).ok().map(|t| t.lines().map(String::from).collect())
     }
 
     // every file outside build/caught and stub/, with its text
@@ -207,28 +249,90 @@ fn names_that_only_hold_the_device_section_or_figure_are_not_matched() {
 }
 
 #[test]
-fn the_first_corner_is_the_section_fitted() {
-    for (order, first) in [(["sf", "ff"], "sf"), (["ff", "sf"], "ff")] {
-        let c = Copy::new(&format!("first-{first}"));
-        c.corners(LARGE, &corner_list(&order));
-        let (code, out, err) = c.run(&[LARGE, FIGURE]);
-        assert_eq!(code, 0, "{out}{err}");
-        assert!(out.contains(&format!(" at {first},")), "{out}");
-        let args = c.args().expect("the stub fit was called");
-        let want: Vec<String> = ["fit", "--device", LARGE, "--section", first, "--out", "build/caught", "--jobs", "1"].iter().map(|s| s.to_string()).collect();
-        assert_eq!(args, want);
+fn a_miss_of_the_voltage_figure_away_from_25_c_is_caught_with_its_corner() {
+    let c = Copy::new("vbe");
+    c.record(LARGE, "tt", &[("", FIGURE, "yes"), ("-40", "vbe_err_mv", "yes"), ("25", "vbe_err_mv", "yes"), ("150", "vbe_err_mv", "yes")]);
+    let (row, line) = miss(LARGE, "tt", "150", "vbe_err_mv", "134.4");
+    c.fit(1, Some(&format!("{HEAD}{row}")), &line);
+    let (code, out, err) = c.run(&[LARGE, "vbe_err_mv"]);
+    assert_eq!(code, 1, "{out}{err}");
+    assert_eq!(out, line);
+    assert!(out.starts_with(&format!("MISS {LARGE} tt/150 vbe_err_mv 134.4 ")), "{out}");
+}
 
-        // a miss of the figure in the second section is not this fit's
-        let (row, line) = miss(LARGE, order[1], "", FIGURE, "11.0");
+// -----------------------------------------------------------------------------
+// Section from the clean run's records
+// -----------------------------------------------------------------------------
+
+fn fit_args(section: &str) -> Vec<String> {
+    ["fit", "--device", LARGE, "--section", section, "--out", "build/caught", "--jobs", "1"].iter().map(|s| s.to_string()).collect()
+}
+
+#[test]
+fn the_section_comes_from_the_records_and_not_from_the_corners() {
+    // tt withheld for a miss of another figure at 150 C, with no corner, while the figure held there
+    let c = Copy::new("withheld");
+    c.record(LARGE, "tt", &[("", FIGURE, "yes"), ("150", "vbe_err_mv", "no")]);
+    c.record(LARGE, "sf", &[("", FIGURE, "yes"), ("150", "vbe_err_mv", "yes")]);
+    c.corners(LARGE, &corner_list(&["sf"]));
+    let (code, out, err) = c.run(&[LARGE, FIGURE]);
+    assert_eq!(code, 0, "{out}{err}");
+    assert!(out.contains(" at tt,"), "{out}");
+    assert_eq!(c.args().expect("the stub fit was called"), fit_args("tt"));
+    let held: Vec<String> = ["first-held", "--device", LARGE, "--figure", FIGURE, "--out", "build"].iter().map(|s| s.to_string()).collect();
+    assert_eq!(c.held_args().expect("first-held was called"), held);
+
+    // with no corners file at all
+    std::fs::remove_file(c.dir.join(format!("build/cards/{LARGE}/corners.toml"))).unwrap();
+    let (code, out, err) = c.run(&[LARGE, FIGURE]);
+    assert_eq!(code, 0, "{out}{err}");
+    assert_eq!(c.args().unwrap(), fit_args("tt"));
+
+    // the withheld section is not taken for the figure that missed there
+    let (code, out, err) = c.run(&[LARGE, "vbe_err_mv"]);
+    assert_eq!(code, 0, "{out}{err}");
+    assert_eq!(c.args().unwrap(), fit_args("sf"));
+}
+
+#[test]
+fn a_section_where_the_figure_missed_is_passed_over_in_the_kit_order() {
+    // tt missed the figure at one curve of two, in either order; sf and ff held it, with ff listed first
+    for tt in [[("", FIGURE, "no"), ("", FIGURE, "yes")], [("", FIGURE, "yes"), ("", FIGURE, "no")]] {
+        let c = Copy::new("passed-over");
+        c.record(LARGE, "tt", &tt);
+        c.record(LARGE, "ff", &[("", FIGURE, "yes")]);
+        c.record(LARGE, "sf", &[("", FIGURE, "yes")]);
+        c.corners(LARGE, &corner_list(&["ff", "sf", "tt"]));
+        let (code, out, err) = c.run(&[LARGE, FIGURE]);
+        assert_eq!(code, 0, "{tt:?}: {out}{err}");
+        assert!(out.contains(" at sf,"), "{tt:?}: {out}");
+        assert_eq!(c.args().unwrap(), fit_args("sf"));
+
+        // a miss of the figure in a later section is not this fit's
+        let (row, line) = miss(LARGE, "ff", "", FIGURE, "11.0");
         c.fit(1, Some(&format!("{HEAD}{row}")), &line);
         let (code, out, err) = c.run(&[LARGE, FIGURE]);
-        assert_eq!(code, 0, "{order:?}: {out}{err}");
+        assert_eq!(code, 0, "{tt:?}: {out}{err}");
     }
+}
+
+#[test]
+fn the_small_device_is_fitted_where_its_figure_held_though_no_card_was_written() {
+    let c = Copy::new("small");
+    c.record(SMALL, "tt", &[("", FIGURE, "yes"), ("150", "vbe_err_mv", "no")]);
+    c.corners(SMALL, &corner_list(&[]));
+    let (row, line) = miss(SMALL, "tt", "", FIGURE, "2163.6");
+    c.fit(1, Some(&format!("{HEAD}{row}")), &line);
+    let (code, out, err) = c.run(&[SMALL, FIGURE]);
+    assert_eq!(code, 1, "{out}{err}");
+    assert_eq!(out, line);
+    assert_eq!(c.args().unwrap()[..5], ["fit", "--device", SMALL, "--section", "tt"]);
 }
 
 #[test]
 fn the_fit_log_holds_what_the_fit_printed_and_nothing_outside_build_caught_changes() {
     let c = Copy::new("untouched");
+    c.corners(LARGE, &corner_list(&["tt"]));
     std::fs::write(c.dir.join("build/cards").join(LARGE).join("tt.spice"), "* stands in for the copy's card\n").unwrap();
     std::fs::write(c.dir.join("build/misses.tsv"), HEAD).unwrap();
     let before = c.snapshot();
@@ -327,25 +431,80 @@ fn a_garbled_misses_file_is_exit_2() {
 // -----------------------------------------------------------------------------
 
 #[test]
-fn no_corners_file_or_no_corner_is_exit_2_before_any_fit() {
-    let c = Copy::new("no-corners");
-    std::fs::remove_file(c.dir.join(format!("build/cards/{LARGE}/corners.toml"))).unwrap();
-    let (code, out, err) = c.run(&[LARGE, FIGURE]);
-    assert_eq!(code, 2, "{out}{err}");
-    assert!(err.contains("no card of") && err.contains(LARGE), "{err}");
+fn no_section_where_the_figure_held_is_exit_2_before_any_fit() {
+    for (tag, figure) in [("no-records", FIGURE), ("never-held", FIGURE), ("not-judged", "vbe_err_mv")] {
+        let c = Copy::new(&format!("none-{tag}"));
+        match tag {
+            "no-records" => std::fs::remove_dir_all(c.dir.join("build/figures")).unwrap(),
+            "never-held" => {
+                c.record(LARGE, "tt", &[("", FIGURE, "no")]);
+                c.record(LARGE, "lh", &[("", FIGURE, "yes"), ("", FIGURE, "no")]);
+            }
+            _ => {}
+        }
+        // a card written at tt does not stand in for a held figure
+        c.corners(LARGE, &corner_list(&["tt"]));
+        let (code, out, err) = c.run(&[LARGE, figure]);
+        assert_eq!(code, 2, "{tag}: {out}{err}");
+        assert!(!out.contains("MISS") && !err.contains("MISS"), "{tag}: {out}{err}");
+        assert!(!out.contains("held:"), "{tag}: {out}");
+        assert!(err.contains("first-held gave no section") && err.contains(LARGE), "{tag}: {err}");
+        assert!(c.args().is_none(), "{tag}: the fit was called");
+    }
+}
 
+#[test]
+fn a_garbled_record_is_exit_2_before_any_fit() {
+    let good = format!("{RECORD_HEAD}{LARGE}\ttt\t\t{FIGURE}\t0.250000\tmax 5\tyes\tx\n");
     for (tag, text) in [
-        ("none", corner_list(&[])),
-        ("other-table", String::from("[[section]]\nname = \"tt\"\n")),
-        ("nameless", String::from("[[corner]]\nprocess = \"tt\"\n\n[[corner]]\nname = \"sf\"\n")),
-        ("bare-name", String::from("[[corner]]\nname = tt\n")),
+        ("no-head", good.replacen(RECORD_HEAD, "", 1)),
+        ("empty", String::new()),
+        ("holds-maybe", good.replacen("\tyes\t", "\tmaybe\t", 1)),
+        ("short-row", format!("{RECORD_HEAD}{LARGE}\ttt\t\t{FIGURE}\t0.25\n")),
+        ("bad-value", good.replacen("0.250000", "small", 1)),
+        ("other-section", good.replacen("\ttt\t", "\tsf\t", 1)),
     ] {
-        c.corners(LARGE, &text);
+        let c = Copy::new(&format!("garbled-record-{tag}"));
+        c.record_text(LARGE, "tt", &text);
         let (code, out, err) = c.run(&[LARGE, FIGURE]);
         assert_eq!(code, 2, "{tag}: {out}{err}");
-        assert!(!out.contains("held"), "{tag}: {out}");
+        assert!(!out.contains("MISS") && !err.contains("MISS"), "{tag}: {out}{err}");
+        assert!(err.contains("first-held gave no section") && err.contains("tt.tsv"), "{tag}: {err}");
+        assert!(c.args().is_none(), "{tag}: the fit was called");
     }
+
+    // a stray file beside the records, where no section qualifies
+    let c = Copy::new("garbled-record-stray");
+    c.record(LARGE, "tt", &[("", FIGURE, "no")]);
+    std::fs::write(c.dir.join(format!("build/figures/{LARGE}/tt_mm.tsv")), RECORD_HEAD).unwrap();
+    let (code, out, err) = c.run(&[LARGE, FIGURE]);
+    assert_eq!(code, 2, "{out}{err}");
+    assert!(err.contains("tt_mm.tsv"), "{err}");
     assert!(c.args().is_none(), "the fit was called");
+}
+
+#[test]
+fn a_first_held_that_fails_or_prints_no_single_section_is_exit_2_before_any_fit() {
+    for (tag, rc, printed) in [
+        ("crash", 139, "tt\n"),
+        ("cant", 2, format!("MISS {LARGE} tt {FIGURE} 9.1 (bound max 5) at x\nerror: records unread\n").as_str()),
+        ("two", 0, "tt\nsf\n"),
+        ("blank", 0, ""),
+        ("not-a-name", 0, "tt sf\n"),
+        ("miss-line", 0, format!("MISS {LARGE} tt {FIGURE} 9.1 (bound max 5) at x\n").as_str()),
+    ] {
+        let c = Copy::new(&format!("held-{tag}"));
+        c.held(rc, printed);
+        let (code, out, err) = c.run(&[LARGE, FIGURE]);
+        assert_eq!(code, 2, "{tag}: {out}{err}");
+        assert!(!out.contains("MISS") && !err.contains("MISS"), "{tag}: {out}{err}");
+        assert!(c.args().is_none(), "{tag}: the fit was called");
+        if rc != 0 {
+            assert!(err.contains(&format!("(exit {rc})")), "{tag}: {err}");
+        } else {
+            assert!(err.contains("printed no single section name"), "{tag}: {err}");
+        }
+    }
 }
 
 #[test]
@@ -378,4 +537,35 @@ fn the_real_fit_takes_the_arguments_and_a_missing_kit_is_exit_2() {
     let err = String::from_utf8_lossy(&o.stderr);
     assert_eq!(o.status.code(), Some(2), "{err}");
     assert!(err.contains("no-kit/sky130A") && !err.contains("unexpected argument"), "{err}");
+}
+
+// -----------------------------------------------------------------------------
+// Fault patches
+// -----------------------------------------------------------------------------
+
+/// Every patch of the configurations opens by saying that it is a deliberate test bug, and applies
+/// to the tree as it stands.
+#[test]
+fn every_fault_patch_says_it_is_a_deliberate_test_bug_and_applies() {
+    let dir = root().join("tests/faults");
+    let mut patches: Vec<PathBuf> = std::fs::read_dir(&dir).unwrap().map(|e| e.unwrap().path()).filter(|p| p.extension().is_some_and(|e| e == "patch")).collect();
+    patches.sort();
+    let names: Vec<String> = patches.iter().map(|p| p.file_name().unwrap().to_string_lossy().into_owned()).collect();
+    assert_eq!(names, ["is_off_by_1000.patch", "small_from_large.patch", "vaf_var_exchanged.patch", "xti_sign_flipped.patch"]);
+    for p in &patches {
+        let text = std::fs::read_to_string(p).unwrap();
+        let first = text.lines().next().unwrap_or("");
+        assert!(first.starts_with("Deliberate test bug: "), "{}: first line {first:?}", p.display());
+        let o = Command::new("patch").args(["-p1", "--dry-run", "--force", "--silent", "-i"]).arg(p).current_dir(root()).output().unwrap();
+        assert!(o.status.success(), "{}: {}{}", p.display(), String::from_utf8_lossy(&o.stdout), String::from_utf8_lossy(&o.stderr));
+    }
+
+    // each configuration's patch entries name these files, and no other
+    for config in ["signoff/pnp_05v5_W3p40L3p40.toml", "signoff/pnp_05v5_W3p40L3p40-temp.toml", "signoff/pnp_05v5_W0p68L0p68.toml", "signoff/pnp_05v5_W0p68L0p68-temp.toml"] {
+        let text = std::fs::read_to_string(root().join(config)).unwrap();
+        for line in text.lines().filter(|l| l.trim_start().starts_with("patch")) {
+            let name = line.split('"').nth(1).unwrap_or("");
+            assert!(names.iter().any(|n| name == format!("tests/faults/{n}")), "{config}: {line}");
+        }
+    }
 }

@@ -5,8 +5,12 @@
 use gauge_sgp::kit::{Kit, DEVICES};
 use gauge_sgp::run::corners_toml;
 use std::path::PathBuf;
+use std::process::{Command, Stdio};
 
 const NINE: [&str; 9] = ["tt", "sf", "ff", "ss", "fs", "ll", "hh", "hl", "lh"];
+
+/// the flow's temperatures, in C
+const FLOW_TEMPS: [i64; 9] = [-40, -20, 0, 25, 50, 75, 100, 125, 150];
 
 #[derive(Debug, PartialEq)]
 struct Corner {
@@ -150,4 +154,68 @@ fn the_test_reading_of_a_garbled_block_fails() {
     ] {
         assert!(corner_of(&text, "ll").is_err(), "{what}");
     }
+}
+
+// -----------------------------------------------------------------------------
+// Corners files of a fit
+// -----------------------------------------------------------------------------
+
+/// (name, temp) of each corner of a corners file, in order, with process, res and cap checked
+/// against the kit's block of the section that the name gives
+fn named_temps(toml_text: &str, kit_text: &str) -> Vec<(String, i64)> {
+    let table: toml::Table = toml::from_str(toml_text).expect("the corners file parses");
+    let Some(corners) = table.get("corner") else {
+        return Vec::new();
+    };
+    let mut out = Vec::new();
+    for c in corners.as_array().expect("[[corner]] entries") {
+        let field = |k: &str| c.get(k).and_then(|v| v.as_str()).unwrap_or_else(|| panic!("corner without {k}: {c}")).to_string();
+        let name = field("name");
+        let temp = c.get("temp").and_then(|v| v.as_integer()).unwrap_or_else(|| panic!("corner without an integer temp: {c}"));
+        let section = name.rsplit_once('_').map(|(s, _)| s).unwrap_or(&name);
+        let want = corner_of(kit_text, section).unwrap();
+        assert_eq!((field("process"), field("res"), field("cap")), (want.process, want.res, want.cap), "{name}");
+        out.push((name, temp));
+    }
+    out
+}
+
+fn corner_name(section: &str, t: i64) -> String {
+    if t < 0 { format!("{section}_m{}", -t) } else { format!("{section}_{t}") }
+}
+
+#[test]
+fn a_fit_lists_each_written_card_at_the_nine_temperatures_and_nothing_else() {
+    let out = std::env::temp_dir().join(format!("gauge-sgp-test-corners-fit-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&out);
+    let o = Command::new(env!("CARGO_BIN_EXE_gauge-sgp"))
+        .args(["fit", "--section", "tt", "--section", "sf", "--jobs", "2", "--out"])
+        .arg(&out)
+        .stdin(Stdio::null())
+        .output()
+        .unwrap();
+    let err = String::from_utf8_lossy(&o.stderr);
+    let code = o.status.code().unwrap_or(-1);
+    assert!(code == 0 || code == 1, "fit exit {code}:\n{err}");
+    let kit_text = std::fs::read_to_string(kit_path()).unwrap();
+
+    let mut cards = 0;
+    for device in DEVICES {
+        let dir = out.join("cards").join(device);
+        let written: Vec<&str> = ["tt", "sf"].into_iter().filter(|s| dir.join(format!("{s}.spice")).exists()).collect();
+        cards += written.len();
+        eprintln!("{device}: cards written at {written:?}");
+
+        // nine temperatures a written section, in the kit's order, and no other corner
+        let want: Vec<(String, i64)> = written.iter().flat_map(|s| FLOW_TEMPS.iter().map(move |&t| (corner_name(s, t), t))).collect();
+        let text = std::fs::read_to_string(dir.join("corners-temp.toml")).unwrap_or_else(|e| panic!("{device}: corners-temp.toml: {e}"));
+        assert_eq!(named_temps(&text, &kit_text), want, "{device}:\n{text}");
+
+        // and the 25 C file lists the same sections
+        let text = std::fs::read_to_string(dir.join("corners.toml")).unwrap_or_else(|e| panic!("{device}: corners.toml: {e}"));
+        let want: Vec<(String, i64)> = written.iter().map(|s| (s.to_string(), 25)).collect();
+        assert_eq!(named_temps(&text, &kit_text), want, "{device}:\n{text}");
+    }
+    assert!(cards > 0, "no card written at tt or sf, so the files say nothing:\n{err}");
+    std::fs::remove_dir_all(&out).unwrap();
 }

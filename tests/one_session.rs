@@ -87,16 +87,37 @@ fn the_tt_parameters_of_steps_2_to_7_hold_across_the_change_to_one_session() {
 #[test]
 fn a_session_that_loses_or_reorders_a_bench_stops_the_fit() {
     let stub = case("ngspice_edit.sh");
-    for (edit, says) in [("drop_early", "plots, expected"), ("early_last", "plot 247 (DC transfer characteristic) has 101 points, expected 81")] {
+    for (edit, says) in [("drop_early", "plots, expected"), ("early_last", "(DC transfer characteristic) has 101 points, expected 81")] {
         let out = scratch(edit);
         let (code, stdout, err) = gauge(
-            &["fit", "--device", "pnp_05v5_W3p40L3p40", "--section", "tt", "--ngspice", stub.to_str().unwrap()],
+            &["fit", "--device", "pnp_05v5_W3p40L3p40", "--section", "tt", "--jobs", "1", "--ngspice", stub.to_str().unwrap()],
             &out,
             &[("RAW_EDIT", edit)],
         );
         assert_eq!(code, 2, "{edit}: {err}");
         assert!(err.contains("tt kit: ngspice run failed") && err.contains(says), "{edit}: {err}");
         assert!(!stdout.contains("MISS") && !out.join("cards/sky130_fd_pr__pnp_05v5_W3p40L3p40/tt.spice").exists(), "{edit}");
+        let _ = std::fs::remove_dir_all(&out);
+    }
+}
+
+#[test]
+fn a_session_that_loses_mislabels_or_garbles_a_temperature_plot_stops_the_fit() {
+    let stub = case("ngspice_edit.sh");
+    let device = "sky130_fd_pr__pnp_05v5_W3p40L3p40";
+    for (edit, says) in [
+        ("drop_gummel_150", &[" plots, expected "][..]),
+        ("wrong_temp", &["(DC transfer characteristic): `v(ntemp)` at point 0 is 1.49e2, expected 1.5e2"]),
+        ("garble", &["rawfile: plot ", " (Operating Point), line ", "point 0: expected the value of `v(e_vbt)`"]),
+    ] {
+        let out = scratch(edit);
+        let (code, stdout, err) = gauge(&["fit", "--device", "pnp_05v5_W3p40L3p40", "--section", "tt", "--jobs", "1", "--ngspice", stub.to_str().unwrap()], &out, &[("RAW_EDIT", edit)]);
+        assert_eq!(code, 2, "{edit}: {err}");
+        assert!(err.contains("tt kit: ngspice run failed") && says.iter().all(|s| err.contains(s)), "{edit}: {err}");
+        assert!(!stdout.contains("MISS"), "{edit}: {stdout}");
+        for kept in ["cards", "rejected"] {
+            assert!(!out.join(format!("{kept}/{device}/tt.spice")).exists(), "{edit}: a {kept} card");
+        }
         let _ = std::fs::remove_dir_all(&out);
     }
 }

@@ -36,25 +36,21 @@ tsv=$out/misses.tsv
 head=$'# device\tsection\ttemp\tfigure\tvalue\tbound\tat'
 
 # ------------------------------------------------------------------------------
-# First written section of the device
+# First section where the clean run's figure held
 # ------------------------------------------------------------------------------
 
-corners=build/cards/$device/corners.toml
-[ -f "$corners" ] || cant "no $corners: no card of $device was written, so there is nothing to prove the fault on"
-
-# name of the first [[corner]], or 'NONE' when the file holds no corner
-section=$(awk '
-  /^[[:space:]]*\[\[corner\]\][[:space:]]*$/ { if (seen) exit; seen = 1; next }
-  /^[[:space:]]*\[/                          { if (seen) exit; next }
-  seen && /^[[:space:]]*name[[:space:]]*=/ {
-    v = $0; sub(/^[^=]*=[[:space:]]*/, "", v); sub(/[[:space:]]*$/, "", v)
-    print v; found = 1; exit
-  }
-  END { if (!seen) print "NONE"; else if (!found) print "" }
-' "$corners")
-[ "$section" != NONE ] || cant "$corners lists no corner: no card of $device was written, so there is nothing to prove the fault on"
-[[ $section =~ ^\"([A-Za-z0-9_]+)\"$ ]] || cant "$corners: the first corner has no readable name (read '$section')"
-section=${BASH_REMATCH[1]}
+# The clean run's records are read, not its corners, because a card withheld for another
+# figure (the small device's at 150 C) still proves a fault on this one.
+[ -x "$BIN" ] || cant "no $BIN, so first-held could not run and no section can be chosen"
+status=0
+held=$("$BIN" first-held --device "$device" --figure "$figure" --out build 2>&1) || status=$?
+if [ "$status" -ne 0 ]; then
+  echo "caught.sh: gauge-sgp first-held gave no section of $device where $figure held in the clean run (exit $status):" >&2
+  { grep -v 'MISS' <<< "$held" || true; } | sed 's/^/  /' >&2
+  exit 2
+fi
+[[ $held =~ ^[a-z0-9_]+$ ]] || cant "gauge-sgp first-held printed no single section name for $figure of $device (read '$(tr '\n' ' ' <<< "$held" | sed 's/MISS/miss/g')')"
+section=$held
 
 # ------------------------------------------------------------------------------
 # Fit of that section alone

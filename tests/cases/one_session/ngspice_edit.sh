@@ -1,22 +1,49 @@
 #!/usr/bin/env bash
 # ==============================================================================
-# ngspice_edit.sh    ngspice whose rawfile loses or reorders a bench
+# ngspice_edit.sh    ngspice whose rawfile loses, reorders or damages a plot
 # ==============================================================================
 # A test input. It runs the ngspice on PATH, then edits session.raw in the run
 # folder as RAW_EDIT says: drop_early removes the Early bench's plots, and
-# early_last moves them after the output bench's.
+# early_last moves them after the output bench's. drop_gummel_150 removes the
+# Gummel plots at 150 C, wrong_temp writes 149 for every v(ntemp) value of
+# the first Gummel plot at 150 C, and garble writes text for v(e_vbt) in the
+# first VBE(T) plot.
 set -u
 ngspice "$@"
 status=$?
 [ -f session.raw ] || exit $status
 
 awk -v mode="${RAW_EDIT:?}" '
-  /^Title:/ { n++ }
-  { text[n] = text[n] $0 "\n" }
-  /^\t[0-9]+\ti\(ve_ear\)\t/ { early[n] = 1 }
+  # plots, their columns and the first point of each column
+  /^Title:/ { n++; part = "head" }
+  { row[n, ++rows[n]] = $0 }
+  part == "vars" && /^\t/ { split($0, f, "\t"); if (!((n, f[3]) in column)) column[n, f[3]] = f[2] + 0 }
+  part == "values" && NF > 0 { j = seen[n]++ % count[n]; slot[n, rows[n]] = j; if (seen[n] <= count[n]) first[n, j] = $NF + 0 }
+  /^No\. Variables:/ { count[n] = $3 }
+  /^Variables:/ { part = "vars" }
+  /^Values:/ { part = "values" }
+
   END {
-    for (i = 1; i <= n; i++) if (!early[i]) printf "%s", text[i]
-    if (mode == "early_last") for (i = 1; i <= n; i++) if (early[i]) printf "%s", text[i]
+    done = 0
+    for (i = 1; i <= n; i++) {
+      early = ((i, "i(ve_ear)") in column)
+      gummel = ((i, "i(ve_gum)") in column)
+      vbe = ((i, "i(ve_vbt)") in column)
+      hot = gummel && first[i, column[i, "v(ntemp)"]] == 150
+      if (early && (mode == "drop_early" || mode == "early_last")) continue
+      if (hot && mode == "drop_gummel_150") continue
+
+      # one column of one plot rewritten
+      edit = -1
+      if (mode == "wrong_temp" && hot && !done) { edit = column[i, "v(ntemp)"]; to = "1.490000000000000e+02"; done = 1 }
+      if (mode == "garble" && vbe && !done) { edit = column[i, "v(e_vbt)"]; to = "garbled"; done = 1 }
+      for (r = 1; r <= rows[i]; r++) {
+        line = row[i, r]
+        if (edit >= 0 && ((i, r) in slot) && slot[i, r] == edit) sub(/[^ \t]+$/, to, line)
+        printf "%s\n", line
+      }
+    }
+    if (mode == "early_last") for (i = 1; i <= n; i++) if ((i, "i(ve_ear)") in column) for (r = 1; r <= rows[i]; r++) printf "%s\n", row[i, r]
   }
 ' session.raw > session.edit && mv session.edit session.raw
 exit $status

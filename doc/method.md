@@ -25,12 +25,13 @@ The benches are listed in the table below.
 | Bench                       | Template          | Built | Fit points                                                                                                    | Unseen points (playback)                |
 |-----------------------------|-------------------|-------|---------------------------------------------------------------------------------------------------------------|-----------------------------------------|
 | C(V)                        | `decks/cv.sp`     | yes   | CBE at VEB -1.000..+0.400 V with VCB = 0, CBC at VCB -1.000..+0.400 V with VEB = 0, 50 mV steps, 1 MHz, 25 C  | the 25 mV offsets, -0.975..+0.375 V     |
-| Gummel, forward             | `decks/gummel.sp` | yes   | VE 0.200..1.200 V in 10 mV steps, VB = 0 (VCB = 0), VC = 0, 25 C                                              | the 5 mV offsets, 0.205..1.195 V        |
+| Gummel, forward             | `decks/gummel.sp` | yes   | VE 0.200..1.200 V in 10 mV steps, VB = 0 (VCB = 0), VC = 0, at -40 -20 0 25 50 75 100 125 150 C               | the 5 mV offsets, 0.205..1.195 V, 25 C  |
 | Gummel, saturation          | `decks/gummel.sp` | yes   | VE -0.800..1.200 V in 10 mV steps, VB = -0.5 V (VCB = +0.5 V, VEB = VE + 0.5 V), VC = 0, 25 C                 | the 5 mV offsets, VEB -0.295..1.695 V   |
 | Early                       | `decks/early.sp`  | yes   | VEB held at 0.60, 0.70, 0.80 and 0.90 V, VB 0..+4 V in 50 mV steps (VCB 0..-4 V), VE = VB + VEB, VC = 0, 25 C | VEB 0.65, 0.75 and 0.85 V               |
 | output                      | `decks/output.sp` | yes   | IB forced at 10 nA, 100 nA, 1 uA and 10 uA, VEC 0..5 V in 50 mV steps, VC = 0, 25 C                           | IB 30 nA, 300 nA and 3 uA, VEC >= 0.2 V |
 | open collector              | `decks/open_collector.sp` | yes | IE = IB forced at 100 uA and 1 mA, VC = 0, 25 C, one operating point each (the kit only)             | none                                    |
-| VBE(T), recovery, Delta-VBE |                   | no    |                                                                                                               |                                         |
+| VBE(T)                      | `decks/vbe_t.sp`  | yes   | none                                                                                                          | IE = 10 uA forced, VB = VC = 0, at -40 -20 0 25 50 75 100 125 150 C |
+| recovery, Delta-VBE         |                   | no    |                                                                                                               |                                         |
 
 Each C(V) bias point gives one `op` plot and one `ac` plot at 1 MHz, with 1 V AC on the base. The
 `op` plot carries the biases and the simulator's temperature, read back from a `temper` source. CBE
@@ -46,16 +47,28 @@ The options gmin = 1e-15 S and abstol = 1e-15 A are each under 0.1% of the small
 In run 7b112745 that current was 2.97e-9 A, the AC current of the small device's CBE at
 VEB = -1 V.
 
-The Gummel bench gives two `dc` plots a temperature, with the emitter source swept, the forward
-curve (VB = 0) and then the saturation curve (VB = -0.5 V). IE is the emitter source's current and
-IB the base source's, and IC = IE - IB. The template loops over a temperature list inside the
-session, and this release passes 25 C only. The options gmin = 1e-18 S and abstol = 1e-18 A keep
-both terms under 0.1% of the smallest current of the forward sweep at 25 C, the small device's IC
-at VEB = 0.20 V (1.18e-15 A in run 75a2c0af). The saturation curve starts at VE = -0.8 V, as the
-reference flow's measurement list sweeps it, because flow step 7 reads its leakage region below
-VEB = 0.65 V. A card runs both curves on their unseen points. Its forward curve goes on past the
-sweep to VE = 1.295 V, and those ten points serve only the card's beta(IC) table (section 12), so
-that the table reaches the kit's IC at 1.195 V when the card's IC there is a little lower.
+The Gummel bench gives one `dc` plot of the forward curve (VB = 0) at each temperature of the flow's
+list, -40, -20, 0, 25, 50, 75, 100, 125 and 150 C, and then one of the saturation curve
+(VB = -0.5 V) at 25 C, the one temperature where that curve is fitted and played back. The emitter
+source is swept. IE is the emitter source's current and IB the base source's, and IC = IE - IB.
+Running the saturation curve at 25 C only halves the kit session's time against a saturation
+curve at every temperature. The fit and the playback use only the points where the kit's IC is at
+least 100 pA, at every temperature. The options gmin = 1e-18 S and abstol = 1e-18 A keep both
+terms under 0.1% of the smallest current used there, which is IB at the first such point,
+5.9e-12 A at the least over both devices, the nine sections and the nine temperatures (at 125 C,
+in run e8ae9144, of an uncommitted working tree on commit 18b71c7). At -40 C the kit's IC at the bottom of
+the sweep falls below abstol (2.4e-20 A at VEB = 0.205 V on the small device at tt), and those
+points are never read. The saturation curve starts at VE = -0.8 V, as the reference flow's
+measurement list sweeps it, because flow step 7 reads its leakage region below VEB = 0.65 V. A card
+runs both curves on their unseen points at 25 C. Its forward curve goes on past the sweep to
+VE = 1.295 V, and those ten points serve only the card's beta(IC) table (section 12), so that the
+table reaches the kit's IC at 1.195 V when the card's IC there is a little lower.
+
+The VBE(T) bench forces IE = 10 uA into the emitter through a 0 V ammeter, with the base at 0 V
+through another and the collector at node 0, and gives one `op` plot at each temperature of the
+list. VEB is read directly. A read IE more than 1e-6 from the forced one, in relative terms, or an
+IB outside 0..IE, is an error. The bench has no fit points. Both the kit's session and the card's
+run it, and it gives the figure of use case 2 (section 12).
 
 The Early bench stacks the emitter source on the base source, so VE = VB + VEB holds exactly while
 VB is swept. IE is the emitter source's current, IB follows from the base node's balance as
@@ -74,8 +87,9 @@ leak at 2 V is 2 pA, 2e-8 of the lower current. Only the kit's session runs this
 
 The kit's benches of one (device, section) run in one ngspice session, and the candidate card's in
 one more, so the kit is loaded once a pair. `decks/session.sp` loads the models and takes the bench
-templates in the order C(V), Gummel, Early, output, open collector. Each bench keeps its own
-instance and sources, named with its own suffix (`_cbe`, `_cbc`, `_gum`, `_ear`, `_out`, `_oc`),
+templates in the order C(V), Gummel, Early, output, open collector, VBE(T). Each bench keeps its own
+instance and sources, named with its own suffix (`_cbe`, `_cbc`, `_gum`, `_ear`, `_out`, `_oc`,
+`_vbt`),
 and shares only ground and the temperature readback with the others. It sets its options and
 temperature inside its own `.control` block, writes only its own vectors and puts its sources back
 to rest at the end. A dot
@@ -429,9 +443,78 @@ It stands on `signoff/pending` with those figures.
 Each finalization takes about 2.5e4 card beta solves, so one pair runs 7.8e4 to 2.6e5 of them, and
 steps 8 to 10 with the finalization take 0.3 to 1.2 s a pair (section 6 of the README).
 
-## 11. The card and its proof
+## 11. Flow steps 12 to 14, temperature
 
-The card (`build/cards/DEVICE/SECTION.spice`) holds the parameters of sections 3 to 9. Its
+The three steps run after steps 2 to 10, on the kit's forward Gummel fit points at the nine
+temperatures of the list, with TLEV = 0, TLEVC = 0, NF = 1 and TNOM = 25 C, and with every
+parameter of steps 2 to 10 held. The card's DC equations at a temperature are those of ngspice's
+BJT model with TLEV = 0, written in `src/sgp.rs` and listed in the table below, with T and T0 in
+kelvin and dT = T - T0.
+
+| Parameter at T | Expression                                                             |
+|----------------|------------------------------------------------------------------------|
+| IS             | IS (T/T0)^XTI exp((T/T0 - 1) EG/VT(T))                                  |
+| BF, BR         | BF (T/T0)^XTB, BR (T/T0)^XTB                                            |
+| ISE            | ISE [(T/T0)^XTI exp((T/T0 - 1) EG/VT(T))]^(1/NE) / (T/T0)^XTB            |
+| IKF            | IKF (1 + TIKF1 dT + TIKF2 dT^2)                                         |
+| RE, RC, RB, RBM, IRB, VAF, VAR | unchanged (no coefficient on these cards)                |
+
+VEB at a fixed IC or IB is read from a kit's curve by cubic Lagrange interpolation of VEB against
+ln I on the four fit points around the crossing (three in the first or last interval). The current
+must be positive and rising over those points, and a current outside the sweep is an error, never
+an extrapolation.
+
+Flow step 12, "Collector current vs T, low injection", gives EG and XTI. The flow's expression,
+derived here from IC = IS(T) exp(VEB/VT) (1 - VEB/VAR) at VCB = 0 because the slide's equation did
+not survive the text extraction, is
+
+    V(T) - (T/T0) V(T0) + VT ln((1 - V(T)/VAR)/(1 - V(T0)/VAR)) = EG (1 - T/T0) - XTI VT ln(T/T0)
+
+with V the kit's VEB at the fixed IC. Linear least squares of it over the eight temperatures other
+than T0 gives the starting values. EG and XTI are then fitted by bounded least squares (at most 400
+evaluations) on the card's own equations, qb and the series resistances included, so that the
+card's VEB at the fixed IC, solved in `sgp.rs`, meets the kit's at each temperature. The flow's
+range of fixed currents is 10 nA..1 uA. The card carries the fit at 1 uA, which was fixed before
+any run as the top of the range and the nearest to the use point IE = 10 uA. The fits at 10 nA and
+100 nA are made too and reported beside it, each with the VEB error at IE = 10 uA that the card
+would have with its EG and XTI, solved in `sgp.rs`. That comparison chooses nothing.
+
+Flow step 13, "Base current vs T, low injection", gives XTB at a fixed IB of 300 nA, inside the
+flow's range 10 nA..1 uA and at the base current of the use point IE = 10 uA on both devices (0.3
+to 0.5 uA at 25 C). With TLEV = 0 every term of the card's IB is divided by (T/T0)^XTB, so at the
+kit's VEB(T) for IB the card with XTB = 0 gives about IB (T/T0)^XTB. The flow's Y is taken on the
+card's own equations as Y = VT ln(IB0/IB), with IB0 the card's base current at the kit's VEB, and
+XTB is the slope of the regression of Y on VT ln(T/T0) through the origin. The drop on the base
+resistance makes that line only nearly exact, so the regression is made again with the XTB found
+on the card, until the slope it adds is below 1e-9, within 20 rounds. The report gives the slope of
+the first round, the flow's own, beside the last.
+
+Flow step 14, "IKF vs T", follows the flow's "correct way": IKF is extracted at each temperature by
+step 6, and TIKF1 and TIKF2 are a second-order polynomial fit of IKF(T). Step 6 is run as the card's
+IKF was finalized at 25 C (section 10): on the card with its series resistances in place and IS,
+BF and ISE at that temperature, on the points whose IC lies in the window of step 6 at 25 C, with
+NKF held at the card's value and only IKF searched, over ln IKF in the refinement's box. NKF is held
+because the card has no temperature coefficient of it. The resistances stay in place because at
+150 C the top of the sweep reaches far into the quasi-saturation that RC gives. Without them, in
+run ed22d34d of an uncommitted working tree on commit dc6ff4d, step 6 read the large device's IKF
+at 150 C as 0.37 of its 25 C value with a worst beta error of 35%, and the tt card missed VEB at
+150 C by 1.22 mV. With them, in run FINALRUN, the same point gave 0.70 of the 25 C value and a worst beta
+error of 1.0%. The
+polynomial is fitted to IKF(T)/IKF(T0) - 1 as a line in dT and dT^2 through the origin, because the
+card's IKF is the one finalized at 25 C. A polynomial that takes IKF to zero or below within the
+list is undecided.
+
+Flow step 11, the temperature correction of the benches, is not built. Steps 12 to 14 use the
+labelled temperatures, because a simulated bench runs exactly at its label.
+
+Use case 2 is judged by `vbe_err_mv`, the absolute difference of the card's and the kit's VEB at
+IE = 10 uA (VB = VC = 0) at each of the nine temperatures, in ngspice, against the spec row
+`vbe_t.vbe_err_mv` (max 1 mV). Points above 125 C extrapolate the kit's models, and the card and its
+report say so.
+
+## 12. The card and its proof
+
+The card (`build/cards/DEVICE/SECTION.spice`) holds the parameters of sections 3 to 11. Its
 `.model` switches, and the rule
 that a netlist must name its subcircuit `DEVICE_sgp` to use it, are given in section 3 of the
 README.
@@ -474,16 +557,22 @@ differs from -IB only by the reverse emitter current, under 0.4% of IB in the ki
 there the IC figure adds little to the IB figure.
 
 The playback bench that signoff runs prints one `name = value` line a curve, and signoff judges
-every value printed under a name.
+every value printed under a name. The VBE(T) bench of use case 2 (`gauge-sgp vbe-t`) prints one
+`vbe_err_mv` line at the temperature of signoff's corner header, and the fit computes the figure at
+all nine temperatures.
+
+A card is written only when every parameter lies in its range, every figure of use case 1 holds at
+25 C and `vbe_err_mv` holds at all nine temperatures. A card that misses anywhere is not written.
 
 Each figure is judged against its spec row's bound, which is read from signoff's files so that it
 is written once. A figure above its bound, or one that is not a number, is a miss. A card that
 misses goes to `build/rejected/`, and its misses go to the pair's miss file and the printed `MISS`
 lines. It stands on `signoff/pending` as `gauge-sgp:cards:DEVICE/SECTION/present`.
 
-## 12. Steps not built
+## 13. Steps not built
 
-Steps 11 to 14 (temperature) are not built, and each is a row of `signoff/pending`.
+Step 11 (the temperature correction of the benches) is not built, and it is a row of
+`signoff/pending`.
 
 The small device misses at ss, fs, hh and hl in run 14eacc8a, by 5.1% to 9.8%, on the forward
 base current at VEB = 0.825 V, the saturation IC and the Early IC at VEB = 0.85 V. Its worst figures
