@@ -18,7 +18,9 @@ the plan for flow steps 8 to 10 and the open-collector bench, made by one review
 requirements and that plan only, and cases S7 to S10 from building them. Cases K come from the
 review of the plan for step 6's finalization with the series resistances and the nine sections,
 made by one reviewer who read the requirements and that plan only, and cases S15 to S19 from
-building them.
+building them. Cases U come from the review of the use case 2 change against the architecture, made
+by one reviewer who read the architecture and the change and ran the fit and decks of its own, and
+cases S21 to S24 from building that change.
 
 The severity of a case is graded as follows.
 
@@ -118,10 +120,11 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
      - ``build = "cargo build --release --locked"`` and ``command = "tests/faults/caught.sh DEVICE
        FIGURE"``, which exits 1 with the MISS line only when that figure missed by value and 2,
        with no MISS line, when the fit could not run. ``says`` is ``MISS DEVICE``. Built with the
-       faults ``is_off_by_1000``, ``small_from_large`` and ``vaf_var_exchanged``.
+       faults ``is_off_by_1000``, ``small_from_large``, ``vaf_var_exchanged`` and
+       ``xti_sign_flipped``, the last caught on the large device by ``vbe_err_mv``.
      - ``tests/caught.rs`` (a stub fit: exit 0 clean, 1 with the MISS line, 2 with none when the
-       fit can't run). CI run: signoff's faults check, 5 of 5 on
-       ``signoff/pnp_05v5_W3p40L3p40.toml``. ``gauge-sgp:todo:fault/xti_sign`` for the last one.
+       fit can't run), ``every_fault_patch_says_it_is_a_deliberate_test_bug_and_applies``. CI run:
+       signoff's faults check, 6 of 6 on ``signoff/pnp_05v5_W3p40L3p40.toml``.
    * - L5
      - ``tt_mm`` and ``mc`` include tt's parameter files, so a corners file would map them to
        (tt, typ, typ) and judge mismatch and Monte Carlo cards against the deterministic kit.
@@ -149,11 +152,12 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
      - high
      - A card is written only when every figure holds at all nine temperatures, and a card that
        misses stands as one ``gauge-sgp:cards:DEVICE/SECTION/present`` row. Misses are keyed by
-       (device, section) and a temperature key is refused (F2). The temperature rule itself lands
-       with use case 2.
-     - ``pending::tests::a_temperature_key_is_refused``. ``gauge-sgp:todo:usecase/2``: the use case
-       2 run at tt on both devices, and a test of the rule with a miss at -40 C, at 150 C and at 25
-       C only.
+       (device, section) and a temperature key is refused (F2). Every written card gets all nine
+       temperature corners. The small card misses ``vbe_err_mv`` at 150 C in every section and is
+       written nowhere.
+     - ``one_session::a_veb_miss_at_one_temperature_alone_withholds_the_card`` (the card's VBE(T)
+       raised by 2 mV at -40, 25 or 150 C alone), ``pending::tests::a_temperature_key_is_refused``,
+       ``corners::a_fit_lists_each_written_card_at_the_nine_temperatures_and_nothing_else``.
    * - R2
      - Including the card does not swap the model. A bench that loads the kit by its header and
        then the card runs the kit twice, and its error is 0 for any card.
@@ -287,8 +291,12 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
      - ``caught.sh`` matches the figure at any temperature. Once a figure is judged away from 25 C,
        a clean copy whose card misses only at a temperature would read as caught.
      - low
-     - None yet: ``ic_err_pct`` is judged at 25 C only. The XTI fault of use case 2 must settle it.
-     - ``gauge-sgp:todo:usecase/2``.
+     - ``caught.sh`` fits the first section where the clean run's records show the figure held at
+       every point and every temperature (G7), so the clean copy holds it there, and a MISS line
+       of the figure at any temperature is a catch.
+     - ``caught::a_miss_of_the_voltage_figure_away_from_25_c_is_caught_with_its_corner``,
+       ``caught::a_clean_fit_holds_the_figure``. CI run: ``xti_sign_flipped`` caught at tt/-40 to
+       tt/150, with no miss at 25 C.
    * - G6
      - The tests of ``caught.sh`` run it on a stub fit. A patched copy with the real fit is run only
        by signoff's faults check.
@@ -303,10 +311,17 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
        miss), ``small_from_large`` has no section, exits 2 on the clean copy and fails CI, although
        its 25 C figure holds.
      - medium
-     - None yet, because no temperature figure is judged. With use case 2 the section must come
-       from the clean run's record of where the figure held at 25 C, which changes the rule of C4
-       and goes to a reviewer first.
-     - ``gauge-sgp:todo:usecase/2``.
+     - Every fit writes ``build/figures/DEVICE/SECTION.tsv``, one row a judged figure with whether
+       it held. ``caught.sh`` takes its section from ``gauge-sgp first-held``: the first section,
+       in the kit's order, where the clean run judged the figure and it held everywhere, whether
+       the card was written or withheld for another figure. No such section is exit 2 with no
+       MISS line. The small card is now withheld in every section (VEB at 150 C), and
+       ``small_from_large`` is proved at tt.
+     - ``records::tests::the_first_section_where_the_figure_held_is_taken_written_or_not`` (both
+       orders of two curves), ``records::tests::a_garbled_record_or_a_stray_file_fails``,
+       ``caught::the_section_comes_from_the_records_and_not_from_the_corners``,
+       ``caught::the_small_device_is_fitted_where_its_figure_held_though_no_card_was_written``,
+       ``caught::no_section_where_the_figure_held_is_exit_2_before_any_fit``.
    * - G8
      - The saturation curve was stored with VE as its VEB, 0.5 V low. The card's run of that
        curve, which has no series resistance, ran away at VEB = 1.7 V, and it could have stopped
@@ -342,9 +357,13 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
        25 C only. In one ngspice run of the deck at -40 C on the small device at tt, outside the
        product, the kit's IC at VEB = 0.205 V was 2.4e-20 A and at 0.215 V it was negative.
      - low
-     - None yet, because the deck runs 25 C only. The options must be set for the coldest
-       temperature, or the points below the IC floor left out of every table, before use case 2.
-     - ``gauge-sgp:todo:usecase/2``.
+     - The fit and the playback read only the points where the kit's IC >= 100 pA, at every
+       temperature, and steps 12 to 14 interpolate only where the current is positive and rising.
+       The smallest current used is then IB at the first such point, 5.9e-12 A at the least over
+       both devices, nine sections and nine temperatures (run e8ae9144), and both options stay
+       under 0.1% of it. The deck states the rule.
+     - ``temperature_ngspice::the_kit_current_is_rising_and_far_above_the_deck_tolerances_at_minus_40_and_150_c``
+       (both devices at tt, -40 and 150 C, the options read from the deck).
    * - H1
      - The replay windows of this slice were narrowed with no pending row, and an output curve
        with no point in its window could have printed nothing, or a zero.
@@ -445,10 +464,11 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
        at 150 C), so no small card would be written in any section and both small configurations
        would lose their corners.
      - medium
-     - Step 14 (TIKF1, TIKF2) is built in the same issue as steps 12 and 13 (issue 16). Step 6,
-       which step 14 runs at every temperature, is held to 50 ms a call first (case T3).
-     - Issue 16: the use-case-2 run at tt, VBE error against temperature on both devices.
-       ``gauge-sgp:todo:step/14``, ``gauge-sgp:todo:usecase/2``.
+     - Step 14 (TIKF1, TIKF2) is built with steps 12 and 13 (issue 16). With it the small card
+       still misses VEB at 150 C by 1.55 to 1.88 mV in every section, and stands on
+       ``signoff/pending`` in each. The small configurations have no corner and no fault.
+     - Use case 2 run at every section, both devices (README section 6).
+       ``temperature_ngspice::steps_12_to_14_recover_the_known_card_with_series_resistances``.
    * - T2
      - The ``vbe_err`` row (max 1 mV) without ``as_printed``. signoff 1.6c fails a printed value of
        0.0005 to 0.03 mV as a unit error, and the large device's clean errors (0.006 to 0.31 mV)
@@ -456,8 +476,8 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
      - medium
      - The vbe-t bench lists ``vbe_err_mv`` in ``as_printed``, and so will the dvbe and recover
        benches (architecture section 9).
-     - Issue 16: both temperature configurations in SIGNOFF PASS on clean cards.
-       ``gauge-sgp:todo:usecase/2``.
+     - CI run: ``signoff/pnp_05v5_W3p40L3p40-temp.toml`` in SIGNOFF PASS on the clean large cards
+       (72 corners, worst 0.07 mV).
    * - T3
      - Step 6 runs at every temperature for step 14, about ten calls a pair. At 0.97 s a pair hot,
        eighteen pairs on 2 cores would take about 70 s against the budget of 5 s. The fit also ran
@@ -477,10 +497,10 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
        the EG bench fault is caught only at the other eight. A temperature corners file cut to
        25 C would pass the damaged card.
      - high
-     - The EG bench fault says that it is caught away from 25 C, and a test holds the temperature
-       corners file to all nine temperatures of every written card (issue 16).
-     - Issue 16: signoff's faults check with the EG fault, and the corners-file test.
-       ``gauge-sgp:todo:usecase/2``.
+     - The EG bench fault ``card_eg_damaged`` says that it is caught away from 25 C, and a test
+       holds the temperature corners file to all nine temperatures of every written card.
+     - ``corners::a_fit_lists_each_written_card_at_the_nine_temperatures_and_nothing_else``. CI
+       run: signoff's faults check on ``signoff/pnp_05v5_W3p40L3p40-temp.toml``, 1 of 1.
    * - S1
      - With every bench in one session, a dot card in a bench template (``.options``, ``.temp``)
        holds for every bench. The C(V) bench's gmin of 1e-15 S would then reach the Gummel bench,
@@ -583,10 +603,11 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
      - On the small device IRB ends on its 1 nA bound, so RB and IRB are not decided by the data,
        and below the window the card's rbb climbs toward RB (3.6e4 Ohm at tt).
      - high
-     - The parameter is flagged in the report as on its bound, as the specification asks. Its
-       effect is within the use case 1 figures at tt (the forward IB at 0.825 V is the small card's
-       worst IB point), and its effect on VBE at IE = 10 uA is measured with use case 2.
-     - CI run. ``gauge-sgp:todo:usecase/2``.
+     - The parameter is flagged in the report as on its bound, as the specification asks. Use case
+       2 measures VEB at IE = 10 uA, where IB is about 0.3 uA. The small card's error there is
+       already 0.50 to 0.69 mV at 25 C in every section (card below the kit), and the run did not
+       separate rbb's share of it. The nested form of step 10 is issue 21.
+     - Use case 2 run (README section 6). ``gauge-sgp:cards:pnp_05v5_W0p68L0p68/*/present``.
    * - R8-7
      - The bound flag's tolerance, 1e-6 of the box's width, may be too tight to fire, because the
        sine map flattens at a bound and the solver can stop short of it.
@@ -616,8 +637,9 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
      - RE, RC and RB carry no temperature coefficient on a TLEV = 0 card, while VBE at 10 uA and
        Delta-VBE see them.
      - high
-     - Not built yet. It is measured with use case 2, and TRE and TRB are release 2's step 15.
-     - ``gauge-sgp:todo:usecase/2``, ``gauge-sgp:todo:release2/step15``.
+     - Measured with use case 2. The large card holds VEB at IE = 10 uA within 0.07 mV at every
+       temperature in every section it is written. TRE and TRB are release 2's step 15.
+     - Use case 2 run (README section 6). ``gauge-sgp:todo:release2/step15``.
    * - R8-11
      - Steps 8 to 10 fit on a Rust solve of the card's DC equations, so a difference from ngspice
        (TNOM, qb, the IRB form, signs) would give a card that fits in Rust and misses in ngspice.
@@ -768,8 +790,9 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
        resistances, and are not rerun after the finalization.
      - low
      - Step 7's BR is fitted in the leakage region, where the knee and the resistances carry no
-       current. Steps 11 to 14 are not built; they take the finalized card.
-     - ``gauge-sgp:todo:usecase/2``.
+       current. Steps 12 to 14 take the finalized card, and step 14 runs step 6 at each
+       temperature on the card with its resistances in place and its NKF held.
+     - ``temperature_ngspice::steps_12_to_14_recover_the_known_card_with_series_resistances``.
    * - K10
      - The tests of the loop give RC to the finalization, and no test makes the loop find an
        unknown RC.
@@ -828,3 +851,38 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
      - low
      - Each test names its own run folder.
      - ``resistances_ngspice::*`` in the CI run on 2 cores.
+   * - S21
+     - Step 14 run as step 6 without the series resistances read the large device's IKF at 150 C
+       as 0.37 of its 25 C value, with a worst beta error of 35%, because the top of the sweep at
+       150 C lies deep in RC's quasi-saturation. The large tt card then missed VEB at 150 C by
+       1.22 mV (run ed22d34d, an uncommitted tree on commit dc6ff4d).
+     - high
+     - Step 14 runs step 6 as the card's knee was finalized at 25 C: the card's resistances in
+       place, NKF held, on the IC window of the 25 C fit. The ratio at 150 C is then 0.70, with a
+       worst beta error of 1.0%, and the large cards hold within 0.07 mV.
+     - ``temperature_ngspice::steps_12_to_14_recover_the_known_card_with_series_resistances``
+       (TIKF1 within 0.57%, TIKF2 within 6.4e-8 /K2). Use case 2 run.
+   * - S22
+     - The Gummel bench at nine temperatures ran the saturation curve at each of them, which no
+       step or figure reads away from 25 C, and doubled the CPU time of the kit's session (3.1
+       against 1.6 s for the large device at tt, measured on copies of the session's deck).
+     - low
+     - The saturation curve runs at 25 C only, after the forward curves.
+     - ``bench::tests::the_gummel_session_asks_for_a_forward_plot_a_temperature_and_one_saturation_plot``.
+       ``make bench``.
+   * - S23
+     - Steps 12 to 14 take the DC card from the card's parameters, so the IS x 1000 fault, planted
+       after step 3, reached step 12, whose least squares could not be evaluated. The card was not
+       played back and ``caught.sh`` found no ``ic_err_pct`` miss: the fault was not caught.
+     - medium
+     - The patch plants IS x 1000 on the values that leave the flow, after step 14, as the XTI and
+       VAF/VAR patches do.
+     - CI run: signoff's faults check, ``is_off_by_1000`` caught by ``ic_err_pct``.
+   * - S24
+     - A run id holds the commit and a ``-dirty`` mark, so two different uncommitted trees on one
+       commit give one run id (run ed22d34d stood for step 14 with and without the resistances).
+       A figure that names such a run does not name its source.
+     - low
+     - None in this issue. The figures of the README and the samples are those of committed
+       trees, and a figure from an uncommitted tree says so beside its run id.
+     - README section 6 (committed run).

@@ -121,3 +121,33 @@ fn a_session_that_loses_mislabels_or_garbles_a_temperature_plot_stops_the_fit() 
         let _ = std::fs::remove_dir_all(&out);
     }
 }
+
+/// A card is written only when VEB at IE = 10 uA holds at all nine temperatures (review R1): the
+/// card's VBE(T) plot raised by 2 mV at one temperature alone, the coldest, the nominal or the
+/// hottest, withholds the card, lists one miss at that temperature under the (device, section) and
+/// leaves the section out of both corners files.
+#[test]
+fn a_veb_miss_at_one_temperature_alone_withholds_the_card() {
+    let stub = case("ngspice_edit.sh");
+    let device = "sky130_fd_pr__pnp_05v5_W3p40L3p40";
+    for temp in ["-40", "25", "150"] {
+        let edit = format!("card_vbe_up:{temp}");
+        let out = scratch(&format!("vbe-up-{temp}"));
+        let (code, stdout, err) = gauge(&["fit", "--device", "pnp_05v5_W3p40L3p40", "--section", "tt", "--jobs", "1", "--ngspice", stub.to_str().unwrap()], &out, &[("RAW_EDIT", &edit)]);
+        assert_eq!(code, 1, "{edit}: {err}");
+        let misses: Vec<&str> = stdout.lines().filter(|l| l.starts_with("MISS ")).collect();
+        assert_eq!(misses.len(), 1, "{edit}: {stdout}");
+        assert!(misses[0].starts_with(&format!("MISS {device} tt/{temp} vbe_err_mv ")), "{edit}: {}", misses[0]);
+        // 2 mV on the card's clean error, which is under 0.1 mV at tt
+        let value: f64 = misses[0].split_whitespace().nth(4).unwrap().parse().unwrap();
+        assert!((value - 2.0).abs() < 0.1, "{edit}: {}", misses[0]);
+        assert!(!out.join(format!("cards/{device}/tt.spice")).exists() && out.join(format!("rejected/{device}/tt.spice")).exists(), "{edit}");
+        for file in ["corners.toml", "corners-temp.toml"] {
+            let text = std::fs::read_to_string(out.join(format!("cards/{device}/{file}"))).unwrap();
+            assert!(!text.contains("[[corner]]"), "{edit}: {file}\n{text}");
+        }
+        let tsv = std::fs::read_to_string(out.join("misses.tsv")).unwrap();
+        assert!(tsv.lines().any(|l| l.starts_with(&format!("{device}\ttt\t{temp}\tvbe_err_mv\t"))), "{edit}: {tsv}");
+        let _ = std::fs::remove_dir_all(&out);
+    }
+}

@@ -7,13 +7,18 @@
 # early_last moves them after the output bench's. drop_gummel_150 removes the
 # Gummel plots at 150 C, wrong_temp writes 149 for every v(ntemp) value of
 # the first Gummel plot at 150 C, and garble writes text for v(e_vbt) in the
-# first VBE(T) plot.
+# first VBE(T) plot. card_vbe_up:T raises v(e_vbt) by 2 mV in the card
+# session's VBE(T) plot at T C, and leaves the kit's session as it ran.
 set -u
 ngspice "$@"
 status=$?
 [ -f session.raw ] || exit $status
 
-awk -v mode="${RAW_EDIT:?}" '
+# the card's session instantiates the card's subcircuit, DEVICE_sgp
+card=0
+grep -q '_sgp$' deck.sp && card=1
+
+awk -v mode="${RAW_EDIT:?}" -v card="$card" '
   # plots, their columns and the first point of each column
   /^Title:/ { n++; part = "head" }
   { row[n, ++rows[n]] = $0 }
@@ -37,9 +42,13 @@ awk -v mode="${RAW_EDIT:?}" '
       edit = -1
       if (mode == "wrong_temp" && hot && !done) { edit = column[i, "v(ntemp)"]; to = "1.490000000000000e+02"; done = 1 }
       if (mode == "garble" && vbe && !done) { edit = column[i, "v(e_vbt)"]; to = "garbled"; done = 1 }
+      if (mode ~ /^card_vbe_up:/ && vbe && card && first[i, column[i, "v(ntemp)"]] == substr(mode, 13) + 0) { edit = column[i, "v(e_vbt)"]; to = "" }
       for (r = 1; r <= rows[i]; r++) {
         line = row[i, r]
-        if (edit >= 0 && ((i, r) in slot) && slot[i, r] == edit) sub(/[^ \t]+$/, to, line)
+        if (edit >= 0 && ((i, r) in slot) && slot[i, r] == edit) {
+          if (to == "") { k = split(line, cell, "\t"); to_here = sprintf("%.15e", cell[k] + 0.002) } else to_here = to
+          sub(/[^ \t]+$/, to_here, line)
+        }
         printf "%s\n", line
       }
     }

@@ -7,15 +7,16 @@ gauge-sgp makes plain SPICE Gummel-Poon (SGP) cards for the sky130 substrate PNP
 The cards are meant for the designers who sign off bandgaps and thermal sensors on these devices.
 gauge-sgp runs the kit's device model in ngspice, extracts the card by the direct methods of
 *Extraction flow of a natural vertical substrate PNP with the SGP model*, step by step, and plays
-the card back against the kit on bias points that the fit never saw. Every number comes from its
+the card back against the kit on bias points that the fit never saw, at 25 C and, for VBE at
+IE = 10 uA, at every temperature of the flow's list from -40 to 150 C. Every number comes from its
 own ngspice runs, and nothing is copied from the kit's cards.
 
 Both geometries of the device are covered. They are listed in the table below.
 
-| Device                              | Size  | Pins  | Sign-off configuration             |
-|-------------------------------------|-------|-------|------------------------------------|
-| `sky130_fd_pr__pnp_05v5_W0p68L0p68` | small | c b e | `signoff/pnp_05v5_W0p68L0p68.toml` |
-| `sky130_fd_pr__pnp_05v5_W3p40L3p40` | large | c b e | `signoff/pnp_05v5_W3p40L3p40.toml` |
+| Device                              | Size  | Pins  | Sign-off configurations (25 C, temperature)                                  |
+|-------------------------------------|-------|-------|------------------------------------------------------------------------------|
+| `sky130_fd_pr__pnp_05v5_W0p68L0p68` | small | c b e | `signoff/pnp_05v5_W0p68L0p68.toml`, `signoff/pnp_05v5_W0p68L0p68-temp.toml` |
+| `sky130_fd_pr__pnp_05v5_W3p40L3p40` | large | c b e | `signoff/pnp_05v5_W3p40L3p40.toml`, `signoff/pnp_05v5_W3p40L3p40-temp.toml` |
 
 The substrate is the collector, and it is tied to c inside the kit's subcircuit.
 
@@ -48,7 +49,9 @@ below.
 | Command                                                                                | Action                                                                              |
 |----------------------------------------------------------------------------------------|-------------------------------------------------------------------------------------|
 | `gauge-sgp fit [--device D]... [--section S]... [--kit PATH] [--out build] [--jobs N]` | extracts, plays back and writes the cards (default both devices, the nine sections) |
-| `gauge-sgp playback --device D --section S [--header FILE]`                            | plays a written card back against the kit, printing `name = value` lines            |
+| `gauge-sgp playback --device D --section S [--header FILE]`                            | plays a written card back against the kit at 25 C, printing `name = value` lines    |
+| `gauge-sgp vbe-t --device D (--section S \| --corner SECTION_T --header FILE)`         | VEB at IE = 10 uA of a written card against the kit, printing `vbe_err_mv` lines    |
+| `gauge-sgp first-held --device D --figure F`                                           | prints the first section where the last fit's figure F held for D                   |
 | `gauge-sgp report --device D --section S`                                              | prints the report of a written or rejected card                                     |
 | `gauge-sgp check-pending`                                                              | holds `signoff/pending` against the run's misses and cards                          |
 | `gauge-sgp verdict --config NAME --log FILE`                                           | judges the last line of one `signoff run` (section 4)                               |
@@ -67,7 +70,10 @@ the kit's order: tt sf ff ss fs ll hh hl lh. Sections with a Monte Carlo switch 
 sections and `mc`) are refused with exit 2, as is an unknown device or section, and nothing is
 written. The (device, section) pairs run in parallel,
 at most `--jobs` at once (the cores by default). Each pair runs two ngspice sessions of one thread,
-one for all the kit's benches and one for all the card's. A clean session is kept in `build/cache`,
+one for all the kit's benches and one for all the card's. The kit's session runs the forward Gummel
+and the VBE(T) bench at each of the flow's nine temperatures (-40 -20 0 25 50 75 100 125 150 C)
+and every other bench at 25 C. The card's session runs its VBE(T) bench at the nine temperatures
+and every other bench at 25 C. A clean session is kept in `build/cache`,
 keyed by the SHA-256 of the deck text, the included files, the seed, the ngspice version line and
 the session's `.spiceinit`. The session's deck sets ngspice's seed (`.option seed=N`) from the
 session's seed.
@@ -80,12 +86,15 @@ session's seed.
 |----------------------------------------|-----------------------------------------------------------------------------------------------------------------------|
 | `cards/DEVICE/SECTION.spice`           | the card                                                                                                              |
 | `reports/DEVICE/SECTION.md`            | the card's report (each parameter's step, curve, data range, points and fit figure, the playback figures, the run id) |
-| `cards/DEVICE/corners.toml`            | one signoff corner for each written card                                                                              |
+| `cards/DEVICE/corners.toml`            | one signoff corner for each written card, at 25 C                                                                     |
+| `cards/DEVICE/corners-temp.toml`       | nine signoff corners for each written card, `SECTION_T` at each temperature of the flow's list (`tt_m40`, `tt_150`)   |
+| `figures/DEVICE/SECTION.tsv`           | every figure judged in the fit of one (device, section), with whether it held                                         |
 | `rejected/DEVICE/SECTION.spice`, `.md` | a card that missed, and its report, for inspection                                                                    |
 | `misses/DEVICE/SECTION.tsv`            | the misses of one (device, section)                                                                                   |
 | `misses.tsv`                           | all misses, assembled from the files above                                                                            |
 
-A card holds a `.model` (level=1, nf=1, tlev=0, tlevc=0, tnom=25) and a subcircuit
+A card holds a `.model` (level=1, nf=1, tlev=0, tlevc=0, tnom=25) with the temperature parameters
+EG, XTI, XTB, TIKF1 and TIKF2, and a subcircuit
 `DEVICE_sgp c b e` that ties the substrate to c, as the kit's subcircuit does. The large device's
 tt card of run 14eacc8a is shown below, without its header comments. It is committed whole, with
 its report and the small device's, in `doc/samples/`.
@@ -118,14 +127,17 @@ q1 c b e c sky130_fd_pr__pnp_05v5_W3p40L3p40_sgp_model
 .ends sky130_fd_pr__pnp_05v5_W3p40L3p40_sgp
 ```
 
-Its header names the kit and its SHA-256, the ngspice version, the gauge-sgp commit, the run id and
-the bias ranges played back. A netlist uses the card by naming `DEVICE_sgp` in its instances.
+Its header names the kit and its SHA-256, the ngspice version, the gauge-sgp commit, the run id,
+the temperatures and the bias ranges played back, and states that points above 125 C extrapolate
+the kit's models. A netlist uses the card by naming `DEVICE_sgp` in its instances.
 Including the file alone leaves instances of the kit's name on the kit's model.
 
 Each fit of a (device, section) writes its own miss file, which is removed or rewritten when that
 pair runs again. `build/misses.tsv` and the printed lines of the form
-`MISS DEVICE SECTION FIGURE VALUE (bound B) at WHERE` are assembled from all of them. A miss is
-keyed by (device, section). A card that misses anywhere is not written, and it stands on
+`MISS DEVICE SECTION[/TEMP] FIGURE VALUE (bound B) at WHERE` are assembled from all of them. A
+miss is keyed by (device, section), at any temperature. A card is written only when every
+parameter lies in its range, every figure of use case 1 holds at 25 C and VEB at IE = 10 uA holds
+at all nine temperatures. A card that misses anywhere is not written, and it stands on
 `signoff/pending` as one `gauge-sgp:cards:DEVICE/SECTION/present` row.
 
 No Liberty, SPEF or SDF is written, so OpenSTA and Yosys have nothing to read here. The cards are
@@ -135,14 +147,22 @@ again by `signoff` at its corner headers.
 ## 4. Sign-off
 
 `signoff` is the project's sign-off command. Only **SIGNOFF PASS**, the last line of `signoff run`,
-is signed off. Each device's configuration includes its locked limits file and the corners file
-of section 3. The locked file holds the five rows of use case 1 (`cbe_err`, `cbc_err`, `ic_err`,
-`ib_err`, `beta_err`, 5% each), each written there once, and gauge-sgp reads every bound from the
-files that the configuration includes. The locked files are copies of the team's lock, which
-`signoff run` compares with it. The bench prints one `name = value` line a curve, and signoff
-judges every value printed under a name. The bench is `gauge-sgp playback` with
-`--header $SIGNOFF_HEADER`, which takes the kit from signoff's corner header instead of the section
-and refuses a header unless it holds a single `.temp` line, at 25 C.
+is signed off. Each device has two configurations, listed in the table below. Each includes the
+corners file of section 3 that its name gives, and gauge-sgp reads every bound from the files that
+the configurations include.
+
+| Configuration         | Corners                                      | Bench                                         | Rows                                                                    |
+|-----------------------|----------------------------------------------|-----------------------------------------------|-------------------------------------------------------------------------|
+| `signoff/DEVICE.toml`      | `corners.toml`, each written card at 25 C     | `gauge-sgp playback ... --header $SIGNOFF_HEADER` | `cbe_err`, `cbc_err`, `ic_err`, `ib_err`, `beta_err` (5% each), locked |
+| `signoff/DEVICE-temp.toml` | `corners-temp.toml`, each written card at the nine temperatures | `gauge-sgp vbe-t ... --corner $SIGNOFF_CORNER --header $SIGNOFF_HEADER` | `vbe_err` (1 mV), written in the configuration until the lock takes it |
+
+The 25 C configuration includes its locked limits file, a copy of the team's lock, which
+`signoff run` compares with it. Each bench prints `name = value` lines, and signoff judges every
+value printed under a name. The playback bench takes the kit from signoff's corner header instead
+of the section and refuses a header unless it holds a single `.temp` line, at 25 C. The VBE(T)
+bench takes the section and the temperature from the corner's name, refuses a header whose `.temp`
+is not that temperature, and lists `vbe_err_mv` in `as_printed`, because a clean error far below
+1 mV would otherwise read to signoff as a unit error.
 
 The `signoff` target of the Makefile runs `signoff run` on each configuration whose corners file
 lists a corner, and judges the last line of each run as the table below gives.
@@ -164,20 +184,29 @@ fails when no configuration ran.
 `gauge-sgp:cards:` rows differ from the run's missed (device, section) pairs, or when a
 (device, section) of the nine deterministic sections is neither written nor listed.
 
-The code faults stand in the large device's configuration too, each a patch under `tests/faults/`
-whose first lines say that it is a deliberate test bug. signoff applies the patch to a copy of the
+The code faults stand in the large device's 25 C configuration, each a patch under `tests/faults/`
+whose first line says that it is a deliberate test bug. signoff applies the patch to a copy of the
 project, runs `cargo build --release --locked`, and then `tests/faults/caught.sh DEVICE FIGURE`.
-That script fits DEVICE at the first section, in the kit's order, whose card the clean run wrote,
-and exits 1 with the fit's MISS line only when FIGURE missed by value. It exits 0 when the figure
-held, and 2, printing no MISS line, when the fit could not run or no card of DEVICE was written.
-The faults built so far are IS x 1000 and VAF and VAR exchanged (each caught on the large device
-by `ic_err_pct`), and the small card fitted from the large device's sweeps (caught on the small
-device by `ic_err_pct`).
+That script asks `gauge-sgp first-held` for the first section, in the kit's order, where the clean
+run judged FIGURE for DEVICE and it held everywhere, whether that card was written or withheld for
+another figure (read from `build/figures/`). It fits DEVICE at that section alone and exits 1 with
+the fit's MISS line only when FIGURE missed by value. It exits 0 when the figure held, and 2,
+printing no MISS line, when the fit could not run or no section qualifies. The code faults are
+listed in the table below.
 
-Two bench faults stand in the large device's configuration. In signoff's faults check, the build
-of each damages the written large cards with a `sed` on `build/cards/`. A changed CJE must fail
-`spec:cbe_err`, and a changed IS must fail `spec:ic_err`. This shows that both benches of the
-playback run the card in the card's arm, and not the kit in both arms.
+| Fault               | Patch                     | Caught by                                                       |
+|---------------------|---------------------------|-----------------------------------------------------------------|
+| IS x 1000           | `is_off_by_1000.patch`    | `ic_err_pct` on the large device                                |
+| VAF and VAR exchanged | `vaf_var_exchanged.patch` | `ic_err_pct` on the large device                              |
+| small card fitted from the large device's sweeps | `small_from_large.patch` | `ic_err_pct` on the small device at 25 C, where it held though no small card is written |
+| XTI with its sign flipped | `xti_sign_flipped.patch` | `vbe_err_mv` on the large device, away from 25 C              |
+
+Three bench faults stand in the large device's configurations. In signoff's faults check, the
+build of each damages the written large cards with a `sed` on `build/cards/`. A changed CJE must
+fail `spec:cbe_err` and a changed IS `spec:ic_err` in the 25 C configuration, and a changed EG must
+fail `spec:vbe_err` in the temperature one. TNOM = 25 C leaves EG without effect at 25 C, so that
+fault is caught at the other eight temperatures. Each shows that its bench runs the card in the
+card's arm, and not the kit in both arms.
 
 ## 5. Status
 
