@@ -56,8 +56,11 @@ impl Range {
 }
 
 /// A value outside its range is a miss, and the card is not written.
-/// every parameter that the flow's steps 2 to 10 and 12 to 14 put on a card, in the card's order
-pub const NAMES: [&str; 25] = ["CJE", "VJE", "MJE", "CJC", "VJC", "MJC", "IS", "VAR", "VAF", "BF", "ISE", "NE", "IKF", "NKF", "BR", "RE", "RC", "RB", "RBM", "IRB", "EG", "XTI", "XTB", "TIKF1", "TIKF2"];
+/// every parameter that the flow's steps 2 to 10 put on a card, in the card's order
+pub const NAMES: [&str; 20] = ["CJE", "VJE", "MJE", "CJC", "VJC", "MJC", "IS", "VAR", "VAF", "BF", "ISE", "NE", "IKF", "NKF", "BR", "RE", "RC", "RB", "RBM", "IRB"];
+
+/// the temperature parameters of steps 12 to 14, which follow NAMES on the card
+pub const TEMP_NAMES: [&str; 5] = ["EG", "XTI", "XTB", "TIKF1", "TIKF2"];
 
 pub fn range(name: &str) -> Option<Range> {
     // The CJ bound of 10 pF is three decades above the larger device's junctions (about 1e-14 F),

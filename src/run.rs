@@ -183,18 +183,18 @@ pub struct CardFigures {
 }
 
 /// Every playback figure of a card against the kit's runs. The card runs the VBE(T) bench only
-/// where the kit's runs carry it.
-fn card_figures(runner: &Runner, kit: &Runs, card_path: &Path, device: &str, section: &str) -> Result<CardFigures, CantRun> {
+/// where `with_temps` asks for it and the kit's runs carry it.
+fn card_figures(runner: &Runner, kit: &Runs, card_path: &Path, device: &str, section: &str, with_temps: bool) -> Result<CardFigures, CantRun> {
     let t = bench::CV_TEMP;
     let mut at = card_points();
-    at.vbe_temps = kit.vbe.iter().map(|p| p.temp).collect();
+    at.vbe_temps = if with_temps { kit.vbe.iter().map(|p| p.temp).collect() } else { Vec::new() };
     let card = card_runs(runner, card_path, device, section, &at)?;
     let mut nominal = playback::cv_figures(&kit.cv, &card.cv)?;
     nominal.extend(playback::gummel_figures(&kit.gummel, &card.gummel, t)?);
     nominal.extend(playback::saturation_figures(&kit.gummel, &card.gummel, t)?);
     nominal.extend(playback::early_figures(&kit.early, &card.early)?);
     nominal.extend(playback::output_figures(&kit.output, &card.output, playback::OUTPUT_VEC_MIN)?);
-    let temps = if kit.vbe.is_empty() { Vec::new() } else { temperature::vbe_figures(&kit.vbe, &card.vbe)? };
+    let temps = if at.vbe_temps.is_empty() { Vec::new() } else { temperature::vbe_figures(&kit.vbe, &card.vbe)? };
     Ok(CardFigures { nominal, temps })
 }
 
@@ -479,9 +479,11 @@ pub fn fit_one(ctx: &Ctx, device: &str, section: &str) -> Result<Outcome, CantRu
     }
 
     // A card with every parameter inside its range is played back even where a step was left
-    // undecided, so that its miss carries a measured error.
+    // undecided, so that its miss carries a measured error. TNOM = 25 C leaves the temperature
+    // parameters without effect at 25 C, so use case 1 is played back whenever steps 2 to 10 are
+    // complete, and use case 2 only when steps 12 to 14 are too.
     let range = card::range_misses(device, section, &params);
-    let complete = range.is_empty() && card::NAMES.iter().all(|n| params.iter().any(|p| p.name == *n && p.value.is_finite()));
+    let (complete, with_temps) = playback_scope(&params, range.is_empty());
     misses.extend(range);
     let h = header(ctx, device, section);
     let mut judged = Vec::new();
@@ -490,7 +492,7 @@ pub fn fit_one(ctx: &Ctx, device: &str, section: &str) -> Result<Outcome, CantRu
     if complete {
         let cand = candidate_path(&ctx.out, device, section);
         put(&cand, &text)?;
-        let figures = card_figures(&ctx.runner, &kit, &cand, device, section)?;
+        let figures = card_figures(&ctx.runner, &kit, &cand, device, section, with_temps)?;
         let rows = limits::device_rows(&ctx.signoff, device)?;
         let (j, m) = judge(&rows, device, section, figures.nominal)?;
         judged = j;
@@ -519,6 +521,15 @@ pub fn fit_one(ctx: &Ctx, device: &str, section: &str) -> Result<Outcome, CantRu
     write_misses(&ctx.out, device, section, &misses)?;
     records::write(&ctx.out, device, section, &judged, &judged_temps)?;
     Ok(Outcome { device: device.into(), section: section.into(), params, judged, misses, card: card_out })
+}
+
+/// (use case 1, use case 2) that a candidate card is played back on: the first when every
+/// parameter lies in its range and steps 2 to 10 gave each of theirs, the second when steps 12 to
+/// 14 gave theirs as well.
+pub fn playback_scope(params: &[Param], in_range: bool) -> (bool, bool) {
+    let has = |names: &[&str]| names.iter().all(|n| params.iter().any(|p| p.name == *n && p.value.is_finite()));
+    let nominal = in_range && has(&card::NAMES);
+    (nominal, nominal && has(&card::TEMP_NAMES))
 }
 
 // -----------------------------------------------------------------------------
@@ -596,13 +607,26 @@ pub fn corners_toml(kit: &Kit, device: &str, sections: &[String]) -> Result<Stri
     Ok(s)
 }
 
+/// the run id in a card's header
+pub fn card_run_id(path: &Path) -> Option<String> {
+    let text = fs::read_to_string(path).ok()?;
+    text.lines().find_map(|l| l.strip_prefix("* run id: ")).map(|id| id.trim().to_string())
+}
+
 pub fn write_run_files(ctx: &Ctx, devices: &[&str], outcomes: &[Outcome]) -> Result<Vec<pending::MissRow>, CantRun> {
     for d in devices {
         let mut written: Vec<String> = outcomes.iter().filter(|o| o.device == *d && o.card.is_some()).map(|o| o.section.clone()).collect();
-        // Cards written by earlier runs of other sections stay listed while their file stands.
+        // Cards written by earlier runs of other sections stay listed while their file stands, if
+        // those runs had this run's id. A card of another commit, kit or deck set was never judged
+        // by this one, so it is left out and said so.
         for s in kit::DETERMINISTIC {
-            if !written.iter().any(|w| w == s) && !outcomes.iter().any(|o| o.device == *d && o.section == s) && card_path(&ctx.out, d, s).exists() {
-                written.push(s.to_string());
+            let path = card_path(&ctx.out, d, s);
+            if written.iter().any(|w| w == s) || outcomes.iter().any(|o| o.device == *d && o.section == s) || !path.exists() {
+                continue;
+            }
+            match card_run_id(&path) {
+                Some(id) if id == ctx.run_id => written.push(s.to_string()),
+                other => eprintln!("{}: a card of run {} left out of the corners of run {}", path.display(), other.as_deref().unwrap_or("(none read)"), ctx.run_id),
             }
         }
         written.sort_by_key(|s| kit::DETERMINISTIC.iter().position(|k| k == s));
@@ -639,7 +663,7 @@ pub fn playback_figures(ctx: &Ctx, device: &str, section: &str, header_file: Opt
         }
     };
     let kit = kit_runs(&ctx.runner, &models, device, section, &kit_points_nominal())?;
-    Ok(card_figures(&ctx.runner, &kit, &card, device, section)?.nominal)
+    Ok(card_figures(&ctx.runner, &kit, &card, device, section, false)?.nominal)
 }
 
 /// the written card of a pair, or the reason there is none
@@ -689,6 +713,26 @@ mod tests {
         }
         // A figure that no row bounds is never judged against a made-up bound.
         assert!(judge(&rows, "d", "tt", vec![figure("cbc_err_pct", 1.0)]).is_err());
+    }
+
+    #[test]
+    fn use_case_1_is_played_back_without_the_temperature_steps_and_use_case_2_only_with_them() {
+        let param = |name: &'static str, value: f64| Param { name, value, unit: "", prov: card::Provenance { step: 2, step_name: "s", curve: "c".into(), range: "r".into(), points: 1, figure: "f".into() } };
+        let all: Vec<Param> = card::NAMES.iter().chain(card::TEMP_NAMES.iter()).map(|n| param(n, 1.0)).collect();
+        assert_eq!(playback_scope(&all, true), (true, true));
+        assert_eq!(playback_scope(&all, false), (false, false));
+
+        // an undecided step 14, in either way it can be undecided
+        let no_tikf2: Vec<Param> = all.iter().filter(|p| p.name != "TIKF2").cloned().collect();
+        assert_eq!(playback_scope(&no_tikf2, true), (true, false));
+        let mut nan = all.clone();
+        nan.iter_mut().filter(|p| p.name == "TIKF1").for_each(|p| p.value = f64::NAN);
+        assert_eq!(playback_scope(&nan, true), (true, false));
+
+        // a DC parameter missing stops both
+        let no_rb: Vec<Param> = all.iter().filter(|p| p.name != "RB").cloned().collect();
+        assert_eq!(playback_scope(&no_rb, true), (false, false));
+        assert_eq!(playback_scope(&[], true), (false, false));
     }
 
     #[test]

@@ -178,3 +178,30 @@ fn verdict_without_a_log_or_with_a_garbled_list_cant_run() {
     assert_eq!(verdict(&log, &garbled), 2);
     let _ = std::fs::remove_dir_all(&out);
 }
+
+/// A card left in the output folder by a run of another commit, kit or deck set was never judged by
+/// this one, so a later fit of other sections leaves it out of both corners files and says so,
+/// while a card of this run's id stays listed.
+#[test]
+fn a_card_of_another_run_is_left_out_of_the_corners() {
+    let out = scratch("stale-card");
+    let dev = "sky130_fd_pr__pnp_05v5_W3p40L3p40";
+    let (code, err) = gauge(&["fit", "--device", "pnp_05v5_W3p40L3p40", "--section", "tt", "--jobs", "1"], &out);
+    assert_eq!(code, 0, "{err}");
+
+    // the tt card, copied as an sf card of another run
+    let tt = std::fs::read_to_string(out.join(format!("cards/{dev}/tt.spice"))).unwrap();
+    let id = tt.lines().find_map(|l| l.strip_prefix("* run id: ")).unwrap().to_string();
+    let other = "0".repeat(64);
+    std::fs::write(out.join(format!("cards/{dev}/sf.spice")), tt.replace(&id, &other)).unwrap();
+
+    let (code, err) = gauge(&["fit", "--device", "pnp_05v5_W3p40L3p40", "--section", "ff", "--jobs", "1"], &out);
+    assert_eq!(code, 0, "{err}");
+    assert!(err.contains(&format!("sf.spice: a card of run {other} left out of the corners of run {id}")), "{err}");
+    for file in ["corners.toml", "corners-temp.toml"] {
+        let text = std::fs::read_to_string(out.join(format!("cards/{dev}/{file}"))).unwrap();
+        assert!(text.contains("name = \"tt") && text.contains("name = \"ff"), "{file}:\n{text}");
+        assert!(!text.contains("name = \"sf"), "{file}:\n{text}");
+    }
+    let _ = std::fs::remove_dir_all(&out);
+}

@@ -40,7 +40,9 @@ pub struct Fit {
     pub direct_xti: f64,
     /// (temperature, kit VEB at IC) of each curve
     pub kit_veb: Vec<(f64, f64)>,
-    /// card VEB - kit VEB at each temperature, in V, at the fitted EG and XTI
+    /// card VEB - kit VEB at TNOM, in V, which steps 3 to 10 left and EG and XTI do not move
+    pub offset: f64,
+    /// card VEB - kit VEB - offset at each temperature, in V, at the fitted EG and XTI
     pub residual: Vec<f64>,
     pub evaluations: usize,
 }
@@ -131,10 +133,17 @@ pub fn fit_at(curves: &[&GummelCurve], card: &Card, ic: f64) -> Result<Fit, Unde
         }
     }
 
+    // The card's VEB at TNOM, which EG and XTI do not move, is off the kit's by what steps 3 to 10
+    // left. Each temperature's residual is taken from that offset, as the flow's expression takes
+    // V(T) from V(T0), so that a 25 C error does not steer the slope.
+    let t0_kit = kit_veb.iter().find(|(t, _)| *t == TNOM).map(|p| p.1).expect("checked");
+    let t0_card = card_veb_at_ic(card, &TempCoeffs::is_only(direct_eg, direct_xti), TNOM, ic).map_err(|why| undecided("EG", f64::NAN, format!("the card at {TNOM} C, IC = {ic:e} A: {why}")))?;
+    let offset = t0_card - t0_kit;
+
     // least squares on the card's equations
     let residuals = |x: &[f64]| -> Option<Vec<f64>> {
         let tc = TempCoeffs::is_only(x[0], x[1]);
-        kit_veb.iter().map(|&(t, v)| card_veb_at_ic(card, &tc, t, ic).ok().map(|c| c - v)).collect()
+        kit_veb.iter().map(|&(t, v)| card_veb_at_ic(card, &tc, t, ic).ok().map(|c| c - v - offset)).collect()
     };
     let ls = fit::least_squares(residuals, &[direct_eg, direct_xti], &[EG_BOUND, XTI_BOUND], MAX_EVALUATIONS)
         .map_err(|why| undecided("EG", direct_eg, format!("least squares of VEB(T) at IC = {ic:e} A from the flow's EG {direct_eg:.5}, XTI {direct_xti:.4}: {why}")))?;
@@ -144,7 +153,7 @@ pub fn fit_at(curves: &[&GummelCurve], card: &Card, ic: f64) -> Result<Fit, Unde
         return Err(undecided(name, ls.x[k], format!("least squares of VEB(T) at IC = {ic:e} A ends on the bound of {name}")));
     }
     let residual = residuals(&ls.x).ok_or_else(|| undecided("EG", eg, format!("the card gives no VEB at IC = {ic:e} A at EG {eg:.5}, XTI {xti:.4}")))?;
-    Ok(Fit { ic, eg, xti, direct_eg, direct_xti, kit_veb, residual, evaluations: ls.evaluations })
+    Ok(Fit { ic, eg, xti, direct_eg, direct_xti, kit_veb, offset, residual, evaluations: ls.evaluations })
 }
 
 // -----------------------------------------------------------------------------
@@ -169,9 +178,10 @@ pub fn params(s: &Step12, label: &str) -> Vec<Param> {
         range: format!("VEB(T) at IC = {:.0e} A, {} C (TNOM = {TNOM} C)", f.ic, temps.join(" ")),
         points: f.kit_veb.len(),
         figure: format!(
-            "flow's expression EG {:.5} eV, XTI {:.4}; least squares on the card's equations (qb and series resistances in place): worst VEB residual {:.4} mV, {} evaluations",
+            "flow's expression EG {:.5} eV, XTI {:.4}; least squares of VEB(T) - VEB(T0) on the card's equations (qb and series resistances in place), the card {:.4} mV off the kit at T0: worst residual {:.4} mV, {} evaluations",
             f.direct_eg,
             f.direct_xti,
+            1e3 * f.offset,
             f.worst_mv(),
             f.evaluations
         ),
@@ -222,6 +232,27 @@ pub(crate) mod tests {
 
         // the flow's expression alone is close, because the card's drops move VEB little at 1 uA
         assert!((s.used.direct_eg - 1.17).abs() < 0.02, "{}", s.used.direct_eg);
+    }
+
+    #[test]
+    fn an_is_off_at_tnom_moves_eg_alone_and_leaves_the_error_flat() {
+        // Hand calculation: a card whose IS is 2% low sits VT0 ln(1.02) = 0.5088 mV high at 25 C,
+        // and 4 uV more through q1 = 1/(1 - VEB/VAR) and the base current's drop. Its VEB(T)
+        // meets the kit's shift from 25 C when EG rises by VT0 ln(1.02), with XTI unchanged, so the
+        // error stays at that offset at every temperature.
+        let tc = TempCoeffs::is_only(1.17, 2.4);
+        let curves = curves_of(&card(), &tc);
+        let refs: Vec<&GummelCurve> = curves.iter().collect();
+        let low = Card { is: card().is / 1.02, ..card() };
+        let f = fit_at(&refs, &low, IC_USED).unwrap();
+        let shift = vt(TNOM) * 1.02f64.ln();
+        assert!((f.offset - shift).abs() < 1e-5, "{}", f.offset);
+        assert!(f.worst_mv() < 1e-3, "{f:?}");
+        assert!((f.eg - (1.17 + shift)).abs() < 5e-5 && (f.xti - 2.4).abs() < 2e-2, "{f:?}");
+        for &(t, v) in &f.kit_veb {
+            let e = card_veb_at_ic(&low, &TempCoeffs::is_only(f.eg, f.xti), t, IC_USED).unwrap() - v;
+            assert!((e - f.offset).abs() < 1e-6, "{t} C: {e}");
+        }
     }
 
     #[test]

@@ -11,8 +11,9 @@ use crate::sgp::{self, Card, TempCoeffs, TNOM};
 
 pub const STEP_NAME: &str = "Base current against temperature";
 
-/// The fixed IB, inside the flow's range 10 nA..1 uA. It is the base current of the use point
-/// IE = 10 uA on both devices (0.3 to 0.5 uA at 25 C), where XTB moves VBE through the split of IE.
+/// The fixed IB, inside the flow's range 10 nA..1 uA and inside the span of the base current at
+/// the use point IE = 10 uA, where XTB moves VBE through the split of IE. That current runs from
+/// 0.2 to 2.3 uA over both devices, the nine sections and the nine temperatures.
 pub const IB_FIXED: f64 = 300e-9;
 
 // -----------------------------------------------------------------------------

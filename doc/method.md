@@ -473,15 +473,22 @@ not survive the text extraction, is
 with V the kit's VEB at the fixed IC. Linear least squares of it over the eight temperatures other
 than T0 gives the starting values. EG and XTI are then fitted by bounded least squares (at most 400
 evaluations) on the card's own equations, qb and the series resistances included, so that the
-card's VEB at the fixed IC, solved in `sgp.rs`, meets the kit's at each temperature. The flow's
+card's VEB at the fixed IC, solved in `sgp.rs`, moves from its value at T0 as the kit's does. The
+residual at each temperature is taken from the card's offset at T0, as the flow's expression takes
+V(T) from V(T0). EG and XTI do not move the card at T0, where the offset is what steps 3 to 10 left,
+and a fit of the absolute VEB let that offset steer the slope. In run c5f29334 of commit ffe7a6c,
+which fitted the absolute VEB, the small tt card was 0.43 mV off the kit at 1 uA and 25 C, the fit
+moved EG from the flow's 1.1313 eV to 1.1193 eV, and the card missed VEB at IE = 10 uA by 1.69 mV
+at 150 C. The flow's
 range of fixed currents is 10 nA..1 uA. The card carries the fit at 1 uA, which was fixed before
 any run as the top of the range and the nearest to the use point IE = 10 uA. The fits at 10 nA and
 100 nA are made too and reported beside it, each with the VEB error at IE = 10 uA that the card
 would have with its EG and XTI, solved in `sgp.rs`. That comparison chooses nothing.
 
 Flow step 13, "Base current vs T, low injection", gives XTB at a fixed IB of 300 nA, inside the
-flow's range 10 nA..1 uA and at the base current of the use point IE = 10 uA on both devices (0.3
-to 0.5 uA at 25 C). With TLEV = 0 every term of the card's IB is divided by (T/T0)^XTB, so at the
+flow's range 10 nA..1 uA and inside the span of the base current at the use point IE = 10 uA, where
+XTB moves VBE through the split of IE. In run FINALRUN that current ran from 0.2 to 2.3 uA over
+both devices, the nine sections and the nine temperatures. With TLEV = 0 every term of the card's IB is divided by (T/T0)^XTB, so at the
 kit's VEB(T) for IB the card with XTB = 0 gives about IB (T/T0)^XTB. The flow's Y is taken on the
 card's own equations as Y = VT ln(IB0/IB), with IB0 the card's base current at the kit's VEB, and
 XTB is the slope of the regression of Y on VT ln(T/T0) through the origin. The drop on the base
