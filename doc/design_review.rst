@@ -315,8 +315,8 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
        it held. ``caught.sh`` takes its section from ``gauge-sgp first-held``: the first section,
        in the kit's order, where the clean run judged the figure and it held everywhere, whether
        the card was written or withheld for another figure. No such section is exit 2 with no
-       MISS line. The small card is now withheld in every section (VEB at 150 C), and
-       ``small_from_large`` is proved at tt.
+       MISS line. The small tt card is now withheld (VEB at 150 C), and
+       ``small_from_large`` is proved at tt, where no small card is written.
      - ``records::tests::the_first_section_where_the_figure_held_is_taken_written_or_not`` (both
        orders of two curves), ``records::tests::a_garbled_record_or_a_stray_file_fails``,
        ``caught::the_section_comes_from_the_records_and_not_from_the_corners``,
@@ -360,7 +360,7 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
      - The fit and the playback read only the points where the kit's IC >= 100 pA, at every
        temperature, and steps 12 to 14 interpolate only where the current is positive and rising.
        The smallest current used is then IB at the first such point, 5.9e-12 A at the least over
-       both devices, nine sections and nine temperatures (run e8ae9144), and both options stay
+       both devices, nine sections and nine temperatures (run 936ec7f4), and both options stay
        under 0.1% of it. The deck states the rule.
      - ``temperature_ngspice::the_kit_current_is_rising_and_far_above_the_deck_tolerances_at_minus_40_and_150_c``
        (both devices at tt, -40 and 150 C, the options read from the deck).
@@ -464,9 +464,10 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
        at 150 C), so no small card would be written in any section and both small configurations
        would lose their corners.
      - medium
-     - Step 14 (TIKF1, TIKF2) is built with steps 12 and 13 (issue 16). With it the small card
-       still misses VEB at 150 C by 1.55 to 1.88 mV in every section, and stands on
-       ``signoff/pending`` in each. The small configurations have no corner and no fault.
+     - Step 14 (TIKF1, TIKF2) is built with steps 12 and 13 (issue 16). With it, and with step 12
+       fitted from the offset at T0 (U1), the small card misses VEB at 150 C by 1.10 to 1.28 mV in
+       eight sections and stands on ``signoff/pending`` in each. At sf it holds (0.94 mV) and is
+       written (run 936ec7f4).
      - Use case 2 run at every section, both devices (README section 6).
        ``temperature_ngspice::steps_12_to_14_recover_the_known_card_with_series_resistances``.
    * - T2
@@ -477,7 +478,7 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
      - The vbe-t bench lists ``vbe_err_mv`` in ``as_printed``, and so will the dvbe and recover
        benches (architecture section 9).
      - CI run: ``signoff/pnp_05v5_W3p40L3p40-temp.toml`` in SIGNOFF PASS on the clean large cards
-       (72 corners, worst 0.07 mV).
+       (72 corners, worst 0.079 mV in run 936ec7f4).
    * - T3
      - Step 6 runs at every temperature for step 14, about ten calls a pair. At 0.97 s a pair hot,
        eighteen pairs on 2 cores would take about 70 s against the budget of 5 s. The fit also ran
@@ -604,9 +605,10 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
        and below the window the card's rbb climbs toward RB (3.6e4 Ohm at tt).
      - high
      - The parameter is flagged in the report as on its bound, as the specification asks. Use case
-       2 measures VEB at IE = 10 uA, where IB is about 0.3 uA. The small card's error there is
-       already 0.50 to 0.69 mV at 25 C in every section (card below the kit), and the run did not
-       separate rbb's share of it. The nested form of step 10 is issue 21.
+       2 measures VEB at IE = 10 uA, where the small device's IB is 0.86 uA at 25 C. The small
+       card's error there is already 0.50 to 0.69 mV at 25 C in every section (card below the kit,
+       run 936ec7f4), and the run did not separate rbb's share of it. The nested form of step 10 is
+       issue 21.
      - Use case 2 run (README section 6). ``gauge-sgp:cards:pnp_05v5_W0p68L0p68/*/present``.
    * - R8-7
      - The bound flag's tolerance, 1e-6 of the box's width, may be too tight to fire, because the
@@ -637,8 +639,9 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
      - RE, RC and RB carry no temperature coefficient on a TLEV = 0 card, while VBE at 10 uA and
        Delta-VBE see them.
      - high
-     - Measured with use case 2. The large card holds VEB at IE = 10 uA within 0.07 mV at every
-       temperature in every section it is written. TRE and TRB are release 2's step 15.
+     - Measured with use case 2. In run 936ec7f4 the large card holds VEB at IE = 10 uA within
+       0.079 mV at every temperature in every section where it is written. TRE and TRB are release
+       2's step 15.
      - Use case 2 run (README section 6). ``gauge-sgp:todo:release2/step15``.
    * - R8-11
      - Steps 8 to 10 fit on a Rust solve of the card's DC equations, so a difference from ngspice
@@ -851,6 +854,78 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
      - low
      - Each test names its own run folder.
      - ``resistances_ngspice::*`` in the CI run on 2 cores.
+   * - U1
+     - Step 12's least squares fitted the absolute VEB at 1 uA. At T0 the small tt card was already
+       0.43 mV off the kit, which no EG or XTI can change, so the fit bent the slope to spread that
+       offset over the other temperatures (EG 1.1193 eV against the flow's 1.1313 eV), and VEB at
+       IE = 10 uA missed by 1.69 mV at 150 C (run c5f29334, commit ffe7a6c). Measured by the
+       reviewer.
+     - medium
+     - Each temperature's residual is taken from the card's offset at T0, as the flow's expression
+       takes V(T) from V(T0). In run 936ec7f4 the small card then misses by 1.10 to 1.28 mV at
+       150 C in eight sections and is written at sf (0.94 mV). The large cards move from 0.053 to
+       0.066..0.079 mV.
+     - ``s12_collector_current_vs_t::tests::an_is_off_at_tnom_moves_eg_alone_and_leaves_the_error_flat``
+       (IS 2% off: EG rises by VT0 ln 1.02, the error stays flat within 1 uV). Use case 2 run.
+   * - U2
+     - The architecture (section 6) fixes step 12 at 1 uA on a study that gave 2.58, 1.35 and
+       0.50 mV at 10 nA, 100 nA and 1 uA on the small device. The product's reports give no such
+       order. In run 936ec7f4 the small tt card would carry 1.03, 1.20 and 1.12 mV with the three
+       fits. One cause is that step 12 fits at 1 uA with XTB, TIKF1 and TIKF2 at 0, and on the
+       small device the knee acts at 1 uA already. The rest is the model form. Measured by the
+       reviewer.
+     - low
+     - None in the product. Choosing the current by the acceptance figure would be tuning. The
+       reports give the three fits with their errors, and the choice stays the architecture's
+       until its owner reviews it.
+     - The step 12 table of each small report (run 936ec7f4).
+   * - U3
+     - ``doc/samples`` held the small tt card of run 14eacc8a marked written, which the product now
+       refuses, and both sample cards carried no EG, XTI, XTB or TIKF, so ngspice's defaults put
+       their VBE at IE = 10 uA 9 to 31 mV off the kit over -40..150 C. Measured by the reviewer.
+     - high
+     - ``make samples`` from run 936ec7f4: the large tt card and report, and the small tt report
+       marked not written with its misses.
+     - ``samples::each_sample_is_a_written_card_with_its_report_or_a_report_marked_not_written``
+       (every parameter of steps 2 to 10 and 12 to 14 on a committed card, of its report's run).
+   * - U4
+     - Pending rows and a method figure named no run (placeholders left in the working tree).
+     - low
+     - Every figure names run 936ec7f4 (commit faa4b85).
+     - ``signoff/pending``, ``doc/method.md`` section 11.
+   * - U5
+     - An undecided step 12, 13 or 14 left the card incomplete, so use case 1 was not played back
+       either. No figure record was written, and ``first-held`` skipped the section, which could
+       take a code fault's section away and stop CI. TNOM = 25 C leaves the temperature parameters
+       without effect at 25 C. Reasoned by the reviewer.
+     - medium
+     - Use case 1 is played back whenever steps 2 to 10 are complete and in range, and use case 2
+       only when steps 12 to 14 are complete too.
+     - ``run::tests::use_case_1_is_played_back_without_the_temperature_steps_and_use_case_2_only_with_them``.
+   * - U6
+     - A card left in ``build/cards`` by a run of another commit stood in both corners files after a
+       fit of other sections, though no run of this commit judged it. Measured by the reviewer
+       with a card of commit 6bc3b68.
+     - low
+     - A card of another run id is left out of the corners, and the fit says so.
+     - ``cli::a_card_of_another_run_is_left_out_of_the_corners``.
+   * - U7
+     - The ``vbe_err`` row (1 mV) stands in the unlocked temperature configurations, and
+       ``limits::device_rows`` reads the fit's bound from the same file, so one edit would move
+       the fit and signoff together. Reasoned by the reviewer.
+     - low
+     - None in this issue. The row is written in the configuration until the lock takes it at the
+       next review, as the issue asks, and signoff notes that the configuration's limits are its
+       own.
+     - signoff's lock check (``note: this configuration includes no locked *.limits.toml``).
+   * - U8
+     - Step 13's stated use point was wrong for the small device: its IB at IE = 10 uA is 0.86 uA
+       at 25 C, not 0.3 to 0.5 uA. The card did not change (XTB 1.5753 at 1 uA against 1.5778 at
+       300 nA). Measured by the reviewer.
+     - low
+     - The text now gives the span of the use point's IB, 0.2 to 2.3 uA over both devices, nine
+       sections and nine temperatures (run 936ec7f4), in which 300 nA lies.
+     - ``s13_base_current_vs_t.rs`` (``IB_FIXED``), ``doc/method.md`` section 11.
    * - S21
      - Step 14 run as step 6 without the series resistances read the large device's IKF at 150 C
        as 0.37 of its 25 C value, with a worst beta error of 35%, because the top of the sweep at
@@ -859,7 +934,7 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
      - high
      - Step 14 runs step 6 as the card's knee was finalized at 25 C: the card's resistances in
        place, NKF held, on the IC window of the 25 C fit. The ratio at 150 C is then 0.70, with a
-       worst beta error of 1.0%, and the large cards hold within 0.07 mV.
+       worst beta error of 1.0%, and the large cards hold within 0.079 mV (run 936ec7f4).
      - ``temperature_ngspice::steps_12_to_14_recover_the_known_card_with_series_resistances``
        (TIKF1 within 0.57%, TIKF2 within 6.4e-8 /K2). Use case 2 run.
    * - S22

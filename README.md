@@ -13,8 +13,8 @@ own ngspice runs, and nothing is copied from the kit's cards.
 
 Both geometries of the device are covered. They are listed in the table below.
 
-| Device                              | Size  | Pins  | Sign-off configurations (25 C, temperature)                                  |
-|-------------------------------------|-------|-------|------------------------------------------------------------------------------|
+| Device                              | Size  | Pins  | Sign-off configurations (25 C, temperature)                                 |
+|-------------------------------------|-------|-------|-----------------------------------------------------------------------------|
 | `sky130_fd_pr__pnp_05v5_W0p68L0p68` | small | c b e | `signoff/pnp_05v5_W0p68L0p68.toml`, `signoff/pnp_05v5_W0p68L0p68-temp.toml` |
 | `sky130_fd_pr__pnp_05v5_W3p40L3p40` | large | c b e | `signoff/pnp_05v5_W3p40L3p40.toml`, `signoff/pnp_05v5_W3p40L3p40-temp.toml` |
 
@@ -96,8 +96,8 @@ session's seed.
 A card holds a `.model` (level=1, nf=1, tlev=0, tlevc=0, tnom=25) with the temperature parameters
 EG, XTI, XTB, TIKF1 and TIKF2, and a subcircuit
 `DEVICE_sgp c b e` that ties the substrate to c, as the kit's subcircuit does. The large device's
-tt card of run 14eacc8a is shown below, without its header comments. It is committed whole, with
-its report and the small device's, in `doc/samples/`.
+tt card of run 936ec7f4 is shown below, without its header comments. It is committed whole, with
+its report, in `doc/samples/`, beside the small device's tt report, which is marked not written.
 
 ```
 .model sky130_fd_pr__pnp_05v5_W3p40L3p40_sgp_model pnp level=1 nf=1 tlev=0 tlevc=0 tnom=25
@@ -105,22 +105,27 @@ its report and the small device's, in `doc/samples/`.
 + vje=7.4877633e-1
 + mje=2.9999480e-1
 + cjc=1.4403440e-14
-+ vjc=5.5207251e-1
-+ mjc=2.3999431e-1
++ vjc=5.5207253e-1
++ mjc=2.3999432e-1
 + is=3.2038597e-18
-+ var=3.7612321e0
++ var=3.7612320e0
 + vaf=1.1425488e2
-+ bf=1.8713838e1
-+ ise=4.7285152e-16
++ bf=1.8713839e1
++ ise=4.7285150e-16
 + ne=1.6361745e0
 + ikf=4.1994217e-4
 + nkf=4.2664550e-1
 + br=3.4697644e-3
-+ re=5.6640252e0
++ re=5.6640250e0
 + rc=9.9791135e1
-+ rb=7.4899963e1
++ rb=7.4899961e1
 + rbm=2.4904862e1
-+ irb=1.6375494e-4
++ irb=1.6375497e-4
++ eg=1.1201281e0
++ xti=5.1532750e0
++ xtb=1.6668149e0
++ tikf1=-2.4356251e-3
++ tikf2=2.1986268e-7
 + fc=0.5 cjs=0
 .subckt sky130_fd_pr__pnp_05v5_W3p40L3p40_sgp c b e mult=1
 q1 c b e c sky130_fd_pr__pnp_05v5_W3p40L3p40_sgp_model
@@ -151,9 +156,9 @@ is signed off. Each device has two configurations, listed in the table below. Ea
 corners file of section 3 that its name gives, and gauge-sgp reads every bound from the files that
 the configurations include.
 
-| Configuration         | Corners                                      | Bench                                         | Rows                                                                    |
-|-----------------------|----------------------------------------------|-----------------------------------------------|-------------------------------------------------------------------------|
-| `signoff/DEVICE.toml`      | `corners.toml`, each written card at 25 C     | `gauge-sgp playback ... --header $SIGNOFF_HEADER` | `cbe_err`, `cbc_err`, `ic_err`, `ib_err`, `beta_err` (5% each), locked |
+| Configuration              | Corners                                                         | Bench                                                                   | Rows                                                                   |
+|----------------------------|-----------------------------------------------------------------|-------------------------------------------------------------------------|------------------------------------------------------------------------|
+| `signoff/DEVICE.toml`      | `corners.toml`, each written card at 25 C                       | `gauge-sgp playback ... --header $SIGNOFF_HEADER`                       | `cbe_err`, `cbc_err`, `ic_err`, `ib_err`, `beta_err` (5% each), locked |
 | `signoff/DEVICE-temp.toml` | `corners-temp.toml`, each written card at the nine temperatures | `gauge-sgp vbe-t ... --corner $SIGNOFF_CORNER --header $SIGNOFF_HEADER` | `vbe_err` (1 mV), written in the configuration until the lock takes it |
 
 The 25 C configuration includes its locked limits file, a copy of the team's lock, which
@@ -194,12 +199,12 @@ the fit's MISS line only when FIGURE missed by value. It exits 0 when the figure
 printing no MISS line, when the fit could not run or no section qualifies. The code faults are
 listed in the table below.
 
-| Fault               | Patch                     | Caught by                                                       |
-|---------------------|---------------------------|-----------------------------------------------------------------|
-| IS x 1000           | `is_off_by_1000.patch`    | `ic_err_pct` on the large device                                |
-| VAF and VAR exchanged | `vaf_var_exchanged.patch` | `ic_err_pct` on the large device                              |
-| small card fitted from the large device's sweeps | `small_from_large.patch` | `ic_err_pct` on the small device at 25 C, where it held though no small card is written |
-| XTI with its sign flipped | `xti_sign_flipped.patch` | `vbe_err_mv` on the large device, away from 25 C              |
+| Fault                                            | Patch                     | Caught by                                                                               |
+|--------------------------------------------------|---------------------------|-----------------------------------------------------------------------------------------|
+| IS x 1000                                        | `is_off_by_1000.patch`    | `ic_err_pct` on the large device                                                        |
+| VAF and VAR exchanged                            | `vaf_var_exchanged.patch` | `ic_err_pct` on the large device                                                        |
+| small card fitted from the large device's sweeps | `small_from_large.patch`  | `ic_err_pct` on the small device at 25 C, where it held though no small card is written |
+| XTI with its sign flipped                        | `xti_sign_flipped.patch`  | `vbe_err_mv` on the large device, away from 25 C                                        |
 
 Three bench faults stand in the large device's configurations. In signoff's faults check, the
 build of each damages the written large cards with a `sed` on `build/cards/`. A changed CJE must
@@ -213,89 +218,100 @@ card's arm, and not the kit in both arms.
 The parts of the project that are built, and those that are not yet, are listed in the table below.
 Each part not built is a row of `signoff/pending`.
 
-| Part                  | Built                                                                                                                                                                            | Not built yet                                          |
-|-----------------------|----------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|--------------------------------------------------------|
-| sections              | tt sf ff ss fs ll hh hl lh, 13 of 18 cards written (section 6)                                                                                                                   | the 5 cards that miss, each a row of `signoff/pending` |
-| flow steps            | 2 (C(V)), 3, 4 and 6 (forward Gummel), 5 (Early), 7 (saturation Gummel), 8 (RE, open collector), 9 (RC, output), 10 (RB, RBM, IRB, forward Gummel), 6 again with the resistances | 11 to 14                                               |
-| playback (use case 1) | every window of the benches' table: C(V), forward Gummel IC, IB and beta(IC), saturation Gummel, Early at 0.65, 0.75 and 0.85 V, output from 0.2 V                               | none                                                   |
-| use cases 2 to 4      |                                                                                                                                                                                  | temperature, temperature recovery, Delta-VBE           |
-| faults                | the bench faults on CJE and IS, the code faults IS x 1000, VAF and VAR exchanged, and small-from-large                                                                           | XTI with its sign flipped                              |
-| samples               | the tt cards and reports of both devices (`doc/samples`)                                                                                                                         |                                                        |
-| release 2             |                                                                                                                                                                                  | steps 15 to 18, the `_mm` and `mc` sections, npn_05v5  |
+| Part                  | Built                                                                                                                                                                                                                       | Not built yet                                          |
+|-----------------------|-----------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|--------------------------------------------------------|
+| sections              | tt sf ff ss fs ll hh hl lh, 9 of 18 cards written (section 6)                                                                                                                                                               | the 9 cards that miss, each a row of `signoff/pending` |
+| flow steps            | 2 (C(V)), 3, 4 and 6 (forward Gummel), 5 (Early), 7 (saturation Gummel), 8 (RE, open collector), 9 (RC, output), 10 (RB, RBM, IRB, forward Gummel), 6 again with the resistances, 12 (EG, XTI), 13 (XTB), 14 (TIKF1, TIKF2) | 11                                                     |
+| playback (use case 1) | every window of the benches' table: C(V), forward Gummel IC, IB and beta(IC), saturation Gummel, Early at 0.65, 0.75 and 0.85 V, output from 0.2 V                                                                          | none                                                   |
+| use case 2            | VEB at IE = 10 uA at the nine temperatures, in the fit and in signoff's temperature configurations                                                                                                                          | none                                                   |
+| use cases 3 and 4     |                                                                                                                                                                                                                             | temperature recovery, Delta-VBE                        |
+| faults                | the bench faults on CJE, IS and EG, the code faults IS x 1000, VAF and VAR exchanged, small-from-large and XTI with its sign flipped                                                                                        |                                                        |
+| samples               | the large device's tt card and report, and the small device's tt report marked not written (`doc/samples`)                                                                                                                  |                                                        |
+| release 2             |                                                                                                                                                                                                                             | steps 15 to 18, the `_mm` and `mc` sections, npn_05v5  |
 
 The cards of this release carry every parameter of flow steps 2 to 10 at 25 C, with step 6's knee
-finalized on the card's own resistances. The small device's IRB ends on its bound in step 10, and
-its report flags it as not decided by the data (`doc/method.md` section 9).
+finalized on the card's own resistances, and the temperature parameters of steps 12 to 14 with
+TLEV = 0. The small device's IRB ends on its bound in step 10, and its report flags it as not
+decided by the data (`doc/method.md` section 9).
 
 ## 6. Figures
 
-All figures come from run `14eacc8af2bfacd14ce4c2a267b0128fd2a23dc9d2a56113a0b6b027e8e51f5f`
-(gauge-sgp commit 6bc3b68) on a machine of 8 cores shared with other work (load about 4.5). The
-timings are those of one `make bench` of that build, the table of cards is `make table` on the
-`make cards` of that build, and the tt figures are those of `make samples` (`doc/samples`).
+All figures come from run `936ec7f4fd445c17927d8ca7b5b8ab163f8f5150e8de38d70da2910bb4418423`
+(gauge-sgp commit faa4b85) on a machine of 8 cores shared with other work. The timings are those
+of one `make bench` of that build, with the load average beside each, the table of cards is
+`make table` on the `make cards` of that build, and the tt figures are those of `make samples`
+(`doc/samples`).
 
 The cards of the nine sections are listed in the table below, as `scripts/table.sh` printed it. A
-written card's worst figure is the worst playback figure against its bound, and a missed card's is
-its worst miss. The misses stand on `signoff/pending` with their figures, and `doc/method.md`
-sections 10 and 12 give their causes.
+written card's worst figure is the worst figure against its bound, over the playback at 25 C and
+VEB at IE = 10 uA at the nine temperatures, and a missed card's is its worst miss. The misses stand
+on `signoff/pending` with their figures, and `doc/method.md` sections 10, 11 and 13 give their
+causes.
 
-| device              | section | card    | worst figure | value    | bound                                                                                              | worst at                                                                                                                                 |
-|---------------------|---------|---------|--------------|----------|----------------------------------------------------------------------------------------------------|------------------------------------------------------------------------------------------------------------------------------------------|
-| pnp_05v5_W0p68L0p68 | tt      | written | ib_err_pct   | 4.8202 % | 5 %                                                                                                | forward Gummel (VCB = 0) at VEB = 0.825 V, 25 C                                                                                          |
-| pnp_05v5_W0p68L0p68 | sf      | written | beta_err_pct | 4.1659 % | 5 %                                                                                                | forward Gummel (VCB = 0) at IC = 6.044e-5 A (kit VEB = 0.915 V), 25 C                                                                    |
-| pnp_05v5_W0p68L0p68 | ff      | written | ib_err_pct   | 4.5814 % | 5 %                                                                                                | forward Gummel (VCB = 0) at VEB = 0.825 V, 25 C                                                                                          |
-| pnp_05v5_W0p68L0p68 | ss      | missed  | ic_err_pct   | 6.6604   | max 5                                                                                              | saturation Gummel (VCB = +0.5 V) IC at VEB = 1.265 V, 25 C                                                                               |
-| pnp_05v5_W0p68L0p68 | fs      | missed  | ic_err_pct   | 9.7734   | max 5                                                                                              | saturation Gummel (VCB = +0.5 V) IC at VEB = 1.365 V, 25 C                                                                               |
-| pnp_05v5_W0p68L0p68 | ll      | written | ic_err_pct   | 4.8393 % | 5 %                                                                                                | Early (VEB = 0.850 V) at VCB = -4.000 V, 25 C                                                                                            |
-| pnp_05v5_W0p68L0p68 | hh      | missed  | ic_err_pct   | 5.2455   | max 5                                                                                              | saturation Gummel (VCB = +0.5 V) IC at VEB = 1.205 V, 25 C                                                                               |
-| pnp_05v5_W0p68L0p68 | hl      | missed  | ic_err_pct   | 5.2455   | max 5                                                                                              | saturation Gummel (VCB = +0.5 V) IC at VEB = 1.205 V, 25 C                                                                               |
-| pnp_05v5_W0p68L0p68 | lh      | written | ic_err_pct   | 4.8393 % | 5 %                                                                                                | Early (VEB = 0.850 V) at VCB = -4.000 V, 25 C                                                                                            |
-| pnp_05v5_W3p40L3p40 | tt      | written | ib_err_pct   | 0.5512 % | 5 %                                                                                                | saturation Gummel (VCB = +0.5 V) IB at VEB = 1.105 V, 25 C                                                                               |
-| pnp_05v5_W3p40L3p40 | sf      | written | ic_err_pct   | 1.1265 % | 5 %                                                                                                | saturation Gummel (VCB = +0.5 V) IC at VEB = 1.045 V, 25 C                                                                               |
-| pnp_05v5_W3p40L3p40 | ff      | written | ib_err_pct   | 0.3547 % | 5 %                                                                                                | saturation Gummel (VCB = +0.5 V) IB at VEB = 1.175 V, 25 C                                                                               |
-| pnp_05v5_W3p40L3p40 | ss      | written | ib_err_pct   | 0.8277 % | 5 %                                                                                                | saturation Gummel (VCB = +0.5 V) IB at VEB = 1.175 V, 25 C                                                                               |
-| pnp_05v5_W3p40L3p40 | fs      | missed  | RC           | 101.5100 | steps 9 and 10 give back the RC, RB, RBM and IRB held by step 6's finalization within 1e-5 of each | the trial of least RC gap of 13 trial RC: RC held 9.800974e1 Ohm, step 9 1.015100e2 Ohm; largest relative gap of RB, RBM and IRB 1.25e-1 |
-| pnp_05v5_W3p40L3p40 | ll      | written | ib_err_pct   | 0.5021 % | 5 %                                                                                                | saturation Gummel (VCB = +0.5 V) IB at VEB = 1.135 V, 25 C                                                                               |
-| pnp_05v5_W3p40L3p40 | hh      | written | ib_err_pct   | 0.5686 % | 5 %                                                                                                | saturation Gummel (VCB = +0.5 V) IB at VEB = 1.095 V, 25 C                                                                               |
-| pnp_05v5_W3p40L3p40 | hl      | written | ib_err_pct   | 0.5686 % | 5 %                                                                                                | saturation Gummel (VCB = +0.5 V) IB at VEB = 1.095 V, 25 C                                                                               |
-| pnp_05v5_W3p40L3p40 | lh      | written | ib_err_pct   | 0.5021 % | 5 %                                                                                                | saturation Gummel (VCB = +0.5 V) IB at VEB = 1.135 V, 25 C                                                                               |
+| device              | section | card    | worst figure | value     | bound                                                                                              | worst at                                                                                                                                 |
+|---------------------|---------|---------|--------------|-----------|----------------------------------------------------------------------------------------------------|------------------------------------------------------------------------------------------------------------------------------------------|
+| pnp_05v5_W0p68L0p68 | tt      | missed  | vbe_err_mv   | 1.1162    | max 1                                                                                              | VEB at IE = 10 uA, VB = VC = 0, 150 C (kit 0.62397 V, card 0.62285 V)                                                                    |
+| pnp_05v5_W0p68L0p68 | sf      | written | vbe_err_mv   | 0.9428 mV | 1 mV                                                                                               | VEB at IE = 10 uA, VB = VC = 0, 150 C (kit 0.62199 V, card 0.62105 V)                                                                    |
+| pnp_05v5_W0p68L0p68 | ff      | missed  | vbe_err_mv   | 1.0982    | max 1                                                                                              | VEB at IE = 10 uA, VB = VC = 0, 150 C (kit 0.62356 V, card 0.62246 V)                                                                    |
+| pnp_05v5_W0p68L0p68 | ss      | missed  | ic_err_pct   | 6.6604    | max 5                                                                                              | saturation Gummel (VCB = +0.5 V) IC at VEB = 1.265 V, 25 C                                                                               |
+| pnp_05v5_W0p68L0p68 | fs      | missed  | ic_err_pct   | 9.7734    | max 5                                                                                              | saturation Gummel (VCB = +0.5 V) IC at VEB = 1.365 V, 25 C                                                                               |
+| pnp_05v5_W0p68L0p68 | ll      | missed  | vbe_err_mv   | 1.1336    | max 1                                                                                              | VEB at IE = 10 uA, VB = VC = 0, 150 C (kit 0.61755 V, card 0.61641 V)                                                                    |
+| pnp_05v5_W0p68L0p68 | hh      | missed  | vbe_err_mv   | 1.2838    | max 1                                                                                              | VEB at IE = 10 uA, VB = VC = 0, 150 C (kit 0.62945 V, card 0.62816 V)                                                                    |
+| pnp_05v5_W0p68L0p68 | hl      | missed  | vbe_err_mv   | 1.2838    | max 1                                                                                              | VEB at IE = 10 uA, VB = VC = 0, 150 C (kit 0.62945 V, card 0.62816 V)                                                                    |
+| pnp_05v5_W0p68L0p68 | lh      | missed  | vbe_err_mv   | 1.1336    | max 1                                                                                              | VEB at IE = 10 uA, VB = VC = 0, 150 C (kit 0.61755 V, card 0.61641 V)                                                                    |
+| pnp_05v5_W3p40L3p40 | tt      | written | ib_err_pct   | 0.5512 %  | 5 %                                                                                                | saturation Gummel (VCB = +0.5 V) IB at VEB = 1.105 V, 25 C                                                                               |
+| pnp_05v5_W3p40L3p40 | sf      | written | ic_err_pct   | 1.1265 %  | 5 %                                                                                                | saturation Gummel (VCB = +0.5 V) IC at VEB = 1.045 V, 25 C                                                                               |
+| pnp_05v5_W3p40L3p40 | ff      | written | vbe_err_mv   | 0.0715 mV | 1 mV                                                                                               | VEB at IE = 10 uA, VB = VC = 0, -40 C (kit 0.85075 V, card 0.85082 V)                                                                    |
+| pnp_05v5_W3p40L3p40 | ss      | written | ib_err_pct   | 0.8277 %  | 5 %                                                                                                | saturation Gummel (VCB = +0.5 V) IB at VEB = 1.175 V, 25 C                                                                               |
+| pnp_05v5_W3p40L3p40 | fs      | missed  | RC           | 101.5100  | steps 9 and 10 give back the RC, RB, RBM and IRB held by step 6's finalization within 1e-5 of each | the trial of least RC gap of 13 trial RC: RC held 9.800974e1 Ohm, step 9 1.015100e2 Ohm; largest relative gap of RB, RBM and IRB 1.25e-1 |
+| pnp_05v5_W3p40L3p40 | ll      | written | ib_err_pct   | 0.5021 %  | 5 %                                                                                                | saturation Gummel (VCB = +0.5 V) IB at VEB = 1.135 V, 25 C                                                                               |
+| pnp_05v5_W3p40L3p40 | hh      | written | ib_err_pct   | 0.5686 %  | 5 %                                                                                                | saturation Gummel (VCB = +0.5 V) IB at VEB = 1.095 V, 25 C                                                                               |
+| pnp_05v5_W3p40L3p40 | hl      | written | ib_err_pct   | 0.5686 %  | 5 %                                                                                                | saturation Gummel (VCB = +0.5 V) IB at VEB = 1.095 V, 25 C                                                                               |
+| pnp_05v5_W3p40L3p40 | lh      | written | ib_err_pct   | 0.5021 %  | 5 %                                                                                                | saturation Gummel (VCB = +0.5 V) IB at VEB = 1.135 V, 25 C                                                                               |
+
+The large device's cards are written in every section but fs, and each holds VEB at IE = 10 uA
+within 0.079 mV at every temperature. The small device's card is written at sf only (0.94 mV at
+150 C). In the other eight sections it misses VEB at 150 C by 1.10 to 1.28 mV, after an error of
+0.50 to 0.69 mV at 25 C where use case 1 holds, and at ss, fs, hh and hl it misses use case 1 as
+well.
 
 The kit loads and the whole fit are given in the table below, the fit held to `--jobs 2`. The
 architecture's budgets are 60 s for the whole fit cold on 2 cores and 5 s hot.
 
-| Measurement                                                                                      | Value                           |
-|--------------------------------------------------------------------------------------------------|---------------------------------|
-| kit load, one ngspice session, the tt section as plain `.include` lines (as gauge-sgp writes it) | 0.361 s                         |
-| kit load, one ngspice session, `.lib sky130.lib.spice tt`                                        | 10.501 s (29.1 times the above) |
-| `gauge-sgp fit`, 2 devices x 9 sections, cold cache                                              | 22.535 s                        |
-| `gauge-sgp fit`, 2 devices x 9 sections, hot cache                                               | 5.309 s (over the 5 s budget)   |
+| Measurement                                                                                      | Value                                    |
+|--------------------------------------------------------------------------------------------------|------------------------------------------|
+| kit load, one ngspice session, the tt section as plain `.include` lines (as gauge-sgp writes it) | 0.359 s (load 2.63)                      |
+| kit load, one ngspice session, `.lib sky130.lib.spice tt`                                        | 7.460 s, 20.8 times the above            |
+| `gauge-sgp fit`, 2 devices x 9 sections, cold cache                                              | 30.368 s (load 1.76)                     |
+| `gauge-sgp fit`, 2 devices x 9 sections, hot cache                                               | 5.645 s (load 1.79), over the 5 s budget |
 
 Each (device, section) was also fitted alone on one core (`--jobs 1`), with the results in the
-table below. The budget is 2 s a pair cold, and 50 ms a call of flow step 6. Every pair took 2.27 to
-3.29 s cold, over its budget, and both budgets stand on `signoff/pending`. Step 6's finalization
-with steps 8 to 10 (`doc/method.md` section 10) takes 0.30 to 1.18 s of it and runs hot as well,
-and the ngspice sessions take the rest.
+table below. Each pair runs the kit's session, with the forward Gummel and the VBE(T) bench at nine
+temperatures, and the card's. The budgets are 2 s a pair cold and 20 ms a call of flow step 6.
+Every pair took 2.34 to 3.60 s cold, over its budget, with the kit's session 1.64 to 2.67 s of it.
+Step 6 at 25 C took 16.1 to 26.2 ms a call, over its budget in most pairs, and its calls at each
+temperature in step 14, with NKF held, 1.5 to 2.6 ms. The budgets stand on `signoff/pending`.
 
-| Device              | Section | Cold fit | Hot fit | Step 6, one call | Trial RC | Finalization and steps 8 to 10 |
-|---------------------|---------|----------|---------|------------------|----------|--------------------------------|
-| pnp_05v5_W0p68L0p68 | tt      | 2.322 s  | 0.491 s | 23.3 ms          | 3        | 362.6 ms                       |
-| pnp_05v5_W0p68L0p68 | sf      | 2.451 s  | 0.516 s | 24.2 ms          | 3        | 353.4 ms                       |
-| pnp_05v5_W0p68L0p68 | ff      | 2.530 s  | 0.570 s | 23.0 ms          | 3        | 344.2 ms                       |
-| pnp_05v5_W0p68L0p68 | ss      | 2.270 s  | 0.507 s | 22.9 ms          | 3        | 338.7 ms                       |
-| pnp_05v5_W0p68L0p68 | fs      | 2.455 s  | 0.608 s | 22.4 ms          | 4        | 447.1 ms                       |
-| pnp_05v5_W0p68L0p68 | ll      | 2.517 s  | 0.521 s | 22.8 ms          | 3        | 344.4 ms                       |
-| pnp_05v5_W0p68L0p68 | hh      | 2.334 s  | 0.632 s | 19.4 ms          | 3        | 338.7 ms                       |
-| pnp_05v5_W0p68L0p68 | hl      | 2.416 s  | 0.537 s | 21.6 ms          | 3        | 346.8 ms                       |
-| pnp_05v5_W0p68L0p68 | lh      | 2.596 s  | 0.502 s | 25.8 ms          | 3        | 384.4 ms                       |
-| pnp_05v5_W3p40L3p40 | tt      | 2.593 s  | 0.531 s | 23.6 ms          | 4        | 382.4 ms                       |
-| pnp_05v5_W3p40L3p40 | sf      | 2.337 s  | 0.476 s | 26.8 ms          | 3        | 295.0 ms                       |
-| pnp_05v5_W3p40L3p40 | ff      | 2.341 s  | 0.565 s | 22.3 ms          | 4        | 425.3 ms                       |
-| pnp_05v5_W3p40L3p40 | ss      | 2.991 s  | 1.089 s | 21.4 ms          | 10       | 907.5 ms                       |
-| pnp_05v5_W3p40L3p40 | fs      | 3.294 s  | 1.321 s | 26.4 ms          | 13       | 1176.9 ms                      |
-| pnp_05v5_W3p40L3p40 | ll      | 2.599 s  | 0.576 s | 26.2 ms          | 4        | 481.3 ms                       |
-| pnp_05v5_W3p40L3p40 | hh      | 2.435 s  | 0.543 s | 35.6 ms          | 4        | 390.0 ms                       |
-| pnp_05v5_W3p40L3p40 | hl      | 2.499 s  | 0.493 s | 21.0 ms          | 4        | 368.2 ms                       |
-| pnp_05v5_W3p40L3p40 | lh      | 2.533 s  | 0.548 s | 25.2 ms          | 4        | 387.7 ms                       |
+| Device              | Section | Cold fit | Hot fit | Load | Step 6, 25 C | Trial RC | Finalization and steps 8 to 10 | Step 6 a temperature, step 14 |
+|---------------------|---------|----------|---------|------|--------------|----------|--------------------------------|-------------------------------|
+| pnp_05v5_W0p68L0p68 | tt      | 2.335 s  | 0.413 s | 2.63 | 22.1 ms      | 3        | 314.4 ms                       | 1.5 ms                        |
+| pnp_05v5_W0p68L0p68 | sf      | 2.355 s  | 0.404 s | 2.50 | 19.8 ms      | 3        | 268.3 ms                       | 1.7 ms                        |
+| pnp_05v5_W0p68L0p68 | ff      | 2.456 s  | 0.433 s | 2.38 | 20.0 ms      | 3        | 274.1 ms                       | 1.8 ms                        |
+| pnp_05v5_W0p68L0p68 | ss      | 2.339 s  | 0.398 s | 2.38 | 18.7 ms      | 3        | 247.8 ms                       | 1.5 ms                        |
+| pnp_05v5_W0p68L0p68 | fs      | 2.737 s  | 0.623 s | 2.27 | 21.0 ms      | 4        | 437.7 ms                       | 2.1 ms                        |
+| pnp_05v5_W0p68L0p68 | ll      | 2.951 s  | 0.385 s | 2.27 | 18.5 ms      | 3        | 307.2 ms                       | 2.2 ms                        |
+| pnp_05v5_W0p68L0p68 | hh      | 3.423 s  | 0.451 s | 2.17 | 26.2 ms      | 3        | 370.9 ms                       | 2.4 ms                        |
+| pnp_05v5_W0p68L0p68 | hl      | 2.759 s  | 0.459 s | 2.07 | 20.8 ms      | 3        | 302.5 ms                       | 1.8 ms                        |
+| pnp_05v5_W0p68L0p68 | lh      | 3.498 s  | 0.497 s | 1.99 | 19.3 ms      | 3        | 299.5 ms                       | 2.1 ms                        |
+| pnp_05v5_W3p40L3p40 | tt      | 2.931 s  | 0.590 s | 1.99 | 23.2 ms      | 4        | 352.7 ms                       | 2.5 ms                        |
+| pnp_05v5_W3p40L3p40 | sf      | 3.120 s  | 0.490 s | 1.91 | 21.8 ms      | 3        | 303.0 ms                       | 2.4 ms                        |
+| pnp_05v5_W3p40L3p40 | ff      | 2.697 s  | 0.568 s | 1.83 | 20.4 ms      | 4        | 378.5 ms                       | 2.3 ms                        |
+| pnp_05v5_W3p40L3p40 | ss      | 3.602 s  | 0.804 s | 1.77 | 16.1 ms      | 10       | 741.1 ms                       | 2.3 ms                        |
+| pnp_05v5_W3p40L3p40 | fs      | 3.412 s  | 1.025 s | 1.71 | 19.0 ms      | 13       | 1158.2 ms                      | 2.5 ms                        |
+| pnp_05v5_W3p40L3p40 | ll      | 2.692 s  | 0.532 s | 1.71 | 22.5 ms      | 4        | 381.3 ms                       | 2.6 ms                        |
+| pnp_05v5_W3p40L3p40 | hh      | 3.048 s  | 0.474 s | 1.65 | 17.8 ms      | 4        | 324.7 ms                       | 1.6 ms                        |
+| pnp_05v5_W3p40L3p40 | hl      | 3.481 s  | 0.424 s | 1.60 | 22.6 ms      | 4        | 421.1 ms                       | 2.6 ms                        |
+| pnp_05v5_W3p40L3p40 | lh      | 2.722 s  | 0.571 s | 1.60 | 21.1 ms      | 4        | 383.0 ms                       | 2.5 ms                        |
 
 The DC parameters at tt are given in the two tables below.
 
@@ -321,7 +337,7 @@ The worst C(V) points sit at the forward end of each sweep, where the kit's mode
 also carries a diffusion capacitance (its transit times). This run did not separate the two.
 
 The playback of the tt cards' currents at 25 C is given in the table below, one row a curve, with
-the worst point of each. The bound is 5% on each figure, and `doc/method.md` section 11 gives the
+the worst point of each. The bound is 5% on each figure, and `doc/method.md` section 12 gives the
 points judged.
 
 | Curve                    | Figure         | Small device                          | Large device             |
@@ -345,10 +361,49 @@ the output curves are taken at VEC = 0.2 V, where abs(IC) < abs(IB). The small d
 the larger ones throughout, and at tt five of them lie within 0.5 points of the bound. Its kit model
 carries an ideality above 1 that the card, with NF = 1, carries through VAR = 1.344 V, and its step
 10 fit carries the base current's share of it through an rbb that falls with IB. Sections 5, 7, 9
-and 12 of `doc/method.md` give the reasons.
+and 13 of `doc/method.md` give the reasons.
+
+The temperature parameters of the tt cards, flow steps 12 to 14 with TLEV = 0 and TNOM = 25 C, are
+given in the table below. The small device's parameters are those of its card, which is not
+written.
+
+| Device                              | EG         | XTI    | XTB    | TIKF1        | TIKF2        |
+|-------------------------------------|------------|--------|--------|--------------|--------------|
+| `sky130_fd_pr__pnp_05v5_W0p68L0p68` | 1.13073 eV | 4.2254 | 1.5390 | -6.637e-3 /K | 1.444e-5 /K2 |
+| `sky130_fd_pr__pnp_05v5_W3p40L3p40` | 1.12013 eV | 5.1533 | 1.6668 | -2.436e-3 /K | 2.199e-7 /K2 |
+
+VEB at IE = 10 uA (VB = VC = 0) of the tt cards against the kit's, in ngspice, is given in the
+table below. The bound is 1 mV at each temperature. Points above 125 C extrapolate the kit's
+models.
+
+| Temperature | Small device, kit VEB | Small device, error | Large device, kit VEB | Large device, error |
+|-------------|-----------------------|---------------------|-----------------------|---------------------|
+| -40 C       | 0.90734 V             | 0.3731 mV           | 0.85119 V             | 0.0702 mV           |
+| -20 C       | 0.88009 V             | 0.1209 mV           | 0.81895 V             | 0.0586 mV           |
+| 0 C         | 0.85198 V             | 0.4414 mV           | 0.78595 V             | 0.0518 mV           |
+| 25 C        | 0.81578 V             | 0.6330 mV           | 0.74372 V             | 0.0492 mV           |
+| 50 C        | 0.77856 V             | 0.6482 mV           | 0.70048 V             | 0.0514 mV           |
+| 75 C        | 0.74053 V             | 0.5653 mV           | 0.65632 V             | 0.0559 mV           |
+| 100 C       | 0.70191 V             | 0.4919 mV           | 0.61129 V             | 0.0596 mV           |
+| 125 C       | 0.66295 V             | 0.5881 mV           | 0.56548 V             | 0.0589 mV           |
+| 150 C       | 0.62397 V             | 1.1162 mV (missed)  | 0.51892 V             | 0.0494 mV           |
+
+On the small device the card's VEB lies below the kit's from -20 C up, by 0.63 mV already at 25 C,
+where the card holds use case 1 with its NF = 1 and its IC and IB errors of up to 4.8%. The kit's
+small device carries an ideality of 1.028 with its own temperature coefficients, which a card with
+NF = 1 and TLEV = 0 can't follow, and step 14's knee at each temperature fits its beta(IC) within
+4.5 to 7.9% only. Step 12 was fitted at three fixed IC of the flow's range, each reported with the
+VEB error at IE = 10 uA that the card would have with it, in the table below. The card carries the
+fit at 1 uA, fixed before any run, and the table chose nothing.
+
+| Fixed IC | EG, small  | XTI, small | Worst VEB error, small | EG, large  | XTI, large | Worst VEB error, large |
+|----------|------------|------------|------------------------|------------|------------|------------------------|
+| 10 nA    | 1.14715 eV | 3.6280     | 1.0311 mV at -40 C     | 1.12046 eV | 5.1450     | 0.1019 mV at -40 C     |
+| 100 nA   | 1.13713 eV | 4.0209     | 1.1953 mV at 150 C     | 1.12022 eV | 5.1525     | 0.0874 mV at -40 C     |
+| 1 uA     | 1.13073 eV | 4.2254     | 1.1161 mV at 150 C     | 1.12013 eV | 5.1533     | 0.0702 mV at -40 C     |
 
 ## 7. Related documents
 
-The flow as built is described step by step in `doc/method.md`. The design review's table is
+The flow as built is described step by step in `doc/method.md`, steps 12 to 14 in its section 11. The design review's table is
 `doc/design_review.rst`, with the columns id, failing case, severity, fix or reason for none, and
 test or run.

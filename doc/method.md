@@ -22,16 +22,16 @@ VCB > 0 the collector junction.
 
 The benches are listed in the table below.
 
-| Bench                       | Template          | Built | Fit points                                                                                                    | Unseen points (playback)                |
-|-----------------------------|-------------------|-------|---------------------------------------------------------------------------------------------------------------|-----------------------------------------|
-| C(V)                        | `decks/cv.sp`     | yes   | CBE at VEB -1.000..+0.400 V with VCB = 0, CBC at VCB -1.000..+0.400 V with VEB = 0, 50 mV steps, 1 MHz, 25 C  | the 25 mV offsets, -0.975..+0.375 V     |
-| Gummel, forward             | `decks/gummel.sp` | yes   | VE 0.200..1.200 V in 10 mV steps, VB = 0 (VCB = 0), VC = 0, at -40 -20 0 25 50 75 100 125 150 C               | the 5 mV offsets, 0.205..1.195 V, 25 C  |
-| Gummel, saturation          | `decks/gummel.sp` | yes   | VE -0.800..1.200 V in 10 mV steps, VB = -0.5 V (VCB = +0.5 V, VEB = VE + 0.5 V), VC = 0, 25 C                 | the 5 mV offsets, VEB -0.295..1.695 V   |
-| Early                       | `decks/early.sp`  | yes   | VEB held at 0.60, 0.70, 0.80 and 0.90 V, VB 0..+4 V in 50 mV steps (VCB 0..-4 V), VE = VB + VEB, VC = 0, 25 C | VEB 0.65, 0.75 and 0.85 V               |
-| output                      | `decks/output.sp` | yes   | IB forced at 10 nA, 100 nA, 1 uA and 10 uA, VEC 0..5 V in 50 mV steps, VC = 0, 25 C                           | IB 30 nA, 300 nA and 3 uA, VEC >= 0.2 V |
-| open collector              | `decks/open_collector.sp` | yes | IE = IB forced at 100 uA and 1 mA, VC = 0, 25 C, one operating point each (the kit only)             | none                                    |
-| VBE(T)                      | `decks/vbe_t.sp`  | yes   | none                                                                                                          | IE = 10 uA forced, VB = VC = 0, at -40 -20 0 25 50 75 100 125 150 C |
-| recovery, Delta-VBE         |                   | no    |                                                                                                               |                                         |
+| Bench               | Template                  | Built | Fit points                                                                                                    | Unseen points (playback)                                            |
+|---------------------|---------------------------|-------|---------------------------------------------------------------------------------------------------------------|---------------------------------------------------------------------|
+| C(V)                | `decks/cv.sp`             | yes   | CBE at VEB -1.000..+0.400 V with VCB = 0, CBC at VCB -1.000..+0.400 V with VEB = 0, 50 mV steps, 1 MHz, 25 C  | the 25 mV offsets, -0.975..+0.375 V                                 |
+| Gummel, forward     | `decks/gummel.sp`         | yes   | VE 0.200..1.200 V in 10 mV steps, VB = 0 (VCB = 0), VC = 0, at -40 -20 0 25 50 75 100 125 150 C               | the 5 mV offsets, 0.205..1.195 V, 25 C                              |
+| Gummel, saturation  | `decks/gummel.sp`         | yes   | VE -0.800..1.200 V in 10 mV steps, VB = -0.5 V (VCB = +0.5 V, VEB = VE + 0.5 V), VC = 0, 25 C                 | the 5 mV offsets, VEB -0.295..1.695 V                               |
+| Early               | `decks/early.sp`          | yes   | VEB held at 0.60, 0.70, 0.80 and 0.90 V, VB 0..+4 V in 50 mV steps (VCB 0..-4 V), VE = VB + VEB, VC = 0, 25 C | VEB 0.65, 0.75 and 0.85 V                                           |
+| output              | `decks/output.sp`         | yes   | IB forced at 10 nA, 100 nA, 1 uA and 10 uA, VEC 0..5 V in 50 mV steps, VC = 0, 25 C                           | IB 30 nA, 300 nA and 3 uA, VEC >= 0.2 V                             |
+| open collector      | `decks/open_collector.sp` | yes   | IE = IB forced at 100 uA and 1 mA, VC = 0, 25 C, one operating point each (the kit only)                      | none                                                                |
+| VBE(T)              | `decks/vbe_t.sp`          | yes   | none                                                                                                          | IE = 10 uA forced, VB = VC = 0, at -40 -20 0 25 50 75 100 125 150 C |
+| recovery, Delta-VBE |                           | no    |                                                                                                               |                                                                     |
 
 Each C(V) bias point gives one `op` plot and one `ac` plot at 1 MHz, with 1 V AC on the base. The
 `op` plot carries the biases and the simulator's temperature, read back from a `temper` source. CBE
@@ -56,7 +56,7 @@ curve at every temperature. The fit and the playback use only the points where t
 least 100 pA, at every temperature. The options gmin = 1e-18 S and abstol = 1e-18 A keep both
 terms under 0.1% of the smallest current used there, which is IB at the first such point,
 5.9e-12 A at the least over both devices, the nine sections and the nine temperatures (at 125 C,
-in run e8ae9144, of an uncommitted working tree on commit 18b71c7). At -40 C the kit's IC at the bottom of
+in run 936ec7f4 of commit faa4b85). At -40 C the kit's IC at the bottom of
 the sweep falls below abstol (2.4e-20 A at VEB = 0.205 V on the small device at tt), and those
 points are never read. The saturation curve starts at VE = -0.8 V, as the reference flow's
 measurement list sweeps it, because flow step 7 reads its leakage region below VEB = 0.65 V. A card
@@ -68,7 +68,7 @@ The VBE(T) bench forces IE = 10 uA into the emitter through a 0 V ammeter, with 
 through another and the collector at node 0, and gives one `op` plot at each temperature of the
 list. VEB is read directly. A read IE more than 1e-6 from the forced one, in relative terms, or an
 IB outside 0..IE, is an error. The bench has no fit points. Both the kit's session and the card's
-run it, and it gives the figure of use case 2 (section 12).
+run it, and it gives the figure of use case 2 (section 11).
 
 The Early bench stacks the emitter source on the base source, so VE = VB + VEB holds exactly while
 VB is swept. IE is the emitter source's current, IB follows from the base node's balance as
@@ -254,12 +254,12 @@ an edge of IKF from the inside, to about 1e-6 in ln IKF, so a best IKF within 1e
 edge is taken as on it. The golden-section steps approach a bound of NKF without reaching it, so a
 best on a bound is given as that bound when it lies within one trial step (0.05) of it.
 
-| Best lies                                                    | Undecided | Value given     |
-|--------------------------------------------------------------|-----------|-----------------|
-| on, or within 1e-4 in ln of, an edge of the IKF box          | IKF       | the edge        |
-| within 1e-4 in ln above the least IKF that reaches every IC  | IKF       | the best IKF    |
-| on a bound of 0.25..1.0                                      | NKF       | the bound       |
-| next to an NKF where the card reaches the data nowhere       | NKF       | the best NKF    |
+| Best lies                                                   | Undecided | Value given  |
+|-------------------------------------------------------------|-----------|--------------|
+| on, or within 1e-4 in ln of, an edge of the IKF box         | IKF       | the edge     |
+| within 1e-4 in ln above the least IKF that reaches every IC | IKF       | the best IKF |
+| on a bound of 0.25..1.0                                     | NKF       | the bound    |
+| next to an NKF where the card reaches the data nowhere      | NKF       | the best NKF |
 
 This search replaced 6 rounds of a 41 x 41 grid over ln IKF and NKF, each box a quarter of the one
 before. Both are compared on the tt curves of the kit in the table below, with steps 3 and 4 held,
@@ -329,11 +329,11 @@ ngspice's own run of a known card, on every Gummel and output point.
 
 The three steps are listed in the table below.
 
-| Step | Parameters     | Curve                                                                 | Residual                          | Box                                                | Count  |
-|------|----------------|-----------------------------------------------------------------------|-----------------------------------|----------------------------------------------------|--------|
-| 8    | RE             | open collector (IC = 0) at IB = 100 uA and 1 mA                       | VEC error / VT                    | 0..10 kOhm                                         | 400    |
-| 9    | RC             | output at IB = 1 and 10 uA, from IC = IB to 90% of IC at VEC = 1 V    | relative IC error                 | 0..10 kOhm                                         | 400    |
-| 10   | RB, RBM, IRB   | rBB1 = f(IB), forward Gummel at VEB 0.85..1.2 V                       | (rbb - rBB1) IB / VT              | RB 0..100 kOhm, RBM 0..RB, IRB 1 nA..1 A (ln IRB)   | 20 000 |
+| Step | Parameters   | Curve                                                              | Residual             | Box                                               | Count  |
+|------|--------------|--------------------------------------------------------------------|----------------------|---------------------------------------------------|--------|
+| 8    | RE           | open collector (IC = 0) at IB = 100 uA and 1 mA                    | VEC error / VT       | 0..10 kOhm                                        | 400    |
+| 9    | RC           | output at IB = 1 and 10 uA, from IC = IB to 90% of IC at VEC = 1 V | relative IC error    | 0..10 kOhm                                        | 400    |
+| 10   | RB, RBM, IRB | rBB1 = f(IB), forward Gummel at VEB 0.85..1.2 V                    | (rbb - rBB1) IB / VT | RB 0..100 kOhm, RBM 0..RB, IRB 1 nA..1 A (ln IRB) | 20 000 |
 
 Step 8 reads the output characteristic where IC = 0, the open-collector VEC. There IE = IB, so
 VEC is the intrinsic offset plus IB RE, and RC and RB carry no part of it. The currents are high
@@ -358,13 +358,13 @@ current, does not lead the fit. RBM is fitted as its share of RB, which keeps RB
 The results at tt in run 14eacc8a, with step 6 finalized (section 10), are listed in the table
 below.
 
-| Parameter | Small device               | Large device |
-|-----------|----------------------------|--------------|
-| RE        | 223.8 Ohm                  | 5.664 Ohm    |
-| RC        | 693.4 Ohm                  | 99.79 Ohm    |
-| RB        | 3.559e4 Ohm                | 74.90 Ohm    |
-| RBM       | 271.7 Ohm                  | 24.90 Ohm    |
-| IRB       | 1.000e-9 A (on its bound)  | 1.638e-4 A   |
+| Parameter | Small device              | Large device |
+|-----------|---------------------------|--------------|
+| RE        | 223.8 Ohm                 | 5.664 Ohm    |
+| RC        | 693.4 Ohm                 | 99.79 Ohm    |
+| RB        | 3.559e4 Ohm               | 74.90 Ohm    |
+| RBM       | 271.7 Ohm                 | 24.90 Ohm    |
+| IRB       | 1.000e-9 A (on its bound) | 1.638e-4 A   |
 
 On the small device IRB ends on its lower bound, so the IRB form acts as an rbb falling with IB
 across the whole window, and RB and IRB together are not decided by the data. The flag stands in
@@ -394,13 +394,13 @@ runs of an uncommitted tree, settled in 2 to 4 rounds at tt but swung with a gro
 and fs on the large device, where g falls by about 10 Ohm for each Ohm of RC near the root (a scan of
 g at fs in the same tree: g(95) = 108.9 Ohm, g(100) = 55.5 Ohm).
 
-| Step               | Rule                                                                                            | Count       |
-|--------------------|-------------------------------------------------------------------------------------------------|-------------|
-| lower end          | RC = 0, where g >= 0 because step 9's RC is never negative                                      | 1           |
-| upper end          | from g(0) upward by 5% a step, to the first RC with g(RC) <= RC or a failed finalization        | at most 40  |
-| root               | Illinois steps with a bisection after three that fail to halve the bracket                     | at most 60  |
-| end                | a trial within 1e-6 of the root, or the bracket within 1e-7 of RC at an end with a value        |             |
-| settled            | step 9 gives back the held RC, and step 10 the held RB, RBM and IRB, each within 1e-5           |             |
+| Step      | Rule                                                                                     | Count      |
+|-----------|------------------------------------------------------------------------------------------|------------|
+| lower end | RC = 0, where g >= 0 because step 9's RC is never negative                               | 1          |
+| upper end | from g(0) upward by 5% a step, to the first RC with g(RC) <= RC or a failed finalization | at most 40 |
+| root      | Illinois steps with a bisection after three that fail to halve the bracket               | at most 60 |
+| end       | a trial within 1e-6 of the root, or the bracket within 1e-7 of RC at an end with a value |            |
+| settled   | step 9 gives back the held RC, and step 10 the held RB, RBM and IRB, each within 1e-5    |            |
 
 A finalization that is undecided at a trial RC counts as above the root, because the card's beta then
 falls too early for any knee in the box. Each trial holds RE, RB, RBM and IRB from the trial before
@@ -414,22 +414,22 @@ resistances within 1e-7 (test `resistances_ngspice::step_6_finalized_with_steps_
 The results of run 14eacc8a are listed in the table below. The worst beta error is the
 finalization's own, on the fit points.
 
-| Device | Section    | IKF (A)   | NKF    | RC (Ohm) | RB (Ohm) | Trial RC | Worst beta error | Settled |
-|--------|------------|-----------|--------|----------|----------|----------|------------------|---------|
-| small  | tt         | 1.0589e-4 | 0.4783 | 693.4    | 3.559e4  | 3        | 4.49%            | yes     |
-| small  | sf         | 1.0686e-4 | 0.4824 | 703.6    | 2.897e4  | 3        | 4.13%            | yes     |
-| small  | ff         | 1.0628e-4 | 0.4794 | 699.3    | 3.385e4  | 3        | 4.41%            | yes     |
-| small  | ss         | 1.0532e-4 | 0.4770 | 685.5    | 3.770e4  | 3        | 4.58%            | yes     |
-| small  | fs         | 1.0425e-4 | 0.4749 | 672.8    | 4.091e4  | 4        | 4.67%            | yes     |
-| small  | ll, lh     | 1.0585e-4 | 0.4780 | 688.4    | 3.508e4  | 3        | 4.52%            | yes     |
-| small  | hh, hl     | 1.0932e-4 | 0.4801 | 707.7    | 3.714e4  | 3        | 4.80%            | yes     |
-| large  | tt         | 4.1994e-4 | 0.4267 | 99.79    | 74.90    | 4        | 0.35%            | yes     |
-| large  | sf         | 4.2183e-4 | 0.4271 | 97.31    | 75.45    | 3        | 0.35%            | yes     |
-| large  | ff         | 4.2041e-4 | 0.4268 | 99.41    | 75.18    | 4        | 0.35%            | yes     |
-| large  | ss         | 4.1818e-4 | 0.4261 | 99.90    | 72.73    | 10       | 0.35%            | yes     |
-| large  | fs         | 4.2541e-4 | 0.4278 | 101.5    | 58.93    | 13       | 0.57%            | no      |
-| large  | ll, lh     | 4.2142e-4 | 0.4267 | 99.55    | 74.60    | 4        | 0.37%            | yes     |
-| large  | hh, hl     | 4.1897e-4 | 0.4266 | 99.92    | 75.02    | 4        | 0.33%            | yes     |
+| Device | Section | IKF (A)   | NKF    | RC (Ohm) | RB (Ohm) | Trial RC | Worst beta error | Settled |
+|--------|---------|-----------|--------|----------|----------|----------|------------------|---------|
+| small  | tt      | 1.0589e-4 | 0.4783 | 693.4    | 3.559e4  | 3        | 4.49%            | yes     |
+| small  | sf      | 1.0686e-4 | 0.4824 | 703.6    | 2.897e4  | 3        | 4.13%            | yes     |
+| small  | ff      | 1.0628e-4 | 0.4794 | 699.3    | 3.385e4  | 3        | 4.41%            | yes     |
+| small  | ss      | 1.0532e-4 | 0.4770 | 685.5    | 3.770e4  | 3        | 4.58%            | yes     |
+| small  | fs      | 1.0425e-4 | 0.4749 | 672.8    | 4.091e4  | 4        | 4.67%            | yes     |
+| small  | ll, lh  | 1.0585e-4 | 0.4780 | 688.4    | 3.508e4  | 3        | 4.52%            | yes     |
+| small  | hh, hl  | 1.0932e-4 | 0.4801 | 707.7    | 3.714e4  | 3        | 4.80%            | yes     |
+| large  | tt      | 4.1994e-4 | 0.4267 | 99.79    | 74.90    | 4        | 0.35%            | yes     |
+| large  | sf      | 4.2183e-4 | 0.4271 | 97.31    | 75.45    | 3        | 0.35%            | yes     |
+| large  | ff      | 4.2041e-4 | 0.4268 | 99.41    | 75.18    | 4        | 0.35%            | yes     |
+| large  | ss      | 4.1818e-4 | 0.4261 | 99.90    | 72.73    | 10       | 0.35%            | yes     |
+| large  | fs      | 4.2541e-4 | 0.4278 | 101.5    | 58.93    | 13       | 0.57%            | no      |
+| large  | ll, lh  | 4.2142e-4 | 0.4267 | 99.55    | 74.60    | 4        | 0.37%            | yes     |
+| large  | hh, hl  | 4.1897e-4 | 0.4266 | 99.92    | 75.02    | 4        | 0.33%            | yes     |
 
 The sections that differ in cap only (ll and lh, hh and hl) give the same figures in this run, so
 the kit's cap corner does not reach this device's model.
@@ -451,13 +451,13 @@ parameter of steps 2 to 10 held. The card's DC equations at a temperature are th
 BJT model with TLEV = 0, written in `src/sgp.rs` and listed in the table below, with T and T0 in
 kelvin and dT = T - T0.
 
-| Parameter at T | Expression                                                             |
-|----------------|------------------------------------------------------------------------|
-| IS             | IS (T/T0)^XTI exp((T/T0 - 1) EG/VT(T))                                  |
-| BF, BR         | BF (T/T0)^XTB, BR (T/T0)^XTB                                            |
-| ISE            | ISE [(T/T0)^XTI exp((T/T0 - 1) EG/VT(T))]^(1/NE) / (T/T0)^XTB            |
-| IKF            | IKF (1 + TIKF1 dT + TIKF2 dT^2)                                         |
-| RE, RC, RB, RBM, IRB, VAF, VAR | unchanged (no coefficient on these cards)                |
+| Parameter at T                 | Expression                                                    |
+|--------------------------------|---------------------------------------------------------------|
+| IS                             | IS (T/T0)^XTI exp((T/T0 - 1) EG/VT(T))                        |
+| BF, BR                         | BF (T/T0)^XTB, BR (T/T0)^XTB                                  |
+| ISE                            | ISE [(T/T0)^XTI exp((T/T0 - 1) EG/VT(T))]^(1/NE) / (T/T0)^XTB |
+| IKF                            | IKF (1 + TIKF1 dT + TIKF2 dT^2)                               |
+| RE, RC, RB, RBM, IRB, VAF, VAR | unchanged (no coefficient on these cards)                     |
 
 VEB at a fixed IC or IB is read from a kit's curve by cubic Lagrange interpolation of VEB against
 ln I on the four fit points around the crossing (three in the first or last interval). The current
@@ -487,7 +487,7 @@ would have with its EG and XTI, solved in `sgp.rs`. That comparison chooses noth
 
 Flow step 13, "Base current vs T, low injection", gives XTB at a fixed IB of 300 nA, inside the
 flow's range 10 nA..1 uA and inside the span of the base current at the use point IE = 10 uA, where
-XTB moves VBE through the split of IE. In run FINALRUN that current ran from 0.2 to 2.3 uA over
+XTB moves VBE through the split of IE. In run 936ec7f4 (commit faa4b85) that current ran from 0.2 to 2.3 uA over
 both devices, the nine sections and the nine temperatures. With TLEV = 0 every term of the card's IB is divided by (T/T0)^XTB, so at the
 kit's VEB(T) for IB the card with XTB = 0 gives about IB (T/T0)^XTB. The flow's Y is taken on the
 card's own equations as Y = VT ln(IB0/IB), with IB0 the card's base current at the kit's VEB, and
@@ -505,7 +505,7 @@ because the card has no temperature coefficient of it. The resistances stay in p
 150 C the top of the sweep reaches far into the quasi-saturation that RC gives. Without them, in
 run ed22d34d of an uncommitted working tree on commit dc6ff4d, step 6 read the large device's IKF
 at 150 C as 0.37 of its 25 C value with a worst beta error of 35%, and the tt card missed VEB at
-150 C by 1.22 mV. With them, in run FINALRUN, the same point gave 0.70 of the 25 C value and a worst beta
+150 C by 1.22 mV. With them, in run 936ec7f4, the same point gave 0.70 of the 25 C value and a worst beta
 error of 1.0%. The
 polynomial is fitted to IKF(T)/IKF(T0) - 1 as a line in dT and dT^2 through the origin, because the
 card's IKF is the one finalized at 25 C. A polynomial that takes IKF to zero or below within the
@@ -518,6 +518,22 @@ Use case 2 is judged by `vbe_err_mv`, the absolute difference of the card's and 
 IE = 10 uA (VB = VC = 0) at each of the nine temperatures, in ngspice, against the spec row
 `vbe_t.vbe_err_mv` (max 1 mV). Points above 125 C extrapolate the kit's models, and the card and its
 report say so.
+
+The results at tt in run 936ec7f4 are listed in the table below, with each card's worst VEB error at
+IE = 10 uA. The small card is not written.
+
+| Device | EG         | XTI    | XTB    | TIKF1        | TIKF2        | Worst VEB error at IE = 10 uA |
+|--------|------------|--------|--------|--------------|--------------|-------------------------------|
+| small  | 1.13073 eV | 4.2254 | 1.5390 | -6.637e-3 /K | 1.444e-5 /K2 | 1.116 mV at 150 C             |
+| large  | 1.12013 eV | 5.1533 | 1.6668 | -2.436e-3 /K | 2.199e-7 /K2 | 0.070 mV at -40 C             |
+
+The large device's cards hold within 0.079 mV in every section where they are written. The small
+device's card is already 0.50 to 0.69 mV below the kit at 25 C, in every section, where use case 1
+holds with IC and IB errors of up to 4.8%. Its step 14 fits beta(IC) at each temperature within
+4.5% to 7.9% only, and with NF = 1 and TLEV = 0 the card can't follow the kit's ideality and its
+temperature coefficients, so it misses at 150 C in eight sections of nine. Of the three currents
+of step 12, 10 nA would have given the small tt card 1.03 mV, 100 nA 1.20 mV and the 1 uA that it
+carries 1.12 mV, none within the bound at every temperature.
 
 ## 12. The card and its proof
 
@@ -533,16 +549,16 @@ the undecided parameter, and such a card is never written.
 Every figure is the worst |card - kit| / |kit| over its points, in percent. The figures are listed
 in the table below.
 
-| Figure         | Curve                             | Points judged                                                                   |
-|----------------|-----------------------------------|---------------------------------------------------------------------------------|
-| `cbe_err_pct`  | CBE(VEB)                          | every unseen point                                                              |
-| `cbc_err_pct`  | CBC(VCB)                          | every unseen point                                                              |
-| `ic_err_pct`   | forward Gummel, IC(VEB)           | IC >= 100 pA, at equal VEB                                                      |
-| `ib_err_pct`   | forward Gummel, IB(VEB)           | the same                                                                        |
-| `beta_err_pct` | forward Gummel, beta(IC)          | the same, at equal IC                                                           |
-| `ib_err_pct`   | saturation Gummel, IB(VEB)        | every unseen point, VEB -0.295..1.695 V                                         |
-| `ic_err_pct`   | saturation Gummel, IC(VEB) and IE | IC where abs(IC) >= abs(IB), IE where abs(IE) >= abs(IB), on the same points    |
-| `ic_err_pct`   | Early, IC(VCB), one a VEB         | VEB 0.65, 0.75 and 0.85 V, every VCB                                            |
+| Figure         | Curve                             | Points judged                                                                        |
+|----------------|-----------------------------------|--------------------------------------------------------------------------------------|
+| `cbe_err_pct`  | CBE(VEB)                          | every unseen point                                                                   |
+| `cbc_err_pct`  | CBC(VCB)                          | every unseen point                                                                   |
+| `ic_err_pct`   | forward Gummel, IC(VEB)           | IC >= 100 pA, at equal VEB                                                           |
+| `ib_err_pct`   | forward Gummel, IB(VEB)           | the same                                                                             |
+| `beta_err_pct` | forward Gummel, beta(IC)          | the same, at equal IC                                                                |
+| `ib_err_pct`   | saturation Gummel, IB(VEB)        | every unseen point, VEB -0.295..1.695 V                                              |
+| `ic_err_pct`   | saturation Gummel, IC(VEB) and IE | IC where abs(IC) >= abs(IB), IE where abs(IE) >= abs(IB), on the same points         |
+| `ic_err_pct`   | Early, IC(VCB), one a VEB         | VEB 0.65, 0.75 and 0.85 V, every VCB                                                 |
 | `ic_err_pct`   | output, IC(VEC), one an IB        | IB 30 nA, 300 nA and 3 uA at VEC >= 0.2 V; IC where abs(IC) >= abs(IB), IE elsewhere |
 
 beta is compared at equal IC, because a circuit sets the current and not the voltage. The card's
@@ -581,9 +597,11 @@ lines. It stands on `signoff/pending` as `gauge-sgp:cards:DEVICE/SECTION/present
 Step 11 (the temperature correction of the benches) is not built, and it is a row of
 `signoff/pending`.
 
-The small device misses at ss, fs, hh and hl in run 14eacc8a, by 5.1% to 9.8%, on the forward
-base current at VEB = 0.825 V, the saturation IC and the Early IC at VEB = 0.85 V. Its worst figures
-at the five sections it passes lie between 4.2% and 4.8%. The card holds NF = 1, as the flow asks,
-while the kit's small device carries an ideality above 1, which step 3 puts into VAR (section 7) and
-step 10 into a base resistance falling with IB (section 9). Each miss stands on `signoff/pending`
-with its figures.
+In run 936ec7f4 (commit faa4b85) the small device misses use case 1 at ss, fs, hh and hl, by 5.1% to
+9.8%, on the forward base current at VEB = 0.825 V, the saturation IC and the Early IC at
+VEB = 0.85 V. Its worst figures of use case 1 at the five other sections lie between 4.2% and 4.8%.
+The card holds NF = 1, as the flow asks, while the kit's small device carries an ideality above 1,
+which step 3 puts into VAR (section 7) and step 10 into a base resistance falling with IB
+(section 9). The same card misses VEB at IE = 10 uA at 150 C by 1.10 to 1.28 mV in every section
+but sf, where it holds at 0.94 mV and is written (section 11). Each miss stands on
+`signoff/pending` with its figures.

@@ -1,15 +1,15 @@
 # sky130_fd_pr__pnp_05v5_W0p68L0p68 at section tt
 
-Generated file: written by `gauge-sgp fit` (src/report.rs) in run 14eacc8af2bfacd14ce4c2a267b0128fd2a23dc9d2a56113a0b6b027e8e51f5f.
+Generated file: written by `gauge-sgp fit` (src/report.rs) in run 936ec7f4fd445c17927d8ca7b5b8ab163f8f5150e8de38d70da2910bb4418423.
 
-Card: written (every parameter in its range, every playback figure within its bound).
+Card: NOT written: see the misses below.
 
 - kit: /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice (SHA-256 c1c0e4950016db2cf5fb1ad3fbf4e1adcdefa8a0c02b75747114de0e87d63a8b)
 - ngspice: ** ngspice-45 : Circuit level simulation program
-- gauge-sgp 0.1.0 commit 6bc3b686df548ecbf4b3dc6a3e9cb4bba6ab961c
-- run id: 14eacc8af2bfacd14ce4c2a267b0128fd2a23dc9d2a56113a0b6b027e8e51f5f
-- steps run: 2 (Junction capacitances), 3 (Forward collector current), 4 (Forward base current), 5 (Forward Early voltage), 6 (Forward knee current), 7 (Reverse base current), 8 (Emitter resistance), 9 (Collector resistance), 10 (Base resistance) of *Extraction flow of a natural vertical substrate PNP with the SGP model*; steps 11 to 14 are not built yet (signoff/pending)
-- Flow steps 2 to 10 are built (junction capacitances, IS and VAR with NF = 1, BF, ISE and NE, VAF, IKF and NKF, BR, RE, RC, RB, RBM and IRB).
+- gauge-sgp 0.1.0 commit faa4b858ef09bd9550a104e1d5070328d5088553
+- run id: 936ec7f4fd445c17927d8ca7b5b8ab163f8f5150e8de38d70da2910bb4418423
+- steps run: 2 (Junction capacitances), 3 (Forward collector current), 4 (Forward base current), 5 (Forward Early voltage), 6 (Forward knee current), 7 (Reverse base current), 8 (Emitter resistance), 9 (Collector resistance), 10 (Base resistance), 12 (Collector current against temperature), 13 (Base current against temperature), 14 (Knee current against temperature) of *Extraction flow of a natural vertical substrate PNP with the SGP model*; step 11 (temperature correction of the benches) is not built yet (signoff/pending)
+- Flow steps 2 to 10 and 12 to 14 are built (junction capacitances, IS and VAR with NF = 1, BF, ISE and NE, VAF, IKF and NKF, BR, RE, RC, RB, RBM and IRB; EG and XTI, XTB, TIKF1 and TIKF2 with TLEV = 0). Step 11, the temperature correction of the benches, is not built.
 
 ## Parameters
 
@@ -27,14 +27,19 @@ Card: written (every parameter in its range, every playback figure within its bo
 | BF | 32.54792 |  | 4 (Forward base current) | forward Gummel (VCB = 0), 25 C | VEB 0.510..0.700 V, IC >= 100 pA (ideal region) | 20 | r = 0.999950197 at the maximum r over NE, worst residual 0.9332 %; no refinement |
 | ISE | 2.39402e-17 | A | 4 (Forward base current) | forward Gummel (VCB = 0), 25 C | VEB 0.510..0.700 V, IC >= 100 pA (ideal region) | 20 | r = 0.999950197 at the maximum r over NE, worst residual 0.9332 %; no refinement |
 | NE | 1.50690 |  | 4 (Forward base current) | forward Gummel (VCB = 0), 25 C | VEB 0.510..0.700 V, IC >= 100 pA (ideal region) | 20 | r = 0.999950197 at the maximum r over NE, worst residual 0.9332 %; no refinement |
-| IKF | 1.05892e-4 | A | 6 (Forward knee current) | forward Gummel (VCB = 0), 25 C | VEB 0.730..1.200 V, IC 5.204e-7..3.168e-4 A (above the beta peak) | 48 | direct IKF 7.6036e-5 A, NKF 0.4501 at r = 0.999996870; refined without series resistances by least worst beta(IC) error: 4.490 %; finalized the same way with RE, RB, RBM and IRB of steps 8 to 10 in place and RC = 6.934396e2 Ohm, where step 9 on this knee gives the same RC back (3 trial RC): 4.494 % |
-| NKF | 0.47829 |  | 6 (Forward knee current) | forward Gummel (VCB = 0), 25 C | VEB 0.730..1.200 V, IC 5.204e-7..3.168e-4 A (above the beta peak) | 48 | direct IKF 7.6036e-5 A, NKF 0.4501 at r = 0.999996870; refined without series resistances by least worst beta(IC) error: 4.490 %; finalized the same way with RE, RB, RBM and IRB of steps 8 to 10 in place and RC = 6.934396e2 Ohm, where step 9 on this knee gives the same RC back (3 trial RC): 4.494 % |
+| IKF | 1.05892e-4 | A | 6 (Forward knee current) | forward Gummel (VCB = 0), 25 C | VEB 0.730..1.200 V, IC 5.204e-7..3.168e-4 A (above the beta peak) | 48 | direct IKF 7.6036e-5 A, NKF 0.4501 at r = 0.999996870; refined without series resistances by least worst beta(IC) error: 4.490 %; finalized the same way with RE, RB, RBM and IRB of steps 8 to 10 in place and RC = 6.934395e2 Ohm, where step 9 on this knee gives the same RC back (3 trial RC): 4.494 % |
+| NKF | 0.47829 |  | 6 (Forward knee current) | forward Gummel (VCB = 0), 25 C | VEB 0.730..1.200 V, IC 5.204e-7..3.168e-4 A (above the beta peak) | 48 | direct IKF 7.6036e-5 A, NKF 0.4501 at r = 0.999996870; refined without series resistances by least worst beta(IC) error: 4.490 %; finalized the same way with RE, RB, RBM and IRB of steps 8 to 10 in place and RC = 6.934395e2 Ohm, where step 9 on this knee gives the same RC back (3 trial RC): 4.494 % |
 | BR | 9.81084e-4 |  | 7 (Reverse base current) | saturation Gummel (VCB = +0.5 V), 25 C | VEB -0.300..0.640 V at VCB = 0.5 V, where the emitter junction carries at most 1% of IB (leakage region); BR also carries the collector junction's recombination current, so only BR > 0 is asked of it | 95 | worst relative IB residual 3.592e-4, least squares on IB relative, ISC = 0 |
 | RE | 223.75849 | Ohm | 8 (Emitter resistance) | output characteristic where IC = 0 (open collector, IE = IB forced), 25 C | IB = 100 uA, 1000 uA, VEC 0.2605..0.4991 V | 2 | bounded least squares (Levenberg-Marquardt), every earlier parameter held: rms VEC error over VT 1.1522e-1, 16 evaluations |
-| RC | 693.43918 | Ohm | 9 (Collector resistance) | output, IB forced, 25 C | IB = 1 uA: VEC 0.250..0.300 V; IB = 10 uA: VEC 0.250..0.350 V, IC from IB to 90% of IC at VEC = 1 V (tangent) | 5 | bounded least squares (Levenberg-Marquardt), every earlier parameter held: rms relative IC error 1.3907e-2, 31 evaluations |
-| RB | 3.55902e4 | Ohm | 10 (Base resistance) | forward Gummel (VCB = 0), 25 C, as rBB1 = f(IB) | VEB 0.850..1.200 V, IB 2.722e-6..3.037e-4 A | 36 | bounded least squares (Levenberg-Marquardt), every earlier parameter held: rms rBB1 error times IB over VT 2.4320e-2, 1143 evaluations |
-| RBM | 271.74034 | Ohm | 10 (Base resistance) | forward Gummel (VCB = 0), 25 C, as rBB1 = f(IB) | VEB 0.850..1.200 V, IB 2.722e-6..3.037e-4 A | 36 | bounded least squares (Levenberg-Marquardt), every earlier parameter held: rms rBB1 error times IB over VT 2.4320e-2, 1143 evaluations |
-| IRB | 1.00000e-9 | A | 10 (Base resistance) | forward Gummel (VCB = 0), 25 C, as rBB1 = f(IB) | VEB 0.850..1.200 V, IB 2.722e-6..3.037e-4 A | 36 | bounded least squares (Levenberg-Marquardt), every earlier parameter held: rms rBB1 error times IB over VT 2.4320e-2, 1143 evaluations; NOT DECIDED BY THE DATA, on its bound 1e-9 A |
+| RC | 693.43916 | Ohm | 9 (Collector resistance) | output, IB forced, 25 C | IB = 1 uA: VEC 0.250..0.300 V; IB = 10 uA: VEC 0.250..0.350 V, IC from IB to 90% of IC at VEC = 1 V (tangent) | 5 | bounded least squares (Levenberg-Marquardt), every earlier parameter held: rms relative IC error 1.3907e-2, 27 evaluations |
+| RB | 3.55902e4 | Ohm | 10 (Base resistance) | forward Gummel (VCB = 0), 25 C, as rBB1 = f(IB) | VEB 0.850..1.200 V, IB 2.722e-6..3.037e-4 A | 36 | bounded least squares (Levenberg-Marquardt), every earlier parameter held: rms rBB1 error times IB over VT 2.4320e-2, 1171 evaluations |
+| RBM | 271.74034 | Ohm | 10 (Base resistance) | forward Gummel (VCB = 0), 25 C, as rBB1 = f(IB) | VEB 0.850..1.200 V, IB 2.722e-6..3.037e-4 A | 36 | bounded least squares (Levenberg-Marquardt), every earlier parameter held: rms rBB1 error times IB over VT 2.4320e-2, 1171 evaluations |
+| IRB | 1.00000e-9 | A | 10 (Base resistance) | forward Gummel (VCB = 0), 25 C, as rBB1 = f(IB) | VEB 0.850..1.200 V, IB 2.722e-6..3.037e-4 A | 36 | bounded least squares (Levenberg-Marquardt), every earlier parameter held: rms rBB1 error times IB over VT 2.4320e-2, 1171 evaluations; NOT DECIDED BY THE DATA, on its bound 1e-9 A |
+| EG | 1.13073 | eV | 12 (Collector current against temperature) | forward Gummel (VCB = 0), fit grid, at -40 -20 0 25 50 75 100 125 150 C | VEB(T) at IC = 1e-6 A, -40 -20 0 25 50 75 100 125 150 C (TNOM = 25 C) | 9 | flow's expression EG 1.13126 eV, XTI 4.2290; least squares of VEB(T) - VEB(T0) on the card's equations (qb and series resistances in place), the card 0.4271 mV off the kit at T0: worst residual 0.3848 mV, 29 evaluations |
+| XTI | 4.22536 |  | 12 (Collector current against temperature) | forward Gummel (VCB = 0), fit grid, at -40 -20 0 25 50 75 100 125 150 C | VEB(T) at IC = 1e-6 A, -40 -20 0 25 50 75 100 125 150 C (TNOM = 25 C) | 9 | flow's expression EG 1.13126 eV, XTI 4.2290; least squares of VEB(T) - VEB(T0) on the card's equations (qb and series resistances in place), the card 0.4271 mV off the kit at T0: worst residual 0.3848 mV, 29 evaluations |
+| XTB | 1.53895 |  | 13 (Base current against temperature) | forward Gummel (VCB = 0), fit grid, at -40 -20 0 25 50 75 100 125 150 C | VEB(T) at IB = 300 nA, -40 -20 0 25 50 75 100 125 150 C (TNOM = 25 C) | 9 | slope of Y = VT ln(IB0/IB) on VT ln(T/T0) through the origin, EG and XTI of step 12 held: 1.51922 with XTB = 0 on the card, 1.53895 after 6 rounds on the card's own equations; worst \|Y\| 1.0151 mV |
+| TIKF1 | -6.63701e-3 | 1/K | 14 (Knee current against temperature) | forward Gummel (VCB = 0), fit grid, at -40 -20 0 25 50 75 100 125 150 C | IKF(T) of step 6 with the series resistances in place and NKF = 0.4783 held, IC 5.204e-7..3.168e-4 A, 9 temperatures about TNOM = 25 C | 9 | second-order fit of IKF(T)/IKF(T0) through the origin: worst residual 8.941e-3; IKF -40 C 1.5835e-4 A, -20 C 1.4116e-4 A, 0 C 1.2481e-4 A, 25 C 1.0589e-4 A, 50 C 8.9936e-5 A, 75 C 7.5523e-5 A, 100 C 6.2718e-5 A, 125 C 5.1232e-5 A, 150 C 4.1048e-5 A |
+| TIKF2 | 1.44445e-5 | 1/K2 | 14 (Knee current against temperature) | forward Gummel (VCB = 0), fit grid, at -40 -20 0 25 50 75 100 125 150 C | IKF(T) of step 6 with the series resistances in place and NKF = 0.4783 held, IC 5.204e-7..3.168e-4 A, 9 temperatures about TNOM = 25 C | 9 | second-order fit of IKF(T)/IKF(T0) through the origin: worst residual 8.941e-3; IKF -40 C 1.5835e-4 A, -20 C 1.4116e-4 A, 0 C 1.2481e-4 A, 25 C 1.0589e-4 A, 50 C 8.9936e-5 A, 75 C 7.5523e-5 A, 100 C 6.2718e-5 A, 125 C 5.1232e-5 A, 150 C 4.1048e-5 A |
 
 Fixed on the card: level=1, NF=1, TLEV=0, TLEVC=0, TNOM=25, FC=0.5, CJS=0 (the substrate is the collector).
 
@@ -47,7 +52,7 @@ Fixed on the card: level=1, NF=1, TLEV=0, TLEVC=0, TNOM=25, FC=0.5, CJS=0 (the s
 | ic_err_pct | 3.9232 % | 5 % | forward Gummel (VCB = 0) at VEB = 0.875 V, 25 C | 70 | yes |
 | ib_err_pct | 4.8202 % | 5 % | forward Gummel (VCB = 0) at VEB = 0.825 V, 25 C | 70 | yes |
 | beta_err_pct | 4.5257 % | 5 % | forward Gummel (VCB = 0) at IC = 7.529e-5 A (kit VEB = 0.925 V), 25 C | 70 | yes |
-| ib_err_pct | 4.6482 % | 5 % | saturation Gummel (VCB = +0.5 V) IB at VEB = 0.835 V, 25 C | 200 | yes |
+| ib_err_pct | 4.6481 % | 5 % | saturation Gummel (VCB = +0.5 V) IB at VEB = 0.835 V, 25 C | 200 | yes |
 | ic_err_pct | 4.7477 % | 5 % | saturation Gummel (VCB = +0.5 V) IC at VEB = 1.205 V, 25 C | 130 | yes |
 | ic_err_pct | 3.6202 % | 5 % | saturation Gummel (VCB = +0.5 V) IE at VEB = 0.865 V, 25 C | 100 | yes |
 | ic_err_pct | 0.1848 % | 5 % | Early (VEB = 0.650 V) at VCB = 0.000 V, 25 C | 81 | yes |
@@ -74,4 +79,48 @@ Played back: output at IB = 30, 300, 3000 nA, VEC 0.2..5 V: IC where abs(IC) >= 
 
 ## Temperature
 
-Temperature range played back: 25 C only (flow steps 11 to 14, temperature, are not built yet). Points above 125 C, once run, extrapolate the kit's models.
+Temperatures played back: VEB at IE = 10 uA at -40 -20 0 25 50 75 100 125 150 C, every other figure at 25 C. Points above 125 C (the flow's 150 C) extrapolate the kit's models.
+
+VEB at IE = 10 uA (VB = VC = 0) of the card against the kit's, in ngspice, is given in the table below.
+
+| temperature | error | bound | at | holds |
+|---|---|---|---|---|
+| -40 C | 0.3731 mV | 1 mV | VEB at IE = 10 uA, VB = VC = 0, -40 C (kit 0.90734 V, card 0.90771 V) | yes |
+| -20 C | 0.1209 mV | 1 mV | VEB at IE = 10 uA, VB = VC = 0, -20 C (kit 0.88009 V, card 0.87997 V) | yes |
+| 0 C | 0.4414 mV | 1 mV | VEB at IE = 10 uA, VB = VC = 0, 0 C (kit 0.85198 V, card 0.85154 V) | yes |
+| 25 C | 0.6330 mV | 1 mV | VEB at IE = 10 uA, VB = VC = 0, 25 C (kit 0.81578 V, card 0.81514 V) | yes |
+| 50 C | 0.6482 mV | 1 mV | VEB at IE = 10 uA, VB = VC = 0, 50 C (kit 0.77856 V, card 0.77791 V) | yes |
+| 75 C | 0.5653 mV | 1 mV | VEB at IE = 10 uA, VB = VC = 0, 75 C (kit 0.74053 V, card 0.73997 V) | yes |
+| 100 C | 0.4919 mV | 1 mV | VEB at IE = 10 uA, VB = VC = 0, 100 C (kit 0.70191 V, card 0.70142 V) | yes |
+| 125 C | 0.5881 mV | 1 mV | VEB at IE = 10 uA, VB = VC = 0, 125 C (kit 0.66295 V, card 0.66236 V) | yes |
+| 150 C | 1.1162 mV | 1 mV | VEB at IE = 10 uA, VB = VC = 0, 150 C (kit 0.62397 V, card 0.62285 V) | no |
+
+Worst: 1.1162 mV at 150 C.
+
+Step 12 was fitted at three fixed IC of the flow's range. The card carries the fit at 1e-6 A, fixed before any run as the top of the range and the nearest to the use point IE = 10 uA. The VEB error of each fit at IE = 10 uA below is solved in sgp.rs with that fit's EG and XTI and the card's XTB, TIKF1 and TIKF2, and it chose nothing.
+
+| fixed IC | EG | XTI | worst VEB error at IE = 10 uA | at | carried |
+|---|---|---|---|---|---|
+| 1e-8 A | 1.14715 eV | 3.6280 | 1.0311 mV | -40 C | no |
+| 1e-7 A | 1.13713 eV | 4.0209 | 1.1953 mV | 150 C | no |
+| 1e-6 A | 1.13073 eV | 4.2254 | 1.1161 mV | 150 C | yes |
+
+Step 6 at each temperature, NKF = 0.4783 held, gave the knee currents in the table below.
+
+| temperature | IKF | beta(IC) points | worst beta error | fitted IKF(T)/IKF(25 C) |
+|---|---|---|---|---|
+| -40 C | 1.5835e-4 A (1.4954) | 36 | 4.721 % | 1.4924 |
+| -20 C | 1.4116e-4 A (1.3331) | 40 | 4.760 % | 1.3279 |
+| 0 C | 1.2481e-4 A (1.1787) | 43 | 4.693 % | 1.1750 |
+| 25 C | 1.0589e-4 A (1.0000) | 48 | 4.494 % | 1.0000 |
+| 50 C | 8.9936e-5 A (0.8493) | 48 | 5.042 % | 0.8431 |
+| 75 C | 7.5523e-5 A (0.7132) | 49 | 5.571 % | 0.7043 |
+| 100 C | 6.2718e-5 A (0.5923) | 50 | 6.249 % | 0.5835 |
+| 125 C | 5.1232e-5 A (0.4838) | 52 | 6.955 % | 0.4807 |
+| 150 C | 4.1048e-5 A (0.3876) | 55 | 7.874 % | 0.3961 |
+
+Points above 125 C (the flow's 150 C) extrapolate the kit's models.
+
+## Misses
+
+- `MISS sky130_fd_pr__pnp_05v5_W0p68L0p68 tt/150 vbe_err_mv 1.1162 (bound max 1) at VEB at IE = 10 uA, VB = VC = 0, 150 C (kit 0.62397 V, card 0.62285 V)`
