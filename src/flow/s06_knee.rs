@@ -387,6 +387,22 @@ fn best_ikf(trial: &mut Trial, nkf: f64, ikf_lo: f64, ikf_hi: f64) -> Result<Opt
     Err(failed("IKF", f64::NAN, why))
 }
 
+/// The edge a best IKF lies on, if any. The searches close on an edge from the inside and only to
+/// about 1e-6 in ln IKF, so a best IKF within EDGE_LN of an edge is taken as on it.
+fn edge_of(trial: &mut Trial, best: &Best, nkf: f64, ikf_lo: f64, ikf_hi: f64) -> Option<Edge> {
+    best.edge.or_else(|| {
+        if (best.ikf / ikf_lo).ln() < EDGE_LN {
+            Some(Edge::Low)
+        } else if (ikf_hi / best.ikf).ln() < EDGE_LN {
+            Some(Edge::High)
+        } else if trial.spread(best.ikf * (-EDGE_LN).exp(), nkf).is_none() {
+            Some(Edge::Reach)
+        } else {
+            None
+        }
+    })
+}
+
 #[derive(Debug, Clone, Copy, PartialEq)]
 struct Refined {
     ikf: f64,
@@ -446,17 +462,7 @@ fn search(trial: Trial, ikf_start: f64) -> Result<Refined, Failed> {
     // Where the least worst error lies on an edge of IKF, the NKF search closes on the NKF at which
     // the best IKF meets that edge, from the inside and only to about 1e-6 in ln IKF. A best IKF
     // within EDGE_LN of an edge is therefore taken as on it.
-    let edge = best.edge.or_else(|| {
-        if (best.ikf / ikf_lo).ln() < EDGE_LN {
-            Some(Edge::Low)
-        } else if (ikf_hi / best.ikf).ln() < EDGE_LN {
-            Some(Edge::High)
-        } else if trial.spread(best.ikf * (-EDGE_LN).exp(), peak.x).is_none() {
-            Some(Edge::Reach)
-        } else {
-            None
-        }
-    });
+    let edge = edge_of(&mut trial, &best, peak.x, ikf_lo, ikf_hi);
     let found = Refined { ikf: best.ikf, nkf: peak.x, worst: best.worst, evaluations: trial.evaluations };
 
     // edges
@@ -571,64 +577,13 @@ pub fn step6(curve: &GummelCurve, held: &Held) -> Result<Step6, Undecided> {
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct KneeAt {
     pub ikf: f64,
-    /// 4/slope of the knee line at the held NKF
-    pub direct_ikf: f64,
-    pub r: f64,
+    /// centre of the searched box
+    pub ikf_start: f64,
     pub points: usize,
     pub v_lo: f64,
     pub v_hi: f64,
     pub worst_beta_err_pct: f64,
     pub evaluations: usize,
-}
-
-/// Step 6 with NKF held, as flow step 14 runs it at each temperature: the points and the knee line
-/// of the direct method at that NKF, then the least worst beta(IC) error over ln IKF alone in the
-/// box of the refinement. A best IKF on an edge of the box or of the card's reach is undecided.
-pub fn ikf_at_nkf(curve: &GummelCurve, held: &Held, nkf: f64) -> Result<KneeAt, Undecided> {
-    let Region { veb, ic, beta, icstar, x } = region(curve, held)?;
-    let vt = vt(curve.temp);
-    let name = curve_name(curve);
-    if !(nkf.is_finite() && nkf > 0.0 && nkf <= NKF_HI) {
-        return Err(undecided("NKF", nkf, format!("{name}: held NKF = {nkf} is not in 0..{NKF_HI}")));
-    }
-
-    // knee line at the held NKF
-    if let Some(i) = (0..x.len()).find(|&i| !(2.0 * x[i] - 1.0 > 0.0)) {
-        return Err(undecided("IKF", f64::NAN, format!("{name}: BF/beta* = {} at point {i}, so 2 BF/beta* - 1 is not positive", x[i])));
-    }
-    let w: Vec<f64> = (0..x.len()).map(|i| icstar[i] * x[i]).collect();
-    let line = knee_line(&x, &w, nkf).ok_or_else(|| undecided("IKF", f64::NAN, format!("{name}: knee line undefined at NKF = {nkf:.6}")))?;
-    if !(line.slope > 0.0) {
-        return Err(undecided("IKF", 4.0 / line.slope, format!("{name}: knee line slope {:e} 1/A at NKF = {nkf:.6} is not positive", line.slope)));
-    }
-    let direct_ikf = 4.0 / line.slope;
-
-    // least worst beta error over ln IKF
-    let (lo, hi) = (direct_ikf / IKF_SPAN, direct_ikf * IKF_SPAN);
-    let mut trial = Trial::new(held, vt, &ic, &beta);
-    let best = best_ikf(&mut trial, nkf, lo, hi).map_err(|f| undecided(f.param, f.value, format!("{name}: {}", f.why)))?;
-    let Some(best) = best else {
-        return Err(undecided("IKF", f64::NAN, format!("{name}: the card reaches the data's IC nowhere in IKF {lo:.4e}..{hi:.4e} A at NKF = {nkf:.6}")));
-    };
-    let at = format!("{name}: least worst beta error {:.4} % at IKF = {:.4e} A, NKF = {nkf:.5} held", 100.0 * best.worst, best.ikf);
-    let edge = best.edge.or_else(|| {
-        if (best.ikf / lo).ln() < EDGE_LN {
-            Some(Edge::Low)
-        } else if (hi / best.ikf).ln() < EDGE_LN {
-            Some(Edge::High)
-        } else if trial.spread(best.ikf * (-EDGE_LN).exp(), nkf).is_none() {
-            Some(Edge::Reach)
-        } else {
-            None
-        }
-    });
-    match edge {
-        Some(Edge::Low) | Some(Edge::High) => return Err(undecided("IKF", best.ikf, format!("{at}, on an edge of the box IKF {lo:.4e}..{hi:.4e} A"))),
-        Some(Edge::Reach) => return Err(undecided("IKF", best.ikf, format!("{at}, on the least IKF at which the card reaches every point's IC"))),
-        None => {}
-    }
-    let (v_lo, v_hi) = span(&veb);
-    Ok(KneeAt { ikf: best.ikf, direct_ikf, r: line.r, points: ic.len(), v_lo, v_hi, worst_beta_err_pct: 100.0 * best.worst, evaluations: trial.evaluations })
 }
 
 pub fn params(s: &Step6, label: &str) -> Vec<Param> {
@@ -749,24 +704,14 @@ pub fn ikf_with_resistances(curve: &GummelCurve, ic_lo: f64, ic_hi: f64, card: &
         return Err(undecided("IKF", f64::NAN, format!("{name}: the card reaches the data's IC nowhere in IKF {lo:.4e}..{hi:.4e} A at NKF = {:.6}", card.nkf)));
     };
     let at = format!("{name}, resistances in place: least worst beta error {:.4} % at IKF = {:.4e} A, NKF = {:.5} held", 100.0 * best.worst, best.ikf, card.nkf);
-    let edge = best.edge.or_else(|| {
-        if (best.ikf / lo).ln() < EDGE_LN {
-            Some(Edge::Low)
-        } else if (hi / best.ikf).ln() < EDGE_LN {
-            Some(Edge::High)
-        } else if trial.spread(best.ikf * (-EDGE_LN).exp(), card.nkf).is_none() {
-            Some(Edge::Reach)
-        } else {
-            None
-        }
-    });
+    let edge = edge_of(&mut trial, &best, card.nkf, lo, hi);
     match edge {
         Some(Edge::Low) | Some(Edge::High) => return Err(undecided("IKF", best.ikf, format!("{at}, on an edge of the box IKF {lo:.4e}..{hi:.4e} A"))),
         Some(Edge::Reach) => return Err(undecided("IKF", best.ikf, format!("{at}, on the least IKF at which the card reaches every point's IC"))),
         None => {}
     }
     let (v_lo, v_hi) = span(&veb);
-    Ok(KneeAt { ikf: best.ikf, direct_ikf: ikf_start, r: f64::NAN, points: ic.len(), v_lo, v_hi, worst_beta_err_pct: 100.0 * best.worst, evaluations: trial.evaluations })
+    Ok(KneeAt { ikf: best.ikf, ikf_start, points: ic.len(), v_lo, v_hi, worst_beta_err_pct: 100.0 * best.worst, evaluations: trial.evaluations })
 }
 
 // -----------------------------------------------------------------------------
