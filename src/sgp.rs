@@ -354,6 +354,25 @@ mod tests {
     }
 
     #[test]
+    fn the_ie_forced_solve_meets_the_veb_forced_one_both_ways() {
+        let c = card();
+        for temp in [-40.0, 25.0, 150.0] {
+            let t = vt(temp);
+            for ie in [1e-8, 10e-6, 1e-3] {
+                let p = at_ie_vcb(&c, t, ie, 0.0, None).unwrap();
+                assert!((p.ie / ie - 1.0).abs() < 1e-9 && p.vcb.abs() < 1e-10, "{temp} {ie}: {p:?}");
+                let q = at_veb_vcb(&c, t, p.veb, 0.0, None).unwrap();
+                assert!((q.ie / ie - 1.0).abs() < 1e-8, "{temp} {ie}: back {q:?}");
+            }
+        }
+
+        // no current, a negative one, not a number, out of reach
+        for ie in [0.0, -1e-6, f64::NAN, 1e3] {
+            assert!(at_ie_vcb(&c, vt(25.0), ie, 0.0, None).is_err(), "{ie}");
+        }
+    }
+
+    #[test]
     fn an_ic_forced_solve_of_no_current_or_out_of_reach_fails() {
         let t = vt(25.0);
         assert!(at_ic_vcb(&card(), t, 0.0, 0.0, None).is_err());

@@ -328,3 +328,23 @@ fn the_kit_current_is_rising_and_far_above_the_deck_tolerances_at_minus_40_and_1
         }
     }
 }
+
+// -----------------------------------------------------------------------------
+// VEB at a forced IE in sgp.rs against ngspice
+// -----------------------------------------------------------------------------
+
+/// The VEB errors that the report gives beside each fit of step 12 are solved in sgp.rs at a forced
+/// IE, so that solve is held to an ngspice operating point of the known card at the ends of the
+/// list and at TNOM, within 1 uV. A VEB taken without RE's drop (60 uV at 10 uA) or at the wrong
+/// temperature's IS would be far outside it.
+#[test]
+fn veb_at_a_forced_emitter_current_agrees_with_ngspice_at_every_end() {
+    let ie = temperature::VBE_IE;
+    for temp in [-40.0, 25.0, 150.0] {
+        let sim = operating_point(&format!("op-known-ie-{temp}"), &include(&case("known_t.spice")), "known_t", temp, "ie 0 e dc 10e-6", &["v(e)"])[0];
+        let p = sgp::at_ie_vcb(&sgp::at_temp(&KNOWN, &KNOWN_TC, temp), vt(temp), ie, 0.0, None).unwrap();
+        eprintln!("{temp} C: ngspice VEB {sim:.9} V, sgp.rs {:.9} V", p.veb);
+        assert!((p.veb - sim).abs() < 1e-6, "{temp} C: sgp.rs {} V against ngspice {sim} V", p.veb);
+        assert!((p.ie / ie - 1.0).abs() < 1e-9 && p.vcb.abs() < 1e-9, "{temp} C: {p:?}");
+    }
+}
