@@ -54,7 +54,10 @@ awk -v a="$t_lib" -v b="$t_include" 'BEGIN { printf "ratio .lib / .include: %.1f
 # One (device, section) on one core, cold and hot cache
 # ------------------------------------------------------------------------------
 
-printf '\n%-20s %-7s %-8s %-10s %-9s %-5s %-38s %-62s %s\n' device section sessions "cold (s)" "hot (s)" load "step 6 call, 25 C" "steps 8 to 10" "step 6 at each temperature (step 14)"
+echo
+echo "budgets (architecture section 10): a pair cold <= 2 s on one core, the fit's own arithmetic <= 1.0 s a pair,"
+echo "one call of step 6 <= 20 ms, the whole fit cold <= 60 s and hot <= 5 s on 2 cores; $(nproc) cores here"
+printf '\n%-20s %-7s %-8s %-10s %-9s %-5s %-15s %-38s %-62s %s\n' device section sessions "cold (s)" "hot (s)" load "arithmetic (s)" "step 6 call, 25 C" "steps 8 to 10" "step 6 at each temperature (step 14)"
 t_pairs=0
 for d in "${DEVICES[@]}"; do
   for s in "${SECTIONS[@]}"; do
@@ -66,8 +69,9 @@ for d in "${DEVICES[@]}"; do
     step6=$(grep -m1 '^step 6 ' "$log-cold.err" | sed 's/^step 6 [^:]*: //' || true)
     steps=$(grep -m1 '^steps 8 to 10 ' "$log-cold.err" | sed 's/^steps 8 to 10 [^:]*: //' || true)
     step14=$(grep -m1 '^steps 12 to 14 ' "$log-cold.err" | sed 's/^.*; step 6 at/step 6 at/' || true)
-    [ -n "$step6" ] && [ -n "$steps" ] && [ -n "$step14" ] || { echo "bench: no step 6, steps 8 to 10 or steps 12 to 14 line for $d $s" >&2; exit 1; }
-    printf '%-20s %-7s %-8s %-10s %-9s %-5s %-38s %-62s %s\n' "${d#sky130_fd_pr__}" "$s" "$sessions" "$(secs $t0 $t1)" "$(secs $t2 $t3)" "$(load)" "$step6" "$steps" "$step14"
+    arith=$(grep -m1 '^extraction ' "$log-hot.err" | sed -E 's/^extraction [^:]*: ([0-9.]+) ms.*/\1/' || true)
+    [ -n "$step6" ] && [ -n "$steps" ] && [ -n "$step14" ] && [ -n "$arith" ] || { echo "bench: no step 6, steps 8 to 10, steps 12 to 14 or extraction line for $d $s" >&2; exit 1; }
+    printf '%-20s %-7s %-8s %-10s %-9s %-5s %-15s %-38s %-62s %s\n' "${d#sky130_fd_pr__}" "$s" "$sessions" "$(secs $t0 $t1)" "$(secs $t2 $t3)" "$(load)" "$(awk -v m="$arith" 'BEGIN { printf "%.3f", m / 1000 }')" "$step6" "$steps" "$step14"
     t_pairs=$(awk -v a="$t_pairs" -v b="$(secs $t0 $t1)" 'BEGIN { printf "%.3f", a + b }')
   done
 done

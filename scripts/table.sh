@@ -147,12 +147,26 @@ worst_miss() {
   ' "$1"
 }
 
+# A written card's CBE and CBC rows of its playback table, as value and place, tab-separated.
+junctions() {
+  local file=$1 name row value at
+  for name in cbe_err_pct cbc_err_pct; do
+    row=$(sed -n '/^## Playback against the kit/,/^## /p' "$file" | grep -E "^\| $name \|") || fail "$file: no $name row in the playback table"
+    [ "$(printf '%s\n' "$row" | grep -c '')" -eq 1 ] || fail "$file: more than one $name row"
+    value=$(printf '%s\n' "$row" | awk -F'|' '{ gsub(/^ +| +$/, "", $3); print $3 }')
+    at=$(printf '%s\n' "$row" | awk -F'|' '{ gsub(/^ +| +$/, "", $5); print $5 }')
+    printf '%s\n' "$value" | grep -Eq '^[0-9.]+(e[+-]?[0-9]+)? %$' || fail "$file: $name value '$value' is not a percentage"
+    printf '%s\t%s\t' "$value" "$at"
+  done
+}
+
 # ------------------------------------------------------------------------------
 # Table
 # ------------------------------------------------------------------------------
 
 run=
 rows=
+caps=
 for d in "${DEVICES[@]}"; do
   for s in "${SECTIONS[@]}"; do
     card=$BUILD/cards/$d/$s.spice
@@ -167,6 +181,9 @@ for d in "${DEVICES[@]}"; do
       heading "$report" "$d" "$s" written
       id=$(run_id "$report")
       worst=$(worst_written "$report")
+      caps_row=$(junctions "$report")
+      IFS=$'\t' read -r cbe cbe_at cbc cbc_at <<< "$caps_row"
+      caps+="| ${d#sky130_fd_pr__} | $s | $cbe | $cbe_at | $cbc | $cbc_at |"$'\n'
       state=written
     elif [ -f "$rejected" ]; then
       [ -f "$misses" ] || fail "$rejected has no miss file $misses"
@@ -189,3 +206,9 @@ echo
 echo "| device | section | card | worst figure | value | bound | worst at |"
 echo "|---|---|---|---|---|---|---|"
 printf '%s' "$rows"
+echo
+echo "Worst C(V) errors of the written cards, on the unseen points, of run $run."
+echo
+echo "| device | section | worst CBE | CBE at | worst CBC | CBC at |"
+echo "|---|---|---|---|---|---|"
+printf '%s' "$caps"

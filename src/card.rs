@@ -62,6 +62,25 @@ pub const NAMES: [&str; 20] = ["CJE", "VJE", "MJE", "CJC", "VJC", "MJC", "IS", "
 /// the temperature parameters of steps 12 to 14, which follow NAMES on the card
 pub const TEMP_NAMES: [&str; 5] = ["EG", "XTI", "XTB", "TIKF1", "TIKF2"];
 
+/// Step 10's nested form: RBM = RB and no IRB, a constant base resistance. ngspice then takes
+/// rbb = RBM + (RB - RBM)/qb, which is RB at every current.
+pub fn nested_rbb(params: &[Param]) -> bool {
+    let v = |name: &str| params.iter().find(|p| p.name == name).map(|p| p.value);
+    v("IRB").is_none() && v("RB").is_some_and(|rb| rb.is_finite() && v("RBM") == Some(rb))
+}
+
+/// the NAMES that a card lacks or carries as not a number; IRB is not lacking from the nested form
+pub fn missing(params: &[Param]) -> Vec<&'static str> {
+    let nested = nested_rbb(params);
+    NAMES
+        .iter()
+        .chain(TEMP_NAMES.iter())
+        .copied()
+        .filter(|n| !(nested && *n == "IRB"))
+        .filter(|n| !params.iter().any(|p| p.name == *n && p.value.is_finite()))
+        .collect()
+}
+
 pub fn range(name: &str) -> Option<Range> {
     // The CJ bound of 10 pF is three decades above the larger device's junctions (about 1e-14 F),
     // so a value past it is a failed fit and not a device.

@@ -5,8 +5,8 @@
 use crate::bench::{self, Cv, Early, Gummel, OpenCollector, Output};
 use crate::card::{self, Header, Miss, Param};
 use crate::error::CantRun;
-use crate::flow::s02_junction_caps::{self as s02, CvCurve, Undecided};
-use crate::flow::{s03_collector_current as s03, s04_base_current as s04, s05_early as s05, s06_knee as s06, s07_reverse_base as s07, s08_10_resistances as s08, s06_10_rounds as rounds};
+use crate::flow::s02_junction_caps::{self as s02, CvCurve};
+use crate::flow::{self, s05_early as s05};
 use crate::kit::{self, Kit};
 use crate::limits;
 use crate::pending;
@@ -305,22 +305,45 @@ fn candidate_path(out: &Path, device: &str, section: &str) -> PathBuf {
 // Fit of one (device, section)
 // -----------------------------------------------------------------------------
 
-/// DC results of steps 3 to 7 that steps 8 to 10 hold
-#[derive(Default)]
-struct DcSteps {
-    s3: Option<s03::Step3>,
-    s4: Option<s04::Step4>,
-    vaf: Option<f64>,
-    knee: Option<(f64, f64)>,
-    step6: Option<s06::Step6>,
-    br: Option<f64>,
+/// the kit's fit points that the flow's steps read
+fn curves(kit: &Runs) -> Result<flow::Curves<'_>, CantRun> {
+    let t = bench::CV_TEMP;
+    Ok(flow::Curves {
+        cbe: curve(&kit.cv.cbe, "CBE"),
+        cbc: curve(&kit.cv.cbc, "CBC"),
+        forward: kit.gummel.forward(t)?.select(&bench::gummel_fit_grid()),
+        saturation: kit.gummel.saturation(t)?.select(&bench::saturation_fit_veb()),
+        early: kit.early.at(s05::VEB)?,
+        output: &kit.output,
+        open_collector: kit.open_collector.as_ref().ok_or_else(|| CantRun("the kit's session has no open-collector bench".into()))?,
+        temps: temperature::fit_curves(&kit.gummel)?,
+    })
 }
 
-impl DcSteps {
-    fn held(&self) -> Option<s08::Held> {
-        let (s3, s4, (ikf, nkf)) = (self.s3?, self.s4?, self.knee?);
-        Some(s08::Held { is: s3.is, var: s3.var, bf: s4.bf, ise: s4.ise, ne: s4.ne, vaf: self.vaf?, ikf, nkf, br: self.br? })
+/// make bench reads these lines
+fn log_counts(device: &str, section: &str, ex: &flow::Extraction) {
+    let (d, c) = (kit::short_name(device), &ex.counts);
+    if c.step6_evaluations > 0 {
+        eprintln!("step 6 {d} {section}: {} card evaluations, {:.1} ms", c.step6_evaluations, c.step6_ms);
     }
+    if c.trial_rc > 0 {
+        eprintln!("steps 8 to 10 {d} {section}: {} trial RC, {} finalizations of step 6, {} card evaluations, {:.1} ms", c.trial_rc, c.finalizations, c.finalization_evaluations, c.rounds_ms);
+    }
+    if let Some((st, _)) = &ex.temps {
+        eprintln!(
+            "steps 12 to 14 {d} {section}: EG {:.5} eV, XTI {:.4}, XTB {:.4}, TIKF1 {:.4e}, TIKF2 {:.4e}; step 6 at {} temperatures, {} card evaluations, {:.1} ms ({:.1} ms a call)",
+            st.s12.used.eg,
+            st.s12.used.xti,
+            st.s13.xtb,
+            st.s14.tikf1,
+            st.s14.tikf2,
+            c.step14_calls,
+            c.step14_evaluations,
+            c.step14_ms,
+            c.step14_ms / c.step14_calls.max(1) as f64
+        );
+    }
+    eprintln!("extraction {d} {section}: {:.1} ms, steps 2 to 14", c.extract_ms);
 }
 
 pub fn fit_one(ctx: &Ctx, device: &str, section: &str) -> Result<Outcome, CantRun> {
@@ -333,150 +356,11 @@ pub fn fit_one(ctx: &Ctx, device: &str, section: &str) -> Result<Outcome, CantRu
 
     let models = sec.lines.join("\n");
     let kit = kit_runs(&ctx.runner, &models, device, section, &kit_points())?;
-    let mut misses = Vec::new();
-    let undecided = |step: u8, u: Undecided| Miss { device: device.into(), section: section.into(), temp: None, figure: u.param.into(), value: u.value, bound: format!("decided by step {step}"), at: u.why };
-
-    // step 2
-    let mut params = match s02::step2(&curve(&kit.cv.cbe, "CBE"), &curve(&kit.cv.cbc, "CBC")) {
-        Ok(p) => p,
-        Err(u) => {
-            misses.push(undecided(2, u));
-            Vec::new()
-        }
-    };
-
-    // steps 3 to 7, Gummel fit points and Early curves at 25 C
-    let t = bench::CV_TEMP;
-    let forward = kit.gummel.forward(t)?.select(&bench::gummel_fit_grid());
-    let saturation = kit.gummel.saturation(t)?.select(&bench::saturation_fit_veb());
-    let label = format!("forward Gummel (VCB = 0), {t} C");
-    let mut dc = DcSteps::default();
-    match s03::step3(&forward) {
-        Ok(st3) => {
-            params.extend(s03::params(&st3, &label));
-            dc.s3 = Some(st3);
-
-            // step 5
-            let early = kit.early.at(s05::VEB)?;
-            match s05::step5(early, st3.var) {
-                Ok(st5) => {
-                    params.extend(s05::params(&st5, &s05::curve_label(s05::VEB)));
-                    dc.vaf = Some(st5.vaf);
-                }
-                Err(u) => misses.push(undecided(5, u)),
-            }
-
-            match s04::step4(&forward, st3.is) {
-                Ok(st4) => {
-                    params.extend(s04::params(&st4, &label));
-                    dc.s4 = Some(st4);
-
-                    // step 6
-                    let held = s06::Held { is: st3.is, var: st3.var, bf: st4.bf, ise: st4.ise, ne: st4.ne };
-                    let started = std::time::Instant::now();
-                    match s06::step6(&forward, &held) {
-                        Ok(st6) => {
-                            let ms = 1e3 * started.elapsed().as_secs_f64();
-                            eprintln!("step 6 {} {section}: {} card evaluations, {ms:.1} ms", kit::short_name(device), st6.evaluations);
-                            params.extend(s06::params(&st6, &label));
-                            dc.knee = Some((st6.ikf, st6.nkf));
-                            dc.step6 = Some(st6);
-                        }
-                        Err(u) => misses.push(undecided(6, u)),
-                    }
-
-                    // step 7
-                    let held = s07::Held { is: st3.is, bf: st4.bf, ise: st4.ise, ne: st4.ne };
-                    match s07::step7(&saturation, &held) {
-                        Ok(st7) => {
-                            params.extend(s07::params(&st7, &format!("saturation Gummel (VCB = +0.5 V), {t} C")));
-                            dc.br = Some(st7.br);
-                        }
-                        Err(u) => misses.push(undecided(7, u)),
-                    }
-                }
-                Err(u) => misses.push(undecided(4, u)),
-            }
-        }
-        Err(u) => misses.push(undecided(3, u)),
-    }
-
-    // steps 8 to 10, every DC parameter above held, and step 6 finalized with their resistances
-    match dc.held() {
-        Some(held) => {
-            let started = std::time::Instant::now();
-            let open_collector = kit.open_collector.as_ref().ok_or_else(|| CantRun("the kit's session has no open-collector bench".into()))?;
-            let (st6, v_lo, v_hi) = dc.step6.as_ref().map(|s| (s, s.v_lo, s.v_hi)).ok_or_else(|| CantRun("step 6 result missing beside its knee".into()))?;
-            match rounds::rounds(&forward, v_lo, v_hi, &kit.output, open_collector, held) {
-                Ok(r) => {
-                    let t = &r.last;
-                    for p in params.iter_mut().filter(|p| p.name == "IKF" || p.name == "NKF") {
-                        *p = s06::final_params(st6, &t.knee, t.rc_held, r.trials, &label).into_iter().find(|q| q.name == p.name).expect("IKF and NKF");
-                    }
-                    for st in [&t.st8, &t.st9, &t.st10] {
-                        params.extend(s08::params(st));
-                    }
-                    if !r.settled() {
-                        misses.push(Miss {
-                            device: device.into(),
-                            section: section.into(),
-                            temp: None,
-                            figure: "RC".into(),
-                            value: t.st9.value("RC"),
-                            bound: format!("steps 9 and 10 give back the RC, RB, RBM and IRB held by step 6's finalization within {:e} of each", rounds::GAP_TOL),
-                            at: format!("the trial of least RC gap of {} trial RC: RC held {:.6e} Ohm, step 9 {:.6e} Ohm; largest relative gap of RB, RBM and IRB {:.2e}", r.trials, t.rc_held, t.st9.value("RC"), t.base_gap()),
-                        });
-                    }
-                    let ms = 1e3 * started.elapsed().as_secs_f64();
-                    eprintln!("steps 8 to 10 {} {section}: {} trial RC, {} card evaluations of step 6's finalization, {ms:.1} ms", kit::short_name(device), r.trials, r.evaluations);
-                }
-                Err((step, u)) => misses.push(undecided(step, u)),
-            }
-        }
-        None => misses.push(Miss {
-            device: device.into(),
-            section: section.into(),
-            temp: None,
-            figure: "RE".into(),
-            value: f64::NAN,
-            bound: "decided by step 8".into(),
-            at: "steps 8 to 10 not run, because steps 3 to 7 did not decide every DC parameter that they hold".into(),
-        }),
-    }
-
-    // steps 12 to 14 on the card of steps 3 to 10, at the flow's temperatures
-    let mut temp_steps = None;
-    match (temperature::dc_card(&params), dc.step6.as_ref()) {
-        (Some(dc_card), Some(st6)) => match temperature::steps(&temperature::fit_curves(&kit.gummel)?, &dc_card, (st6.ic_lo, st6.ic_hi)) {
-            Ok(st) => {
-                params.extend(st.params());
-                let calls = st.s14.knees.len();
-                eprintln!(
-                    "steps 12 to 14 {} {section}: EG {:.5} eV, XTI {:.4}, XTB {:.4}, TIKF1 {:.4e}, TIKF2 {:.4e}; step 6 at {calls} temperatures, {} card evaluations, {:.1} ms ({:.1} ms a call)",
-                    kit::short_name(device),
-                    st.s12.used.eg,
-                    st.s12.used.xti,
-                    st.s13.xtb,
-                    st.s14.tikf1,
-                    st.s14.tikf2,
-                    st.s14.evaluations,
-                    st.s14_ms,
-                    st.s14_ms / calls as f64
-                );
-                temp_steps = Some((st, dc_card));
-            }
-            Err((step, u)) => misses.push(undecided(step, u)),
-        },
-        _ => misses.push(Miss {
-            device: device.into(),
-            section: section.into(),
-            temp: None,
-            figure: "EG".into(),
-            value: f64::NAN,
-            bound: "decided by step 12".into(),
-            at: "steps 12 to 14 not run, because steps 3 to 10 did not decide every DC parameter that they hold".into(),
-        }),
-    }
+    let ex = flow::extract(&curves(&kit)?)?;
+    log_counts(device, section, &ex);
+    let params = ex.params;
+    let mut misses: Vec<Miss> = ex.open.into_iter().map(|o| Miss { device: device.into(), section: section.into(), temp: None, figure: o.figure, value: o.value, bound: o.bound, at: o.at }).collect();
+    let temp_steps = ex.temps;
 
     // A card with every parameter inside its range is played back even where a step was left
     // undecided, so that its miss carries a measured error. TNOM = 25 C leaves the temperature
@@ -527,9 +411,9 @@ pub fn fit_one(ctx: &Ctx, device: &str, section: &str) -> Result<Outcome, CantRu
 /// parameter lies in its range and steps 2 to 10 gave each of theirs, the second when steps 12 to
 /// 14 gave theirs as well.
 pub fn playback_scope(params: &[Param], in_range: bool) -> (bool, bool) {
-    let has = |names: &[&str]| names.iter().all(|n| params.iter().any(|p| p.name == *n && p.value.is_finite()));
-    let nominal = in_range && has(&card::NAMES);
-    (nominal, nominal && has(&card::TEMP_NAMES))
+    let missing = card::missing(params);
+    let nominal = in_range && !missing.iter().any(|n| card::NAMES.contains(n));
+    (nominal, nominal && missing.is_empty())
 }
 
 // -----------------------------------------------------------------------------

@@ -3,7 +3,7 @@
 // =============================================================================
 
 use crate::bench::{self, Gummel, GummelCurve};
-use crate::card::{Miss, Param};
+use crate::card::{self, Miss, Param};
 use crate::deck::{self, Part};
 use crate::error::CantRun;
 use crate::flow::s02_junction_caps::Undecided;
@@ -159,7 +159,7 @@ pub fn dc_card(params: &[Param]) -> Option<Card> {
         rc: v("RC")?,
         rb: v("RB")?,
         rbm: v("RBM")?,
-        irb: v("IRB")?,
+        irb: if card::nested_rbb(params) { 0.0 } else { v("IRB")? },
     })
 }
 

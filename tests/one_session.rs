@@ -66,7 +66,11 @@ fn the_tt_parameters_of_steps_2_to_7_hold_across_the_change_to_one_session() {
         let before = params(&std::fs::read_to_string(case(&format!("before/{short}.spice"))).unwrap());
         let card = [out.join(format!("cards/{d}/tt.spice")), out.join(format!("rejected/{d}/tt.spice"))].into_iter().find(|p| p.exists()).unwrap();
         let mut after = params(&std::fs::read_to_string(card).unwrap());
-        for name in ["re", "rc", "rb", "rbm", "irb", "ikf", "nkf", "eg", "xti", "xtb", "tikf1", "tikf2"] {
+        // step 10's nested form carries RBM = RB and no IRB
+        if after.get("rbm") != after.get("rb") || after.contains_key("irb") {
+            assert!(after.remove("irb").is_some(), "{short}: no irb on a card with RBM != RB");
+        }
+        for name in ["re", "rc", "rb", "rbm", "ikf", "nkf", "eg", "xti", "xtb", "tikf1", "tikf2"] {
             assert!(after.remove(name).is_some(), "{short}: no {name} on the card");
         }
         let mut before = before;
@@ -102,13 +106,14 @@ fn a_session_that_loses_or_reorders_a_bench_stops_the_fit() {
 }
 
 #[test]
-fn a_session_that_loses_mislabels_or_garbles_a_temperature_plot_stops_the_fit() {
+fn a_session_that_loses_mislabels_or_garbles_a_temperature_or_cv_plot_stops_the_fit() {
     let stub = case("ngspice_edit.sh");
     let device = "sky130_fd_pr__pnp_05v5_W3p40L3p40";
     for (edit, says) in [
         ("drop_gummel_150", &[" plots, expected "][..]),
         ("wrong_temp", &["(DC transfer characteristic): `v(ntemp)` at point 0 is 1.49e2, expected 1.5e2"]),
         ("garble", &["rawfile: plot ", " (Operating Point), line ", "point 0: expected the value of `v(e_vbt)`"]),
+        ("cv_nan", &["rawfile: plot ", " (AC Analysis), line ", "expected the value of `i(ve_cbe)`"]),
     ] {
         let out = scratch(edit);
         let (code, stdout, err) = gauge(&["fit", "--device", "pnp_05v5_W3p40L3p40", "--section", "tt", "--jobs", "1", "--ngspice", stub.to_str().unwrap()], &out, &[("RAW_EDIT", edit)]);

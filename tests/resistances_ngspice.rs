@@ -5,7 +5,7 @@
 use gauge_sgp::bench::{self, GummelCurve, OpenCollector, Output};
 use gauge_sgp::deck;
 use gauge_sgp::flow::s06_10_rounds::rounds;
-use gauge_sgp::flow::s08_10_resistances::{step10, step8, step9, Held, Step};
+use gauge_sgp::flow::s08_10_resistances::{step10, step8, step9, BaseForm, Held, Step};
 use gauge_sgp::ngspice::Runner;
 use std::path::PathBuf;
 use std::sync::Mutex;
@@ -29,6 +29,7 @@ const HELD: Held = Held { is: 5.0e-19, var: 1.35, bf: 32.0, ise: 2.4e-17, ne: 1.
 
 const KNOWN_R:      Known = Known { file: "known_r.spice",        subckt: "known_r",        re: 150.0, rc: 400.0, rb: 500.0, rbm: 60.0, irb: 2.0e-5 };
 const KNOWN_IRB10M: Known = Known { file: "known_r_irb10m.spice", subckt: "known_r_irb10m", re: 150.0, rc: 400.0, rb: 500.0, rbm: 60.0, irb: 1.0e-2 };
+const KNOWN_NESTED: Known = Known { file: "known_r_nested.spice", subckt: "known_r_nested", re: 150.0, rc: 400.0, rb: 500.0, rbm: 500.0, irb: 0.0 };
 
 // relative, every resistance and IRB
 const BAR: f64 = 0.05;
@@ -115,6 +116,28 @@ fn steps_8_to_10_recover_the_known_card() {
     for (name, got, want, error) in results(&KNOWN_R, &steps) {
         assert!(error.abs() < BAR, "{name}: {got:e} against {want:e}");
     }
+
+    // IRB = 20 uA lies inside the window's base currents, so step 10 keeps the IRB form
+    let base = steps[2].base.as_ref().expect("step 10's form");
+    eprintln!("known_r: {:?}", base);
+    assert_eq!(base.form, BaseForm::Irb, "{:?}", steps[2]);
+    assert_eq!(base.nested_rms, None);
+}
+
+#[test]
+fn step_10_takes_the_nested_form_on_a_card_of_constant_rbb() {
+    let b = benches(&KNOWN_NESTED, "nested");
+    let s8 = step8(&b.open_collector, &HELD).unwrap_or_else(|u| panic!("step 8: {u:?}"));
+    let s10 = step10(&b.forward, &HELD, s8.value("RE")).unwrap_or_else(|u| panic!("step 10: {u:?}"));
+    let base = s10.base.as_ref().expect("step 10's form");
+    eprintln!("known_r_nested: RE {:e}, {:?}, {:?}", s8.value("RE"), s10.params, base);
+    assert_eq!(base.form, BaseForm::Nested, "{s10:?}");
+    assert!(base.why.contains("on its bound"), "{}", base.why);
+    assert!(((s10.value("RB") - KNOWN_NESTED.rb) / KNOWN_NESTED.rb).abs() < 0.01, "RB {:e} against {:e}", s10.value("RB"), KNOWN_NESTED.rb);
+    assert_eq!(s10.value("RBM"), s10.value("RB"));
+    assert_eq!(s10.params.iter().map(|p| p.name).collect::<Vec<_>>(), ["RB", "RBM"]);
+    assert!(s10.params.iter().all(|p| p.on_bound.is_none()), "{s10:?}");
+    assert!(base.nested_rms.is_some_and(f64::is_finite) && base.irb_rms.is_finite(), "{base:?}");
 }
 
 #[test]

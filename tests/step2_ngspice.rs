@@ -3,7 +3,7 @@
 // =============================================================================
 
 use gauge_sgp::bench;
-use gauge_sgp::flow::s02_junction_caps::{step2, CvCurve};
+use gauge_sgp::flow::s02_junction_caps::{finalize, fit_junction, step2, CvCurve, JunctionFit, Kept, FC};
 use gauge_sgp::ngspice::Runner;
 use gauge_sgp::playback;
 use std::path::PathBuf;
@@ -48,6 +48,32 @@ fn step2_recovers_a_known_card_from_its_ngspice_cv() {
     for (name, value) in want {
         let got = params.iter().find(|p| p.name == name).unwrap().value;
         assert!(((got - value) / value).abs() < 0.01, "{name}: {got} against {value}");
+    }
+}
+
+#[test]
+fn finalization_recovers_a_known_card_from_a_vj_3_percent_off() {
+    let r = runner("finalize");
+    let cv = cv_of(&r, &case("known_card.spice"), "known_cv", &bench::cv_all_grid()).unwrap();
+
+    // CJ and MJ of the direct method, its VJ times 1.03
+    for (sweep, label, want) in [(&cv.cbe, "CBE", [2.5e-15, 0.68, 0.36]), (&cv.cbc, "CBC", [8.0e-15, 0.60, 0.28])] {
+        let curve = fit_points(sweep, label);
+        let direct = fit_junction(&curve, FC).unwrap();
+        let f = finalize(&curve, FC, &JunctionFit { vj: direct.vj * 1.03, ..direct }).unwrap();
+        assert_eq!(f.kept, Kept::Finalized, "{label}: {f:?}");
+        let got = f.result();
+        for (name, value, known) in [("CJ", got.cj, want[0]), ("VJ", got.vj, want[1]), ("MJ", got.mj, want[2])] {
+            assert!((value / known - 1.0).abs() < 1e-3, "{label} {name}: {value} against {known}");
+        }
+    }
+
+    // the same through step 2, from the direct result
+    let params = step2(&fit_points(&cv.cbe, "CBE"), &fit_points(&cv.cbc, "CBC")).unwrap();
+    let want = [("CJE", 2.5e-15), ("VJE", 0.68), ("MJE", 0.36), ("CJC", 8.0e-15), ("VJC", 0.60), ("MJC", 0.28)];
+    for (name, value) in want {
+        let got = params.iter().find(|p| p.name == name).unwrap().value;
+        assert!((got / value - 1.0).abs() < 1e-3, "{name}: {got} against {value}");
     }
 }
 

@@ -240,6 +240,8 @@ fn a_missing_or_garbled_input_fails_with_a_message_and_no_table() {
             let kept: String = text.lines().filter(|l| !l.contains("_err_pct")).map(|l| format!("{l}\n")).collect();
             std::fs::write(report(d), kept).unwrap();
         }), "without a row"),
+        ("no CBC row", Box::new(move |d| lines(&report(d), |l| if l.starts_with("| cbc_err_pct |") { vec![] } else { vec![l.to_string()] })), "no cbc_err_pct row in the playback table"),
+        ("CBE in mV", Box::new(move |d| replace(&report(d), "| cbe_err_pct | 0.00096369 % | 0.001 % |", "| cbe_err_pct | 0.00096369 mV | 0.001 mV |")), "is not a percentage"),
         ("run id", Box::new(move |d| replace(&rejected(d), "- run id: 0123", "- run id: 1123")), "and an earlier pair of run"),
         ("run id hex", Box::new(move |d| replace(&report(d), "- run id: 0123", "- run id: x123")), "is not 64 hex digits"),
         ("run id short", Box::new(move |d| replace(&report(d), "- run id: 0123", "- run id: 123")), "is not 64 hex digits"),

@@ -16,16 +16,26 @@ pub const ROOT_STEPS: usize = 60;    // Illinois and bisection steps, at most
 pub const GAP_TOL:    f64   = 1e-5;  // settled: step 9's RC within this share of the held RC
 const     RC_FLOOR:   f64   = 1e-3;  // Ohm, the least start of the upward search
 
+// fixed point of RE at one trial RC
+pub const RE_TOL:     f64   = 1e-6;  // step 8's RE within this share of the held RE
+pub const RE_PASSES:  usize = 30;    // finalizations at one trial RC, at most
+const     RE_FLOOR:   f64   = 1e-3;  // Ohm, the least RE that a share is taken of
+
 /// one trial RC taken through step 6's finalization and steps 8 to 10
 #[derive(Debug, Clone, PartialEq)]
 pub struct Trial {
     pub rc_held: f64,
-    /// RB, RBM and IRB that the finalization held, from the trial before
+    /// RE that the finalization held
+    pub re_held: f64,
+    /// RB, RBM and IRB that the finalization held, step 10's at re_held (IRB = 0 in the nested
+    /// form)
     pub rb_held: [f64; 3],
     pub knee: Final,
     pub st8: Step,
     pub st9: Step,
     pub st10: Step,
+    /// finalizations run at this RC
+    pub passes: usize,
 }
 
 impl Trial {
@@ -34,10 +44,19 @@ impl Trial {
         self.st9.value("RC") - self.rc_held
     }
 
-    /// largest relative gap of RB, RBM and IRB between step 10 and the finalization
+    /// relative gap of step 8's RE and the RE that the finalization held
+    pub fn re_gap(&self) -> f64 {
+        let (h, f) = (self.re_held, self.st8.value("RE"));
+        if h == f { 0.0 } else { (f - h).abs() / h.abs().max(f.abs()) }
+    }
+
+    /// Largest relative gap of RB, RBM and IRB between step 10 and the finalization. A change of
+    /// step 10's form between the two is an infinite gap.
     pub fn base_gap(&self) -> f64 {
-        let fitted = [self.st10.value("RB"), self.st10.value("RBM"), self.st10.value("IRB")];
-        self.rb_held.iter().zip(fitted).fold(0.0, |w: f64, (h, f)| {
+        if (self.rb_held[2] == 0.0) != self.st10.nested() {
+            return f64::INFINITY;
+        }
+        self.rb_held.iter().zip(self.st10.base_resistance()).fold(0.0, |w: f64, (h, f)| {
             if *h == f {
                 return w;
             }
@@ -53,16 +72,41 @@ pub struct Rounds {
     pub last: Trial,
     /// trial RC run
     pub trials: usize,
+    /// finalizations run over all trials
+    pub passes: usize,
     /// card evaluations of all finalizations
     pub evaluations: usize,
 }
 
 impl Rounds {
-    /// Step 9 gives back the held RC, and step 10 the held RB, RBM and IRB, within GAP_TOL. Where
-    /// RC's doesn't, the bracket has closed on a jump of step 9's RC across the held one, and
-    /// there is no RC at which the two agree.
+    /// Step 9 gives back the held RC, step 8 the held RE, and step 10 the held RB, RBM and IRB in
+    /// the held form, each within GAP_TOL. Where RC's doesn't, the bracket has closed on a jump of
+    /// step 9's RC across the held one, and there is no RC at which the two agree.
     pub fn settled(&self) -> bool {
-        relative_gap(self.last.rc_held, self.last.gap()) <= GAP_TOL && self.last.base_gap() <= GAP_TOL
+        self.unsettled().is_none()
+    }
+
+    /// every gap past GAP_TOL with its values, or None where the rounds settled
+    pub fn unsettled(&self) -> Option<String> {
+        let t = &self.last;
+        let mut gaps = Vec::new();
+        let rc = relative_gap(t.rc_held, t.gap());
+        if !(rc <= GAP_TOL) {
+            gaps.push(format!("step 9 gives RC = {:.6e} Ohm on the knee finalized with RC = {:.6e} Ohm held, a relative gap of {rc:.2e}", t.st9.value("RC"), t.rc_held));
+        }
+        if !(t.re_gap() <= GAP_TOL) {
+            gaps.push(format!("step 8 gives RE = {:.6e} Ohm against {:.6e} Ohm held, a relative gap of {:.2e}", t.st8.value("RE"), t.re_held, t.re_gap()));
+        }
+        let form = |nested: bool| if nested { "the nested form" } else { "the IRB form" };
+        let base = t.base_gap();
+        if base == f64::INFINITY {
+            gaps.push(format!("step 10 gives {} where {} was held", form(t.st10.nested()), form(t.rb_held[2] == 0.0)));
+        } else if !(base <= GAP_TOL) {
+            let [rb, rbm, irb] = t.st10.base_resistance();
+            let [hb, hm, hi] = t.rb_held;
+            gaps.push(format!("step 10 gives RB, RBM and IRB = {rb:.6e} Ohm, {rbm:.6e} Ohm, {irb:.6e} A against {hb:.6e} Ohm, {hm:.6e} Ohm, {hi:.6e} A held, a largest relative gap of {base:.2e}"));
+        }
+        (!gaps.is_empty()).then(|| format!("{}; the trial of least RC gap of {} trial RC ({} finalizations)", gaps.join("; "), self.trials, self.passes))
     }
 }
 
@@ -163,17 +207,112 @@ pub fn fixed_point<E>(mut run: impl FnMut(f64) -> Result<Option<f64>, E>) -> Res
 // Rounds
 // -----------------------------------------------------------------------------
 
+/// the curves and the held parameters of steps 3 to 7
+struct Benches<'a> {
+    forward: &'a GummelCurve,
+    v_lo: f64,
+    v_hi: f64,
+    output: &'a Output,
+    open_collector: &'a OpenCollector,
+    held: Held,
+}
+
 /// Steps 8 to 10 with the knee held, each step's failure given with its number.
-fn resistances(forward: &GummelCurve, output: &Output, open_collector: &OpenCollector, held: &Held) -> Result<(Step, Step, Step), (u8, Undecided)> {
-    let st8 = s08::step8(open_collector, held).map_err(|u| (8, u))?;
+fn resistances(b: &Benches, held: &Held) -> Result<(Step, Step, Step), (u8, Undecided)> {
+    let st8 = s08::step8(b.open_collector, held).map_err(|u| (8, u))?;
     let re = st8.value("RE");
-    let st9 = s08::step9(output, held, re).map_err(|u| (9, u))?;
-    let st10 = s08::step10(forward, held, re).map_err(|u| (10, u))?;
+    let st9 = s08::step9(b.output, held, re).map_err(|u| (9, u))?;
+    let st10 = s08::step10(b.forward, held, re).map_err(|u| (10, u))?;
     Ok((st8, st9, st10))
 }
 
 fn undecided(why: String) -> (u8, Undecided) {
     (9, Undecided { param: "RC", value: f64::NAN, why })
+}
+
+/// Step 6 finalized with `rc`, `re` and step 10's base resistance at `re` held, then steps 8 to
+/// 10 on that knee. None where the finalization fails.
+fn pass(b: &Benches, rc: f64, re: f64, base: &Step, ikf_start: f64, evaluations: &mut usize) -> Result<Option<Trial>, (u8, Undecided)> {
+    let rb_held = base.base_resistance();
+    let card = b.held.card(re, rc, rb_held[0], rb_held[1], rb_held[2]);
+    let Ok(knee) = s06::finalize(b.forward, b.v_lo, b.v_hi, &card, ikf_start) else {
+        return Ok(None);
+    };
+    *evaluations += knee.evaluations;
+    let (st8, st9, st10) = resistances(b, &Held { ikf: knee.ikf, nkf: knee.nkf, ..b.held })?;
+    Ok(Some(Trial { rc_held: rc, re_held: re, rb_held, knee, st8, st9, st10, passes: 1 }))
+}
+
+/// The RE at which step 8, on the knee finalized at `rc` with that RE and step 10's base
+/// resistance at that RE held, gives the same RE back, started from the trial `from`. Step 10's
+/// rBB1 takes RE IE/IB off VEB, so its RB moves by about beta times any change of RE, and the knee
+/// follows RB: plain passes swing about the root on the large device. The excess of step 8's RE
+/// over the held RE falls as the held RE rises, so each pass steps along the latest secant of
+/// the excess, or along `slope` (-1 is the plain pass) before there are two, and Illinois steps
+/// close the bracket once there is one. The pass of least excess is kept, with the secant slope of
+/// the last two passes; None where the first finalization fails.
+fn at_rc(b: &Benches, rc: f64, from: &Trial, slope: f64, evaluations: &mut usize) -> Result<Option<(Trial, f64)>, (u8, Undecided)> {
+    let excess = |t: &Trial| t.st8.value("RE") - t.re_held;
+    let step10 = |re: f64| s08::step10(b.forward, &b.held, re).map_err(|u| (10, u));
+    let (mut re, mut base, mut ikf, mut slope) = (from.st8.value("RE"), from.st10.clone(), from.knee.ikf, slope);
+    let mut best: Option<Trial> = None;
+    let mut last: Option<(f64, f64)> = None;
+    let mut rising: Option<(f64, f64)> = None; // held RE where step 8 gives more back, and the excess
+    let mut falling: Option<(f64, f64)> = None;
+    let mut kept_rising: Option<bool> = None;
+    let mut passes = 0;
+    while passes < RE_PASSES {
+        passes += 1;
+        let Some(t) = pass(b, rc, re, &base, ikf, evaluations)? else {
+            // back halfway to the best pass, where the finalization held
+            let Some(good) = &best else { return Ok(None) };
+            re = 0.5 * (re + good.re_held);
+            base = step10(re)?;
+            continue;
+        };
+        let f = excess(&t);
+        let (plain, plain_base) = (t.st8.value("RE"), t.st10.clone());
+        ikf = t.knee.ikf;
+        if let Some((x, g)) = last {
+            let s = (f - g) / (re - x);
+            if s.is_finite() && s < 0.0 {
+                slope = s;
+            }
+        }
+        last = Some((re, f));
+        if best.as_ref().is_none_or(|k| f.abs() < excess(k).abs()) {
+            best = Some(t);
+        }
+        if f.abs() <= RE_TOL * re.max(RE_FLOOR) {
+            break;
+        }
+
+        // Illinois: the end kept twice running has its excess halved
+        if f > 0.0 {
+            rising = Some((re, f));
+            if kept_rising == Some(true) {
+                falling = falling.map(|(x, g)| (x, 0.5 * g));
+            }
+            kept_rising = Some(true);
+        } else {
+            falling = Some((re, f));
+            if kept_rising == Some(false) {
+                rising = rising.map(|(x, g)| (x, 0.5 * g));
+            }
+            kept_rising = Some(false);
+        }
+        re = match (rising, falling) {
+            (Some((a, fa)), Some((c, fc))) => {
+                if (a - c).abs() <= RE_TOL * a.abs().max(RE_FLOOR) {
+                    break;
+                }
+                a - fa * (c - a) / (fc - fa)
+            }
+            _ => (re - f / slope).max(0.0),
+        };
+        base = if re == plain { plain_base } else { step10(re)? };
+    }
+    Ok(best.map(|t| (Trial { passes, ..t }, slope)))
 }
 
 /// Step 6 was fitted on beta(IC) at VCB = 0 before any resistance, as the flow asks, so the fall
@@ -183,27 +322,31 @@ fn undecided(why: String) -> (u8, Undecided) {
 /// on that knee. RC is the coupling term: the result is the RC at which step 9, on the knee
 /// finalized at that RC, gives the same RC back. That fixed point is found as a root in RC,
 /// because the plain alternation of the two fits swings about it wherever step 9's RC falls
-/// steeply with the knee (the large device at ss and fs). Each parameter keeps its own curve, so
-/// no two are fitted together on the Gummel plot.
+/// steeply with the knee (the large device at ss and fs). At each trial RC the RE, RB, RBM and
+/// IRB that the finalization holds are brought to their own fixed point first (at_rc), so that
+/// step 9's RC is a function of the trial RC alone and not of the trial before. Each parameter
+/// keeps its own curve, so no two are fitted together on the Gummel plot.
 pub fn rounds(forward: &GummelCurve, v_lo: f64, v_hi: f64, output: &Output, open_collector: &OpenCollector, held: Held) -> Result<Rounds, (u8, Undecided)> {
-    let (st8, st9, st10) = resistances(forward, output, open_collector, &held)?;
-    let first = Trial { rc_held: f64::NAN, rb_held: [f64::NAN; 3], knee: Final { ikf: held.ikf, nkf: held.nkf, worst_beta_err_pct: f64::NAN, points: 0, evaluations: 0 }, st8, st9, st10 };
+    let b = Benches { forward, v_lo, v_hi, output, open_collector, held };
+    let (st8, st9, st10) = resistances(&b, &held)?;
+    let unset = Final { ikf: held.ikf, nkf: held.nkf, worst_beta_err_pct: f64::NAN, points: 0, evaluations: 0 };
+    let first = Trial { rc_held: f64::NAN, re_held: f64::NAN, rb_held: [f64::NAN; 3], knee: unset, st8, st9, st10, passes: 0 };
     let mut trials: Vec<Trial> = Vec::new();
     let mut runs = 0;
+    let mut passes = 0;
     let mut evaluations = 0;
+    let mut slope = -1.0;
 
-    // one trial RC, the other resistances and the knee's start taken from the latest trial
+    // one trial RC, started from the latest trial
     let point = fixed_point(|rc: f64| -> Result<Option<f64>, (u8, Undecided)> {
         runs += 1;
         let latest = trials.last().unwrap_or(&first);
-        let rb_held = [latest.st10.value("RB"), latest.st10.value("RBM"), latest.st10.value("IRB")];
-        let card = held.card(latest.st8.value("RE"), rc, rb_held[0], rb_held[1], rb_held[2]);
-        let Ok(knee) = s06::finalize(forward, v_lo, v_hi, &card, latest.knee.ikf) else {
+        let Some((t, s)) = at_rc(&b, rc, latest, slope, &mut evaluations)? else {
+            passes += 1;
             return Ok(None);
         };
-        evaluations += knee.evaluations;
-        let (st8, st9, st10) = resistances(forward, output, open_collector, &Held { ikf: knee.ikf, nkf: knee.nkf, ..held })?;
-        let t = Trial { rc_held: rc, rb_held, knee, st8, st9, st10 };
+        slope = s;
+        passes += t.passes;
         let gap = t.gap();
         trials.push(t);
         Ok(Some(gap))
@@ -212,7 +355,7 @@ pub fn rounds(forward: &GummelCurve, v_lo: f64, v_hi: f64, output: &Output, open
     match point {
         FixedPoint::Found { rc, .. } => {
             let last = trials.iter().rev().find(|t| t.rc_held == rc).cloned().expect("the trial of the found RC");
-            Ok(Rounds { last, trials: runs, evaluations })
+            Ok(Rounds { last, trials: runs, passes, evaluations })
         }
         FixedPoint::FailsAtZero => Err(undecided("step 6's finalization fails with RC = 0".into())),
         FixedPoint::NoUpperEnd { rc } => Err(undecided(format!("step 9 gives back a larger RC than the finalization held at every trial RC up to {rc:.4e} Ohm"))),
@@ -290,13 +433,34 @@ mod tests {
         assert_eq!(p, FixedPoint::FailsAtZero);
     }
 
+    fn fitted(name: &'static str, value: f64) -> s08::Fitted {
+        s08::Fitted { name, value, unit: "", on_bound: None }
+    }
+
+    fn step(n: u8, params: Vec<s08::Fitted>) -> Step {
+        Step { step: n, params, curve: String::new(), range: String::new(), points: 0, rms: 0.0, residual: "", evaluations: 0, base: None }
+    }
+
+    /// step 10 in either form
+    fn base(rb: f64, rbm: f64, irb: Option<f64>) -> Step {
+        let form = if irb.is_some() { s08::BaseForm::Irb } else { s08::BaseForm::Nested };
+        let mut params = vec![fitted("RB", rb), fitted("RBM", rbm)];
+        params.extend(irb.map(|v| fitted("IRB", v)));
+        Step { base: Some(s08::BaseFit { form, why: String::new(), irb_rms: 0.0, nested_rms: None }), ..step(10, params) }
+    }
+
+    /// RC 100 Ohm, RE 5 Ohm and RB 75, RBM 25 Ohm, IRB 0.1 mA held
+    fn rounds_of(rc_step9: f64, re_step8: f64, rb_held: [f64; 3], st10: Step) -> Rounds {
+        let knee = Final { ikf: 1e-4, nkf: 0.5, worst_beta_err_pct: 1.0, points: 5, evaluations: 1 };
+        let last = Trial { rc_held: 100.0, re_held: 5.0, rb_held, knee, st8: step(8, vec![fitted("RE", re_step8)]), st9: step(9, vec![fitted("RC", rc_step9)]), st10, passes: 1 };
+        Rounds { last, trials: 1, passes: 1, evaluations: 1 }
+    }
+
+    const HELD_IRB: [f64; 3] = [75.0, 25.0, 1e-4];
+
     #[test]
     fn settled_just_inside_and_just_past_the_gap_tolerance() {
-        let f = Final { ikf: 1e-4, nkf: 0.5, worst_beta_err_pct: 1.0, points: 5, evaluations: 1 };
-        let step = |rc: f64| Step { step: 9, params: vec![s08::Fitted { name: "RC", value: rc, unit: "Ohm", on_bound: None }], curve: String::new(), range: String::new(), points: 0, rms: 0.0, residual: "", evaluations: 0 };
-        let empty = Step { params: vec![], ..step(0.0) };
-        let base = |rb: f64| Step { step: 10, params: vec![s08::Fitted { name: "RB", value: rb, unit: "Ohm", on_bound: None }, s08::Fitted { name: "RBM", value: 25.0, unit: "Ohm", on_bound: None }, s08::Fitted { name: "IRB", value: 1e-4, unit: "A", on_bound: None }], ..step(0.0) };
-        let with = |rc_step9: f64, rb_step10: f64| Rounds { last: Trial { rc_held: 100.0, rb_held: [75.0, 25.0, 1e-4], knee: f, st8: empty.clone(), st9: step(rc_step9), st10: base(rb_step10) }, trials: 1, evaluations: 1 };
+        let with = |rc_step9: f64, rb_step10: f64| rounds_of(rc_step9, 5.0, HELD_IRB, base(rb_step10, 25.0, Some(1e-4)));
         let at = |rc_step9: f64| with(rc_step9, 75.0);
         assert!(at(100.0 * (1.0 + 0.999 * GAP_TOL)).settled());
         assert!(at(100.0 * (1.0 - 0.999 * GAP_TOL)).settled());
@@ -309,6 +473,53 @@ mod tests {
         assert!(!with(100.0, 75.0 * (1.0 + 1.001 * GAP_TOL)).settled());
         assert!(!with(100.0, 75.0 * (1.0 - 1.001 * GAP_TOL)).settled());
         assert!(!with(100.0, f64::NAN).settled());
+
+        // RE of step 8 against the RE that the finalization held
+        let re = |re_step8: f64| rounds_of(100.0, re_step8, HELD_IRB, base(75.0, 25.0, Some(1e-4)));
+        assert!(re(5.0 * (1.0 + 0.999 * GAP_TOL)).settled());
+        assert!(re(5.0 * (1.0 - 0.999 * GAP_TOL)).settled());
+        assert!(!re(5.0 * (1.0 + 1.001 * GAP_TOL)).settled());
+        assert!(!re(5.0 * (1.0 - 1.001 * GAP_TOL)).settled());
+        assert!(!re(f64::NAN).settled());
+    }
+
+    #[test]
+    fn the_reason_names_each_gap_past_the_tolerance() {
+        let settled = rounds_of(100.0, 5.0, HELD_IRB, base(75.0, 25.0, Some(1e-4)));
+        assert_eq!(settled.unsettled(), None);
+
+        let rc = rounds_of(101.51, 5.0, HELD_IRB, base(75.0, 25.0, Some(1e-4)));
+        assert_eq!(rc.unsettled().as_deref(), Some("step 9 gives RC = 1.015100e2 Ohm on the knee finalized with RC = 1.000000e2 Ohm held, a relative gap of 1.51e-2; the trial of least RC gap of 1 trial RC (1 finalizations)"));
+
+        let all = rounds_of(f64::NAN, 4.0, HELD_IRB, base(60.0, 25.0, Some(1e-4)));
+        let why = all.unsettled().unwrap();
+        assert!(why.starts_with("step 9 gives RC = NaN Ohm"), "{why}");
+        assert!(why.contains("; step 8 gives RE = 4.000000e0 Ohm against 5.000000e0 Ohm held, a relative gap of 2.00e-1; "), "{why}");
+        assert!(why.contains("; step 10 gives RB, RBM and IRB = 6.000000e1 Ohm, 2.500000e1 Ohm, 1.000000e-4 A against 7.500000e1 Ohm, 2.500000e1 Ohm, 1.000000e-4 A held, a largest relative gap of 2.00e-1; "), "{why}");
+
+        let form = rounds_of(100.0, 5.0, HELD_IRB, base(75.0, 75.0, None));
+        assert!(form.unsettled().unwrap().starts_with("step 10 gives the nested form where the IRB form was held; "), "{:?}", form.unsettled());
+    }
+
+    #[test]
+    fn the_nested_form_is_held_with_irb_0_and_a_change_of_form_is_not_settled() {
+        // both trials nested: RB and RBM = RB compared, IRB = 0 on both sides
+        let nested = |rb: f64| base(rb, rb, None);
+        assert_eq!(nested(332.0).base_resistance(), [332.0, 332.0, 0.0]);
+        let held = [332.0, 332.0, 0.0];
+        assert!(rounds_of(100.0, 5.0, held, nested(332.0 * (1.0 + 0.999 * GAP_TOL))).settled());
+        assert!(!rounds_of(100.0, 5.0, held, nested(332.0 * (1.0 + 1.001 * GAP_TOL))).settled());
+        assert_eq!(rounds_of(100.0, 5.0, held, nested(332.0)).last.base_gap(), 0.0);
+
+        // The form changes between the held and the fitted step 10, in either direction, with
+        // every value the same.
+        let irb_form = base(332.0, 332.0, Some(1e-4));
+        let changed = [rounds_of(100.0, 5.0, held, irb_form.clone()), rounds_of(100.0, 5.0, [332.0, 332.0, 1e-4], nested(332.0))];
+        for r in changed {
+            assert_eq!(r.last.base_gap(), f64::INFINITY, "{r:?}");
+            assert!(!r.settled());
+        }
+        assert!(rounds_of(100.0, 5.0, [332.0, 332.0, 1e-4], irb_form).settled());
     }
 
     #[test]

@@ -609,7 +609,7 @@ pub fn final_params(s: &Step6, f: &Final, rc: f64, trials: usize, label: &str) -
     for p in &mut out {
         p.value = if p.name == "IKF" { f.ikf } else { f.nkf };
         p.prov.figure = format!(
-            "direct IKF {:.4e} A, NKF {:.4} at r = {:.9}; refined without series resistances by least worst beta(IC) error: {:.3} %; finalized the same way with RE, RB, RBM and IRB of steps 8 to 10 in place and RC = {rc:.6e} Ohm, where step 9 on this knee gives the same RC back ({trials} trial RC): {:.3} %",
+            "direct IKF {:.4e} A, NKF {:.4} at r = {:.9}; refined without series resistances by least worst beta(IC) error: {:.3} %; finalized the same way with the RE and base resistance of steps 8 to 10 in place and RC = {rc:.6e} Ohm, where step 9 on this knee gives the same RC back ({trials} trial RC): {:.3} %",
             s.direct_ikf, s.direct_nkf, s.r, s.worst_beta_err_pct, f.worst_beta_err_pct
         );
     }

@@ -88,6 +88,26 @@ pub struct Fitted {
     pub on_bound: Option<String>,
 }
 
+/// ngspice's base resistance as step 10 gives it to the card
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum BaseForm {
+    /// RB, RBM and IRB, rbb falling from RB towards RBM as IB rises
+    Irb,
+    /// a constant rbb: RB alone, RBM = RB and no IRB
+    Nested,
+}
+
+/// the form of step 10's result, why the card carries it, and the residuals of both fits
+#[derive(Debug, Clone, PartialEq)]
+pub struct BaseFit {
+    pub form: BaseForm,
+    pub why: String,
+    /// rms of the IRB form's fit
+    pub irb_rms: f64,
+    /// rms of the nested form's fit, where it was fitted
+    pub nested_rms: Option<f64>,
+}
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct Step {
     pub step: u8,
@@ -99,11 +119,24 @@ pub struct Step {
     pub rms: f64,
     pub residual: &'static str,
     pub evaluations: usize,
+    /// step 10 only
+    pub base: Option<BaseFit>,
 }
 
 impl Step {
     pub fn value(&self, name: &str) -> f64 {
         self.params.iter().find(|p| p.name == name).map_or(f64::NAN, |p| p.value)
+    }
+
+    pub fn nested(&self) -> bool {
+        self.base.as_ref().is_some_and(|b| b.form == BaseForm::Nested)
+    }
+
+    /// RB, RBM and IRB as a card holds them. The nested form holds IRB = 0, which selects
+    /// ngspice's form RBM + (RB - RBM)/qb, and that is RB at every current with RBM = RB.
+    pub fn base_resistance(&self) -> [f64; 3] {
+        let irb = if self.nested() { 0.0 } else { self.value("IRB") };
+        [self.value("RB"), self.value("RBM"), irb]
     }
 }
 
@@ -245,6 +278,7 @@ pub fn step8(data: &OpenCollector, held: &Held) -> Result<Step, Undecided> {
         rms: ls.rms,
         residual: "VEC error over VT",
         evaluations: ls.evaluations,
+        base: None,
     })
 }
 
@@ -279,6 +313,7 @@ pub fn step9(output: &Output, held: &Held, re: f64) -> Result<Step, Undecided> {
         rms: ls.rms,
         residual: "relative IC error",
         evaluations: ls.evaluations,
+        base: None,
     })
 }
 
@@ -318,7 +353,8 @@ pub fn rbb1(held: &Held, re: f64, vt: f64, veb: f64, ie: f64, ib: f64) -> Option
 /// flow's rBB1 = f(IB), VEB 0.85..1.2 V of the forward Gummel, RE held. The residual is the
 /// rBB1 error times IB over VT, the relative base-current error that it makes at equal VEB, so
 /// that the low-current end, where rBB1 is a small voltage over a small current, does not lead
-/// the fit.
+/// the fit. Where that fit leaves a parameter on its search bound, RB alone is fitted instead as
+/// a constant rbb, the nested form (RBM = RB, no IRB), and the card carries that.
 pub fn step10(forward: &GummelCurve, held: &Held, re: f64) -> Result<Step, Undecided> {
     held.check().map_err(|e| undecided("RB", e))?;
     if !(re.is_finite() && re >= 0.0) {
@@ -354,47 +390,80 @@ pub fn step10(forward: &GummelCurve, held: &Held, re: f64) -> Result<Step, Undec
         }
     }
 
-    // fit in RB/100 Ohm, RBM/RB and ln IRB
-    let residuals = |x: &[f64]| {
-        let card = held.card(re, 0.0, x[0] * OHM_SCALE, x[0] * OHM_SCALE * x[1], x[2].exp());
-        Some(data.iter().map(|(_, ib, r)| ib * (sgp::rbb(&card, *ib, 1.0) - r) / t).collect())
+    let ib: Vec<f64> = data.iter().map(|d| d.1).collect();
+    let range = format!(
+        "VEB {:.3}..{:.3} V, IB {:.3e}..{:.3e} A",
+        data[0].0,
+        data[data.len() - 1].0,
+        ib.iter().copied().fold(f64::INFINITY, f64::min),
+        ib.iter().copied().fold(0.0, f64::max)
+    );
+    let result = |params: Vec<Fitted>, rms: f64, evaluations: usize, base: BaseFit| Step {
+        step: 10,
+        params,
+        curve: format!("forward Gummel (VCB = 0), {} C, as rBB1 = f(IB)", forward.temp),
+        range: range.clone(),
+        points: data.len(),
+        rms,
+        residual: "rBB1 error times IB over VT",
+        evaluations,
+        base: Some(base),
     };
+    let residual = |card: &Card| -> Option<Vec<f64>> { Some(data.iter().map(|(_, ib, r)| ib * (sgp::rbb(card, *ib, 1.0) - r) / t).collect()) };
+
+    // IRB form, in RB/100 Ohm, RBM/RB and ln IRB
     let rb_start = data.iter().map(|d| d.2).fold(0.0, f64::max).clamp(OHM_SCALE, RB_BOUND.hi * OHM_SCALE / 2.0);
     let mid_ib = data[data.len() / 2].1;
     let irb_bound = Bound { lo: IRB_LO.ln(), hi: IRB_HI.ln() };
     let start = [rb_start / OHM_SCALE, RBM_SHARE_START, mid_ib.clamp(IRB_LO * 10.0, IRB_HI / 10.0).ln()];
-    let ls = fit::least_squares(residuals, &start, &[RB_BOUND, RBM_SHARE, irb_bound], RBB_EVALUATIONS).map_err(|e| undecided("RB", e))?;
-
-    let (rb, share, irb) = (ls.x[0] * OHM_SCALE, ls.x[1], ls.x[2].exp());
-    let rbm = rb * share;
-
-    // With RBM on RB the base resistance is RB at every current, so IRB moves nothing.
-    let irb_flag = match bound_text(ls.on_bound[2], irb, IRB_LO, IRB_HI, "A") {
-        Some(b) => Some(b),
-        None if ls.on_bound[1] && share > 0.5 => Some("without effect, because RBM = RB".to_string()),
-        None => None,
+    let irb_form = |x: &[f64]| residual(&held.card(re, 0.0, x[0] * OHM_SCALE, x[0] * OHM_SCALE * x[1], x[2].exp()));
+    let ls = fit::least_squares(irb_form, &start, &[RB_BOUND, RBM_SHARE, irb_bound], RBB_EVALUATIONS).map_err(|e| undecided("RB", e))?;
+    let Some(why) = irb_form_undecided(&ls) else {
+        let (rb, share, irb) = (ls.x[0] * OHM_SCALE, ls.x[1], ls.x[2].exp());
+        let params = vec![
+            Fitted { name: "RB", value: rb, unit: "Ohm", on_bound: None },
+            Fitted { name: "RBM", value: rb * share, unit: "Ohm", on_bound: None },
+            Fitted { name: "IRB", value: irb, unit: "A", on_bound: None },
+        ];
+        let base = BaseFit { form: BaseForm::Irb, why: "RB, RBM and IRB all ended inside their search bounds".into(), irb_rms: ls.rms, nested_rms: None };
+        return Ok(result(params, ls.rms, ls.evaluations, base));
     };
-    let ib: Vec<f64> = data.iter().map(|d| d.1).collect();
-    Ok(Step {
-        step: 10,
-        params: vec![
-            Fitted { name: "RB", value: rb, unit: "Ohm", on_bound: bound_text(ls.on_bound[0], rb, RB_BOUND.lo * OHM_SCALE, RB_BOUND.hi * OHM_SCALE, "Ohm") },
-            Fitted { name: "RBM", value: rbm, unit: "Ohm", on_bound: ls.on_bound[1].then(|| if share < 0.5 { "on its bound RBM = 0".to_string() } else { "on its bound RBM = RB".to_string() }) },
-            Fitted { name: "IRB", value: irb, unit: "A", on_bound: irb_flag },
-        ],
-        curve: format!("forward Gummel (VCB = 0), {} C, as rBB1 = f(IB)", forward.temp),
-        range: format!(
-            "VEB {:.3}..{:.3} V, IB {:.3e}..{:.3e} A",
-            data[0].0,
-            data[data.len() - 1].0,
-            ib.iter().copied().fold(f64::INFINITY, f64::min),
-            ib.iter().copied().fold(0.0, f64::max)
-        ),
-        points: data.len(),
-        rms: ls.rms,
-        residual: "rBB1 error times IB over VT",
-        evaluations: ls.evaluations,
-    })
+
+    // nested form, RB alone, started from the IB^2-weighted mean of rBB1
+    let weights: f64 = data.iter().map(|d| d.1 * d.1).sum();
+    let mean = data.iter().map(|d| d.1 * d.1 * d.2).sum::<f64>() / weights;
+    let start = [mean.clamp(1.0, RB_BOUND.hi * OHM_SCALE / 2.0) / OHM_SCALE];
+    let nested_form = |x: &[f64]| residual(&held.card(re, 0.0, x[0] * OHM_SCALE, x[0] * OHM_SCALE, 0.0));
+    let nested = fit::least_squares(nested_form, &start, &[RB_BOUND], RBB_EVALUATIONS).map_err(|e| undecided("RB", format!("nested form, because {why}: {e}")))?;
+    let rb = nested.x[0] * OHM_SCALE;
+    let flag = bound_text(nested.on_bound[0], rb, RB_BOUND.lo * OHM_SCALE, RB_BOUND.hi * OHM_SCALE, "Ohm");
+    let params = vec![
+        Fitted { name: "RB", value: rb, unit: "Ohm", on_bound: flag.clone() },
+        Fitted { name: "RBM", value: rb, unit: "Ohm", on_bound: flag.map(|b| format!("{b}, as RBM = RB")) },
+    ];
+    let base = BaseFit { form: BaseForm::Nested, why, irb_rms: ls.rms, nested_rms: Some(nested.rms) };
+    Ok(result(params, nested.rms, ls.evaluations + nested.evaluations, base))
+}
+
+/// Why the IRB form's fit leaves step 10 undecided, or None where the data decide RB, RBM and
+/// IRB. A parameter that ends on its search bound is not decided by the data. With RBM on RB the
+/// base resistance is RB at every current, so IRB is not decided either.
+pub fn irb_form_undecided(ls: &LeastSquares) -> Option<String> {
+    if ls.x.len() != 3 || ls.on_bound.len() != 3 {
+        return Some(format!("the IRB form's fit gave {} values and {} bound flags, 3 of each expected", ls.x.len(), ls.on_bound.len()));
+    }
+    let (rb, share, irb) = (ls.x[0] * OHM_SCALE, ls.x[1], ls.x[2].exp());
+    let mut on = Vec::new();
+    if let Some(b) = bound_text(ls.on_bound[0], rb, RB_BOUND.lo * OHM_SCALE, RB_BOUND.hi * OHM_SCALE, "Ohm") {
+        on.push(format!("RB {b}"));
+    }
+    if ls.on_bound[1] {
+        on.push(if share < 0.5 { "RBM on its bound RBM = 0".to_string() } else { "RBM on its bound RBM = RB, which leaves IRB without effect".to_string() });
+    }
+    if let Some(b) = bound_text(ls.on_bound[2], irb, IRB_LO, IRB_HI, "A") {
+        on.push(format!("IRB {b}"));
+    }
+    (!on.is_empty()).then(|| format!("the IRB form left {}", on.join(" and ")))
 }
 
 // -----------------------------------------------------------------------------
@@ -414,6 +483,14 @@ pub fn params(s: &Step) -> Vec<Param> {
                 Some(b) => format!("; NOT DECIDED BY THE DATA, {b}"),
                 None => String::new(),
             };
+            let form = match &s.base {
+                Some(BaseFit { form: BaseForm::Irb, why, .. }) => format!("; IRB form (RB, RBM and IRB), because {why}"),
+                Some(BaseFit { form: BaseForm::Nested, why, irb_rms, nested_rms }) => format!(
+                    "; nested form, a constant rbb (RB alone, RBM = RB, no IRB), because {why}: rms nested form {}, IRB form {irb_rms:.4e}",
+                    nested_rms.map_or("not fitted".to_string(), |r| format!("{r:.4e}"))
+                ),
+                None => String::new(),
+            };
             Param {
                 name: p.name,
                 value: p.value,
@@ -424,7 +501,7 @@ pub fn params(s: &Step) -> Vec<Param> {
                     curve: s.curve.clone(),
                     range: s.range.clone(),
                     points: s.points,
-                    figure: format!("bounded least squares (Levenberg-Marquardt), every earlier parameter held: rms {} {:.4e}, {} evaluations{flag}", s.residual, s.rms, s.evaluations),
+                    figure: format!("bounded least squares (Levenberg-Marquardt), every earlier parameter held: rms {} {:.4e}, {} evaluations{form}{flag}", s.residual, s.rms, s.evaluations),
                 },
             }
         })
@@ -737,6 +814,94 @@ mod tests {
         }
         assert!(s.params.iter().all(|p| p.on_bound.is_none()), "{s:?}");
         assert_eq!(s.points, 36, "{s:?}");
+
+        // IRB = 20 uA lies inside the window's base currents, so the card keeps the IRB form
+        let base = s.base.as_ref().unwrap();
+        assert_eq!((base.form, base.nested_rms), (BaseForm::Irb, None), "{s:?}");
+        assert_eq!(s.base_resistance(), [s.value("RB"), s.value("RBM"), s.value("IRB")]);
+        let figure = &params(&s)[2].prov.figure;
+        assert!(figure.contains("; IRB form (RB, RBM and IRB), because RB, RBM and IRB all ended inside their search bounds"), "{figure}");
+    }
+
+    #[test]
+    fn step10_takes_the_nested_form_for_a_constant_rbb() {
+        // RBM = RB and no IRB: rbb is RB at every current, and the IRB form can't place IRB
+        let card = HELD.card(RE, RC, RB, RB, 0.0);
+        let s = step10(&forward(&card), &HELD, RE).unwrap();
+        let base = s.base.as_ref().unwrap();
+        assert_eq!(base.form, BaseForm::Nested, "{s:?}");
+        assert!(base.why.starts_with("the IRB form left ") && base.why.contains("on its bound"), "{}", base.why);
+        assert!(close(s.value("RB"), RB, 1e-2), "{s:?}");
+        assert_eq!(s.value("RBM"), s.value("RB"));
+        assert!(s.value("IRB").is_nan(), "the nested form carries no IRB: {s:?}");
+        assert_eq!(s.params.iter().map(|p| p.name).collect::<Vec<_>>(), ["RB", "RBM"]);
+        assert!(s.params.iter().all(|p| p.on_bound.is_none()), "{s:?}");
+        assert_eq!(s.base_resistance(), [s.value("RB"), s.value("RB"), 0.0]);
+        assert_eq!(Some(s.rms), base.nested_rms);
+
+        // both residuals in the provenance
+        let figure = &params(&s)[0].prov.figure;
+        let want = format!("; nested form, a constant rbb (RB alone, RBM = RB, no IRB), because {}: rms nested form {:.4e}, IRB form {:.4e}", base.why, s.rms, base.irb_rms);
+        assert!(figure.contains(&want), "{figure}");
+    }
+
+    #[test]
+    fn step10_nested_rb_on_its_bound_is_flagged() {
+        // rBB1 = -50 Ohm sends RB to 0 in both forms
+        let s = step10(&forward_from_rbb1(|_| -50.0), &HELD, RE).unwrap();
+        assert!(s.nested(), "{s:?}");
+        assert!(s.value("RB") <= 1e-2, "{s:?}");
+        let flags: Vec<Option<&str>> = s.params.iter().map(|p| p.on_bound.as_deref()).collect();
+        assert_eq!(flags, [Some("on its bound 0e0 Ohm"), Some("on its bound 0e0 Ohm, as RBM = RB")], "{s:?}");
+        assert!(params(&s)[0].prov.figure.ends_with("; NOT DECIDED BY THE DATA, on its bound 0e0 Ohm"), "{}", params(&s)[0].prov.figure);
+    }
+
+    // -------------------------------------------------------------------------
+    // The rule of the nested form
+    // -------------------------------------------------------------------------
+
+    /// an IRB form's result in the fit's units: RB/100 Ohm, RBM/RB and ln IRB
+    fn irb_fit(x: [f64; 3], on_bound: [bool; 3]) -> LeastSquares {
+        LeastSquares { x: x.to_vec(), on_bound: on_bound.to_vec(), rms: 1e-3, evaluations: 50 }
+    }
+
+    #[test]
+    fn irb_on_its_bound_takes_the_nested_form_and_just_inside_it_does_not() {
+        // fit.rs counts a value within 1e-6 of the span from an end as on it, 2.07e-5 in ln IRB
+        let (lo, hi) = (IRB_LO.ln(), IRB_HI.ln());
+        let tolerance = 1e-6 * (hi - lo);
+        for (at, flagged, want) in [
+            (lo, true, Some("the IRB form left IRB on its bound 1e-9 A")),
+            (lo + 2.0 * tolerance, false, None),
+            (hi, true, Some("the IRB form left IRB on its bound 1e0 A")),
+            (hi - 2.0 * tolerance, false, None),
+        ] {
+            let got = irb_form_undecided(&irb_fit([5.0, 0.12, at], [false, false, flagged]));
+            assert_eq!(got.as_deref(), want, "ln IRB {at}");
+        }
+    }
+
+    #[test]
+    fn rb_or_rbm_on_a_bound_takes_the_nested_form() {
+        let irb = IRB.ln();
+        for (x, on, want) in [
+            ([0.0, 0.12, irb], [true, false, false], "the IRB form left RB on its bound 0e0 Ohm"),
+            ([1000.0, 0.12, irb], [true, false, false], "the IRB form left RB on its bound 1e5 Ohm"),
+            ([5.0, 0.0, irb], [false, true, false], "the IRB form left RBM on its bound RBM = 0"),
+            ([5.0, 1.0, irb], [false, true, false], "the IRB form left RBM on its bound RBM = RB, which leaves IRB without effect"),
+            ([5.0, 1.0, IRB_LO.ln()], [false, true, true], "the IRB form left RBM on its bound RBM = RB, which leaves IRB without effect and IRB on its bound 1e-9 A"),
+        ] {
+            assert_eq!(irb_form_undecided(&irb_fit(x, on)).as_deref(), Some(want), "{x:?}");
+        }
+        assert_eq!(irb_form_undecided(&irb_fit([5.0, 0.12, irb], [false; 3])), None);
+    }
+
+    #[test]
+    fn a_garbled_irb_form_result_takes_the_nested_form() {
+        let short = LeastSquares { x: vec![5.0, 0.12], on_bound: vec![false, false], rms: 1e-3, evaluations: 50 };
+        assert_eq!(irb_form_undecided(&short).as_deref(), Some("the IRB form's fit gave 2 values and 2 bound flags, 3 of each expected"));
+        let flags = LeastSquares { on_bound: vec![false; 2], ..irb_fit([5.0, 0.12, IRB.ln()], [false; 3]) };
+        assert!(irb_form_undecided(&flags).is_some());
     }
 
     #[test]
@@ -816,11 +981,13 @@ mod tests {
     }
 
     #[test]
-    fn step10_irb_with_rbm_on_rb_is_flagged() {
+    fn step10_rbm_on_rb_takes_the_nested_form() {
         // A rising rBB1 sends RBM onto RB, and rbb is then RB at every current whatever IRB is.
         let s = step10(&forward_from_rbb1(|ib| 300.0 + 1e5 * ib), &HELD, RE).unwrap();
-        let flag = |name: &str| s.params.iter().find(|p| p.name == name).unwrap().on_bound.clone();
-        assert_eq!(flag("RBM").as_deref(), Some("on its bound RBM = RB"), "{s:?}");
-        assert!(flag("IRB").is_some(), "IRB moves nothing once RBM = RB, but it is {:e} A unflagged", s.value("IRB"));
+        let base = s.base.as_ref().unwrap();
+        assert_eq!(base.form, BaseForm::Nested, "{s:?}");
+        assert!(base.why.contains("RBM on its bound RBM = RB, which leaves IRB without effect"), "{}", base.why);
+        assert!(base.nested_rms.is_some_and(f64::is_finite) && base.irb_rms.is_finite(), "{s:?}");
+        assert_eq!(s.params.iter().map(|p| (p.name, p.on_bound.is_none())).collect::<Vec<_>>(), [("RB", true), ("RBM", true)]);
     }
 }

@@ -7,7 +7,8 @@
 # early_last moves them after the output bench's. drop_gummel_150 removes the
 # Gummel plots at 150 C, wrong_temp writes 149 for every v(ntemp) value of
 # the first Gummel plot at 150 C, and garble writes text for v(e_vbt) in the
-# first VBE(T) plot. card_vbe_up:T raises v(e_vbt) by 2 mV in the card
+# first VBE(T) plot. cv_nan writes nan for i(ve_cbe) in the first C(V) AC
+# plot. card_vbe_up:T raises v(e_vbt) by 2 mV in the card
 # session's VBE(T) plot at T C, and leaves the kit's session as it ran.
 set -u
 ngspice "$@"
@@ -34,6 +35,7 @@ awk -v mode="${RAW_EDIT:?}" -v card="$card" '
       early = ((i, "i(ve_ear)") in column)
       gummel = ((i, "i(ve_gum)") in column)
       vbe = ((i, "i(ve_vbt)") in column)
+      cv = ((i, "i(ve_cbe)") in column) && ((i, "frequency") in column)
       hot = gummel && first[i, column[i, "v(ntemp)"]] == 150
       if (early && (mode == "drop_early" || mode == "early_last")) continue
       if (hot && mode == "drop_gummel_150") continue
@@ -42,6 +44,7 @@ awk -v mode="${RAW_EDIT:?}" -v card="$card" '
       edit = -1
       if (mode == "wrong_temp" && hot && !done) { edit = column[i, "v(ntemp)"]; to = "1.490000000000000e+02"; done = 1 }
       if (mode == "garble" && vbe && !done) { edit = column[i, "v(e_vbt)"]; to = "garbled"; done = 1 }
+      if (mode == "cv_nan" && cv && !done) { edit = column[i, "i(ve_cbe)"]; to = "nan,nan"; done = 1 }
       if (mode ~ /^card_vbe_up:/ && vbe && card && first[i, column[i, "v(ntemp)"]] == substr(mode, 13) + 0) { edit = column[i, "v(e_vbt)"]; to = "" }
       for (r = 1; r <= rows[i]; r++) {
         line = row[i, r]

@@ -19,6 +19,7 @@ Card: written (every parameter in its range, every playback figure within its bo
 | cbe_err_pct | 0.00096369 % | 0.001 % | CBE at VEB = 0.375 V | 28 | yes |
 | ib_err_pct | 4.8184 % | 5 % | forward Gummel (VCB = 0) at VEB = 0.825 V, 25 C | 70 | yes |
 | ic_err_pct | 3.9045 % | 5 % | forward Gummel (VCB = 0) at VEB = 0.875 V, 25 C | 70 | yes |
+| cbc_err_pct | 0.0500 % | 5 % | CBC at VCB = 0.375 V | 28 | yes |
 
 Played back: test rows only.
 

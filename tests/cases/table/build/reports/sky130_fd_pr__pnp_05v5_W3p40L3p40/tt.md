@@ -19,6 +19,7 @@ Card: written (every parameter in its range, every playback figure within its bo
 | beta_err_pct | 1.4775 % | 5 % | forward Gummel (VCB = 0) at IC = 7.102e-3 A (kit VEB = 1.195 V), 25 C | 75 | yes |
 | ic_err_pct | 0.7649 % | 5 % | forward Gummel (VCB = 0) at VEB = 1.195 V, 25 C | 75 | yes |
 | cbc_err_pct | 0.0730 % | 0.08 % | CBC at VCB = 0.375 V | 28 | yes |
+| cbe_err_pct | 0.0011 % | 5 % | CBE at VEB = 0.375 V | 28 | yes |
 
 Played back: test rows only.
 
