@@ -147,7 +147,7 @@ worst_miss() {
   ' "$1"
 }
 
-# A written card's CBE and CBC rows of its playback table, as value and place, tab-separated.
+# A played-back card's CBE and CBC rows of its playback table, as value and place, tab-separated.
 junctions() {
   local file=$1 name row value at
   for name in cbe_err_pct cbc_err_pct; do
@@ -183,13 +183,20 @@ for d in "${DEVICES[@]}"; do
       worst=$(worst_written "$report")
       caps_row=$(junctions "$report")
       IFS=$'\t' read -r cbe cbe_at cbc cbc_at <<< "$caps_row"
-      caps+="| ${d#sky130_fd_pr__} | $s | $cbe | $cbe_at | $cbc | $cbc_at |"$'\n'
+      caps+="| ${d#sky130_fd_pr__} | $s | written | $cbe | $cbe_at | $cbc | $cbc_at |"$'\n'
       state=written
     elif [ -f "$rejected" ]; then
       [ -f "$misses" ] || fail "$rejected has no miss file $misses"
       heading "$rejected" "$d" "$s" "NOT written"
       id=$(run_id "$rejected")
       worst=$(worst_miss "$misses" "$d" "$s")
+      if grep -q '^## Playback against the kit' "$rejected"; then
+        caps_row=$(junctions "$rejected")
+        IFS=$'\t' read -r cbe cbe_at cbc cbc_at <<< "$caps_row"
+        caps+="| ${d#sky130_fd_pr__} | $s | missed | $cbe | $cbe_at | $cbc | $cbc_at |"$'\n'
+      else
+        caps+="| ${d#sky130_fd_pr__} | $s | missed | not played back | | not played back | |"$'\n'
+      fi
       state=missed
     else
       fail "$d at $s is neither written ($card) nor rejected ($rejected)"
@@ -207,8 +214,8 @@ echo "| device | section | card | worst figure | value | bound | worst at |"
 echo "|---|---|---|---|---|---|---|"
 printf '%s' "$rows"
 echo
-echo "Worst C(V) errors of the written cards, on the unseen points, of run $run."
+echo "Worst C(V) errors of every card played back, written or missed, on the unseen points, of run $run."
 echo
-echo "| device | section | worst CBE | CBE at | worst CBC | CBC at |"
-echo "|---|---|---|---|---|---|"
+echo "| device | section | card | worst CBE | CBE at | worst CBC | CBC at |"
+echo "|---|---|---|---|---|---|---|"
 printf '%s' "$caps"

@@ -57,7 +57,7 @@ impl Range {
 
 /// A value outside its range is a miss, and the card is not written.
 /// every parameter that the flow's steps 2 to 10 put on a card, in the card's order
-pub const NAMES: [&str; 20] = ["CJE", "VJE", "MJE", "CJC", "VJC", "MJC", "IS", "VAR", "VAF", "BF", "ISE", "NE", "IKF", "NKF", "BR", "RE", "RC", "RB", "RBM", "IRB"];
+pub const NAMES: [&str; 20] = ["CJE", "VJE", "MJE", "CJC", "VJC", "MJC", "IS", "VAR", "BF", "ISE", "NE", "VAF", "IKF", "NKF", "BR", "RE", "RC", "RB", "RBM", "IRB"];
 
 /// the temperature parameters of steps 12 to 14, which follow NAMES on the card
 pub const TEMP_NAMES: [&str; 5] = ["EG", "XTI", "XTB", "TIKF1", "TIKF2"];

@@ -4,6 +4,7 @@
 
 use gauge_sgp::bench::{GummelCurve, OpenCollector, OpenCollectorPoint, Output, OutputCurve};
 use gauge_sgp::flow::s06_10_rounds::{rounds, Rounds, GAP_TOL, RC_SEARCH, ROOT_STEPS};
+use gauge_sgp::flow::s06_knee::finalize;
 use gauge_sgp::flow::s08_10_resistances::{BaseForm, Held, HIGH_IB};
 use std::path::PathBuf;
 use std::sync::OnceLock;
@@ -149,5 +150,18 @@ fn the_settle_bound_on_the_fs_result_just_inside_and_just_past() {
         assert_eq!(with(&|c| set(&mut c.last.st8, "RE", re)), inside, "RE {re}");
         let rb = t.rb_held[0] * (1.0 + share * GAP_TOL);
         assert_eq!(with(&|c| set(&mut c.last.st10, "RB", rb)), inside, "RB {rb}");
+    }
+}
+
+#[test]
+fn the_finalized_knee_does_not_depend_on_its_start() {
+    // g(RC) is a function of the trial RC alone only if the finalization lands on one knee from
+    // any start inside its box, so it is run from five starts about the settled IKF.
+    let (c, r) = (recorded(), fs());
+    let t = &r.last;
+    let card = Held { ikf: t.knee.ikf, nkf: t.knee.nkf, ..c.held }.card(t.re_held, t.rc_held, t.rb_held[0], t.rb_held[1], t.rb_held[2]);
+    for factor in [0.83, 0.9, 1.0, 1.5, 2.0] {
+        let k = finalize(&c.forward, c.v_lo, c.v_hi, &card, factor * t.knee.ikf).unwrap_or_else(|u| panic!("start x{factor}: {u:?}"));
+        assert!(relative(k.ikf, t.knee.ikf) < 1e-9 && (k.nkf - t.knee.nkf).abs() < 1e-9, "start x{factor}: IKF {:e}, NKF {} against {:e}, {}", k.ikf, k.nkf, t.knee.ikf, t.knee.nkf);
     }
 }

@@ -112,6 +112,18 @@ fn the_fixture_prints_its_run_and_the_worst_figure_of_each_pair() {
 }
 
 #[test]
+fn a_missed_card_without_a_playback_table_is_listed_as_not_played_back() {
+    let dir = changed("not-played-back", |d| {
+        lines(&d.join(format!("rejected/{LARGE}/sf.md")), |l| if l.starts_with("## Playback against the kit") { vec!["## Steps".to_string()] } else { vec![l.to_string()] })
+    });
+    let r = table(&dir, Some("tt sf"));
+    assert_eq!(r.code, 0, "{}", r.stderr);
+    assert!(r.stdout.contains("| pnp_05v5_W3p40L3p40 | sf | missed | not played back | | not played back | |\n"), "{}", r.stdout);
+    assert!(r.stdout.contains("| pnp_05v5_W0p68L0p68 | sf | missed | 0.0036 % | CBE at VEB = 0.375 V | 0.1967 % | CBC at VCB = 0.375 V |\n"), "{}", r.stdout);
+    let _ = std::fs::remove_dir_all(&dir);
+}
+
+#[test]
 fn a_miss_without_a_number_or_against_a_range_outranks_every_figure_miss_in_file_order() {
     let tsv = |dir: &Path| dir.join(format!("misses/{LARGE}/sf.tsv"));
     let nan = format!("{LARGE}\tsf\t\tbeta_err_pct\tNaN\tmax 5\tforward Gummel (VCB = 0), 25 C\n");

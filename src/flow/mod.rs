@@ -120,6 +120,21 @@ impl DcSteps {
     }
 }
 
+/// A parameter on its search bound is not decided by the data, so the card is not written.
+fn on_bound(st: &s08::Step) -> Vec<Open> {
+    st.params
+        .iter()
+        .filter_map(|f| {
+            f.on_bound.as_ref().map(|why| Open {
+                figure: f.name.into(),
+                value: f.value,
+                bound: format!("decided by step {} inside its search bound", st.step),
+                at: format!("{} {why}, not decided by the data", f.name),
+            })
+        })
+        .collect()
+}
+
 fn elapsed_ms(t: Instant) -> f64 {
     1e3 * t.elapsed().as_secs_f64()
 }
@@ -153,48 +168,50 @@ pub fn extract(c: &Curves) -> Result<Extraction, CantRun> {
         Ok(st3) => {
             params.extend(s03::params(&st3, &label));
             dc.s3 = Some(st3);
-
-            // step 5
-            match s05::step5(c.early, st3.var) {
-                Ok(st5) => {
-                    params.extend(s05::params(&st5, &s05::curve_label(s05::VEB)));
-                    dc.vaf = Some(st5.vaf);
-                }
-                Err(u) => open.push(Open::undecided(5, u)),
-            }
-
-            match s04::step4(&c.forward, st3.is) {
-                Ok(st4) => {
-                    params.extend(s04::params(&st4, &label));
-                    dc.s4 = Some(st4);
-
-                    // step 6
-                    let held = s06::Held { is: st3.is, var: st3.var, bf: st4.bf, ise: st4.ise, ne: st4.ne };
-                    let t = Instant::now();
-                    match s06::step6(&c.forward, &held) {
-                        Ok(st6) => {
-                            counts.step6_ms = elapsed_ms(t);
-                            counts.step6_evaluations = st6.evaluations;
-                            params.extend(s06::params(&st6, &label));
-                            dc.step6 = Some(st6);
-                        }
-                        Err(u) => open.push(Open::undecided(6, u)),
-                    }
-
-                    // step 7
-                    let held = s07::Held { is: st3.is, bf: st4.bf, ise: st4.ise, ne: st4.ne };
-                    match s07::step7(&c.saturation, &held) {
-                        Ok(st7) => {
-                            params.extend(s07::params(&st7, &format!("saturation Gummel (VCB = +{} V), {} C", bench::SATURATION_VCB, c.saturation.temp)));
-                            dc.br = Some(st7.br);
-                        }
-                        Err(u) => open.push(Open::undecided(7, u)),
-                    }
-                }
-                Err(u) => open.push(Open::undecided(4, u)),
-            }
         }
         Err(u) => open.push(Open::undecided(3, u)),
+    }
+    if let Some(st3) = dc.s3 {
+        match s04::step4(&c.forward, st3.is) {
+            Ok(st4) => {
+                params.extend(s04::params(&st4, &label));
+                dc.s4 = Some(st4);
+            }
+            Err(u) => open.push(Open::undecided(4, u)),
+        }
+
+        // step 5
+        match s05::step5(c.early, st3.var) {
+            Ok(st5) => {
+                params.extend(s05::params(&st5, &s05::curve_label(s05::VEB)));
+                dc.vaf = Some(st5.vaf);
+            }
+            Err(u) => open.push(Open::undecided(5, u)),
+        }
+    }
+    if let (Some(st3), Some(st4)) = (dc.s3, dc.s4) {
+        // step 6
+        let held = s06::Held { is: st3.is, var: st3.var, bf: st4.bf, ise: st4.ise, ne: st4.ne };
+        let t = Instant::now();
+        match s06::step6(&c.forward, &held) {
+            Ok(st6) => {
+                counts.step6_ms = elapsed_ms(t);
+                counts.step6_evaluations = st6.evaluations;
+                params.extend(s06::params(&st6, &label));
+                dc.step6 = Some(st6);
+            }
+            Err(u) => open.push(Open::undecided(6, u)),
+        }
+
+        // step 7
+        let held = s07::Held { is: st3.is, bf: st4.bf, ise: st4.ise, ne: st4.ne };
+        match s07::step7(&c.saturation, &held) {
+            Ok(st7) => {
+                params.extend(s07::params(&st7, &format!("saturation Gummel (VCB = +{} V), {} C", bench::SATURATION_VCB, c.saturation.temp)));
+                dc.br = Some(st7.br);
+            }
+            Err(u) => open.push(Open::undecided(7, u)),
+        }
     }
 
     // steps 8 to 10, every DC parameter above held, and step 6 finalized with their resistances
@@ -209,16 +226,7 @@ pub fn extract(c: &Curves) -> Result<Extraction, CantRun> {
                     }
                     for st in [&last.st8, &last.st9, &last.st10] {
                         params.extend(s08::params(st));
-
-                        // a parameter on its search bound is not decided by the data
-                        for f in st.params.iter().filter(|f| f.on_bound.is_some()) {
-                            open.push(Open {
-                                figure: f.name.into(),
-                                value: f.value,
-                                bound: format!("decided by step {} inside its search bound", st.step),
-                                at: format!("{} {}, not decided by the data", f.name, f.on_bound.as_deref().unwrap_or_default()),
-                            });
-                        }
+                        open.extend(on_bound(st));
                     }
                     if let Some(gaps) = r.unsettled() {
                         open.push(Open {
@@ -303,6 +311,18 @@ mod tests {
         // the good curves pass step 2's check and reach the later steps, which list what they lack
         let x = extract(&curves(good.clone(), good.clone())).expect("good curves");
         assert!(x.open.iter().any(|o| o.bound == "decided by step 3"), "{:?}", x.open);
+    }
+
+    #[test]
+    fn each_parameter_on_its_search_bound_is_listed_and_one_inside_is_not() {
+        let fitted = |name: &'static str, value: f64, on: Option<&str>| s08::Fitted { name, value, unit: "Ohm", on_bound: on.map(String::from) };
+        let step = |params: Vec<s08::Fitted>| s08::Step { step: 10, params, curve: String::new(), range: String::new(), points: 3, rms: 0.0, residual: "", evaluations: 1, base: None };
+
+        assert!(on_bound(&step(vec![fitted("RB", 332.0, None), fitted("RBM", 332.0, None)])).is_empty());
+        let both = on_bound(&step(vec![fitted("RB", 1e5, Some("on its bound 1e5 Ohm")), fitted("RBM", 50.0, None), fitted("IRB", 1e-9, Some("on its bound 1e-9 A"))]));
+        let got: Vec<(&str, f64, &str)> = both.iter().map(|o| (o.figure.as_str(), o.value, o.bound.as_str())).collect();
+        assert_eq!(got, [("RB", 1e5, "decided by step 10 inside its search bound"), ("IRB", 1e-9, "decided by step 10 inside its search bound")]);
+        assert_eq!(both[1].at, "IRB on its bound 1e-9 A, not decided by the data");
     }
 
     #[test]

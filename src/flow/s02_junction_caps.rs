@@ -180,7 +180,7 @@ pub struct Finalized {
     /// the least-squares values, or why the fit gave none
     pub fitted: Result<Candidate, String>,
     pub kept: Kept,
-    /// judged points: below FC*VJ of the fitted values, or of the direct ones where the fit gave none
+    /// judged points: below FC*VJ of the direct or the fitted values
     pub points: usize,
     pub v_lo: f64,
     pub v_hi: f64,
@@ -295,8 +295,14 @@ pub fn finalize(curve: &CvCurve, fc: f64, start: &JunctionFit) -> Result<Finaliz
         }
     };
 
-    // both candidates on the judged points
-    let judged = if fitted.is_ok() { set } else { below(curve, fc, start.vj) };
+    // Both candidates are judged on every point below FC*VJ of either, so that a finalized VJ
+    // which drops a point from its own set can't win by that alone.
+    let mut judged = below(curve, fc, start.vj);
+    if fitted.is_ok() {
+        judged.extend(set);
+        judged.sort_unstable();
+        judged.dedup();
+    }
     let direct = Candidate { cj: start.cj, vj: start.vj, mj: start.mj, worst: worst(curve, &judged, fc, start.cj, start.vj, start.mj) };
     let fitted = fitted.map(|[cj, vj, mj]| Candidate { cj, vj, mj, worst: worst(curve, &judged, fc, cj, vj, mj) });
     let kept = fitted.as_ref().map_or(Kept::Direct, |f| choose(&direct, f));
@@ -544,14 +550,15 @@ mod tests {
     #[test]
     fn the_point_set_follows_vj_until_it_repeats() {
         // Points 10 mV apart and the card's own C above FC*VJ = 0.37 V. The start, VJ 3% high,
-        // takes the points at 0.37 and 0.38 V, and the second round drops them.
+        // takes the points at 0.37 and 0.38 V, and the second round drops them. Both candidates
+        // are still judged on them, the union of the two sets.
         let (cj, vj, mj) = (6e-16, 0.74, 0.30);
         let v: Vec<f64> = (-100..=40).map(|k| 0.01 * k as f64).collect();
         let c = v.iter().map(|&x| card_c(x, FC, cj, vj, mj)).collect();
         let cv = CvCurve { v, c, label: "test".into() };
         let f = finalize(&cv, FC, &start(cj, vj * 1.03, mj)).unwrap();
         let got = f.result();
-        assert_eq!((f.kept, f.rounds, f.points, f.v_hi), (Kept::Finalized, 2, 137, 0.36), "{f:?}");
+        assert_eq!((f.kept, f.rounds, f.points, f.v_hi), (Kept::Finalized, 2, 139, 0.38), "{f:?}");
         assert!((got.vj / vj - 1.0).abs() < 1e-9, "{got:?}");
     }
 

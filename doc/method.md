@@ -127,12 +127,34 @@ logarithm is the line ln C = ln CJ - MJ ln(1 - V/VJ). The step's items are run a
    followed by at most 60 golden-section steps. Both limits are counts.
 3. The slope gives MJ (slope = -MJ).
 4. The intercept gives CJ (intercept = ln CJ).
-5. "Finalize by a global optimization if needed" is not run. The direct method is the result.
+5. "Finalize by a global optimization if needed" is run on the whole C(V) curve, as described
+   below.
 
 Only fit points below FC*VJ are used. Because that set depends on VJ, the search starts on the
 points at V <= 0 and is repeated on the points below FC*VJ of the last VJ until the set no longer
 changes, within 20 rounds. A maximum on a bound of the search is undecided, as is a set that does
 not settle or one of fewer than three points, and the card is then not written.
+
+Item 5 starts from the direct result and fits CJ, VJ and MJ together by bounded least squares of
+the relative capacitance error, ln CJ within a factor 100 of the direct CJ, VJ and MJ within their
+card ranges, at most 600 evaluations a round. The points are those below FC*VJ, and the rounds
+repeat on the points below FC*VJ of the last fitted VJ until the set repeats, within 20 rounds, so
+that every fit point below the finalized card's FC*VJ has been fitted. The card's capacitance is
+taken as ngspice evaluates it, with the linear extension above FC*VJ, so that a point which a trial
+VJ moves past FC*VJ keeps a defined residual. Both results are then judged on the same points by
+their worst relative error, and the finalized values are kept only where that error is lower. The
+report gives the direct and finalized values, both worst errors and the choice, and flags a
+finalized value more than a factor 2 from its direct one. A fit that fails, ends on a bound or
+does not settle keeps the direct values and says why.
+
+A curve that is garbled (unequal lengths, no points, a value that is not finite, a capacitance not
+above zero) stops the fit with exit 2 before step 2 runs, because it is a broken bench and not an
+undecided step.
+
+On the kit the direct result is already the optimum of its own fit points. The kit's junction
+parameters are written at TREF = 30 C, and SPICE's temperature scaling takes the small device's VJC
+of 0.54 V to 0.5521 V at the 25 C bench, which is the value that step 2 returns. The card's CBC error
+at VCB = +0.375 V came from elsewhere (section 9).
 
 ## 4. Flow step 3, "Forward collector current"
 
@@ -354,6 +376,13 @@ beta falls below BF above the knee. ngspice's base resistance in its IRB form is
 plot. The residual is weighted by IB/VT, so each point counts by the relative base-current error
 that it makes at equal VEB, and the low-current end, where rBB1 is a small voltage over a small
 current, does not lead the fit. RBM is fitted as its share of RB, which keeps RBM <= RB.
+
+A parameter that ends on its search bound is not decided by the data. Where any of RB, the RBM share
+or IRB ends on its bound, or RBM ends on RB so that IRB has no effect, step 10 fits the nested form
+instead: a constant base resistance, RB alone, with RBM = RB and no IRB on the card. ngspice then
+takes rbb = RBM + (RB - RBM)/qb, which is RB at every current. The report says which form the card
+carries and why, and gives both forms' residuals. A parameter of steps 8 to 10 that still ends on
+its bound, the nested RB included, is a miss, and the card is not written.
 
 The results at tt in run 14eacc8a, with step 6 finalized (section 10), are listed in the table
 below.

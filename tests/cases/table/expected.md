@@ -7,9 +7,11 @@ Cards of run 0123456789abcdef0123456789abcdef0123456789abcdef0123456789abcdef, f
 | pnp_05v5_W3p40L3p40 | tt | written | vbe_err_mv | 0.9381 mV | 1 mV | VEB at IE = 10 uA, VB = VC = 0, 125 C (kit 0.56397 V, card 0.56491 V) |
 | pnp_05v5_W3p40L3p40 | sf | missed | ib_err_pct | 36.7862 | max 5 | saturation Gummel (VCB = +0.5 V) IB at VEB = 0.945 V, 25 C |
 
-Worst C(V) errors of the written cards, on the unseen points, of run 0123456789abcdef0123456789abcdef0123456789abcdef0123456789abcdef.
+Worst C(V) errors of every card played back, written or missed, on the unseen points, of run 0123456789abcdef0123456789abcdef0123456789abcdef0123456789abcdef.
 
-| device | section | worst CBE | CBE at | worst CBC | CBC at |
-|---|---|---|---|---|---|
-| pnp_05v5_W0p68L0p68 | tt | 0.00096369 % | CBE at VEB = 0.375 V | 0.0500 % | CBC at VCB = 0.375 V |
-| pnp_05v5_W3p40L3p40 | tt | 0.0011 % | CBE at VEB = 0.375 V | 0.0730 % | CBC at VCB = 0.375 V |
+| device | section | card | worst CBE | CBE at | worst CBC | CBC at |
+|---|---|---|---|---|---|---|
+| pnp_05v5_W0p68L0p68 | tt | written | 0.00096369 % | CBE at VEB = 0.375 V | 0.0500 % | CBC at VCB = 0.375 V |
+| pnp_05v5_W0p68L0p68 | sf | missed | 0.0036 % | CBE at VEB = 0.375 V | 0.1967 % | CBC at VCB = 0.375 V |
+| pnp_05v5_W3p40L3p40 | tt | written | 0.0011 % | CBE at VEB = 0.375 V | 0.0730 % | CBC at VCB = 0.375 V |
+| pnp_05v5_W3p40L3p40 | sf | missed | 0.0010 % | CBE at VEB = 0.375 V | 0.0846 % | CBC at VCB = 0.375 V |

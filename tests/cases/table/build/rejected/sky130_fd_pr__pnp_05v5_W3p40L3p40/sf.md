@@ -18,6 +18,8 @@ Card: NOT written: see the misses below.
 |---|---|---|---|---|---|
 | ib_err_pct | 36.7862 % | 5 % | saturation Gummel (VCB = +0.5 V) IB at VEB = 0.945 V, 25 C | 200 | no |
 | ic_err_pct | 24.6595 % | 5 % | saturation Gummel (VCB = +0.5 V) IC at VEB = 1.105 V, 25 C | 123 | no |
+| cbe_err_pct | 0.0010 % | 5 % | CBE at VEB = 0.375 V | 28 | yes |
+| cbc_err_pct | 0.0846 % | 5 % | CBC at VCB = 0.375 V | 28 | yes |
 
 Played back: test rows only.
 
