@@ -104,33 +104,76 @@ pub fn at_temp(card: &Card, tc: &TempCoeffs, temp_c: f64) -> Card {
 // Intrinsic device
 // -----------------------------------------------------------------------------
 
-/// (IE, IB, IC, qb) of the intrinsic transistor
-pub fn intrinsic(card: &Card, vt: f64, veb_i: f64, vcb_i: f64) -> (f64, f64, f64, f64) {
-    let cbe = card.is * (veb_i / vt).exp_m1();
-    let cben = card.ise * (veb_i / (card.ne * vt)).exp_m1();
-    let cbc = card.is * (vcb_i / vt).exp_m1();
+/// currents and base charge of the intrinsic transistor, each with its partial derivatives in
+/// VEBi and VCBi
+struct Junctions {
+    ie:   f64,
+    ib:   f64,
+    ic:   f64,
+    qb:   f64,
+    d_ib: [f64; 2],
+    d_ic: [f64; 2],
+    d_qb: [f64; 2],
+}
+
+fn junctions(card: &Card, vt: f64, veb_i: f64, vcb_i: f64) -> Junctions {
+    let e = (veb_i / vt).exp_m1();
+    let n = (veb_i / (card.ne * vt)).exp_m1();
+    let c = (vcb_i / vt).exp_m1();
+    let (cbe, cben, cbc) = (card.is * e, card.ise * n, card.is * c);
+    let (gbe, gben, gbc) = (card.is * (e + 1.0) / vt, card.ise * (n + 1.0) / (card.ne * vt), card.is * (c + 1.0) / vt);
 
     // base charge
     let q1 = 1.0 / (1.0 - inverse(card.vaf) * vcb_i - inverse(card.var) * veb_i);
     let q2 = inverse(card.ikf) * cbe;
     let arg = (1.0 + 4.0 * q2).max(0.0);
-    let qb = q1 * (1.0 + arg.powf(card.nkf)) / 2.0;
+    let s = arg.powf(card.nkf);
+    let qb = q1 * (1.0 + s) / 2.0;
+    let ds = if arg > 0.0 { card.nkf * s / arg * 4.0 * inverse(card.ikf) * gbe } else { 0.0 };
+    let d_qb = [q1 * q1 * inverse(card.var) * (1.0 + s) / 2.0 + q1 * ds / 2.0, q1 * q1 * inverse(card.vaf) * (1.0 + s) / 2.0];
 
     let ic = (cbe - cbc) / qb - cbc / card.br;
     let ib = cbe / card.bf + cben + cbc / card.br;
-    (ic + ib, ib, ic, qb)
+    let over = (cbe - cbc) / (qb * qb);
+    Junctions {
+        ie: ic + ib,
+        ib,
+        ic,
+        qb,
+        d_ib: [gbe / card.bf + gben, gbc / card.br],
+        d_ic: [gbe / qb - over * d_qb[0], -gbc / qb - over * d_qb[1] - gbc / card.br],
+        d_qb,
+    }
+}
+
+/// (IE, IB, IC, qb) of the intrinsic transistor
+pub fn intrinsic(card: &Card, vt: f64, veb_i: f64, vcb_i: f64) -> (f64, f64, f64, f64) {
+    let j = junctions(card, vt, veb_i, vcb_i);
+    (j.ie, j.ib, j.ic, j.qb)
+}
+
+/// (rbb, d rbb / d IB, d rbb / d qb)
+fn rbb_partials(card: &Card, ib: f64, qb: f64) -> (f64, f64, f64) {
+    let rbpi = card.rb - card.rbm;
+    if card.irb == 0.0 {
+        return (card.rbm + rbpi / qb, 0.0, -rbpi / (qb * qb));
+    }
+    let x = (ib / card.irb).max(1e-9);
+    let root = (1.0 + IRB_A * x).sqrt();
+    let z = (-1.0 + root) / IRB_B / x.sqrt();
+    let t = z.tan();
+    let r = card.rbm + 3.0 * rbpi * (t - z) / z / t / t;
+
+    // through z(x) and tan z, with d tan z / dz = 1 + tan^2 z
+    let dz = IRB_A / (2.0 * root * IRB_B * x.sqrt()) - z / (2.0 * x);
+    let dh = (z * t * t * t - (t - z) * (t + 2.0 * z * (1.0 + t * t))) / (z * z * t * t * t);
+    let dx = if ib / card.irb > 1e-9 { 1.0 / card.irb } else { 0.0 };
+    (r, 3.0 * rbpi * dh * dz * dx, 0.0)
 }
 
 /// rbb at base current `ib` and base charge `qb`, as ngspice evaluates it
 pub fn rbb(card: &Card, ib: f64, qb: f64) -> f64 {
-    let rbpi = card.rb - card.rbm;
-    if card.irb == 0.0 {
-        return card.rbm + rbpi / qb;
-    }
-    let x = (ib / card.irb).max(1e-9);
-    let z = (-1.0 + (1.0 + IRB_A * x).sqrt()) / IRB_B / x.sqrt();
-    let t = z.tan();
-    card.rbm + 3.0 * rbpi * (t - z) / z / t / t
+    rbb_partials(card, ib, qb).0
 }
 
 // -----------------------------------------------------------------------------
@@ -152,8 +195,22 @@ fn point(card: &Card, vt: f64, veb_i: f64, vcb_i: f64) -> Point {
     }
 }
 
-/// Damped Newton steps on the two internal junction voltages. Each step is capped at
-/// MAX_STEP_V on either junction, because a full step on an exponential overshoots by volts.
+/// The Newton step of residual `f` and Jacobian `j` from `x`, capped at MAX_STEP_V on either
+/// junction, because a full step on an exponential overshoots by volts. None where `j` is singular.
+fn capped_step(x: [f64; 2], f: [f64; 2], j: [[f64; 2]; 2]) -> Option<[f64; 2]> {
+    let det = j[0][0] * j[1][1] - j[0][1] * j[1][0];
+    if !(det.is_finite() && det != 0.0) {
+        return None;
+    }
+    let mut dx = [-(j[1][1] * f[0] - j[0][1] * f[1]) / det, -(-j[1][0] * f[0] + j[0][0] * f[1]) / det];
+    let big = dx[0].abs().max(dx[1].abs());
+    if big > MAX_STEP_V {
+        dx = [dx[0] * MAX_STEP_V / big, dx[1] * MAX_STEP_V / big];
+    }
+    Some([x[0] + dx[0], x[1] + dx[1]])
+}
+
+/// Damped Newton steps on the two internal junction voltages, the Jacobian by forward differences.
 fn newton<F: Fn(f64, f64) -> Option<[f64; 2]>>(residual: F, start: [f64; 2], scale: [f64; 2], what: &str) -> Result<[f64; 2], String> {
     let mut x = start;
     for _ in 0..STEPS {
@@ -161,23 +218,10 @@ fn newton<F: Fn(f64, f64) -> Option<[f64; 2]>>(residual: F, start: [f64; 2], sca
         if f[0].abs() <= scale[0] && f[1].abs() <= scale[1] {
             return Ok(x);
         }
-
-        // Jacobian by forward differences
         let f_e = residual(x[0] + DELTA_V, x[1]).ok_or_else(|| format!("{what}: not finite at VEBi + {DELTA_V} V"))?;
         let f_c = residual(x[0], x[1] + DELTA_V).ok_or_else(|| format!("{what}: not finite at VCBi + {DELTA_V} V"))?;
         let j = [[(f_e[0] - f[0]) / DELTA_V, (f_c[0] - f[0]) / DELTA_V], [(f_e[1] - f[1]) / DELTA_V, (f_c[1] - f[1]) / DELTA_V]];
-        let det = j[0][0] * j[1][1] - j[0][1] * j[1][0];
-        if !(det.is_finite() && det != 0.0) {
-            return Err(format!("{what}: singular Jacobian at VEBi = {:.6} V, VCBi = {:.6} V", x[0], x[1]));
-        }
-
-        // capped step
-        let mut dx = [-(j[1][1] * f[0] - j[0][1] * f[1]) / det, -(-j[1][0] * f[0] + j[0][0] * f[1]) / det];
-        let big = dx[0].abs().max(dx[1].abs());
-        if big > MAX_STEP_V {
-            dx = [dx[0] * MAX_STEP_V / big, dx[1] * MAX_STEP_V / big];
-        }
-        x = [x[0] + dx[0], x[1] + dx[1]];
+        x = capped_step(x, f, j).ok_or_else(|| format!("{what}: singular Jacobian at VEBi = {:.6} V, VCBi = {:.6} V", x[0], x[1]))?;
     }
     Err(format!("{what}: not settled in {STEPS} Newton steps"))
 }
@@ -199,24 +243,33 @@ pub fn at_veb_vcb(card: &Card, vt: f64, veb: f64, vcb: f64, start: Option<[f64; 
 }
 
 /// IC forced out of the collector and VCB forced. RE takes no part, because the emitter's drop
-/// moves VEB only.
+/// moves VEB only. Step 6's finalization runs this solve at every point of every trial knee, so
+/// its Newton steps take the Jacobian from the partial derivatives, at the cost of one evaluation
+/// of the card where forward differences take three.
 pub fn at_ic_vcb(card: &Card, vt: f64, ic: f64, vcb: f64, start: Option<[f64; 2]>) -> Result<Point, String> {
     if !(ic.is_finite() && ic > 0.0) {
         return Err(format!("forced IC = {ic:e} A is not a positive current"));
     }
-    let what = format!("card at IC = {ic:e} A, VCB = {vcb:.4} V");
+    let what = || format!("card at IC = {ic:e} A, VCB = {vcb:.4} V");
     let ln_ic = ic.ln();
-    let residual = |e: f64, c: f64| {
-        let (_, ib, i, qb) = intrinsic(card, vt, e, c);
-        let vcb_e = c - i * card.rc + ib * rbb(card, ib, qb);
-        if !(i > 0.0) {
-            return finite2((i - ic) / ic * vt, vcb_e - vcb);
+    let mut x = start.unwrap_or_else(|| [vt * (ic / card.is).ln_1p(), vcb.min(0.0)]);
+    for _ in 0..STEPS {
+        let [e, c] = x;
+        let j = junctions(card, vt, e, c);
+        let (r, r_ib, r_qb) = rbb_partials(card, j.ib, j.qb);
+        let vcb_e = c - j.ic * card.rc + j.ib * r;
+
+        // IC's residual in volts of VT ln, so that both rows are voltages
+        let (f0, per) = if j.ic > 0.0 { (vt * (j.ic.ln() - ln_ic), vt / j.ic) } else { ((j.ic - ic) / ic * vt, vt / ic) };
+        let f = finite2(f0, vcb_e - vcb).ok_or_else(|| format!("{}: the card's currents are not finite at VEBi = {e:.6} V, VCBi = {c:.6} V", what()))?;
+        if f[0].abs() <= vt * TOL_REL && f[1].abs() <= TOL_V {
+            return Ok(Point { veb: e + j.ie * card.re + j.ib * r, vcb: vcb_e, veb_i: e, vcb_i: c, ie: j.ie, ib: j.ib, ic: j.ic, rbb: r });
         }
-        finite2(vt * (i.ln() - ln_ic), vcb_e - vcb)
-    };
-    let low_injection = vt * (ic / card.is).ln_1p();
-    let x = newton(residual, start.unwrap_or([low_injection, vcb.min(0.0)]), [vt * TOL_REL, TOL_V], &what)?;
-    Ok(point(card, vt, x[0], x[1]))
+        let column = |k: usize| [per * j.d_ic[k], if k == 1 { 1.0 } else { 0.0 } - card.rc * j.d_ic[k] + j.d_ib[k] * r + j.ib * (r_ib * j.d_ib[k] + r_qb * j.d_qb[k])];
+        let (de, dc) = (column(0), column(1));
+        x = capped_step(x, f, [[de[0], dc[0]], [de[1], dc[1]]]).ok_or_else(|| format!("{}: singular Jacobian at VEBi = {e:.6} V, VCBi = {c:.6} V", what()))?;
+    }
+    Err(format!("{}: not settled in {STEPS} Newton steps", what()))
 }
 
 /// IE forced into the emitter and VCB forced, collector at 0 (VBE(T) bench).
@@ -318,6 +371,33 @@ mod tests {
         assert!((rbb(&c, 1e-5, 1.0) - want).abs() < 1e-9 && want > 50.0 && want < 300.0);
         // the qb form when IRB = 0
         assert!((rbb(&Card { irb: 0.0, ..c }, 1e-5, 2.0) - 175.0).abs() < 1e-12);
+    }
+
+    #[test]
+    fn partial_derivatives_meet_central_differences() {
+        let t = vt(25.0);
+        let h = 1e-6;
+        let near = |a: f64, b: f64, scale: f64| (a - b).abs() <= 1e-6 * scale;
+        let cards = [card(), Card { irb: 0.0, ..card() }, Card { vaf: f64::INFINITY, ikf: f64::INFINITY, ..card() }];
+        for c in cards {
+            for (e, v) in [(0.55, -0.3), (0.8, 0.0), (1.0, 0.45), (1.15, 0.7)] {
+                let j = junctions(&c, t, e, v);
+                for k in 0..2 {
+                    let (dx, dy) = if k == 0 { (h, 0.0) } else { (0.0, h) };
+                    let (up, down) = (junctions(&c, t, e + dx, v + dy), junctions(&c, t, e - dx, v - dy));
+                    let central = |f: fn(&Junctions) -> f64| (f(&up) - f(&down)) / (2.0 * h);
+                    assert!(near(j.d_ib[k], central(|j| j.ib), j.d_ib[0].abs()), "{c:?} {e} {v} IB {k}");
+                    assert!(near(j.d_ic[k], central(|j| j.ic), j.d_ic[0].abs()), "{c:?} {e} {v} IC {k}");
+                    assert!(near(j.d_qb[k], central(|j| j.qb), j.d_qb[0].abs().max(1e-3)), "{c:?} {e} {v} qb {k}");
+                }
+            }
+            for (ib, qb) in [(1e-9, 1.1), (1e-5, 1.5), (3e-4, 4.0)] {
+                let (r, r_ib, r_qb) = rbb_partials(&c, ib, qb);
+                let d_ib = (rbb(&c, ib * (1.0 + h), qb) - rbb(&c, ib * (1.0 - h), qb)) / (2.0 * h * ib);
+                let d_qb = (rbb(&c, ib, qb + h) - rbb(&c, ib, qb - h)) / (2.0 * h);
+                assert!(near(r_ib * ib, d_ib * ib, r) && near(r_qb, d_qb, r), "{c:?} {ib} {qb}: {r_ib} {d_ib} {r_qb} {d_qb}");
+            }
+        }
     }
 
     #[test]

@@ -36,6 +36,9 @@ pub struct Trial {
     pub st10: Step,
     /// finalizations run at this RC
     pub passes: usize,
+    /// latest falling secant of step 8's RE less the held RE against the held RE, over the passes
+    /// at this RC (the start's slope where they gave none)
+    pub re_slope: f64,
 }
 
 impl Trial {
@@ -240,21 +243,56 @@ fn pass(b: &Benches, rc: f64, re: f64, base: &Step, ikf_start: f64, evaluations:
     };
     *evaluations += knee.evaluations;
     let (st8, st9, st10) = resistances(b, &Held { ikf: knee.ikf, nkf: knee.nkf, ..b.held })?;
-    Ok(Some(Trial { rc_held: rc, re_held: re, rb_held, knee, st8, st9, st10, passes: 1 }))
+    Ok(Some(Trial { rc_held: rc, re_held: re, rb_held, knee, st8, st9, st10, passes: 1, re_slope: f64::NAN }))
+}
+
+/// where the RE fixed point at a trial RC starts
+#[derive(Debug, Clone, PartialEq)]
+struct Start {
+    re: f64,
+    /// step 10 at that RE
+    base: Step,
+    /// centre of the IKF box
+    ikf: f64,
+    /// slope of the excess of step 8's RE over the held RE
+    slope: f64,
+}
+
+/// The RE that the fixed point at `rc` starts from, and the trial nearest in RC, whose IKF box
+/// and slope it takes. Each trial before has its RE at its fixed point. RE is interpolated in RC
+/// between the nearest trial below and the nearest above where there are both, and taken from the
+/// nearest trial elsewhere (the lower on a tie). The fixed point of RE falls by up to 0.5 Ohm for
+/// each Ohm of RC near the root on the large device at fs, so a start from the trial run last,
+/// which may lie far off in RC, costs finalizations.
+fn start_at<'t>(rc: f64, trials: &'t [Trial], first: &'t Trial) -> (f64, &'t Trial) {
+    let fixed = |t: &Trial| t.st8.value("RE");
+    let nearest = |above: bool| {
+        trials.iter().filter(|t| if above { t.rc_held > rc } else { t.rc_held <= rc }).min_by(|p, q| (p.rc_held - rc).abs().total_cmp(&(q.rc_held - rc).abs()))
+    };
+    match (nearest(false), nearest(true)) {
+        (Some(p), Some(q)) => {
+            let re = fixed(p) + (fixed(q) - fixed(p)) * (rc - p.rc_held) / (q.rc_held - p.rc_held);
+            (re, if q.rc_held - rc < rc - p.rc_held { q } else { p })
+        }
+        (Some(t), None) | (None, Some(t)) => (fixed(t), t),
+        (None, None) => (fixed(first), first),
+    }
 }
 
 /// The RE at which step 8, on the knee finalized at `rc` with that RE and step 10's base
-/// resistance at that RE held, gives the same RE back, started from the trial `from`. Step 10's
-/// rBB1 takes RE IE/IB off VEB, so its RB moves by about beta times any change of RE, and the knee
-/// follows RB: plain passes swing about the root on the large device. The excess of step 8's RE
-/// over the held RE falls as the held RE rises, so each pass steps along the latest secant of
-/// the excess, or along `slope` (-1 is the plain pass) before there are two, and Illinois steps
-/// close the bracket once there is one. The pass of least excess is kept, with the secant slope of
-/// the last two passes; None where the first finalization fails.
-fn at_rc(b: &Benches, rc: f64, from: &Trial, slope: f64, evaluations: &mut usize) -> Result<Option<(Trial, f64)>, (u8, Undecided)> {
+/// resistance at that RE held, gives the same RE back. Step 10's rBB1 takes RE IE/IB off VEB, so
+/// its RB moves by about beta times any change of RE, and the knee follows RB: plain passes swing
+/// about the root on the large device. The excess of step 8's RE over the held RE falls as the
+/// held RE rises, so each pass steps along the latest falling secant of the excess, or along the
+/// start's slope (-1 is the plain pass) before there is one. Once a bracket is found, a step that
+/// leaves it is replaced by an Illinois step. The excess is piecewise linear in the held RE, with a
+/// kink wherever the finalization's worst point changes, and a secant on one piece lands on the
+/// root where regula falsi creeps up on it. The pass of least excess is kept; None where the first
+/// finalization fails.
+fn at_rc(b: &Benches, rc: f64, start: Start, evaluations: &mut usize) -> Result<Option<Trial>, (u8, Undecided)> {
     let excess = |t: &Trial| t.st8.value("RE") - t.re_held;
     let step10 = |re: f64| s08::step10(b.forward, &b.held, re).map_err(|u| (10, u));
-    let (mut re, mut base, mut ikf, mut slope) = (from.st8.value("RE"), from.st10.clone(), from.knee.ikf, slope);
+    let Start { mut re, mut base, mut ikf, mut slope } = start;
     let mut best: Option<Trial> = None;
     let mut last: Option<(f64, f64)> = None;
     let mut rising: Option<(f64, f64)> = None; // held RE where step 8 gives more back, and the excess
@@ -301,18 +339,19 @@ fn at_rc(b: &Benches, rc: f64, from: &Trial, slope: f64, evaluations: &mut usize
             }
             kept_rising = Some(false);
         }
+        let secant = (re - f / slope).max(0.0);
         re = match (rising, falling) {
             (Some((a, fa)), Some((c, fc))) => {
                 if (a - c).abs() <= RE_TOL * a.abs().max(RE_FLOOR) {
                     break;
                 }
-                a - fa * (c - a) / (fc - fa)
+                if secant > a.min(c) && secant < a.max(c) { secant } else { a - fa * (c - a) / (fc - fa) }
             }
-            _ => (re - f / slope).max(0.0),
+            _ => secant,
         };
         base = if re == plain { plain_base } else { step10(re)? };
     }
-    Ok(best.map(|t| (Trial { passes, ..t }, slope)))
+    Ok(best.map(|t| Trial { passes, re_slope: slope, ..t }))
 }
 
 /// Step 6 was fitted on beta(IC) at VCB = 0 before any resistance, as the flow asks, so the fall
@@ -330,22 +369,22 @@ pub fn rounds(forward: &GummelCurve, v_lo: f64, v_hi: f64, output: &Output, open
     let b = Benches { forward, v_lo, v_hi, output, open_collector, held };
     let (st8, st9, st10) = resistances(&b, &held)?;
     let unset = Final { ikf: held.ikf, nkf: held.nkf, worst_beta_err_pct: f64::NAN, points: 0, evaluations: 0 };
-    let first = Trial { rc_held: f64::NAN, re_held: f64::NAN, rb_held: [f64::NAN; 3], knee: unset, st8, st9, st10, passes: 0 };
+    let first = Trial { rc_held: f64::NAN, re_held: f64::NAN, rb_held: [f64::NAN; 3], knee: unset, st8, st9, st10, passes: 0, re_slope: -1.0 };
     let mut trials: Vec<Trial> = Vec::new();
     let mut runs = 0;
     let mut passes = 0;
     let mut evaluations = 0;
-    let mut slope = -1.0;
 
-    // one trial RC, started from the latest trial
+    // one trial RC, started from the trials nearest to it
     let point = fixed_point(|rc: f64| -> Result<Option<f64>, (u8, Undecided)> {
         runs += 1;
-        let latest = trials.last().unwrap_or(&first);
-        let Some((t, s)) = at_rc(&b, rc, latest, slope, &mut evaluations)? else {
+        let (re, near) = start_at(rc, &trials, &first);
+        let base = if re == near.st8.value("RE") { near.st10.clone() } else { s08::step10(forward, &held, re).map_err(|u| (10, u))? };
+        let start = Start { re, base, ikf: near.knee.ikf, slope: near.re_slope };
+        let Some(t) = at_rc(&b, rc, start, &mut evaluations)? else {
             passes += 1;
             return Ok(None);
         };
-        slope = s;
         passes += t.passes;
         let gap = t.gap();
         trials.push(t);
@@ -369,6 +408,9 @@ pub fn rounds(forward: &GummelCurve, v_lo: f64, v_hi: f64, output: &Output, open
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::bench::{self, OpenCollectorPoint, OutputCurve, OPEN_COLLECTOR_IB};
+    use crate::flow::vt;
+    use crate::sgp::{self, Card};
 
     /// the fixed point of g, with the trial count
     fn solve(g: impl Fn(f64) -> Option<f64>) -> (FixedPoint, usize) {
@@ -452,7 +494,7 @@ mod tests {
     /// RC 100 Ohm, RE 5 Ohm and RB 75, RBM 25 Ohm, IRB 0.1 mA held
     fn rounds_of(rc_step9: f64, re_step8: f64, rb_held: [f64; 3], st10: Step) -> Rounds {
         let knee = Final { ikf: 1e-4, nkf: 0.5, worst_beta_err_pct: 1.0, points: 5, evaluations: 1 };
-        let last = Trial { rc_held: 100.0, re_held: 5.0, rb_held, knee, st8: step(8, vec![fitted("RE", re_step8)]), st9: step(9, vec![fitted("RC", rc_step9)]), st10, passes: 1 };
+        let last = Trial { rc_held: 100.0, re_held: 5.0, rb_held, knee, st8: step(8, vec![fitted("RE", re_step8)]), st9: step(9, vec![fitted("RC", rc_step9)]), st10, passes: 1, re_slope: -1.0 };
         Rounds { last, trials: 1, passes: 1, evaluations: 1 }
     }
 
@@ -520,6 +562,107 @@ mod tests {
             assert!(!r.settled());
         }
         assert!(rounds_of(100.0, 5.0, [332.0, 332.0, 1e-4], irb_form).settled());
+    }
+
+    // -------------------------------------------------------------------------
+    // Start of a trial RC
+    // -------------------------------------------------------------------------
+
+    /// a trial at `rc` whose RE is at its fixed point `re`
+    fn trial_at(rc: f64, re: f64, ikf: f64) -> Trial {
+        let knee = Final { ikf, nkf: 0.43, worst_beta_err_pct: 0.3, points: 48, evaluations: 1 };
+        let base = base(72.0, 24.0, Some(1.8e-4));
+        Trial { rc_held: rc, re_held: re, rb_held: base.base_resistance(), knee, st8: step(8, vec![fitted("RE", re)]), st9: step(9, vec![fitted("RC", rc)]), st10: base, passes: 2, re_slope: -rc / 100.0 }
+    }
+
+    #[test]
+    fn a_trial_starts_from_the_nearest_trials_in_either_order() {
+        let first = trial_at(f64::NAN, 7.5, 6.6e-4);
+        let trials = vec![trial_at(0.0, 7.52, 6.6e-4), trial_at(98.0, 5.84, 4.4e-4), trial_at(102.0, 4.77, 3.3e-4), trial_at(65.0, 7.58, 6.5e-4)];
+        for order in [trials.clone(), trials.iter().rev().cloned().collect()] {
+            // between two trials, RE on their line and the rest from the nearer
+            let (re, near) = start_at(99.0, &order, &first);
+            assert!((re - (5.84 + (4.77 - 5.84) * 0.25)).abs() < 1e-12 && near.rc_held == 98.0, "{re} {}", near.rc_held);
+            let (re, near) = start_at(101.5, &order, &first);
+            assert!((re - (5.84 + (4.77 - 5.84) * 0.875)).abs() < 1e-12 && near.rc_held == 102.0, "{re} {}", near.rc_held);
+
+            // the lower on a tie, and a trial at the same RC taken as it is
+            assert_eq!(start_at(100.0, &order, &first).1.rc_held, 98.0);
+            assert_eq!(start_at(98.0, &order, &first), (5.84, &trials[1]));
+
+            // past every trial, the nearest
+            assert_eq!(start_at(131.0, &order, &first), (4.77, &trials[2]));
+        }
+        let (re, none) = start_at(0.0, &[], &first);
+        assert!(re == 7.5 && std::ptr::eq(none, &first));
+    }
+
+    // -------------------------------------------------------------------------
+    // Fixed point of RE on a known card
+    // -------------------------------------------------------------------------
+
+    const KNOWN: Held = Held { is: 5.0e-19, var: 1.35, bf: 32.0, ise: 2.4e-17, ne: 1.5, vaf: 240.0, ikf: 1.0e-4, nkf: 0.48, br: 1.0e-3 };
+    const RE: f64 = 150.0;
+    const RC: f64 = 400.0;
+
+    fn known() -> Card {
+        KNOWN.card(RE, RC, 500.0, 60.0, 2.0e-5)
+    }
+
+    /// the card's forward Gummel on the fit grid, its output at step 9's base currents and its
+    /// open-collector points
+    fn benches(card: &Card) -> (GummelCurve, Output, OpenCollector) {
+        let t = vt(25.0);
+        let veb = bench::gummel_fit_grid();
+        let mut start = None;
+        let (mut ie, mut ib, mut ic) = (Vec::new(), Vec::new(), Vec::new());
+        for &v in &veb {
+            let p = sgp::at_veb_vcb(card, t, v, 0.0, start).unwrap();
+            start = Some([p.veb_i, p.vcb_i]);
+            (ie.push(p.ie), ib.push(p.ib), ic.push(p.ic));
+        }
+        let forward = GummelCurve { temp: 25.0, vcb: 0.0, veb, ie, ib, ic };
+        let vec: Vec<f64> = (0..=20).map(|k| k as f64 * 0.05).collect();
+        let curves = s08::HIGH_IB
+            .iter()
+            .map(|&forced| {
+                let mut c = OutputCurve { ib_forced: forced, vec: vec.clone(), veb: Vec::new(), ie: Vec::new(), ib: Vec::new(), ic: Vec::new() };
+                let mut start = None;
+                for &v in &vec {
+                    let p = sgp::at_ib_vec(card, t, forced, v, start).unwrap();
+                    start = Some([p.veb_i, p.vcb_i]);
+                    (c.veb.push(p.veb), c.ie.push(p.ie), c.ib.push(p.ib), c.ic.push(p.ic));
+                }
+                c
+            })
+            .collect();
+        let points = OPEN_COLLECTOR_IB
+            .iter()
+            .map(|&ib| {
+                let p = sgp::open_collector(card, t, ib, None).unwrap();
+                OpenCollectorPoint { ib, vec: p.veb - p.vcb, veb: p.veb }
+            })
+            .collect();
+        (forward, Output { curves }, OpenCollector { points })
+    }
+
+    #[test]
+    fn the_fixed_point_of_re_is_the_same_from_a_far_and_a_near_start() {
+        let (forward, output, open_collector) = benches(&known());
+        let st6 = s06::step6(&forward, &s06::Held { is: KNOWN.is, var: KNOWN.var, bf: KNOWN.bf, ise: KNOWN.ise, ne: KNOWN.ne }).map_err(|u| u.why).unwrap();
+        let b = Benches { forward: &forward, v_lo: st6.v_lo, v_hi: st6.v_hi, output: &output, open_collector: &open_collector, held: Held { ikf: st6.ikf, nkf: st6.nkf, ..KNOWN } };
+        let start = |re: f64, ikf: f64, slope: f64| Start { re, base: s08::step10(&forward, &b.held, re).map_err(|u| u.why).unwrap(), ikf, slope };
+        let mut evaluations = 0;
+        let at = |s: Start, evaluations: &mut usize| at_rc(&b, RC, s, evaluations).map_err(|(_, u)| u.why).unwrap().unwrap();
+
+        // from half the card's RE and step 6's knee, then from next to that fixed point
+        let far = at(start(0.5 * RE, st6.ikf, -1.0), &mut evaluations);
+        let near = at(start(far.re_held * (1.0 + 1e-4), far.knee.ikf, far.re_slope), &mut evaluations);
+        for t in [&far, &near] {
+            assert!(t.re_gap() <= RE_TOL && (t.re_held / RE - 1.0).abs() < 1e-6, "{t:?}");
+            assert!((t.knee.ikf / KNOWN.ikf - 1.0).abs() < 1e-6 && (t.knee.nkf - KNOWN.nkf).abs() < 1e-6, "{:?}", t.knee);
+        }
+        assert!((near.re_held / far.re_held - 1.0).abs() <= 2.0 * RE_TOL && near.passes < far.passes, "{} {} in {} and {} passes", far.re_held, near.re_held, far.passes, near.passes);
     }
 
     #[test]

@@ -311,49 +311,149 @@ struct Best {
     ikf: f64,
     worst: f64,
     edge: Option<Edge>,
+    /// d(greatest + least error) / d ln IKF from the last two probes with a value, NaN without two
+    slope: f64,
 }
 
-/// (greatest + least error, worst error) at one IKF, the least worst error so far kept in `best`
-fn probe(trial: &mut Trial, nkf: f64, ikf: f64, best: &mut Option<Best>) -> Option<(f64, f64)> {
-    let spread = trial.spread(ikf, nkf)?;
-    if best.is_none_or(|b| worst(spread) < b.worst) {
-        *best = Some(Best { ikf, worst: worst(spread), edge: None });
+/// The probes of one NKF: each keeps the least worst error so far and the last two sums.
+struct Probes<'t, 'a> {
+    trial: &'t mut Trial<'a>,
+    nkf: f64,
+    best: Option<Best>,
+    last: [Option<(f64, f64)>; 2],
+}
+
+impl Probes<'_, '_> {
+    /// greatest + least error and worst error at `ikf`, None where the card can't reach a point
+    fn at(&mut self, ikf: f64) -> Option<(f64, f64)> {
+        let x = ikf.ln();
+        let spread = self.trial.spread(ikf, self.nkf)?;
+        let (sum, worst) = (spread.0 + spread.1, worst(spread));
+        if self.best.is_none_or(|b| worst < b.worst) {
+            self.best = Some(Best { ikf, worst, edge: None, slope: f64::NAN });
+        }
+        self.last = [self.last[1], Some((x, sum))];
+        Some((sum, worst))
     }
-    Some((spread.0 + spread.1, worst(spread)))
+
+    /// the least worst error so far, on `edge`
+    fn on(&self, edge: Option<Edge>) -> Option<Best> {
+        let slope = match self.last {
+            [Some((x0, h0)), Some((x1, h1))] => (h1 - h0) / (x1 - x0),
+            _ => f64::NAN,
+        };
+        self.best.map(|b| Best { edge, slope, ..b })
+    }
 }
 
 /// Least worst error over ln IKF at one NKF, None where the card reaches the data nowhere in the
 /// box. The card's beta at a fixed IC rises with IKF, so every error rises with ln IKF and the
-/// worst |error| is least where greatest + least = 0. That root is bracketed by the box and found
-/// by regula falsi with the Illinois halving. A bisection follows every three steps that failed to
-/// halve the bracket, so the bracket halves at least every four steps.
-fn best_ikf(trial: &mut Trial, nkf: f64, ikf_lo: f64, ikf_hi: f64) -> Result<Option<Best>, Failed> {
-    let mut best: Option<Best> = None;
-    let on = |best: Option<Best>, edge: Option<Edge>| best.map(|b| Best { edge, ..b });
+/// worst |error| is least where greatest + least = 0. That root is bracketed and found by regula
+/// falsi with the Illinois halving. A bisection follows every three steps that failed to halve the
+/// bracket, so the bracket halves at least every four steps.
+///
+/// Cold, the bracket is the box. With `expected`, the ln IKF and slope of the root found at a
+/// nearby NKF, the first probe is there, and the bracket is closed from it in steps that grow
+/// fourfold, out to the box's end where the root lies beyond. The sum rises with ln IKF, so it
+/// has one root in the box, and a bracket whose ends differ in sign holds that root whichever
+/// probes closed it. The warm start therefore finds the cold root, within ROOT_TOL, and the same
+/// edge, in about a third of the probes on the kit's curves.
+fn best_ikf(trial: &mut Trial, nkf: f64, ikf_lo: f64, ikf_hi: f64, expected: Option<(f64, f64)>) -> Result<Option<Best>, Failed> {
+    let mut p = Probes { trial, nkf, best: None, last: [None; 2] };
+    let (lo, hi) = (ikf_lo.ln(), ikf_hi.ln());
 
-    // box ends, the lower one out of the card's reach or below the root
-    let Some((h1, worst_hi)) = probe(trial, nkf, ikf_hi, &mut best) else {
-        return Ok(None);
-    };
-    if h1 <= 0.0 {
-        return Ok(Some(Best { ikf: ikf_hi, worst: worst_hi, edge: Some(Edge::High) }));
-    }
-    let lower = probe(trial, nkf, ikf_lo, &mut best);
-    if let Some((h0, worst_lo)) = lower {
-        if h0 >= 0.0 {
-            return Ok(Some(Best { ikf: ikf_lo, worst: worst_lo, edge: Some(Edge::Low) }));
+    // Box ends. The upper one out of the card's reach leaves the whole box out of it, and one at
+    // or below the root puts the least worst error on that edge.
+    let upper_end = |p: &mut Probes| -> Result<(f64, f64), Option<Best>> {
+        match p.at(ikf_hi) {
+            None => Err(None),
+            Some((h, w)) if h <= 0.0 => Err(Some(Best { ikf: ikf_hi, worst: w, edge: Some(Edge::High), slope: f64::NAN })),
+            Some((h, _)) => Ok((hi, h)),
         }
+    };
+    let lower_end = |p: &mut Probes| -> Result<(f64, Option<f64>), Option<Best>> {
+        match p.at(ikf_lo) {
+            Some((h, w)) if h >= 0.0 => Err(Some(Best { ikf: ikf_lo, worst: w, edge: Some(Edge::Low), slope: f64::NAN })),
+            h => Ok((lo, h.map(|(h, _)| h))),
+        }
+    };
+
+    // bracket
+    let (mut a, mut fa, mut b, mut fb);
+    match expected.filter(|&(x, slope)| x > lo && x < hi && slope > 0.0 && slope.is_finite()) {
+        None => {
+            (b, fb) = match upper_end(&mut p) {
+                Ok(end) => end,
+                Err(done) => return Ok(done),
+            };
+            (a, fa) = match lower_end(&mut p) {
+                Ok(end) => end,
+                Err(done) => return Ok(done),
+            };
+        }
+        Some((x, slope)) => match p.at(x.exp()).map(|(h, _)| h) {
+            Some(h) if h.abs() <= ROOT_TOL => return Ok(p.on(None)),
+
+            // root below: step down until the sum is below 0 or out of reach
+            Some(h) if h > 0.0 => {
+                (b, fb) = (x, h);
+                let mut step = (1.25 * h / slope).max(LN_IKF_TOL);
+                loop {
+                    let x = b - step;
+                    if x <= lo {
+                        (a, fa) = match lower_end(&mut p) {
+                            Ok(end) => end,
+                            Err(done) => return Ok(done),
+                        };
+                        break;
+                    }
+                    match p.at(x.exp()).map(|(h, _)| h) {
+                        Some(h) if h.abs() <= ROOT_TOL => return Ok(p.on(None)),
+                        Some(h) if h > 0.0 => (b, fb) = (x, h),
+                        h => {
+                            (a, fa) = (x, h);
+                            break;
+                        }
+                    }
+                    step *= 4.0;
+                }
+            }
+
+            // Root above: step up until the sum is above 0. Out of reach, the step is unknown, and
+            // the upper end is the box's.
+            h => {
+                (a, fa) = (x, h);
+                let mut step = h.map_or(f64::INFINITY, |h| (-1.25 * h / slope).max(LN_IKF_TOL));
+                loop {
+                    let x = a + step;
+                    if x >= hi {
+                        (b, fb) = match upper_end(&mut p) {
+                            Ok(end) => end,
+                            Err(done) => return Ok(done),
+                        };
+                        break;
+                    }
+                    match p.at(x.exp()).map(|(h, _)| h) {
+                        Some(h) if h.abs() <= ROOT_TOL => return Ok(p.on(None)),
+                        Some(h) if h > 0.0 => {
+                            (b, fb) = (x, h);
+                            break;
+                        }
+                        h => (a, fa) = (x, h),
+                    }
+                    step *= 4.0;
+                }
+            }
+        },
     }
-    let h0 = lower.map(|(h, _)| h);
 
     // Illinois steps on ln IKF
-    let (mut a, mut fa, mut b, mut fb) = (ikf_lo.ln(), h0, ikf_hi.ln(), h1);
     let mut widths = [f64::INFINITY; 3];
     let mut kept_upper: Option<bool> = None;
     for _ in 0..IKF_STEPS {
         let width = b - a;
         if width < LN_IKF_TOL {
-            return Ok(on(best, fa.is_none().then_some(Edge::Reach)));
+            return Ok(p.on(fa.is_none().then_some(Edge::Reach)));
         }
         let bisect = width > 0.5 * widths[0];
         widths = [widths[1], widths[2], width];
@@ -365,8 +465,8 @@ fn best_ikf(trial: &mut Trial, nkf: f64, ikf_lo: f64, ikf_hi: f64) -> Result<Opt
 
         // A point out of the card's reach moves the lower end, as one below the root does, and
         // the value at an end kept twice running is halved.
-        match probe(trial, nkf, x.exp(), &mut best).map(|(h, _)| h) {
-            Some(h) if h.abs() <= ROOT_TOL => return Ok(on(best, None)),
+        match p.at(x.exp()).map(|(h, _)| h) {
+            Some(h) if h.abs() <= ROOT_TOL => return Ok(p.on(None)),
             Some(h) if h > 0.0 => {
                 (b, fb) = (x, h);
                 if kept_upper == Some(false) {
@@ -385,6 +485,39 @@ fn best_ikf(trial: &mut Trial, nkf: f64, ikf_lo: f64, ikf_hi: f64) -> Result<Opt
     }
     let why = format!("NKF = {nkf:.6}: greatest + least error not settled to 0 in {IKF_STEPS} steps, bracket IKF {:.6e}..{:.6e} A", a.exp(), b.exp());
     Err(failed("IKF", f64::NAN, why))
+}
+
+/// A root of greatest + least error found at one NKF inside the box
+#[derive(Debug, Clone, Copy, PartialEq)]
+struct Root {
+    nkf: f64,
+    ln_ikf: f64,
+    slope: f64,
+}
+
+/// ln IKF and slope of the root expected at `nkf`: interpolated in NKF between the nearest root
+/// below and the nearest above, else extrapolated from the two nearest on one side, with the
+/// slope of the nearest root. None without a root.
+fn expected(roots: &[Root], nkf: f64) -> Option<(f64, f64)> {
+    let nearest = |side: f64, skip: Option<Root>| {
+        roots.iter().copied().filter(|r| (r.nkf - nkf) * side >= 0.0 && Some(*r) != skip).min_by(|p, q| (p.nkf - nkf).abs().total_cmp(&(q.nkf - nkf).abs()))
+    };
+    let line = |p: Root, q: Root| if p.nkf == q.nkf { p.ln_ikf } else { p.ln_ikf + (q.ln_ikf - p.ln_ikf) * (nkf - p.nkf) / (q.nkf - p.nkf) };
+    let (below, above) = (nearest(-1.0, None), nearest(1.0, None));
+    let near = match (below, above) {
+        (Some(p), Some(q)) => if q.nkf - nkf < nkf - p.nkf { q } else { p },
+        (Some(r), None) | (None, Some(r)) => r,
+        (None, None) => return None,
+    };
+    let x = match (below, above) {
+        _ if near.nkf == nkf => near.ln_ikf,
+        (Some(p), Some(q)) => line(p, q),
+        _ => {
+            let side = if near.nkf < nkf { -1.0 } else { 1.0 };
+            nearest(side, Some(near)).map_or(near.ln_ikf, |far| line(near, far))
+        }
+    };
+    Some((x, near.slope))
 }
 
 /// The edge a best IKF lies on, if any. The searches close on an edge from the inside and only to
@@ -413,7 +546,7 @@ struct Refined {
 
 /// Minimax of the beta error over ln IKF and NKF. NKF is searched outside by a coarse grid and
 /// golden-section steps on the least worst error over ln IKF, which best_ikf finds at each trial
-/// NKF. A best NKF on a bound of its range, or a best IKF on the box's edge or on the edge of the
+/// NKF, started from the roots found at the NKF tried before. A best NKF on a bound of its range, or a best IKF on the box's edge or on the edge of the
 /// card's reach, is undecided.
 fn refine(held: &Held, vt: f64, ic: &[f64], beta: &[f64], ikf_start: f64) -> Result<Refined, Failed> {
     // garbled input
@@ -436,12 +569,19 @@ fn search(trial: Trial, ikf_start: f64) -> Result<Refined, Failed> {
     // NKF of the least worst error. The first failure of best_ikf stops the trials.
     let trial = RefCell::new(trial);
     let fault: RefCell<Option<Failed>> = RefCell::new(None);
+    let roots: RefCell<Vec<Root>> = RefCell::new(Vec::new());
     let negated_worst = |nkf: f64| -> Option<f64> {
         if fault.borrow().is_some() {
             return None;
         }
-        match best_ikf(&mut trial.borrow_mut(), nkf, ikf_lo, ikf_hi) {
-            Ok(best) => best.map(|b| -b.worst),
+        let start = expected(&roots.borrow(), nkf);
+        match best_ikf(&mut trial.borrow_mut(), nkf, ikf_lo, ikf_hi, start) {
+            Ok(best) => {
+                if let Some(b) = best.filter(|b| b.edge.is_none() && b.slope > 0.0) {
+                    roots.borrow_mut().push(Root { nkf, ln_ikf: b.ikf.ln(), slope: b.slope });
+                }
+                best.map(|b| -b.worst)
+            }
             Err(f) => {
                 *fault.borrow_mut() = Some(f);
                 None
@@ -457,7 +597,7 @@ fn search(trial: Trial, ikf_start: f64) -> Result<Refined, Failed> {
 
     // best IKF at that NKF
     let mut trial = trial.into_inner();
-    let best = best_ikf(&mut trial, peak.x, ikf_lo, ikf_hi)?.ok_or_else(|| reached_nowhere(format!("NKF = {:.6}", peak.x)))?;
+    let best = best_ikf(&mut trial, peak.x, ikf_lo, ikf_hi, expected(&roots.into_inner(), peak.x))?.ok_or_else(|| reached_nowhere(format!("NKF = {:.6}", peak.x)))?;
 
     // Where the least worst error lies on an edge of IKF, the NKF search closes on the NKF at which
     // the best IKF meets that edge, from the inside and only to about 1e-6 in ln IKF. A best IKF
@@ -699,7 +839,7 @@ pub fn ikf_with_resistances(curve: &GummelCurve, ic_lo: f64, ic_hi: f64, card: &
     let solve = move |ikf: f64, nkf: f64, i: f64, start: [f64; 2]| card_beta_with_resistances(&Card { ikf, nkf, ..*card }, vt, i, start);
     let mut trial = Trial::with(Box::new(solve), &ic, &beta);
     let (lo, hi) = (ikf_start / IKF_SPAN, ikf_start * IKF_SPAN);
-    let best = best_ikf(&mut trial, card.nkf, lo, hi).map_err(|f| undecided(f.param, f.value, format!("{name}: {}", f.why)))?;
+    let best = best_ikf(&mut trial, card.nkf, lo, hi, None).map_err(|f| undecided(f.param, f.value, format!("{name}: {}", f.why)))?;
     let Some(best) = best else {
         return Err(undecided("IKF", f64::NAN, format!("{name}: the card reaches the data's IC nowhere in IKF {lo:.4e}..{hi:.4e} A at NKF = {:.6}", card.nkf)));
     };
@@ -1168,7 +1308,7 @@ mod tests {
         beta[20] *= 1.02;
         for (ic, beta) in [(ic.clone(), beta.clone()), (reversed(&ic), reversed(&beta))] {
             let mut trial = Trial::new(&LARGE, vt, &ic, &beta);
-            let b = best_ikf(&mut trial, 0.426, 1e-4, 1.6e-3).map_err(|f| f.why).unwrap().unwrap();
+            let b = best_ikf(&mut trial, 0.426, 1e-4, 1.6e-3, None).map_err(|f| f.why).unwrap().unwrap();
             let (least, greatest) = trial.spread(b.ikf, 0.426).unwrap();
             assert!(b.edge.is_none() && b.ikf > 4e-4 * 1.001 && (least + greatest).abs() < 1e-9, "{b:?} {least} {greatest}");
             for off in [1.0 - 1e-4, 1.0 + 1e-4] {
@@ -1178,9 +1318,77 @@ mod tests {
 
         // the box's own edges
         let mut trial = Trial::new(&LARGE, vt, &ic, &beta);
-        let low = best_ikf(&mut trial, 0.426, 5e-4, 1e-3).map_err(|f| f.why).unwrap().unwrap();
-        let high = best_ikf(&mut trial, 0.426, 1e-4, 3e-4).map_err(|f| f.why).unwrap().unwrap();
+        let low = best_ikf(&mut trial, 0.426, 5e-4, 1e-3, None).map_err(|f| f.why).unwrap().unwrap();
+        let high = best_ikf(&mut trial, 0.426, 1e-4, 3e-4, None).map_err(|f| f.why).unwrap().unwrap();
         assert_eq!((low.ikf, low.edge, high.ikf, high.edge), (5e-4, Some(Edge::Low), 3e-4, Some(Edge::High)));
+    }
+
+    #[test]
+    fn a_warm_ikf_search_finds_the_cold_root_in_fewer_probes() {
+        // The data of best_ikf_is_the_minimax_in_either_order, the root found cold at three NKF,
+        // then again from starts on it, 1e-3 off either side with slopes ten times off, 0.3 off
+        // either side, and just inside the box's low end. Only the near starts save probes.
+        let vt = vt(25.0);
+        let (ic, mut beta) = high_current(&LARGE, 4e-4, 0.426);
+        beta[20] *= 1.02;
+        let (lo, hi) = (1e-4, 1.6e-3);
+        for nkf in [0.4, 0.426, 0.46] {
+            let mut cold = Trial::new(&LARGE, vt, &ic, &beta);
+            let c = best_ikf(&mut cold, nkf, lo, hi, None).map_err(|f| f.why).unwrap().unwrap();
+            let (x, s) = (c.ikf.ln(), c.slope);
+            assert!(c.edge.is_none() && s > 0.0, "{c:?}");
+            let starts = [(x, s), (x - 1e-3, 10.0 * s), (x + 1e-3, 0.1 * s), (x - 0.3, s), (x + 0.3, s), (lo.ln() + 1e-6, s)];
+            for (k, start) in starts.into_iter().enumerate() {
+                let mut warm = Trial::new(&LARGE, vt, &ic, &beta);
+                let w = best_ikf(&mut warm, nkf, lo, hi, Some(start)).map_err(|f| f.why).unwrap().unwrap();
+                assert!(close(w.ikf, c.ikf, 1e-9) && w.edge.is_none() && (w.worst - c.worst).abs() < 1e-9, "NKF {nkf}, start {start:?}: {w:?} against {c:?}");
+                assert!(k >= 3 || warm.evaluations < cold.evaluations, "NKF {nkf}, start {start:?}: {} against {} evaluations", warm.evaluations, cold.evaluations);
+            }
+        }
+    }
+
+    #[test]
+    fn a_warm_ikf_search_gives_the_cold_edges() {
+        let vt = vt(25.0);
+        let (ic, beta) = high_current(&LARGE, 4e-4, 0.426);
+        let warm = |lo: f64, hi: f64, ikf: f64| best_ikf(&mut Trial::new(&LARGE, vt, &ic, &beta), 0.426, lo, hi, Some((ikf.ln(), 1.0))).map_err(|f| f.why).unwrap().unwrap();
+        for ikf in [5.01e-4, 7e-4, 9.99e-4] {
+            let low = warm(5e-4, 1e-3, ikf);
+            assert_eq!((low.ikf, low.edge), (5e-4, Some(Edge::Low)), "{ikf:e}");
+        }
+        for ikf in [1.01e-4, 2e-4, 2.99e-4] {
+            let high = warm(1e-4, 3e-4, ikf);
+            assert_eq!((high.ikf, high.edge), (3e-4, Some(Edge::High)), "{ikf:e}");
+        }
+
+        // the edge of the card's reach at 4e-4 A, from starts out of reach and in reach
+        let ic = [1e-3, card_ic(&LARGE, 4e-4, 0.426, vt, VEB_CAP)];
+        let beta: Vec<f64> = ic.iter().map(|&c| 0.5 * card_beta_at_ic(&LARGE, 4e-4, 0.426, vt, c).unwrap()).collect();
+        for ikf in [2e-4, 3.99e-4, 4.01e-4, 1e-3] {
+            let mut trial = Trial::new(&LARGE, vt, &ic, &beta);
+            let b = best_ikf(&mut trial, 0.426, 1e-4, 1.6e-3, Some((f64::ln(ikf), 1.0))).map_err(|f| f.why).unwrap().unwrap();
+            assert!(b.edge == Some(Edge::Reach) && close(b.ikf, 4e-4, 1e-9), "{ikf:e}: {b:?}");
+            assert_eq!(best_ikf(&mut trial, 0.426, 1e-4, 3.9e-4, Some((f64::ln(2e-4), 1.0))).map_err(|f| f.why).unwrap(), None);
+        }
+    }
+
+    #[test]
+    fn the_expected_root_comes_from_the_nearest_roots_in_either_order() {
+        let roots = [Root { nkf: 0.25, ln_ikf: -9.0, slope: 1.0 }, Root { nkf: 0.5, ln_ikf: -8.0, slope: 2.0 }, Root { nkf: 0.75, ln_ikf: -7.5, slope: 4.0 }];
+        let reversed: Vec<Root> = roots.iter().rev().copied().collect();
+        for r in [&roots[..], &reversed[..]] {
+            // between two roots, on their line, with the nearer one's slope, the lower on a tie
+            assert_eq!(expected(r, 0.3125), Some((-8.75, 1.0)));
+            assert_eq!(expected(r, 0.6875), Some((-7.625, 4.0)));
+            assert_eq!(expected(r, 0.375), Some((-8.5, 1.0)));
+
+            // on a root, and past the last on the line of the two nearest
+            assert_eq!(expected(r, 0.5), Some((-8.0, 2.0)));
+            assert_eq!(expected(r, 1.0), Some((-7.0, 4.0)));
+            assert_eq!(expected(r, 0.125), Some((-9.5, 1.0)));
+        }
+        assert_eq!(expected(&roots[1..2], 0.9), Some((-8.0, 2.0)));
+        assert_eq!(expected(&[], 0.5), None);
     }
 
     #[test]
@@ -1193,11 +1401,11 @@ mod tests {
         let beta: Vec<f64> = ic.iter().map(|&c| 0.5 * card_beta_at_ic(&LARGE, 4e-4, 0.426, vt, c).unwrap()).collect();
         for (ic, beta) in [(ic.to_vec(), beta.clone()), (reversed(&ic), reversed(&beta))] {
             let mut trial = Trial::new(&LARGE, vt, &ic, &beta);
-            let b = best_ikf(&mut trial, 0.426, 1e-4, 1.6e-3).map_err(|f| f.why).unwrap().unwrap();
+            let b = best_ikf(&mut trial, 0.426, 1e-4, 1.6e-3, None).map_err(|f| f.why).unwrap().unwrap();
             assert!(b.edge == Some(Edge::Reach) && close(b.ikf, 4e-4, 1e-9), "{b:?}");
 
             // out of reach in the whole box
-            assert_eq!(best_ikf(&mut trial, 0.426, 1e-4, 3.9e-4).map_err(|f| f.why).unwrap(), None);
+            assert_eq!(best_ikf(&mut trial, 0.426, 1e-4, 3.9e-4, None).map_err(|f| f.why).unwrap(), None);
         }
     }
 
