@@ -2,8 +2,8 @@
 * Generated file: made by `gauge-sgp fit`; do not edit.
 * kit: /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice (SHA-256 c1c0e4950016db2cf5fb1ad3fbf4e1adcdefa8a0c02b75747114de0e87d63a8b)
 * ngspice: ** ngspice-45 : Circuit level simulation program
-* gauge-sgp 0.1.0 commit faa4b858ef09bd9550a104e1d5070328d5088553
-* run id: 936ec7f4fd445c17927d8ca7b5b8ab163f8f5150e8de38d70da2910bb4418423
+* gauge-sgp 0.1.0 commit 960c4939dca19a9c818cce08155050aa00e47484
+* run id: 7e3f04485c9bab8e87dffe11222960502b0872f8aff15fec5085923ce09bec01
 * temperature range played back: VEB at IE = 10 uA at -40 -20 0 25 50 75 100 125 150 C, every other figure at 25 C. Points above 125 C (the flow's 150 C) extrapolate the kit's models.
 * played back: C(V) CBE at VEB -0.975..0.375 V, VCB = 0 (28 points, the 25 mV offsets of the fit grid), 1 MHz, 25 C
 * played back: C(V) CBC at VCB -0.975..0.375 V, VEB = 0 (28 points, the 25 mV offsets of the fit grid), 1 MHz, 25 C
@@ -23,19 +23,19 @@
 + vje=7.4877633e-1
 + mje=2.9999480e-1
 + cjc=1.4403440e-14
-+ vjc=5.5207253e-1
-+ mjc=2.3999432e-1
++ vjc=5.5207252e-1
++ mjc=2.3999431e-1
 + is=3.2038597e-18
 + var=3.7612320e0
-+ vaf=1.1425488e2
 + bf=1.8713839e1
 + ise=4.7285150e-16
 + ne=1.6361745e0
++ vaf=1.1425488e2
 + ikf=4.1994217e-4
 + nkf=4.2664550e-1
 + br=3.4697644e-3
 + re=5.6640250e0
-+ rc=9.9791135e1
++ rc=9.9791134e1
 + rb=7.4899961e1
 + rbm=2.4904862e1
 + irb=1.6375497e-4
@@ -43,7 +43,7 @@
 + xti=5.1532750e0
 + xtb=1.6668149e0
 + tikf1=-2.4356251e-3
-+ tikf2=2.1986268e-7
++ tikf2=2.1986224e-7
 + fc=0.5 cjs=0
 .subckt sky130_fd_pr__pnp_05v5_W3p40L3p40_sgp c b e mult=1
 q1 c b e c sky130_fd_pr__pnp_05v5_W3p40L3p40_sgp_model
