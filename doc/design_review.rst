@@ -20,7 +20,11 @@ review of the plan for step 6's finalization with the series resistances and the
 made by one reviewer who read the requirements and that plan only, and cases S15 to S19 from
 building them. Cases U come from the review of the use case 2 change against the architecture, made
 by one reviewer who read the architecture and the change and ran the fit and decks of its own, and
-cases S21 to S24 from building that change.
+cases S21 to S24 from building that change. Cases V come from the architecture's review of the plan
+for use case 1 in every section and use case 3, cases W from the review of the change that built
+step 2's finalization, step 10's nested form, the settled RC and ``flow::extract``, made by one
+reviewer who read the architecture and the change and ran fits, fault patches and decks of its
+own, and cases S25 to S27 from building that change.
 
 The severity of a case is graded as follows.
 
@@ -604,12 +608,11 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
      - On the small device IRB ends on its 1 nA bound, so RB and IRB are not decided by the data,
        and below the window the card's rbb climbs toward RB (3.6e4 Ohm at tt).
      - high
-     - The parameter is flagged in the report as on its bound, as the specification asks. Use case
-       2 measures VEB at IE = 10 uA, where the small device's IB is 0.86 uA at 25 C. The small
-       card's error there is already 0.50 to 0.69 mV at 25 C in every section (card below the kit,
-       run 936ec7f4), and the run did not separate rbb's share of it. The nested form of step 10 is
-       issue 21.
-     - Use case 2 run (README section 6). ``gauge-sgp:cards:pnp_05v5_W0p68L0p68/*/present``.
+     - A parameter on its search bound is now a miss, and step 10 then fits the nested form, a
+       constant rbb with RBM = RB and no IRB. Every small card takes the nested form (RB = RBM,
+       328 to 337 Ohm) and misses use case 1 at 25 C (run 7e3f0448, case W1).
+     - ``resistances_ngspice`` (the nested and IRB forms from known cards),
+       ``gauge-sgp:cards:pnp_05v5_W0p68L0p68/*/present``.
    * - R8-7
      - The bound flag's tolerance, 1e-6 of the box's width, may be too tight to fire, because the
        sine map flattens at a bound and the solver can stop short of it.
@@ -755,8 +758,9 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
        figures. It can refuse a card that would play back within bounds.
      - medium
      - Kept, because an unsettled card holds a knee and resistances that disagree with each other.
-       The refused card is still played back and its measured figures stand in its miss.
-     - ``gauge-sgp:cards:pnp_05v5_W3p40L3p40/fs/present`` (beta 8.05% measured).
+       The refused card is still played back and its measured figures stand in its miss. Since
+       case S25 the large fs settles, with beta within 0.39% (run 7e3f0448).
+     - ``rounds_fs::the_settle_bound_on_the_fs_result_just_inside_and_just_past``.
    * - K5
      - A code fault could be caught by an unsettled fixed point or an undecided edge instead of a
        figure missed by value.
@@ -961,3 +965,135 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
      - None in this issue. The figures of the README and the samples are those of committed
        trees, and a figure from an uncommitted tree says so beside its run id.
      - README section 6 (committed run).
+   * - V1
+     - A step 3 finalization that starts from a direct IS off by 1000 lands on the clean IS, so
+       the IS fault, planted after step 3, would no longer be caught, and a real fault of the
+       tangent would be hidden the same way (review of the plan, fourth turn).
+     - high
+     - The code faults act on the values that leave ``flow::extract``, after step 14, and steps 3 to
+       5 are not finalized in this release. Step 2's finalization flags a value more than a factor
+       2 from its direct one.
+     - CI run: signoff's faults check, ``is_off_by_1000`` caught by ``ic_err_pct``.
+       ``step34_ngspice::steps_3_and_4_recover_known_cards_from_their_ngspice_gummel`` (step 3's
+       direct method alone gives IS and VAR within 1%).
+   * - V2
+     - A step 3 finalization that moves the large device's VAR out of 3.35 to 4.05 V breaks the
+       thermometer at -40 or 150 C.
+     - high
+     - Step 3 is not finalized. Use case 3 is not built yet.
+     - ``gauge-sgp:todo:usecase/3`` (the next issue but one).
+   * - V3
+     - A finalization of BF, ISE and NE with the resistances in place changes what steps 6, 8, 9 and
+       10 used, so a card can carry a knee fitted for another BF.
+     - high
+     - Not built. It waits for the floor of an NF = 1 card, which says whether the flow is short.
+     - ``gauge-sgp:todo`` rows of the floor (the next issue).
+   * - V4
+     - Step 14's eight calls of step 6 a pair put the whole hot fit over its 5 s budget at a 50 ms
+       step 6.
+     - low
+     - ``make bench`` prints the load average beside every time and the count of every loop (step
+       6's evaluations, trial RC, finalizations), beside the budgets of 20 ms a step 6 call and
+       1.0 s of the fit's own arithmetic a pair.
+     - ``make bench`` of run 7e3f0448 (README section 6).
+   * - W1
+     - Step 10's IRB form leaves IRB on its 1 nA bound in every small section, so every small card
+       takes the nested form, a constant rbb of about 332 Ohm, which fits step 10's own curve 3.4 to
+       4.6 times worse (rms 8.0e-2 to 9.8e-2 against 1.8e-2 to 2.9e-2). At tt the forward IB error
+       goes from 4.82 to 8.76%, the saturation IB from 4.65 to 9.59% and VEB at 10 uA from 0.63 to
+       1.39 mV at 25 C, and the sf card, written before, is not. Over step 10's window the IRB form
+       on its bound falls from 798 to 322 Ohm, and the data fix (RB - RBM) sqrt(IRB) rather than
+       IRB alone. Measured by the reviewer.
+     - medium
+     - None in this change. The rule is the architecture's (section 5) and the issue's, which
+       foresaw a nested card that misses. The nested RB is near the kit's 316 Ohm, where the IRB
+       form's RB of 35.6 kOhm carried the kit's ideality that NF = 1 leaves. Whether any constant
+       rbb card with NF = 1 reaches 5% here is the question of the floor (architecture section 5b),
+       the next issue. Holding IRB at its bound and stating it, the reviewer's other option, is
+       left to the architecture's owner.
+     - ``gauge-sgp:cards:pnp_05v5_W0p68L0p68/*/present`` (run 7e3f0448).
+   * - W2
+     - The change's own fit failed ``gauge-sgp check-pending``, because the small sf card was no
+       longer written and no row listed it, and the rows' reasons were stale.
+     - medium
+     - ``signoff/pending`` written again from run 7e3f0448, each small row naming the nested form
+       and its worst figures, the large fs row its saturation IB miss.
+     - ``gauge-sgp check-pending`` in the CI run.
+   * - W3
+     - Step 2's finalization changes nothing on the kit: on all 36 junctions the finalized VJ equals
+       the direct one to five digits, and the report's "worst error is lower" rests on gains in the
+       fifth digit. The candidates were judged on the finalized point set only. The small device's
+       VJC of 0.552 V is the kit's own value at 25 C (its card has TREF = 30 C), and the 0.20% CBC
+       error came from step 10's 35.6 kOhm RB in series with the collector junction. The C(V)
+       table listed written cards only. Measured by the reviewer.
+     - low
+     - Both candidates are judged on the union of their point sets. The finalization stays, as the
+       flow's item 5 and the issue ask, and keeps the strict rule. ``make table`` gives the C(V)
+       errors of every card played back. The small CBC error is 0.035% with the nested form (run
+       7e3f0448). The architecture's reason for item 5 is left to its owner.
+     - ``s02_junction_caps::tests::the_point_set_follows_vj_until_it_repeats``,
+       ``table::a_missed_card_without_a_playback_table_is_listed_as_not_played_back``.
+   * - W4
+     - ``small_from_large`` now rests on CBE alone, because the small device's clean IC misses in
+       every section. It is caught by value (CBE 1527%, IC also 2164% off at tt).
+     - low
+     - Kept on CBE until a small card holds IC again. Architecture section 9 still names
+       ``ic_err_pct``, which is left to its owner.
+     - CI run: signoff's faults check, ``small_from_large`` caught by ``cbe_err_pct``.
+   * - W5
+     - The RE fixed point at each trial RC took the large fs pair to 39 finalizations and 3.5 s of
+       the fit's own arithmetic, and the whole hot fit to 10.2 s, against budgets of 1.0 s and 5 s.
+     - low
+     - Case S27.
+     - ``make bench`` of run 7e3f0448 (README section 6).
+   * - W6
+     - ``flow::extract`` ran step 5 before step 4, against the flow's order.
+     - low
+     - Steps 3, 4, 5, 6 and 7 run in that order, and VAF follows NE on the card.
+     - The card and report of run 7e3f0448 (``doc/samples``).
+   * - W7
+     - The RE and base resistance fixed point inside each trial RC holds only if the finalized
+       knee does not depend on its start, which no test checked.
+     - low
+     - A test runs the finalization from five starts on the recorded fs curves.
+     - ``rounds_fs::the_finalized_knee_does_not_depend_on_its_start``.
+   * - W8
+     - The code fault patches on the values that leave ``flow::extract`` were checked on patched
+       copies at large tt (IS x 1000: IC 9.99e4%, VAF and VAR exchanged: 154%, XTI flipped: 133 mV at
+       150 C), each caught by value.
+     - low
+     - None needed.
+     - CI run: signoff's faults check.
+   * - W9
+     - A garbled C(V) point (0 F, or a NaN in the rawfile) stops the fit with exit 2 before step 2,
+       so the extraction's own check of its curves is only reached by its unit test.
+     - low
+     - None needed. The check stays as a second guard for curves that reach the flow by another way.
+     - ``one_session::a_session_that_loses_mislabels_or_garbles_a_temperature_or_cv_plot_stops_the_fit``,
+       ``flow::tests::a_garbled_cv_curve_stops_the_extraction``.
+   * - S25
+     - Holding RE, RB, RBM and IRB from the trial before made step 9's RC depend on the order of the
+       trials: at large fs, trial RC 98.39 Ohm holding RB 36.1 Ohm gave 77.4 Ohm back and 90.38 Ohm
+       holding RB 73.5 Ohm gave 129.1 Ohm, so the search closed on a jump (98.01 Ohm held, 101.51 Ohm
+       back). Step 10's RB moves about -12 Ohm for each Ohm of RE, and the knee follows RB.
+     - medium
+     - At each trial RC, RE and the base resistance are brought to their own fixed point before step
+       9's RC is taken. The large fs then settles at RC = 99.46 Ohm after 11 trial RC, and no other
+       large card moved by more than 4e-5 percentage point.
+     - ``rounds_fs::the_large_device_at_fs_settles`` on the recorded fs curves, run 7e3f0448.
+   * - S26
+     - A card was written with a parameter flagged on its search bound: the small sf card of run
+       936ec7f4 carried IRB on 1 nA.
+     - high
+     - Every parameter of steps 8 to 10 left on its search bound is a miss, and the card is not
+       written.
+     - ``flow::tests::each_parameter_on_its_search_bound_is_listed_and_one_inside_is_not``.
+   * - S27
+     - The cost of case S25 (case W5).
+     - low
+     - The IC-forced solve's Jacobian from partial derivatives, each IKF root search started from
+       the roots at nearby NKF, and each trial RC started from the trials nearest it in RC. The
+       fit's own arithmetic is 0.08 to 0.45 s a pair, step 6 6.4 to 10.3 ms a call and the whole hot
+       fit 2.26 s, with every parameter within 6.2e-5 and every figure within 1.1e-5 percentage
+       point of the slower code.
+     - ``make bench`` of run 7e3f0448, ``s06_knee::tests::a_warm_ikf_search_finds_the_cold_root_in_fewer_probes``.
