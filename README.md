@@ -31,8 +31,8 @@ Two commands set up and run the project on a fresh machine. They are given in th
 
 Three more targets make the committed samples and the figures of section 6: `make samples` fits both
 devices at tt and copies the cards and reports to `doc/samples/`, `make bench` times the kit load,
-each (device, section) and the whole fit, and `make table` prints the table of cards from `build/`
-(`scripts/table.sh`).
+each (device, section) and the whole fit, and `make table` prints the table of cards and the C(V)
+errors of every card played back from `build/` (`scripts/table.sh`).
 
 `.ci/run` installs what it uses and calls `make test`. The project needs the tools in the table
 below.
@@ -96,7 +96,7 @@ session's seed.
 A card holds a `.model` (level=1, nf=1, tlev=0, tlevc=0, tnom=25) with the temperature parameters
 EG, XTI, XTB, TIKF1 and TIKF2, and a subcircuit
 `DEVICE_sgp c b e` that ties the substrate to c, as the kit's subcircuit does. The large device's
-tt card of run 936ec7f4 is shown below, without its header comments. It is committed whole, with
+tt card of run 7e3f0448 is shown below, without its header comments. It is committed whole, with
 its report, in `doc/samples/`, beside the small device's tt report, which is marked not written.
 
 ```
@@ -105,19 +105,19 @@ its report, in `doc/samples/`, beside the small device's tt report, which is mar
 + vje=7.4877633e-1
 + mje=2.9999480e-1
 + cjc=1.4403440e-14
-+ vjc=5.5207253e-1
-+ mjc=2.3999432e-1
++ vjc=5.5207252e-1
++ mjc=2.3999431e-1
 + is=3.2038597e-18
 + var=3.7612320e0
-+ vaf=1.1425488e2
 + bf=1.8713839e1
 + ise=4.7285150e-16
 + ne=1.6361745e0
++ vaf=1.1425488e2
 + ikf=4.1994217e-4
 + nkf=4.2664550e-1
 + br=3.4697644e-3
 + re=5.6640250e0
-+ rc=9.9791135e1
++ rc=9.9791134e1
 + rb=7.4899961e1
 + rbm=2.4904862e1
 + irb=1.6375497e-4
@@ -125,7 +125,7 @@ its report, in `doc/samples/`, beside the small device's tt report, which is mar
 + xti=5.1532750e0
 + xtb=1.6668149e0
 + tikf1=-2.4356251e-3
-+ tikf2=2.1986268e-7
++ tikf2=2.1986224e-7
 + fc=0.5 cjs=0
 .subckt sky130_fd_pr__pnp_05v5_W3p40L3p40_sgp c b e mult=1
 q1 c b e c sky130_fd_pr__pnp_05v5_W3p40L3p40_sgp_model
@@ -203,7 +203,7 @@ listed in the table below.
 |--------------------------------------------------|---------------------------|-----------------------------------------------------------------------------------------|
 | IS x 1000                                        | `is_off_by_1000.patch`    | `ic_err_pct` on the large device                                                        |
 | VAF and VAR exchanged                            | `vaf_var_exchanged.patch` | `ic_err_pct` on the large device                                                        |
-| small card fitted from the large device's sweeps | `small_from_large.patch`  | `ic_err_pct` on the small device at 25 C, where it held though no small card is written |
+| small card fitted from the large device's sweeps | `small_from_large.patch`  | `cbe_err_pct` on the small device at 25 C, where it held though no small card is written |
 | XTI with its sign flipped                        | `xti_sign_flipped.patch`  | `vbe_err_mv` on the large device, away from 25 C                                        |
 
 Three bench faults stand in the large device's configurations. In signoff's faults check, the
@@ -218,29 +218,34 @@ card's arm, and not the kit in both arms.
 The parts of the project that are built, and those that are not yet, are listed in the table below.
 Each part not built is a row of `signoff/pending`.
 
-| Part                  | Built                                                                                                                                                                                                                       | Not built yet                                          |
-|-----------------------|-----------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|--------------------------------------------------------|
-| sections              | tt sf ff ss fs ll hh hl lh, 9 of 18 cards written (section 6)                                                                                                                                                               | the 9 cards that miss, each a row of `signoff/pending` |
-| flow steps            | 2 (C(V)), 3, 4 and 6 (forward Gummel), 5 (Early), 7 (saturation Gummel), 8 (RE, open collector), 9 (RC, output), 10 (RB, RBM, IRB, forward Gummel), 6 again with the resistances, 12 (EG, XTI), 13 (XTB), 14 (TIKF1, TIKF2) | 11                                                     |
-| playback (use case 1) | every window of the benches' table: C(V), forward Gummel IC, IB and beta(IC), saturation Gummel, Early at 0.65, 0.75 and 0.85 V, output from 0.2 V                                                                          | none                                                   |
-| use case 2            | VEB at IE = 10 uA at the nine temperatures, in the fit and in signoff's temperature configurations                                                                                                                          | none                                                   |
-| use cases 3 and 4     |                                                                                                                                                                                                                             | temperature recovery, Delta-VBE                        |
-| faults                | the bench faults on CJE, IS and EG, the code faults IS x 1000, VAF and VAR exchanged, small-from-large and XTI with its sign flipped                                                                                        |                                                        |
-| samples               | the large device's tt card and report, and the small device's tt report marked not written (`doc/samples`)                                                                                                                  |                                                        |
-| release 2             |                                                                                                                                                                                                                             | steps 15 to 18, the `_mm` and `mc` sections, npn_05v5  |
+| Part                  | Built                                                                                                                                                                                                                                                                                                                     | Not built yet                                           |
+|-----------------------|---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|---------------------------------------------------------|
+| sections              | tt sf ff ss fs ll hh hl lh, 8 of 18 cards written (section 6)                                                                                                                                                                                                                                                             | the 10 cards that miss, each a row of `signoff/pending` |
+| flow steps            | in the flow's order: 2 (C(V), item 5's least squares included), 3 and 4 (forward Gummel), 5 (Early), 6 (forward Gummel), 7 (saturation Gummel), 8 (RE, open collector), 9 (RC, output), 10 (RB, RBM and IRB, or the nested form, forward Gummel), 6 again with the resistances, 12 (EG, XTI), 13 (XTB), 14 (TIKF1, TIKF2) | 11                                                      |
+| playback (use case 1) | every window of the benches' table: C(V), forward Gummel IC, IB and beta(IC), saturation Gummel, Early at 0.65, 0.75 and 0.85 V, output from 0.2 V                                                                                                                                                                        | none                                                    |
+| use case 2            | VEB at IE = 10 uA at the nine temperatures, in the fit and in signoff's temperature configurations                                                                                                                                                                                                                        | none                                                    |
+| use cases 3 and 4     |                                                                                                                                                                                                                                                                                                                           | temperature recovery, Delta-VBE                         |
+| faults                | the bench faults on CJE, IS and EG, the code faults IS x 1000, VAF and VAR exchanged, small-from-large and XTI with its sign flipped                                                                                                                                                                                      |                                                         |
+| samples               | the large device's tt card and report, and the small device's tt report marked not written (`doc/samples`)                                                                                                                                                                                                                |                                                         |
+| release 2             |                                                                                                                                                                                                                                                                                                                           | steps 15 to 18, the `_mm` and `mc` sections, npn_05v5   |
 
-The cards of this release carry every parameter of flow steps 2 to 10 at 25 C, with step 6's knee
-finalized on the card's own resistances, and the temperature parameters of steps 12 to 14 with
-TLEV = 0. The small device's IRB ends on its bound in step 10, and its report flags it as not
-decided by the data (`doc/method.md` section 9).
+The cards of this release carry every parameter of flow steps 2 to 10 at 25 C and the temperature
+parameters of steps 12 to 14 with TLEV = 0. Step 2's junction parameters are finalized by least
+squares on the C(V) fit points below FC*VJ, and the finalized values are kept only where they lower
+the worst capacitance error. Step 6's knee is finalized on the card's own resistances. Where step
+10's IRB form leaves a parameter on its search bound, step 10 fits the nested form instead, a
+constant base resistance with RBM = RB and no IRB. A parameter of steps 8 to 10 that still ends on
+its bound is a miss. The small device's step 10 takes the nested form in all nine sections, where
+its IRB had ended on its 1 nA bound before, and no card of the small device is written
+(`doc/method.md` section 9).
 
 ## 6. Figures
 
-All figures come from run `936ec7f4fd445c17927d8ca7b5b8ab163f8f5150e8de38d70da2910bb4418423`
-(gauge-sgp commit faa4b85) on a machine of 8 cores shared with other work. The timings are those
-of one `make bench` of that build, with the load average beside each, the table of cards is
-`make table` on the `make cards` of that build, and the tt figures are those of `make samples`
-(`doc/samples`).
+All figures come from run `7e3f04485c9bab8e87dffe11222960502b0872f8aff15fec5085923ce09bec01`
+(gauge-sgp commit 960c493, a clean tree) on a machine of 8 cores shared with other work. The
+timings are those of one `make bench` of that build, with the load average beside each. The tables
+of cards and of C(V) errors are `make table` on the `make cards` of that build, and the tt figures
+are those of `make samples` (`doc/samples`).
 
 The cards of the nine sections are listed in the table below, as `scripts/table.sh` printed it. A
 written card's worst figure is the worst figure against its bound, over the playback at 25 C and
@@ -248,120 +253,160 @@ VEB at IE = 10 uA at the nine temperatures, and a missed card's is its worst mis
 on `signoff/pending` with their figures, and `doc/method.md` sections 10, 11 and 13 give their
 causes.
 
-| device              | section | card    | worst figure | value     | bound                                                                                              | worst at                                                                                                                                 |
-|---------------------|---------|---------|--------------|-----------|----------------------------------------------------------------------------------------------------|------------------------------------------------------------------------------------------------------------------------------------------|
-| pnp_05v5_W0p68L0p68 | tt      | missed  | vbe_err_mv   | 1.1162    | max 1                                                                                              | VEB at IE = 10 uA, VB = VC = 0, 150 C (kit 0.62397 V, card 0.62285 V)                                                                    |
-| pnp_05v5_W0p68L0p68 | sf      | written | vbe_err_mv   | 0.9428 mV | 1 mV                                                                                               | VEB at IE = 10 uA, VB = VC = 0, 150 C (kit 0.62199 V, card 0.62105 V)                                                                    |
-| pnp_05v5_W0p68L0p68 | ff      | missed  | vbe_err_mv   | 1.0982    | max 1                                                                                              | VEB at IE = 10 uA, VB = VC = 0, 150 C (kit 0.62356 V, card 0.62246 V)                                                                    |
-| pnp_05v5_W0p68L0p68 | ss      | missed  | ic_err_pct   | 6.6604    | max 5                                                                                              | saturation Gummel (VCB = +0.5 V) IC at VEB = 1.265 V, 25 C                                                                               |
-| pnp_05v5_W0p68L0p68 | fs      | missed  | ic_err_pct   | 9.7734    | max 5                                                                                              | saturation Gummel (VCB = +0.5 V) IC at VEB = 1.365 V, 25 C                                                                               |
-| pnp_05v5_W0p68L0p68 | ll      | missed  | vbe_err_mv   | 1.1336    | max 1                                                                                              | VEB at IE = 10 uA, VB = VC = 0, 150 C (kit 0.61755 V, card 0.61641 V)                                                                    |
-| pnp_05v5_W0p68L0p68 | hh      | missed  | vbe_err_mv   | 1.2838    | max 1                                                                                              | VEB at IE = 10 uA, VB = VC = 0, 150 C (kit 0.62945 V, card 0.62816 V)                                                                    |
-| pnp_05v5_W0p68L0p68 | hl      | missed  | vbe_err_mv   | 1.2838    | max 1                                                                                              | VEB at IE = 10 uA, VB = VC = 0, 150 C (kit 0.62945 V, card 0.62816 V)                                                                    |
-| pnp_05v5_W0p68L0p68 | lh      | missed  | vbe_err_mv   | 1.1336    | max 1                                                                                              | VEB at IE = 10 uA, VB = VC = 0, 150 C (kit 0.61755 V, card 0.61641 V)                                                                    |
-| pnp_05v5_W3p40L3p40 | tt      | written | ib_err_pct   | 0.5512 %  | 5 %                                                                                                | saturation Gummel (VCB = +0.5 V) IB at VEB = 1.105 V, 25 C                                                                               |
-| pnp_05v5_W3p40L3p40 | sf      | written | ic_err_pct   | 1.1265 %  | 5 %                                                                                                | saturation Gummel (VCB = +0.5 V) IC at VEB = 1.045 V, 25 C                                                                               |
-| pnp_05v5_W3p40L3p40 | ff      | written | vbe_err_mv   | 0.0715 mV | 1 mV                                                                                               | VEB at IE = 10 uA, VB = VC = 0, -40 C (kit 0.85075 V, card 0.85082 V)                                                                    |
-| pnp_05v5_W3p40L3p40 | ss      | written | ib_err_pct   | 0.8277 %  | 5 %                                                                                                | saturation Gummel (VCB = +0.5 V) IB at VEB = 1.175 V, 25 C                                                                               |
-| pnp_05v5_W3p40L3p40 | fs      | missed  | RC           | 101.5100  | steps 9 and 10 give back the RC, RB, RBM and IRB held by step 6's finalization within 1e-5 of each | the trial of least RC gap of 13 trial RC: RC held 9.800974e1 Ohm, step 9 1.015100e2 Ohm; largest relative gap of RB, RBM and IRB 1.25e-1 |
-| pnp_05v5_W3p40L3p40 | ll      | written | ib_err_pct   | 0.5021 %  | 5 %                                                                                                | saturation Gummel (VCB = +0.5 V) IB at VEB = 1.135 V, 25 C                                                                               |
-| pnp_05v5_W3p40L3p40 | hh      | written | ib_err_pct   | 0.5686 %  | 5 %                                                                                                | saturation Gummel (VCB = +0.5 V) IB at VEB = 1.095 V, 25 C                                                                               |
-| pnp_05v5_W3p40L3p40 | hl      | written | ib_err_pct   | 0.5686 %  | 5 %                                                                                                | saturation Gummel (VCB = +0.5 V) IB at VEB = 1.095 V, 25 C                                                                               |
-| pnp_05v5_W3p40L3p40 | lh      | written | ib_err_pct   | 0.5021 %  | 5 %                                                                                                | saturation Gummel (VCB = +0.5 V) IB at VEB = 1.135 V, 25 C                                                                               |
+| device              | section | card    | worst figure | value     | bound | worst at                                                              |
+|---------------------|---------|---------|--------------|-----------|-------|-----------------------------------------------------------------------|
+| pnp_05v5_W0p68L0p68 | tt      | missed  | ib_err_pct   | 9.5930    | max 5 | saturation Gummel (VCB = +0.5 V) IB at VEB = 0.865 V, 25 C            |
+| pnp_05v5_W0p68L0p68 | sf      | missed  | ib_err_pct   | 8.0174    | max 5 | saturation Gummel (VCB = +0.5 V) IB at VEB = 0.855 V, 25 C            |
+| pnp_05v5_W0p68L0p68 | ff      | missed  | ib_err_pct   | 9.2091    | max 5 | saturation Gummel (VCB = +0.5 V) IB at VEB = 0.865 V, 25 C            |
+| pnp_05v5_W0p68L0p68 | ss      | missed  | ib_err_pct   | 10.0053   | max 5 | saturation Gummel (VCB = +0.5 V) IB at VEB = 0.875 V, 25 C            |
+| pnp_05v5_W0p68L0p68 | fs      | missed  | ib_err_pct   | 10.6355   | max 5 | saturation Gummel (VCB = +0.5 V) IB at VEB = 0.875 V, 25 C            |
+| pnp_05v5_W0p68L0p68 | ll      | missed  | ib_err_pct   | 9.5164    | max 5 | saturation Gummel (VCB = +0.5 V) IB at VEB = 0.865 V, 25 C            |
+| pnp_05v5_W0p68L0p68 | hh      | missed  | ib_err_pct   | 10.0530   | max 5 | saturation Gummel (VCB = +0.5 V) IB at VEB = 0.865 V, 25 C            |
+| pnp_05v5_W0p68L0p68 | hl      | missed  | ib_err_pct   | 10.0530   | max 5 | saturation Gummel (VCB = +0.5 V) IB at VEB = 0.865 V, 25 C            |
+| pnp_05v5_W0p68L0p68 | lh      | missed  | ib_err_pct   | 9.5164    | max 5 | saturation Gummel (VCB = +0.5 V) IB at VEB = 0.865 V, 25 C            |
+| pnp_05v5_W3p40L3p40 | tt      | written | ib_err_pct   | 0.5512 %  | 5 %   | saturation Gummel (VCB = +0.5 V) IB at VEB = 1.105 V, 25 C            |
+| pnp_05v5_W3p40L3p40 | sf      | written | ic_err_pct   | 1.1265 %  | 5 %   | saturation Gummel (VCB = +0.5 V) IC at VEB = 1.045 V, 25 C            |
+| pnp_05v5_W3p40L3p40 | ff      | written | vbe_err_mv   | 0.0715 mV | 1 mV  | VEB at IE = 10 uA, VB = VC = 0, -40 C (kit 0.85075 V, card 0.85082 V) |
+| pnp_05v5_W3p40L3p40 | ss      | written | ib_err_pct   | 0.8277 %  | 5 %   | saturation Gummel (VCB = +0.5 V) IB at VEB = 1.175 V, 25 C            |
+| pnp_05v5_W3p40L3p40 | fs      | missed  | ib_err_pct   | 5.2060    | max 5 | saturation Gummel (VCB = +0.5 V) IB at VEB = 1.695 V, 25 C            |
+| pnp_05v5_W3p40L3p40 | ll      | written | ib_err_pct   | 0.5021 %  | 5 %   | saturation Gummel (VCB = +0.5 V) IB at VEB = 1.135 V, 25 C            |
+| pnp_05v5_W3p40L3p40 | hh      | written | ib_err_pct   | 0.5686 %  | 5 %   | saturation Gummel (VCB = +0.5 V) IB at VEB = 1.095 V, 25 C            |
+| pnp_05v5_W3p40L3p40 | hl      | written | ib_err_pct   | 0.5686 %  | 5 %   | saturation Gummel (VCB = +0.5 V) IB at VEB = 1.095 V, 25 C            |
+| pnp_05v5_W3p40L3p40 | lh      | written | ib_err_pct   | 0.5021 %  | 5 %   | saturation Gummel (VCB = +0.5 V) IB at VEB = 1.135 V, 25 C            |
 
 The large device's cards are written in every section but fs, and each holds VEB at IE = 10 uA
-within 0.079 mV at every temperature. The small device's card is written at sf only (0.94 mV at
-150 C). In the other eight sections it misses VEB at 150 C by 1.10 to 1.28 mV, after an error of
-0.50 to 0.69 mV at 25 C where use case 1 holds, and at ss, fs, hh and hl it misses use case 1 as
-well.
+within 0.079 mV at every temperature. At fs the fixed point of step 6's finalization and step 9
+settles at RC = 99.46 Ohm after 11 trial RC, and the card holds every figure but the saturation IB
+at the top of its sweep, 5.21% at VEB = 1.695 V.
 
-The kit loads and the whole fit are given in the table below, the fit held to `--jobs 2`. The
-architecture's budgets are 60 s for the whole fit cold on 2 cores and 5 s hot.
+No card of the small device is written. In all nine sections step 10's IRB form leaves IRB on its
+1 nA bound, so the card carries the nested form, a constant rbb of 328 to 337 Ohm (RB = RBM). The
+card then misses use case 1 at 25 C, worst on the saturation IB at 8.0 to 10.6%, and VEB at
+IE = 10 uA by 1.30 to 1.47 mV at 25 C and by up to 1.84 mV at 150 C.
 
-| Measurement                                                                                      | Value                                    |
-|--------------------------------------------------------------------------------------------------|------------------------------------------|
-| kit load, one ngspice session, the tt section as plain `.include` lines (as gauge-sgp writes it) | 0.359 s (load 2.63)                      |
-| kit load, one ngspice session, `.lib sky130.lib.spice tt`                                        | 7.460 s, 20.8 times the above            |
-| `gauge-sgp fit`, 2 devices x 9 sections, cold cache                                              | 30.368 s (load 1.76)                     |
-| `gauge-sgp fit`, 2 devices x 9 sections, hot cache                                               | 5.645 s (load 1.79), over the 5 s budget |
+The worst C(V) errors of every card played back, written or missed, are listed in the table below,
+as `scripts/table.sh` printed it. The bound is 5% on each figure.
+
+| device              | section | card    | worst CBE | CBE at               | worst CBC | CBC at               |
+|---------------------|---------|---------|-----------|----------------------|-----------|----------------------|
+| pnp_05v5_W0p68L0p68 | tt      | missed  | 0.0019 %  | CBE at VEB = 0.375 V | 0.0352 %  | CBC at VCB = 0.375 V |
+| pnp_05v5_W0p68L0p68 | sf      | missed  | 0.0019 %  | CBE at VEB = 0.375 V | 0.0352 %  | CBC at VCB = 0.375 V |
+| pnp_05v5_W0p68L0p68 | ff      | missed  | 0.0019 %  | CBE at VEB = 0.375 V | 0.0352 %  | CBC at VCB = 0.375 V |
+| pnp_05v5_W0p68L0p68 | ss      | missed  | 0.0019 %  | CBE at VEB = 0.375 V | 0.0351 %  | CBC at VCB = 0.375 V |
+| pnp_05v5_W0p68L0p68 | fs      | missed  | 0.0019 %  | CBE at VEB = 0.375 V | 0.0350 %  | CBC at VCB = 0.375 V |
+| pnp_05v5_W0p68L0p68 | ll      | missed  | 0.0023 %  | CBE at VEB = 0.375 V | 0.0414 %  | CBC at VCB = 0.375 V |
+| pnp_05v5_W0p68L0p68 | hh      | missed  | 0.0017 %  | CBE at VEB = 0.375 V | 0.0307 %  | CBC at VCB = 0.375 V |
+| pnp_05v5_W0p68L0p68 | hl      | missed  | 0.0017 %  | CBE at VEB = 0.375 V | 0.0307 %  | CBC at VCB = 0.375 V |
+| pnp_05v5_W0p68L0p68 | lh      | missed  | 0.0023 %  | CBE at VEB = 0.375 V | 0.0414 %  | CBC at VCB = 0.375 V |
+| pnp_05v5_W3p40L3p40 | tt      | written | 0.0009 %  | CBE at VEB = 0.375 V | 0.0729 %  | CBC at VCB = 0.375 V |
+| pnp_05v5_W3p40L3p40 | sf      | written | 0.0008 %  | CBE at VEB = 0.375 V | 0.0907 %  | CBC at VCB = 0.375 V |
+| pnp_05v5_W3p40L3p40 | ff      | written | 0.0010 %  | CBE at VEB = 0.375 V | 0.0846 %  | CBC at VCB = 0.375 V |
+| pnp_05v5_W3p40L3p40 | ss      | written | 0.0009 %  | CBE at VEB = 0.375 V | 0.0643 %  | CBC at VCB = 0.375 V |
+| pnp_05v5_W3p40L3p40 | fs      | missed  | 0.0010 %  | CBE at VEB = 0.375 V | 0.0605 %  | CBC at VCB = 0.375 V |
+| pnp_05v5_W3p40L3p40 | ll      | written | 0.0011 %  | CBE at VEB = 0.375 V | 0.0865 %  | CBC at VCB = 0.375 V |
+| pnp_05v5_W3p40L3p40 | hh      | written | 0.0008 %  | CBE at VEB = 0.375 V | 0.0630 %  | CBC at VCB = 0.375 V |
+| pnp_05v5_W3p40L3p40 | hl      | written | 0.0008 %  | CBE at VEB = 0.375 V | 0.0630 %  | CBC at VCB = 0.375 V |
+| pnp_05v5_W3p40L3p40 | lh      | written | 0.0011 %  | CBE at VEB = 0.375 V | 0.0865 %  | CBC at VCB = 0.375 V |
+
+Every C(V) error lies below 0.1%, at the forward end of its sweep. The small device's CBC error at
+tt fell from 0.1965% in run 936ec7f4 to 0.0352%, because the card no longer carries an RB of
+35.6 kOhm in series with the collector junction. The rest is the kit's transit time (a diffusion
+capacitance), which the card does not carry. The sections that differ in cap only (ll and lh, hh
+and hl) give the same figures, so the kit's cap corner does not reach this device's model.
+
+The kit loads and the whole fit are given in the table below, the fit held to `--jobs 2` on the
+8 cores. The architecture's budgets are 60 s for the whole fit cold on 2 cores and 5 s hot, and
+both are met.
+
+| Measurement                                                                                      | Value                                      |
+|--------------------------------------------------------------------------------------------------|--------------------------------------------|
+| kit load, one ngspice session, the tt section as plain `.include` lines (as gauge-sgp writes it) | 0.419 s (load 3.33)                        |
+| kit load, one ngspice session, `.lib sky130.lib.spice tt`                                        | 10.606 s (load 3.33), 25.3 times the above |
+| `gauge-sgp fit`, 2 devices x 9 sections, cold cache                                              | 29.569 s (load 1.83), within 60 s          |
+| `gauge-sgp fit`, 2 devices x 9 sections, hot cache                                               | 2.261 s (load 1.83), within 5 s            |
 
 Each (device, section) was also fitted alone on one core (`--jobs 1`), with the results in the
-table below. Each pair runs the kit's session, with the forward Gummel and the VBE(T) bench at nine
-temperatures, and the card's. The budgets are 2 s a pair cold and 20 ms a call of flow step 6.
-Every pair took 2.34 to 3.60 s cold, over its budget, with the kit's session 1.64 to 2.67 s of it.
-Step 6 at 25 C took 16.1 to 26.2 ms a call, over its budget in most pairs, and its calls at each
-temperature in step 14, with NKF held, 1.5 to 2.6 ms. The budgets stand on `signoff/pending`.
+table below. Each pair runs two ngspice sessions, the kit's, with the forward Gummel and the VBE(T)
+bench at nine temperatures, and the card's. The session times are those of the cold run. The
+arithmetic is the fit's own extraction of steps 2 to 14, timed on the hot run. The loop columns
+give the card evaluations and the time of one call of step 6 at 25 C, of steps 8 to 10 with all
+of step 6's finalizations, and of step 6 at the nine temperatures of step 14, each from the cold
+run.
 
-| Device              | Section | Cold fit | Hot fit | Load | Step 6, 25 C | Trial RC | Finalization and steps 8 to 10 | Step 6 a temperature, step 14 |
-|---------------------|---------|----------|---------|------|--------------|----------|--------------------------------|-------------------------------|
-| pnp_05v5_W0p68L0p68 | tt      | 2.335 s  | 0.413 s | 2.63 | 22.1 ms      | 3        | 314.4 ms                       | 1.5 ms                        |
-| pnp_05v5_W0p68L0p68 | sf      | 2.355 s  | 0.404 s | 2.50 | 19.8 ms      | 3        | 268.3 ms                       | 1.7 ms                        |
-| pnp_05v5_W0p68L0p68 | ff      | 2.456 s  | 0.433 s | 2.38 | 20.0 ms      | 3        | 274.1 ms                       | 1.8 ms                        |
-| pnp_05v5_W0p68L0p68 | ss      | 2.339 s  | 0.398 s | 2.38 | 18.7 ms      | 3        | 247.8 ms                       | 1.5 ms                        |
-| pnp_05v5_W0p68L0p68 | fs      | 2.737 s  | 0.623 s | 2.27 | 21.0 ms      | 4        | 437.7 ms                       | 2.1 ms                        |
-| pnp_05v5_W0p68L0p68 | ll      | 2.951 s  | 0.385 s | 2.27 | 18.5 ms      | 3        | 307.2 ms                       | 2.2 ms                        |
-| pnp_05v5_W0p68L0p68 | hh      | 3.423 s  | 0.451 s | 2.17 | 26.2 ms      | 3        | 370.9 ms                       | 2.4 ms                        |
-| pnp_05v5_W0p68L0p68 | hl      | 2.759 s  | 0.459 s | 2.07 | 20.8 ms      | 3        | 302.5 ms                       | 1.8 ms                        |
-| pnp_05v5_W0p68L0p68 | lh      | 3.498 s  | 0.497 s | 1.99 | 19.3 ms      | 3        | 299.5 ms                       | 2.1 ms                        |
-| pnp_05v5_W3p40L3p40 | tt      | 2.931 s  | 0.590 s | 1.99 | 23.2 ms      | 4        | 352.7 ms                       | 2.5 ms                        |
-| pnp_05v5_W3p40L3p40 | sf      | 3.120 s  | 0.490 s | 1.91 | 21.8 ms      | 3        | 303.0 ms                       | 2.4 ms                        |
-| pnp_05v5_W3p40L3p40 | ff      | 2.697 s  | 0.568 s | 1.83 | 20.4 ms      | 4        | 378.5 ms                       | 2.3 ms                        |
-| pnp_05v5_W3p40L3p40 | ss      | 3.602 s  | 0.804 s | 1.77 | 16.1 ms      | 10       | 741.1 ms                       | 2.3 ms                        |
-| pnp_05v5_W3p40L3p40 | fs      | 3.412 s  | 1.025 s | 1.71 | 19.0 ms      | 13       | 1158.2 ms                      | 2.5 ms                        |
-| pnp_05v5_W3p40L3p40 | ll      | 2.692 s  | 0.532 s | 1.71 | 22.5 ms      | 4        | 381.3 ms                       | 2.6 ms                        |
-| pnp_05v5_W3p40L3p40 | hh      | 3.048 s  | 0.474 s | 1.65 | 17.8 ms      | 4        | 324.7 ms                       | 1.6 ms                        |
-| pnp_05v5_W3p40L3p40 | hl      | 3.481 s  | 0.424 s | 1.60 | 22.6 ms      | 4        | 421.1 ms                       | 2.6 ms                        |
-| pnp_05v5_W3p40L3p40 | lh      | 2.722 s  | 0.571 s | 1.60 | 21.1 ms      | 4        | 383.0 ms                       | 2.5 ms                        |
+| Device              | Section | Cold fit | Kit session | Card session | Hot fit | Arithmetic | Load | Step 6 at 25 C | Trial RC | Finalizations | Steps 8 to 10    | Step 14, nine calls |
+|---------------------|---------|----------|-------------|--------------|---------|------------|------|----------------|----------|---------------|------------------|---------------------|
+| pnp_05v5_W0p68L0p68 | tt      | 3.429 s  | 2.81 s      | 0.44 s       | 0.254 s | 0.117 s    | 3.33 | 8648, 8.1 ms   | 3        | 5             | 44660, 100.1 ms  | 5241, 5.0 ms        |
+| pnp_05v5_W0p68L0p68 | sf      | 3.335 s  | 2.65 s      | 0.51 s       | 0.167 s | 0.080 s    | 3.14 | 9222, 7.4 ms   | 3        | 5             | 47565, 98.3 ms   | 5483, 5.0 ms        |
+| pnp_05v5_W0p68L0p68 | ff      | 3.354 s  | 2.76 s      | 0.42 s       | 0.244 s | 0.118 s    | 2.97 | 8651, 7.0 ms   | 3        | 5             | 44663, 108.2 ms  | 5291, 5.7 ms        |
+| pnp_05v5_W0p68L0p68 | ss      | 3.424 s  | 2.72 s      | 0.53 s       | 0.273 s | 0.119 s    | 2.97 | 8840, 6.9 ms   | 3        | 5             | 44290, 94.5 ms   | 5222, 6.1 ms        |
+| pnp_05v5_W0p68L0p68 | fs      | 3.085 s  | 2.51 s      | 0.42 s       | 0.233 s | 0.106 s    | 2.97 | 8554, 6.5 ms   | 3        | 5             | 44620, 85.7 ms   | 5200, 4.9 ms        |
+| pnp_05v5_W0p68L0p68 | ll      | 3.062 s  | 2.45 s      | 0.44 s       | 0.219 s | 0.104 s    | 2.81 | 8887, 7.2 ms   | 3        | 5             | 44271, 104.6 ms  | 5289, 5.4 ms        |
+| pnp_05v5_W0p68L0p68 | hh      | 3.360 s  | 2.69 s      | 0.48 s       | 0.246 s | 0.102 s    | 2.67 | 8703, 9.3 ms   | 3        | 5             | 45192, 117.2 ms  | 5213, 6.8 ms        |
+| pnp_05v5_W0p68L0p68 | hl      | 3.089 s  | 2.49 s      | 0.43 s       | 0.251 s | 0.109 s    | 2.67 | 8703, 10.3 ms  | 3        | 5             | 45192, 87.6 ms   | 5213, 4.9 ms        |
+| pnp_05v5_W0p68L0p68 | lh      | 3.015 s  | 2.46 s      | 0.38 s       | 0.248 s | 0.108 s    | 2.53 | 8887, 7.2 ms   | 3        | 5             | 44271, 104.4 ms  | 5289, 4.8 ms        |
+| pnp_05v5_W3p40L3p40 | tt      | 3.076 s  | 2.41 s      | 0.47 s       | 0.284 s | 0.134 s    | 2.41 | 8481, 6.4 ms   | 4        | 9             | 80439, 116.3 ms  | 5650, 7.6 ms        |
+| pnp_05v5_W3p40L3p40 | sf      | 3.850 s  | 3.18 s      | 0.46 s       | 0.233 s | 0.079 s    | 2.41 | 9042, 9.3 ms   | 3        | 5             | 44463, 84.8 ms   | 6213, 10.3 ms       |
+| pnp_05v5_W3p40L3p40 | ff      | 3.342 s  | 2.70 s      | 0.45 s       | 0.317 s | 0.161 s    | 2.30 | 8434, 6.5 ms   | 4        | 9             | 78718, 113.6 ms  | 5828, 7.6 ms        |
+| pnp_05v5_W3p40L3p40 | ss      | 3.629 s  | 2.56 s      | 0.58 s       | 0.529 s | 0.380 s    | 2.19 | 8024, 7.8 ms   | 10       | 29            | 238088, 415.0 ms | 5364, 7.7 ms        |
+| pnp_05v5_W3p40L3p40 | fs      | 3.379 s  | 2.43 s      | 0.42 s       | 0.610 s | 0.453 s    | 2.10 | 9937, 9.8 ms   | 11       | 33            | 242701, 448.4 ms | 5311, 8.6 ms        |
+| pnp_05v5_W3p40L3p40 | ll      | 3.380 s  | 2.75 s      | 0.45 s       | 0.262 s | 0.135 s    | 2.01 | 9057, 6.8 ms   | 4        | 9             | 78295, 116.6 ms  | 6072, 8.6 ms        |
+| pnp_05v5_W3p40L3p40 | hh      | 3.157 s  | 2.55 s      | 0.41 s       | 0.275 s | 0.129 s    | 2.01 | 8775, 8.9 ms   | 4        | 9             | 75651, 121.0 ms  | 5412, 8.1 ms        |
+| pnp_05v5_W3p40L3p40 | hl      | 3.449 s  | 2.71 s      | 0.51 s       | 0.294 s | 0.148 s    | 1.93 | 8775, 7.4 ms   | 4        | 9             | 75651, 128.5 ms  | 5412, 9.2 ms        |
+| pnp_05v5_W3p40L3p40 | lh      | 2.956 s  | 2.34 s      | 0.41 s       | 0.303 s | 0.156 s    | 1.85 | 9057, 7.5 ms   | 4        | 9             | 78295, 134.5 ms  | 6072, 9.4 ms        |
+
+The architecture's budgets for a pair are 2 s cold on one core, 1.0 s for the fit's own arithmetic
+and 20 ms for one call of step 6. The load average stayed between 1.85 and 3.33 on the 8 cores.
+Every pair took 2.956 to 3.850 s cold, over its 2 s budget, and the kit's session alone took 2.34
+to 3.18 s of it, against 0.38 to 0.58 s for the card's. That budget stands on `signoff/pending`.
+The arithmetic took 0.079 to 0.453 s a pair, within its budget, and the most was spent on the large
+device at ss and fs, with 10 and 11 trial RC. A call of step 6 at 25 C took 8024 to 9937 card
+evaluations and 6.4 to 10.3 ms, within its budget, and a call at one temperature of step 14, with
+NKF held, 0.5 to 1.1 ms.
 
 The DC parameters at tt are given in the two tables below.
 
 | Device                              | IS          | VAR     | BF    | ISE         | NE    | VAF     | IKF        | NKF    | BR       |
 |-------------------------------------|-------------|---------|-------|-------------|-------|---------|------------|--------|----------|
 | `sky130_fd_pr__pnp_05v5_W0p68L0p68` | 5.248e-19 A | 1.344 V | 32.55 | 2.394e-17 A | 1.507 | 236.4 V | 1.059e-4 A | 0.4783 | 9.811e-4 |
-| `sky130_fd_pr__pnp_05v5_W3p40L3p40` | 3.204e-18 A | 3.761 V | 18.71 | 4.729e-16 A | 1.636 | 114.3 V | 4.199e-4 A | 0.4267 | 3.470e-3 |
+| `sky130_fd_pr__pnp_05v5_W3p40L3p40` | 3.204e-18 A | 3.761 V | 18.71 | 4.729e-16 A | 1.636 | 114.3 V | 4.199e-4 A | 0.4266 | 3.470e-3 |
 
-| Device                              | RE        | RC        | RB          | RBM       | IRB                       |
-|-------------------------------------|-----------|-----------|-------------|-----------|---------------------------|
-| `sky130_fd_pr__pnp_05v5_W0p68L0p68` | 223.8 Ohm | 693.4 Ohm | 3.559e4 Ohm | 271.7 Ohm | 1.000e-9 A (on its bound) |
-| `sky130_fd_pr__pnp_05v5_W3p40L3p40` | 5.664 Ohm | 99.79 Ohm | 74.90 Ohm   | 24.90 Ohm | 1.638e-4 A                |
-
-The playback of the tt cards against the kit on the unseen C(V) points is given in the table below.
-The bound is 5% on each figure.
-
-| Device                              | `cbe_err_pct`               | `cbc_err_pct`               |
-|-------------------------------------|-----------------------------|-----------------------------|
-| `sky130_fd_pr__pnp_05v5_W0p68L0p68` | 0.0036 % (at VEB = 0.375 V) | 0.1965 % (at VCB = 0.375 V) |
-| `sky130_fd_pr__pnp_05v5_W3p40L3p40` | 0.0009 % (at VEB = 0.375 V) | 0.0729 % (at VCB = 0.375 V) |
-
-The worst C(V) points sit at the forward end of each sweep, where the kit's model, unlike the card,
-also carries a diffusion capacitance (its transit times). This run did not separate the two.
+| Device                              | RE        | RC        | RB        | RBM       | IRB                    |
+|-------------------------------------|-----------|-----------|-----------|-----------|------------------------|
+| `sky130_fd_pr__pnp_05v5_W0p68L0p68` | 223.8 Ohm | 693.6 Ohm | 332.6 Ohm | 332.6 Ohm | none (the nested form) |
+| `sky130_fd_pr__pnp_05v5_W3p40L3p40` | 5.664 Ohm | 99.79 Ohm | 74.90 Ohm | 24.90 Ohm | 1.638e-4 A             |
 
 The playback of the tt cards' currents at 25 C is given in the table below, one row a curve, with
 the worst point of each. The bound is 5% on each figure, and `doc/method.md` section 12 gives the
-points judged.
+points judged. The C(V) figures of both tt cards are those of the table above.
 
 | Curve                    | Figure         | Small device                          | Large device             |
 |--------------------------|----------------|---------------------------------------|--------------------------|
-| forward Gummel, IC       | `ic_err_pct`   | 3.923 % (VEB = 0.875 V)               | 0.242 % (VEB = 0.865 V)  |
-| forward Gummel, IB       | `ib_err_pct`   | 4.820 % (VEB = 0.825 V)               | 0.197 % (VEB = 0.795 V)  |
-| forward Gummel, beta(IC) | `beta_err_pct` | 4.526 % (IC = 7.53e-5 A)              | 0.347 % (IC = 8.01e-4 A) |
-| saturation Gummel, IB    | `ib_err_pct`   | 4.648 % (VEB = 0.835 V)               | 0.551 % (VEB = 1.105 V)  |
-| saturation Gummel, IC    | `ic_err_pct`   | 4.748 % (VEB = 1.205 V)               | 0.241 % (VEB = 0.865 V)  |
-| saturation Gummel, IE    | `ic_err_pct`   | 3.620 % (VEB = 0.865 V)               | 0.220 % (VEB = 0.855 V)  |
-| Early, VEB = 0.65 V      | `ic_err_pct`   | 0.185 % (VCB = 0)                     | 0.148 % (VCB = 0)        |
-| Early, VEB = 0.75 V      | `ic_err_pct`   | 1.518 % (VCB = 0)                     | 0.198 % (VCB = 0)        |
-| Early, VEB = 0.85 V      | `ic_err_pct`   | 4.692 % (VCB = -4 V)                  | 0.276 % (VCB = -4 V)     |
-| output, IB = 30 nA       | `ic_err_pct`   | 2.622 % IC (VEC = 0.45 V), 0.786 % IE | 0.150 % (VEC = 0.45 V)   |
-| output, IB = 300 nA      | `ic_err_pct`   | 4.031 % IC (VEC = 0.45 V), 0.488 % IE | 0.308 % (VEC = 0.40 V)   |
-| output, IB = 3 uA        | `ic_err_pct`   | 2.039 % IC (VEC = 5.00 V), 0.081 % IE | 0.255 % (VEC = 0.40 V)   |
+| forward Gummel, IC       | `ic_err_pct`   | 7.380 % (VEB = 0.875 V), missed       | 0.242 % (VEB = 0.865 V)  |
+| forward Gummel, IB       | `ib_err_pct`   | 8.761 % (VEB = 0.855 V), missed       | 0.197 % (VEB = 0.795 V)  |
+| forward Gummel, beta(IC) | `beta_err_pct` | 4.544 % (IC = 7.53e-5 A)              | 0.347 % (IC = 8.01e-4 A) |
+| saturation Gummel, IB    | `ib_err_pct`   | 9.593 % (VEB = 0.865 V), missed       | 0.551 % (VEB = 1.105 V)  |
+| saturation Gummel, IC    | `ic_err_pct`   | 6.954 % (VEB = 0.875 V), missed       | 0.241 % (VEB = 0.865 V)  |
+| saturation Gummel, IE    | `ic_err_pct`   | 7.337 % (VEB = 0.875 V), missed       | 0.220 % (VEB = 0.855 V)  |
+| Early, VEB = 0.65 V      | `ic_err_pct`   | 0.095 % (VCB = -4 V)                  | 0.148 % (VCB = 0)        |
+| Early, VEB = 0.75 V      | `ic_err_pct`   | 0.692 % (VCB = 0)                     | 0.198 % (VCB = 0)        |
+| Early, VEB = 0.85 V      | `ic_err_pct`   | 7.792 % (VCB = -4 V), missed          | 0.276 % (VCB = -4 V)     |
+| output, IB = 30 nA       | `ic_err_pct`   | 2.621 % IC (VEC = 0.45 V), 0.786 % IE | 0.150 % (VEC = 0.45 V)   |
+| output, IB = 300 nA      | `ic_err_pct`   | 4.030 % IC (VEC = 0.45 V), 0.488 % IE | 0.308 % (VEC = 0.40 V)   |
+| output, IB = 3 uA        | `ic_err_pct`   | 2.043 % IC (VEC = 5.00 V), 0.082 % IE | 0.255 % (VEC = 0.40 V)   |
 
-With step 6 finalized on the card's resistances, the large device's worst tt figure fell from
-1.48% (beta at the top of the sweep, run 9b809c82) to 0.55%. On the small device the IE figures of
-the output curves are taken at VEC = 0.2 V, where abs(IC) < abs(IB). The small device's figures are
-the larger ones throughout, and at tt five of them lie within 0.5 points of the bound. Its kit model
-carries an ideality above 1 that the card, with NF = 1, carries through VAR = 1.344 V, and its step
-10 fit carries the base current's share of it through an rbb that falls with IB. Sections 5, 7, 9
-and 13 of `doc/method.md` give the reasons.
+On the small device the IE figures of the output curves are taken at VEC = 0.2 V, where
+abs(IC) < abs(IB). The large device's worst tt figure is 0.55%, on the saturation IB at
+VEB = 1.105 V. The small device misses six figures of twelve, each worst at VEB = 0.85 to
+0.875 V, where the forward and saturation currents enter moderate injection. Its kit model carries
+an ideality above 1. A card with NF = 1 carries part of it through VAR = 1.344 V, and in run
+936ec7f4 step 10's IRB form carried the base current's share through an rbb that fell with IB,
+with IRB on its 1 nA bound. A parameter on its search bound is not decided by the data, so step 10
+now fits the nested form, whose constant rbb of 332.6 Ohm can't carry that share, and the currents
+miss by up to 9.6%. The flow's steps with NF = 1 therefore give no small card that holds every
+figure. The next step is the floor of an NF = 1 card (section 5b of the architecture), a minimax of
+every DC parameter on the same curves, which shows whether any plain SGP card with NF = 1 holds the
+bounds on this device or whether the model form itself is short. Sections 5, 7, 9 and 13 of
+`doc/method.md` give the reasons.
 
 The temperature parameters of the tt cards, flow steps 12 to 14 with TLEV = 0 and TNOM = 25 C, are
 given in the table below. The small device's parameters are those of its card, which is not
@@ -369,7 +414,7 @@ written.
 
 | Device                              | EG         | XTI    | XTB    | TIKF1        | TIKF2        |
 |-------------------------------------|------------|--------|--------|--------------|--------------|
-| `sky130_fd_pr__pnp_05v5_W0p68L0p68` | 1.13073 eV | 4.2254 | 1.5390 | -6.637e-3 /K | 1.444e-5 /K2 |
+| `sky130_fd_pr__pnp_05v5_W0p68L0p68` | 1.13092 eV | 4.2217 | 1.5709 | -6.934e-3 /K | 1.674e-5 /K2 |
 | `sky130_fd_pr__pnp_05v5_W3p40L3p40` | 1.12013 eV | 5.1533 | 1.6668 | -2.436e-3 /K | 2.199e-7 /K2 |
 
 VEB at IE = 10 uA (VB = VC = 0) of the tt cards against the kit's, in ngspice, is given in the
@@ -378,29 +423,30 @@ models.
 
 | Temperature | Small device, kit VEB | Small device, error | Large device, kit VEB | Large device, error |
 |-------------|-----------------------|---------------------|-----------------------|---------------------|
-| -40 C       | 0.90734 V             | 0.3731 mV           | 0.85119 V             | 0.0702 mV           |
-| -20 C       | 0.88009 V             | 0.1209 mV           | 0.81895 V             | 0.0586 mV           |
-| 0 C         | 0.85198 V             | 0.4414 mV           | 0.78595 V             | 0.0518 mV           |
-| 25 C        | 0.81578 V             | 0.6330 mV           | 0.74372 V             | 0.0492 mV           |
-| 50 C        | 0.77856 V             | 0.6482 mV           | 0.70048 V             | 0.0514 mV           |
-| 75 C        | 0.74053 V             | 0.5653 mV           | 0.65632 V             | 0.0559 mV           |
-| 100 C       | 0.70191 V             | 0.4919 mV           | 0.61129 V             | 0.0596 mV           |
-| 125 C       | 0.66295 V             | 0.5881 mV           | 0.56548 V             | 0.0589 mV           |
-| 150 C       | 0.62397 V             | 1.1162 mV (missed)  | 0.51892 V             | 0.0494 mV           |
+| -40 C       | 0.90734 V             | 0.6132 mV           | 0.85119 V             | 0.0702 mV           |
+| -20 C       | 0.88009 V             | 1.0346 mV (missed)  | 0.81895 V             | 0.0586 mV           |
+| 0 C         | 0.85198 V             | 1.2850 mV (missed)  | 0.78595 V             | 0.0518 mV           |
+| 25 C        | 0.81578 V             | 1.3898 mV (missed)  | 0.74372 V             | 0.0492 mV           |
+| 50 C        | 0.77856 V             | 1.3175 mV (missed)  | 0.70048 V             | 0.0514 mV           |
+| 75 C        | 0.74053 V             | 1.1480 mV (missed)  | 0.65632 V             | 0.0559 mV           |
+| 100 C       | 0.70191 V             | 0.9991 mV           | 0.61129 V             | 0.0596 mV           |
+| 125 C       | 0.66295 V             | 1.0591 mV (missed)  | 0.56548 V             | 0.0589 mV           |
+| 150 C       | 0.62397 V             | 1.6494 mV (missed)  | 0.51892 V             | 0.0494 mV           |
 
-On the small device the card's VEB lies below the kit's from -20 C up, by 0.63 mV already at 25 C,
-where the card holds use case 1 with its NF = 1 and its IC and IB errors of up to 4.8%. The kit's
-small device carries an ideality of 1.028 with its own temperature coefficients, which a card with
-NF = 1 and TLEV = 0 can't follow, and step 14's knee at each temperature fits its beta(IC) within
-4.5 to 7.9% only. Step 12 was fitted at three fixed IC of the flow's range, each reported with the
-VEB error at IE = 10 uA that the card would have with it, in the table below. The card carries the
-fit at 1 uA, fixed before any run, and the table chose nothing.
+On the small device the card's VEB lies below the kit's at every temperature, by 1.39 mV at 25 C
+against 0.63 mV in run 936ec7f4, whose card carried the IRB form. The kit's small device carries an
+ideality of 1.028 with its own temperature coefficients, which a card with NF = 1 and TLEV = 0 can't
+follow, and step 14's knee at each temperature fits its beta(IC) within 4.5 to 8.1% only. Step 12
+was fitted at three fixed IC of the flow's range, each reported with the VEB error at IE = 10 uA
+that the card would have with it, in the table below. The card carries the fit at 1 uA, fixed before
+any run, and the table chose nothing. On the small device no fixed IC holds the bound, because EG
+and XTI do not move the card at TNOM = 25 C, where its error is already 1.39 mV.
 
 | Fixed IC | EG, small  | XTI, small | Worst VEB error, small | EG, large  | XTI, large | Worst VEB error, large |
 |----------|------------|------------|------------------------|------------|------------|------------------------|
-| 10 nA    | 1.14715 eV | 3.6280     | 1.0311 mV at -40 C     | 1.12046 eV | 5.1450     | 0.1019 mV at -40 C     |
-| 100 nA   | 1.13713 eV | 4.0209     | 1.1953 mV at 150 C     | 1.12022 eV | 5.1525     | 0.0874 mV at -40 C     |
-| 1 uA     | 1.13073 eV | 4.2254     | 1.1161 mV at 150 C     | 1.12013 eV | 5.1533     | 0.0702 mV at -40 C     |
+| 10 nA    | 1.14716 eV | 3.6280     | 1.3898 mV at 25 C      | 1.12046 eV | 5.1450     | 0.1019 mV at -40 C     |
+| 100 nA   | 1.13719 eV | 4.0198     | 1.7045 mV at 150 C     | 1.12022 eV | 5.1525     | 0.0874 mV at -40 C     |
+| 1 uA     | 1.13092 eV | 4.2217     | 1.6494 mV at 150 C     | 1.12013 eV | 5.1533     | 0.0702 mV at -40 C     |
 
 ## 7. Related documents
 

@@ -127,8 +127,8 @@ logarithm is the line ln C = ln CJ - MJ ln(1 - V/VJ). The step's items are run a
    followed by at most 60 golden-section steps. Both limits are counts.
 3. The slope gives MJ (slope = -MJ).
 4. The intercept gives CJ (intercept = ln CJ).
-5. "Finalize by a global optimization if needed" is run on the whole C(V) curve, as described
-   below.
+5. "Finalize by a global optimization if needed" is run as least squares on the C(V) fit points
+   below FC*VJ, as described below.
 
 Only fit points below FC*VJ are used. Because that set depends on VJ, the search starts on the
 points at V <= 0 and is repeated on the points below FC*VJ of the last VJ until the set no longer
@@ -136,25 +136,41 @@ changes, within 20 rounds. A maximum on a bound of the search is undecided, as i
 not settle or one of fewer than three points, and the card is then not written.
 
 Item 5 starts from the direct result and fits CJ, VJ and MJ together by bounded least squares of
-the relative capacitance error, ln CJ within a factor 100 of the direct CJ, VJ and MJ within their
-card ranges, at most 600 evaluations a round. The points are those below FC*VJ, and the rounds
-repeat on the points below FC*VJ of the last fitted VJ until the set repeats, within 20 rounds, so
-that every fit point below the finalized card's FC*VJ has been fitted. The card's capacitance is
-taken as ngspice evaluates it, with the linear extension above FC*VJ, so that a point which a trial
-VJ moves past FC*VJ keeps a defined residual. Both results are then judged on the same points by
-their worst relative error, and the finalized values are kept only where that error is lower. The
+the relative capacitance error, ln CJ within a factor 100 of the direct CJ (and at most 10 pF), VJ
+and MJ within their card ranges, at most 600 evaluations a round. The first round takes the points
+below FC*VJ of the direct VJ, every later round those below FC*VJ of the VJ fitted last, and the
+rounds end when that set repeats, within 20 rounds, so that every fit point below the finalized
+card's FC*VJ has been fitted. The card's capacitance is taken as ngspice evaluates it, with the
+linear extension above FC*VJ, so that a point which a trial VJ moves past FC*VJ keeps a defined
+residual.
+
+Both results are then judged by their worst relative error on the union of the two point sets,
+every fit point below FC*VJ of the direct VJ or of the finalized VJ, so that a finalized VJ which
+drops a point from its own set can't win by that alone. The finalized values are kept only where
+that error is lower. An equal error, or one that is not a number, keeps the direct values. The
 report gives the direct and finalized values, both worst errors and the choice, and flags a
-finalized value more than a factor 2 from its direct one. A fit that fails, ends on a bound or
-does not settle keeps the direct values and says why.
+finalized value more than a factor 2 from its direct one, in either direction. A fit that fails
+(fewer than three points below FC*VJ, or a direct result outside the card's ranges), ends on a
+bound or does not settle keeps the direct values, judged on their own points, and the report says
+why.
 
 A curve that is garbled (unequal lengths, no points, a value that is not finite, a capacitance not
 above zero) stops the fit with exit 2 before step 2 runs, because it is a broken bench and not an
 undecided step.
 
-On the kit the direct result is already the optimum of its own fit points. The kit's junction
-parameters are written at TREF = 30 C, and SPICE's temperature scaling takes the small device's VJC
-of 0.54 V to 0.5521 V at the 25 C bench, which is the value that step 2 returns. The card's CBC error
-at VCB = +0.375 V came from elsewhere (section 9).
+On the kit the direct result is already close to the optimum of its own fit points. At tt in run
+7e3f0448, item 5 took one round of 17 to 39 evaluations on each junction of both devices, moved no
+parameter in its fifth digit and left every worst error below 5e-4 %. The finalized values were
+kept on both junctions of the small device and on the collector junction of the large one, and the
+direct values on the large device's emitter junction, where the finalized worst error was not
+lower. The kit's junction parameters are written at TREF = 30 C, and SPICE's temperature scaling
+takes the small device's VJC of 0.54 V to 0.5521 V at the 25 C bench, which is the value that step
+2 returns.
+
+The card's worst CBC error on the unseen points, at VCB = +0.375 V, comes from elsewhere. It was
+0.1965% on the small device at tt in run 936ec7f4, when that card carried an RB of 35.6 kOhm in
+series with the collector junction (section 9), and 0.0352% in run 7e3f0448 with the nested form's
+RB of 332.6 Ohm. The rest is the kit's transit time (section 2), which the card does not carry.
 
 ## 4. Flow step 3, "Forward collector current"
 
@@ -181,7 +197,7 @@ The kit's collector current rises with an ideality a little above 1, which a car
 carries through VAR. On the small device this gives VAR = 1.344 V against 3.761 V on the large
 device (run 75a2c0af). The small device's VAR lies just above the top of the sweep (1.2 V), where
 (1 - VEB/VAR) falls to 0.11. Step 6 takes that into account through IC* and beta*, and the card must
-not be used beyond the windows that it is played back on until steps 8 to 10 are built.
+not be used beyond the windows that it is played back on.
 
 ## 5. Flow step 4, "Forward base current"
 
@@ -268,8 +284,24 @@ IKF from a quarter to four times the direct value by regula falsi with the Illin
 bisection follows any three steps that failed to halve the bracket, so at most 140 steps bring the
 bracket to 1e-10 in ln IKF, and the root is taken where the sum is within 1e-11 of zero. NKF is
 searched outside it over 0.25..1.0 by 16 trial values and at most 30 golden-section steps on that
-least worst error. A search that runs out of its steps fails. The search is sized to hold a call of
-the step within 50 ms on one core, and each call reports its count of card beta evaluations.
+least worst error. A search that runs out of its steps fails.
+
+The root search at each trial NKF is started from the roots already found at the NKF tried before.
+The expected ln IKF is interpolated in NKF between the nearest root below and the nearest above, or
+extrapolated from the two nearest on one side, and the slope of the sum against ln IKF is taken from
+the nearest root. The first probe is made at the expected root. The bracket is then closed from it
+in steps that grow fourfold, the first 1.25 times the step that the slope predicts, and it ends at
+the box's edge where the root lies beyond. The sum rises with ln IKF, so it has one root in the box,
+and a bracket whose ends differ in sign holds that root whichever probes closed it. The warm search
+therefore returns the root and the edge of the cold one. The test
+`s06_knee::tests::a_warm_ikf_search_finds_the_cold_root_in_fewer_probes` holds the warm result to
+the cold one within 1e-9 from six starts at each of three NKF, with fewer probes from the three
+starts that lie near the root. Step 14 runs the search at one held NKF, so its calls start cold.
+
+Each call reports its count of card beta evaluations. In the `make bench` of run 7e3f0448 a call of
+the step at 25 C took 8024 to 9937 evaluations and 6.4 to 10.3 ms on one core, within the
+architecture's 20 ms, with 8648 on the small device and 8481 on the large one at tt. Before the warm
+start, in the `make bench` of run 936ec7f4, a call took 16.1 to 26.2 ms.
 
 A result on an edge is undecided in the cases listed in the table below. The NKF search closes on
 an edge of IKF from the inside, to about 1e-6 in ln IKF, so a best IKF within 1e-4 in ln IKF of an
@@ -341,13 +373,13 @@ comes out 9.81e-4 on the small device (VEB -0.30..0.64 V, 95 points) and 3.47e-3
 
 The series resistances come last, each by a global optimization on the curve that the flow names,
 with every DC parameter of steps 3 to 7 held. The fits are bounded least squares, a
-Levenberg-Marquardt solver (crate `levenberg-marquardt` on nalgebra) on parameters mapped into
-their boxes by x = lo + (hi - lo)(1 + sin u)/2. Each fit is limited by its count of residual
-evaluations, and a fit that has not converged within it is a miss. A parameter that ends within
-1e-6 of its box's width from a bound is flagged in the report as not decided by the data. The
-card's currents in these fits come from its own DC equations, ngspice's BJT level 1 at TNOM solved
-in `src/sgp.rs` for the two internal junction voltages. A test holds that solve to within 1e-5 of
-ngspice's own run of a known card, on every Gummel and output point.
+Levenberg-Marquardt solver (crate `levenberg-marquardt` on nalgebra) on parameters mapped into their
+boxes by x = lo + (hi - lo)(1 + sin u)/2. Each fit is limited by its count of residual evaluations,
+and a fit that has not converged within it is a miss. A parameter that ends within 1e-6 of its box's
+width from a bound is not decided by the data. The report flags it, and step 10 answers it as
+described below. The card's currents in these fits come from its own DC equations, ngspice's BJT
+level 1 at TNOM solved in `src/sgp.rs` for the two internal junction voltages. A test holds that
+solve to within 1e-5 of ngspice's own run of a known card, on every Gummel and output point.
 
 The three steps are listed in the table below.
 
@@ -377,28 +409,36 @@ plot. The residual is weighted by IB/VT, so each point counts by the relative ba
 that it makes at equal VEB, and the low-current end, where rBB1 is a small voltage over a small
 current, does not lead the fit. RBM is fitted as its share of RB, which keeps RBM <= RB.
 
-A parameter that ends on its search bound is not decided by the data. Where any of RB, the RBM share
-or IRB ends on its bound, or RBM ends on RB so that IRB has no effect, step 10 fits the nested form
-instead: a constant base resistance, RB alone, with RBM = RB and no IRB on the card. ngspice then
-takes rbb = RBM + (RB - RBM)/qb, which is RB at every current. The report says which form the card
+Where the IRB form leaves RB or IRB on its bound, or the RBM share on either of its bounds (RBM = 0,
+or RBM = RB, which leaves IRB without effect), step 10 fits the nested form instead: a constant
+base resistance, RB alone, with RBM = RB and no IRB on the card. ngspice then takes
+rbb = RBM + (RB - RBM)/qb, which is RB at every current. The nested fit starts from the mean of
+rBB1 weighted by IB^2, in the same box and to the same count. The report says which form the card
 carries and why, and gives both forms' residuals. A parameter of steps 8 to 10 that still ends on
-its bound, the nested RB included, is a miss, and the card is not written.
+its bound, the nested RB included, is a miss, and the card is not written. A card of constant rbb
+(`tests/cases/resistances/known_r_nested.spice`, RB = RBM = 500 Ohm) run through ngspice is held by
+the test `resistances_ngspice::step_10_takes_the_nested_form_on_a_card_of_constant_rbb` to come
+back in the nested form with RB within 1%.
 
-The results at tt in run 14eacc8a, with step 6 finalized (section 10), are listed in the table
+The results at tt in run 7e3f0448, with step 6 finalized (section 10), are listed in the table
 below.
 
-| Parameter | Small device              | Large device |
-|-----------|---------------------------|--------------|
-| RE        | 223.8 Ohm                 | 5.664 Ohm    |
-| RC        | 693.4 Ohm                 | 99.79 Ohm    |
-| RB        | 3.559e4 Ohm               | 74.90 Ohm    |
-| RBM       | 271.7 Ohm                 | 24.90 Ohm    |
-| IRB       | 1.000e-9 A (on its bound) | 1.638e-4 A   |
+| Parameter | Small device           | Large device |
+|-----------|------------------------|--------------|
+| RE        | 223.8 Ohm              | 5.664 Ohm    |
+| RC        | 693.6 Ohm              | 99.79 Ohm    |
+| RB        | 332.6 Ohm              | 74.90 Ohm    |
+| RBM       | 332.6 Ohm (RBM = RB)   | 24.90 Ohm    |
+| IRB       | none (the nested form) | 1.638e-4 A   |
 
-On the small device IRB ends on its lower bound, so the IRB form acts as an rbb falling with IB
-across the whole window, and RB and IRB together are not decided by the data. The flag stands in
-the report. The falling rbb carries the difference between the kit's base current and the card's
-held base-current equation at moderate injection, where the kit's NF is above 1 (review R8-6).
+On the small device the IRB form leaves IRB on its lower bound of 1 nA in all nine sections of run
+7e3f0448, so step 10 takes the nested form, with RB = RBM from 328.2 to 336.7 Ohm. At tt the rms of
+rBB1 error times IB over VT is 9.13e-2 for the nested form against 2.43e-2 for the IRB form with
+IRB on its bound. That IRB form acts as an rbb falling with IB across the whole window
+(RB = 35.6 kOhm and RBM = 271.7 Ohm at tt in run 936ec7f4), and it carried the difference between
+the kit's base current and the card's held base-current equation at moderate injection, where the
+kit's NF is above 1 (review R8-6). The constant rbb can't carry it, and the small card misses use
+case 1 in every section (section 13). On the large device the IRB form is decided in every section.
 
 ## 10. Flow step 6, item 6, with the series resistances
 
@@ -413,8 +453,12 @@ The flow's item 6 of step 6, the global fit of the knee on beta(IC) at high IC, 
 again once steps 8 to 10 have given the resistances. The finalization takes the points and the search
 of section 7 (the least worst beta error over IKF and NKF, the same edges undecided), with the
 card's beta at each data IC solved with RE, RC, RB, RBM and IRB in place at VCB = 0. That solve is a
-Newton solve of the two internal junction voltages with IC forced (`sgp::at_ic_vcb`). RE moves VEB
-only, so it takes no part. Steps 8, 9 and 10 are then fitted again on the finalized knee.
+Newton solve of the two internal junction voltages with IC forced (`sgp::at_ic_vcb`), whose
+Jacobian comes from the partial derivatives of the card's equations, at the cost of one evaluation
+of the card a step where forward differences take three. RE moves VEB only, so it takes no part.
+Each point's solve starts from the solution of its trial before, and a start that leaves the Newton
+steps unsettled is solved again from low injection before the point counts as out of the card's
+reach. Steps 8, 9 and 10 are then fitted again on the finalized knee.
 
 RC couples the two, because step 9's tangent at IB = 10 uA lies near the knee. Let g(RC) be step 9's
 RC on the knee finalized with RC held. The card's RC is the fixed point RC = g(RC), found as a root of
@@ -423,54 +467,92 @@ runs of an uncommitted tree, settled in 2 to 4 rounds at tt but swung with a gro
 and fs on the large device, where g falls by about 10 Ohm for each Ohm of RC near the root (a scan of
 g at fs in the same tree: g(95) = 108.9 Ohm, g(100) = 55.5 Ohm).
 
-| Step      | Rule                                                                                     | Count      |
-|-----------|------------------------------------------------------------------------------------------|------------|
-| lower end | RC = 0, where g >= 0 because step 9's RC is never negative                               | 1          |
-| upper end | from g(0) upward by 5% a step, to the first RC with g(RC) <= RC or a failed finalization | at most 40 |
-| root      | Illinois steps with a bisection after three that fail to halve the bracket               | at most 60 |
-| end       | a trial within 1e-6 of the root, or the bracket within 1e-7 of RC at an end with a value |            |
-| settled   | step 9 gives back the held RC, and step 10 the held RB, RBM and IRB, each within 1e-5    |            |
+| Step      | Rule                                                                                                                       | Count      |
+|-----------|----------------------------------------------------------------------------------------------------------------------------|------------|
+| lower end | RC = 0, where g >= 0 because step 9's RC is never negative                                                                 | 1          |
+| upper end | from g(0) upward by 5% a step, to the first RC with g(RC) <= RC or a failed finalization                                   | at most 40 |
+| root      | Illinois steps with a bisection after three that fail to halve the bracket                                                 | at most 60 |
+| end       | a trial within 1e-6 of the root, or the bracket within 1e-7 of RC at an end with a value                                   |            |
+| settled   | step 8 gives back the held RE, step 9 the held RC, and step 10 the held RB, RBM and IRB in the held form, each within 1e-5 |            |
 
 A finalization that is undecided at a trial RC counts as above the root, because the card's beta then
-falls too early for any knee in the box. Each trial holds RE, RB, RBM and IRB from the trial before
-and centres the IKF box on that trial's IKF. The trial of least |g(RC) - RC| / RC is kept. Where it
-is not settled, g has jumped across RC and the two fits never agree, which is a miss. Every parameter
+falls too early for any knee in the box. The trial of least |g(RC) - RC| / RC is kept. Where it is
+not settled, g has jumped across RC and the two fits never agree, which is a miss. Every parameter
 keeps its own curve, so no two are fitted together on the Gummel plot, which the flow's conclusion
-warns against. A card of the same form (tests/cases/resistances/known_r.spice) run through ngspice,
-with the knee started 50% off in IKF and 0.04 off in NKF, comes back with IKF, NKF and all five
-resistances within 1e-7 (test `resistances_ngspice::step_6_finalized_with_steps_8_to_10_returns_the_known_knee`).
+warns against.
 
-The results of run 14eacc8a are listed in the table below. The worst beta error is the
-finalization's own, on the fit points.
+At each trial RC, RE and the base resistance are first brought to their own fixed point, so that g
+is a function of the trial RC alone. Step 10's rBB1 takes RE IE/IB off VEB, so step 10's RB falls by
+about IE/IB for each Ohm added to RE, about 12 Ohm on the large device, and the knee follows RB. In
+run 936ec7f4 each trial held RE, RB, RBM and IRB from the trial before, so g at one RC depended on
+the trial run last. At the large device's fs the bracket then closed on a jump of g across RC, with
+RC held at 98.01 Ohm, step 9 giving 101.51 Ohm and step 10's RB 12.5% from the RB held, and the card
+was not written. The fixed point of RE at one trial RC is found in the steps listed in the table
+below. Each pass finalizes the knee with RC, the held RE and step 10's base resistance at that RE,
+and then fits steps 8 to 10 on that knee. The excess of step 8's RE over the held RE falls as the
+held RE rises.
 
-| Device | Section | IKF (A)   | NKF    | RC (Ohm) | RB (Ohm) | Trial RC | Worst beta error | Settled |
-|--------|---------|-----------|--------|----------|----------|----------|------------------|---------|
-| small  | tt      | 1.0589e-4 | 0.4783 | 693.4    | 3.559e4  | 3        | 4.49%            | yes     |
-| small  | sf      | 1.0686e-4 | 0.4824 | 703.6    | 2.897e4  | 3        | 4.13%            | yes     |
-| small  | ff      | 1.0628e-4 | 0.4794 | 699.3    | 3.385e4  | 3        | 4.41%            | yes     |
-| small  | ss      | 1.0532e-4 | 0.4770 | 685.5    | 3.770e4  | 3        | 4.58%            | yes     |
-| small  | fs      | 1.0425e-4 | 0.4749 | 672.8    | 4.091e4  | 4        | 4.67%            | yes     |
-| small  | ll, lh  | 1.0585e-4 | 0.4780 | 688.4    | 3.508e4  | 3        | 4.52%            | yes     |
-| small  | hh, hl  | 1.0932e-4 | 0.4801 | 707.7    | 3.714e4  | 3        | 4.80%            | yes     |
-| large  | tt      | 4.1994e-4 | 0.4267 | 99.79    | 74.90    | 4        | 0.35%            | yes     |
-| large  | sf      | 4.2183e-4 | 0.4271 | 97.31    | 75.45    | 3        | 0.35%            | yes     |
-| large  | ff      | 4.2041e-4 | 0.4268 | 99.41    | 75.18    | 4        | 0.35%            | yes     |
-| large  | ss      | 4.1818e-4 | 0.4261 | 99.90    | 72.73    | 10       | 0.35%            | yes     |
-| large  | fs      | 4.2541e-4 | 0.4278 | 101.5    | 58.93    | 13       | 0.57%            | no      |
-| large  | ll, lh  | 4.2142e-4 | 0.4267 | 99.55    | 74.60    | 4        | 0.37%            | yes     |
-| large  | hh, hl  | 4.1897e-4 | 0.4266 | 99.92    | 75.02    | 4        | 0.33%            | yes     |
+| Step    | Rule                                                                                                                                                                | Count                            |
+|---------|---------------------------------------------------------------------------------------------------------------------------------------------------------------------|----------------------------------|
+| start   | RE interpolated in RC between the nearest trials below and above, or that of the nearest trial, with the nearest trial's IKF as the centre of the box and its slope | 1                                |
+| pass    | the held RE moved along the latest falling secant of the excess, or along the start's slope (-1 is the plain pass) before there is one                              | at most 30 finalizations a trial |
+| bracket | once the excess has changed sign, an Illinois step wherever the secant leaves the bracket                                                                           |                                  |
+| failure | a failed finalization moves the held RE halfway back to the best pass, and a failure at the first pass fails the trial RC                                           |                                  |
+| end     | the excess within 1e-6 of RE (1e-3 Ohm at least), or the bracket within 1e-6                                                                                        |                                  |
+| kept    | the pass of least excess                                                                                                                                            |                                  |
+
+A card of the same form (`tests/cases/resistances/known_r.spice`) run through ngspice, with the knee
+started 50% off in IKF and 0.04 off in NKF, comes back with IKF, NKF and all five resistances within
+1e-5 (test `resistances_ngspice::step_6_finalized_with_steps_8_to_10_returns_the_known_knee`). The
+large device's fs curves are recorded in `tests/cases/rounds`, made by its `make.sh` from commit
+e44d0d8. On them the test `rounds_fs::the_large_device_at_fs_settles` holds the gaps of RE, RC and
+the base resistance each within 1e-5, and
+`rounds_fs::the_finalized_knee_does_not_depend_on_its_start` holds the finalized knee within 1e-9
+from five starts of 0.83 to 2 times the settled IKF.
+
+The results of run 7e3f0448 are listed in the table below. The worst beta error is the
+finalization's own, on the fit points, and the trial RC and finalizations are those that
+`make bench` printed for the same run. On the small device RB is the nested form's constant rbb.
+
+| Device | Section | IKF (A)   | NKF    | RC (Ohm) | RB (Ohm) | Trial RC | Finalizations | Worst beta error | Settled |
+|--------|---------|-----------|--------|----------|----------|----------|---------------|------------------|---------|
+| small  | tt      | 1.0592e-4 | 0.4783 | 693.6    | 332.6    | 3        | 5             | 4.494%           | yes     |
+| small  | sf      | 1.0687e-4 | 0.4825 | 703.7    | 328.2    | 3        | 5             | 4.130%           | yes     |
+| small  | ff      | 1.0630e-4 | 0.4794 | 699.4    | 331.3    | 3        | 5             | 4.413%           | yes     |
+| small  | ss      | 1.0536e-4 | 0.4770 | 685.7    | 334.1    | 3        | 5             | 4.574%           | yes     |
+| small  | fs      | 1.0432e-4 | 0.4750 | 673.0    | 336.7    | 3        | 5             | 4.664%           | yes     |
+| small  | ll      | 1.0589e-4 | 0.4780 | 688.6    | 332.0    | 3        | 5             | 4.518%           | yes     |
+| small  | hh      | 1.0935e-4 | 0.4801 | 707.8    | 333.6    | 3        | 5             | 4.799%           | yes     |
+| small  | hl      | 1.0935e-4 | 0.4801 | 707.8    | 333.6    | 3        | 5             | 4.799%           | yes     |
+| small  | lh      | 1.0589e-4 | 0.4780 | 688.6    | 332.0    | 3        | 5             | 4.518%           | yes     |
+| large  | tt      | 4.1994e-4 | 0.4266 | 99.79    | 74.90    | 4        | 9             | 0.346%           | yes     |
+| large  | sf      | 4.2183e-4 | 0.4271 | 97.31    | 75.45    | 3        | 5             | 0.346%           | yes     |
+| large  | ff      | 4.2041e-4 | 0.4268 | 99.41    | 75.18    | 4        | 9             | 0.346%           | yes     |
+| large  | ss      | 4.1818e-4 | 0.4261 | 99.90    | 72.73    | 10       | 29            | 0.351%           | yes     |
+| large  | fs      | 4.1324e-4 | 0.4250 | 99.46    | 59.90    | 11       | 33            | 0.382%           | yes     |
+| large  | ll      | 4.2142e-4 | 0.4267 | 99.55    | 74.60    | 4        | 9             | 0.366%           | yes     |
+| large  | hh      | 4.1897e-4 | 0.4266 | 99.92    | 75.02    | 4        | 9             | 0.326%           | yes     |
+| large  | hl      | 4.1897e-4 | 0.4266 | 99.92    | 75.02    | 4        | 9             | 0.326%           | yes     |
+| large  | lh      | 4.2142e-4 | 0.4267 | 99.55    | 74.60    | 4        | 9             | 0.366%           | yes     |
 
 The sections that differ in cap only (ll and lh, hh and hl) give the same figures in this run, so
 the kit's cap corner does not reach this device's model.
 
-At large fs the bracket closed at RC = 98.01 Ohm with step 9 giving 101.51 Ohm and step 10's RB
-12.5% from the RB held. The finalization's minimax is flat along a valley of IKF and NKF there, so
-g(RC) is not smooth: g(98.0097) = 101.5, g(98.2270) = 106.2 and g(98.3668) = 102.4 Ohm in one
-traced run of the uncommitted tree. Its card, played back, misses beta by 8.05% at IC = 8.36 mA.
-It stands on `signoff/pending` with those figures.
+At the large device's fs the search settles at RC = 99.46 Ohm after 11 trial RC and 33
+finalizations, with a worst beta error of 0.382% on the fit points. Step 10's RB of 59.90 Ohm,
+RBM of 22.19 Ohm and IRB of 5.728e-4 A lie apart from the other sections, whose RB runs from 72.73
+to 75.45 Ohm and IRB from 1.631e-4 to 1.834e-4 A. Before the finalization, step 6 on the curve alone
+reads IKF = 1.891e-3 A and NKF = 0.5561 by the direct method and refines to a worst beta error of
+9.72%, against 0.31 to 1.20% in the other sections of the large device. Played back, the card holds
+every figure but the saturation IB at VEB = 1.695 V, the top of that sweep, which it misses by 5.21%
+(bound 5%). Its beta error is 0.385% and its worst VEB error at IE = 10 uA 0.065 mV. The miss stands
+on `signoff/pending` with its figures.
 
-Each finalization takes about 2.5e4 card beta solves, so one pair runs 7.8e4 to 2.6e5 of them, and
-steps 8 to 10 with the finalization take 0.3 to 1.2 s a pair (section 6 of the README).
+In the `make bench` of run 7e3f0448 each finalization took 7355 to 9513 card evaluations. Steps 8
+to 10 with all their finalizations took 44271 to 242701 evaluations and 84.8 to 448.4 ms a pair,
+12.6 to 23.4 ms a finalization with the fits of steps 8 to 10 included, the most at the large
+device's ss and fs with 10 and 11 trial RC. In run 936ec7f4 the same work took 0.25 to 1.16 s a
+pair. The counts and times of every pair are given in section 6 of the README.
 
 ## 11. Flow steps 12 to 14, temperature
 
@@ -527,18 +609,17 @@ the first round, the flow's own, beside the last.
 
 Flow step 14, "IKF vs T", follows the flow's "correct way": IKF is extracted at each temperature by
 step 6, and TIKF1 and TIKF2 are a second-order polynomial fit of IKF(T). Step 6 is run as the card's
-IKF was finalized at 25 C (section 10): on the card with its series resistances in place and IS,
-BF and ISE at that temperature, on the points whose IC lies in the window of step 6 at 25 C, with
-NKF held at the card's value and only IKF searched, over ln IKF in the refinement's box. NKF is held
+IKF was finalized at 25 C (section 10): on the card with its series resistances in place and IS, BF
+and ISE at that temperature, on the points whose IC lies in the window of step 6 at 25 C, with NKF
+held at the card's value and only IKF searched, over ln IKF in the refinement's box. NKF is held
 because the card has no temperature coefficient of it. The resistances stay in place because at
-150 C the top of the sweep reaches far into the quasi-saturation that RC gives. Without them, in
-run ed22d34d of an uncommitted working tree on commit dc6ff4d, step 6 read the large device's IKF
-at 150 C as 0.37 of its 25 C value with a worst beta error of 35%, and the tt card missed VEB at
-150 C by 1.22 mV. With them, in run 936ec7f4, the same point gave 0.70 of the 25 C value and a worst beta
-error of 1.0%. The
-polynomial is fitted to IKF(T)/IKF(T0) - 1 as a line in dT and dT^2 through the origin, because the
-card's IKF is the one finalized at 25 C. A polynomial that takes IKF to zero or below within the
-list is undecided.
+150 C the top of the sweep reaches far into the quasi-saturation that RC gives. Without them, in run
+ed22d34d of an uncommitted working tree on commit dc6ff4d, step 6 read the large device's IKF at
+150 C as 0.37 of its 25 C value with a worst beta error of 35%, and the tt card missed VEB at 150 C
+by 1.22 mV. With them, in run 7e3f0448, the same point gave 0.70 of the 25 C value and a worst beta
+error of 1.0%. The polynomial is fitted to IKF(T)/IKF(T0) - 1 as a line in dT and dT^2 through the
+origin, because the card's IKF is the one finalized at 25 C. A polynomial that takes IKF to zero or
+below within the list is undecided.
 
 Flow step 11, the temperature correction of the benches, is not built. Steps 12 to 14 use the
 labelled temperatures, because a simulated bench runs exactly at its label.
@@ -548,21 +629,24 @@ IE = 10 uA (VB = VC = 0) at each of the nine temperatures, in ngspice, against t
 `vbe_t.vbe_err_mv` (max 1 mV). Points above 125 C extrapolate the kit's models, and the card and its
 report say so.
 
-The results at tt in run 936ec7f4 are listed in the table below, with each card's worst VEB error at
+The results at tt in run 7e3f0448 are listed in the table below, with each card's worst VEB error at
 IE = 10 uA. The small card is not written.
 
 | Device | EG         | XTI    | XTB    | TIKF1        | TIKF2        | Worst VEB error at IE = 10 uA |
 |--------|------------|--------|--------|--------------|--------------|-------------------------------|
-| small  | 1.13073 eV | 4.2254 | 1.5390 | -6.637e-3 /K | 1.444e-5 /K2 | 1.116 mV at 150 C             |
+| small  | 1.13092 eV | 4.2217 | 1.5709 | -6.934e-3 /K | 1.674e-5 /K2 | 1.649 mV at 150 C             |
 | large  | 1.12013 eV | 5.1533 | 1.6668 | -2.436e-3 /K | 2.199e-7 /K2 | 0.070 mV at -40 C             |
 
-The large device's cards hold within 0.079 mV in every section where they are written. The small
-device's card is already 0.50 to 0.69 mV below the kit at 25 C, in every section, where use case 1
-holds with IC and IB errors of up to 4.8%. Its step 14 fits beta(IC) at each temperature within
-4.5% to 7.9% only, and with NF = 1 and TLEV = 0 the card can't follow the kit's ideality and its
-temperature coefficients, so it misses at 150 C in eight sections of nine. Of the three currents
-of step 12, 10 nA would have given the small tt card 1.03 mV, 100 nA 1.20 mV and the 1 uA that it
-carries 1.12 mV, none within the bound at every temperature.
+The large device's cards hold within 0.079 mV in every section where they are written, and its fs
+card, which misses elsewhere, within 0.065 mV. The small device's card lies 1.30 to 1.47 mV below
+the kit at 25 C in every section, where use case 1 misses as well (section 13), and misses at
+150 C by 1.52 to 1.84 mV. Its step 14 fits beta(IC) at each temperature within 4.1% to 8.7% only
+over the nine sections, and with NF = 1 and TLEV = 0 the card can't follow the kit's ideality and
+its temperature coefficients. Of the three currents of step 12, 10 nA would have given the small tt
+card 1.39 mV (at 25 C), 100 nA 1.70 mV and the 1 uA that it carries 1.65 mV. None can hold the
+bound, because EG and XTI do not move the card at TNOM = 25 C, where its error is already 1.39 mV.
+In the `make bench` of run 7e3f0448, step 14's nine calls of step 6 with NKF held took 5200 to
+6213 card evaluations a pair, 0.5 to 1.1 ms a call.
 
 ## 12. The card and its proof
 
@@ -571,12 +655,12 @@ The card (`build/cards/DEVICE/SECTION.spice`) holds the parameters of sections 3
 that a netlist must name its subcircuit `DEVICE_sgp` to use it, are given in section 3 of the
 README.
 
-A parameter outside its range is a miss. When all parameters lie in their ranges, the candidate
-card is run on every bench at the unseen points and compared with the kit's run, one figure a curve.
-This holds for a card with an undecided step too, so that its miss carries measured figures beside
-the undecided parameter, and such a card is never written.
-Every figure is the worst |card - kit| / |kit| over its points, in percent. The figures are listed
-in the table below.
+A parameter outside its range is a miss, as is a parameter of steps 8 to 10 left on its search bound
+(section 9). When all parameters lie in their ranges, the candidate card is run on every bench at
+the unseen points and compared with the kit's run, one figure a curve. This holds for a card with an
+undecided step too, so that its miss carries measured figures beside the undecided parameter, and
+such a card is never written. Every figure is the worst |card - kit| / |kit| over its points, in
+percent. The figures are listed in the table below.
 
 | Figure         | Curve                             | Points judged                                                                        |
 |----------------|-----------------------------------|--------------------------------------------------------------------------------------|
@@ -626,11 +710,22 @@ lines. It stands on `signoff/pending` as `gauge-sgp:cards:DEVICE/SECTION/present
 Step 11 (the temperature correction of the benches) is not built, and it is a row of
 `signoff/pending`.
 
-In run 936ec7f4 (commit faa4b85) the small device misses use case 1 at ss, fs, hh and hl, by 5.1% to
-9.8%, on the forward base current at VEB = 0.825 V, the saturation IC and the Early IC at
-VEB = 0.85 V. Its worst figures of use case 1 at the five other sections lie between 4.2% and 4.8%.
+In run 7e3f0448 (commit 960c493) no card of the small device is written. In all nine sections
+step 10's IRB form leaves IRB on its 1 nA bound, and the nested form's constant rbb of 328 to
+337 Ohm can't carry the base current's share of the kit's ideality at moderate injection
+(section 9). The card misses use case 1 in every section, worst on the saturation IB at 8.0 to
+10.6%. The forward IC and IB, the saturation IC and IE and the Early IC at VEB = 0.85 V miss as
+well, each worst at VEB = 0.845 to 0.885 V, except the saturation IC at fs (9.76% at
+VEB = 1.365 V). The card also misses VEB at IE = 10 uA by 1.30 to 1.47 mV at 25 C and by 1.52 to
+1.84 mV at 150 C (section 11). In run 936ec7f4 (commit faa4b85), whose small cards carried the IRB
+form with IRB on its bound, the sf card was written, and the other sections missed VEB at 150 C by
+1.10 to 1.28 mV and, at ss, fs, hh and hl, use case 1 by 5.1 to 9.8%.
+
 The card holds NF = 1, as the flow asks, while the kit's small device carries an ideality above 1,
-which step 3 puts into VAR (section 7) and step 10 into a base resistance falling with IB
-(section 9). The same card misses VEB at IE = 10 uA at 150 C by 1.10 to 1.28 mV in every section
-but sf, where it holds at 0.94 mV and is written (section 11). Each miss stands on
-`signoff/pending` with its figures.
+which step 3 puts into VAR (section 4) and which the falling rbb of the IRB form had carried in the
+base current. The next step is the floor of an NF = 1 card (section 5b of the architecture), a
+minimax of every DC parameter of a plain card with NF = 1 on the same curves, which shows whether
+such a card can hold the bounds on this device or whether the model form itself is short.
+
+The large device misses at fs only, on the saturation IB at VEB = 1.695 V by 5.21% (section 10).
+Each miss stands on `signoff/pending` with its figures.
