@@ -7,7 +7,7 @@ BIN     ?= target/release/gauge-sgp
 CONFIGS := pnp_05v5_W0p68L0p68 pnp_05v5_W3p40L3p40 pnp_05v5_W0p68L0p68-temp pnp_05v5_W3p40L3p40-temp
 LOGS    := build/signoff-logs
 
-.PHONY: build cards test signoff bench samples table
+.PHONY: build cards test signoff bench samples table floor
 
 build:
 	$(CARGO) build --release --locked
@@ -48,3 +48,7 @@ samples: build
 # reads a finished build/ and runs nothing
 table:
 	bash scripts/table.sh build
+
+# the floor of every missed card of the last fit and of both tt cards (architecture section 5b)
+floor: build
+	bash scripts/floor.sh

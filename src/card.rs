@@ -256,6 +256,9 @@ pub struct Header {
     pub played_back: Vec<String>,
     /// what the card does not model yet
     pub notes: Vec<String>,
+    /// Set for a card that no step of the flow made (the floor's): its first lines, in place of
+    /// the flow's.
+    pub study: Option<Vec<String>>,
 }
 
 /// A netlist written for the kit instantiates the kit's name, so it keeps the kit's model until
@@ -272,8 +275,17 @@ pub fn write(header: &Header, params: &[Param], fc: f64) -> String {
     let mut s = String::new();
 
     // header comments
-    let _ = writeln!(s, "* Gummel-Poon (SGP) card of {} at the kit section {}, written by gauge-sgp.", header.device, header.section);
-    let _ = writeln!(s, "* Generated file: made by `gauge-sgp fit`; do not edit.");
+    match &header.study {
+        None => {
+            let _ = writeln!(s, "* Gummel-Poon (SGP) card of {} at the kit section {}, written by gauge-sgp.", header.device, header.section);
+            let _ = writeln!(s, "* Generated file: made by `gauge-sgp fit`; do not edit.");
+        }
+        Some(lines) => {
+            for line in lines {
+                let _ = writeln!(s, "* {line}");
+            }
+        }
+    }
     let _ = writeln!(s, "* kit: {} (SHA-256 {})", header.kit_path, header.kit_sha256);
     let _ = writeln!(s, "* ngspice: {}", header.ngspice);
     let _ = writeln!(s, "* gauge-sgp {} commit {}", header.version, header.commit);
@@ -282,7 +294,9 @@ pub fn write(header: &Header, params: &[Param], fc: f64) -> String {
     for line in &header.played_back {
         let _ = writeln!(s, "* played back: {line}");
     }
-    let _ = writeln!(s, "* Every parameter below comes from the flow step named in the report beside this card;");
+    if header.study.is_none() {
+        let _ = writeln!(s, "* Every parameter below comes from the flow step named in the report beside this card;");
+    }
     let _ = writeln!(s, "* parameters not written keep ngspice's defaults.");
     for line in &header.notes {
         let _ = writeln!(s, "* {line}");
@@ -304,6 +318,102 @@ pub fn write(header: &Header, params: &[Param], fc: f64) -> String {
     let _ = writeln!(s, "q1 c b e c {}", model_name(&header.device));
     let _ = writeln!(s, ".ends {}", subckt_name(&header.device));
     s
+}
+
+// -----------------------------------------------------------------------------
+// Card file read back
+// -----------------------------------------------------------------------------
+
+// what write() puts on the .model line and after the parameters
+const FIXED: [(&str, &str); 7] = [("level", "1"), ("nf", "1"), ("tlev", "0"), ("tlevc", "0"), ("tnom", "25"), ("fc", ""), ("cjs", "0")];
+
+fn assignment(i: &str) -> nom::IResult<&str, (&str, &str)> {
+    use nom::bytes::complete::take_while1;
+    use nom::character::complete::{char, space0};
+    use nom::sequence::{preceded, separated_pair};
+    preceded(space0, separated_pair(take_while1(|c: char| c.is_ascii_alphanumeric() || c == '_'), char('='), take_while1(|c: char| !c.is_whitespace())))(i)
+}
+
+/// every name = value of a line, the whole line
+fn assignments(line: &str) -> Result<Vec<(&str, &str)>, String> {
+    let (rest, list) = nom::multi::many1(assignment)(line).map_err(|e| format!("no name=value in `{line}` ({e})"))?;
+    if !rest.trim().is_empty() {
+        return Err(format!("`{}` is not name=value", rest.trim()));
+    }
+    Ok(list)
+}
+
+/// The parameters of a card file that write() made for `device`: the flow's names with their
+/// values, in the file's order. A second .model, another model name or type, a fixed switch
+/// other than write()'s, a name the flow does not extract, a name given twice or a value that is
+/// not a number is an error.
+pub fn read(text: &str, device: &str) -> Result<Vec<(&'static str, f64)>, String> {
+    let model = model_name(device);
+    let mut out: Vec<(&'static str, f64)> = Vec::new();
+    let mut fixed_seen: Vec<&str> = Vec::new();
+    let mut in_model = false;
+    let mut models = 0;
+    let mut owned;
+    for (n, raw) in text.lines().enumerate() {
+        let line = raw.trim_end();
+        let at = |why: String| format!("card line {}: {why}", n + 1);
+        let body = if let Some(rest) = line.strip_prefix(".model ") {
+            models += 1;
+            let mut words = rest.split_whitespace();
+            let (name, kind) = (words.next().unwrap_or(""), words.next().unwrap_or(""));
+            if name != model || kind != "pnp" {
+                return Err(at(format!("`.model {name} {kind}`, expected `.model {model} pnp`")));
+            }
+            in_model = true;
+            let tail: Vec<&str> = words.collect();
+            owned = tail.join(" ");
+            owned.as_str()
+        } else if let Some(rest) = line.strip_prefix('+') {
+            if !in_model {
+                return Err(at("a continuation line outside the .model card".into()));
+            }
+            rest
+        } else {
+            in_model = false;
+            continue;
+        };
+        if body.trim().is_empty() {
+            continue;
+        }
+        for (name, value) in assignments(body).map_err(at)? {
+            if let Some((f, want)) = FIXED.iter().find(|(f, _)| *f == name) {
+                if !want.is_empty() && value != *want {
+                    return Err(at(format!("{name}={value}, where the card writes {name}={want}")));
+                }
+                if fixed_seen.contains(f) {
+                    return Err(at(format!("{name} given twice")));
+                }
+                fixed_seen.push(f);
+                continue;
+            }
+            let upper = name.to_ascii_uppercase();
+            let Some(known) = NAMES.iter().chain(TEMP_NAMES.iter()).find(|k| **k == upper) else {
+                return Err(at(format!("{name} is not a parameter that the flow writes")));
+            };
+            if out.iter().any(|(k, _)| k == known) {
+                return Err(at(format!("{name} given twice")));
+            }
+            let v: f64 = value.parse().map_err(|_| at(format!("{name}={value} is not a number")))?;
+            if !v.is_finite() {
+                return Err(at(format!("{name}={value} is not a finite number")));
+            }
+            out.push((known, v));
+        }
+    }
+    match models {
+        1 => {}
+        0 => return Err(format!("no `.model {model} pnp` card")),
+        k => return Err(format!("{k} .model cards, one expected")),
+    }
+    if let Some((f, _)) = FIXED.iter().find(|(f, _)| !fixed_seen.contains(f)) {
+        return Err(format!("the card does not set {f}, which write() always sets"));
+    }
+    Ok(out)
 }
 
 // -----------------------------------------------------------------------------
@@ -416,5 +526,38 @@ mod tests {
         assert!(text.contains("+ cje=6.0000000e-16"));
         assert!(text.contains(".subckt sky130_fd_pr__pnp_05v5_W0p68L0p68_sgp c b e mult=1"));
         assert!(text.contains("q1 c b e c sky130_fd_pr__pnp_05v5_W0p68L0p68_sgp_model"));
+    }
+    fn written() -> String {
+        let h = Header { device: "sky130_fd_pr__pnp_05v5_W0p68L0p68".into(), ..Default::default() };
+        write(&h, &[p("IS", 1.25e-18), p("RB", 330.0), p("RBM", 330.0), p("EG", 1.1)], 0.5)
+    }
+
+    #[test]
+    fn a_written_card_reads_back() {
+        let got = read(&written(), "sky130_fd_pr__pnp_05v5_W0p68L0p68").unwrap();
+        assert_eq!(got, vec![("IS", 1.25e-18), ("RB", 330.0), ("RBM", 330.0), ("EG", 1.1)]);
+    }
+
+    #[test]
+    fn a_garbled_card_is_refused() {
+        let d = "sky130_fd_pr__pnp_05v5_W0p68L0p68";
+        let w = written();
+        for (what, text) in [
+            ("empty", String::new()),
+            ("other device", w.replace("W0p68L0p68_sgp_model", "W3p40L3p40_sgp_model")),
+            ("npn", w.replace("_model pnp", "_model npn")),
+            ("nf", w.replace("nf=1", "nf=1.02")),
+            ("tlev", w.replace("tlev=0 ", "tlev=1 ")),
+            ("value", w.replace("is=1.2500000e-18", "is=1.25e-18x")),
+            ("nan", w.replace("is=1.2500000e-18", "is=nan")),
+            ("unknown name", w.replace("is=1.2500000e-18", "isx=1.25e-18")),
+            ("twice", w.replace("+ rb=", "+ is=1e-18 rb=")),
+            ("no equals", w.replace("+ rb=3.3000000e2", "+ rb 3.3000000e2")),
+            ("two models", format!("{w}{w}")),
+            ("no fc", w.replace("+ fc=0.5 cjs=0", "+ cjs=0")),
+            ("stray continuation", format!("+ is=1e-18\n{w}")),
+        ] {
+            assert!(read(&text, d).is_err(), "{what}");
+        }
     }
 }

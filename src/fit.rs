@@ -310,6 +310,12 @@ impl<F: Fn(&[f64]) -> Option<Vec<f64>>> LeastSquaresProblem<f64, Dyn, Dyn> for P
 /// A fit not converged within max_evaluations calls of r is an Err, and so is a start outside its
 /// bounds, mismatched lengths, no residuals, or an r that returns None or a non-finite value.
 pub fn least_squares<F: Fn(&[f64]) -> Option<Vec<f64>>>(residuals: F, start: &[f64], bounds: &[Bound], max_evaluations: usize) -> Result<LeastSquares, String> {
+    least_squares_tol(residuals, start, bounds, max_evaluations, None)
+}
+
+/// least_squares, converged when the relative change of the sum of squares and of the step both
+/// fall below `tol` (None: the solver's own, 30 machine epsilons)
+pub fn least_squares_tol<F: Fn(&[f64]) -> Option<Vec<f64>>>(residuals: F, start: &[f64], bounds: &[Bound], max_evaluations: usize, tol: Option<f64>) -> Result<LeastSquares, String> {
     // garbled input
     if start.is_empty() {
         return Err("least squares: no parameters".into());
@@ -345,7 +351,11 @@ pub fn least_squares<F: Fn(&[f64]) -> Option<Vec<f64>>>(residuals: F, start: &[f
     // The solver's patience counts only its own residual calls, not the difference quotients.
     // It is set past max_evaluations, and the exact count is kept in Problem::call.
     let patience = max_evaluations.div_ceil(start.len() + 1) + 1;
-    let (problem, report) = LevenbergMarquardt::new().with_patience(patience).minimize(problem);
+    let mut solver = LevenbergMarquardt::new().with_patience(patience);
+    if let Some(t) = tol {
+        solver = solver.with_ftol(t).with_xtol(t);
+    }
+    let (problem, report) = solver.minimize(problem);
     let evaluations = problem.evaluations.get();
     if let Some(reason) = problem.failure.take() {
         return Err(format!("least squares: {reason} ({evaluations} calls of r)"));

@@ -8,6 +8,7 @@ pub mod card;
 pub mod deck;
 pub mod error;
 pub mod fit;
+pub mod floor;
 pub mod flow;
 pub mod kit;
 pub mod limits;

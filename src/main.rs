@@ -83,6 +83,16 @@ enum Command {
         #[command(flatten)]
         common: Common,
     },
+    /// Floor of an NF = 1 card from the flow's card of the last fit (architecture section 5b),
+    /// to build/floor/; exit 0: decided, 1: undecided (count limit), 2: could not run
+    Floor {
+        #[arg(long)]
+        device: String,
+        #[arg(long)]
+        section: String,
+        #[command(flatten)]
+        common: Common,
+    },
     /// Print the first section, in the kit's order, where the last fit's FIGURE held for DEVICE
     FirstHeld {
         #[arg(long)]
@@ -207,6 +217,13 @@ fn main() -> ExitCode {
             let figures = run::playback_figures(&ctx, device, section, header.as_deref())?;
             print_figures(&figures);
             Ok(ExitCode::SUCCESS)
+        })(),
+        Command::Floor { device, section, common } => (|| {
+            let device = kit::device(device)?;
+            let ctx = context(common, load_kit(common)?, std::slice::from_ref(section))?;
+            let o = gauge_sgp::floor::floor(&ctx, device, section)?;
+            println!("{}", o.line);
+            Ok(ExitCode::from(if matches!(o.verdict, gauge_sgp::floor::Verdict::Undecided(_)) { 1 } else { 0 }))
         })(),
         Command::Report { device, section, out } => (|| {
             let device = kit::device(device)?;

@@ -184,7 +184,7 @@ pub struct CardFigures {
 
 /// Every playback figure of a card against the kit's runs. The card runs the VBE(T) bench only
 /// where `with_temps` asks for it and the kit's runs carry it.
-fn card_figures(runner: &Runner, kit: &Runs, card_path: &Path, device: &str, section: &str, with_temps: bool) -> Result<CardFigures, CantRun> {
+pub fn card_figures(runner: &Runner, kit: &Runs, card_path: &Path, device: &str, section: &str, with_temps: bool) -> Result<CardFigures, CantRun> {
     let t = bench::CV_TEMP;
     let mut at = card_points();
     at.vbe_temps = if with_temps { kit.vbe.iter().map(|p| p.temp).collect() } else { Vec::new() };
@@ -249,6 +249,7 @@ pub fn header(ctx: &Ctx, device: &str, section: &str) -> Header {
         notes: vec![
             "Flow steps 2 to 10 and 12 to 14 are built (junction capacitances, IS and VAR with NF = 1, BF, ISE and NE, VAF, IKF and NKF, BR, RE, RC, RB, RBM and IRB; EG and XTI, XTB, TIKF1 and TIKF2 with TLEV = 0). Step 11, the temperature correction of the benches, is not built.".to_string(),
         ],
+        study: None,
     }
 }
 
@@ -270,7 +271,7 @@ pub fn judge(rows: &[limits::SpecRow], device: &str, section: &str, figures: Vec
     Ok((judged, misses))
 }
 
-fn put(path: &Path, text: &str) -> Result<(), CantRun> {
+pub fn put(path: &Path, text: &str) -> Result<(), CantRun> {
     if let Some(dir) = path.parent() {
         fs::create_dir_all(dir)?;
     }
@@ -280,7 +281,7 @@ fn put(path: &Path, text: &str) -> Result<(), CantRun> {
     Ok(())
 }
 
-fn remove(path: &Path) {
+pub fn remove(path: &Path) {
     let _ = fs::remove_file(path);
 }
 

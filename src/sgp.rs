@@ -52,6 +52,31 @@ const DELTA_V:    f64   = 1e-7;  // finite-difference step of the Jacobian
 const IRB_A: f64 = 14.59025;
 const IRB_B: f64 = 2.4317;
 
+// below it h'(z) of rbb is taken from its series, -8 z/45 - 16 z^3/315
+const Z_SERIES: f64 = 0.1;
+
+/// (tan z - z)/(z tan^2 z) = g cos z/(z sin^2 z), with g = sin z - z cos z summed from its series
+/// below z = 1, sum of (-1)^(k+1) 2k z^(2k+1)/(2k+1)! from k = 1, where it does not cancel.
+fn irb_h(z: f64) -> f64 {
+    let (sin, cos) = z.sin_cos();
+    if z >= 1.0 {
+        let t = sin / cos;
+        return (t - z) / z / t / t;
+    }
+    let y = z * z;
+    let mut term = z * y / 3.0;
+    let mut g = term;
+    for k in 2..30 {
+        let k = k as f64;
+        term *= -(k / (k - 1.0)) * y / ((2.0 * k) * (2.0 * k + 1.0));
+        g += term;
+        if term.abs() < 1e-18 * g.abs() {
+            break;
+        }
+    }
+    g * cos / (z * sin * sin)
+}
+
 fn inverse(v: f64) -> f64 {
     if v.is_finite() { 1.0 / v } else { 0.0 }
 }
@@ -160,13 +185,23 @@ fn rbb_partials(card: &Card, ib: f64, qb: f64) -> (f64, f64, f64) {
     }
     let x = (ib / card.irb).max(1e-9);
     let root = (1.0 + IRB_A * x).sqrt();
-    let z = (-1.0 + root) / IRB_B / x.sqrt();
+    // -1 + root without the cancellation at small x
+    let z = IRB_A * x / (1.0 + root) / IRB_B / x.sqrt();
     let t = z.tan();
-    let r = card.rbm + 3.0 * rbpi * (t - z) / z / t / t;
+
+    // h(z) = (tan z - z)/(z tan^2 z), as the closed form's tan z - z cancels to 3 eps/z^2 of its
+    // value: at IB/IRB = 5e-7 and RB = 95 kOhm that moves IB rbb by 5e-12 V, and Newton's steps
+    // do not settle. h' only steers Newton's steps of the IC-forced solve.
+    let h = irb_h(z);
+    let dh = if z < Z_SERIES {
+        -8.0 * z / 45.0 - 16.0 * z * z * z / 315.0
+    } else {
+        (z * t * t * t - (t - z) * (t + 2.0 * z * (1.0 + t * t))) / (z * z * t * t * t)
+    };
+    let r = card.rbm + 3.0 * rbpi * h;
 
     // through z(x) and tan z, with d tan z / dz = 1 + tan^2 z
     let dz = IRB_A / (2.0 * root * IRB_B * x.sqrt()) - z / (2.0 * x);
-    let dh = (z * t * t * t - (t - z) * (t + 2.0 * z * (1.0 + t * t))) / (z * z * t * t * t);
     let dx = if ib / card.irb > 1e-9 { 1.0 / card.irb } else { 0.0 };
     (r, 3.0 * rbpi * dh * dz * dx, 0.0)
 }
@@ -496,5 +531,48 @@ mod tests {
         assert!(at_veb_vcb(&c, vt(25.0), 0.7, 0.0, None).is_err());
         assert!(at_ib_vec(&card(), vt(25.0), 0.0, 1.0, None).is_err());
         assert!(at_ib_vec(&card(), vt(25.0), -1e-6, 1.0, None).is_err());
+    }
+    #[test]
+    fn rbb_series_meets_the_closed_form() {
+        // h(z) of ngspice's closed form, in extended steps away from the cancellation
+        let closed = |z: f64| {
+            let t = z.tan();
+            (t - z) / z / t / t
+        };
+        let series = |z: f64| {
+            let y = z * z;
+            1.0 / 3.0 - 4.0 * y / 45.0 - 4.0 * y * y / 315.0
+        };
+        // where the closed form does not cancel, and where the series' left-out z^6 term is
+        // below 1e-16
+        for z in [0.5, 0.9, 0.999, 1.0, 1.3] {
+            assert!((irb_h(z) - closed(z)).abs() < 1e-14, "{z}: {} {}", irb_h(z), closed(z));
+        }
+        for z in [1e-3, 3e-3, 1e-4] {
+            assert!((irb_h(z) - series(z)).abs() < 1e-16, "{z}: {} {}", irb_h(z), series(z));
+        }
+        // rbb on both sides of the switch, RB 95 kOhm, RBM 1.3 kOhm, IRB 1 A
+        let c = Card { rb: 94751.9, rbm: 1322.19, irb: 0.976, ..card() };
+        // IB where z = 1, by bisection on z(x) = (sqrt(1 + A x) - 1)/(B sqrt x), which rises in x
+        let z_of = |x: f64| ((1.0 + IRB_A * x).sqrt() - 1.0) / IRB_B / x.sqrt();
+        let (mut lo, mut hi): (f64, f64) = (1e-6, 1e3);
+        for _ in 0..200 {
+            let mid = (lo * hi).sqrt();
+            if z_of(mid) < 1.0 { lo = mid } else { hi = mid }
+        }
+        let ib_at = |_z: f64| lo * c.irb;
+        let (below, above) = (rbb(&c, ib_at(1.0) * (1.0 - 1e-9), 1.0), rbb(&c, ib_at(1.0) * (1.0 + 1e-9), 1.0));
+        assert!((below - above).abs() < 1e-9 * below, "{below} {above}");
+    }
+
+    #[test]
+    fn a_card_with_a_large_irb_settles_at_low_base_current() {
+        // a trial card of the floor's search that did not settle before the series
+        let c = Card { is: 5.019859367016464e-19, bf: 40.437963134548134, ise: 1.0677512025573038e-17, ne: 1.420604947309483, br: 0.0009217143590764547, vaf: 215.11956977346662, var: 1.4189648012090725, ikf: 6.562697245882561e-5, nkf: 0.4622644160061654, re: 226.0787585924458, rc: 572.405076777759, rb: 94751.90227574842, rbm: 1322.1911781245783, irb: 0.9761851412574707 };
+        let mut start = None;
+        for mv in (200..=1200).step_by(10) {
+            let p = at_veb_vcb(&c, vt(25.0), mv as f64 / 1000.0, 0.0, start).unwrap();
+            start = Some([p.veb_i, p.vcb_i]);
+        }
     }
 }

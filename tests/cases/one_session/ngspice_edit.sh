@@ -8,7 +8,8 @@
 # Gummel plots at 150 C, wrong_temp writes 149 for every v(ntemp) value of
 # the first Gummel plot at 150 C, and garble writes text for v(e_vbt) in the
 # first VBE(T) plot. cv_nan writes nan for i(ve_cbe) in the first C(V) AC
-# plot. card_vbe_up:T raises v(e_vbt) by 2 mV in the card
+# plot. gummel_garble writes text for i(ve_gum) in the first Gummel plot.
+# card_vbe_up:T raises v(e_vbt) by 2 mV in the card
 # session's VBE(T) plot at T C, and leaves the kit's session as it ran.
 set -u
 ngspice "$@"
@@ -44,6 +45,7 @@ awk -v mode="${RAW_EDIT:?}" -v card="$card" '
       edit = -1
       if (mode == "wrong_temp" && hot && !done) { edit = column[i, "v(ntemp)"]; to = "1.490000000000000e+02"; done = 1 }
       if (mode == "garble" && vbe && !done) { edit = column[i, "v(e_vbt)"]; to = "garbled"; done = 1 }
+      if (mode == "gummel_garble" && gummel && !done) { edit = column[i, "i(ve_gum)"]; to = "garbled"; done = 1 }
       if (mode == "cv_nan" && cv && !done) { edit = column[i, "i(ve_cbe)"]; to = "nan,nan"; done = 1 }
       if (mode ~ /^card_vbe_up:/ && vbe && card && first[i, column[i, "v(ntemp)"]] == substr(mode, 13) + 0) { edit = column[i, "v(e_vbt)"]; to = "" }
       for (r = 1; r <= rows[i]; r++) {
