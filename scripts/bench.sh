@@ -100,3 +100,20 @@ echo "gauge-sgp fit, ${#DEVICES[@]} devices x ${#SECTIONS[@]} sections, cold cac
 echo "gauge-sgp fit, ${#DEVICES[@]} devices x ${#SECTIONS[@]} sections, hot cache:  $(secs $t2 $t3) s with --jobs $JOBS ($(nproc) cores, load $(load))"
 echo "cards written: $(grep -c '^done .*: card written$' "$work/fit-cold.err" || true) of $(( ${#DEVICES[@]} * ${#SECTIONS[@]} )), misses printed: $(grep -c '^MISS ' "$work/fit-cold.out" || true)"
 grep -m1 '^run ' "$work/fit-cold.err"
+
+# ------------------------------------------------------------------------------
+# Floor of one pair (architecture section 5b), on one thread
+# ------------------------------------------------------------------------------
+
+# The whole fit above left the flow's cards in $out; the floor reads the small
+# device's tt card, cold cache for its own sessions.
+echo
+echo "budget (architecture section 10): gauge-sgp floor, one (device, section), <= 120 s on one core"
+rm -rf "$out/cache"
+d=${DEVICES[0]}; s=tt
+code=0; t0=$(now); $BIN floor --device "$d" --section "$s" --out "$out" > "$work/floor.out" 2> "$work/floor.err" || code=$?; t1=$(now)
+[ $code -le 1 ] || { echo "bench: the floor of $d $s could not run: $(tail -1 "$work/floor.err")" >&2; exit 1; }
+line=$(grep -m1 "^floor ${d#sky130_fd_pr__} $s: " "$work/floor.err" | sed 's/^floor [^:]*: //')
+[ -n "$line" ] || { echo "bench: no floor line for $d $s" >&2; exit 1; }
+echo "gauge-sgp floor ${d#sky130_fd_pr__} $s: $(secs $t0 $t1) s whole command (load $(load)); search: $line"
+grep -m1 '^FLOOR ' "$work/floor.out" | sed 's/^FLOOR [^:]*: //; s/^/  /'
