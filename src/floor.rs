@@ -764,6 +764,8 @@ pub fn fit_points_of_card() -> run::Points {
 pub enum Verdict {
     /// the floor card holds every bound: the flow's steps fall short of it
     FlowShort,
+    /// both cards hold every bound (a reference pair)
+    BothHold,
     /// the floor card misses: an NF = 1 card falls short, by its worst figure over the bound
     FormShort { figure: String, value: f64, bound: f64, at: String },
     Undecided(String),
@@ -773,9 +775,25 @@ impl Verdict {
     pub fn word(&self) -> &'static str {
         match self {
             Verdict::FlowShort => "flow short",
+            Verdict::BothHold => "both hold",
             Verdict::FormShort { .. } => "model form short",
             Verdict::Undecided(_) => "undecided",
         }
+    }
+}
+
+/// The verdict from the floor's search and both cards' judged figures on the unseen points. An
+/// undecided floor is never a pass, whatever its card holds.
+pub fn verdict(undecided: Option<&str>, floor: &[Judged], flow: &[Judged]) -> Verdict {
+    let holds = |j: &[Judged]| !j.is_empty() && j.iter().all(|x| x.figure.value <= x.max);
+    match undecided {
+        Some(why) => Verdict::Undecided(why.to_string()),
+        None if holds(floor) && holds(flow) => Verdict::BothHold,
+        None if holds(floor) => Verdict::FlowShort,
+        None => match worst_judged(floor) {
+            Some(w) => Verdict::FormShort { figure: w.figure.name.clone(), value: w.figure.value, bound: w.max, at: w.figure.at.clone() },
+            None => Verdict::Undecided("the floor card's playback gave no figure".into()),
+        },
     }
 }
 
@@ -853,14 +871,7 @@ pub fn floor(ctx: &run::Ctx, device: &str, section: &str) -> Result<Outcome, Can
     let floor_play = run::judge(&rows, device, section, run::card_figures(&ctx.runner, &kit, &card_out, device, section, false)?.nominal)?;
     let flow_play = run::judge(&rows, device, section, run::card_figures(&ctx.runner, &kit, &flow_path, device, section, false)?.nominal)?;
 
-    let verdict = match &f.undecided {
-        Some(why) => Verdict::Undecided(why.clone()),
-        None if floor_play.1.is_empty() => Verdict::FlowShort,
-        None => {
-            let w = worst_judged(&floor_play.0).expect("a miss has a figure");
-            Verdict::FormShort { figure: w.figure.name.clone(), value: w.figure.value, bound: w.max, at: w.figure.at.clone() }
-        }
-    };
+    let verdict = verdict(f.undecided.as_deref(), &floor_play.0, &flow_play.0);
     let fw = worst_judged(&floor_play.0).ok_or_else(|| CantRun("the floor card's playback gave no figure".into()))?;
     let kw = worst_judged(&flow_play.0).ok_or_else(|| CantRun("the flow card's playback gave no figure".into()))?;
     let line = format!(
@@ -943,6 +954,9 @@ fn markdown(r: &Report) -> String {
     // 1
     let _ = writeln!(s, "## 1. Verdict\n");
     match r.verdict {
+        Verdict::BothHold => {
+            let _ = writeln!(s, "**Both hold.** The flow's card and the floor card both hold every bound of use case 1 at 25 C on the unseen points; the floor says how far below the bounds an NF = 1 card can go here.\n");
+        }
         Verdict::FlowShort => {
             let _ = writeln!(s, "**Flow short.** The floor card holds every bound of use case 1 at 25 C on the unseen points, so a plain SGP card with NF = 1 exists that holds them, and the flow's direct methods fall short of it here.\n");
         }
@@ -1232,5 +1246,22 @@ mod tests {
             assert_eq!(worst_judged(&v).unwrap().figure.name, "beta_err_pct");
         }
         assert!(worst_judged(&[]).is_none());
+    }
+    #[test]
+    fn the_verdict_follows_both_cards_and_never_passes_an_undecided_floor() {
+        let j = |value: f64| Judged { figure: playback::Figure { name: "ib_err_pct".into(), value, at: format!("at {value}"), points: 1 }, max: 5.0 };
+        let (hold, miss, just_past) = (vec![j(1.0), j(4.9)], vec![j(1.0), j(9.0)], vec![j(5.0 + 1e-9)]);
+        assert_eq!(verdict(None, &hold, &miss).word(), "flow short");
+        assert_eq!(verdict(None, &hold, &hold).word(), "both hold");
+        assert_eq!(verdict(None, &hold, &just_past).word(), "flow short");
+        assert_eq!(verdict(Some("count"), &hold, &miss).word(), "undecided");
+        for floor in [miss.clone(), vec![j(9.0), j(1.0)], just_past.clone()] {
+            match verdict(None, &floor, &miss) {
+                Verdict::FormShort { value, .. } => assert_eq!(value, floor.iter().map(|x| x.figure.value).fold(0.0, f64::max)),
+                v => panic!("{}", v.word()),
+            }
+        }
+        assert_eq!(verdict(None, &[], &miss).word(), "undecided");
+        assert_eq!(verdict(None, &[j(f64::NAN)], &miss).word(), "model form short");
     }
 }
