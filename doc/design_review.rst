@@ -24,7 +24,10 @@ cases S21 to S24 from building that change. Cases V come from the architecture's
 for use case 1 in every section and use case 3, cases W from the review of the change that built
 step 2's finalization, step 10's nested form, the settled RC and ``flow::extract``, made by one
 reviewer who read the architecture and the change and ran fits, fault patches and decks of its
-own, and cases S25 to S27 from building that change.
+own, and cases S25 to S27 from building that change. Cases X come from the review of the floor of
+an NF = 1 card (``gauge-sgp floor``) against the architecture, made by one reviewer who read the
+architecture and the change and ran the floor and decks of its own, and cases S28 to S32 from
+building it.
 
 The severity of a case is graded as follows.
 
@@ -1097,3 +1100,52 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
        fit 2.26 s, with every parameter within 6.2e-5 and every figure within 1.1e-5 percentage
        point of the slower code.
      - ``make bench`` of run 7e3f0448, ``s06_knee::tests::a_warm_ikf_search_finds_the_cold_root_in_fewer_probes``.
+   * - S28
+     - The floor stopped at small ss: sgp.rs found no solution for a trial card with RB = 94.8 kOhm,
+       RBM = 1.32 kOhm and IRB = 0.98 A at VEB = 0.80 to 0.86 V. ngspice's closed form of the IRB
+       form's rbb, 3 (tan z - z)/(z tan^2 z), cancels to 3 eps/z^2 of its value at small IB/IRB, so
+       IB rbb moved by about 5e-12 V between Newton steps, and the steps circled the root at
+       +-4e-12 V against a tolerance of 1e-12 V.
+     - medium
+     - sgp.rs takes (tan z - z)/(z tan^2 z) as g cos z/(z sin^2 z), with g = sin z - z cos z from
+       its series below z = 1, where it does not cancel. The fit did not move: the large tt card of
+       run 167eb09b differs from run 7e3f0448's in TIKF2's eighth digit only, and every figure of
+       ``signoff/pending`` is the same to its digits.
+     - ``sgp::tests::rbb_series_meets_the_closed_form``,
+       ``sgp::tests::a_card_with_a_large_irb_settles_at_low_base_current``, run 167eb09b.
+   * - S29
+     - The floor's first stage (p = 2) at small tt crept along a flat valley of its sum of squares
+       for 10517 evaluations while its worst error rose from 0.41 to 0.80 of the bound, with the
+       solver's default tolerance of 30 machine epsilons, and the whole search reached its count
+       limit of 12000: undecided at its first try.
+     - medium
+     - A stage converges at a relative change of 1e-6, a stage before the last stops at 1500
+       evaluations and hands its best card on, and a stage settles when its least worst error fell
+       by less than 0.2% of itself in 600 evaluations. The last stage has what is left of the
+       12000, and the floor is decided only when the last stage converges or settles within it.
+       Every floor of run 167eb09b is decided, in 1029 to 4875 evaluations.
+     - ``floor::tests::the_count_limit_leaves_the_floor_undecided_with_its_last_value``,
+       ``make floor`` of run 167eb09b.
+   * - S30
+     - A trial card of the search with VAF = 0.003 V, inside VAF's range (> 0), has no DC solution
+       at VCB = +0.5 V, and the search stopped.
+     - medium
+     - A trial card that sgp.rs can't solve at some fit point is turned down as a step that made
+       every residual its largest, so the least squares refuses it; it is never the floor, and the
+       report counts such trials (none in any floor of run 167eb09b). A start card or a floor card
+       that can't be solved stops the floor with exit 2.
+     - ``floor::tests::a_parameter_pushed_past_its_range_stays_inside``.
+   * - S31
+     - The reference pair (the large tt, whose card is written) read "flow short", though the flow's
+       card holds every bound.
+     - low
+     - The verdict is "both hold" where both cards hold.
+     - ``floor::tests::the_verdict_follows_both_cards_and_never_passes_an_undecided_floor``.
+   * - S32
+     - The floor's verdict rests on use case 1 at 25 C. VEB at IE = 10 uA at 25 C, a DC figure that
+       every small flow card misses (1.30 to 1.47 mV against 1 mV), is not in its data, so "flow
+       short" alone does not say that an NF = 1 card holds it.
+     - low
+     - Both cards run VEB at IE = 10 uA at 25 C in the floor's sessions, and the report gives it
+       beside the verdict, outside it. The other temperatures are not run by the floor.
+     - ``make floor`` (each report's section 5).

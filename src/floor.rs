@@ -192,7 +192,7 @@ pub fn fit_points(gummel: &Gummel, early: &Early, output: &Output, b: &Bounds) -
         points: keep.iter().map(|&i| Point { bench: Bench::Forward, bias: Bias::Veb { veb: fw.veb[i], vcb: 0.0 }, targets: vec![target(Current::Ic, fw.ic[i], b), target(Current::Ib, fw.ib[i], b)] }).collect(),
     });
     curves.push(Curve {
-        name: "forward Gummel (VCB = 0), beta at the kit's IC".into(),
+        name: "forward Gummel (VCB = 0)".into(),
         points: keep.iter().map(|&i| Point { bench: Bench::Beta, bias: Bias::Ic { ic: fw.ic[i], vcb: 0.0 }, targets: vec![target(Current::Beta, fw.ic[i] / fw.ib[i], b)] }).collect(),
     });
 
@@ -830,7 +830,9 @@ pub fn floor(ctx: &run::Ctx, device: &str, section: &str) -> Result<Outcome, Can
     let flow_run = run::card_run_id(&flow_path).ok_or_else(|| CantRun(format!("{}: no run id in the card's header", flow_path.display())))?;
 
     // the kit's curves and the bounds
-    let kit = run::kit_runs(&ctx.runner, &sec.lines.join("\n"), device, section, &run::kit_points_nominal())?;
+    // VEB at IE = 10 uA at 25 C is read beside use case 1: not in the floor's data, not in its verdict
+    let at = run::Points { vbe_temps: bench::NOMINAL_TEMPS.to_vec(), ..run::kit_points_nominal() };
+    let kit = run::kit_runs(&ctx.runner, &sec.lines.join("\n"), device, section, &at)?;
     let rows = limits::device_rows(&ctx.signoff, device)?;
     let bounds = Bounds { ic: limits::max_of(&rows, "playback.ic_err_pct")?, ib: limits::max_of(&rows, "playback.ib_err_pct")?, beta: limits::max_of(&rows, "playback.beta_err_pct")? };
     let curves = fit_points(&kit.gummel, &kit.early, &kit.output, &bounds)?;
@@ -868,8 +870,14 @@ pub fn floor(ctx: &run::Ctx, device: &str, section: &str) -> Result<Outcome, Can
     };
 
     // both cards played back on the unseen points
-    let floor_play = run::judge(&rows, device, section, run::card_figures(&ctx.runner, &kit, &card_out, device, section, false)?.nominal)?;
-    let flow_play = run::judge(&rows, device, section, run::card_figures(&ctx.runner, &kit, &flow_path, device, section, false)?.nominal)?;
+    let (floor_figs, flow_figs) = (run::card_figures(&ctx.runner, &kit, &card_out, device, section, true)?, run::card_figures(&ctx.runner, &kit, &flow_path, device, section, true)?);
+    let floor_vbe = crate::temperature::judge(&rows, device, section, floor_figs.temps)?.0;
+    let flow_vbe = crate::temperature::judge(&rows, device, section, flow_figs.temps)?.0;
+    if floor_vbe.len() != 1 || flow_vbe.len() != 1 {
+        return crate::cant!("VEB at IE = 10 uA at 25 C: {} figures of the floor card and {} of the flow's, one each expected", floor_vbe.len(), flow_vbe.len());
+    }
+    let floor_play = run::judge(&rows, device, section, floor_figs.nominal)?;
+    let flow_play = run::judge(&rows, device, section, flow_figs.nominal)?;
 
     let verdict = verdict(f.undecided.as_deref(), &floor_play.0, &flow_play.0);
     let fw = worst_judged(&floor_play.0).ok_or_else(|| CantRun("the floor card's playback gave no figure".into()))?;
@@ -905,6 +913,8 @@ pub fn floor(ctx: &run::Ctx, device: &str, section: &str) -> Result<Outcome, Can
         agreement: &agree,
         floor_play: &floor_play.0,
         flow_play: &flow_play.0,
+        floor_vbe: &floor_vbe,
+        flow_vbe: &flow_vbe,
         verdict: &verdict,
         search_s,
         total_s: started.elapsed().as_secs_f64(),
@@ -940,6 +950,9 @@ struct Report<'a> {
     agreement: &'a Agreement,
     floor_play: &'a [Judged],
     flow_play: &'a [Judged],
+    /// VEB at IE = 10 uA at 25 C, outside the verdict
+    floor_vbe: &'a [(f64, Judged)],
+    flow_vbe: &'a [(f64, Judged)],
     verdict: &'a Verdict,
     search_s: f64,
     total_s: f64,
@@ -983,7 +996,7 @@ fn markdown(r: &Report) -> String {
     let _ = writeln!(s, "| objective | the worst relative error over its figure's bound, least over the free parameters {} with NF = 1 and TLEV = 0 |", FREE.join(", "));
     let _ = writeln!(s, "| method | bounded least squares on abs(e)^(p/2), p = {}, each stage started where the last ended; a stage ends converged (relative change {TOL:e}), settled (its least worst error fell by less than {SETTLE_REL} of itself in {SETTLE_WINDOW} evaluations) or at its count; the floor is the least worst of every card evaluated |", STAGES.map(|p| format!("{p}")).join(", "));
     let _ = writeln!(s, "| count limit | {EVALUATIONS} card evaluations, {STAGE_CAP} a stage before the last; used {} |", f.evaluations);
-    let _ = writeln!(s, "| trial cards turned down | {}, because sgp.rs found no DC solution at some fit point{} |", f.rejected, f.first_rejected.as_ref().map_or(String::new(), |w| format!("; the first: {w}")));
+    let _ = writeln!(s, "| trial cards with no DC solution at some fit point, turned down | {}{} |", f.rejected, f.first_rejected.as_ref().map_or(String::new(), |w| format!("; the first: {w}")));
     let _ = writeln!(s, "| time | search {:.1} s, whole command {:.1} s, one thread |", r.search_s, r.total_s);
     let _ = writeln!(s, "\nThe stages ran as follows.\n");
     let _ = writeln!(s, "| p | card evaluations | end | least worst after it (of the bound) |\n|---|---|---|---|");
@@ -1029,6 +1042,13 @@ fn markdown(r: &Report) -> String {
         let _ = writeln!(s, "| {} | {} | {} | {} | {} |", y.figure.name, y.max, mark(x), mark(y), y.figure.at);
     }
 
+    let _ = writeln!(s, "\nVEB at IE = 10 uA at 25 C (use case 2's figure at TNOM) is not in the floor's data and takes no part in the verdict. Both cards ran it, as the table below gives.\n");
+    let _ = writeln!(s, "| figure | bound | flow card | floor card | where |\n|---|---|---|---|---|");
+    for ((_, x), (_, y)) in r.flow_vbe.iter().zip(r.floor_vbe) {
+        let mv = |j: &Judged| if j.figure.value <= j.max { format!("{:.3} mV", j.figure.value) } else { format!("{:.3} mV MISS", j.figure.value) };
+        let _ = writeln!(s, "| {} | {} mV | {} | {} | {} |", y.figure.name, y.max, mv(x), mv(y), y.figure.at);
+    }
+
     // 6
     let _ = writeln!(s, "\n## 6. sgp.rs against ngspice on the floor card\n");
     let _ = writeln!(
@@ -1040,7 +1060,7 @@ fn markdown(r: &Report) -> String {
     // 7
     let _ = writeln!(s, "## 7. Scope\n");
     let _ = writeln!(s, "- The floor card is never written under `build/cards/`: no step of the flow made its values, and it fits IKF together with the resistances.");
-    let _ = writeln!(s, "- Its data are the DC benches at 25 C. VEB at IE = 10 uA and the other temperature figures (use case 2) are not in them, and the C(V) figures are the flow card's own.");
+    let _ = writeln!(s, "- Its data are the DC benches at 25 C. VEB at IE = 10 uA and the other temperature figures (use case 2) are not in them; section 5 gives VEB at 25 C of both cards, outside the verdict. The C(V) figures are the flow card's own.");
     let _ = writeln!(s, "- The search is local. A verdict of flow short is a card found; a verdict of model form short is a search from the flow's card that found none.");
     s
 }
@@ -1166,6 +1186,9 @@ mod tests {
         let f = search(&curves, &start, EVALUATIONS).unwrap();
         let r = card::range("VAF").unwrap();
         assert!(f.card.vaf > 2000.0 && r.holds(f.card.vaf), "VAF {}", f.card.vaf);
+        // The search meets trial cards with no DC solution on the way (VAF of a few mV at VCB =
+        // +0.5 V), and turns them down.
+        assert!(f.rejected > 0 && f.first_rejected.is_some(), "{} trials turned down", f.rejected);
         for (a, x) in axes().iter().zip(start_at(&f.card).unwrap()) {
             assert!(x >= a.lo && x <= a.hi, "{}", a.name);
         }

@@ -2,8 +2,8 @@
 * Generated file: made by `gauge-sgp fit`; do not edit.
 * kit: /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice (SHA-256 c1c0e4950016db2cf5fb1ad3fbf4e1adcdefa8a0c02b75747114de0e87d63a8b)
 * ngspice: ** ngspice-45 : Circuit level simulation program
-* gauge-sgp 0.1.0 commit 960c4939dca19a9c818cce08155050aa00e47484
-* run id: 7e3f04485c9bab8e87dffe11222960502b0872f8aff15fec5085923ce09bec01
+* gauge-sgp 0.1.0 commit 4cc7a27fd21c615652f347b97f57caf9806a8d64
+* run id: 167eb09bfcc07adfb8fd720c38d5e27d45dc1986782282ec94ef95dd72c577c0
 * temperature range played back: VEB at IE = 10 uA at -40 -20 0 25 50 75 100 125 150 C, every other figure at 25 C. Points above 125 C (the flow's 150 C) extrapolate the kit's models.
 * played back: C(V) CBE at VEB -0.975..0.375 V, VCB = 0 (28 points, the 25 mV offsets of the fit grid), 1 MHz, 25 C
 * played back: C(V) CBC at VCB -0.975..0.375 V, VEB = 0 (28 points, the 25 mV offsets of the fit grid), 1 MHz, 25 C
@@ -43,7 +43,7 @@
 + xti=5.1532750e0
 + xtb=1.6668149e0
 + tikf1=-2.4356251e-3
-+ tikf2=2.1986224e-7
++ tikf2=2.1986225e-7
 + fc=0.5 cjs=0
 .subckt sky130_fd_pr__pnp_05v5_W3p40L3p40_sgp c b e mult=1
 q1 c b e c sky130_fd_pr__pnp_05v5_W3p40L3p40_sgp_model

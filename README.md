@@ -29,10 +29,13 @@ Two commands set up and run the project on a fresh machine. They are given in th
 | `make cards` | builds gauge-sgp and makes the cards, with the machine's kit (`$PDK_ROOT/sky130A`) as default |
 | `make test`  | builds, passes the tests, makes the cards, checks `signoff/pending` and runs the sign-off     |
 
-Three more targets make the committed samples and the figures of section 6: `make samples` fits both
-devices at tt and copies the cards and reports to `doc/samples/`, `make bench` times the kit load,
-each (device, section) and the whole fit, and `make table` prints the table of cards and the C(V)
-errors of every card played back from `build/` (`scripts/table.sh`).
+Four more targets make the committed samples and the figures of section 6. `make samples` fits both
+devices at tt and copies the cards and reports to `doc/samples/`. `make bench` times the kit load,
+each (device, section), the whole fit and the floor of one pair. `make table` prints the table of
+cards and the C(V) errors of every card played back from `build/` (`scripts/table.sh`). `make floor`
+runs `gauge-sgp floor` for every missed card of the last fit and for tt of both devices, `JOBS` at
+once (two by default), and prints one `FLOOR` line a pair (`scripts/floor.sh`). It exits 2 when a
+floor could not run.
 
 `.ci/run` installs what it uses and calls `make test`. The project needs the tools in the table
 below.
@@ -46,15 +49,16 @@ below.
 
 `make cards` runs `gauge-sgp fit`. The commands of gauge-sgp are listed in the table below.
 
-| Command                                                                                | Action                                                                              |
-|----------------------------------------------------------------------------------------|-------------------------------------------------------------------------------------|
-| `gauge-sgp fit [--device D]... [--section S]... [--kit PATH] [--out build] [--jobs N]` | extracts, plays back and writes the cards (default both devices, the nine sections) |
-| `gauge-sgp playback --device D --section S [--header FILE]`                            | plays a written card back against the kit at 25 C, printing `name = value` lines    |
-| `gauge-sgp vbe-t --device D (--section S \| --corner SECTION_T --header FILE)`         | VEB at IE = 10 uA of a written card against the kit, printing `vbe_err_mv` lines    |
-| `gauge-sgp first-held --device D --figure F`                                           | prints the first section where the last fit's figure F held for D                   |
-| `gauge-sgp report --device D --section S`                                              | prints the report of a written or rejected card                                     |
-| `gauge-sgp check-pending`                                                              | holds `signoff/pending` against the run's misses and cards                          |
-| `gauge-sgp verdict --config NAME --log FILE`                                           | judges the last line of one `signoff run` (section 4)                               |
+| Command                                                                                | Action                                                                                                        |
+|----------------------------------------------------------------------------------------|---------------------------------------------------------------------------------------------------------------|
+| `gauge-sgp fit [--device D]... [--section S]... [--kit PATH] [--out build] [--jobs N]` | extracts, plays back and writes the cards (default both devices, the nine sections)                           |
+| `gauge-sgp playback --device D --section S [--header FILE]`                            | plays a written card back against the kit at 25 C, printing `name = value` lines                              |
+| `gauge-sgp vbe-t --device D (--section S \| --corner SECTION_T --header FILE)`         | VEB at IE = 10 uA of a written card against the kit, printing `vbe_err_mv` lines                              |
+| `gauge-sgp floor --device D --section S`                                               | the floor of an NF = 1 card from the flow's card of the last fit, to `build/floor/` (architecture section 5b) |
+| `gauge-sgp first-held --device D --figure F`                                           | prints the first section where the last fit's figure F held for D                                             |
+| `gauge-sgp report --device D --section S`                                              | prints the report of a written or rejected card                                                               |
+| `gauge-sgp check-pending`                                                              | holds `signoff/pending` against the run's misses and cards                                                    |
+| `gauge-sgp verdict --config NAME --log FILE`                                           | judges the last line of one `signoff run` (section 4)                                                         |
 
 The exit status of `gauge-sgp fit` is given in the table below. `make cards` accepts 0 and 1,
 because a run that missed still leaves the written cards and the list of misses.
@@ -64,6 +68,10 @@ because a run that missed still leaves the written cards and the list of misses.
 | 0           | every requested card was written                                                                       |
 | 1           | some cards missed, and they are listed and not written (a parameter out of its range is a miss)        |
 | 2           | the fit could not run (a missing kit, section, device or ngspice, a simulator error, an unparsed line) |
+
+`gauge-sgp floor` exits 0 when its verdict is decided and 1 when it is undecided at its count limit.
+It exits 2 when it could not run, for a missing or garbled card or curve, or when sgp.rs and ngspice
+lie more than 0.1% apart on the floor card.
 
 With no `--section`, the fit runs every section of the kit whose two Monte Carlo switches are 0, in
 the kit's order: tt sf ff ss fs ll hh hl lh. Sections with a Monte Carlo switch at 1 (the `_mm`
@@ -80,23 +88,26 @@ session's seed.
 
 ## 3. Outputs
 
-`gauge-sgp fit` writes the files in the table below, under `build/`.
+`gauge-sgp fit` writes the first eight files in the table below, under `build/`. `gauge-sgp floor`
+writes the floor card and its report, and `make floor` writes the summary.
 
-| File                                   | Contents                                                                                                              |
-|----------------------------------------|-----------------------------------------------------------------------------------------------------------------------|
-| `cards/DEVICE/SECTION.spice`           | the card                                                                                                              |
-| `reports/DEVICE/SECTION.md`            | the card's report (each parameter's step, curve, data range, points and fit figure, the playback figures, the run id) |
-| `cards/DEVICE/corners.toml`            | one signoff corner for each written card, at 25 C                                                                     |
-| `cards/DEVICE/corners-temp.toml`       | nine signoff corners for each written card, `SECTION_T` at each temperature of the flow's list (`tt_m40`, `tt_150`)   |
-| `figures/DEVICE/SECTION.tsv`           | every figure judged in the fit of one (device, section), with whether it held                                         |
-| `rejected/DEVICE/SECTION.spice`, `.md` | a card that missed, and its report, for inspection                                                                    |
-| `misses/DEVICE/SECTION.tsv`            | the misses of one (device, section)                                                                                   |
-| `misses.tsv`                           | all misses, assembled from the files above                                                                            |
+| File                                   | Contents                                                                                                                              |
+|----------------------------------------|---------------------------------------------------------------------------------------------------------------------------------------|
+| `cards/DEVICE/SECTION.spice`           | the card                                                                                                                              |
+| `reports/DEVICE/SECTION.md`            | the card's report (each parameter's step, curve, data range, points and fit figure, the playback figures, the run id)                 |
+| `cards/DEVICE/corners.toml`            | one signoff corner for each written card, at 25 C                                                                                     |
+| `cards/DEVICE/corners-temp.toml`       | nine signoff corners for each written card, `SECTION_T` at each temperature of the flow's list (`tt_m40`, `tt_150`)                   |
+| `figures/DEVICE/SECTION.tsv`           | every figure judged in the fit of one (device, section), with whether it held                                                         |
+| `rejected/DEVICE/SECTION.spice`, `.md` | a card that missed, and its report, for inspection                                                                                    |
+| `misses/DEVICE/SECTION.tsv`            | the misses of one (device, section)                                                                                                   |
+| `misses.tsv`                           | all misses, assembled from the files above                                                                                            |
+| `floor/DEVICE/SECTION.spice`, `.md`    | the floor card, never a card of the flow, and its report, which sets the flow's card and the floor card side by side with the verdict |
+| `floor/summary.txt`                    | the `FLOOR` line of each pair that `make floor` ran, or the reason it could not run                                                   |
 
 A card holds a `.model` (level=1, nf=1, tlev=0, tlevc=0, tnom=25) with the temperature parameters
 EG, XTI, XTB, TIKF1 and TIKF2, and a subcircuit
 `DEVICE_sgp c b e` that ties the substrate to c, as the kit's subcircuit does. The large device's
-tt card of run 7e3f0448 is shown below, without its header comments. It is committed whole, with
+tt card of run 167eb09b is shown below, without its header comments. It is committed whole, with
 its report, in `doc/samples/`, beside the small device's tt report, which is marked not written.
 
 ```
@@ -125,7 +136,7 @@ its report, in `doc/samples/`, beside the small device's tt report, which is mar
 + xti=5.1532750e0
 + xtb=1.6668149e0
 + tikf1=-2.4356251e-3
-+ tikf2=2.1986224e-7
++ tikf2=2.1986225e-7
 + fc=0.5 cjs=0
 .subckt sky130_fd_pr__pnp_05v5_W3p40L3p40_sgp c b e mult=1
 q1 c b e c sky130_fd_pr__pnp_05v5_W3p40L3p40_sgp_model
@@ -199,12 +210,12 @@ the fit's MISS line only when FIGURE missed by value. It exits 0 when the figure
 printing no MISS line, when the fit could not run or no section qualifies. The code faults are
 listed in the table below.
 
-| Fault                                            | Patch                     | Caught by                                                                               |
-|--------------------------------------------------|---------------------------|-----------------------------------------------------------------------------------------|
-| IS x 1000                                        | `is_off_by_1000.patch`    | `ic_err_pct` on the large device                                                        |
-| VAF and VAR exchanged                            | `vaf_var_exchanged.patch` | `ic_err_pct` on the large device                                                        |
+| Fault                                            | Patch                     | Caught by                                                                                |
+|--------------------------------------------------|---------------------------|------------------------------------------------------------------------------------------|
+| IS x 1000                                        | `is_off_by_1000.patch`    | `ic_err_pct` on the large device                                                         |
+| VAF and VAR exchanged                            | `vaf_var_exchanged.patch` | `ic_err_pct` on the large device                                                         |
 | small card fitted from the large device's sweeps | `small_from_large.patch`  | `cbe_err_pct` on the small device at 25 C, where it held though no small card is written |
-| XTI with its sign flipped                        | `xti_sign_flipped.patch`  | `vbe_err_mv` on the large device, away from 25 C                                        |
+| XTI with its sign flipped                        | `xti_sign_flipped.patch`  | `vbe_err_mv` on the large device, away from 25 C                                         |
 
 Three bench faults stand in the large device's configurations. In signoff's faults check, the
 build of each damages the written large cards with a `sed` on `build/cards/`. A changed CJE must
@@ -218,16 +229,17 @@ card's arm, and not the kit in both arms.
 The parts of the project that are built, and those that are not yet, are listed in the table below.
 Each part not built is a row of `signoff/pending`.
 
-| Part                  | Built                                                                                                                                                                                                                                                                                                                     | Not built yet                                           |
-|-----------------------|---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|---------------------------------------------------------|
-| sections              | tt sf ff ss fs ll hh hl lh, 8 of 18 cards written (section 6)                                                                                                                                                                                                                                                             | the 10 cards that miss, each a row of `signoff/pending` |
-| flow steps            | in the flow's order: 2 (C(V), item 5's least squares included), 3 and 4 (forward Gummel), 5 (Early), 6 (forward Gummel), 7 (saturation Gummel), 8 (RE, open collector), 9 (RC, output), 10 (RB, RBM and IRB, or the nested form, forward Gummel), 6 again with the resistances, 12 (EG, XTI), 13 (XTB), 14 (TIKF1, TIKF2) | 11                                                      |
-| playback (use case 1) | every window of the benches' table: C(V), forward Gummel IC, IB and beta(IC), saturation Gummel, Early at 0.65, 0.75 and 0.85 V, output from 0.2 V                                                                                                                                                                        | none                                                    |
-| use case 2            | VEB at IE = 10 uA at the nine temperatures, in the fit and in signoff's temperature configurations                                                                                                                                                                                                                        | none                                                    |
-| use cases 3 and 4     |                                                                                                                                                                                                                                                                                                                           | temperature recovery, Delta-VBE                         |
-| faults                | the bench faults on CJE, IS and EG, the code faults IS x 1000, VAF and VAR exchanged, small-from-large and XTI with its sign flipped                                                                                                                                                                                      |                                                         |
-| samples               | the large device's tt card and report, and the small device's tt report marked not written (`doc/samples`)                                                                                                                                                                                                                |                                                         |
-| release 2             |                                                                                                                                                                                                                                                                                                                           | steps 15 to 18, the `_mm` and `mc` sections, npn_05v5   |
+| Part                            | Built                                                                                                                                                                                                                                                                                                                     | Not built yet                                           |
+|---------------------------------|---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|---------------------------------------------------------|
+| sections                        | tt sf ff ss fs ll hh hl lh, 8 of 18 cards written (section 6)                                                                                                                                                                                                                                                             | the 10 cards that miss, each a row of `signoff/pending` |
+| flow steps                      | in the flow's order: 2 (C(V), item 5's least squares included), 3 and 4 (forward Gummel), 5 (Early), 6 (forward Gummel), 7 (saturation Gummel), 8 (RE, open collector), 9 (RC, output), 10 (RB, RBM and IRB, or the nested form, forward Gummel), 6 again with the resistances, 12 (EG, XTI), 13 (XTB), 14 (TIKF1, TIKF2) | 11                                                      |
+| playback (use case 1)           | every window of the benches' table: C(V), forward Gummel IC, IB and beta(IC), saturation Gummel, Early at 0.65, 0.75 and 0.85 V, output from 0.2 V                                                                                                                                                                        | none                                                    |
+| use case 2                      | VEB at IE = 10 uA at the nine temperatures, in the fit and in signoff's temperature configurations                                                                                                                                                                                                                        | none                                                    |
+| use cases 3 and 4               |                                                                                                                                                                                                                                                                                                                           | temperature recovery, Delta-VBE                         |
+| floor (architecture section 5b) | `gauge-sgp floor` and `make floor`, run on every missed card and on both tt cards (section 6.1)                                                                                                                                                                                                                           |                                                         |
+| faults                          | the bench faults on CJE, IS and EG, the code faults IS x 1000, VAF and VAR exchanged, small-from-large and XTI with its sign flipped                                                                                                                                                                                      |                                                         |
+| samples                         | the large device's tt card and report, and the small device's tt report marked not written (`doc/samples`)                                                                                                                                                                                                                |                                                         |
+| release 2                       |                                                                                                                                                                                                                                                                                                                           | steps 15 to 18, the `_mm` and `mc` sections, npn_05v5   |
 
 The cards of this release carry every parameter of flow steps 2 to 10 at 25 C and the temperature
 parameters of steps 12 to 14 with TLEV = 0. Step 2's junction parameters are finalized by least
@@ -237,15 +249,20 @@ the worst capacitance error. Step 6's knee is finalized on the card's own resist
 constant base resistance with RBM = RB and no IRB. A parameter of steps 8 to 10 that still ends on
 its bound is a miss. The small device's step 10 takes the nested form in all nine sections, where
 its IRB had ended on its 1 nA bound before, and no card of the small device is written
-(`doc/method.md` section 9).
+(`doc/method.md` section 9). The floor of every missed card says "flow short". In each of those
+ten (device, section) pairs a plain SGP card with NF = 1 holds use case 1 at 25 C, so it is the
+flow's direct methods that fall short there, and not the model form (section 6.1).
 
 ## 6. Figures
 
-All figures come from run `7e3f04485c9bab8e87dffe11222960502b0872f8aff15fec5085923ce09bec01`
-(gauge-sgp commit 960c493, a clean tree) on a machine of 8 cores shared with other work. The
-timings are those of one `make bench` of that build, with the load average beside each. The tables
-of cards and of C(V) errors are `make table` on the `make cards` of that build, and the tt figures
-are those of `make samples` (`doc/samples`).
+Every figure but the timings comes from run
+`167eb09bfcc07adfb8fd720c38d5e27d45dc1986782282ec94ef95dd72c577c0` (gauge-sgp commit 4cc7a27, a
+clean tree) on a machine of 8 cores shared with other work. The tables of cards and of C(V) errors
+are `make table` on the `make cards` of that build, the tt figures are those of `make samples`
+(`doc/samples`), and the floors are those of `make floor` (section 6.1). The timings are those of
+one `make bench`, run `8ee7979d34ac92d176f6d7063e794f2813ebd3edf1524737573a4593f9a3e416`, with the
+load average beside each. That run was built from the sources of commit 4cc7a27 in a tree whose
+`doc/samples` had just been remade, so its run line names the commit as `4cc7a27-dirty`.
 
 The cards of the nine sections are listed in the table below, as `scripts/table.sh` printed it. A
 written card's worst figure is the worst figure against its bound, over the playback at 25 C and
@@ -314,16 +331,19 @@ tt fell from 0.1965% in run 936ec7f4 to 0.0352%, because the card no longer carr
 capacitance), which the card does not carry. The sections that differ in cap only (ll and lh, hh
 and hl) give the same figures, so the kit's cap corner does not reach this device's model.
 
-The kit loads and the whole fit are given in the table below, the fit held to `--jobs 2` on the
-8 cores. The architecture's budgets are 60 s for the whole fit cold on 2 cores and 5 s hot, and
-both are met.
+The kit loads, the whole fit and the floor of one pair are given in the table below, the fit held
+to `--jobs 2` on the 8 cores and the floor run on one thread. The architecture's budgets are 60 s
+for the whole fit cold on 2 cores, 5 s hot and 120 s for the floor of one pair on one core, and all
+three are met.
 
-| Measurement                                                                                      | Value                                      |
-|--------------------------------------------------------------------------------------------------|--------------------------------------------|
-| kit load, one ngspice session, the tt section as plain `.include` lines (as gauge-sgp writes it) | 0.419 s (load 3.33)                        |
-| kit load, one ngspice session, `.lib sky130.lib.spice tt`                                        | 10.606 s (load 3.33), 25.3 times the above |
-| `gauge-sgp fit`, 2 devices x 9 sections, cold cache                                              | 29.569 s (load 1.83), within 60 s          |
-| `gauge-sgp fit`, 2 devices x 9 sections, hot cache                                               | 2.261 s (load 1.83), within 5 s            |
+| Measurement                                                                                      | Value                                     |
+|--------------------------------------------------------------------------------------------------|-------------------------------------------|
+| kit load, one ngspice session, the tt section as plain `.include` lines (as gauge-sgp writes it) | 0.387 s (load 5.16)                       |
+| kit load, one ngspice session, `.lib sky130.lib.spice tt`                                        | 9.926 s (load 5.16), 25.6 times the above |
+| `gauge-sgp fit`, 2 devices x 9 sections, cold cache                                              | 28.179 s (load 5.77), within 60 s         |
+| `gauge-sgp fit`, 2 devices x 9 sections, hot cache                                               | 2.645 s (load 5.77), within 5 s           |
+| `gauge-sgp floor`, small device at tt, cold cache, whole command                                 | 25.411 s (load 4.88), within 120 s        |
+| `gauge-sgp floor`, small device at tt, the search alone                                          | 22.8 s, 4944 card evaluations             |
 
 Each (device, section) was also fitted alone on one core (`--jobs 1`), with the results in the
 table below. Each pair runs two ngspice sessions, the kit's, with the forward Gummel and the VBE(T)
@@ -335,33 +355,37 @@ run.
 
 | Device              | Section | Cold fit | Kit session | Card session | Hot fit | Arithmetic | Load | Step 6 at 25 C | Trial RC | Finalizations | Steps 8 to 10    | Step 14, nine calls |
 |---------------------|---------|----------|-------------|--------------|---------|------------|------|----------------|----------|---------------|------------------|---------------------|
-| pnp_05v5_W0p68L0p68 | tt      | 3.429 s  | 2.81 s      | 0.44 s       | 0.254 s | 0.117 s    | 3.33 | 8648, 8.1 ms   | 3        | 5             | 44660, 100.1 ms  | 5241, 5.0 ms        |
-| pnp_05v5_W0p68L0p68 | sf      | 3.335 s  | 2.65 s      | 0.51 s       | 0.167 s | 0.080 s    | 3.14 | 9222, 7.4 ms   | 3        | 5             | 47565, 98.3 ms   | 5483, 5.0 ms        |
-| pnp_05v5_W0p68L0p68 | ff      | 3.354 s  | 2.76 s      | 0.42 s       | 0.244 s | 0.118 s    | 2.97 | 8651, 7.0 ms   | 3        | 5             | 44663, 108.2 ms  | 5291, 5.7 ms        |
-| pnp_05v5_W0p68L0p68 | ss      | 3.424 s  | 2.72 s      | 0.53 s       | 0.273 s | 0.119 s    | 2.97 | 8840, 6.9 ms   | 3        | 5             | 44290, 94.5 ms   | 5222, 6.1 ms        |
-| pnp_05v5_W0p68L0p68 | fs      | 3.085 s  | 2.51 s      | 0.42 s       | 0.233 s | 0.106 s    | 2.97 | 8554, 6.5 ms   | 3        | 5             | 44620, 85.7 ms   | 5200, 4.9 ms        |
-| pnp_05v5_W0p68L0p68 | ll      | 3.062 s  | 2.45 s      | 0.44 s       | 0.219 s | 0.104 s    | 2.81 | 8887, 7.2 ms   | 3        | 5             | 44271, 104.6 ms  | 5289, 5.4 ms        |
-| pnp_05v5_W0p68L0p68 | hh      | 3.360 s  | 2.69 s      | 0.48 s       | 0.246 s | 0.102 s    | 2.67 | 8703, 9.3 ms   | 3        | 5             | 45192, 117.2 ms  | 5213, 6.8 ms        |
-| pnp_05v5_W0p68L0p68 | hl      | 3.089 s  | 2.49 s      | 0.43 s       | 0.251 s | 0.109 s    | 2.67 | 8703, 10.3 ms  | 3        | 5             | 45192, 87.6 ms   | 5213, 4.9 ms        |
-| pnp_05v5_W0p68L0p68 | lh      | 3.015 s  | 2.46 s      | 0.38 s       | 0.248 s | 0.108 s    | 2.53 | 8887, 7.2 ms   | 3        | 5             | 44271, 104.4 ms  | 5289, 4.8 ms        |
-| pnp_05v5_W3p40L3p40 | tt      | 3.076 s  | 2.41 s      | 0.47 s       | 0.284 s | 0.134 s    | 2.41 | 8481, 6.4 ms   | 4        | 9             | 80439, 116.3 ms  | 5650, 7.6 ms        |
-| pnp_05v5_W3p40L3p40 | sf      | 3.850 s  | 3.18 s      | 0.46 s       | 0.233 s | 0.079 s    | 2.41 | 9042, 9.3 ms   | 3        | 5             | 44463, 84.8 ms   | 6213, 10.3 ms       |
-| pnp_05v5_W3p40L3p40 | ff      | 3.342 s  | 2.70 s      | 0.45 s       | 0.317 s | 0.161 s    | 2.30 | 8434, 6.5 ms   | 4        | 9             | 78718, 113.6 ms  | 5828, 7.6 ms        |
-| pnp_05v5_W3p40L3p40 | ss      | 3.629 s  | 2.56 s      | 0.58 s       | 0.529 s | 0.380 s    | 2.19 | 8024, 7.8 ms   | 10       | 29            | 238088, 415.0 ms | 5364, 7.7 ms        |
-| pnp_05v5_W3p40L3p40 | fs      | 3.379 s  | 2.43 s      | 0.42 s       | 0.610 s | 0.453 s    | 2.10 | 9937, 9.8 ms   | 11       | 33            | 242701, 448.4 ms | 5311, 8.6 ms        |
-| pnp_05v5_W3p40L3p40 | ll      | 3.380 s  | 2.75 s      | 0.45 s       | 0.262 s | 0.135 s    | 2.01 | 9057, 6.8 ms   | 4        | 9             | 78295, 116.6 ms  | 6072, 8.6 ms        |
-| pnp_05v5_W3p40L3p40 | hh      | 3.157 s  | 2.55 s      | 0.41 s       | 0.275 s | 0.129 s    | 2.01 | 8775, 8.9 ms   | 4        | 9             | 75651, 121.0 ms  | 5412, 8.1 ms        |
-| pnp_05v5_W3p40L3p40 | hl      | 3.449 s  | 2.71 s      | 0.51 s       | 0.294 s | 0.148 s    | 1.93 | 8775, 7.4 ms   | 4        | 9             | 75651, 128.5 ms  | 5412, 9.2 ms        |
-| pnp_05v5_W3p40L3p40 | lh      | 2.956 s  | 2.34 s      | 0.41 s       | 0.303 s | 0.156 s    | 1.85 | 9057, 7.5 ms   | 4        | 9             | 78295, 134.5 ms  | 6072, 9.4 ms        |
+| pnp_05v5_W0p68L0p68 | tt      | 2.990 s  | 2.35 s      | 0.44 s       | 0.271 s | 0.123 s    | 4.99 | 8648, 7.3 ms   | 3        | 5             | 44660, 126.7 ms  | 5241, 6.2 ms        |
+| pnp_05v5_W0p68L0p68 | sf      | 3.173 s  | 2.50 s      | 0.46 s       | 0.288 s | 0.147 s    | 4.83 | 9222, 7.6 ms   | 3        | 5             | 47565, 143.9 ms  | 5483, 6.3 ms        |
+| pnp_05v5_W0p68L0p68 | ff      | 3.246 s  | 2.80 s      | 0.30 s       | 0.274 s | 0.148 s    | 4.83 | 8651, 6.1 ms   | 3        | 5             | 44663, 90.7 ms   | 5291, 3.7 ms        |
+| pnp_05v5_W0p68L0p68 | ss      | 2.487 s  | 1.90 s      | 0.41 s       | 0.270 s | 0.116 s    | 4.68 | 8840, 6.6 ms   | 3        | 5             | 44290, 100.1 ms  | 5222, 5.0 ms        |
+| pnp_05v5_W0p68L0p68 | fs      | 3.174 s  | 2.71 s      | 0.30 s       | 0.287 s | 0.137 s    | 4.55 | 8554, 6.5 ms   | 3        | 5             | 44620, 100.2 ms  | 5200, 4.9 ms        |
+| pnp_05v5_W0p68L0p68 | ll      | 3.165 s  | 2.47 s      | 0.49 s       | 0.280 s | 0.139 s    | 4.55 | 8887, 7.1 ms   | 3        | 5             | 44271, 149.1 ms  | 5289, 6.7 ms        |
+| pnp_05v5_W0p68L0p68 | hh      | 2.754 s  | 2.23 s      | 0.35 s       | 0.244 s | 0.120 s    | 4.42 | 8703, 7.6 ms   | 3        | 5             | 45192, 116.5 ms  | 5213, 5.5 ms        |
+| pnp_05v5_W0p68L0p68 | hl      | 3.094 s  | 2.54 s      | 0.38 s       | 0.254 s | 0.119 s    | 4.23 | 8703, 7.0 ms   | 3        | 5             | 45192, 115.8 ms  | 5213, 5.4 ms        |
+| pnp_05v5_W0p68L0p68 | lh      | 2.592 s  | 1.93 s      | 0.44 s       | 0.228 s | 0.114 s    | 4.23 | 8887, 8.8 ms   | 3        | 5             | 44271, 153.4 ms  | 5289, 6.0 ms        |
+| pnp_05v5_W3p40L3p40 | tt      | 3.001 s  | 2.40 s      | 0.42 s       | 0.296 s | 0.167 s    | 4.05 | 8481, 6.4 ms   | 4        | 9             | 80439, 113.1 ms  | 5650, 7.4 ms        |
+| pnp_05v5_W3p40L3p40 | sf      | 2.492 s  | 1.96 s      | 0.41 s       | 0.232 s | 0.088 s    | 4.05 | 9042, 6.0 ms   | 3        | 5             | 44463, 53.6 ms   | 6213, 6.3 ms        |
+| pnp_05v5_W3p40L3p40 | ff      | 2.592 s  | 2.01 s      | 0.39 s       | 0.288 s | 0.145 s    | 3.81 | 8434, 6.2 ms   | 4        | 9             | 78910, 127.9 ms  | 5828, 8.5 ms        |
+| pnp_05v5_W3p40L3p40 | ss      | 2.709 s  | 1.74 s      | 0.46 s       | 0.584 s | 0.438 s    | 3.74 | 8024, 6.4 ms   | 10       | 29            | 238417, 436.8 ms | 5364, 9.2 ms        |
+| pnp_05v5_W3p40L3p40 | fs      | 3.207 s  | 2.25 s      | 0.40 s       | 0.624 s | 0.489 s    | 3.74 | 9937, 8.3 ms   | 11       | 33            | 242379, 487.4 ms | 5311, 9.1 ms        |
+| pnp_05v5_W3p40L3p40 | ll      | 3.009 s  | 2.41 s      | 0.39 s       | 0.304 s | 0.160 s    | 3.52 | 9057, 6.8 ms   | 4        | 9             | 78295, 130.4 ms  | 6072, 9.2 ms        |
+| pnp_05v5_W3p40L3p40 | hh      | 3.201 s  | 2.55 s      | 0.45 s       | 0.304 s | 0.155 s    | 3.32 | 8775, 6.9 ms   | 4        | 9             | 75651, 131.0 ms  | 5412, 8.5 ms        |
+| pnp_05v5_W3p40L3p40 | hl      | 3.317 s  | 2.61 s      | 0.47 s       | 0.294 s | 0.153 s    | 3.86 | 8775, 9.2 ms   | 4        | 9             | 75651, 137.4 ms  | 5412, 8.9 ms        |
+| pnp_05v5_W3p40L3p40 | lh      | 3.070 s  | 2.38 s      | 0.48 s       | 0.299 s | 0.164 s    | 3.86 | 9057, 7.0 ms   | 4        | 9             | 78295, 134.6 ms  | 6072, 9.5 ms        |
 
 The architecture's budgets for a pair are 2 s cold on one core, 1.0 s for the fit's own arithmetic
-and 20 ms for one call of step 6. The load average stayed between 1.85 and 3.33 on the 8 cores.
-Every pair took 2.956 to 3.850 s cold, over its 2 s budget, and the kit's session alone took 2.34
-to 3.18 s of it, against 0.38 to 0.58 s for the card's. That budget stands on `signoff/pending`.
-The arithmetic took 0.079 to 0.453 s a pair, within its budget, and the most was spent on the large
-device at ss and fs, with 10 and 11 trial RC. A call of step 6 at 25 C took 8024 to 9937 card
-evaluations and 6.4 to 10.3 ms, within its budget, and a call at one temperature of step 14, with
-NKF held, 0.5 to 1.1 ms.
+and 20 ms for one call of step 6. The load average of the pair runs lay between 3.32 and 4.99 on
+the 8 cores. Every pair took 2.487 to 3.317 s cold, over its 2 s budget, and the kit's session
+alone took 1.74 to 2.80 s of it, against 0.30 to 0.49 s for the card's. That budget stands on
+`signoff/pending`. The arithmetic took 0.088 to 0.489 s a pair, within its budget, and the most was
+spent on the large device at ss and fs, with 10 and 11 trial RC. A call of step 6 at 25 C took 8024
+to 9937 card evaluations and 6.0 to 9.2 ms, within its budget, and a call at one temperature of
+step 14, with NKF held, 0.4 to 1.1 ms.
+
+The floor timed by the bench is that of the small device at tt. Its search took 4944 card
+evaluations and ended at a worst error of 0.2685 of the bound, the same count and floor as in run
+167eb09b (section 6.1), and the whole command took 25.411 s of its 120 s budget.
 
 The DC parameters at tt are given in the two tables below.
 
@@ -382,10 +406,10 @@ points judged. The C(V) figures of both tt cards are those of the table above.
 | Curve                    | Figure         | Small device                          | Large device             |
 |--------------------------|----------------|---------------------------------------|--------------------------|
 | forward Gummel, IC       | `ic_err_pct`   | 7.380 % (VEB = 0.875 V), missed       | 0.242 % (VEB = 0.865 V)  |
-| forward Gummel, IB       | `ib_err_pct`   | 8.761 % (VEB = 0.855 V), missed       | 0.197 % (VEB = 0.795 V)  |
+| forward Gummel, IB       | `ib_err_pct`   | 8.761 % (VEB = 0.855 V), missed       | 0.196 % (VEB = 0.795 V)  |
 | forward Gummel, beta(IC) | `beta_err_pct` | 4.544 % (IC = 7.53e-5 A)              | 0.347 % (IC = 8.01e-4 A) |
 | saturation Gummel, IB    | `ib_err_pct`   | 9.593 % (VEB = 0.865 V), missed       | 0.551 % (VEB = 1.105 V)  |
-| saturation Gummel, IC    | `ic_err_pct`   | 6.954 % (VEB = 0.875 V), missed       | 0.241 % (VEB = 0.865 V)  |
+| saturation Gummel, IC    | `ic_err_pct`   | 6.954 % (VEB = 0.875 V), missed       | 0.240 % (VEB = 0.865 V)  |
 | saturation Gummel, IE    | `ic_err_pct`   | 7.337 % (VEB = 0.875 V), missed       | 0.220 % (VEB = 0.855 V)  |
 | Early, VEB = 0.65 V      | `ic_err_pct`   | 0.095 % (VCB = -4 V)                  | 0.148 % (VCB = 0)        |
 | Early, VEB = 0.75 V      | `ic_err_pct`   | 0.692 % (VCB = 0)                     | 0.198 % (VCB = 0)        |
@@ -403,10 +427,10 @@ an ideality above 1. A card with NF = 1 carries part of it through VAR = 1.344 V
 with IRB on its 1 nA bound. A parameter on its search bound is not decided by the data, so step 10
 now fits the nested form, whose constant rbb of 332.6 Ohm can't carry that share, and the currents
 miss by up to 9.6%. The flow's steps with NF = 1 therefore give no small card that holds every
-figure. The next step is the floor of an NF = 1 card (section 5b of the architecture), a minimax of
-every DC parameter on the same curves, which shows whether any plain SGP card with NF = 1 holds the
-bounds on this device or whether the model form itself is short. Sections 5, 7, 9 and 13 of
-`doc/method.md` give the reasons.
+figure. The model form is not what limits them at 25 C, because the floor card of the small device
+at tt holds every figure of use case 1 with a worst of 1.85% (section 6.1). Finalizing steps 3 to 5
+(architecture section 5) is the next method step, and it is not built. Sections 5, 7, 9, 13 and 14
+of `doc/method.md` give the reasons.
 
 The temperature parameters of the tt cards, flow steps 12 to 14 with TLEV = 0 and TNOM = 25 C, are
 given in the table below. The small device's parameters are those of its card, which is not
@@ -448,8 +472,60 @@ and XTI do not move the card at TNOM = 25 C, where its error is already 1.39 mV.
 | 100 nA   | 1.13719 eV | 4.0198     | 1.7045 mV at 150 C     | 1.12022 eV | 5.1525     | 0.0874 mV at -40 C     |
 | 1 uA     | 1.13092 eV | 4.2217     | 1.6494 mV at 150 C     | 1.12013 eV | 5.1533     | 0.0702 mV at -40 C     |
 
+### 6.1 Floor of each missed card
+
+The floor of every card that missed in run 167eb09b, and of both tt cards, is listed in the table
+below, from the `make floor` of that run, one row a pair of `build/floor/summary.txt`. Both worst
+figures are those of the ngspice playback at 25 C on the unseen points (section 5 of each floor
+report), each against its bound of 5%. The large device's tt card, which the flow writes, stands as
+a reference.
+
+| Device              | Section | Flow card's worst figure                                     | Floor card's worst figure                                   | Verdict    | Card evaluations | Search time |
+|---------------------|---------|--------------------------------------------------------------|-------------------------------------------------------------|------------|------------------|-------------|
+| pnp_05v5_W0p68L0p68 | tt      | `ib_err_pct` 9.593 %, saturation Gummel IB at VEB = 0.865 V  | `ib_err_pct` 1.852 %, forward Gummel IB at VEB = 0.505 V    | flow short | 4944             | 25.0 s      |
+| pnp_05v5_W0p68L0p68 | sf      | `ib_err_pct` 8.017 %, saturation Gummel IB at VEB = 0.855 V  | `ib_err_pct` 1.595 %, forward Gummel IB at VEB = 0.505 V    | flow short | 4847             | 25.1 s      |
+| pnp_05v5_W0p68L0p68 | ff      | `ib_err_pct` 9.209 %, saturation Gummel IB at VEB = 0.865 V  | `ib_err_pct` 2.045 %, forward Gummel IB at VEB = 0.505 V    | flow short | 3384             | 15.6 s      |
+| pnp_05v5_W0p68L0p68 | ss      | `ib_err_pct` 10.005 %, saturation Gummel IB at VEB = 0.875 V | `ib_err_pct` 1.892 %, forward Gummel IB at VEB = 0.505 V    | flow short | 4600             | 23.2 s      |
+| pnp_05v5_W0p68L0p68 | fs      | `ib_err_pct` 10.636 %, saturation Gummel IB at VEB = 0.875 V | `ib_err_pct` 2.005 %, forward Gummel IB at VEB = 0.505 V    | flow short | 3054             | 14.4 s      |
+| pnp_05v5_W0p68L0p68 | ll      | `ib_err_pct` 9.516 %, saturation Gummel IB at VEB = 0.865 V  | `ib_err_pct` 1.406 %, forward Gummel IB at VEB = 0.695 V    | flow short | 4875             | 24.9 s      |
+| pnp_05v5_W0p68L0p68 | hh      | `ib_err_pct` 10.053 %, saturation Gummel IB at VEB = 0.865 V | `ic_err_pct` 1.528 %, Early (VEB = 0.75 V) IC at VCB = -4 V | flow short | 3554             | 16.9 s      |
+| pnp_05v5_W0p68L0p68 | hl      | `ib_err_pct` 10.053 %, saturation Gummel IB at VEB = 0.865 V | `ic_err_pct` 1.528 %, Early (VEB = 0.75 V) IC at VCB = -4 V | flow short | 3554             | 16.7 s      |
+| pnp_05v5_W0p68L0p68 | lh      | `ib_err_pct` 9.516 %, saturation Gummel IB at VEB = 0.865 V  | `ib_err_pct` 1.406 %, forward Gummel IB at VEB = 0.695 V    | flow short | 4875             | 25.1 s      |
+| pnp_05v5_W3p40L3p40 | tt      | `ib_err_pct` 0.551 %, saturation Gummel IB at VEB = 1.105 V  | `cbc_err_pct` 0.073 %, CBC at VCB = 0.375 V                 | both hold  | 1177             | 6.1 s       |
+| pnp_05v5_W3p40L3p40 | fs      | `ib_err_pct` 5.206 %, saturation Gummel IB at VEB = 1.695 V  | `ib_err_pct` 0.070 %, forward Gummel IB at VEB = 0.675 V    | flow short | 1029             | 5.2 s       |
+
+Every missed card is flow short, and the large device's tt card holds beside its floor card. A plain
+SGP card with NF = 1 therefore holds use case 1 at 25 C in every section of both devices, and where
+the flow's card misses, its direct methods fall short and the model form does not. The small
+device's floor cards hold with a worst of 1.41 to 2.05%, against the flow's 8.02 to 10.64%. Their
+worst points lie in the forward IB at VEB = 0.505 to 0.695 V and in the Early IC at VEB = 0.75 V,
+at low injection, and not near VEB = 0.86 V, where the flow's cards miss. The large fs floor card
+holds with 0.07% against the flow's 5.21%. The large tt floor card's worst figure is CBC, whose
+junction parameters are the flow card's own, and its worst DC figure is 0.070% (forward IB at
+VEB = 0.795 V), against the flow card's 0.551%. No floor came back undecided, and each search used
+1029 to 4944 of its 12000 card evaluations. On every floor card sgp.rs and ngspice agreed on the
+fit points within 3.35e-7, against the bound of 1e-3.
+
+The floor covers use case 1 at 25 C only. VEB at IE = 10 uA and every figure away from 25 C are not
+in its data, and the floor card carries the flow card's C(V) and temperature parameters unchanged.
+A small floor card is thus not shown to hold VEB at IE = 10 uA, which the flow's small cards miss
+by 1.30 to 1.47 mV at 25 C. The search is local and starts from the flow's card. Flow short is a
+card found, so the least worst error that an NF = 1 card can reach there is at most the floor card's,
+while a floor card that missed would not prove that no card holds.
+
+The small device's tt floor card is set against the flow's card, parameter by parameter, in
+section 3 of its report. ISE moved most, to 0.50 times the flow's, with NE from 1.507 to 1.428.
+VAF rose to 1.24 times and RE to 1.14 times, while IKF fell to 0.70 times and RC to 0.71 times. IS,
+VAR, BF, NKF and BR moved by 7% at most. The floor card carries the IRB form with RB = 361.8 Ohm,
+RBM = 253.8 Ohm and IRB = 0.518 uA, each inside its search range. Step 10's IRB form had left IRB
+on its 1 nA bound on this device, so the flow's card carries the nested form with
+RB = RBM = 332.6 Ohm. The floor card also fits IKF together with the resistances, which no step of
+the flow does, so it is never written as a card. In every section where the flow's card misses, the
+floor now meets the architecture's condition for finalizing steps 3 to 5 (architecture section 5).
+That finalization is the next method step, and it is not built.
+
 ## 7. Related documents
 
-The flow as built is described step by step in `doc/method.md`, steps 12 to 14 in its section 11. The design review's table is
-`doc/design_review.rst`, with the columns id, failing case, severity, fix or reason for none, and
-test or run.
+The flow as built is described step by step in `doc/method.md`, steps 12 to 14 in its section 11
+and the floor in its section 14. The design review's table is `doc/design_review.rst`, with the
+columns id, failing case, severity, fix or reason for none, and test or run.

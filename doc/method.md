@@ -729,3 +729,72 @@ such a card can hold the bounds on this device or whether the model form itself 
 
 The large device misses at fs only, on the saturation IB at VEB = 1.695 V by 5.21% (section 10).
 Each miss stands on `signoff/pending` with its figures.
+
+## 14. The floor of an NF = 1 card (architecture section 5b)
+
+`gauge-sgp floor --device D --section S` asks whether the flow's card misses because the flow's
+direct methods fall short or because no plain SGP card with NF = 1 can hold the bounds. It starts
+from the flow's card of the last fit (`build/cards/`, else `build/rejected/`) and searches for the
+least worst error that a card with NF = 1 and TLEV = 0 reaches on the kit's DC fit points at 25 C.
+The floor card goes to `build/floor/DEVICE/SECTION.spice`, with its report beside it, and never to
+`build/cards/`: no step of the flow made its values, and it fits IKF together with the
+resistances.
+
+The data are the kit's fit points, under the playback's figure rules (section 12). They are listed
+in the table below.
+
+| Curve                          | Values judged                                                                     |
+|--------------------------------|-----------------------------------------------------------------------------------|
+| forward Gummel, VCB = 0        | IC and IB at equal VEB where IC >= 100 pA; beta at the kit's IC                   |
+| saturation Gummel, VCB = +0.5 V | IB everywhere; IC where abs(IC) >= abs(IB); IE where abs(IE) >= abs(IB)          |
+| Early, VEB 0.60 to 0.90 V      | IC at every VCB, one curve a VEB of the fit grid                                  |
+| output, IB 10 nA to 10 uA      | at VEC >= 0.2 V: IC where abs(IC) >= abs(IB), IE elsewhere                        |
+
+sgp.rs solves the card at every point, each point started from the one before. beta is taken at
+the kit's IC by the IC-forced solve, where the playback interpolates the card's beta(IC) table. The
+objective is the worst relative error over its figure's bound. The free parameters are IS, VAR, BF,
+ISE, NE, VAF, IKF, NKF, BR, RE, RC, RB, RBM and IRB. Each is searched as ln of its value (NE as its
+value) inside its range of `src/card.rs`, from 1e-12 of the range's top where the range is open at 0
+or starts at 0. RBM is searched as ln(RBM/RB) <= 0, so RBM <= RB holds at every trial, and BR, whose
+range has no top, stops at 1e4. A nested flow card (RBM = RB, no IRB) starts with IRB = 1 uA and
+RBM at 0.973 RB, because a start on the end of its axis never moves.
+
+The search is a run of bounded least-squares stages on sign(e) abs(e/w)^(p/2), p = 2, 4, 8, 16, 32
+and 64, each started where the last ended, with w the least worst error so far. As p grows, the sum
+of abs(e)^p is ruled by the worst points, so its least value nears the minimax. The floor is the
+least worst error of every card that the search evaluated. A stage ends when its least squares
+converge (relative change 1e-6), when it has settled (its least worst error fell by less than 0.2%
+of itself in 600 evaluations), or at its count. A stage before the last has 1500 evaluations, and
+the last what is left of 12000. The floor is undecided when the last stage reaches the count limit,
+and it is then never a pass. A trial card that sgp.rs can't solve at some point is turned down as a
+step that made every residual its largest, and the report counts such trials.
+
+The floor card is run by ngspice on the fit points. Every judged IC, IB and IE of sgp.rs must lie
+within 0.1% of ngspice's, or the floor stops with exit 2 and keeps no card. Both the floor card and
+the flow's card are then played back on the unseen points by the playback of `gauge-sgp fit`. The
+verdict is taken from those figures:
+
+| Verdict          | Rule                                                                                   |
+|------------------|----------------------------------------------------------------------------------------|
+| both hold        | the flow's card and the floor card hold every bound of use case 1 at 25 C              |
+| flow short       | the floor card holds every bound and the flow's card does not                          |
+| model form short | the floor card misses; the report gives its worst figure over its bound and where      |
+| undecided        | the last stage reached the count limit                                                 |
+
+The search is local, from the flow's card. Flow short is a card found. Model form short is a search
+that found none near the flow's card. VEB at IE = 10 uA and the other temperature figures are not in
+the floor's data, and the C(V) parameters are the flow card's own.
+
+`make floor` runs the floor for every missed card of the last fit and for tt of both devices
+(`scripts/floor.sh`), and prints one `FLOOR` line a pair. In run 167eb09b (commit 4cc7a27, a clean
+tree) every missed card is flow short. The small device's floor cards hold use case 1 at 25 C with
+a worst of 1.41 to 2.05%, against the flow's 8.02 to 10.64%, and the large fs floor card holds with
+0.07% against the flow's 5.21%. README section 6 gives each pair.
+
+The small tt floor card shows where the flow's steps fall short (run 167eb09b). Against the flow's
+card it has ISE 0.50 times, IKF 0.70 times, RC 0.71 times, VAF 1.24 times and RE 1.14 times, and it
+carries the IRB form with RB = 362 Ohm, RBM = 254 Ohm and IRB = 0.52 uA, where step 10's IRB form
+had left IRB on its 1 nA bound and the flow took the nested form (section 9). Its worst figures lie
+in the forward IB at VEB = 0.505 to 0.695 V, at low injection, and not near VEB = 0.86 V, where the
+flow's card misses. Architecture section 5 makes this the condition for finalizing steps 3 to 5,
+which is the next method step; it is not built.

@@ -1,13 +1,13 @@
 # sky130_fd_pr__pnp_05v5_W0p68L0p68 at section tt
 
-Generated file: written by `gauge-sgp fit` (src/report.rs) in run 7e3f04485c9bab8e87dffe11222960502b0872f8aff15fec5085923ce09bec01.
+Generated file: written by `gauge-sgp fit` (src/report.rs) in run 167eb09bfcc07adfb8fd720c38d5e27d45dc1986782282ec94ef95dd72c577c0.
 
 Card: NOT written: see the misses below.
 
 - kit: /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice (SHA-256 c1c0e4950016db2cf5fb1ad3fbf4e1adcdefa8a0c02b75747114de0e87d63a8b)
 - ngspice: ** ngspice-45 : Circuit level simulation program
-- gauge-sgp 0.1.0 commit 960c4939dca19a9c818cce08155050aa00e47484
-- run id: 7e3f04485c9bab8e87dffe11222960502b0872f8aff15fec5085923ce09bec01
+- gauge-sgp 0.1.0 commit 4cc7a27fd21c615652f347b97f57caf9806a8d64
+- run id: 167eb09bfcc07adfb8fd720c38d5e27d45dc1986782282ec94ef95dd72c577c0
 - steps run: 2 (Junction capacitances), 3 (Forward collector current), 4 (Forward base current), 5 (Forward Early voltage), 6 (Forward knee current), 7 (Reverse base current), 8 (Emitter resistance), 9 (Collector resistance), 10 (Base resistance), 12 (Collector current against temperature), 13 (Base current against temperature), 14 (Knee current against temperature) of *Extraction flow of a natural vertical substrate PNP with the SGP model*; step 11 (temperature correction of the benches) is not built yet (signoff/pending)
 - Flow steps 2 to 10 and 12 to 14 are built (junction capacitances, IS and VAR with NF = 1, BF, ISE and NE, VAF, IKF and NKF, BR, RE, RC, RB, RBM and IRB; EG and XTI, XTB, TIKF1 and TIKF2 with TLEV = 0). Step 11, the temperature correction of the benches, is not built.
 
@@ -32,8 +32,8 @@ Card: NOT written: see the misses below.
 | BR | 9.81084e-4 |  | 7 (Reverse base current) | saturation Gummel (VCB = +0.5 V), 25 C | VEB -0.300..0.640 V at VCB = 0.5 V, where the emitter junction carries at most 1% of IB (leakage region); BR also carries the collector junction's recombination current, so only BR > 0 is asked of it | 95 | worst relative IB residual 3.592e-4, least squares on IB relative, ISC = 0 |
 | RE | 223.75623 | Ohm | 8 (Emitter resistance) | output characteristic where IC = 0 (open collector, IE = IB forced), 25 C | IB = 100 uA, 1000 uA, VEC 0.2605..0.4991 V | 2 | bounded least squares (Levenberg-Marquardt), every earlier parameter held: rms VEC error over VT 1.1525e-1, 16 evaluations |
 | RC | 693.57323 | Ohm | 9 (Collector resistance) | output, IB forced, 25 C | IB = 1 uA: VEC 0.250..0.300 V; IB = 10 uA: VEC 0.250..0.350 V, IC from IB to 90% of IC at VEC = 1 V (tangent) | 5 | bounded least squares (Levenberg-Marquardt), every earlier parameter held: rms relative IC error 1.3903e-2, 24 evaluations |
-| RB | 332.55344 | Ohm | 10 (Base resistance) | forward Gummel (VCB = 0), 25 C, as rBB1 = f(IB) | VEB 0.850..1.200 V, IB 2.722e-6..3.037e-4 A | 36 | bounded least squares (Levenberg-Marquardt), every earlier parameter held: rms rBB1 error times IB over VT 9.1347e-2, 1152 evaluations; nested form, a constant rbb (RB alone, RBM = RB, no IRB), because the IRB form left IRB on its bound 1e-9 A: rms nested form 9.1347e-2, IRB form 2.4320e-2 |
-| RBM | 332.55344 | Ohm | 10 (Base resistance) | forward Gummel (VCB = 0), 25 C, as rBB1 = f(IB) | VEB 0.850..1.200 V, IB 2.722e-6..3.037e-4 A | 36 | bounded least squares (Levenberg-Marquardt), every earlier parameter held: rms rBB1 error times IB over VT 9.1347e-2, 1152 evaluations; nested form, a constant rbb (RB alone, RBM = RB, no IRB), because the IRB form left IRB on its bound 1e-9 A: rms nested form 9.1347e-2, IRB form 2.4320e-2 |
+| RB | 332.55344 | Ohm | 10 (Base resistance) | forward Gummel (VCB = 0), 25 C, as rBB1 = f(IB) | VEB 0.850..1.200 V, IB 2.722e-6..3.037e-4 A | 36 | bounded least squares (Levenberg-Marquardt), every earlier parameter held: rms rBB1 error times IB over VT 9.1347e-2, 1138 evaluations; nested form, a constant rbb (RB alone, RBM = RB, no IRB), because the IRB form left IRB on its bound 1e-9 A: rms nested form 9.1347e-2, IRB form 2.4320e-2 |
+| RBM | 332.55344 | Ohm | 10 (Base resistance) | forward Gummel (VCB = 0), 25 C, as rBB1 = f(IB) | VEB 0.850..1.200 V, IB 2.722e-6..3.037e-4 A | 36 | bounded least squares (Levenberg-Marquardt), every earlier parameter held: rms rBB1 error times IB over VT 9.1347e-2, 1138 evaluations; nested form, a constant rbb (RB alone, RBM = RB, no IRB), because the IRB form left IRB on its bound 1e-9 A: rms nested form 9.1347e-2, IRB form 2.4320e-2 |
 | EG | 1.13092 | eV | 12 (Collector current against temperature) | forward Gummel (VCB = 0), fit grid, at -40 -20 0 25 50 75 100 125 150 C | VEB(T) at IC = 1e-6 A, -40 -20 0 25 50 75 100 125 150 C (TNOM = 25 C) | 9 | flow's expression EG 1.13126 eV, XTI 4.2290; least squares of VEB(T) - VEB(T0) on the card's equations (qb and series resistances in place), the card 0.2026 mV off the kit at T0: worst residual 0.3846 mV, 24 evaluations |
 | XTI | 4.22166 |  | 12 (Collector current against temperature) | forward Gummel (VCB = 0), fit grid, at -40 -20 0 25 50 75 100 125 150 C | VEB(T) at IC = 1e-6 A, -40 -20 0 25 50 75 100 125 150 C (TNOM = 25 C) | 9 | flow's expression EG 1.13126 eV, XTI 4.2290; least squares of VEB(T) - VEB(T0) on the card's equations (qb and series resistances in place), the card 0.2026 mV off the kit at T0: worst residual 0.3846 mV, 24 evaluations |
 | XTB | 1.57090 |  | 13 (Base current against temperature) | forward Gummel (VCB = 0), fit grid, at -40 -20 0 25 50 75 100 125 150 C | VEB(T) at IB = 300 nA, -40 -20 0 25 50 75 100 125 150 C (TNOM = 25 C) | 9 | slope of Y = VT ln(IB0/IB) on VT ln(T/T0) through the origin, EG and XTI of step 12 held: 1.56157 with XTB = 0 on the card, 1.57090 after 6 rounds on the card's own equations; worst \|Y\| 1.4491 mV |

@@ -1,13 +1,13 @@
 # sky130_fd_pr__pnp_05v5_W3p40L3p40 at section tt
 
-Generated file: written by `gauge-sgp fit` (src/report.rs) in run 7e3f04485c9bab8e87dffe11222960502b0872f8aff15fec5085923ce09bec01.
+Generated file: written by `gauge-sgp fit` (src/report.rs) in run 167eb09bfcc07adfb8fd720c38d5e27d45dc1986782282ec94ef95dd72c577c0.
 
 Card: written (every parameter in its range, every playback figure within its bound).
 
 - kit: /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice (SHA-256 c1c0e4950016db2cf5fb1ad3fbf4e1adcdefa8a0c02b75747114de0e87d63a8b)
 - ngspice: ** ngspice-45 : Circuit level simulation program
-- gauge-sgp 0.1.0 commit 960c4939dca19a9c818cce08155050aa00e47484
-- run id: 7e3f04485c9bab8e87dffe11222960502b0872f8aff15fec5085923ce09bec01
+- gauge-sgp 0.1.0 commit 4cc7a27fd21c615652f347b97f57caf9806a8d64
+- run id: 167eb09bfcc07adfb8fd720c38d5e27d45dc1986782282ec94ef95dd72c577c0
 - steps run: 2 (Junction capacitances), 3 (Forward collector current), 4 (Forward base current), 5 (Forward Early voltage), 6 (Forward knee current), 7 (Reverse base current), 8 (Emitter resistance), 9 (Collector resistance), 10 (Base resistance), 12 (Collector current against temperature), 13 (Base current against temperature), 14 (Knee current against temperature) of *Extraction flow of a natural vertical substrate PNP with the SGP model*; step 11 (temperature correction of the benches) is not built yet (signoff/pending)
 - Flow steps 2 to 10 and 12 to 14 are built (junction capacitances, IS and VAR with NF = 1, BF, ISE and NE, VAF, IKF and NKF, BR, RE, RC, RB, RBM and IRB; EG and XTI, XTB, TIKF1 and TIKF2 with TLEV = 0). Step 11, the temperature correction of the benches, is not built.
 
@@ -31,12 +31,12 @@ Card: written (every parameter in its range, every playback figure within its bo
 | NKF | 0.42665 |  | 6 (Forward knee current) | forward Gummel (VCB = 0), 25 C | VEB 0.730..1.200 V, IC 5.564e-6..7.197e-3 A (above the beta peak) | 48 | direct IKF 4.2151e-4 A, NKF 0.4277 at r = 0.999999640; refined without series resistances by least worst beta(IC) error: 0.330 %; finalized the same way with the RE and base resistance of steps 8 to 10 in place and RC = 9.979108e1 Ohm, where step 9 on this knee gives the same RC back (4 trial RC): 0.346 % |
 | BR | 3.46976e-3 |  | 7 (Reverse base current) | saturation Gummel (VCB = +0.5 V), 25 C | VEB -0.300..0.590 V at VCB = 0.5 V, where the emitter junction carries at most 1% of IB (leakage region); BR also carries the collector junction's recombination current, so only BR > 0 is asked of it | 90 | worst relative IB residual 8.613e-5, least squares on IB relative, ISC = 0 |
 | RE | 5.66403 | Ohm | 8 (Emitter resistance) | output characteristic where IC = 0 (open collector, IE = IB forced), 25 C | IB = 100 uA, 1000 uA, VEC 0.1578..0.1827 V | 2 | bounded least squares (Levenberg-Marquardt), every earlier parameter held: rms VEC error over VT 2.1364e-3, 25 evaluations |
-| RC | 99.79113 | Ohm | 9 (Collector resistance) | output, IB forced, 25 C | IB = 1 uA: VEC 0.200..0.250 V; IB = 10 uA: VEC 0.200..0.250 V, IC from IB to 90% of IC at VEC = 1 V (tangent) | 4 | bounded least squares (Levenberg-Marquardt), every earlier parameter held: rms relative IC error 1.4682e-3, 15 evaluations |
-| RB | 74.89996 | Ohm | 10 (Base resistance) | forward Gummel (VCB = 0), 25 C, as rBB1 = f(IB) | VEB 0.850..1.200 V, IB 3.437e-5..4.997e-3 A | 36 | bounded least squares (Levenberg-Marquardt), every earlier parameter held: rms rBB1 error times IB over VT 3.2245e-4, 61 evaluations; IRB form (RB, RBM and IRB), because RB, RBM and IRB all ended inside their search bounds |
-| RBM | 24.90486 | Ohm | 10 (Base resistance) | forward Gummel (VCB = 0), 25 C, as rBB1 = f(IB) | VEB 0.850..1.200 V, IB 3.437e-5..4.997e-3 A | 36 | bounded least squares (Levenberg-Marquardt), every earlier parameter held: rms rBB1 error times IB over VT 3.2245e-4, 61 evaluations; IRB form (RB, RBM and IRB), because RB, RBM and IRB all ended inside their search bounds |
-| IRB | 1.63755e-4 | A | 10 (Base resistance) | forward Gummel (VCB = 0), 25 C, as rBB1 = f(IB) | VEB 0.850..1.200 V, IB 3.437e-5..4.997e-3 A | 36 | bounded least squares (Levenberg-Marquardt), every earlier parameter held: rms rBB1 error times IB over VT 3.2245e-4, 61 evaluations; IRB form (RB, RBM and IRB), because RB, RBM and IRB all ended inside their search bounds |
-| EG | 1.12013 | eV | 12 (Collector current against temperature) | forward Gummel (VCB = 0), fit grid, at -40 -20 0 25 50 75 100 125 150 C | VEB(T) at IC = 1e-6 A, -40 -20 0 25 50 75 100 125 150 C (TNOM = 25 C) | 9 | flow's expression EG 1.12008 eV, XTI 5.1541; least squares of VEB(T) - VEB(T0) on the card's equations (qb and series resistances in place), the card 0.0496 mV off the kit at T0: worst residual 0.0121 mV, 21 evaluations |
-| XTI | 5.15328 |  | 12 (Collector current against temperature) | forward Gummel (VCB = 0), fit grid, at -40 -20 0 25 50 75 100 125 150 C | VEB(T) at IC = 1e-6 A, -40 -20 0 25 50 75 100 125 150 C (TNOM = 25 C) | 9 | flow's expression EG 1.12008 eV, XTI 5.1541; least squares of VEB(T) - VEB(T0) on the card's equations (qb and series resistances in place), the card 0.0496 mV off the kit at T0: worst residual 0.0121 mV, 21 evaluations |
+| RC | 99.79113 | Ohm | 9 (Collector resistance) | output, IB forced, 25 C | IB = 1 uA: VEC 0.200..0.250 V; IB = 10 uA: VEC 0.200..0.250 V, IC from IB to 90% of IC at VEC = 1 V (tangent) | 4 | bounded least squares (Levenberg-Marquardt), every earlier parameter held: rms relative IC error 1.4682e-3, 16 evaluations |
+| RB | 74.89996 | Ohm | 10 (Base resistance) | forward Gummel (VCB = 0), 25 C, as rBB1 = f(IB) | VEB 0.850..1.200 V, IB 3.437e-5..4.997e-3 A | 36 | bounded least squares (Levenberg-Marquardt), every earlier parameter held: rms rBB1 error times IB over VT 3.2245e-4, 68 evaluations; IRB form (RB, RBM and IRB), because RB, RBM and IRB all ended inside their search bounds |
+| RBM | 24.90486 | Ohm | 10 (Base resistance) | forward Gummel (VCB = 0), 25 C, as rBB1 = f(IB) | VEB 0.850..1.200 V, IB 3.437e-5..4.997e-3 A | 36 | bounded least squares (Levenberg-Marquardt), every earlier parameter held: rms rBB1 error times IB over VT 3.2245e-4, 68 evaluations; IRB form (RB, RBM and IRB), because RB, RBM and IRB all ended inside their search bounds |
+| IRB | 1.63755e-4 | A | 10 (Base resistance) | forward Gummel (VCB = 0), 25 C, as rBB1 = f(IB) | VEB 0.850..1.200 V, IB 3.437e-5..4.997e-3 A | 36 | bounded least squares (Levenberg-Marquardt), every earlier parameter held: rms rBB1 error times IB over VT 3.2245e-4, 68 evaluations; IRB form (RB, RBM and IRB), because RB, RBM and IRB all ended inside their search bounds |
+| EG | 1.12013 | eV | 12 (Collector current against temperature) | forward Gummel (VCB = 0), fit grid, at -40 -20 0 25 50 75 100 125 150 C | VEB(T) at IC = 1e-6 A, -40 -20 0 25 50 75 100 125 150 C (TNOM = 25 C) | 9 | flow's expression EG 1.12008 eV, XTI 5.1541; least squares of VEB(T) - VEB(T0) on the card's equations (qb and series resistances in place), the card 0.0496 mV off the kit at T0: worst residual 0.0121 mV, 27 evaluations |
+| XTI | 5.15328 |  | 12 (Collector current against temperature) | forward Gummel (VCB = 0), fit grid, at -40 -20 0 25 50 75 100 125 150 C | VEB(T) at IC = 1e-6 A, -40 -20 0 25 50 75 100 125 150 C (TNOM = 25 C) | 9 | flow's expression EG 1.12008 eV, XTI 5.1541; least squares of VEB(T) - VEB(T0) on the card's equations (qb and series resistances in place), the card 0.0496 mV off the kit at T0: worst residual 0.0121 mV, 27 evaluations |
 | XTB | 1.66681 |  | 13 (Base current against temperature) | forward Gummel (VCB = 0), fit grid, at -40 -20 0 25 50 75 100 125 150 C | VEB(T) at IB = 300 nA, -40 -20 0 25 50 75 100 125 150 C (TNOM = 25 C) | 9 | slope of Y = VT ln(IB0/IB) on VT ln(T/T0) through the origin, EG and XTI of step 12 held: 1.66533 with XTB = 0 on the card, 1.66681 after 4 rounds on the card's own equations; worst \|Y\| 0.0229 mV |
 | TIKF1 | -2.43563e-3 | 1/K | 14 (Knee current against temperature) | forward Gummel (VCB = 0), fit grid, at -40 -20 0 25 50 75 100 125 150 C | IKF(T) of step 6 with the series resistances in place and NKF = 0.4266 held, IC 5.564e-6..7.197e-3 A, 9 temperatures about TNOM = 25 C | 9 | second-order fit of IKF(T)/IKF(T0) through the origin: worst residual 6.868e-4; IKF -40 C 4.8656e-4 A, -20 C 4.6635e-4 A, 0 C 4.4586e-4 A, 25 C 4.1994e-4 A, 50 C 3.9429e-4 A, 75 C 3.6883e-4 A, 100 C 3.4374e-4 A, 125 C 3.1879e-4 A, 150 C 2.9347e-4 A |
 | TIKF2 | 2.19862e-7 | 1/K2 | 14 (Knee current against temperature) | forward Gummel (VCB = 0), fit grid, at -40 -20 0 25 50 75 100 125 150 C | IKF(T) of step 6 with the series resistances in place and NKF = 0.4266 held, IC 5.564e-6..7.197e-3 A, 9 temperatures about TNOM = 25 C | 9 | second-order fit of IKF(T)/IKF(T0) through the origin: worst residual 6.868e-4; IKF -40 C 4.8656e-4 A, -20 C 4.6635e-4 A, 0 C 4.4586e-4 A, 25 C 4.1994e-4 A, 50 C 3.9429e-4 A, 75 C 3.6883e-4 A, 100 C 3.4374e-4 A, 125 C 3.1879e-4 A, 150 C 2.9347e-4 A |
