@@ -310,12 +310,22 @@ impl<F: Fn(&[f64]) -> Option<Vec<f64>>> LeastSquaresProblem<f64, Dyn, Dyn> for P
 /// A fit not converged within max_evaluations calls of r is an Err, and so is a start outside its
 /// bounds, mismatched lengths, no residuals, or an r that returns None or a non-finite value.
 pub fn least_squares<F: Fn(&[f64]) -> Option<Vec<f64>>>(residuals: F, start: &[f64], bounds: &[Bound], max_evaluations: usize) -> Result<LeastSquares, String> {
-    least_squares_tol(residuals, start, bounds, max_evaluations, None)
+    least_squares_with(residuals, start, bounds, max_evaluations, Options::default())
 }
 
-/// least_squares, converged when the relative change of the sum of squares and of the step both
-/// fall below `tol` (None: the solver's own, 30 machine epsilons)
-pub fn least_squares_tol<F: Fn(&[f64]) -> Option<Vec<f64>>>(residuals: F, start: &[f64], bounds: &[Bound], max_evaluations: usize, tol: Option<f64>) -> Result<LeastSquares, String> {
+#[derive(Debug, Clone, Copy, Default, PartialEq)]
+pub struct Options {
+    /// converged when the relative change of the sum of squares and of the step both fall below
+    /// it (None: the solver's own, 30 machine epsilons)
+    pub tol: Option<f64>,
+    /// A parameter that moves no residual at the start is let stand instead of refused. A stage of
+    /// the floor's minimax may start where one parameter has no effect (IRB with RBM = RB).
+    pub idle_ok: bool,
+}
+
+/// least_squares with its options
+pub fn least_squares_with<F: Fn(&[f64]) -> Option<Vec<f64>>>(residuals: F, start: &[f64], bounds: &[Bound], max_evaluations: usize, options: Options) -> Result<LeastSquares, String> {
+    let tol = options.tol;
     // garbled input
     if start.is_empty() {
         return Err("least squares: no parameters".into());
@@ -345,7 +355,7 @@ pub fn least_squares_tol<F: Fn(&[f64]) -> Option<Vec<f64>>>(residuals: F, start:
         max_evaluations,
         evaluations: Cell::new(0),
         points: Cell::new(None),
-        first_jacobian: Cell::new(true),
+        first_jacobian: Cell::new(!options.idle_ok),
         failure: RefCell::new(None),
     };
     // The solver's patience counts only its own residual calls, not the difference quotients.
@@ -642,5 +652,9 @@ mod tests {
         let residuals = decay_residuals(1.2, 0.8);
         let a_only = |p: &[f64]| residuals(&[p[0], 0.8]);
         refused(least_squares(a_only, &[1.0, 1.0], &[A_BOX, B_BOX], LIMIT), "no residual moves with parameter 1");
+
+        // let stand when asked: the other parameter is still fitted, and the idle one stays
+        let fit = least_squares_with(a_only, &[1.0, 1.0], &[A_BOX, B_BOX], LIMIT, Options { tol: None, idle_ok: true }).unwrap();
+        assert!((fit.x[0] - 1.2).abs() < 1e-6 && fit.x[1] == 1.0, "{fit:?}");
     }
 }

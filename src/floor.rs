@@ -534,7 +534,7 @@ pub fn search(curves: &[Curve], start: &Card, limit: usize) -> Result<Floor, Can
             b.settled = false;
         }
         let last = p == STAGES[STAGES.len() - 1];
-        let r = fit::least_squares_tol(residuals, &x, &bounds, if last { left } else { left.min(STAGE_CAP) }, Some(TOL));
+        let r = fit::least_squares_with(residuals, &x, &bounds, if last { left } else { left.min(STAGE_CAP) }, fit::Options { tol: Some(TOL), idle_ok: true });
         let b = best.borrow();
         let end = if r.is_ok() { "converged" } else if b.settled { "settled" } else { "at its count" };
         stages.push(Stage { p, evaluations: b.evaluations - before, worst: b.worst, end });
