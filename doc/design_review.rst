@@ -26,7 +26,7 @@ step 2's finalization, step 10's nested form, the settled RC and ``flow::extract
 reviewer who read the architecture and the change and ran fits, fault patches and decks of its
 own, and cases S25 to S27 from building that change. Cases X come from the review of the floor of
 an NF = 1 card (``gauge-sgp floor``) against the architecture, made by one reviewer who read the
-architecture and the change and ran the floor and decks of its own, and cases S28 to S32 from
+architecture and the change and ran the floor and decks of its own, and cases S28 to S33 from
 building it.
 
 The severity of a case is graded as follows.
@@ -1123,16 +1123,16 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
        evaluations and hands its best card on, and a stage settles when its least worst error fell
        by less than 0.2% of itself in 600 evaluations. The last stage has what is left of the
        12000, and the floor is decided only when the last stage converges or settles within it.
-       Every floor of run 167eb09b is decided, in 1029 to 4875 evaluations.
+       Every floor of run 2de9dc2d is decided, in 1029 to 5271 evaluations.
      - ``floor::tests::the_count_limit_leaves_the_floor_undecided_with_its_last_value``,
-       ``make floor`` of run 167eb09b.
+       ``make floor`` of run 2de9dc2d.
    * - S30
      - A trial card of the search with VAF = 0.003 V, inside VAF's range (> 0), has no DC solution
        at VCB = +0.5 V, and the search stopped.
      - medium
      - A trial card that sgp.rs can't solve at some fit point is turned down as a step that made
        every residual its largest, so the least squares refuses it; it is never the floor, and the
-       report counts such trials (none in any floor of run 167eb09b). A start card or a floor card
+       report counts such trials (none in any floor of run 2de9dc2d). A start card or a floor card
        that can't be solved stops the floor with exit 2.
      - ``floor::tests::a_parameter_pushed_past_its_range_stays_inside``.
    * - S31
@@ -1149,3 +1149,16 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
      - Both cards run VEB at IE = 10 uA at 25 C in the floor's sessions, and the report gives it
        beside the verdict, outside it. The other temperatures are not run by the floor.
      - ``make floor`` (each report's section 5).
+   * - S33
+     - Once the kit's session held the VBE bench (case S32), the small hh and hl floors stopped with
+       exit 2 at their last stage: IRB moved no residual at the stage's start, because RBM had
+       reached RB, and the least squares refuses such a start for the flow's steps. The same flow
+       cards also gave floors up to 0.17 percentage point apart from before (small ff 2.05% in run
+       167eb09b, 1.88% in run 2de9dc2d), because the kit's curves moved in their last digits and the
+       search follows its path.
+     - medium
+     - The floor's least squares let an idle parameter stand (``fit::Options``), while the flow's
+       steps still refuse it. The floor is stated as that of one local search, with the spread
+       between the two runs in README section 6.1 and ``doc/method.md`` section 14.
+     - ``fit::tests::least_squares_parameter_without_effect_is_err``, ``make floor`` of run
+       2de9dc2d.

@@ -786,15 +786,23 @@ that found none near the flow's card. VEB at IE = 10 uA and the other temperatur
 the floor's data, and the C(V) parameters are the flow card's own.
 
 `make floor` runs the floor for every missed card of the last fit and for tt of both devices
-(`scripts/floor.sh`), and prints one `FLOOR` line a pair. In run 167eb09b (commit 4cc7a27, a clean
-tree) every missed card is flow short. The small device's floor cards hold use case 1 at 25 C with
-a worst of 1.41 to 2.05%, against the flow's 8.02 to 10.64%, and the large fs floor card holds with
-0.07% against the flow's 5.21%. README section 6 gives each pair.
+(`scripts/floor.sh`), and prints one `FLOOR` line a pair. In run 2de9dc2d (commit e08558f, a clean
+tree), on the flow's cards of run 167eb09b, every missed card is flow short. The small device's
+floor cards hold use case 1 at 25 C with a worst of 1.40 to 1.93%, against the flow's 8.02 to
+10.64%, and the large fs floor card holds with 0.07% against the flow's 5.21%. Both cards also run
+VEB at IE = 10 uA at 25 C, outside the verdict: the small floor cards hold it with 0.013 to
+0.097 mV, where the flow's miss by 1.30 to 1.47 mV. README section 6.1 gives each pair.
 
-The small tt floor card shows where the flow's steps fall short (run 167eb09b). Against the flow's
-card it has ISE 0.50 times, IKF 0.70 times, RC 0.71 times, VAF 1.24 times and RE 1.14 times, and it
-carries the IRB form with RB = 362 Ohm, RBM = 254 Ohm and IRB = 0.52 uA, where step 10's IRB form
+The small tt floor card shows where the flow's steps fall short (run 2de9dc2d). Against the flow's
+card it has ISE 0.50 times, IKF 0.70 times, RC 0.71 times, VAF 1.28 times and RE 1.14 times, and it
+carries the IRB form with RB = 341 Ohm, RBM = 253 Ohm and IRB = 0.52 uA, where step 10's IRB form
 had left IRB on its 1 nA bound and the flow took the nested form (section 9). Its worst figures lie
-in the forward IB at VEB = 0.505 to 0.695 V, at low injection, and not near VEB = 0.86 V, where the
+in the forward IB at VEB = 0.505 to 0.705 V, at low injection, and not near VEB = 0.86 V, where the
 flow's card misses. Architecture section 5 makes this the condition for finalizing steps 3 to 5,
-which is the next method step; it is not built.
+which is the next method step; it is not built, and it stands on `signoff/pending`.
+
+The floor is that of one local search, and it follows the search's path. The same flow cards gave
+floors of 1.41 to 2.05% in run 167eb09b, whose kit session did not yet hold the VBE bench, the small
+ff 2.05% where run 2de9dc2d gives 1.88%. A stage may start where a parameter moves no residual (IRB
+once RBM has reached RB); the floor's least squares let it stand there, where a step of the flow
+refuses it.
