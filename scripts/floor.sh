@@ -4,7 +4,8 @@
 # ==============================================================================
 # Reads the last fit's build/misses.tsv. One floor a process, JOBS at once; each
 # runs on one thread. Prints one FLOOR line a pair and writes them to
-# build/floor/summary.txt. Exit 2 when a floor could not run.
+# build/floor/summary.txt, after removing the floors of an earlier run. Exit 2
+# when a floor could not run.
 set -uo pipefail
 cd "$(dirname "$0")/.."
 BIN=target/release/gauge-sgp
@@ -18,7 +19,8 @@ pairs=$( { awk -F'\t' '!/^#/ && NF >= 2 { print $1, $2 }' "$misses"
            for d in sky130_fd_pr__pnp_05v5_W0p68L0p68 sky130_fd_pr__pnp_05v5_W3p40L3p40; do echo "$d tt"; done; } | sort -u)
 [ -n "$pairs" ] || { echo "floor: no pair to run" >&2; exit 2; }
 
-mkdir -p "$OUT/floor"
+# A floor of a pair that is no longer missed never stands beside this run's.
+rm -rf "$OUT/floor" && mkdir -p "$OUT/floor"
 logs=$OUT/floor/logs
 rm -rf "$logs" && mkdir -p "$logs"
 echo "$pairs" | xargs -P "$JOBS" -L 1 sh -c '

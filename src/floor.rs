@@ -36,8 +36,8 @@ pub const EVALUATIONS: usize = 12_000;
 /// 1e-6 in the sum moves the worst error by far less than the figures' two decimals.
 pub const TOL: f64 = 1e-6;
 
-/// A stage has settled, and stops, when its least worst error has not fallen by SETTLE_REL of
-/// itself in SETTLE_WINDOW evaluations (twenty Jacobians of the 14 parameters). On the kit the
+/// A stage has settled, and stops, when its least worst error has not fallen by SETTLE_REL below
+/// its value at the last such fall in SETTLE_WINDOW evaluations (twenty Jacobians of the 14 parameters). On the kit the
 /// last stages creep: the small ss card's p = 64 went from 0.2806 to 0.2776 of the bound in 4499
 /// evaluations, 0.015 percentage point of the figure.
 pub const SETTLE_WINDOW: usize = 600;
@@ -410,28 +410,39 @@ pub fn axes() -> Vec<Axis> {
         .collect()
 }
 
-/// the card at a point of the search space
+/// The card at a point of the search space. exp(ln hi) may lie an ulp above hi, so each value is
+/// held to its range's top (BR_TOP for BR), and RBM to RB.
 pub fn card_at(x: &[f64]) -> Card {
-    let v = |i: usize| if i == 4 { x[i] } else { x[i].exp() };
+    let top = |i: usize| if FREE[i] == "RBM" { 1.0 } else { card::range(FREE[i]).map_or(BR_TOP, |r| if r.hi.is_finite() { r.hi } else { BR_TOP }) };
+    let v = |i: usize| (if i == 4 { x[i] } else { x[i].exp() }).min(top(i));
     let rb = v(11);
     Card { is: v(0), var: v(1), bf: v(2), ise: v(3), ne: v(4), vaf: v(5), ikf: v(6), nkf: v(7), br: v(8), re: v(9), rc: v(10), rb, rbm: rb * v(12), irb: v(13) }
 }
 
-/// A start within 1e-3 of its search width from an end is moved that far inside, because the
-/// bounded least squares never moves a parameter off its end. RBM = RB (step 10's nested form) is
-/// on the end of its axis, and starts at 0.973 RB.
-pub fn start_at(card: &Card) -> Result<Vec<f64>, CantRun> {
+/// The start in the search space, and the parameters moved to reach it. A start within 1e-3 of
+/// its search width from an end, or past it (a flow card rejected for a value out of its range),
+/// is moved that far inside, because the bounded least squares never moves a parameter off its
+/// end. RBM = RB (step 10's nested form) is on the end of its axis, and starts at 0.973 RB. A
+/// value that is not a positive number (NE: not a number) can't start the search.
+pub fn start_at(card: &Card) -> Result<(Vec<f64>, Vec<String>), CantRun> {
     let values = [card.is, card.var, card.bf, card.ise, card.ne, card.vaf, card.ikf, card.nkf, card.br, card.re, card.rc, card.rb, card.rbm / card.rb, if card.irb > 0.0 { card.irb } else { IRB_START }];
     let mut x = Vec::new();
+    let mut moved = Vec::new();
     for (a, v) in axes().iter().zip(values) {
         let u = if a.log { v.ln() } else { v };
-        if !(u.is_finite() && u >= a.lo && u <= a.hi) {
-            return crate::cant!("the flow's card has {} = {v:e}, outside the floor's search range", a.name);
+        if !u.is_finite() {
+            return crate::cant!("the flow's card has {} = {v:e}, which can't start the floor's search", a.name);
         }
         let m = 1e-3 * (a.hi - a.lo);
-        x.push(u.clamp(a.lo + m, a.hi - m));
+        let inside = u.clamp(a.lo + m, a.hi - m);
+        if inside != u {
+            let shown = |u: f64| if a.log { u.exp() } else { u };
+            let what = if a.name == "RBM" { "RBM/RB" } else { a.name };
+            moved.push(format!("{what} from {:.5e} to {:.5e}", shown(u), shown(inside)));
+        }
+        x.push(inside);
     }
-    Ok(x)
+    Ok((x, moved))
 }
 
 // -----------------------------------------------------------------------------
@@ -463,6 +474,39 @@ pub struct Floor {
     /// trial cards that sgp.rs could not solve at some point, turned down
     pub rejected: usize,
     pub first_rejected: Option<String>,
+    /// start values moved inside their search axes
+    pub moved: Vec<String>,
+}
+
+impl Floor {
+    /// n^(1/p) of the last stage: the least worst error of the last stage's card can exceed the
+    /// minimax of the n values by this factor, because the stage minimises the sum of abs(e)^p
+    pub fn gap(&self) -> f64 {
+        let p = self.stages.last().map_or(STAGES[0], |s| s.p);
+        (self.errors.len() as f64).powf(1.0 / p)
+    }
+}
+
+/// The settle rule: the evaluation count and the least worst error at the last fall of more than
+/// SETTLE_REL below the value at the fall before.
+#[derive(Debug, Clone, Copy, PartialEq)]
+struct Settle {
+    gained_at: usize,
+    gain_ref: f64,
+}
+
+impl Settle {
+    fn start(at: usize, worst: f64) -> Settle {
+        Settle { gained_at: at, gain_ref: worst }
+    }
+    fn see(&mut self, at: usize, worst: f64) {
+        if worst < self.gain_ref * (1.0 - SETTLE_REL) {
+            *self = Settle { gained_at: at, gain_ref: worst };
+        }
+    }
+    fn settled(&self, at: usize) -> bool {
+        at - self.gained_at >= SETTLE_WINDOW
+    }
 }
 
 struct Best {
@@ -472,8 +516,7 @@ struct Best {
     /// trial cards that sgp.rs could not solve, and the first one's reason
     rejected: usize,
     first_rejected: Option<String>,
-    /// evaluation count when the least worst last fell by more than SETTLE_REL of itself
-    gained_at: usize,
+    settle: Settle,
     /// the stage stopped by the settle rule
     settled: bool,
 }
@@ -484,10 +527,10 @@ struct Best {
 pub fn search(curves: &[Curve], start: &Card, limit: usize) -> Result<Floor, CantRun> {
     let axes = axes();
     let bounds: Vec<Bound> = axes.iter().map(|a| Bound { lo: a.lo, hi: a.hi }).collect();
-    let mut x = start_at(start)?;
+    let (mut x, moved) = start_at(start)?;
     let e0 = errors(&card_at(&x), curves).map_err(|e| CantRun(format!("floor: the start card can't be solved: {e}")))?;
     let (w0, _) = worst(&e0).ok_or_else(|| CantRun("floor: the start card's errors are not numbers".into()))?;
-    let best = RefCell::new(Best { worst: w0, x: x.clone(), evaluations: 1, rejected: 0, first_rejected: None, gained_at: 1, settled: false });
+    let best = RefCell::new(Best { worst: w0, x: x.clone(), evaluations: 1, rejected: 0, first_rejected: None, settle: Settle::start(1, w0), settled: false });
     let n = e0.len();
     let mut stages = Vec::new();
     let mut undecided = None;
@@ -497,7 +540,7 @@ pub fn search(curves: &[Curve], start: &Card, limit: usize) -> Result<Floor, Can
         let scale = best.borrow().worst.max(SCALE_MIN);
         let residuals = |x: &[f64]| -> Option<Vec<f64>> {
             let mut b = best.borrow_mut();
-            if b.evaluations - b.gained_at >= SETTLE_WINDOW {
+            if b.settle.settled(b.evaluations) {
                 b.settled = true;
                 return None;
             }
@@ -513,9 +556,8 @@ pub fn search(curves: &[Curve], start: &Card, limit: usize) -> Result<Floor, Can
                 }
             };
             let (w, _) = worst(&e)?;
-            if w < b.worst * (1.0 - SETTLE_REL) {
-                b.gained_at = b.evaluations;
-            }
+            let at = b.evaluations;
+            b.settle.see(at, w);
             if w < b.worst {
                 b.worst = w;
                 b.x = x.to_vec();
@@ -530,7 +572,7 @@ pub fn search(curves: &[Curve], start: &Card, limit: usize) -> Result<Floor, Can
         let before = best.borrow().evaluations;
         {
             let mut b = best.borrow_mut();
-            b.gained_at = before;
+            b.settle = Settle::start(before, b.worst);
             b.settled = false;
         }
         let last = p == STAGES[STAGES.len() - 1];
@@ -555,7 +597,7 @@ pub fn search(curves: &[Curve], start: &Card, limit: usize) -> Result<Floor, Can
     let card = card_at(&b.x);
     let e = errors(&card, curves).map_err(|e| CantRun(format!("floor: the floor card can't be solved: {e}")))?;
     let (w, at) = worst(&e).ok_or_else(|| CantRun("floor: the floor card's errors are not numbers".into()))?;
-    Ok(Floor { card, worst: w, at, errors: e, evaluations: b.evaluations, stages, undecided, rejected: b.rejected, first_rejected: b.first_rejected })
+    Ok(Floor { card, worst: w, at, errors: e, evaluations: b.evaluations, stages, undecided, rejected: b.rejected, first_rejected: b.first_rejected, moved })
 }
 
 // -----------------------------------------------------------------------------
@@ -762,43 +804,93 @@ pub fn fit_points_of_card() -> run::Points {
 }
 
 pub enum Verdict {
-    /// the floor card holds every bound: the flow's steps fall short of it
+    /// the flow's card holds every DC bound of use case 1: nothing to place
+    FlowHolds,
+    /// the floor card holds every DC bound and the flow's card does not: the flow's steps fall
+    /// short of an NF = 1 card
     FlowShort,
-    /// both cards hold every bound (a reference pair)
-    BothHold,
-    /// the floor card misses: an NF = 1 card falls short, by its worst figure over the bound
+    /// the floor card misses, on a search that can tell: none found from the flow's card
     FormShort { figure: String, value: f64, bound: f64, at: String },
+    /// the floor card misses on a search that can't tell
     Undecided(String),
 }
 
 impl Verdict {
     pub fn word(&self) -> &'static str {
         match self {
+            Verdict::FlowHolds => "flow holds",
             Verdict::FlowShort => "flow short",
-            Verdict::BothHold => "both hold",
             Verdict::FormShort { .. } => "model form short",
             Verdict::Undecided(_) => "undecided",
         }
     }
 }
 
-/// The verdict from the floor's search and both cards' judged figures on the unseen points. An
-/// undecided floor is never a pass, whatever its card holds.
-pub fn verdict(undecided: Option<&str>, floor: &[Judged], flow: &[Judged]) -> Verdict {
+/// What the verdict needs of the search.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Searched {
+    /// the count limit was reached
+    pub undecided: Option<String>,
+    /// how the last stage ended
+    pub last_end: &'static str,
+    pub rejected: usize,
+    /// least worst error on the fit points, over the bound, and the last stage's gap n^(1/p)
+    pub fit_worst: f64,
+    pub gap: f64,
+}
+
+impl Searched {
+    pub fn of(f: &Floor) -> Searched {
+        Searched { undecided: f.undecided.clone(), last_end: f.stages.last().map_or("not run", |s| s.end), rejected: f.rejected, fit_worst: f.worst, gap: f.gap() }
+    }
+}
+
+/// the DC figures of use case 1; the C(V) figures are the flow card's own on both cards
+fn dc(j: &[Judged]) -> Vec<Judged> {
+    j.iter().filter(|x| !matches!(x.figure.name.as_str(), "cbe_err_pct" | "cbc_err_pct")).cloned().collect()
+}
+
+/// The verdict from both cards' judged figures on the unseen points, DC figures only, and the
+/// search. A floor card that holds is a card found, so the flow is short whatever the search's
+/// end. A floor card that misses says "model form short" only when the last stage converged by the
+/// least squares' own test, no trial card was turned down, and the fit points' least worst error
+/// is past the bound by more than the last stage's gap; otherwise the floor is undecided.
+pub fn verdict(s: &Searched, floor: &[Judged], flow: &[Judged]) -> Verdict {
+    let (floor, flow) = (dc(floor), dc(flow));
     let holds = |j: &[Judged]| !j.is_empty() && j.iter().all(|x| x.figure.value <= x.max);
-    match undecided {
-        Some(why) => Verdict::Undecided(why.to_string()),
-        None if holds(floor) && holds(flow) => Verdict::BothHold,
-        None if holds(floor) => Verdict::FlowShort,
-        None => match worst_judged(floor) {
-            Some(w) => Verdict::FormShort { figure: w.figure.name.clone(), value: w.figure.value, bound: w.max, at: w.figure.at.clone() },
-            None => Verdict::Undecided("the floor card's playback gave no figure".into()),
-        },
+    if holds(&flow) {
+        return Verdict::FlowHolds;
+    }
+    if holds(&floor) {
+        return Verdict::FlowShort;
+    }
+    let Some(w) = worst_judged(&floor) else {
+        return Verdict::Undecided("the floor card's playback gave no DC figure".into());
+    };
+    let mut why = Vec::new();
+    if let Some(u) = &s.undecided {
+        why.push(u.clone());
+    }
+    if s.last_end != "converged" {
+        why.push(format!("the last stage ended {}, not by the least squares' own test", s.last_end));
+    }
+    if s.rejected > 0 {
+        why.push(format!("{} trial cards were turned down, which may wall off a better card", s.rejected));
+    }
+    if !(s.fit_worst > s.gap) {
+        why.push(format!("the least worst error on the fit points, {:.4} of the bound, is within the last stage's gap of {:.4}", s.fit_worst, s.gap));
+    }
+    if why.is_empty() {
+        Verdict::FormShort { figure: w.figure.name.clone(), value: w.figure.value, bound: w.max, at: w.figure.at.clone() }
+    } else {
+        Verdict::Undecided(format!("the floor card misses ({} {:.2} % at {}), and {}", w.figure.name, w.figure.value, w.figure.at, why.join("; ")))
     }
 }
 
 pub struct Outcome {
     pub verdict: Verdict,
+    /// the search reached its count limit
+    pub undecided: bool,
     pub line: String,
 }
 
@@ -879,11 +971,16 @@ pub fn floor(ctx: &run::Ctx, device: &str, section: &str) -> Result<Outcome, Can
     let floor_play = run::judge(&rows, device, section, floor_figs.nominal)?;
     let flow_play = run::judge(&rows, device, section, flow_figs.nominal)?;
 
-    let verdict = verdict(f.undecided.as_deref(), &floor_play.0, &flow_play.0);
-    let fw = worst_judged(&floor_play.0).ok_or_else(|| CantRun("the floor card's playback gave no figure".into()))?;
-    let kw = worst_judged(&flow_play.0).ok_or_else(|| CantRun("the flow card's playback gave no figure".into()))?;
+    let verdict = verdict(&Searched::of(&f), &floor_play.0, &flow_play.0);
+    let (floor_dc, flow_dc) = (dc(&floor_play.0), dc(&flow_play.0));
+    let fw = worst_judged(&floor_dc).ok_or_else(|| CantRun("the floor card's playback gave no DC figure".into()))?;
+    let kw = worst_judged(&flow_dc).ok_or_else(|| CantRun("the flow card's playback gave no DC figure".into()))?;
+    let status = match &f.undecided {
+        Some(_) => format!(", the floor undecided at its count limit, last value {:.4} of the bound", f.worst),
+        None => String::new(),
+    };
     let line = format!(
-        "FLOOR {} {section} {}: floor card {} {:.2} % at {} (bound {}); flow card {} {:.2} % at {}; {} card evaluations, {:.1} s; run {}",
+        "FLOOR {} {section} {} (use case 1, DC at 25 C{status}): floor card {} {:.2} % at {} (bound {}); flow card {} {:.2} % at {}; {} card evaluations, {:.1} s; run {}",
         kit::short_name(device),
         verdict.word(),
         fw.figure.name,
@@ -920,7 +1017,7 @@ pub fn floor(ctx: &run::Ctx, device: &str, section: &str) -> Result<Outcome, Can
         total_s: started.elapsed().as_secs_f64(),
     });
     put_text(&md_out, &md)?;
-    Ok(Outcome { verdict, line })
+    Ok(Outcome { verdict, undecided: f.undecided.is_some(), line })
 }
 
 fn short(id: &str) -> &str {
@@ -966,23 +1063,27 @@ fn markdown(r: &Report) -> String {
 
     // 1
     let _ = writeln!(s, "## 1. Verdict\n");
+    let _ = writeln!(s, "The verdict is taken on the DC figures of use case 1 at 25 C on the unseen points; the C(V) figures are the flow card's own on both cards, and the temperature figures are not run (section 5 gives VEB at IE = 10 uA at 25 C beside it).\n");
     match r.verdict {
-        Verdict::BothHold => {
-            let _ = writeln!(s, "**Both hold.** The flow's card and the floor card both hold every bound of use case 1 at 25 C on the unseen points; the floor says how far below the bounds an NF = 1 card can go here.\n");
+        Verdict::FlowHolds => {
+            let _ = writeln!(s, "**Flow holds.** The flow's card holds every DC bound of use case 1 at 25 C; the floor says how far below the bounds an NF = 1 card can go here.\n");
         }
         Verdict::FlowShort => {
-            let _ = writeln!(s, "**Flow short.** The floor card holds every bound of use case 1 at 25 C on the unseen points, so a plain SGP card with NF = 1 exists that holds them, and the flow's direct methods fall short of it here.\n");
+            let _ = writeln!(s, "**Flow short.** The floor card holds every DC bound of use case 1 at 25 C on the unseen points and the flow's card does not, so a plain SGP card with NF = 1 exists that holds them, and the flow's direct methods fall short of it here.\n");
         }
         Verdict::FormShort { figure, value, bound, at } => {
             let _ = writeln!(
                 s,
-                "**Model form short.** The least worst card that the search found misses: {figure} {value:.2} % (bound {bound} %) at {at}, {:.2} percentage points over. The search is local, started from the flow's card, so this says that no card near it holds the bounds, not that none exists anywhere.\n",
+                "**Model form short.** The least worst card that the search found misses: {figure} {value:.2} % (bound {bound} %) at {at}, {:.2} percentage points over. The search is local, started from the flow's card, so none was found near it; that is not a proof that none exists anywhere.\n",
                 value - bound
             );
         }
         Verdict::Undecided(why) => {
-            let _ = writeln!(s, "**Undecided.** {why}. The figures below are those of the best card at the limit; they are not a floor.\n");
+            let _ = writeln!(s, "**Undecided.** {why}.\n");
         }
+    }
+    if let Some(u) = &f.undecided {
+        let _ = writeln!(s, "The floor itself is undecided: {u}. Its figures below are those of the best card at the limit, its last value, and not a floor.\n");
     }
 
     // 2
@@ -996,6 +1097,8 @@ fn markdown(r: &Report) -> String {
     let _ = writeln!(s, "| objective | the worst relative error over its figure's bound, least over the free parameters {} with NF = 1 and TLEV = 0 |", FREE.join(", "));
     let _ = writeln!(s, "| method | bounded least squares on abs(e)^(p/2), p = {}, each stage started where the last ended; a stage ends converged (relative change {TOL:e}), settled (its least worst error fell by less than {SETTLE_REL} of itself in {SETTLE_WINDOW} evaluations) or at its count; the floor is the least worst of every card evaluated |", STAGES.map(|p| format!("{p}")).join(", "));
     let _ = writeln!(s, "| count limit | {EVALUATIONS} card evaluations, {STAGE_CAP} a stage before the last; used {} |", f.evaluations);
+    let _ = writeln!(s, "| start values moved inside their search axes | {} |", if f.moved.is_empty() { "none".to_string() } else { f.moved.join("; ") });
+    let _ = writeln!(s, "| least worst on the fit points, over the bound | {:.4}; the last stage's gap n^(1/p) is {:.4}, the factor by which that can exceed the minimax |", f.worst, f.gap());
     let _ = writeln!(s, "| trial cards with no DC solution at some fit point, turned down | {}{} |", f.rejected, f.first_rejected.as_ref().map_or(String::new(), |w| format!("; the first: {w}")));
     let _ = writeln!(s, "| time | search {:.1} s, whole command {:.1} s, one thread |", r.search_s, r.total_s);
     let _ = writeln!(s, "\nThe stages ran as follows.\n");
@@ -1053,7 +1156,7 @@ fn markdown(r: &Report) -> String {
     let _ = writeln!(s, "\n## 6. sgp.rs against ngspice on the floor card\n");
     let _ = writeln!(
         s,
-        "ngspice ran the floor card's file on the fit points. On {} currents (every judged IC, IB and IE; beta comes from the same IC and IB), sgp.rs differs from ngspice by {:.2e} at most (bound {:.0e}), at {}.\n",
+        "ngspice ran the floor card's file on the fit points. On {} currents (every judged IC, IB and IE at the benches' own bias), sgp.rs differs from ngspice by {:.2e} at most (bound {:.0e}), at {}. The beta values are IC-forced solves of sgp.rs at VEB values that ngspice did not run, and they are not compared.\n",
         r.agreement.compared, r.agreement.worst, AGREEMENT, r.agreement.at
     );
 
@@ -1169,7 +1272,7 @@ mod tests {
         let k = known();
         let curves = points_of(&k);
         let start = Card { is: k.is * 1.2, bf: k.bf * 0.8, ..k };
-        let w0 = worst(&errors(&card_at(&start_at(&start).unwrap()), &curves).unwrap()).unwrap().0;
+        let w0 = worst(&errors(&card_at(&start_at(&start).unwrap().0), &curves).unwrap()).unwrap().0;
         let f = search(&curves, &start, 40).unwrap();
         assert!(f.undecided.as_deref().is_some_and(|w| w.contains("count limit of 40")), "{:?}", f.undecided);
         assert!(f.evaluations <= 40 + 1, "{}", f.evaluations);
@@ -1189,10 +1292,8 @@ mod tests {
         // The search meets trial cards with no DC solution on the way (VAF of a few mV at VCB =
         // +0.5 V), and turns them down.
         assert!(f.rejected > 0 && f.first_rejected.is_some(), "{} trials turned down", f.rejected);
-        for (a, x) in axes().iter().zip(start_at(&f.card).unwrap()) {
-            assert!(x >= a.lo && x <= a.hi, "{}", a.name);
-        }
-        assert!(f.card.rbm <= f.card.rb);
+        let params = floor_params(&[], &f.card);
+        assert!(card::range_misses("d", "tt", &params).is_empty(), "{:?}", card::range_misses("d", "tt", &params));
     }
 
     #[test]
@@ -1201,14 +1302,22 @@ mod tests {
         for end in [0, 1] {
             let x: Vec<f64> = a.iter().map(|a| if end == 0 { a.lo } else { a.hi }).collect();
             let c = card_at(&x);
-            for (name, v) in [("IS", c.is), ("VAR", c.var), ("BF", c.bf), ("ISE", c.ise), ("NE", c.ne), ("VAF", c.vaf), ("IKF", c.ikf), ("NKF", c.nkf), ("BR", c.br), ("RE", c.re), ("RC", c.rc), ("RB", c.rb), ("RBM", c.rbm), ("IRB", c.irb)] {
-                // exp(ln x) is within an ulp or two of x
-                let r = card::range(name).unwrap();
-                let inside = r.holds(v) || (v > r.hi && v <= r.hi * (1.0 + 1e-12));
-                assert!(inside || name == "BR", "{name} = {v:e} at end {end}");
-            }
-            assert!(c.rbm <= c.rb * (1.0 + 1e-12));
+            let params = floor_params(&[], &c);
+            assert!(card::range_misses("d", "tt", &params).is_empty(), "end {end}: {:?}", card::range_misses("d", "tt", &params));
+            assert!(c.rbm <= c.rb);
         }
+    }
+
+    #[test]
+    fn a_start_outside_its_range_is_moved_inside_and_named() {
+        // a flow card rejected for NE = 4.3 and RB above its range
+        let start = Card { ne: 4.3, rb: 2e5, rbm: 2e5, irb: 0.0, ..known() };
+        let (x, moved) = start_at(&start).unwrap();
+        let c = card_at(&x);
+        assert!(c.ne < 4.0 && c.rb < 1e5, "{c:?}");
+        assert!(moved.iter().any(|m| m.starts_with("NE from 4.3")) && moved.iter().any(|m| m.starts_with("RB from")) && moved.iter().any(|m| m.starts_with("RBM/RB from 1")), "{moved:?}");
+        assert!(start_at(&Card { ne: f64::NAN, ..known() }).is_err());
+        assert!(start_at(&Card { is: 0.0, ..known() }).is_err());
     }
 
     #[test]
@@ -1271,20 +1380,76 @@ mod tests {
         assert!(worst_judged(&[]).is_none());
     }
     #[test]
-    fn the_verdict_follows_both_cards_and_never_passes_an_undecided_floor() {
-        let j = |value: f64| Judged { figure: playback::Figure { name: "ib_err_pct".into(), value, at: format!("at {value}"), points: 1 }, max: 5.0 };
-        let (hold, miss, just_past) = (vec![j(1.0), j(4.9)], vec![j(1.0), j(9.0)], vec![j(5.0 + 1e-9)]);
-        assert_eq!(verdict(None, &hold, &miss).word(), "flow short");
-        assert_eq!(verdict(None, &hold, &hold).word(), "both hold");
-        assert_eq!(verdict(None, &hold, &just_past).word(), "flow short");
-        assert_eq!(verdict(Some("count"), &hold, &miss).word(), "undecided");
-        for floor in [miss.clone(), vec![j(9.0), j(1.0)], just_past.clone()] {
-            match verdict(None, &floor, &miss) {
+    fn the_verdict_follows_both_cards_on_the_dc_figures_and_the_search() {
+        let j = |name: &str, value: f64| Judged { figure: playback::Figure { name: name.into(), value, at: format!("at {value}"), points: 1 }, max: 5.0 };
+        let ib = |v: f64| j("ib_err_pct", v);
+        let conclusive = Searched { undecided: None, last_end: "converged", rejected: 0, fit_worst: 1.5, gap: 1.12 };
+        let (hold, miss, just_past) = (vec![ib(1.0), ib(4.9)], vec![ib(1.0), ib(9.0)], vec![ib(5.0 + 1e-9)]);
+
+        // the flow's card first, then the floor card
+        assert_eq!(verdict(&conclusive, &hold, &hold).word(), "flow holds");
+        assert_eq!(verdict(&conclusive, &miss, &hold).word(), "flow holds");
+        assert_eq!(verdict(&conclusive, &hold, &miss).word(), "flow short");
+        assert_eq!(verdict(&conclusive, &hold, &just_past).word(), "flow short");
+
+        // A card found holds whatever the search's end (review X2).
+        let limit = Searched { undecided: Some("count".into()), last_end: "at its count", ..conclusive.clone() };
+        assert_eq!(verdict(&limit, &hold, &miss).word(), "flow short");
+
+        // C(V) figures take no part: the flow card's own on both cards (review X1)
+        let cv_miss = vec![ib(1.0), j("cbc_err_pct", 6.0)];
+        assert_eq!(verdict(&conclusive, &cv_miss, &cv_miss).word(), "flow holds");
+        assert_eq!(verdict(&conclusive, &cv_miss, &miss).word(), "flow short");
+
+        // a floor card that misses: the worst over its bound, in either order
+        for floor in [miss.clone(), vec![ib(9.0), ib(1.0)], just_past.clone()] {
+            match verdict(&conclusive, &floor, &miss) {
                 Verdict::FormShort { value, .. } => assert_eq!(value, floor.iter().map(|x| x.figure.value).fold(0.0, f64::max)),
                 v => panic!("{}", v.word()),
             }
         }
-        assert_eq!(verdict(None, &[], &miss).word(), "undecided");
-        assert_eq!(verdict(None, &[j(f64::NAN)], &miss).word(), "model form short");
+        assert_eq!(verdict(&conclusive, &[j("beta_err_pct", f64::NAN)], &miss).word(), "model form short");
+
+        // ... and undecided on a search that can't tell (review X3, X4)
+        for s in [
+            limit.clone(),
+            Searched { last_end: "settled", ..conclusive.clone() },
+            Searched { rejected: 1, ..conclusive.clone() },
+            Searched { fit_worst: 1.10, ..conclusive.clone() },
+            Searched { fit_worst: 1.12, ..conclusive.clone() },
+        ] {
+            assert_eq!(verdict(&s, &miss, &miss).word(), "undecided", "{s:?}");
+        }
+        assert_eq!(verdict(&Searched { fit_worst: 1.1201, ..conclusive.clone() }, &miss, &miss).word(), "model form short");
+        assert_eq!(verdict(&conclusive, &[], &miss).word(), "undecided");
+    }
+
+    #[test]
+    fn a_creeping_search_does_not_settle_and_a_flat_one_does_at_its_window() {
+        // falling by 0.1 % of itself every 50 evaluations: 1.2 % in a window, though no single
+        // step falls by SETTLE_REL
+        let mut s = Settle::start(0, 1.0);
+        let mut w = 1.0;
+        for at in 1..=3000 {
+            if at % 50 == 0 {
+                w *= 1.0 - 1e-3;
+            }
+            s.see(at, w);
+            assert!(!s.settled(at), "settled at {at}");
+        }
+        // flat: settles at the window, not one evaluation before
+        let mut s = Settle::start(0, 1.0);
+        for at in 1..SETTLE_WINDOW {
+            s.see(at, 1.0);
+            assert!(!s.settled(at));
+        }
+        assert!(s.settled(SETTLE_WINDOW));
+        // a fall just past SETTLE_REL starts the window again; one just short does not
+        let mut s = Settle::start(0, 1.0);
+        s.see(500, 1.0 - SETTLE_REL * 1.001);
+        assert!(!s.settled(SETTLE_WINDOW) && s.settled(500 + SETTLE_WINDOW));
+        let mut s = Settle::start(0, 1.0);
+        s.see(500, 1.0 - SETTLE_REL * 0.999);
+        assert!(s.settled(SETTLE_WINDOW));
     }
 }

@@ -84,7 +84,7 @@ enum Command {
         common: Common,
     },
     /// Floor of an NF = 1 card from the flow's card of the last fit (architecture section 5b),
-    /// to build/floor/; exit 0: decided, 1: undecided (count limit), 2: could not run
+    /// to build/floor/; exit 0: decided, 1: the floor or its verdict undecided, 2: could not run
     Floor {
         #[arg(long)]
         device: String,
@@ -223,7 +223,7 @@ fn main() -> ExitCode {
             let ctx = context(common, load_kit(common)?, std::slice::from_ref(section))?;
             let o = gauge_sgp::floor::floor(&ctx, device, section)?;
             println!("{}", o.line);
-            Ok(ExitCode::from(if matches!(o.verdict, gauge_sgp::floor::Verdict::Undecided(_)) { 1 } else { 0 }))
+            Ok(ExitCode::from(if o.undecided || matches!(o.verdict, gauge_sgp::floor::Verdict::Undecided(_)) { 1 } else { 0 }))
         })(),
         Command::Report { device, section, out } => (|| {
             let device = kit::device(device)?;

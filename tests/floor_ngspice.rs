@@ -85,6 +85,14 @@ fn a_known_card_is_its_own_floor_and_agrees_with_ngspice() {
     };
     let a = floor::agreement(&f.card, &curves, &ng.gummel, &ng.early, &ng.output).unwrap();
     assert!(a.worst <= floor::AGREEMENT && a.compared > 1000, "{a:?}");
+    // one ngspice current moved just inside and just past the 0.1 % limit
+    for (factor, holds) in [(1.0009, true), (1.0011, false)] {
+        let mut g = ng.gummel.clone();
+        let c = g.curves.iter_mut().find(|c| c.temp == 25.0 && c.vcb == 0.0).unwrap();
+        let i = c.veb.iter().position(|v| (v - 0.6).abs() < 1e-9).unwrap();
+        c.ib[i] *= factor;
+        assert_eq!(floor::agreement(&f.card, &curves, &g, &ng.early, &ng.output).is_ok(), holds, "IB at 0.6 V times {factor}");
+    }
     let doubled = Card { rc: 2.0 * f.card.rc, ..f.card };
     let e = floor::agreement(&doubled, &curves, &ng.gummel, &ng.early, &ng.output).unwrap_err();
     assert!(e.0.contains("disagree"), "{e}");
