@@ -1100,6 +1100,96 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
        fit 2.26 s, with every parameter within 6.2e-5 and every figure within 1.1e-5 percentage
        point of the slower code.
      - ``make bench`` of run 7e3f0448, ``s06_knee::tests::a_warm_ikf_search_finds_the_cold_root_in_fewer_probes``.
+   * - X1
+     - The large tt pair read "flow short" though its flow card holds every bound (0.55%), and its
+       FLOOR line's headline was the CBC error that both cards share. Architecture section 5
+       finalizes steps 3 to 5 where the floor says "flow short", so this would open the
+       thermometer's card to it, and a C(V) miss would have read "model form short". Measured by the
+       reviewer.
+     - high
+     - The verdict is taken on the DC figures of use case 1 only, and "flow holds" is tried first:
+       the large tt now reads flow holds. The FLOOR line gives the DC worst of both cards.
+     - ``floor::tests::the_verdict_follows_both_cards_on_the_dc_figures_and_the_search``, ``make
+       floor`` of run 658fe0e6.
+   * - X2
+     - A search that reached its count limit with a floor card that holds every bound read
+       "undecided", though the card found proves the flow short; a copy of the search at small ss
+       without the settle rule did so at 1.39%. Measured by the reviewer on a copy.
+     - medium
+     - A floor card that holds is flow short whatever the search's end. The floor itself is still
+       reported undecided at its count limit, with its last value, and ``gauge-sgp floor`` exits 1.
+     - ``floor::tests::the_verdict_follows_both_cards_on_the_dc_figures_and_the_search``.
+   * - X3
+     - "Decided" rested on the settle rule, which compared each new least worst error with the one
+       before instead of the value at the last fall, so a search falling 1.1% in a window settled;
+       and the last stage minimises the sum of abs(e)^64 over 1362 values, whose worst can exceed
+       the minimax by 1362^(1/64) = 1.12. A "model form short" on such a search could be a stalled
+       search. Measured by the reviewer.
+     - high
+     - The settle rule is measured from the value at the last fall. "Model form short" stands only
+       where the last stage converged by the least squares' own test, no trial was turned down,
+       and the fit points' least worst error exceeds the bound by more than the gap; otherwise the
+       verdict is undecided, with the reasons. A second start is not built, and the report says
+       the search is local. No floor of run 658fe0e6 reads model form short.
+     - ``floor::tests::a_creeping_search_does_not_settle_and_a_flat_one_does_at_its_window``,
+       ``floor::tests::the_verdict_follows_both_cards_on_the_dc_figures_and_the_search``.
+   * - X4
+     - Turning down a trial card that sgp.rs can't solve walls off a region, and a stage can then
+       report converged at the wall: on a stand-in line fit the least squares returned at the wall
+       (0.59999) instead of the optimum (0.7). An SGP card has a DC solution everywhere, so the wall
+       is the solver's and not the model's. Measured by the reviewer on a stand-in.
+     - medium
+     - A floor card that misses on a search with any trial turned down is undecided (case X3).
+       Retrying the failing points warm-started from the best card is not built; no trial was
+       turned down in any floor of run 658fe0e6.
+     - ``floor::tests::the_verdict_follows_both_cards_on_the_dc_figures_and_the_search``, each
+       floor report's count of trials turned down.
+   * - X5
+     - The verdict covers use case 1 at 25 C, while every small card also misses VEB at
+       IE = 10 uA. The small tt floor card of commit ee16c21 gave 0.09 mV at 25 C but 1.39, 1.79 and
+       1.68 mV at 100, 125 and 150 C with the flow card's temperature parameters, so "flow short"
+       does not say that a small card could be written. Measured by the reviewer.
+     - medium
+     - The FLOOR line, the report and the pending rows say "flow short at 25 C (use case 1, DC)",
+       and the report gives VEB at IE = 10 uA at 25 C of both cards beside the verdict. Steps 12 to
+       14 on the floor card's DC values are not built.
+     - ``gauge-sgp:todo:floor/temperature``.
+   * - X6
+     - exp(ln hi) lies an ulp above the range's top for IS, BF, ISE, VAF, RE, RC and RB, so a
+       search that reached the top of an axis gave a floor card that ``card::range_misses``
+       refused, exit 2 after the search; and a flow card rejected for a value outside its range
+       could not start a floor. Measured by the reviewer.
+     - medium
+     - ``card_at`` holds each value to its range's top and RBM to RB, and a start outside its axis
+       is moved inside and named in the report.
+     - ``floor::tests::every_axis_lies_inside_its_range_at_both_ends``,
+       ``floor::tests::a_start_outside_its_range_is_moved_inside_and_named``.
+   * - X7
+     - The sgp.rs against ngspice check leaves out the 70 beta points, which are IC-forced solves at
+       VEB values that ngspice never ran, and the report gave a wrong reason for it; its limit was
+       tested only with RC doubled. The reviewer's own deck ran the ss floor card at those VEB and
+       agreed within 4.6e-6. Measured by the reviewer.
+     - low
+     - The report states what is and is not compared. The limit is tested with one ngspice current
+       moved by 1.0009 (holds) and 1.0011 (fails). Running the beta points' VEB in ngspice is not
+       built.
+     - ``floor_ngspice::a_known_card_is_its_own_floor_and_agrees_with_ngspice``.
+   * - X8
+     - The results cited to the reviewer came from a dirty tree, and ``build/floor`` held a summary
+       and reports of different runs, with floors of pairs that were no longer missed left beside
+       them. Measured by the reviewer.
+     - low
+     - ``make floor`` removes the floors of an earlier run before it runs; the figures in the
+       README, ``doc/method.md`` and ``signoff/pending`` are those of run 658fe0e6 (commit d7cdd7d,
+       a clean tree).
+     - ``make floor`` of run 658fe0e6.
+   * - X9
+     - The rbb change (case S28) moves 8 of the 9 large cards in their eighth digit (TIKF2 by up to
+       1.4e-6 relative), and leaves every small card and every miss as it was to four decimals.
+       Measured by the reviewer.
+     - low
+     - None needed; the samples name the run that made them.
+     - The reviewer's two fits, of commits ee16c21 and 33ba361.
    * - S28
      - The floor stopped at small ss: sgp.rs found no solution for a trial card with RB = 94.8 kOhm,
        RBM = 1.32 kOhm and IRB = 0.98 A at VEB = 0.80 to 0.86 V. ngspice's closed form of the IRB
@@ -1123,16 +1213,16 @@ will build it. "CI run" is ``make test`` as ``.ci/run`` calls it.
        evaluations and hands its best card on, and a stage settles when its least worst error fell
        by less than 0.2% of itself in 600 evaluations. The last stage has what is left of the
        12000, and the floor is decided only when the last stage converges or settles within it.
-       Every floor of run 2de9dc2d is decided, in 1029 to 5271 evaluations.
+       No floor of run 658fe0e6 reached its count limit: 1029 to 7212 evaluations.
      - ``floor::tests::the_count_limit_leaves_the_floor_undecided_with_its_last_value``,
-       ``make floor`` of run 2de9dc2d.
+       ``make floor`` of run 658fe0e6.
    * - S30
      - A trial card of the search with VAF = 0.003 V, inside VAF's range (> 0), has no DC solution
        at VCB = +0.5 V, and the search stopped.
      - medium
      - A trial card that sgp.rs can't solve at some fit point is turned down as a step that made
        every residual its largest, so the least squares refuses it; it is never the floor, and the
-       report counts such trials (none in any floor of run 2de9dc2d). A start card or a floor card
+       report counts such trials (none in any floor of run 658fe0e6). A start card or a floor card
        that can't be solved stops the floor with exit 2.
      - ``floor::tests::a_parameter_pushed_past_its_range_stays_inside``.
    * - S31

@@ -69,7 +69,8 @@ because a run that missed still leaves the written cards and the list of misses.
 | 1           | some cards missed, and they are listed and not written (a parameter out of its range is a miss)        |
 | 2           | the fit could not run (a missing kit, section, device or ngspice, a simulator error, an unparsed line) |
 
-`gauge-sgp floor` exits 0 when its verdict is decided and 1 when it is undecided at its count limit.
+`gauge-sgp floor` exits 0 when its floor and its verdict are decided, and 1 when its search reached
+its count limit or its verdict is undecided.
 It exits 2 when it could not run, for a missing or garbled card or curve, or when sgp.rs and ngspice
 lie more than 0.1% apart on the floor card.
 
@@ -259,7 +260,7 @@ Every figure but the timings comes from run
 `167eb09bfcc07adfb8fd720c38d5e27d45dc1986782282ec94ef95dd72c577c0` (gauge-sgp commit 4cc7a27, a
 clean tree) on a machine of 8 cores shared with other work. The tables of cards and of C(V) errors
 are `make table` on the `make cards` of that build, the tt figures are those of `make samples`
-(`doc/samples`), and the floors are those of run 2de9dc2d (section 6.1). The timings are those of
+(`doc/samples`), and the floors are those of run 658fe0e6 (section 6.1). The timings are those of
 one `make bench`, run `8ee7979d34ac92d176f6d7063e794f2813ebd3edf1524737573a4593f9a3e416`, with the
 load average beside each. That run was built from the sources of commit 4cc7a27 in a tree whose
 `doc/samples` had just been remade, so its run line names the commit as `4cc7a27-dirty`.
@@ -386,8 +387,8 @@ step 14, with NKF held, 0.4 to 1.1 ms.
 The floor timed by the bench is that of the small device at tt, built before the floor ran VEB at
 IE = 10 uA. Its search took 4944 card evaluations and ended at a worst error of 0.2685 of the bound,
 the same count and floor as the `make floor` of run 167eb09b, and the whole command took 25.411 s of
-its 120 s budget. The floors of section 6.1 (run 2de9dc2d) took 5.2 to 26.1 s of search each, at
-4 floors at once.
+its 120 s budget. The floors of section 6.1 (run 658fe0e6, a later commit whose settle rule runs
+longer) took 4.5 to 35.3 s of search each, four floors at once.
 
 The DC parameters at tt are given in the two tables below.
 
@@ -477,53 +478,62 @@ and XTI do not move the card at TNOM = 25 C, where its error is already 1.39 mV.
 ### 6.1 Floor of each missed card
 
 The floor of every card that missed in run 167eb09b, and of both tt cards, is listed in the table
-below. It is the `make floor` of run 2de9dc2d (gauge-sgp commit e08558f, a clean tree), which read
+below. It is the `make floor` of run 658fe0e6 (gauge-sgp commit d7cdd7d, a clean tree), which read
 the flow's cards of run 167eb09b, one row a pair of `build/floor/summary.txt`. Both worst figures
-are those of the ngspice playback at 25 C on the unseen points (section 5 of each floor report),
-each against its bound of 5%. VEB at IE = 10 uA at 25 C, which takes no part in the verdict, is
-given for both cards, against its bound of 1 mV. The large device's tt card, which the flow writes,
-stands as a reference.
+are the DC figures of use case 1 in the ngspice playback at 25 C on the unseen points (section 5 of
+each floor report), each against its bound of 5%; the C(V) figures are the flow card's own on both
+cards and take no part. VEB at IE = 10 uA at 25 C, which takes no part in the verdict either, is
+given for both cards against its bound of 1 mV. The last column but one gives the search's card
+evaluations and how its last stage ended.
 
-| Device              | Section | Flow card's worst figure                                     | Floor card's worst figure                                | VEB at 10 uA, 25 C: flow, floor | Verdict    | Card evaluations | Search time |
-|---------------------|---------|--------------------------------------------------------------|----------------------------------------------------------|---------------------------------|------------|------------------|-------------|
-| pnp_05v5_W0p68L0p68 | tt      | `ib_err_pct` 9.593 %, saturation Gummel IB at VEB = 0.865 V  | `ib_err_pct` 1.853 %, forward Gummel IB at VEB = 0.505 V | 1.390 mV, 0.091 mV              | flow short | 4970             | 22.9 s      |
-| pnp_05v5_W0p68L0p68 | sf      | `ib_err_pct` 8.017 %, saturation Gummel IB at VEB = 0.855 V  | `ib_err_pct` 1.589 %, forward Gummel IB at VEB = 0.505 V | 1.296 mV, 0.039 mV              | flow short | 4685             | 17.5 s      |
-| pnp_05v5_W0p68L0p68 | ff      | `ib_err_pct` 9.209 %, saturation Gummel IB at VEB = 0.865 V  | `ib_err_pct` 1.882 %, forward Gummel IB at VEB = 0.505 V | 1.375 mV, 0.069 mV              | flow short | 2640             | 12.8 s      |
-| pnp_05v5_W0p68L0p68 | ss      | `ib_err_pct` 10.005 %, saturation Gummel IB at VEB = 0.875 V | `ib_err_pct` 1.886 %, forward Gummel IB at VEB = 0.505 V | 1.400 mV, 0.094 mV              | flow short | 5271             | 26.1 s      |
-| pnp_05v5_W0p68L0p68 | fs      | `ib_err_pct` 10.636 %, saturation Gummel IB at VEB = 0.875 V | `ib_err_pct` 1.933 %, forward Gummel IB at VEB = 0.505 V | 1.400 mV, 0.013 mV              | flow short | 4906             | 21.9 s      |
-| pnp_05v5_W0p68L0p68 | ll      | `ib_err_pct` 9.516 %, saturation Gummel IB at VEB = 0.865 V  | `ib_err_pct` 1.404 %, forward Gummel IB at VEB = 0.695 V | 1.375 mV, 0.097 mV              | flow short | 4796             | 20.5 s      |
-| pnp_05v5_W0p68L0p68 | hh      | `ib_err_pct` 10.053 %, saturation Gummel IB at VEB = 0.865 V | `ib_err_pct` 1.409 %, forward Gummel IB at VEB = 0.705 V | 1.470 mV, 0.060 mV              | flow short | 3394             | 15.6 s      |
-| pnp_05v5_W0p68L0p68 | hl      | `ib_err_pct` 10.053 %, saturation Gummel IB at VEB = 0.865 V | `ib_err_pct` 1.409 %, forward Gummel IB at VEB = 0.705 V | 1.470 mV, 0.060 mV              | flow short | 3394             | 16.0 s      |
-| pnp_05v5_W0p68L0p68 | lh      | `ib_err_pct` 9.516 %, saturation Gummel IB at VEB = 0.865 V  | `ib_err_pct` 1.404 %, forward Gummel IB at VEB = 0.695 V | 1.375 mV, 0.097 mV              | flow short | 4796             | 20.2 s      |
-| pnp_05v5_W3p40L3p40 | tt      | `ib_err_pct` 0.551 %, saturation Gummel IB at VEB = 1.105 V  | `cbc_err_pct` 0.073 %, CBC at VCB = 0.375 V              | 0.049 mV, 0.004 mV              | both hold  | 1177             | 5.9 s       |
-| pnp_05v5_W3p40L3p40 | fs      | `ib_err_pct` 5.206 %, saturation Gummel IB at VEB = 1.695 V  | `ib_err_pct` 0.070 %, forward Gummel IB at VEB = 0.675 V | 0.050 mV, 0.006 mV              | flow short | 1029             | 5.2 s       |
+| Device              | Section | Flow card's worst DC figure                                  | Floor card's worst DC figure                             | VEB at 10 uA, 25 C: flow, floor | Verdict    | Card evaluations, last stage | Search time |
+|---------------------|---------|--------------------------------------------------------------|----------------------------------------------------------|---------------------------------|------------|------------------------------|-------------|
+| pnp_05v5_W0p68L0p68 | tt      | `ib_err_pct` 9.593 %, saturation Gummel IB at VEB = 0.865 V  | `ib_err_pct` 1.848 %, forward Gummel IB at VEB = 0.505 V | 1.390 mV, 0.094 mV              | flow short | 7212, converged              | 35.3 s      |
+| pnp_05v5_W0p68L0p68 | sf      | `ib_err_pct` 8.017 %, saturation Gummel IB at VEB = 0.855 V  | `ib_err_pct` 1.586 %, forward Gummel IB at VEB = 0.505 V | 1.296 mV, 0.045 mV              | flow short | 4769, converged              | 17.6 s      |
+| pnp_05v5_W0p68L0p68 | ff      | `ib_err_pct` 9.209 %, saturation Gummel IB at VEB = 0.865 V  | `ib_err_pct` 1.879 %, forward Gummel IB at VEB = 0.505 V | 1.375 mV, 0.051 mV              | flow short | 3279, converged              | 14.7 s      |
+| pnp_05v5_W0p68L0p68 | ss      | `ib_err_pct` 10.005 %, saturation Gummel IB at VEB = 0.875 V | `ib_err_pct` 1.888 %, forward Gummel IB at VEB = 0.505 V | 1.400 mV, 0.101 mV              | flow short | 6608, converged              | 30.1 s      |
+| pnp_05v5_W0p68L0p68 | fs      | `ib_err_pct` 10.636 %, saturation Gummel IB at VEB = 0.875 V | `ib_err_pct` 1.927 %, forward Gummel IB at VEB = 0.505 V | 1.400 mV, 0.002 mV              | flow short | 5465, settled                | 22.3 s      |
+| pnp_05v5_W0p68L0p68 | ll      | `ib_err_pct` 9.516 %, saturation Gummel IB at VEB = 0.865 V  | `ib_err_pct` 1.415 %, forward Gummel IB at VEB = 0.695 V | 1.375 mV, 0.037 mV              | flow short | 5107, converged              | 23.9 s      |
+| pnp_05v5_W0p68L0p68 | hh      | `ib_err_pct` 10.053 %, saturation Gummel IB at VEB = 0.865 V | `ib_err_pct` 1.401 %, forward Gummel IB at VEB = 0.705 V | 1.470 mV, 0.094 mV              | flow short | 5717, settled                | 28.7 s      |
+| pnp_05v5_W0p68L0p68 | hl      | `ib_err_pct` 10.053 %, saturation Gummel IB at VEB = 0.865 V | `ib_err_pct` 1.401 %, forward Gummel IB at VEB = 0.705 V | 1.470 mV, 0.094 mV              | flow short | 5717, settled                | 22.0 s      |
+| pnp_05v5_W0p68L0p68 | lh      | `ib_err_pct` 9.516 %, saturation Gummel IB at VEB = 0.865 V  | `ib_err_pct` 1.415 %, forward Gummel IB at VEB = 0.695 V | 1.375 mV, 0.037 mV              | flow short | 5107, converged              | 20.7 s      |
+| pnp_05v5_W3p40L3p40 | tt      | `ib_err_pct` 0.551 %, saturation Gummel IB at VEB = 1.105 V  | `ib_err_pct` 0.070 %, forward Gummel IB at VEB = 0.795 V | 0.049 mV, 0.004 mV              | flow holds | 1177, converged              | 4.5 s       |
+| pnp_05v5_W3p40L3p40 | fs      | `ib_err_pct` 5.206 %, saturation Gummel IB at VEB = 1.695 V  | `ib_err_pct` 0.070 %, forward Gummel IB at VEB = 0.675 V | 0.050 mV, 0.006 mV              | flow short | 1029, converged              | 4.7 s       |
 
-Every missed card is flow short, and the large device's tt card holds beside its floor card. A plain
-SGP card with NF = 1 therefore holds use case 1 at 25 C in every section of both devices, and where
-the flow's card misses, its direct methods fall short and the model form does not. The small
-device's floor cards hold with a worst of 1.40 to 1.93%, against the flow's 8.02 to 10.64%. Their
-worst points lie in the forward IB at VEB = 0.505 to 0.705 V, at low injection, and not near
-VEB = 0.86 V, where the flow's cards miss. The large fs floor card holds with 0.07% against the
-flow's 5.21%. The large tt floor card's worst figure is CBC, whose junction parameters are the flow
-card's own. No floor came back undecided, and each search used 1029 to 5271 of its 12000 card
-evaluations. On every floor card sgp.rs and ngspice agreed on the fit points within 3.29e-7, against
-the bound of 1e-3.
+The verdicts follow `doc/method.md` section 14: flow holds where the flow's card holds every DC
+bound, flow short where the floor card holds them and the flow's card does not, model form short
+only where the floor card misses on a search that converged past its gap with no trial turned down,
+and undecided otherwise. Every missed card is flow short, and the large device's tt card, which the
+flow writes, is flow holds. A plain SGP card with NF = 1 therefore holds use case 1 at 25 C in every
+section of both devices, and where the flow's card misses, its direct methods fall short and the
+model form does not. The small device's floor cards hold with a worst of 1.40 to 1.93%, against the
+flow's 8.02 to 10.64%. Their worst points lie in the forward IB at VEB = 0.505 to 0.705 V, at low
+injection, and not near VEB = 0.86 V, where the flow's cards miss. The large fs floor card holds
+with 0.07% against the flow's 5.21%. No search reached its count limit: each used 1029 to 7212 of
+its 12000 card evaluations, in 4.5 to 35.3 s of search, four floors at once. On every floor card
+sgp.rs and ngspice agreed on the fit points within 2.02e-7, against the bound of 1e-3.
 
 VEB at IE = 10 uA is not in the floor's data, yet every small floor card holds it at 25 C, with
-0.013 to 0.097 mV against the flow cards' 1.30 to 1.47 mV. The floor runs no other temperature, and
-its card carries the flow card's C(V) and temperature parameters unchanged, so use case 2 away from
-25 C is not shown. The search is local and starts from the flow's card. Flow short is a card found,
-so the least worst error that an NF = 1 card can reach there is at most the floor card's, while a
-floor card that missed would not prove that no card holds. The floor also depends on the search's
-path: in run 167eb09b, whose kit session did not yet hold the VBE bench, the same flow cards gave
-floors of 1.41 to 2.05%, the small ff 2.05% where run 2de9dc2d gives 1.88%.
+0.002 to 0.101 mV against the flow cards' 1.30 to 1.47 mV. The floor runs no other temperature,
+and its card carries the flow card's C(V) and temperature parameters unchanged, though those were
+fitted with the flow's IS and IKF. The floor's review ran the small tt floor card of an earlier
+commit over temperature and found 1.39 to 1.68 mV at 100 to 150 C, so flow short does not say that
+a small card could be written. Steps 12 to 14 on the floor card's DC values are not built, and
+they stand on `signoff/pending`.
+
+The search is local and starts from the flow's card. Flow short is a card found, so the least
+worst error that an NF = 1 card can reach there is at most the floor card's, while a floor card
+that missed would not prove that no card holds. The floor also follows the search's path. The same
+flow cards gave the small device floors of 1.41 to 2.05% in run 167eb09b, whose kit session did not
+yet run the VBE bench, and of 1.40 to 1.93% in run 2de9dc2d, before the settle rule was measured
+from the value at the last fall; the small ff gave 2.05, 1.88 and 1.88% in the three runs.
 
 The small device's tt floor card is set against the flow's card, parameter by parameter, in
-section 3 of its report. ISE moved most, to 0.50 times the flow's, with NE from 1.507 to 1.428.
-VAF rose to 1.28 times and RE to 1.14 times, while IKF fell to 0.70 times and RC to 0.71 times. IS,
-VAR, BF, NKF, BR and RB moved by 7% at most. The floor card carries the IRB form with
-RB = 341.2 Ohm, RBM = 253.2 Ohm and IRB = 0.523 uA, each inside its search range. Step 10's IRB
-form had left IRB on its 1 nA bound on this device, so the flow's card carries the nested form with
+section 3 of its report. ISE moved most, to 0.50 times the flow's, with NE from 1.507 to 1.429.
+VAF rose to 1.23 times and RE to 1.13 times, while IKF fell to 0.70 times and RC to 0.71 times. IS,
+VAR, BF, NKF and BR moved by 7% at most. The floor card carries the IRB form with RB = 399.1 Ohm,
+RBM = 254.9 Ohm and IRB = 0.520 uA, each inside its search range. Step 10's IRB form had left IRB
+on its 1 nA bound on this device, so the flow's card carries the nested form with
 RB = RBM = 332.6 Ohm. The floor card also fits IKF together with the resistances, which no step of
 the flow does, so it is never written as a card. In every section where the flow's card misses, the
 floor now meets the architecture's condition for finalizing steps 3 to 5 (architecture section 5).

@@ -763,46 +763,55 @@ The search is a run of bounded least-squares stages on sign(e) abs(e/w)^(p/2), p
 and 64, each started where the last ended, with w the least worst error so far. As p grows, the sum
 of abs(e)^p is ruled by the worst points, so its least value nears the minimax. The floor is the
 least worst error of every card that the search evaluated. A stage ends when its least squares
-converge (relative change 1e-6), when it has settled (its least worst error fell by less than 0.2%
-of itself in 600 evaluations), or at its count. A stage before the last has 1500 evaluations, and
-the last what is left of 12000. The floor is undecided when the last stage reaches the count limit,
-and it is then never a pass. A trial card that sgp.rs can't solve at some point is turned down as a
-step that made every residual its largest, and the report counts such trials.
+converge (relative change 1e-6), when it has settled (its least worst error has not fallen 0.2%
+below its value at the last such fall in 600 evaluations), or at its count. A stage before the last
+has 1500 evaluations, and the last what is left of 12000. A trial card that sgp.rs can't solve at
+some point is turned down as a step that made every residual its largest, and the report counts
+such trials.
 
-The floor card is run by ngspice on the fit points. Every judged IC, IB and IE of sgp.rs must lie
-within 0.1% of ngspice's, or the floor stops with exit 2 and keeps no card. Both the floor card and
-the flow's card are then played back on the unseen points by the playback of `gauge-sgp fit`. The
-verdict is taken from those figures:
+The floor card is run by ngspice on the fit points. Every judged IC, IB and IE of sgp.rs at the
+benches' own bias must lie within 0.1% of ngspice's, or the floor stops with exit 2 and keeps no
+card. The beta values are IC-forced solves at VEB values that ngspice did not run, and they are not
+compared. Both the floor card and the flow's card are then played back on the unseen points by the
+playback of `gauge-sgp fit`, and both run VEB at IE = 10 uA at 25 C. The verdict is taken on the DC
+figures of use case 1 (IC, IB and beta); the C(V) figures are the flow card's own on both cards.
+The verdicts are listed in the table below, in the order in which they are tried.
 
-| Verdict          | Rule                                                                                   |
-|------------------|----------------------------------------------------------------------------------------|
-| both hold        | the flow's card and the floor card hold every bound of use case 1 at 25 C              |
-| flow short       | the floor card holds every bound and the flow's card does not                          |
-| model form short | the floor card misses; the report gives its worst figure over its bound and where      |
-| undecided        | the last stage reached the count limit                                                 |
+| Verdict          | Rule                                                                                                                                                                                                   |
+|------------------|--------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| flow holds       | the flow's card holds every DC bound                                                                                                                                                                   |
+| flow short       | the floor card holds every DC bound: a card found, whatever the search's end                                                                                                                          |
+| model form short | the floor card misses, the last stage converged by the least squares' own test, no trial card was turned down, and the least worst error on the fit points exceeds the bound by more than the gap n^(1/p) |
+| undecided        | the floor card misses on a search that can't tell; the report says why                                                                                                                                |
 
-The search is local, from the flow's card. Flow short is a card found. Model form short is a search
-that found none near the flow's card. VEB at IE = 10 uA and the other temperature figures are not in
-the floor's data, and the C(V) parameters are the flow card's own.
+The floor itself is undecided when the search reaches its count limit; its report then gives the
+best card's figures as its last value. `gauge-sgp floor` exits 1 when the floor or the verdict is
+undecided. The search is local, from the flow's card: flow short is a card found, and model form
+short is a search that found none near the flow's card, never a proof that none exists. A start
+value outside its search axis (a flow card rejected for a value out of range) is moved inside and
+named in the report. VEB at IE = 10 uA away from 25 C and the other temperature figures are not in
+the floor's data, and the floor card carries the flow card's C(V) and temperature parameters.
 
 `make floor` runs the floor for every missed card of the last fit and for tt of both devices
-(`scripts/floor.sh`), and prints one `FLOOR` line a pair. In run 2de9dc2d (commit e08558f, a clean
-tree), on the flow's cards of run 167eb09b, every missed card is flow short. The small device's
-floor cards hold use case 1 at 25 C with a worst of 1.40 to 1.93%, against the flow's 8.02 to
-10.64%, and the large fs floor card holds with 0.07% against the flow's 5.21%. Both cards also run
-VEB at IE = 10 uA at 25 C, outside the verdict: the small floor cards hold it with 0.013 to
-0.097 mV, where the flow's miss by 1.30 to 1.47 mV. README section 6.1 gives each pair.
+(`scripts/floor.sh`), after removing the floors of an earlier run, and prints one `FLOOR` line a
+pair. In run 658fe0e6 (commit d7cdd7d, a clean tree), on the flow's cards of run 167eb09b, every
+missed card is flow short and the large tt card is flow holds. The small device's floor cards hold
+use case 1 at 25 C with a worst of 1.40 to 1.93%, against the flow's 8.02 to 10.64%, and the large
+fs floor card holds with 0.07% against the flow's 5.21%. The small floor cards also hold VEB at
+IE = 10 uA at 25 C, with 0.002 to 0.101 mV, where the flow's miss by 1.30 to 1.47 mV. README
+section 6.1 gives each pair.
 
-The small tt floor card shows where the flow's steps fall short (run 2de9dc2d). Against the flow's
-card it has ISE 0.50 times, IKF 0.70 times, RC 0.71 times, VAF 1.28 times and RE 1.14 times, and it
-carries the IRB form with RB = 341 Ohm, RBM = 253 Ohm and IRB = 0.52 uA, where step 10's IRB form
+The small tt floor card shows where the flow's steps fall short (run 658fe0e6). Against the flow's
+card it has ISE 0.50 times, IKF 0.70 times, RC 0.71 times, VAF 1.23 times and RE 1.13 times, and it
+carries the IRB form with RB = 399 Ohm, RBM = 255 Ohm and IRB = 0.52 uA, where step 10's IRB form
 had left IRB on its 1 nA bound and the flow took the nested form (section 9). Its worst figures lie
 in the forward IB at VEB = 0.505 to 0.705 V, at low injection, and not near VEB = 0.86 V, where the
 flow's card misses. Architecture section 5 makes this the condition for finalizing steps 3 to 5,
-which is the next method step; it is not built, and it stands on `signoff/pending`.
+which is the next method step; it is not built, and it stands on `signoff/pending`, as do steps 12
+to 14 run on the floor card's DC values.
 
 The floor is that of one local search, and it follows the search's path. The same flow cards gave
-floors of 1.41 to 2.05% in run 167eb09b, whose kit session did not yet hold the VBE bench, the small
-ff 2.05% where run 2de9dc2d gives 1.88%. A stage may start where a parameter moves no residual (IRB
-once RBM has reached RB); the floor's least squares let it stand there, where a step of the flow
-refuses it.
+the small device floors of 1.41 to 2.05% in run 167eb09b, whose kit session did not yet run the VBE
+bench, and 1.40 to 1.93% in runs 2de9dc2d and 658fe0e6. A stage may start where a parameter moves no
+residual (IRB once RBM has reached RB); the floor's least squares let it stand there, where a step
+of the flow refuses it.
