@@ -2,12 +2,6 @@
 // floor.rs    Floor of an NF = 1 card on the DC fit grid
 // =============================================================================
 
-// Architecture section 5b. The floor is a minimax over the DC parameters of a plain SGP card
-// (NF = 1, TLEV = 0) on the kit's fit points of the forward and saturation Gummel, Early and
-// output benches at 25 C, judged by the playback's figure rules. sgp.rs solves the card; the
-// search is a run of least-squares stages on |e|^(p/2), p doubling, each started where the last
-// ended, and the floor is the least worst error of every card that the search evaluated.
-
 use crate::bench::{self, Early, Gummel, Output};
 use crate::card::{self, Param};
 use crate::error::CantRun;
@@ -951,7 +945,7 @@ pub fn floor(ctx: &run::Ctx, device: &str, section: &str) -> Result<Outcome, Can
         format!("started from the flow's card {} (run {}). The C(V) and temperature parameters are the flow card's.", flow_path.display(), short(&flow_run)),
     ]);
     h.notes = Vec::new();
-    put_text(&card_out, &card::write(&h, &params, crate::flow::s02_junction_caps::FC))?;
+    run::put(&card_out, &card::write(&h, &params, crate::flow::s02_junction_caps::FC))?;
     let ng = run::card_runs(&ctx.runner, &card_out, device, section, &fit_points_of_card())?;
     let agree = match agreement(&f.card, &curves, &ng.gummel, &ng.early, &ng.output) {
         Ok(a) => a,
@@ -1016,16 +1010,12 @@ pub fn floor(ctx: &run::Ctx, device: &str, section: &str) -> Result<Outcome, Can
         search_s,
         total_s: started.elapsed().as_secs_f64(),
     });
-    put_text(&md_out, &md)?;
+    run::put(&md_out, &md)?;
     Ok(Outcome { verdict, undecided: f.undecided.is_some(), line })
 }
 
 fn short(id: &str) -> &str {
     &id[..id.len().min(8)]
-}
-
-fn put_text(path: &Path, text: &str) -> Result<(), CantRun> {
-    run::put(path, text)
 }
 
 // -----------------------------------------------------------------------------
