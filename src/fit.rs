@@ -657,4 +657,12 @@ mod tests {
         let fit = least_squares_with(a_only, &[1.0, 1.0], &[A_BOX, B_BOX], LIMIT, Options { tol: None, idle_ok: true }).unwrap();
         assert!((fit.x[0] - 1.2).abs() < 1e-6 && fit.x[1] == 1.0, "{fit:?}");
     }
+    #[test]
+    fn a_looser_tolerance_stops_sooner_and_near_the_same_fit() {
+        let residuals = decay_residuals(1.2, 0.8);
+        let tight = least_squares(&residuals, &[1.0, 1.0], &[A_BOX, B_BOX], LIMIT).unwrap();
+        let loose = least_squares_with(&residuals, &[1.0, 1.0], &[A_BOX, B_BOX], LIMIT, Options { tol: Some(1e-3), idle_ok: false }).unwrap();
+        assert!(loose.evaluations < tight.evaluations, "{} against {}", loose.evaluations, tight.evaluations);
+        assert!((loose.x[0] - 1.2).abs() < 1e-2 && (loose.x[1] - 0.8).abs() < 1e-2, "{loose:?}");
+    }
 }

@@ -681,30 +681,6 @@ pub fn agreement(card: &Card, curves: &[Curve], gummel: &Gummel, early: &Early, 
 // Card values
 // -----------------------------------------------------------------------------
 
-/// the DC card of a card file's parameters; IRB = 0 where the card carries the nested form
-pub fn card_of(params: &[Param]) -> Result<Card, CantRun> {
-    let v = |name: &str| -> Result<f64, CantRun> {
-        params.iter().find(|p| p.name == name).map(|p| p.value).filter(|v| v.is_finite()).ok_or_else(|| CantRun(format!("the flow's card has no {name}")))
-    };
-    let nested = card::nested_rbb(params);
-    Ok(Card {
-        is: v("IS")?,
-        var: v("VAR")?,
-        bf: v("BF")?,
-        ise: v("ISE")?,
-        ne: v("NE")?,
-        vaf: v("VAF")?,
-        ikf: v("IKF")?,
-        nkf: v("NKF")?,
-        br: v("BR")?,
-        re: v("RE")?,
-        rc: v("RC")?,
-        rb: v("RB")?,
-        rbm: v("RBM")?,
-        irb: if nested { 0.0 } else { v("IRB")? },
-    })
-}
-
 /// the flow's parameters with the floor's DC values in place, IRB written
 pub fn floor_params(flow: &[Param], card: &Card) -> Vec<Param> {
     let value = |name: &str| match name {
@@ -912,7 +888,7 @@ pub fn floor(ctx: &run::Ctx, device: &str, section: &str) -> Result<Outcome, Can
     if !missing.is_empty() {
         return crate::cant!("{}: the flow's card lacks {}, so the floor has no start", flow_path.display(), missing.join(", "));
     }
-    let flow_card = card_of(&flow_params)?;
+    let flow_card = crate::temperature::dc_card(&flow_params).ok_or_else(|| CantRun(format!("{}: the flow's card lacks a DC parameter", flow_path.display())))?;
     let flow_run = run::card_run_id(&flow_path).ok_or_else(|| CantRun(format!("{}: no run id in the card's header", flow_path.display())))?;
 
     // the kit's curves and the bounds
